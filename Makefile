@@ -1,0 +1,47 @@
+PYTHON_VERSION ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CELLS := grtap_1 grinv_2
+STAGE = @start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s"' EXIT;
+
+.PHONY: all gds views update-views rule-table ringcheck signoff pending test clean
+
+all: signoff
+
+$(VENV)/done: requirements.txt
+	$(PYTHON_VERSION) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+gds: $(VENV)/done
+	$(STAGE) $(PYTHON) -m bltol.build gds $(CELLS)
+
+views: gds
+	$(STAGE) $(PYTHON) -m bltol.build lef $(CELLS) && $(PYTHON) -m bltol.build verilog $(CELLS)
+
+update-views: views
+	cp build/lef/*.lef lef/
+	cp build/verilog/*.v verilog/
+
+rule-table: $(VENV)/done
+	$(STAGE) $(PYTHON) -m bltol.deck
+
+ringcheck: gds
+	$(STAGE) for cell in $(CELLS); do \
+	  klayout -b -r rules/guard_ring.drc -rd input=build/gds/$$cell.gds -rd top=$$cell \
+	    -rd report=build/gds/$$cell.ring.lyrdb || exit 1; \
+	done
+
+signoff: views
+	$(STAGE) status=0; signoff run signoff/bltol.toml || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "signoff/pending, the open items:"
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' | sed 's/^/  /'
+
+test: $(VENV)/done
+	$(STAGE) $(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory rule-table ringcheck signoff
+
+clean:
+	rm -rf build

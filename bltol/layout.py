@@ -1,0 +1,318 @@
+import dataclasses
+
+import gdstk
+
+from .rules import EDGE, KIT, ROW, contact_pad, snap
+
+# LAYERS
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "NWell": (31, 0),
+    "prBoundary": (189, 4),
+}
+ROUTING = ("Metal1", "Metal2")
+
+
+class LayoutError(ValueError):
+    pass
+
+
+@dataclasses.dataclass
+class Shape:
+    layer: str
+    box: tuple
+    net: str = ""
+
+
+class Cell:
+    """A row cell drawn as rectangles, each on a layer and, for metal, a net."""
+
+    def __init__(self, name, sites, rows=1):
+        self.name = name
+        self.width = snap(sites * ROW["site_w"])
+        self.height = snap(rows * ROW["site_h"])
+        self.shapes = []
+        self.pins = {}  # net: (layer, x, y) of its label
+        self.direction = {}
+
+    def rect(self, layer, x0, y0, x1, y1, net=""):
+        if layer not in LAYERS:
+            raise LayoutError(f"{self.name}: unknown layer {layer}")
+        box = tuple(round(v, 4) for v in (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+        if box[0] == box[2] or box[1] == box[3]:
+            raise LayoutError(f"{self.name}: empty {layer} rectangle at {box}")
+        grid = KIT["grid"]
+        for v in box:
+            if abs(round(v / grid) * grid - v) > 1e-6:
+                raise LayoutError(f"{self.name}: {layer} edge {v} is off the {grid} um grid")
+        self.shapes.append(Shape(layer, box, net))
+        return box
+
+    def pin(self, net, layer, x, y, direction):
+        self.pins[net] = (layer, round(x, 4), round(y, 4))
+        self.direction[net] = direction
+
+    def metal(self, layer):
+        return [shape for shape in self.shapes if shape.layer == layer]
+
+    def gds(self):
+        cell = gdstk.Cell(self.name)
+        for shape in self.shapes:
+            layer, datatype = LAYERS[shape.layer]
+            x0, y0, x1, y1 = shape.box
+            cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+        for net, (layer, x, y) in self.pins.items():
+            for shape in self.shapes:
+                x0, y0, x1, y1 = shape.box
+                if shape.layer == layer and shape.net == net and x0 <= x <= x1 and y0 <= y <= y1:
+                    number, _ = LAYERS[layer + ".pin"]
+                    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=LAYERS[layer + ".pin"][1]))
+                    break
+            else:
+                raise LayoutError(f"{self.name}: label {net} is on no {layer} shape of its net")
+            text_layer, text_type = LAYERS[layer + ".text"]
+            cell.add(gdstk.Label(net, (x, y), layer=text_layer, texttype=text_type))
+        return cell
+
+
+# CONTACTS
+def contacts_along(cell, x0, x1, y0, y1, net=""):
+    """As many contacts as fit in a box, spaced evenly; the box is the contact zone."""
+    side, space = KIT["Cnt_a"], KIT["Cnt_b"]
+    along_x = (x1 - x0) >= (y1 - y0)
+    length = (x1 - x0) if along_x else (y1 - y0)
+    count = int((length + space + 1e-6) // (side + space))
+    if count < 1:
+        raise LayoutError(f"{cell.name}: no room for a contact in {x0, y0, x1, y1}")
+    pitch = (length - side) / (count - 1) if count > 1 else 0.0
+    placed = []
+    for i in range(count):
+        start = (x0 if along_x else y0) + (i * pitch if count > 1 else (length - side) / 2)
+        start = round(round(start / KIT["grid"]) * KIT["grid"], 4)
+        if along_x:
+            placed.append(cell.rect("Cont", start, y0, start + side, y0 + side, net))
+        else:
+            placed.append(cell.rect("Cont", x0, start, x0 + side, start + side, net))
+    return placed
+
+
+def via1(cell, x, y, net, vertical=True):
+    """Via1 at (x, y) with Metal1 and Metal2 landing pads; endcaps along the given axis."""
+    half = KIT["V1_a"] / 2
+    cap_m1, side_m1 = KIT["V1_c1"], KIT["V1_c"]
+    cap_m2, side_m2 = KIT["Vn_c1"], KIT["Mn_c"]
+    cell.rect("Via1", x - half, y - half, x + half, y + half, net)
+    if vertical:
+        m1 = cell.rect("Metal1", x - half - side_m1, y - half - cap_m1, x + half + side_m1, y + half + cap_m1, net)
+    else:
+        m1 = cell.rect("Metal1", x - half - cap_m1, y - half - side_m1, x + half + cap_m1, y + half + side_m1, net)
+    half_m2 = max(KIT["Mn_a"] / 2, half + side_m2)
+    m2 = cell.rect("Metal2", x - half_m2, y - half - cap_m2, x + half_m2, y + half + cap_m2, net)
+    return m1, m2
+
+
+# ROW FRAME
+def frame(cell):
+    """Boundary and Metal1 rails centred on the bottom and top edges."""
+    half = ROW["rail_w"] / 2
+    cell.rect("prBoundary", 0, 0, cell.width, cell.height)
+    cell.rect("Metal1", 0, -half, cell.width, half, "VSS")
+    cell.rect("Metal1", 0, cell.height - half, cell.width, cell.height + half, "VDD")
+    cell.pin("VSS", "Metal1", cell.width / 2, 0, "INOUT")
+    cell.pin("VDD", "Metal1", cell.width / 2, cell.height, "INOUT")
+
+
+def nwell(cell, y0, y1):
+    """NWell across the whole cell and past its sides, as in sg13g2_stdcell."""
+    reach = KIT["NW_e"]
+    cell.rect("NWell", -reach, y0, cell.width + reach, y1)
+
+
+# GUARD RINGS
+@dataclasses.dataclass
+class Ring:
+    kind: str  # "ptap" or "ntap"
+    outer: tuple  # Activ outline (x0, y0, x1, y1)
+    rail: str  # "bottom" or "top": the side that lies under its rail
+    net: str
+
+    @property
+    def inner(self):
+        w = contact_pad()
+        x0, y0, x1, y1 = self.outer
+        return (x0 + w, y0 + w, x1 - w, y1 - w)
+
+
+def ring(cell, ring):
+    """A closed tie ring of Activ with contacts and Metal1 all round.
+
+    The side under the rail is the rail's, so its contacts land on the rail and
+    the ring meets no other Metal1 of the rail. The other three sides carry their
+    own Metal1, kept a Metal1 space from the rail, so the ring reaches its rail
+    only through that side.
+    """
+    w = contact_pad()
+    enclose = KIT["Cnt_c"]
+    x0, y0, x1, y1 = ring.outer
+    half = ROW["rail_w"] / 2
+    rail_y = 0.0 if ring.rail == "bottom" else cell.height
+    tie_half = ROW["tie_w"] / 2
+
+    # activ, with the rail side as the full-width tie stripe
+    cell.rect("Activ", x0, y0, x0 + w, y1)
+    cell.rect("Activ", x1 - w, y0, x1, y1)
+    if ring.rail == "bottom":
+        cell.rect("Activ", 0, rail_y - tie_half, cell.width, rail_y + tie_half)
+        cell.rect("Activ", x0, y1 - w, x1, y1)
+        far = (y1 - w, y1)
+    else:
+        cell.rect("Activ", 0, rail_y - tie_half, cell.width, rail_y + tie_half)
+        cell.rect("Activ", x0, y0, x1, y0 + w)
+        far = (y0, y0 + w)
+
+    # implant
+    if ring.kind == "ptap":
+        grow = KIT["pSD_c1"]
+        reach = EDGE["tie_psd"]
+        cell.rect("pSD", -reach, rail_y - tie_half - grow, cell.width + reach, rail_y + tie_half + grow)
+        cell.rect("pSD", x0 - grow, y0 - grow, x0 + w + grow, y1 + grow)
+        cell.rect("pSD", x1 - w - grow, y0 - grow, x1 + grow, y1 + grow)
+        cell.rect("pSD", x0 - grow, far[0] - grow, x1 + grow, far[1] + grow)
+
+    # contacts on the rail side
+    side = KIT["Cnt_a"]
+    pitch = ROW["site_w"]
+    x = snap(ROW["track_x0"] - side / 2)
+    while x + side <= cell.width - enclose + 1e-6:
+        cell.rect("Cont", x, rail_y - side / 2, x + side, rail_y + side / 2, ring.net)
+        x = round(x + pitch, 4)
+
+    # metal and contacts on the other three sides
+    space = KIT["M1_b"]
+    cap = KIT["M1_c1"]
+    if ring.rail == "bottom":
+        leg0, leg1 = rail_y + half + space, far[1] - enclose
+    else:
+        leg0, leg1 = far[0] + enclose, rail_y - half - space
+    for lx in (x0 + enclose, x1 - w + enclose):
+        cell.rect("Metal1", lx, leg0, lx + side, leg1, ring.net + "_ring")
+    # the far side's Metal1 overhangs the corner contacts, which need an endcap
+    cell.rect("Metal1", x0 + enclose - cap, far[0] + enclose, x1 - enclose + cap, far[1] - enclose, ring.net + "_ring")
+    clear = enclose + side + KIT["Cnt_b"]
+    contacts_along(cell, x0 + clear, x1 - clear, far[0] + enclose, far[0] + enclose + side, ring.net)
+    if ring.rail == "bottom":
+        zone = (leg0 + cap, far[1] - enclose)
+    else:
+        zone = (far[0] + enclose, leg1 - cap)
+    for lx in (x0 + enclose, x1 - w + enclose):
+        contacts_along(cell, lx, lx + side, zone[0], zone[1], ring.net)
+
+
+# MOS DEVICES
+@dataclasses.dataclass
+class Mos:
+    kind: str  # "nmos" or "pmos"
+    x0: float  # left edge of Activ
+    y0: float  # bottom edge of Activ
+    w: float  # width of one finger
+    fingers: int
+    l: float
+    source_toward: str  # "bottom" or "top": where the source columns run
+    source_net: str
+    drain_net: str
+    gate_net: str
+
+    @property
+    def extension(self):
+        return snap(KIT["Cnt_f"] + KIT["Cnt_a"] + KIT["Cnt_c"])
+
+    @property
+    def between(self):
+        return snap(2 * KIT["Cnt_f"] + KIT["Cnt_a"])
+
+    @property
+    def length(self):
+        return snap(2 * self.extension + self.fingers * self.l + (self.fingers - 1) * self.between)
+
+    @property
+    def y1(self):
+        return round(self.y0 + self.w, 4)
+
+    def gates(self):
+        x = self.x0 + self.extension
+        out = []
+        for _ in range(self.fingers):
+            out.append((round(x, 4), round(x + self.l, 4)))
+            x += self.l + self.between
+        return out
+
+    def columns(self):
+        """Centres of the source and drain contact columns, left to right; sources first."""
+        gates = self.gates()
+        edges = [self.x0 + KIT["Cnt_c"]] + [g[1] + KIT["Cnt_f"] for g in gates]
+        return [round(e + KIT["Cnt_a"] / 2, 4) for e in edges]
+
+
+def mos(cell, device, rail_y, bar_y):
+    """Straight vertical gates joined by a poly bar on the side away from the sources.
+
+    Source columns run in Metal1 to the rail at rail_y. Drain columns end in a
+    Metal1 pad at the bar side; the caller joins them. Returns the drain pad
+    centres (x, y) and the poly bar box.
+    """
+    d = device
+    side, enclose, cap = KIT["Cnt_a"], KIT["Cnt_c"], KIT["M1_c1"]
+    cell.rect("Activ", d.x0, d.y0, d.x0 + d.length, d.y1)
+    if d.kind == "pmos":
+        grow_x = max(KIT["pSD_c"], KIT["pSD_i"] - d.extension)
+        cell.rect("pSD", d.x0 - grow_x, d.y0 - KIT["pSD_i"], d.x0 + d.length + grow_x, d.y1 + KIT["pSD_i"])
+
+    # poly
+    endcap = KIT["Gat_c"]
+    for gx0, gx1 in d.gates():
+        if d.source_toward == "bottom":
+            cell.rect("GatPoly", gx0, d.y0 - endcap, gx1, bar_y[1], d.gate_net)
+        else:
+            cell.rect("GatPoly", gx0, bar_y[0], gx1, d.y1 + endcap, d.gate_net)
+
+    # source and drain columns
+    drains = []
+    half_via = KIT["V1_a"] / 2
+    for i, xc in enumerate(d.columns()):
+        if i % 2 == 0:
+            if d.source_toward == "bottom":
+                cy0 = d.y0 + enclose
+                cell.rect("Cont", xc - side / 2, cy0, xc + side / 2, cy0 + side, d.source_net)
+                cell.rect("Metal1", xc - side / 2, rail_y, xc + side / 2, cy0 + side + cap, d.source_net)
+            else:
+                cy1 = d.y1 - enclose
+                cell.rect("Cont", xc - side / 2, cy1 - side, xc + side / 2, cy1, d.source_net)
+                cell.rect("Metal1", xc - side / 2, cy1 - side - cap, xc + side / 2, rail_y, d.source_net)
+        else:
+            if d.source_toward == "bottom":
+                cy1 = d.y1 - enclose
+                cell.rect("Cont", xc - side / 2, cy1 - side, xc + side / 2, cy1, d.drain_net)
+                drains.append((xc, cy1 - side - cap))
+            else:
+                cy0 = d.y0 + enclose
+                cell.rect("Cont", xc - side / 2, cy0, xc + side / 2, cy0 + side, d.drain_net)
+                drains.append((xc, cy0 + side + cap))
+    return drains
+
+
+def gate_pad(cell, x0, y0, net):
+    """A one-contact poly pad with its Metal1, lower left corner at (x0, y0)."""
+    w, side, enclose = contact_pad(), KIT["Cnt_a"], KIT["Cnt_d"]
+    cell.rect("GatPoly", x0, y0, x0 + w, y0 + w, net)
+    cell.rect("Cont", x0 + enclose, y0 + enclose, x0 + enclose + side, y0 + enclose + side, net)
+    return (round(x0 + w / 2, 4), round(y0 + w / 2, 4))

@@ -1,0 +1,94 @@
+Design review
+=============
+
+Rows 1 to 8 are the findings of *Design review of the plan*, numbered and graded as in that document, with the change made to *bltol architecture* for each.
+Rows 9 to 11 are cases found on a second reading of *bltol architecture*, and their fixes are the rules those parts will be built to.
+The last column names the test or sign-off item that catches a case now, or the row of ``signoff/pending`` that holds it until the part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - number
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - 1
+     - With the divider on the ESD bus, Dp drops 0.59 to 0.95 V and MN3's G-D reaches 1.49 to 1.73 V at tt with PAD at 3.3 V, and about 1.9 V while toggling.
+       Even ideal 2.2 V and 1.1 V taps leave MN3's D-S near 1.5 V, and with PAD low its G-S equals the stale high tap.
+     - high
+     - MN3's gate now follows the pad.
+       Each pad has its own divider hung from PAD, with VBH near 0.75 of PAD and a VDD floor on the gates while PAD is low (*bltol architecture*, Three-high stack).
+     - Pending, ``bltol:spec:rx3v_stk3_1_stress``.
+   * - 2
+     - From a DC start with PAD low the bus is near 0 V, the first PAD rise puts 3.2 V on MN3's G-D, and at ss and 500 MHz Y first rises in cycle 35.
+       After 3 us of PAD low the bus has drained from 2.55 V to 1.31 V and the next rise puts 2.37 V on G-D.
+     - high
+     - The pad-hung divider needs no bus to charge, and capacitors across its devices let the taps follow fast edges.
+       The stress benches add the first edge from a DC start and the edge after 1, 10 and 100 us of PAD low, and no bench sets a bias node with ``.ic``.
+     - Pending, ``bltol:spec:rx3v_stk3_1_stress`` (first edge and after idle), ``bltol:spec:rx3v_stk3_1_rate_tt`` and ``bltol:spec:rx3v_stk3_1_rate``.
+   * - 3
+     - A selector with its n-well at the selected node forward-biases the off PMOS by 1.1 V with PAD low, and VB2 falls to 1.80 V.
+       With 8 receivers toggling at 1 GHz on one shared divider, the minimum of VB2 drops from 1.38 V to 1.14 V.
+     - high
+     - No taps are shared, because each pad has its own divider.
+       A selector or floor keeps its n-well at the highest node it can see, and the G-B of each selector device is checked against that well.
+     - Pending, ``bltol:spec:rx3v_stk3_1_stress``.
+   * - 4
+     - With the bus a diode below PAD, X rises only to about VB1 less Vtn, 0.46 to 0.50 V at tt against a trip point of 0.47 V.
+       At ss the cell works at 125 C, the only temperature the plan had checked, but X peaks at 0.24 V at -40 C.
+     - high
+     - The low tap and the gate floors are set inside the window to raise X.
+       X's high level must exceed the first inverter's trip point by at least 100 mV at tt and at ss from -40 C to 125 C.
+     - Pending, ``bltol:spec:rx3v_stk3_1_headroom``, ``bltol:spec:rx3v_stk3_1_rate_tt`` and ``bltol:spec:rx3v_stk3_1_rate``.
+   * - 5
+     - nmosi.b (1.24 um around the isolated p-well's Activ) makes the nBuLay at least 2.63 um tall, while NBL.e and NBL.f leave a 1.98 um window between the rail taps.
+       A ring on VDD would be forward-biased by MN3's well near 2.0 V, and on any other net NBL.d (2.2 um) applies against the neighbours' NWell.
+     - high
+     - rx3v_stk3_1 is double height (7.56 um, VSS, VDD, VSS from bottom to top).
+       Its ring and nBuLay sit on a net never below either isolated p-well, chosen in the schematic study, and the nBuLay rules join the rule table.
+     - Pending, ``plan:cell:rx3v_stk3_1`` for the cell and ``bltol:routed`` for legal placement of the double-height cell.
+   * - 6
+     - Magic takes an isolated p-well from the nBuLay area alone, and ``signoff`` treats ntap1 and ptap1 as wires.
+       An isolation ring with one side removed extracts to the same netlist and passes LVS, and a fault that expects an LVS failure is never caught.
+     - medium
+     - The check is split.
+       The ring rule alone must catch an opened isolation ring, and the LVS half is planted on grinv_2, whose ptap1 ring meets the VSS rail on one side only.
+       Opening that side cuts the bulk from VSS, which LVS sees.
+     - Now, ``tests/test_guard_ring.py`` for ``rules/guard_ring.drc`` and the two ``[[fault]]`` entries in ``signoff/bltol.toml`` for grinv_2's opened VSS side (caught by ``lvs`` and by the ring rule).
+       Pending, ``plan:fault:stk3_isolation_ring_open``, which comes with rx3v_stk3_1.
+   * - 7
+     - At the kit's LevelDown sizes the HV stage reaches 1121 to 1448 MHz at tt and 707 to 884 MHz at ss before extraction, against targets of 1200 and 800 MHz, with 44.5% and 60.5% duty-cycle distortion at 500 MHz.
+       A stacked HV pair with rings needs 3.67 um of fixed spacing against 3.63 um in a row.
+     - medium
+     - The targets stand, and the plan no longer claims that the kit's sizes meet them.
+       rx3v_hv_1 uses a wider HV PMOS in a skewed stage and places its HV devices side by side.
+     - Pending, ``bltol:spec:rx3v_hv_1_rate_tt`` and ``bltol:spec:rx3v_hv_1_rate``, with the stretch row rx3v_hv_1_dcd, which is printed and gates nothing.
+   * - 8
+     - The flow platform puts Metal3 on a 0.48 um pitch, and because 3.78 um is not a multiple of it a tap at a fixed height is on a router track in one row of eight.
+       The power grid leaves 0.44 um Metal3 via pads on the rails under each TopMetal1 stripe, 0.10 um from a tap on the first 0.42 um track against M3.b of 0.21 um.
+     - medium
+     - The block uses its own tracks file, 0.48 um in x and 0.42 um in y on Metal1 to Metal5.
+       Tap centres are on the 0.42 um grid at least 0.56 um from rail centres, and the block places an rx3v_stk3_1 under a TopMetal1 stripe (*bltol architecture*, Routed block).
+     - Pending, ``bltol:routed``.
+   * - 9
+     - After 100 us of PAD low and then pulses at 1500 MHz, the taps, floors and keepers of rx3v_stk3_1 start from their idle levels and Y can miss the first two pulses.
+       No row sees it, because the rate figure judges only cycles after the second and the stress row checks voltages rather than Y.
+       A 12-cycle run at 1500 MHz lasts 8 ns, which also hides bias drift over microseconds of toggling.
+     - high
+     - At the target rate Y must reach both rails in each cycle, from the first cycle after a DC start and after 1, 10 and 100 us of idle, and again once the toggling bias has settled.
+     - Pending, ``plan:spec:rx3v_stk3_1_after_idle``.
+   * - 10
+     - No stress bench runs cold.
+       With PAD at 3.3 V, MN3's gate is near 2.45 V and its source must stay at or above 1.98 V, and Vtn rises about 0.1 V at -40 C, so D-S can pass 1.32 V cold while tt at 25 C and ss at 125 C both pass.
+     - high
+     - Each stress bench also runs at -40 C for tt and ss, and ``worst_pair_v`` is the worst over temperature.
+     - Pending, ``plan:spec:stress_cold``.
+   * - 11
+     - The bias fixture joins the divider straight to the cell, while VBH and VBL reach it through routed wires.
+       Wire capacitance to ground of a quarter of the tap's total capacitance pulls the fast-edge tap from 2.48 V to 1.98 V, and more puts MN3's G-D above 1.32 V on each rising edge, yet every row still passes.
+     - medium
+     - The datasheet states a maximum wire capacitance and resistance for VBH and VBL, and the fixture carries them.
+       The stress and rate benches run with no wire and with that maximum.
+     - Pending, ``plan:spec:tap_wiring``.

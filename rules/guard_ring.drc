@@ -1,0 +1,126 @@
+# ARGUMENTS
+def guard_ring_stop(message)
+  puts "guard_ring: #{message}"
+  $stdout.flush
+  exit(1)
+end
+
+arguments = { "input" => $input, "top" => $top, "report" => $report }
+missing = arguments.select { |_, value| value.to_s.empty? }.keys
+guard_ring_stop("missing argument #{missing.join(', ')} (give each as -rd NAME=VALUE)") unless missing.empty?
+
+# LAYOUT
+guard_ring_stop("no file #{$input}") unless File.file?($input)
+layout = RBA::Layout.new
+begin
+  layout.read($input)
+rescue StandardError => error
+  guard_ring_stop("cannot read #{$input}: #{error.message.lines.first.strip}")
+end
+cell = layout.cell($top)
+guard_ring_stop("no cell #{$top} in #{$input}") unless cell
+
+flat
+source(cell)
+report("guard rings of #{$top}", $report)
+
+# LAYERS
+activ = input(1, 0)
+gatpoly = input(5, 0)
+psd = input(14, 0)
+nwell = input(31, 0)
+nbulay = input(32, 0)
+
+# devices
+gate = gatpoly & activ
+nmos_gate = gate - nwell
+pmos_gate = gate & nwell
+nmos_activ = activ.interacting(nmos_gate)
+pmos_activ = activ.interacting(pmos_gate)
+
+# rings
+ptap = (activ & psd) - nwell
+ntap = (activ & nwell) - psd
+
+# REACH
+# LU.a and LU.b of the kit. The circle is inscribed so that a device passes only
+# when it is truly within reach, never by the corners of a coarser sizing.
+reach_um = 20.0
+reach_radius = reach_um / layout.dbu
+reach_points = (0...64).map do |step|
+  angle = 2 * Math::PI * step / 64
+  RBA::Point.new((reach_radius * Math.cos(angle)).truncate, (reach_radius * Math.sin(angle)).truncate)
+end
+reach = RBA::Polygon.new(reach_points)
+
+# GUARD CHECK
+# Nested rings may each hold a device; the innermost is always the nearest, so the
+# smallest far part over all rings holding a device is the one that counts.
+def guard_ring_split(devices, rings, reach)
+  closed = rings.each_merged.select { |ring| ring.holes > 0 }
+  unguarded = RBA::Region.new
+  far = RBA::Region.new
+  devices.each_merged do |device|
+    piece = RBA::Region.new(device)
+    holding = closed.select { |ring| !piece.inside(RBA::Region.new(ring).holes).is_empty? }
+    if holding.empty?
+      unguarded.insert(device)
+    else
+      far += holding.map { |ring| piece - RBA::Region.new(ring).minkowski_sum(reach) }.min_by(&:area)
+    end
+  end
+  [unguarded, far, closed.size]
+end
+
+def guard_ring_layer(region)
+  layer = polygon_layer
+  layer.data = region
+  layer
+end
+
+nmos_open, nmos_far, ptap_rings = guard_ring_split(nmos_activ.data, ptap.data, reach)
+pmos_open, pmos_far, ntap_rings = guard_ring_split(pmos_activ.data, ntap.data, reach)
+
+# PTAP1 RING
+ptap_layer = guard_ring_layer(nmos_open)
+ptap_layer.output("ring.ptap", "NMOS Activ not inside a hole of a closed ptap1 ring (P+ Activ outside NWell)")
+
+# NTAP1 RING
+ntap_layer = guard_ring_layer(pmos_open)
+ntap_layer.output("ring.ntap", "PMOS Activ not inside a hole of a closed ntap1 ring (Activ in NWell without pSD)")
+
+# DISTANCE
+distance_layer = guard_ring_layer(nmos_far + pmos_far)
+distance_layer.output("ring.distance", "device Activ farther than #{reach_um} um from the ring that holds it (LU.a, LU.b)")
+
+# ISOLATED NMOS
+# An NMOS over nBuLay needs an NWell ring around its p-well as well, which this
+# script does not check yet, so each such gate is reported rather than passed.
+isolated_layer = nmos_gate.interacting(nbulay)
+isolated_layer.output("ring.isolated", "NMOS gate over nBuLay, whose NWell ring is not checked yet")
+
+# TIE CELL
+device_count = gate.count
+ring_count = ptap_rings + ntap_rings
+bare_layer = polygon_layer
+if device_count == 0 && ring_count == 0
+  bare_layer.insert(cell.bbox.empty? ? RBA::Box.new(0, 0, 1, 1) : cell.bbox)
+end
+bare_layer.output("ring.none", "cell with no device and no closed ring")
+
+# RESULT
+counts = {
+  "ring.ptap" => ptap_layer.count,
+  "ring.ntap" => ntap_layer.count,
+  "ring.distance" => distance_layer.count,
+  "ring.isolated" => isolated_layer.count,
+  "ring.none" => bare_layer.count,
+}
+failed = counts.select { |_, count| count > 0 }
+if !failed.empty?
+  guard_ring_stop("#{$top} fails, #{failed.map { |name, count| "#{name} #{count}" }.join(', ')}")
+elsif device_count == 0
+  puts "guard_ring: #{$top} clean, no devices, #{ring_count} closed rings"
+else
+  puts "guard_ring: #{$top} clean, #{device_count} devices in rings"
+end
