@@ -6,7 +6,6 @@ from .common import guard_rings, row_plan
 
 SITES = 10
 FINGERS = 4
-NMOS_W = 0.40  # the full NMOS band; four fingers give 1.6 um, above sg13g2_inv_2
 PMOS_W = 0.56  # four fingers give 2.24 um, as sg13g2_inv_2
 L = KIT["Gat_a1"]
 
@@ -33,9 +32,9 @@ def build():
                   pad_x0 + w + KIT["Gat_d"],
                   track + landing_half_w + KIT["M1_b"] - KIT["Cnt_c"]))
 
-    # NMOS, sources down to VSS
-    n_y0 = plan.nmos_band[0]
-    nmos = Mos("nmos", x0, n_y0, NMOS_W, FINGERS, L, "bottom", "VSS", "Y", "A")
+    # NMOS fills its band (0.40 um, four fingers give 1.6 um), sources down to VSS
+    n_y0, n_y1 = plan.nmos_band
+    nmos = Mos("nmos", x0, n_y0, snap(n_y1 - n_y0), FINGERS, L, "bottom", "VSS", "Y", "A")
     n_bar = (snap(nmos.y1 + KIT["Gat_d"]), snap(ptap.inner[3] - KIT["Gat_d"]))
     n_drains = mos(cell, nmos, 0.0, n_bar)
     n_via_y = snap(ptap.inner[3] + KIT["Cnt_c"] - KIT["M1_b"] - landing_half_h)

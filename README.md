@@ -22,6 +22,19 @@ Two commands do all the set-up on a fresh machine and run everything:
 
 `make` creates a virtual environment in `.venv` from `requirements.txt` (gdstk, numpy and pytest from PyPI) on its first run. Other targets are `gds`, `views` (LEF and Verilog into `build/`), `update-views` (copies them to `lef/` and `verilog/`, which are committed), `rule-table`, `ringcheck`, `signoff` and `pending`. Each target prints how long it took (`stage NAME: N s`), and `.ci/run` prints the time of each of its stages and the total.
 
+## Run times
+
+`.ci/run` prints the time of each stage. On a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1` on this workplace's machine, the first release's CI run took 2 min 7 s in all:
+
+| stage | seconds |
+|---|---|
+| virtual environment | 15 |
+| unit tests (pytest) | 54 |
+| rule table, GDS, ring rule, views | 6 |
+| `signoff run` (DRC, abutment, LVS, extraction, logic, three planted faults) | 52 |
+
+The plan's budget for the whole CI run is 60 minutes on two cores.
+
 ## Tools the project needs
 
 - `signoff`, the machine's sign-off command. `make signoff` runs `signoff run signoff/bltol.toml` whole. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
