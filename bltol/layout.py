@@ -62,9 +62,6 @@ class Cell:
         self.pins[net] = (layer, round(x, 4), round(y, 4))
         self.direction[net] = direction
 
-    def metal(self, layer):
-        return [shape for shape in self.shapes if shape.layer == layer]
-
     def gds(self):
         cell = gdstk.Cell(self.name)
         for shape in self.shapes:
@@ -169,16 +166,12 @@ def ring(cell, ring):
     tie_half = ROW["tie_w"] / 2
 
     # activ, with the rail side as the full-width tie stripe
-    cell.rect("Activ", x0, y0, x0 + w, y1)
-    cell.rect("Activ", x1 - w, y0, x1, y1)
-    if ring.rail == "bottom":
-        cell.rect("Activ", 0, rail_y - tie_half, cell.width, rail_y + tie_half)
-        cell.rect("Activ", x0, y1 - w, x1, y1)
-        far = (y1 - w, y1)
-    else:
-        cell.rect("Activ", 0, rail_y - tie_half, cell.width, rail_y + tie_half)
-        cell.rect("Activ", x0, y0, x1, y0 + w)
-        far = (y0, y0 + w)
+    tag = ring.net + "_ring"
+    cell.rect("Activ", x0, y0, x0 + w, y1, tag)
+    cell.rect("Activ", x1 - w, y0, x1, y1, tag)
+    cell.rect("Activ", 0, rail_y - tie_half, cell.width, rail_y + tie_half, tag)
+    far = (y1 - w, y1) if ring.rail == "bottom" else (y0, y0 + w)
+    cell.rect("Activ", x0, far[0], x1, far[1], tag)
 
     # implant
     if ring.kind == "ptap":
@@ -205,9 +198,9 @@ def ring(cell, ring):
     else:
         leg0, leg1 = far[0] + enclose, rail_y - half - space
     for lx in (x0 + enclose, x1 - w + enclose):
-        cell.rect("Metal1", lx, leg0, lx + side, leg1, ring.net + "_ring")
+        cell.rect("Metal1", lx, leg0, lx + side, leg1, tag)
     # the far side's Metal1 overhangs the corner contacts, which need an endcap
-    cell.rect("Metal1", x0 + enclose - cap, far[0] + enclose, x1 - enclose + cap, far[1] - enclose, ring.net + "_ring")
+    cell.rect("Metal1", x0 + enclose - cap, far[0] + enclose, x1 - enclose + cap, far[1] - enclose, tag)
     clear = enclose + side + KIT["Cnt_b"]
     contacts_along(cell, x0 + clear, x1 - clear, far[0] + enclose, far[0] + enclose + side, ring.net)
     if ring.rail == "bottom":
@@ -266,9 +259,9 @@ class Mos:
 def mos(cell, device, rail_y, bar_y):
     """Straight vertical gates joined by a poly bar on the side away from the sources.
 
-    Source columns run in Metal1 to the rail at rail_y. Drain columns end in a
-    Metal1 pad at the bar side; the caller joins them. Returns the drain pad
-    centres (x, y) and the poly bar box.
+    Source columns run in Metal1 to the rail at rail_y. Drain contacts sit at
+    the bar side and the caller draws their Metal1. Returns, for each drain
+    column, its x and the y where its Metal1 must start to hold the contact.
     """
     d = device
     side, enclose, cap = KIT["Cnt_a"], KIT["Cnt_c"], KIT["M1_c1"]

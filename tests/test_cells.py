@@ -8,7 +8,7 @@ import pytest
 from bltol import cells, lef, verilog
 from bltol.build import main
 from bltol.layout import LAYERS, Cell, LayoutError
-from bltol.rules import EDGE, KIT, ROW, edge_activ, edge_ptap_activ, rule, snap
+from bltol.rules import EDGE, KIT, ROW, device_to_ring, edge_activ, edge_ptap_activ, rule, snap
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -76,6 +76,26 @@ def test_ring_metal_keeps_clear_of_other_nets(drawn):
                       and s.net != shape.net.removesuffix("_ring")]
             assert all(gap(shape.box, other) >= KIT["M1_b"] - 1e-9 for other in others)
     assert metal
+
+
+def test_devices_keep_the_wide_spacing_to_their_rings(drawn):
+    devices = [s.box for s in drawn.shapes if s.layer == "Activ" and not s.net]
+    rings = [s.box for s in drawn.shapes if s.layer == "Activ" and s.net.endswith("_ring")]
+    assert device_to_ring() >= rule("Act_b_wide")
+    for device in devices:
+        assert min(gap(device, ring) for ring in rings) >= device_to_ring() - 1e-9
+
+
+def test_inner_shapes_keep_clear_of_kit_neighbours(drawn):
+    """Kit cells come within kit_activ (Activ) and kit_metal1 (Metal1) of their side."""
+    rails = {"VDD", "VSS", "VDD_ring", "VSS_ring"}
+    for shape in drawn.shapes:
+        x0, _, x1, _ = shape.box
+        side = min(x0, drawn.width - x1)
+        if shape.layer == "Activ" and not (x0 == 0 and x1 == drawn.width):
+            assert side >= KIT["Act_b"] - EDGE["kit_activ"] - 1e-9, shape
+        if shape.layer == "Metal1" and not (x0 == 0 and x1 == drawn.width and shape.net in rails):
+            assert side >= KIT["M1_b"] - EDGE["kit_metal1"] - 1e-9, shape
 
 
 def test_ptap_ring_keeps_a_kit_neighbour_psd_space():

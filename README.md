@@ -2,7 +2,9 @@
 
 bltol is a small cell library for IHP SG13G2: 3.3 V tolerant input receivers for the 1.2 V core, and guard-ringed logic cells that sit beside them. Every NMOS group of a cell sits in a closed ptap1 ring on its bulk net and every PMOS group in a closed ntap1 ring in its n-well. The cells use the kit's CoreSite row (0.48 um by 3.78 um, Metal1 rails centred on the edges), so they abut sg13g2_stdcell cells in either flip.
 
-The layouts are drawn by Python generators (gdstk) from one rule table, `bltol/rules.py`, which holds every dimension under the kit's rule names. The schematics in `cells/` are written by hand, never derived from the layout.
+The layouts are drawn by Python generators (gdstk) from one rule table, `bltol/rules.py`, which holds every dimension under the kit's rule names. The schematics in `cells/` are written as source, never derived from the layout.
+
+Diffusion inside a cell is wide-spaced: the kit's Act_b plus a margin of 0.10 um, 0.31 um. Between a device and its tie ring the implant rules need more (pSD_c1 with pSD_j around a ptap1 ring, pSD_i with pSD_d1 inside an ntap1 ring, 0.33 um each), so the cells use 0.33 um there. A ring side keeps clear of what a kit neighbour may place near its own side, so the ptap1 ring sits 0.41 um in from the cell edge, where its pSD keeps pSD_b from the neighbour's PMOS implant.
 
 ## Cells
 
