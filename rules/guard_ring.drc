@@ -108,6 +108,14 @@ if device_count == 0 && ring_count == 0
 end
 bare_layer.output("ring.none", "cell with no device and no closed ring")
 
+# A tie cell guards its neighbours, so each of its tie regions must be closed.
+open_ties = RBA::Region.new
+if device_count == 0
+  [ptap.data, ntap.data].each { |ties| ties.each_merged { |tie| open_ties.insert(tie) if tie.holes == 0 } }
+end
+open_layer = guard_ring_layer(open_ties)
+open_layer.output("ring.open", "tie region of a cell with no device that is not a closed ring")
+
 # RESULT
 counts = {
   "ring.ptap" => ptap_layer.count,
@@ -115,6 +123,7 @@ counts = {
   "ring.distance" => distance_layer.count,
   "ring.isolated" => isolated_layer.count,
   "ring.none" => bare_layer.count,
+  "ring.open" => open_layer.count,
 }
 failed = counts.select { |_, count| count > 0 }
 if !failed.empty?

@@ -90,7 +90,16 @@ def test_tie_cell_with_open_rings_fails(tmp_path):
     gds = guarded_pair(tmp_path / "tie.gds", devices=False, nmos_ring=GAP, pmos_ring=GAP)
     result = run_rule(tmp_path, gds)
     assert result.returncode != 0
-    assert found(tmp_path) == Counter({"ring.none": 1})
+    assert found(tmp_path) == Counter({"ring.none": 1, "ring.open": 2})
+
+
+@pytest.mark.parametrize("nmos_ring, pmos_ring", [(GAP, CLOSED), (CLOSED, GAP)])
+def test_tie_cell_with_one_open_ring_fails(tmp_path, nmos_ring, pmos_ring):
+    gds = guarded_pair(tmp_path / "tie.gds", devices=False, nmos_ring=nmos_ring, pmos_ring=pmos_ring)
+    result = run_rule(tmp_path, gds)
+    assert result.returncode != 0
+    assert only_line(result) == f"guard_ring: {TOP} fails, ring.open 1"
+    assert found(tmp_path) == Counter({"ring.open": 1})
 
 
 def test_cell_without_rings_or_devices_fails(tmp_path):
