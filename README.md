@@ -26,14 +26,14 @@ Two commands do all the set-up on a fresh machine and run everything:
 
 ## Run times
 
-`.ci/run` prints the time of each stage. On a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1` on this workplace's machine, the first release's CI run took 2 min 7 s in all:
+`.ci/run` prints the time of each stage. One run on a clean clone of the commit that added the tie-cell ring check, with an empty HOME and pinned to two cores with `taskset -c 0,1` on this workplace's machine, took 1 min 58 s in all:
 
 | stage | seconds |
 |---|---|
-| virtual environment | 15 |
-| unit tests (pytest) | 54 |
+| virtual environment | 13 |
+| unit tests (pytest) | 60 |
 | rule table, GDS, ring rule, views | 6 |
-| `signoff run` (DRC, abutment, LVS, extraction, logic, three planted faults) | 52 |
+| `signoff run` (DRC, abutment, LVS, extraction, logic, three planted faults) | 39 |
 
 The plan's budget for the whole CI run is 60 minutes on two cores.
 
