@@ -88,7 +88,7 @@ def test_devices_keep_the_wide_spacing_to_their_rings(drawn):
 
 def test_inner_shapes_keep_clear_of_kit_neighbours(drawn):
     """Kit cells come within kit_activ (Activ) and kit_metal1 (Metal1) of their side."""
-    rails = {"VDD", "VSS", "VDD_ring", "VSS_ring"}
+    rails = {"VDD", "VSS"}
     for shape in drawn.shapes:
         x0, _, x1, _ = shape.box
         side = min(x0, drawn.width - x1)
