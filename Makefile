@@ -2,11 +2,13 @@ PYTHON_VERSION ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CELLS := grtap_1 grinv_2
+KIT_CELLS := sg13g2_inv_1 sg13g2_buf_1
+WORKERS ?= $(shell nproc)
 STAGE = @start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all gds views update-views rule-table ringcheck signoff pending test clean
+.PHONY: all gds views extract lib kit datasheets update-views rule-table ringcheck signoff pending test clean
 
-all: signoff
+all: views lib datasheets signoff
 
 $(VENV)/done: requirements.txt
 	$(PYTHON_VERSION) -m venv $(VENV)
@@ -19,8 +21,23 @@ gds: $(VENV)/done
 views: gds
 	$(STAGE) $(PYTHON) -m bltol.build lef $(CELLS) && $(PYTHON) -m bltol.build verilog $(CELLS)
 
-update-views: views
+# the netlists that signoff simulates, for our cells and the kit's comparison cells
+extract: gds
+	$(STAGE) signoff extract signoff/bltol.toml $(CELLS) $(KIT_CELLS)
+
+lib: extract
+	$(STAGE) $(PYTHON) -m bltol.characterise --workers $(WORKERS)
+
+kit: extract
+	$(STAGE) $(PYTHON) -m bltol.characterise --kit --workers $(WORKERS)
+
+datasheets: lib kit
+	$(STAGE) $(PYTHON) -m bltol.datasheet $(CELLS)
+
+update-views: views lib
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	$(PYTHON) -m bltol.build verilog $(CELLS)
 	cp build/verilog/*.v verilog/
 
 rule-table: $(VENV)/done
@@ -32,7 +49,7 @@ ringcheck: gds
 	    -rd report=build/gds/$$cell.ring.lyrdb || exit 1; \
 	done
 
-signoff: views
+signoff: views lib
 	$(STAGE) status=0; signoff run signoff/bltol.toml || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 pending:

@@ -1,0 +1,69 @@
+import argparse
+import os
+import pathlib
+import sys
+import time
+
+from .. import cells as drawn
+from . import core, liberty, measure, spice
+from .setup import CELLS, KIT_CELLS, ROOT, SetupError, cell_setup, corners
+
+
+def areas(names):
+    found = {}
+    for name in names:
+        cell = drawn.build(name)
+        found[name] = round(cell.width * cell.height, 6)
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m bltol.characterise")
+    parser.add_argument("cells", nargs="*", help="default: every cell of the library")
+    parser.add_argument("--corners", nargs="*", help="default: every corner of the limits file")
+    parser.add_argument("--workers", type=int, default=os.cpu_count(), help="ngspice runs at once, one run folder each")
+    parser.add_argument("--out", default="build/lib", help="folder for the Liberty files")
+    parser.add_argument("--results", default="build/char", help="folder for the tables of each cell and corner")
+    parser.add_argument("--kit", action="store_true", help="characterise the kit's comparison cells, for the datasheets")
+    args = parser.parse_args(argv)
+    try:
+        known = corners()
+        chosen = args.corners or list(known)
+        for name in chosen:
+            if name not in known:
+                raise SetupError(f"no corner {name}; the limits file has {', '.join(known)}")
+        names = args.cells or (list(KIT_CELLS) if args.kit else list(CELLS))
+        setups = [cell_setup(name) for name in names]
+    except (SetupError, drawn.UnknownCell) as error:
+        print(f"bltol.characterise: {error}", file=sys.stderr)
+        return 2
+
+    workers = core.Workers(pathlib.Path(args.results) / "work", args.workers)
+    started = time.monotonic()
+    try:
+        for corner_name in chosen:
+            corner = known[corner_name]
+            results = []
+            for setup in setups:
+                begin = time.monotonic()
+                result = core.characterise(setup, corner, workers)
+                core.save(result, args.results)
+                results.append(result)
+                print(f"characterise {setup.name} {corner.name}: {time.monotonic() - begin:.1f} s on {workers.count} workers")
+            if not args.kit and not args.cells:
+                out = pathlib.Path(args.out) / f"bltol_{corner.name}.lib"
+                out.parent.mkdir(parents=True, exist_ok=True)
+                source = "the netlists that signoff extract writes"
+                out.write_text(liberty.write(f"bltol_{corner.name}", corner, results, areas([r["cell"] for r in results]), source))
+                print(out)
+    except (SetupError, spice.SimulationError, core.CharacteriseError, measure.MeasureError) as error:
+        print(f"bltol.characterise: {error}", file=sys.stderr)
+        return 1
+    finally:
+        workers.close()
+    print(f"characterise: {time.monotonic() - started:.1f} s in all")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

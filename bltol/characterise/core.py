@@ -1,0 +1,231 @@
+"""Runs the decks of a cell at a corner and gathers its tables."""
+
+import concurrent.futures
+import itertools
+import json
+import os
+import pathlib
+import queue
+import time
+
+import numpy as np
+
+from . import measure, spice
+from .setup import INPUT_PCT, OUTPUT_PCT, ROOT, SLEW_LOWER_PCT, SLEW_UPPER_PCT, SLEWS_NS, SetupError, evaluate
+
+THRESHOLDS = {"input": INPUT_PCT / 100, "output": OUTPUT_PCT / 100, "slew_lower": SLEW_LOWER_PCT / 100,
+              "slew_upper": SLEW_UPPER_PCT / 100, "slew_derate": 1.0}
+LEAD_NS = 0.1  # inputs hold still this long before the first edge
+SETTLE_SHARE = 0.01  # each edge must settle within 1% of the swing before the next
+TRIES = 3  # each retry doubles the settling window
+CAPACITANCE_SLEW_NS = 0.05
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+class Workers:
+    """N threads, each with its own run folder, each running one ngspice at a time."""
+
+    def __init__(self, folder, count=None):
+        self.count = max(1, int(count or os.cpu_count() or 1))
+        self.folders = queue.Queue()
+        for k in range(self.count):
+            path = pathlib.Path(folder) / f"w{k}"
+            path.mkdir(parents=True, exist_ok=True)
+            self.folders.put(path)
+        self.pool = concurrent.futures.ThreadPoolExecutor(self.count)
+
+    def _call(self, job, *args):
+        folder = self.folders.get()
+        try:
+            return job(folder, *args)
+        finally:
+            self.folders.put(folder)
+
+    def map(self, job, items):
+        futures = [self.pool.submit(self._call, job, *item) for item in items]
+        return [future.result() for future in futures]
+
+    def close(self):
+        self.pool.shutdown()
+
+
+def arcs(setup):
+    """(input, output, sense, side levels) for every input that moves an output, at each side state that lets it."""
+    found = []
+    for output, function in setup.functions.items():
+        for pin in setup.inputs:
+            others = [other for other in setup.inputs if other != pin]
+            for side in itertools.product((0, 1), repeat=len(others)):
+                levels = dict(zip(others, side))
+                low, high = evaluate(function, levels | {pin: 0}), evaluate(function, levels | {pin: 1})
+                if low != high:
+                    found.append((pin, output, "positive_unate" if high else "negative_unate", levels))
+    if not found:
+        raise SetupError(f"{setup.name}: no input moves an output")
+    return found
+
+
+def when_text(levels):
+    return "&".join(f"{name}" if level else f"!{name}" for name, level in sorted(levels.items()))
+
+
+class Point:
+    """One grid point of one arc: the input rises, then falls, with the output loaded."""
+
+    def __init__(self, setup, corner, ports, arc, slew_ns, load_pf, window_ns):
+        self.setup, self.corner, self.ports, self.arc = setup, corner, ports, arc
+        self.slew_ns, self.load_pf, self.window_ns = slew_ns, load_pf, window_ns
+
+    @property
+    def stem(self):
+        pin, output, _, levels = self.arc
+        side = "".join(f"{k}{v}" for k, v in sorted(levels.items()))
+        return f"{self.setup.name}_{self.corner.name}_{pin}_{output}{side}_s{self.slew_ns:g}_c{self.load_pf:g}".replace(".", "p")
+
+    def times(self):
+        ramp = spice.ramp_ns(self.slew_ns)
+        rise = LEAD_NS
+        fall = rise + ramp + self.window_ns
+        end = fall + ramp + self.window_ns
+        return rise, fall, end, ramp
+
+    def text(self):
+        pin, output, _, levels = self.arc
+        vdd = self.corner.vdd
+        rise, fall, end, ramp = self.times()
+        sources = {pin: spice.pwl([(0, 0), (rise, 0), (rise + ramp, vdd), (fall, vdd), (fall + ramp, 0)])}
+        sources |= {other: f"{vdd * level:g}" for other, level in levels.items()}
+        loads = {name: (self.load_pf if name == output else self.setup.loads_pf()[0]) for name in self.setup.outputs}
+        step = min(ramp / 40, self.window_ns / 400)
+        probes = [f"v({spice.node(pin)})", f"v({spice.node(output)})", "i(vvdd)", "i(vvss)", f"i(v{spice.node(pin)})"]
+        control = ["set wr_singlescale", f"save {' '.join(probes)}", f"tran {step / 10:.4g}n {end:.6g}n 0 {step:.4g}n",
+                   f"wrdata {self.stem}.txt {' '.join(probes)}"]
+        title = f"bltol characterisation: {self.setup.name} at {self.corner.name}, {pin} to {output}, slew {self.slew_ns:g} ns, load {self.load_pf:g} pF"
+        return spice.deck(title, self.corner, self.setup, self.ports, sources, loads, control)
+
+
+def simulate_point(folder, point):
+    """Runs a point, doubling its settling window until both edges settle; returns the waves and the point used."""
+    for _ in range(TRIES):
+        spice.run(point.text(), folder, point.stem)
+        t, waves = spice.read_table(folder / f"{point.stem}.txt", ["in", "out", "ivdd", "ivss", "iin"])
+        rise, fall, end, _ = point.times()
+        if t[-1] < end * 1e-9 * 0.9999:
+            raise spice.SimulationError(f"{folder / point.stem}.sp: ngspice stopped at {t[-1]:.4g} s of {end:.4g} ns")
+        pin, output, sense, _ = point.arc
+        high_first = sense == "positive_unate"
+        vdd = point.corner.vdd
+        mid = np.searchsorted(t, fall * 1e-9)
+        if (measure.settled(waves["out"][:mid], vdd if high_first else 0, vdd, SETTLE_SHARE)
+                and measure.settled(waves["out"], 0 if high_first else vdd, vdd, SETTLE_SHARE)):
+            return t, waves, point
+        point = Point(point.setup, point.corner, point.ports, point.arc, point.slew_ns, point.load_pf, point.window_ns * 2)
+    raise CharacteriseError(f"{point.stem}: the output did not settle within {point.window_ns:g} ns after {TRIES} tries")
+
+
+def first_window_ns(setup, load_pf):
+    return 0.5 + 60 * load_pf / setup.drive
+
+
+def measure_point(t, waves, point, leakage_w):
+    """Delays, transitions, energies and input charges of the rising and the falling input edge."""
+    pin, output, sense, _ = point.arc
+    vdd, load = point.corner.vdd, point.load_pf * 1e-12
+    rise, fall, end, _ = (x * 1e-9 for x in point.times())
+    end = min(end, float(t[-1]))  # ngspice may stop a rounding short of the asked end
+    found = {}
+    for input_rising, start, stop in ((True, rise, fall), (False, fall, end)):
+        output_rising = input_rising == (sense == "positive_unate")
+        name = "rise" if output_rising else "fall"
+        before = t < start
+        delay, transition = measure.edge(t[~before], waves["in"][~before], waves["out"][~before], 0.0, vdd, input_rising,
+                                         output_rising, THRESHOLDS)
+        q_vdd = -measure.charge(t, waves["ivdd"], start, stop)
+        q_vss = measure.charge(t, waves["ivss"], start, stop)
+        energy = measure.internal_energy(vdd, q_vdd, q_vss, load, leakage_w, stop - start)
+        q_in = -measure.charge(t, waves["iin"], start, stop)
+        found[name] = {"delay": delay, "transition": transition, "energy": energy,
+                       "input_charge": q_in, "input_rising": input_rising}
+    return found
+
+
+def leakage_deck(setup, corner, ports, levels):
+    vdd = corner.vdd
+    sources = {pin: f"{vdd * level:g}" for pin, level in levels.items()}
+    loads = {name: setup.loads_pf()[0] for name in setup.outputs}
+    prints = ["op", "print -i(vvdd)", "print i(vvss)"] + [f"print v({spice.node(out)})" for out in setup.outputs]
+    title = f"bltol leakage: {setup.name} at {corner.name}, {when_text(levels)}"
+    return spice.deck(title, corner, setup, ports, sources, loads, prints)
+
+
+def leakage_state(folder, setup, corner, ports, levels):
+    stem = f"{setup.name}_{corner.name}_leak_" + "".join(f"{k}{v}" for k, v in sorted(levels.items()))
+    log = spice.run(leakage_deck(setup, corner, ports, levels), folder, stem)
+    names = ["-i(vvdd)", "i(vvss)"] + [f"v({spice.node(out)})" for out in setup.outputs]
+    values = spice.read_values(log, names)
+    for out, function in setup.functions.items():
+        expected = evaluate(function, levels) * corner.vdd
+        if abs(values[f"v({spice.node(out)})"] - expected) > 0.1 * corner.vdd:
+            raise CharacteriseError(f"{stem}: {out} sits at {values[f'v({spice.node(out)})']:.3g} V, not at {expected:g} V")
+    return corner.vdd * values["-i(vvdd)"]
+
+
+def check_ports(setup, ports):
+    wanted = set(setup.inputs) | set(setup.outputs) | {"VDD", "VSS"}
+    if set(ports) != wanted:
+        raise SetupError(f"{setup.name}: the netlist's ports {' '.join(ports)} are not {' '.join(sorted(wanted))}")
+
+
+def characterise(setup, corner, workers, slews=SLEWS_NS, loads=None):
+    """The tables, capacitances, leakages and energies of one cell at one corner."""
+    loads = tuple(loads or setup.loads_pf())
+    ports = spice.subckt_ports(setup.netlist_path(), setup.name)
+    check_ports(setup, ports)
+    states = [dict(zip(setup.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(setup.inputs))]
+    leak = workers.map(lambda folder, levels: leakage_state(folder, setup, corner, ports, levels), [(s,) for s in states])
+    leakage = {when_text(state): watts for state, watts in zip(states, leak)}
+    mean_leak = float(np.mean(leak))
+
+    result = {"cell": setup.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "functions": setup.functions,
+              "slews_ns": list(slews), "loads_pf": list(loads), "leakage_w": leakage, "arcs": [], "pins": {}}
+    charges = {pin: {"rise": [], "fall": []} for pin in setup.inputs}
+    for arc in arcs(setup) if setup.functions else []:
+        points = [Point(setup, corner, ports, arc, slew, load, first_window_ns(setup, load)) for slew in slews for load in loads]
+        runs = workers.map(simulate_point, [(point,) for point in points])
+        tables = {key: np.zeros((len(slews), len(loads))) for key in
+                  ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+        for (t, waves, point) in runs:
+            i, j = slews.index(point.slew_ns), loads.index(point.load_pf)
+            found = measure_point(t, waves, point, mean_leak)
+            for edge in ("rise", "fall"):
+                tables[f"cell_{edge}"][i, j] = found[edge]["delay"]
+                tables[f"{edge}_transition"][i, j] = found[edge]["transition"]
+                tables[f"{edge}_power"][i, j] = found[edge]["energy"]
+                if point.slew_ns == CAPACITANCE_SLEW_NS and j == 0:
+                    key = "rise" if found[edge]["input_rising"] else "fall"
+                    charges[arc[0]][key].append(abs(found[edge]["input_charge"]) / corner.vdd)
+        pin, output, sense, levels = arc
+        result["arcs"].append({"related": pin, "pin": output, "sense": sense, "when": when_text(levels) if levels else "",
+                               **{key: value.tolist() for key, value in tables.items()}})
+    for pin, found in charges.items():
+        if not found["rise"] or not found["fall"]:
+            raise CharacteriseError(f"{setup.name}: no point at slew {CAPACITANCE_SLEW_NS} ns gave the capacitance of {pin}")
+        result["pins"][pin] = {"rise_capacitance": max(found["rise"]), "fall_capacitance": max(found["fall"])}
+    return result
+
+
+def save(result, folder):
+    path = pathlib.Path(folder) / result["corner"] / f"{result['cell']}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result, indent=1))
+    return path
+
+
+def load(folder, corner, cell):
+    path = pathlib.Path(folder) / corner / f"{cell}.json"
+    if not path.exists():
+        raise CharacteriseError(f"no characterisation of {cell} at {corner} in {folder}")
+    return json.loads(path.read_text())
