@@ -3,6 +3,8 @@ Design review
 
 Rows 1 to 8 are the findings of *Design review of the plan*, numbered and graded as in that document, with the change made to *bltol architecture* for each.
 Rows 9 to 11 are cases found on a second reading of *bltol architecture*, and their fixes are the rules those parts will be built to.
+Rows 12 to 15 are the findings of the review of the revised three-high chain in *Design review of the plan*, which gives them no grade, so their severity is ours.
+Rows 16 and 17 were found while the characteriser and the tie cell's bench were built.
 The last column names the test or sign-off item that catches a case now, or the row of ``signoff/pending`` that holds it until the part is built.
 
 .. list-table::
@@ -92,3 +94,40 @@ The last column names the test or sign-off item that catches a case now, or the 
      - The datasheet states a maximum wire capacitance and resistance for VBH and VBL, and the fixture carries them.
        The stress and rate benches run with no wire and with that maximum.
      - Pending, ``plan:spec:tap_wiring``.
+   * - 12
+     - A pi wire model on each of the stack's middle nodes (Metal3, 1.54 ohm/um and 0.183 fF/um) takes MN3's D-S to 1.366 V at 100 um (ss, 125 C, 1 GHz) and 1.634 V at 300 um, because the wire's capacitance takes a share of every PAD step.
+     - high
+     - The middle nodes never leave the receiver.
+       The divider and its capacitors sit inside rx3v_stk3_1 or in a divider cell that abuts it, only PAD and at most VBH are routed, and the wire-load rule applies to VBH.
+     - Pending, ``plan:cell:rx3v_stk3_1``, ``plan:cell:pad_divider`` and ``plan:spec:tap_wiring``.
+   * - 13
+     - With VDD at 0 V and every node starting at 0 V, the first PAD edge to 3.3 V puts 1.563 V (tt) and 1.617 V (ss, -40 C) on MN3's G-D, because MN3's gate starts at 0 V.
+       MN2's p-well sits 0.44 to 0.49 V above its ring on that edge.
+     - high
+     - The stress benches run the first edge, steady toggling and the edge after idle with VDD at 0 V as well as on, and MN3's gate gets a pull-up that needs no VDD.
+     - Pending, ``bltol:spec:rx3v_stk3_1_stress``.
+   * - 14
+     - 100 ns of the reference chain at 1.5 GHz with a step of a 400th of the period took 34.3 s on one thread, so benches that settle the bias for 2 us at full resolution would take about 35 minutes on two cores.
+     - medium
+     - The settling stretch runs with a coarse maximum step and only the judged cycles at full resolution, and each bench's step count and run time go in the budget table.
+     - Pending, ``bltol:spec:rx3v_stk3_1_after_idle`` and the other ``after_idle`` rows.
+   * - 15
+     - The study reported cell area from LVS while rx3v_stk3_1's divider (about 1200 um2 of MIM) sat outside the cell.
+     - medium
+     - The study and the datasheet report rx3v_stk3_1's area as cell plus divider, and MIM over a cell is a Metal5 and TopMetal1 obstruction in its LEF.
+     - Pending, ``plan:cell:rx3v_stk3_1`` and ``plan:study``.
+   * - 16
+     - Our characteriser and the kit's Liberty differ by 10.5% (rise) and 14.0% (fall) in sg13g2_inv_1's output transition at tt, 50 ps and 10 fF, against a stated tolerance of 10%.
+       At the kit's own index points around that point the difference runs from -13.5% to +0.1%, so interpolation does not explain it.
+     - low
+     - None yet.
+       The kit's Liberty states neither the netlist nor the input waveform it was made with, and every other delay and transition of sg13g2_inv_1 and sg13g2_buf_1 at both corners lies within 10%.
+       Our own Liberty is held to ngspice by ``signoff``'s arcs check, which it passes.
+     - ``doc/datasheets/grinv_2.md`` (made by ``make kit`` and ``make datasheets``) and pending row ``plan:check:kit_agreement``.
+   * - 17
+     - The kit models no junction between the NWell and the substrate, and Magic extracts none, so grtap_1's leakage row reads 0 pA from the extracted netlist.
+       A tie cell whose well junction leaked would pass it.
+     - low
+     - None.
+       The row still catches a device or a resistive path between the rails, and its ``about`` text and the README say what it covers.
+     - ``tests/test_tapbench.py`` (a resistor between the rails just past 1 pA fails).

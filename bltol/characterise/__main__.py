@@ -6,7 +6,7 @@ import time
 
 from .. import cells as drawn
 from . import core, liberty, measure, spice
-from .setup import CELLS, KIT_CELLS, ROOT, SetupError, cell_setup, corners
+from .setup import CELLS, KIT_CELLS, KIT_INDEX_POINTS, SetupError, cell_setup, corners
 
 
 def areas(names):
@@ -50,6 +50,10 @@ def main(argv=None):
                 core.save(result, args.results)
                 results.append(result)
                 print(f"characterise {setup.name} {corner.name}: {time.monotonic() - begin:.1f} s on {workers.count} workers")
+                if setup.kit:
+                    # the kit's own index points, where its Liberty needs no interpolation
+                    beside = core.characterise(setup, corner, workers, KIT_INDEX_POINTS["slews_ns"], KIT_INDEX_POINTS["loads_pf"])
+                    core.save(beside, args.results, ".kit_index")
             if not args.kit and not args.cells:
                 out = pathlib.Path(args.out) / f"bltol_{corner.name}.lib"
                 out.parent.mkdir(parents=True, exist_ok=True)

@@ -109,7 +109,9 @@ class Point:
 
 def simulate_point(folder, point):
     """Runs a point, doubling its settling window until both edges settle; returns the waves and the point used."""
-    for _ in range(TRIES):
+    for attempt in range(TRIES):
+        if attempt:
+            point = Point(point.setup, point.corner, point.ports, point.arc, point.slew_ns, point.load_pf, point.window_ns * 2)
         spice.run(point.text(), folder, point.stem)
         t, waves = spice.read_table(folder / f"{point.stem}.txt", ["in", "out", "ivdd", "ivss", "iin"])
         rise, fall, end, _ = point.times()
@@ -122,7 +124,6 @@ def simulate_point(folder, point):
         if (measure.settled(waves["out"][:mid], vdd if high_first else 0, vdd, SETTLE_SHARE)
                 and measure.settled(waves["out"], 0 if high_first else vdd, vdd, SETTLE_SHARE)):
             return t, waves, point
-        point = Point(point.setup, point.corner, point.ports, point.arc, point.slew_ns, point.load_pf, point.window_ns * 2)
     raise CharacteriseError(f"{point.stem}: the output did not settle within {point.window_ns:g} ns after {TRIES} tries")
 
 
@@ -192,6 +193,7 @@ def characterise(setup, corner, workers, slews=SLEWS_NS, loads=None):
     result = {"cell": setup.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "functions": setup.functions,
               "slews_ns": list(slews), "loads_pf": list(loads), "leakage_w": leakage, "arcs": [], "pins": {}}
     charges = {pin: {"rise": [], "fall": []} for pin in setup.inputs}
+    capacitance_slew = min(slews, key=lambda slew: abs(slew - CAPACITANCE_SLEW_NS))
     for arc in arcs(setup) if setup.functions else []:
         points = [Point(setup, corner, ports, arc, slew, load, first_window_ns(setup, load)) for slew in slews for load in loads]
         runs = workers.map(simulate_point, [(point,) for point in points])
@@ -204,7 +206,7 @@ def characterise(setup, corner, workers, slews=SLEWS_NS, loads=None):
                 tables[f"cell_{edge}"][i, j] = found[edge]["delay"]
                 tables[f"{edge}_transition"][i, j] = found[edge]["transition"]
                 tables[f"{edge}_power"][i, j] = found[edge]["energy"]
-                if point.slew_ns == CAPACITANCE_SLEW_NS and j == 0:
+                if point.slew_ns == capacitance_slew and j == 0:
                     key = "rise" if found[edge]["input_rising"] else "fall"
                     charges[arc[0]][key].append(abs(found[edge]["input_charge"]) / corner.vdd)
         pin, output, sense, levels = arc
@@ -212,20 +214,20 @@ def characterise(setup, corner, workers, slews=SLEWS_NS, loads=None):
                                **{key: value.tolist() for key, value in tables.items()}})
     for pin, found in charges.items():
         if not found["rise"] or not found["fall"]:
-            raise CharacteriseError(f"{setup.name}: no point at slew {CAPACITANCE_SLEW_NS} ns gave the capacitance of {pin}")
+            raise CharacteriseError(f"{setup.name}: no point at slew {capacitance_slew:g} ns gave the capacitance of {pin}")
         result["pins"][pin] = {"rise_capacitance": max(found["rise"]), "fall_capacitance": max(found["fall"])}
     return result
 
 
-def save(result, folder):
-    path = pathlib.Path(folder) / result["corner"] / f"{result['cell']}.json"
+def save(result, folder, suffix=""):
+    path = pathlib.Path(folder) / result["corner"] / f"{result['cell']}{suffix}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(result, indent=1))
     return path
 
 
-def load(folder, corner, cell):
-    path = pathlib.Path(folder) / corner / f"{cell}.json"
+def load(folder, corner, cell, suffix=""):
+    path = pathlib.Path(folder) / corner / f"{cell}{suffix}.json"
     if not path.exists():
         raise CharacteriseError(f"no characterisation of {cell} at {corner} in {folder}")
     return json.loads(path.read_text())

@@ -12,6 +12,7 @@ LIMITS = ROOT / "signoff" / "bltol.limits.toml"
 SLEWS_NS = (0.01, 0.05, 0.15, 0.4, 1.0, 2.5)
 LOADS_PF = (0.001, 0.005, 0.01, 0.03, 0.1, 0.3)
 DATASHEET_POINT = {"slew_ns": 0.05, "load_pf": 0.01}
+KIT_INDEX_POINTS = {"slews_ns": (0.0186, 0.0966), "loads_pf": (0.001, 0.0234)}  # the kit's x1 index about the point
 
 # THRESHOLDS
 INPUT_PCT = 50
@@ -90,17 +91,65 @@ def identifiers(expression):
 
 
 def evaluate(expression, levels):
-    """A Liberty function (! & | ^ and parentheses) at the given 0/1 levels."""
-    text = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-    for name in sorted(identifiers(expression), key=len, reverse=True):
-        if name not in levels:
-            raise SetupError(f"function {expression!r} names {name}, which has no level")
-    names = {name: bool(level) for name, level in levels.items()}
-    text = text.replace("^", " != ")
-    try:
-        return int(bool(eval(text, {"__builtins__": {}}, names)))
-    except SyntaxError as error:
-        raise SetupError(f"cannot read the function {expression!r}") from error
+    """A Liberty function at the given 0/1 levels: ! first, then ^, then & (or *), then | (or +)."""
+    symbols = []
+    for word in identifiers(expression):
+        if word not in levels and word not in ("0", "1"):
+            raise SetupError(f"function {expression!r} names {word}, which has no level")
+    text = expression.replace(" ", "")
+    at = 0
+
+    def peek():
+        return text[at] if at < len(text) else ""
+
+    def take(char):
+        nonlocal at
+        if peek() != char:
+            raise SetupError(f"cannot read the function {expression!r}: {char!r} expected at {at}")
+        at += 1
+
+    def atom():
+        nonlocal at
+        if peek() == "!":
+            take("!")
+            return 1 - atom()
+        if peek() == "(":
+            take("(")
+            value = either()
+            take(")")
+            return value
+        word = identifiers(text[at:])[:1]
+        if not word or not text[at:].startswith(word[0]):
+            raise SetupError(f"cannot read the function {expression!r} at {at}")
+        at += len(word[0])
+        symbols.append(word[0])
+        return int(word[0]) if word[0] in ("0", "1") else int(bool(levels[word[0]]))
+
+    def exclusive():
+        value = atom()
+        while peek() == "^":
+            take("^")
+            value ^= atom()
+        return value
+
+    def both():
+        value = exclusive()
+        while peek() in ("&", "*"):
+            take(peek())
+            value &= exclusive()
+        return value
+
+    def either():
+        value = both()
+        while peek() in ("|", "+"):
+            take(peek())
+            value |= both()
+        return value
+
+    value = either()
+    if at != len(text) or not symbols:
+        raise SetupError(f"cannot read the function {expression!r}")
+    return value
 
 
 def corners(path=LIMITS):

@@ -138,4 +138,6 @@ def read_values(log, names):
             found[name] = float(match[1])
         except ValueError as error:
             raise SimulationError(f"ngspice printed {name} = {match[1]}, which is no number") from error
+        if not np.isfinite(found[name]):
+            raise SimulationError(f"ngspice printed {name} = {match[1]}, which is not finite")
     return found

@@ -10,19 +10,54 @@ Diffusion inside a cell is wide-spaced: the kit's Act_b plus a margin of 0.10 um
 
 | cell | function | size (sites) | state |
 |---|---|---|---|
-| grtap_1 | substrate and well tie rings, no logic | 4 | drawn, signed off for DRC, abutment, LVS, LEF |
-| grinv_2 | Y = !A, four fingers each side (NMOS 1.6 um, PMOS 2.24 um) | 10 | drawn, signed off for DRC, abutment, LVS, LEF, logic |
+| grtap_1 | substrate and well tie rings, no logic | 4 | drawn, signed off for DRC, abutment, LVS, LEF, Liberty (area and leakage) |
+| grinv_2 | Y = !A, four fingers each side (NMOS 1.6 um, PMOS 2.24 um) | 10 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss |
 
 The receivers (rx3v_hv_1, rx3v_stk2_1, rx3v_stk3_1) and the second group of cells are listed in `signoff/pending` until they are built.
+Each cell has a datasheet in `doc/datasheets/`.
 
 ## Use
 
 Two commands do all the set-up on a fresh machine and run everything:
 
-    make          # every cell and view, then sign-off
-    make test     # what CI runs: unit tests, the rule table, the ring rule, then sign-off
+    make          # every cell and view, Liberty, datasheets, then sign-off
+    make test     # what CI runs: unit tests, the rule table, the ring rule, Liberty, then sign-off
 
-`make` creates a virtual environment in `.venv` from `requirements.txt` (gdstk, numpy and pytest from PyPI) on its first run. Other targets are `gds`, `views` (LEF and Verilog into `build/`), `update-views` (copies them to `lef/` and `verilog/`, which are committed), `rule-table`, `ringcheck`, `signoff` and `pending`. Each target prints how long it took (`stage NAME: N s`), and `.ci/run` prints the time of each of its stages and the total.
+`make` creates a virtual environment in `.venv` from `requirements.txt` (gdstk, numpy and pytest from PyPI) on its first run. Other targets are:
+
+| target | what it makes |
+|---|---|
+| `gds` | the layouts, in `build/gds/` |
+| `views` | LEF and Verilog into `build/`; the Verilog `specify` delays are read from the committed `lib/bltol_tt.lib` |
+| `extract` | the netlists that `signoff extract` writes for our cells and for sg13g2_inv_1 and sg13g2_buf_1, in `build/extracted/` |
+| `lib` | Liberty at every corner of the limits file, into `build/lib/` |
+| `kit` | the same characterisation of sg13g2_inv_1 and sg13g2_buf_1, for the datasheets |
+| `datasheets` | `doc/datasheets/CELL.md` and its delay plot |
+| `update-views` | copies LEF and Liberty to `lef/` and `lib/`, then writes Verilog from the new Liberty into `verilog/` |
+| `rule-table`, `ringcheck`, `signoff`, `pending` | the own checks, the sign-off and the list of open items |
+
+Each target prints how long it took (`stage NAME: N s`), and `.ci/run` prints the time of each of its stages and the total.
+`WORKERS` sets how many ngspice runs go at once (default `nproc`).
+
+## Characterisation
+
+`bltol/characterise/` writes Liberty from our own ngspice runs on the netlists that `signoff extract` writes, which are also the ones that `signoff` simulates again.
+Each grid point is one deck, run by one ngspice thread in the run folder of one worker (`build/char/work/wN`), and the tables of each cell and corner are kept in `build/char/CORNER/CELL.json`.
+
+| item | definition |
+|---|---|
+| corners | those of `signoff/bltol.limits.toml`: tt at 1.2 V and 25 C, ss at 1.08 V and 125 C |
+| grid | input slew 0.01, 0.05, 0.15, 0.4, 1.0 and 2.5 ns by output load 0.001, 0.005, 0.01, 0.03, 0.1 and 0.3 pF times the cell's drive (0.002 to 0.6 pF for grinv_2), all in `bltol/characterise/setup.py` |
+| input edge | a straight ramp whose 20-80% time is the slew, as in the kit's Liberty |
+| delay | 50% of the input to 50% of the output |
+| transition | 20% to 80% of the output swing |
+| pin capacitance | charge delivered by the input source over one edge, over the swing, at 0.05 ns and the lightest load, for each edge |
+| leakage | power from VDD at the DC operating point of each input state |
+| internal energy | the mean of the charge from VDD and the charge into VSS over one edge, times VDD, less the load's C V^2/2 and the leakage over the same time |
+
+Each edge must settle within 1% of the swing before the next one starts. A point that does not is run again with twice the settling time, at most three times, and then fails.
+Liberty keeps the kit's units and thresholds (ns, pF, pW, 50% delay, 20-80% slew), and its `area` is the drawn cell's.
+The Verilog `specify` delays are the typical Liberty's at slew 0.05 ns and load 0.01 pF, the point that the datasheets state.
 
 ## Run times
 
@@ -42,7 +77,7 @@ The plan's budget for the whole CI run is 60 minutes on two cores.
 - `signoff`, the machine's sign-off command. `make signoff` runs `signoff run signoff/bltol.toml` whole. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 - KLayout (with its Python module) for the ring rule, and Magic, Netgen and ngspice, which `signoff` runs.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
-- Python 3.11 with gdstk, numpy and pytest.
+- Python 3.11 with gdstk, numpy and pytest. The datasheet plot is written as a PNG by a small writer on numpy and zlib (`bltol/png.py`), because no plotting package is among the project's.
 
 ## Checks of our own
 
@@ -51,6 +86,11 @@ The plan's budget for the whole CI run is 60 minutes on two cores.
 | rule table | `make rule-table`, `tests/test_rules.py` | every entry of `bltol/rules.py` is at least the kit deck's value, with the deck's own merge of its two rule files |
 | ring rule | `make ringcheck`, `tests/test_guard_ring.py` | `rules/guard_ring.drc`: each device lies inside a closed tie ring of its own kind |
 | cell tests | `tests/test_cells.py` | row template, grid, pins on the routing grid, ring metal clear of the rails, committed views up to date |
+| characteriser | `tests/test_characterise.py` | delay, transition, charge and energy on hand-built waveforms, bad decks and netlists, and one point of each figure kind of `lib/bltol_tt.lib` against a second, separately written simulation or a hand calculation |
+| tie bench | `signoff run` (spec rows `grtap_1_*`), `tests/test_tapbench.py` | `bltol/tapbench.py`: leakage between the rails of the extracted grtap_1, the contacts that tie each well to its rail, and the largest distance from the well to a tie against LU.a and LU.b |
+| datasheets | `tests/test_datasheet.py` | the pages' figures equal the committed Liberty's, the kit's tables interpolate as a bilinear calculation written out in the test, and the PNG writer makes valid files |
+
+grtap_1 has no logic, so its bench stands in for logic and arcs in `signoff`. The kit models no junction between the NWell and the substrate, so its leakage row judges only what extraction finds between the rails (0 pA at tt and ss). Its tie rows are read from the drawn GDS.
 
 Planted faults are patches in `tests/faults/`, each a `[[fault]]` in `signoff/bltol.toml` that `signoff` applies to a copy of the project.
 
@@ -61,3 +101,4 @@ Planted faults are patches in `tests/faults/`, each a `[[fault]]` in `signoff/bl
 ## Documents
 
 - `doc/design_review.rst`: the design review as a table of failing cases, fixes and the test or pending row that covers each.
+- `doc/datasheets/CELL.md`: one page a cell, written by `make datasheets` from the committed Liberty, the characterisation of sg13g2_inv_1 and sg13g2_buf_1 by the same code, and the kit's own Liberty.
