@@ -6,9 +6,9 @@ KIT_CELLS := sg13g2_inv_1 sg13g2_buf_1
 WORKERS ?= $(shell nproc)
 STAGE = @start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all gds views extract lib kit datasheets update-views rule-table ringcheck signoff pending test clean
+.PHONY: all gds views extract lib kit datasheets block update-views rule-table ringcheck signoff pending test clean
 
-all: views lib datasheets signoff
+all: views lib datasheets block signoff
 
 $(VENV)/done: requirements.txt
 	$(PYTHON_VERSION) -m venv $(VENV)
@@ -34,6 +34,14 @@ kit: extract
 datasheets: lib kit
 	$(STAGE) $(PYTHON) -m bltol.datasheet $(CELLS)
 
+# the routed block, always from a clean folder because the flow does not track our views
+BLOCK_RESULTS := build/block/results/ihp-sg13g2/bltol_block/base
+block: views lib
+	$(STAGE) $(PYTHON) -m bltol.block views && rm -rf build/block && mkdir -p build/block && \
+	( cd build/block && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	    NUM_CORES=$(WORKERS) > flow.log 2>&1 ) || { tail -40 build/block/flow.log; echo "block: the flow failed; see build/block/flow.log"; exit 1; }; \
+	$(PYTHON) -m bltol.block stripes $(BLOCK_RESULTS)/6_final.def
+
 update-views: views lib
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
@@ -49,7 +57,7 @@ ringcheck: gds
 	    -rd report=build/gds/$$cell.ring.lyrdb || exit 1; \
 	done
 
-signoff: views lib
+signoff: views lib block
 	$(STAGE) status=0; signoff run signoff/bltol.toml || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 pending:

@@ -50,7 +50,7 @@ The last column names the test or sign-off item that catches a case now, or the 
      - high
      - rx3v_stk3_1 is double height (7.56 um, VSS, VDD, VSS from bottom to top).
        Its ring and nBuLay sit on a net never below either isolated p-well, chosen in the schematic study, and the nBuLay rules join the rule table.
-     - Pending, ``plan:cell:rx3v_stk3_1`` for the cell and ``bltol:routed`` for legal placement of the double-height cell.
+     - Pending, ``plan:cell:rx3v_stk3_1`` for the cell and for legal placement of the double-height cell in the routed block.
    * - 6
      - Magic takes an isolated p-well from the nBuLay area alone, and ``signoff`` treats ntap1 and ptap1 as wires.
        An isolation ring with one side removed extracts to the same netlist and passes LVS, and a fault that expects an LVS failure is never caught.
@@ -73,7 +73,8 @@ The last column names the test or sign-off item that catches a case now, or the 
      - medium
      - The block uses its own tracks file, 0.48 um in x and 0.42 um in y on Metal1 to Metal5.
        Tap centres are on the 0.42 um grid at least 0.56 um from rail centres, and the block places an rx3v_stk3_1 under a TopMetal1 stripe (*bltol architecture*, Routed block).
-     - Pending, ``bltol:routed``.
+     - Now, ``flow/make_tracks.tcl`` in the routed block, which ``signoff``'s ``routed`` check passes.
+       Pending, ``plan:cell:rx3v_stk3_1``, whose Metal3 taps and placement under a stripe come with the cell.
    * - 9
      - After 100 us of PAD low and then pulses at 1500 MHz, the taps, floors and keepers of rx3v_stk3_1 start from their idle levels and Y can miss the first two pulses.
        No row sees it, because the rate figure judges only cycles after the second and the stress row checks voltages rather than Y.

@@ -1,0 +1,21 @@
+// A small block of bltol and sg13g2_stdcell cells; grtap_1 joins it as the tap cell (flow/tapcell.tcl).
+module bltol_block (
+  input  [7:0] a,
+  input  [7:0] b,
+  output [7:0] y,
+  output [7:0] z
+);
+  wire [7:0] n1, n2, n3, n4;
+
+  genvar i;
+  generate
+    for (i = 0; i < 8; i = i + 1) begin : lane
+      grinv_2      u_inv_a (.A(a[i]), .Y(n1[i]));
+      sg13g2_inv_1 u_kit_a (.A(n1[i]), .Y(n2[i]));
+      grinv_2      u_inv_b (.A(n2[i]), .Y(n3[i]));
+      sg13g2_nand2_1 u_nand (.A(n3[i]), .B(b[i]), .Y(n4[i]));
+      grinv_2      u_inv_y (.A(n4[i]), .Y(y[i]));
+      sg13g2_buf_1 u_buf_z (.A(n1[i]), .X(z[i]));
+    end
+  endgenerate
+endmodule

@@ -20,8 +20,8 @@ Each cell has a datasheet in `doc/datasheets/`.
 
 Two commands do all the set-up on a fresh machine and run everything:
 
-    make          # every cell and view, Liberty, datasheets, then sign-off
-    make test     # what CI runs: unit tests, the rule table, the ring rule, Liberty, then sign-off
+    make          # every cell and view, Liberty, datasheets, the routed block, then sign-off
+    make test     # what CI runs: unit tests, the rule table, the ring rule, Liberty, the routed block, then sign-off
 
 `make` creates a virtual environment in `.venv` from `requirements.txt` (gdstk, numpy and pytest from PyPI) on its first run. Other targets are:
 
@@ -33,6 +33,7 @@ Two commands do all the set-up on a fresh machine and run everything:
 | `lib` | Liberty at every corner of the limits file, into `build/lib/` |
 | `kit` | the same characterisation of sg13g2_inv_1 and sg13g2_buf_1, for the datasheets |
 | `datasheets` | `doc/datasheets/CELL.md` and its delay plot |
+| `block` | the routed block, in `build/block/` |
 | `update-views` | copies LEF and Liberty to `lef/` and `lib/`, then writes Verilog from the new Liberty into `verilog/` |
 | `rule-table`, `ringcheck`, `signoff`, `pending` | the own checks, the sign-off and the list of open items |
 
@@ -58,6 +59,20 @@ Each grid point is one deck, run by one ngspice thread in the run folder of one 
 Each edge must settle within 1% of the swing before the next one starts. A point that does not is run again with twice the settling time, at most three times, and then fails.
 Liberty keeps the kit's units and thresholds (ns, pF, pW, 50% delay, 20-80% slew), and its `area` is the drawn cell's.
 The Verilog `specify` delays are the typical Liberty's at slew 0.05 ns and load 0.01 pF, the point that the datasheets state.
+
+## Routed block
+
+`flow/` holds an OpenROAD-flow-scripts configuration on the kit's ihp-sg13g2 platform, with our LEF, GDS and Liberty added. The block (`flow/bltol_block.v`) has eight lanes of grinv_2, sg13g2_inv_1, sg13g2_nand2_1, grinv_2, sg13g2_buf_1 and grinv_2, between 16 inputs and 16 outputs, with a virtual clock of 5 ns on its ports. grtap_1 joins it as the block's tap cell, placed by `flow/tapcell.tcl` in a checkerboard every 40 um.
+
+| setting | value | why |
+|---|---|---|
+| die, core | 180 by 180 um, 130 by 130 um from (25, 25) | the power ring needs a core of 100 um or more, and the core then holds four TopMetal1 stripes (75.6 um pitch for each supply) |
+| tracks | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (`flow/make_tracks.tcl`) | the platform's Metal3 pitch of 0.48 um misses the cells' 0.42 um pin grid |
+| global routing | layer adjustment 0.3 (`flow/fastroute.tcl`) | |
+| fill | sg13g2_fill_1 and sg13g2_fill_2 only | the kit's decap cells break M1.b beside the rails |
+| seed, cores | `OR_SEED = 1`, `NUM_CORES` from `WORKERS` | |
+
+`make block` first runs `python -m bltol.block views`, which stops with a message naming the file when a bltol cell of the block lacks its LEF, GDS or Liberty, or when a row cell of the library is missing from the block. It then runs the flow from a clean `build/block/` (the flow does not track our views as dependencies), and last `python -m bltol.block stripes`, which fails unless some bltol cell lies under a TopMetal1 stripe. `signoff`'s `routed` check judges the final GDS with the kit's DRC and LVS. The flow's own `make lvs` is not used, because it fails as installed.
 
 ## Run times
 
