@@ -76,19 +76,18 @@ The Verilog `specify` delays are the typical Liberty's at slew 0.05 ns and load 
 
 ## Run times
 
-`.ci/run` prints the time of each stage, and the characteriser prints the time of each cell at each corner. One run on a clean clone of the commit that added the characteriser, the tie bench and the datasheets, with an empty HOME and pinned to two cores with `taskset -c 0,1` on this workplace's machine, took 3 min 54 s in all:
+`.ci/run` prints the time of each stage, and the characteriser prints the time of each cell at each corner. One run on a clean clone of the commit that added the routed block, with an empty HOME and pinned to two cores with `taskset -c 0,1` on this workplace's machine, took 4 min 42 s in all:
 
 | stage | seconds |
 |---|---|
-| virtual environment | 16 |
-| unit tests (pytest) | 94 |
-| rule table, GDS, ring rule, views, extraction | 13 |
-| Liberty: grtap_1 at tt and ss | 1 |
-| Liberty: grinv_2 at tt (36 decks) | 39 |
-| Liberty: grinv_2 at ss (36 decks) | 30 |
-| `signoff run` (DRC, abutment, LVS, extraction, logic, Liberty, arcs, spec rows, four planted faults) | 40 |
+| virtual environment | 15 |
+| unit tests (pytest) | 64 |
+| rule table, GDS, ring rule, views, extraction | 9 |
+| Liberty: grtap_1 and grinv_2 at tt and ss (72 decks and 3 operating points) | 51 |
+| routed block (OpenROAD-flow-scripts, synthesis to GDS) | 63 |
+| `signoff run` (DRC, abutment, LVS, extraction, logic, Liberty, arcs, routed block, spec rows, five planted faults) | 80 |
 
-The plan's budget for the whole CI run is 60 minutes on two cores, of which 12 minutes are for characterisation. CI does not characterise the kit cells or write the datasheets; `make kit` took 50 s on six workers.
+The plan's budget for the whole CI run is 60 minutes on two cores, of which 12 minutes are for characterisation and 5 for the routed block. CI does not characterise the kit cells or write the datasheets; `make kit` took 50 s on six workers.
 
 ## Tools the project needs
 
