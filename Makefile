@@ -6,9 +6,9 @@ KIT_CELLS := sg13g2_inv_1 sg13g2_buf_1
 WORKERS ?= $(shell nproc)
 STAGE = @start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all gds views extract lib kit datasheets block update-views rule-table ringcheck signoff pending test clean
+.PHONY: all gds views extract lib kit datasheets block receivers update-views rule-table ringcheck signoff pending test clean
 
-all: views lib datasheets block signoff
+all: views lib datasheets block signoff receivers
 
 $(VENV)/done: requirements.txt
 	$(PYTHON_VERSION) -m venv $(VENV)
@@ -41,6 +41,10 @@ block: views lib
 	( cd build/block && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
 	    NUM_CORES=$(WORKERS) > flow.log 2>&1 ) || { tail -40 build/block/flow.log; echo "block: the flow failed; see build/block/flow.log"; exit 1; }; \
 	$(PYTHON) -m bltol.block stripes $(BLOCK_RESULTS)/6_final.def
+
+# doc/receivers.md, from the last sign-off run's receiver benches and its own DC sweeps
+receivers: $(VENV)/done
+	$(STAGE) $(PYTHON) -m bltol.receivers.report
 
 update-views: views lib
 	cp build/lef/*.lef lef/

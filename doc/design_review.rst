@@ -4,7 +4,7 @@ Design review
 Rows 1 to 8 are the findings of *Design review of the plan*, numbered and graded as in that document, with the change made to *bltol architecture* for each.
 Rows 9 to 11 are cases found on a second reading of *bltol architecture*, and their fixes are the rules those parts will be built to.
 Rows 12 to 15 are the findings of the review of the revised three-high chain in *Design review of the plan*, which gives them no grade, so their severity is ours.
-Rows 16 and 17 were found while the characteriser and the tie cell's bench were built.
+Rows 16 and 17 were found while the characteriser and the tie cell's bench were built, and rows 18 to 20 while the receiver benches were run on the first two schematics.
 The last column names the test or sign-off item that catches a case now, or the row of ``signoff/pending`` that holds it until the part is built.
 
 .. list-table::
@@ -81,13 +81,15 @@ The last column names the test or sign-off item that catches a case now, or the 
        A 12-cycle run at 1500 MHz lasts 8 ns, which also hides bias drift over microseconds of toggling.
      - high
      - At the target rate Y must reach both rails in each cycle, from the first cycle after a DC start and after 1, 10 and 100 us of idle, and again once the toggling bias has settled.
-     - Pending, ``plan:spec:rx3v_stk3_1_after_idle``.
+     - The idle bench ``idle_CELL`` (``bltol/receivers/benches.py``) counts missed cycles at the target rate over 8 cycles from a DC start, after 1, 10 and 100 us of PAD held low and held high, and after 2 us of toggling, for the locked rows ``RECEIVER_after_idle``.
+       On the schematics rx3v_hv_1 misses 11 cycles at tt and rx3v_stk2_1 none (``signoff run``, spec rows); rx3v_stk3_1's row is pending, ``bltol:spec:rx3v_stk3_1_after_idle``.
    * - 10
      - No stress bench runs cold.
        With PAD at 3.3 V, MN3's gate is near 2.45 V and its source must stay at or above 1.98 V, and Vtn rises about 0.1 V at -40 C, so D-S can pass 1.32 V cold while tt at 25 C and ss at 125 C both pass.
      - high
      - Each stress bench also runs at -40 C for tt and ss, and ``worst_pair_v`` is the worst over temperature.
-     - Pending, ``plan:spec:stress_cold``.
+     - The locked stress rows carry ``at = {temp = [-40, 25, 125]}``, so the stress bench ``stress_CELL`` runs at three temperatures at tt and ss and ``signoff`` takes the worst.
+       On the schematics rx3v_hv_1's worst is 1.307 V at tt and 125 C (``signoff run``, spec rows).
    * - 11
      - The bias fixture joins the divider straight to the cell, while VBH and VBL reach it through routed wires.
        Wire capacitance to ground of a quarter of the tap's total capacitance pulls the fast-edge tap from 2.48 V to 1.98 V, and more puts MN3's G-D above 1.32 V on each rising edge, yet every row still passes.
@@ -106,12 +108,14 @@ The last column names the test or sign-off item that catches a case now, or the 
        MN2's p-well sits 0.44 to 0.49 V above its ring on that edge.
      - high
      - The stress benches run the first edge, steady toggling and the edge after idle with VDD at 0 V as well as on, and MN3's gate gets a pull-up that needs no VDD.
-     - Pending, ``bltol:spec:rx3v_stk3_1_stress``.
+     - The stress bench ``stress_CELL`` runs every first edge, edge after idle and stretch of toggling with VDD at 0 V as well as on, for every receiver.
+       rx3v_stk3_1's own case is pending, ``bltol:spec:rx3v_stk3_1_stress``.
    * - 14
      - 100 ns of the reference chain at 1.5 GHz with a step of a 400th of the period took 34.3 s on one thread, so benches that settle the bias for 2 us at full resolution would take about 35 minutes on two cores.
      - medium
      - The settling stretch runs with a coarse maximum step and only the judged cycles at full resolution, and each bench's step count and run time go in the budget table.
-     - Pending, ``bltol:spec:rx3v_stk3_1_after_idle`` and the other ``after_idle`` rows.
+     - The idle bench holds ngspice's step at a tenth of the period (or a fiftieth of a hold) in the settling stretches and at a hundredth in the judged cycles, by breakpoints of an unconnected source.
+       Its step counts and run times on two cores are the budget table of ``doc/receivers.md``.
    * - 15
      - The study reported cell area from LVS while rx3v_stk3_1's divider (about 1200 um2 of MIM) sat outside the cell.
      - medium
@@ -132,3 +136,20 @@ The last column names the test or sign-off item that catches a case now, or the 
      - None.
        The row still catches a device or a resistive path between the rails, and its ``about`` text and the README say what it covers.
      - ``tests/test_tapbench.py`` (a resistor between the rails just past 1 pA fails).
+   * - 18
+     - The plan's rx3v_hv_1, a plain sg13_hv inverter driving an sg13_lv inverter, does not keep that inverter inside the window.
+       Each pad edge couples through the input devices' gate-drain capacitance into XB; without cascodes the stress bench gives 1.544 V on the LV PMOS's gate-source pair (tt, 25 C, toggling at 1200 MHz).
+     - high
+     - The HV stage is cascoded (MPC with its gate at VSS, MNC with its gate at VDD) and XB carries a 10 fF MIM capacitor.
+       The worst pair is then 1.307 V (tt, 125 C), but the stage is slower: the rate misses 800 MHz at ss and at tt 125 C.
+     - ``stress_rx3v_hv_1`` in ``signoff run``, and the planted fault ``rx3v_hv_1_no_cascode``, which removes the cascodes and must fail that row; the rate miss is pending, ``bltol:spec:rx3v_hv_1_rate/schematic``.
+   * - 19
+     - rx3v_stk2_1 reaches 367 MHz at ss and -40 C against 1200 MHz, because X rises only to VDD less two NMOS thresholds when cold and the first inverter must trip below that.
+     - medium
+     - None in this topology; the first inverter is already skewed low (0.6 um PMOS, 4 um NMOS).
+     - ``rate_rx3v_stk2_1`` in ``signoff run``; pending, ``bltol:spec:rx3v_stk2_1_rate/schematic``.
+   * - 20
+     - At 1200 MHz (tt) rx3v_hv_1 loses the first two cycles after a DC start and after each hold low, while its toggle rate of 1228 MHz passes, because the rate judges only cycles after the second.
+     - medium
+     - None yet; this is the case that the locked ``after_idle`` rows were written for.
+     - ``idle_rx3v_hv_1`` in ``signoff run``; pending, ``bltol:spec:rx3v_hv_1_after_idle/schematic``.

@@ -1,0 +1,27 @@
+import argparse
+import sys
+
+from ..characterise.setup import SetupError
+from ..characterise.spice import SimulationError
+from . import benches, waves
+from .deck import RECEIVERS, BenchError, Environment
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m bltol.receivers")
+    parser.add_argument("bench", choices=sorted(benches.BENCHES))
+    parser.add_argument("cell", choices=RECEIVERS)
+    args = parser.parse_args(argv)
+    try:
+        env = Environment.from_signoff(args.cell)
+        figures = benches.BENCHES[args.bench](env)
+    except (BenchError, SimulationError, SetupError, waves.WaveError) as error:
+        print(f"bltol.receivers {args.bench} {args.cell}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

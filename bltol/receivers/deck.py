@@ -1,0 +1,196 @@
+import dataclasses
+import os
+import pathlib
+import re
+import time
+import tomllib
+
+import numpy as np
+
+from ..characterise import spice
+from ..characterise.spice import SimulationError
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "bltol.limits.toml"
+FIXTURE = ROOT / "spice" / "pad_divider.sp"
+TIED_FIXTURE = ROOT / "spice" / "pad_divider_tied.sp"
+KIT_DIODES = "ihp-sg13g2/libs.tech/ngspice/models/diodes.lib"
+LOAD_F = 10e-15
+EDGE_SHARE = 0.2  # 0-100% edge time as a share of the period
+OPTIONS = "klu method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16"
+RECEIVERS = ("rx3v_hv_1", "rx3v_stk2_1", "rx3v_stk3_1")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Environment:
+    """What signoff hands a command bench, read from its SIGNOFF_* variables."""
+
+    cell: str
+    corner: str
+    process: str
+    vdd: float
+    temp: float
+    vpad: float
+    folder: pathlib.Path
+    netlist: pathlib.Path
+    header: pathlib.Path
+
+    @classmethod
+    def from_signoff(cls, cell):
+        values = {}
+        for key in ("CORNER", "PROCESS", "VDD", "TEMP", "VPAD", "DIR", "NETLIST", "HEADER"):
+            value = os.environ.get(f"SIGNOFF_{key}")
+            if not value:
+                raise BenchError(f"SIGNOFF_{key} is not set; run this bench through signoff")
+            values[key] = value
+        try:
+            numbers = {key: float(values[key]) for key in ("VDD", "TEMP", "VPAD")}
+        except ValueError as error:
+            raise BenchError(f"a SIGNOFF_ number is unreadable: {error}") from error
+        for key in ("NETLIST", "HEADER"):
+            if not pathlib.Path(values[key]).is_file():
+                raise BenchError(f"SIGNOFF_{key} names {values[key]}, which is no file")
+        return cls(cell, values["CORNER"], values["PROCESS"], numbers["VDD"], numbers["TEMP"], numbers["VPAD"],
+                   pathlib.Path(values["DIR"]), pathlib.Path(values["NETLIST"]), pathlib.Path(values["HEADER"]))
+
+
+def targets(cell, path=LIMITS):
+    """{corner: toggle-rate target in MHz} from the locked rate rows of a receiver."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"no limits file at {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+        corners = [entry["name"] for entry in data.get("corner", [])]
+        found = {}
+        for row in data.get("spec", []):
+            if row.get("figure") == f"rate_{cell}.rate_mhz" and "min" in row:
+                for corner in row.get("corners", corners):
+                    found[corner] = max(found.get(corner, 0), float(row["min"]))
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"{path}: cannot read the rate targets ({error})") from error
+    missing = [corner for corner in corners if corner not in found]
+    if missing:
+        raise BenchError(f"the limits file gives {cell} no rate target at {', '.join(missing)}")
+    return found
+
+
+# MODELS
+def tt0_diodes(pdk_root=None):
+    """The kit's dantenna and its models, renamed with _tt0 and with transit time 0."""
+    root = pdk_root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set, so the kit's diode models cannot be found")
+    path = pathlib.Path(root) / KIT_DIODES
+    if not path.is_file():
+        raise BenchError(f"no kit diode models at {path}")
+    text = path.read_text(errors="replace")
+    body = re.search(r"^\.subckt dantenna 1 2\s*$(.*?)^\.ends dantenna\s*$", text, re.M | re.S)
+    if not body:
+        raise BenchError(f"{path} has no dantenna subcircuit")
+    names = re.findall(r"^D\d+\s+\S+\s+\S+\s+(\w+)", body[1], re.M)
+    if not names:
+        raise BenchError(f"{path}: the dantenna subcircuit holds no diode")
+    lines = ["* the kit's dantenna with transit time 0, written by bltol.receivers", ""]
+    for name in names:
+        model = re.search(rf"^\.MODEL {name} D \((.*?)\)\s*$", text, re.M | re.S | re.I)
+        if not model:
+            raise BenchError(f"{path} has no model {name}")
+        parameters = re.sub(r"\btt\s*=\s*\S+", "tt=0", model[1])
+        lines.append(f".MODEL {name}_tt0 D ({parameters})")
+    subckt = re.sub(r"^(D\d+\s+\S+\s+\S+\s+)(\w+)", lambda m: m[1] + m[2] + "_tt0", body[1], flags=re.M)
+    lines += ["", ".subckt dantenna_tt0 1 2" + subckt.rstrip(), ".ends dantenna_tt0", ""]
+    return "\n".join(lines)
+
+
+# STIMULUS
+def toggle(period_ns, cycles, high, start_ns=0.0, low=0.0, first_level=0):
+    """PWL points of a square wave with edges of a fifth of the period, starting at first_level."""
+    edge = EDGE_SHARE * period_ns
+    points, t = [], start_ns
+    levels = (low, high) if first_level == 0 else (high, low)
+    for _ in range(cycles):
+        points += [(t, levels[0]), (t + edge, levels[1]), (t + period_ns / 2, levels[1]),
+                   (t + period_ns / 2 + edge, levels[0])]
+        t += period_ns
+    return points
+
+
+def pwl(points):
+    """A PWL source; times are written with enough digits that a 100 us hold keeps femtosecond steps apart."""
+    texts, last = [], None
+    for t, v in points:
+        written = f"{t:.15g}"
+        if last is not None and float(written) <= last:
+            raise BenchError(f"PWL time {written} ns does not follow {last:.15g} ns")
+        last = float(written)
+        texts.append(f"{written}n {v:.6g}")
+    return "pwl(" + " ".join(texts) + ")"
+
+
+def dense_points(start_ns, end_ns, step_ns):
+    """Breakpoints that hold ngspice's step at or below step_ns between start and end, on an unconnected source."""
+    count = int(np.ceil((end_ns - start_ns) / step_ns))
+    return [(start_ns + k * step_ns, k % 2 * 1e-3) for k in range(count + 1)]
+
+
+# DECK
+@dataclasses.dataclass
+class Run:
+    stem: str
+    pad: list  # PWL points (ns, V), or a DC value
+    vdd: float
+    control: list
+    dense: list = dataclasses.field(default_factory=list)
+    fixture: str = "right"
+
+
+def deck(env, run):
+    ports = spice.subckt_ports(env.netlist, env.cell)
+    names = {"PAD": "pad", "Y": "y", "VDD": "vdd", "VSS": "vss"}
+    if set(ports) != set(names):
+        raise BenchError(f"{env.cell}: ports {' '.join(ports)} are not PAD Y VDD VSS")
+    pad = pwl(run.pad) if isinstance(run.pad, list) else f"{run.pad:.6g}"
+    lines = [f"* bltol receiver bench {run.stem}: {env.cell} at {env.corner}, {env.temp:g} C",
+             f'.include "{env.header}"', f'.include "{env.netlist}"', f'.include "{env.folder / "dantenna_tt0.lib"}"']
+    if run.fixture == "right":
+        lines += [f'.include "{FIXTURE}"', "xfix pad esdbus vss pad_divider"]
+    else:
+        lines += [f'.include "{TIED_FIXTURE}"', "xfix pad vdd vss pad_divider_tied"]
+    lines += [f"xdut {' '.join(names[port] for port in ports)} {env.cell}",
+              f"vvdd vdd 0 {run.vdd:.6g}", "vvss vss 0 0", f"vpad pad 0 {pad}", f"cload y 0 {LOAD_F:.6g}"]
+    if run.dense:
+        lines += [f"vdense dense 0 {pwl(run.dense)}", "rdense dense 0 1k"]
+    lines += [f".option {OPTIONS}", ".control", *run.control, "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(env, run, table=None):
+    """Runs one deck in the bench's folder; returns (time, {name: values}) of the wrdata table, or None."""
+    env.folder.mkdir(parents=True, exist_ok=True)
+    models = env.folder / "dantenna_tt0.lib"
+    if not models.exists():
+        models.write_text(tt0_diodes())
+    start = time.monotonic()
+    log = spice.run(deck(env, run), env.folder, run.stem, seconds=3600)
+    seconds = time.monotonic() - start
+    points = re.search(r"^\s*points\s*=\s*(\S+)", log, re.M)
+    record = {"stem": run.stem, "seconds": round(seconds, 2), "points": int(float(points[1])) if points else None}
+    with open(env.folder / "runs.txt", "a") as handle:
+        handle.write(f"{record['stem']} {record['points']} {record['seconds']}\n")
+    if table is None:
+        return None
+    return spice.read_table(env.folder / f"{run.stem}.txt", table)
+
+
+def transient(step_ns, stop_ns, probes, stem, max_ns):
+    """A transient whose step is held below max_ns; dense breakpoints, where given, hold it finer."""
+    lines = ["set wr_singlescale", f"tran {step_ns:.4g}n {stop_ns:.6g}n 0 {max_ns:.4g}n",
+             "let points = length(time)", "print points"]
+    if probes:
+        lines.append(f"wrdata {stem}.txt {' '.join(probes)}")
+    return lines

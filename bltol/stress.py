@@ -1,0 +1,557 @@
+import argparse
+import dataclasses
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+# LIMITS
+NOMINAL_VDD_V = 1.2
+HV_SUPPLY_V = 3.3
+OVERSTRESS_FACTOR = 1.1
+LV_LIMIT_V = OVERSTRESS_FACTOR * NOMINAL_VDD_V
+HV_LIMIT_V = OVERSTRESS_FACTOR * HV_SUPPLY_V
+
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+TERMINALS = ("D", "G", "S", "B")
+PAIRS = ("G-D", "G-S", "G-B", "D-S", "D-B", "S-B")
+GROUND = "0"
+
+# The kit's model files define these too. They hold no device that we judge, so they are leaves.
+KIT_LEAVES = frozenset({
+    "bondpad", "cap_cmim", "cap_rfcmim", "cparasitic", "dantenna", "ddnwpsub", "diodevdd_2kv", "diodevdd_4kv",
+    "diodevss_2kv", "diodevss_4kv", "dpantenna", "dpwdnw", "isolbox", "nmoscl_2", "nmoscl_4", "npn13g2",
+    "npn13g2_5t", "npn13g2l", "npn13g2l_5t", "npn13g2v", "npn13g2v_5t", "ntap1", "pnpmpa", "ptap1", "rhigh",
+    "rparasitic", "rppd", "rsil", "schottky_nbl1", "sg13_hv_svaricap",
+})
+MOS_LIKE = re.compile(r"mos|fet|^sg13_")
+KIT_MODELS = re.compile(r"libs\.tech/ngspice/models/")
+TOKEN = re.compile(r"""(?:\{[^}]*\}|'[^']*'|"[^"]*"|[^\s{}'"])+""")
+INLINE_COMMENT = re.compile(r"(?:^|\s)(?:[$;]|//).*")
+INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+(\S+)", re.I)
+HEADER_KEYS = ("title", "date", "plotname", "flags", "no. variables", "no. points", "dimensions", "command", "option")
+
+
+class StressError(ValueError):
+    pass
+
+
+# RAW FILES
+@dataclasses.dataclass
+class Plot:
+    path: str
+    index: int  # 0-based position in its file
+    name: str
+    title: str
+    variables: list  # (name, type), lowercase
+    values: np.ndarray  # points by variables
+
+    def scale(self):
+        """The plot's scale (time or a sweep) as (name, column), or None for an operating point."""
+        name, kind = self.variables[0]
+        if kind == "time" or name.endswith("-sweep"):
+            return name, self.values[:, 0]
+        return None
+
+    def voltages(self):
+        """Column of each node voltage, by node name without v()."""
+        found = {}
+        for column, (name, kind) in enumerate(self.variables):
+            if kind != "voltage":
+                continue
+            match = re.fullmatch(r"v\((.+)\)", name)
+            found.setdefault(match[1] if match else name, column)
+        return found
+
+    def where(self):
+        return f"{self.path}, plot {self.index + 1} ({self.name})"
+
+
+def read_raw(path):
+    """Every plot of an ngspice raw file, binary or ASCII, in file order."""
+    path = pathlib.Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise StressError(f"cannot read raw file {path} ({error.strerror or error})") from error
+    plots, at = [], 0
+    while True:
+        while at < len(data) and data[at:at + 1] in (b"\n", b"\r", b" ", b"\t"):
+            at += 1
+        if at >= len(data):
+            break
+        plot, at = read_plot(path, data, at, len(plots))
+        plots.append(plot)
+    if not plots:
+        raise StressError(f"{path}: empty raw file")
+    return plots
+
+
+def next_line(data, at):
+    end = data.find(b"\n", at)
+    end = len(data) if end < 0 else end
+    return data[at:end].decode("latin-1").rstrip("\r"), end + 1
+
+
+def header_number(path, where, header, key):
+    if key not in header:
+        raise StressError(f"{path}: {where} has no '{key.title()}:' line")
+    try:
+        number = int(header[key])
+    except ValueError:
+        raise StressError(f"{path}: {where} has '{key.title()}: {header[key]}', which is no count") from None
+    if number < 0:
+        raise StressError(f"{path}: {where} has a negative '{key.title()}'")
+    return number
+
+
+def read_plot(path, data, at, index):
+    where = f"plot {index + 1}"
+    header = {}
+
+    # header lines
+    while True:
+        if at >= len(data):
+            raise StressError(f"{path}: {where} ends in its header, before 'Variables:'")
+        line, at = next_line(data, at)
+        key, colon, rest = line.partition(":")
+        key = key.strip().lower()
+        if key == "variables" and colon:
+            break
+        if not colon or key not in HEADER_KEYS:
+            shown = line if line.isprintable() else repr(line[:40])
+            raise StressError(f"{path}: {where}: '{shown[:60]}' is not a raw file header line")
+        if key in header and key not in ("command", "option"):
+            raise StressError(f"{path}: {where} has a second '{key.title()}:' line before its variables")
+        header[key] = rest.strip()
+    if "plotname" not in header:
+        raise StressError(f"{path}: {where} has no 'Plotname:' line")
+    where = f"plot {index + 1} ({header['plotname']})"
+    flags = header.get("flags")
+    if flags is None:
+        raise StressError(f"{path}: {where} has no 'Flags:' line")
+    words = flags.lower().split()
+    if "complex" in words:
+        raise StressError(f"{path}: {where} holds complex data; only real plots can be judged")
+    if "real" not in words or any(word not in ("real", "padded") for word in words):
+        raise StressError(f"{path}: {where} has 'Flags: {flags}'; only 'real' is read")
+    count = header_number(path, where, header, "no. variables")
+    points = header_number(path, where, header, "no. points")
+    if count == 0:
+        raise StressError(f"{path}: {where} has no variables")
+
+    # variables
+    first = rest.strip()
+    variables = []
+    for number in range(count):
+        if number or not first:
+            if at >= len(data):
+                raise StressError(f"{path}: {where} ends after {number} of its {count} variables")
+            line, at = next_line(data, at)
+        else:
+            line = first
+        fields = line.split()
+        if len(fields) < 3 or fields[0] != str(number):
+            raise StressError(f"{path}: {where}: variable line '{line.strip()[:60]}' is not variable {number}")
+        variables.append((fields[1].lower(), fields[2].lower()))
+
+    # values
+    line, at = next_line(data, at)
+    kind = line.strip().lower()
+    if kind == "binary:":
+        values, at = binary_values(path, where, data, at, points, count)
+    elif kind == "values:":
+        values, at = ascii_values(path, where, data, at, points, count)
+    else:
+        raise StressError(f"{path}: {where}: expected 'Values:' or 'Binary:' after {count} variables, "
+                          f"found '{line.strip()[:60]}'")
+    return Plot(str(path), index, header["plotname"], header.get("title", ""), variables, values), at
+
+
+def binary_values(path, where, data, at, points, count):
+    size = points * count * 8
+    if len(data) - at < size:
+        held = (len(data) - at) // (count * 8)
+        raise StressError(f"{path}: {where}: fewer points than the header says "
+                          f"(the file holds {held} of {points}, {size - (len(data) - at)} bytes short)")
+    values = np.frombuffer(data, "<f8", points * count, at).reshape(points, count)
+    return values.copy(), at + size
+
+
+def ascii_values(path, where, data, at, points, count):
+    lines = []
+    while at < len(data):
+        line, after = next_line(data, at)
+        if line[:1].isalpha():
+            break
+        lines.append(line)
+        at = after
+    tokens = " ".join(lines).split()
+    width = count + 1
+    if len(tokens) < points * width:
+        raise StressError(f"{path}: {where}: fewer points than the header says "
+                          f"(the file holds {len(tokens) // width} of {points})")
+    if len(tokens) > points * width:
+        raise StressError(f"{path}: {where}: more values than the header's {points} points of {count} variables")
+    table = np.array(tokens, dtype=object).reshape(points, width) if points else np.empty((0, width), object)
+    for number, label in enumerate(table[:, 0]):
+        if label != str(number):
+            raise StressError(f"{path}: {where}: point {number} is numbered '{label}'")
+    try:
+        values = table[:, 1:].astype(float)
+    except ValueError:
+        for number, row in enumerate(table[:, 1:]):
+            for token in row:
+                try:
+                    float(token)
+                except ValueError:
+                    raise StressError(f"{path}: {where}: unreadable number '{token}' at point {number}") from None
+        raise
+    return values.reshape(points, count), at
+
+
+# NETLIST
+@dataclasses.dataclass(frozen=True)
+class Device:
+    name: str  # full instance name, lowercase (xdut.xmn1)
+    model: str
+    nodes: tuple  # D, G, S, B as the raw file names them, ground as 0
+
+    @property
+    def thin_oxide(self):
+        return self.model.startswith("sg13_lv_")
+
+    @property
+    def limit_v(self):
+        return LV_LIMIT_V if self.thin_oxide else HV_LIMIT_V
+
+
+@dataclasses.dataclass
+class Subckt:
+    name: str
+    ports: list
+    parent: "Subckt | None"
+    lines: list = dataclasses.field(default_factory=list)  # (line number, tokens)
+    children: dict = dataclasses.field(default_factory=dict)
+
+    def find(self, name):
+        scope = self
+        while scope:
+            if name in scope.children:
+                return scope.children[name]
+            scope = scope.parent
+        return None
+
+
+def logical_lines(text):
+    """(line number, tokens) with comments removed, continuations joined and everything lowercase."""
+    joined = []
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        stripped = INLINE_COMMENT.sub("", stripped).strip()
+        if not stripped:
+            continue
+        if stripped.startswith("+"):
+            if not joined:
+                raise StressError(f"line {number}: continuation with no line before it")
+            joined[-1][1] += " " + stripped[1:]
+            continue
+        joined.append([number, stripped])
+    for number, line in joined:
+        line = re.sub(r"\s*=\s*", "=", line.lower())
+        tokens = TOKEN.findall(line)
+        if tokens:
+            yield number, tokens
+
+
+def instance_nodes(tokens):
+    """Nodes and subcircuit name of an X line, without its parameters."""
+    words = []
+    for token in tokens[1:]:
+        if token == "params:" or "=" in token:
+            break
+        words.append(token)
+    return words[:-1], words[-1] if words else None
+
+
+def parse(text):
+    top = Subckt(None, [], None)
+    scope, globals_, in_control = top, set(), False
+    for number, tokens in logical_lines(text):
+        word = tokens[0]
+        if in_control:
+            in_control = word != ".endc"
+            continue
+        if word == ".control":
+            in_control = True
+        elif word == ".end":
+            break
+        elif word == ".subckt":
+            if len(tokens) < 2:
+                raise StressError(f"line {number}: .subckt with no name")
+            ports = []
+            for token in tokens[2:]:
+                if token == "params:" or "=" in token:
+                    break
+                ports.append(token)
+            if tokens[1] in scope.children:
+                raise StressError(f"line {number}: .subckt {tokens[1]} is defined twice")
+            scope.children[tokens[1]] = Subckt(tokens[1], ports, scope)
+            scope = scope.children[tokens[1]]
+        elif word == ".ends":
+            if scope is top:
+                raise StressError(f"line {number}: .ends with no .subckt open")
+            scope = scope.parent
+        elif word == ".global":
+            globals_.update(tokens[1:])
+        elif word in (".include", ".inc"):
+            target = tokens[1].strip("'\"") if len(tokens) > 1 else ""
+            if not KIT_MODELS.search(target):
+                raise StressError(f"line {number}: .include {target} is not read here; "
+                                  "pass the deck through read_deck first")
+        elif word == ".lib" and len(tokens) < 3:
+            raise StressError(f"line {number}: library sections (.lib NAME) are not read")
+        elif word in (".if", ".elseif", ".else"):
+            raise StressError(f"line {number}: conditional netlists ({word}) are not read")
+        elif word[0] in "xm":
+            scope.lines.append((number, tokens))
+    if scope is not top:
+        raise StressError(f".subckt {scope.name} has no .ends")
+    return top, globals_
+
+
+def devices(netlist_text, top=""):
+    """Every sg13_lv and sg13_hv MOS of the flattened deck, in netlist order.
+
+    netlist_text holds .subckt definitions and may hold top-level lines too; top adds more
+    top-level lines (a string or a list of lines), such as a bench's `xdut ...` line.
+    """
+    if not isinstance(top, str):
+        top = "\n".join(top)
+    root, globals_ = parse(netlist_text + "\n" + top)
+    found, names = [], set()
+
+    def resolve(node, ports, prefix):
+        if node in (GROUND, "gnd"):
+            return GROUND
+        if node in globals_:
+            return node
+        if node in ports:
+            return ports[node]
+        return prefix + node
+
+    def expand(scope, ports, prefix, active):
+        for number, tokens in scope.lines:
+            name = prefix + tokens[0]
+            if name in names:
+                raise StressError(f"line {number}: a second instance named {name}")
+            names.add(name)
+            if tokens[0][0] == "m":
+                if len(tokens) < 6 or any("=" in token for token in tokens[1:6]):
+                    raise StressError(f"line {number}: MOS {name} does not have four nodes and a model")
+                model = tokens[5]
+                if model not in MODELS:
+                    raise StressError(f"line {number}: {name} is an unknown device ({model}); "
+                                      f"the checker knows {', '.join(MODELS)}")
+                found.append(Device(name, model, tuple(resolve(node, ports, prefix) for node in tokens[1:5])))
+                continue
+            nodes, cell = instance_nodes(tokens)
+            if cell is None:
+                raise StressError(f"line {number}: {name} names no subcircuit")
+            if cell in MODELS:
+                if len(nodes) != 4:
+                    raise StressError(f"line {number}: {name} ({cell}) has {len(nodes)} nodes, not 4 (d g s b)")
+                found.append(Device(name, cell, tuple(resolve(node, ports, prefix) for node in nodes)))
+                continue
+            definition = scope.find(cell)
+            if definition is None:
+                if cell in KIT_LEAVES:
+                    continue
+                if MOS_LIKE.search(cell):
+                    raise StressError(f"line {number}: {name} is an unknown device ({cell}); "
+                                      f"the checker knows {', '.join(MODELS)}")
+                raise StressError(f"line {number}: {name} instantiates {cell}, which is never defined")
+            if len(nodes) != len(definition.ports):
+                raise StressError(f"line {number}: {name} has {len(nodes)} nodes but {cell} "
+                                  f"has {len(definition.ports)} ports")
+            if id(definition) in active:
+                raise StressError(f"line {number}: {name} instantiates {cell} inside itself")
+            inner = dict(zip(definition.ports, (resolve(node, ports, prefix) for node in nodes)))
+            expand(definition, inner, name + ".", active | {id(definition)})
+
+    expand(root, {}, "", frozenset())
+    return found
+
+
+def read_deck(path, depth=0):
+    """A deck's text with its .include files inlined; the kit's model files are left out."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise StressError(f"cannot read netlist {path} ({error.strerror or error})") from error
+    if depth > 20:
+        raise StressError(f"{path}: .include nested more than 20 deep")
+    lines = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line)
+        if not match:
+            lines.append(line)
+            continue
+        target = match[1].strip("'\"")
+        if KIT_MODELS.search(target):
+            continue
+        found = [candidate for candidate in (path.parent / target, pathlib.Path(target)) if candidate.is_file()]
+        if not found:
+            raise StressError(f"{path}: included file {target} not found")
+        lines.append(read_deck(found[0], depth + 1))
+    return "\n".join(lines)
+
+
+# CHECK
+@dataclasses.dataclass(frozen=True)
+class Worst:
+    device: Device
+    pair: str  # G-D, G-S, G-B, D-S, D-B or S-B
+    value: float  # V
+    time: "float | None"  # s, None when the plot has no time scale
+    scale: "str | None"  # time, a sweep name, or None for an operating point
+    scale_value: "float | None"
+    point: int
+    path: str
+    plot: str
+    plot_index: int  # 0-based in its file
+
+    @property
+    def limit_v(self):
+        return self.device.limit_v
+
+    @property
+    def exceeded(self):
+        return self.value > self.limit_v
+
+    def where(self):
+        if self.scale == "time":
+            at = f"at time {self.time:.6g} s"
+        elif self.scale:
+            at = f"at {self.scale} {self.scale_value:.6g}"
+        else:
+            at = f"at point {self.point}"
+        return f"{at} in {self.path}, plot {self.plot_index + 1} ({self.plot})"
+
+    def text(self):
+        return f"{self.device.name} ({self.device.model}) pair {self.pair}, {self.value:.6g} V {self.where()}"
+
+
+@dataclasses.dataclass
+class Report:
+    results: list  # Worst of each device, in netlist order
+    lv: Worst  # worst sg13_lv device
+    hv: "Worst | None"  # worst sg13_hv device, reported against HV_LIMIT_V and never gating
+
+    @property
+    def worst_pair_v(self):
+        return self.lv.value
+
+    @property
+    def exceeded(self):
+        return self.lv.exceeded
+
+    def lines(self, every=False):
+        lines = [f"worst_pair_v = {self.lv.value:.6g}",
+                 f"worst sg13_lv device {self.lv.text()}"]
+        if self.exceeded:
+            lines.append(f"limit {LV_LIMIT_V:.3g} V ({OVERSTRESS_FACTOR:g} times {NOMINAL_VDD_V:g} V) EXCEEDED "
+                         f"by {self.lv.value - LV_LIMIT_V:.3g} V")
+        else:
+            lines.append(f"limit {LV_LIMIT_V:.3g} V ({OVERSTRESS_FACTOR:g} times {NOMINAL_VDD_V:g} V) not exceeded")
+        if self.hv is None:
+            lines.append("worst sg13_hv device none in the netlist")
+        else:
+            state = "exceeded" if self.hv.exceeded else "not exceeded"
+            lines.append(f"worst sg13_hv device {self.hv.text()}, against {HV_LIMIT_V:.3g} V "
+                         f"({OVERSTRESS_FACTOR:g} times {HV_SUPPLY_V:g} V) {state}, reported and not gating")
+        if every:
+            lines += [f"device {result.text()}" for result in self.results]
+        return lines
+
+
+def plot_worst(device, plot, columns):
+    """The device's worst pair in one plot as (value, pair index, point)."""
+    stack = []
+    for terminal, node in zip(TERMINALS, device.nodes):
+        if node == GROUND:
+            stack.append(np.zeros(len(plot.values)))
+            continue
+        if node not in columns:
+            raise StressError(f"{device.name}: node {node} ({terminal}) is not in {plot.where()}")
+        wave = plot.values[:, columns[node]]
+        bad = np.flatnonzero(~np.isfinite(wave))
+        if bad.size:
+            raise StressError(f"{device.name}: node {node} is not finite at point {bad[0]} in {plot.where()}")
+        stack.append(wave)
+    d, g, s, b = stack
+    spread = np.abs(np.vstack([g - d, g - s, g - b, d - s, d - b, s - b]))
+    pair, point = np.unravel_index(np.argmax(spread), spread.shape)
+    return spread[pair, point], int(pair), int(point)
+
+
+def check(netlist_text, raw_paths, top=""):
+    """The worst terminal pair of every sg13_lv and sg13_hv device over every plot of every raw file."""
+    found = devices(netlist_text, top)
+    if not any(device.thin_oxide for device in found):
+        raise StressError("the netlist holds no sg13_lv device, so there is nothing to judge")
+    if isinstance(raw_paths, (str, pathlib.Path)):
+        raw_paths = [raw_paths]
+    plots = [plot for path in raw_paths for plot in read_raw(path)]
+    if not plots:
+        raise StressError("no raw file given")
+    for plot in plots:
+        if not len(plot.values):
+            raise StressError(f"{plot.where()} holds no points")
+
+    best = {}
+    for plot in plots:
+        columns, scale = plot.voltages(), plot.scale()
+        for device in found:
+            value, pair, point = plot_worst(device, plot, columns)
+            if device.name in best and best[device.name].value >= value:
+                continue
+            scale_name, scale_value = (scale[0], float(scale[1][point])) if scale else (None, None)
+            time = scale_value if scale_name == "time" else None
+            best[device.name] = Worst(device, PAIRS[pair], float(value), time, scale_name, scale_value, point,
+                                      plot.path, plot.name, plot.index)
+    results = [best[device.name] for device in found]
+    lv = max((result for result in results if result.device.thin_oxide), key=lambda result: result.value)
+    hv = max((result for result in results if not result.device.thin_oxide), key=lambda result: result.value,
+             default=None)
+    return Report(results, lv, hv)
+
+
+# COMMAND LINE
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(1, f"{self.prog}: {message}\n")
+
+
+def main(argv=None):
+    parser = Parser(prog="python -m bltol.stress",
+                    description=f"Worst terminal pair of each sg13_lv device, against {LV_LIMIT_V:.3g} V.")
+    parser.add_argument("netlist", help="netlist or whole deck; .include files are read, the kit's models are not")
+    parser.add_argument("raw", nargs="+", help="ngspice raw files, binary or ASCII")
+    parser.add_argument("--all", action="store_true", help="also print the worst pair of every device")
+    args = parser.parse_args(argv)
+    try:
+        report = check(read_deck(args.netlist), args.raw)
+    except StressError as error:
+        print(f"stress: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(report.lines(args.all)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

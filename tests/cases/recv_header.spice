@@ -1,0 +1,2 @@
+* model header of the Environment tests
+.temp 25

@@ -13,7 +13,7 @@ Diffusion inside a cell is wide-spaced: the kit's Act_b plus a margin of 0.10 um
 | grtap_1 | substrate and well tie rings, no logic | 4 | drawn, signed off for DRC, abutment, LVS, LEF, Liberty (area and leakage) |
 | grinv_2 | Y = !A, four fingers each side (NMOS 1.6 um, PMOS 2.24 um) | 10 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss |
 
-The receivers (rx3v_hv_1, rx3v_stk2_1, rx3v_stk3_1) and the second group of cells are listed in `signoff/pending` until they are built.
+rx3v_hv_1 and rx3v_stk2_1 exist as schematics (`cells/`), and `signoff` judges their rate, stress and idle rows on them until their layouts exist; `doc/receivers.md` gives their figures. rx3v_stk3_1 and the second group of cells are listed in `signoff/pending` until they are built.
 Each cell has a datasheet in `doc/datasheets/`.
 
 ## Use
@@ -34,6 +34,7 @@ Two commands do all the set-up on a fresh machine and run everything:
 | `kit` | the same characterisation of sg13g2_inv_1 and sg13g2_buf_1, for the datasheets |
 | `datasheets` | `doc/datasheets/CELL.md` and its delay plot |
 | `block` | the routed block, in `build/block/` |
+| `receivers` | `doc/receivers.md`, from the last sign-off run's receiver benches and its own DC sweeps |
 | `update-views` | copies LEF and Liberty to `lef/` and `lib/`, then writes Verilog from the new Liberty into `verilog/` |
 | `rule-table`, `ringcheck`, `signoff`, `pending` | the own checks, the sign-off and the list of open items |
 
@@ -105,6 +106,8 @@ The plan's budget for the whole CI run is 60 minutes on two cores, of which 12 m
 | cell tests | `tests/test_cells.py` | row template, grid, pins on the routing grid, ring metal clear of the rails, committed views up to date |
 | characteriser | `tests/test_characterise.py` | delay, transition, charge and energy on hand-built waveforms, bad decks and netlists, and one point of each figure kind of `lib/bltol_tt.lib` against a second, separately written simulation or a hand calculation |
 | tie bench | `signoff run` (spec rows `grtap_1_*`), `tests/test_tapbench.py` | `bltol/tapbench.py`: leakage between the rails of the extracted grtap_1, the contacts that tie each well to its rail, and the largest distance from the well to a tie against LU.a and LU.b |
+| overstress checker | the receivers' stress benches, `tests/test_stress.py` | `bltol/stress.py`: reads every ngspice raw file of a bench (binary and ASCII), maps every sg13_lv and sg13_hv device of the netlist through its subcircuits to its four nodes, and reports the worst of the six terminal pairs against 1.1 times 1.2 V (sg13_hv against 1.1 times 3.3 V, not gating) |
+| receiver benches | `signoff run` (rows `RECEIVER_rate`, `_stress`, `_after_idle`), `tests/test_receivers.py` | `bltol/receivers/`: toggle rate by bisection, distortion at 500 MHz, missed cycles after idle and the stress runs, all with the pad-side fixture `spice/pad_divider.sp`; the measures are checked on waveforms built with known skews and misses, and the bisection against the closed-form limit of an RC stage |
 | datasheets | `tests/test_datasheet.py` | the pages' figures equal the committed Liberty's, the kit's tables interpolate as a bilinear calculation written out in the test, and the PNG writer makes valid files |
 
 grtap_1 has no logic, so its bench stands in for logic and arcs in `signoff`. The kit models no junction between the NWell and the substrate, so its leakage row judges only what extraction finds between the rails (0 pA at tt and ss). Its tie rows are read from the drawn GDS.
@@ -118,4 +121,5 @@ Planted faults are patches in `tests/faults/`, each a `[[fault]]` in `signoff/bl
 ## Documents
 
 - `doc/design_review.rst`: the design review as a table of failing cases, fixes and the test or pending row that covers each.
+- `doc/receivers.md`: the receivers' circuits, the pad-side fixture and its model change, toggle rates, stress, missed cycles, PAD and VDD currents and the benches' budget, written by `make receivers`.
 - `doc/datasheets/CELL.md`: one page a cell, written by `make datasheets` from the committed Liberty, the characterisation of sg13g2_inv_1 and sg13g2_buf_1 by the same code, and the kit's own Liberty.
