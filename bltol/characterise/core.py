@@ -1,5 +1,3 @@
-"""Runs the decks of a cell at a corner and gathers its tables."""
-
 import concurrent.futures
 import itertools
 import json
@@ -11,7 +9,7 @@ import time
 import numpy as np
 
 from . import measure, spice
-from .setup import INPUT_PCT, OUTPUT_PCT, ROOT, SLEW_LOWER_PCT, SLEW_UPPER_PCT, SLEWS_NS, SetupError, evaluate
+from .setup import INPUT_PCT, OUTPUT_PCT, SLEW_LOWER_PCT, SLEW_UPPER_PCT, SLEWS_NS, SetupError, evaluate
 
 THRESHOLDS = {"input": INPUT_PCT / 100, "output": OUTPUT_PCT / 100, "slew_lower": SLEW_LOWER_PCT / 100,
               "slew_upper": SLEW_UPPER_PCT / 100, "slew_derate": 1.0}

@@ -1,5 +1,3 @@
-"""Liberty from characterisation results, and a small reader for Liberty files."""
-
 import pathlib
 import re
 

@@ -1,5 +1,3 @@
-"""Delay, transition, charge and energy read from sampled waveforms."""
-
 import numpy as np
 
 

@@ -1,5 +1,3 @@
-"""Characterisation setup: the grid, the corners and what each cell needs around it."""
-
 import dataclasses
 import pathlib
 import tomllib

@@ -1,5 +1,3 @@
-"""ngspice decks for characterisation, one a point, and their runs."""
-
 import os
 import pathlib
 import re

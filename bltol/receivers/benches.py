@@ -1,10 +1,8 @@
 import json
 
-import numpy as np
-
 from .. import stress as overstress
 from . import waves
-from .deck import Environment, Run, dense_points, simulate, targets, toggle, transient
+from .deck import Run, dense_points, simulate, targets, toggle, transient
 
 RATE_CYCLES = 12  # the first two are not judged
 RATE_BOUNDS_MHZ = (100.0, 8000.0)

@@ -8,7 +8,6 @@ import tomllib
 import numpy as np
 
 from ..characterise import spice
-from ..characterise.spice import SimulationError
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "bltol.limits.toml"
