@@ -22,28 +22,28 @@ The last column names the test or sign-off item that catches a case now, or the 
      - high
      - MN3's gate now follows the pad.
        Each pad has its own divider hung from PAD, with VBH near 0.75 of PAD and a VDD floor on the gates while PAD is low (*bltol architecture*, Three-high stack).
-     - Pending, ``bltol:spec:rx3v_stk3_1_stress``.
+     - ``cells/rx3v_stk3_1.cdl`` hangs its own divider from PAD, and ``stress_rx3v_stk3_1`` judges it in ``signoff run`` on the schematic at tt and ss from -40 C to 125 C.
    * - 2
      - From a DC start with PAD low the bus is near 0 V, the first PAD rise puts 3.2 V on MN3's G-D, and at ss and 500 MHz Y first rises in cycle 35.
        After 3 us of PAD low the bus has drained from 2.55 V to 1.31 V and the next rise puts 2.37 V on G-D.
      - high
      - The pad-hung divider needs no bus to charge, and capacitors across its devices let the taps follow fast edges.
        The stress benches add the first edge from a DC start and the edge after 1, 10 and 100 us of PAD low, and no bench sets a bias node with ``.ic``.
-     - Pending, ``bltol:spec:rx3v_stk3_1_stress`` (first edge and after idle), ``bltol:spec:rx3v_stk3_1_rate_tt`` and ``bltol:spec:rx3v_stk3_1_rate``.
+     - ``stress_rx3v_stk3_1`` runs the first edge from a DC start and the edge after 1, 10 and 100 us with PAD low and high, and ``idle_rx3v_stk3_1`` counts the cycles lost there; no bench sets a node with ``.ic``.
    * - 3
      - A selector with its n-well at the selected node forward-biases the off PMOS by 1.1 V with PAD low, and VB2 falls to 1.80 V.
        With 8 receivers toggling at 1 GHz on one shared divider, the minimum of VB2 drops from 1.38 V to 1.14 V.
      - high
      - No taps are shared, because each pad has its own divider.
        A selector or floor keeps its n-well at the highest node it can see, and the G-B of each selector device is checked against that well.
-     - Pending, ``bltol:spec:rx3v_stk3_1_stress``.
+     - Every selector device is an sg13_lv device of the schematic, so the overstress checker judges all six of its pairs, G-B included, in ``stress_rx3v_stk3_1``; each receiver has its own divider.
    * - 4
      - With the bus a diode below PAD, X rises only to about VB1 less Vtn, 0.46 to 0.50 V at tt against a trip point of 0.47 V.
        At ss the cell works at 125 C, the only temperature the plan had checked, but X peaks at 0.24 V at -40 C.
      - high
      - The low tap and the gate floors are set inside the window to raise X.
        X's high level must exceed the first inverter's trip point by at least 100 mV at tt and at ss from -40 C to 125 C.
-     - Pending, ``bltol:spec:rx3v_stk3_1_headroom``, ``bltol:spec:rx3v_stk3_1_rate_tt`` and ``bltol:spec:rx3v_stk3_1_rate``.
+     - ``headroom_rx3v_stk3_1`` (``x_margin_mv``) at tt and ss at -40 C and 125 C, and the rate rows, in ``signoff run`` on the schematic.
    * - 5
      - nmosi.b (1.24 um around the isolated p-well's Activ) makes the nBuLay at least 2.63 um tall, while NBL.e and NBL.f leave a 1.98 um window between the rail taps.
        A ring on VDD would be forward-biased by MN3's well near 2.0 V, and on any other net NBL.d (2.2 um) applies against the neighbours' NWell.
@@ -82,7 +82,7 @@ The last column names the test or sign-off item that catches a case now, or the 
      - high
      - At the target rate Y must reach both rails in each cycle, from the first cycle after a DC start and after 1, 10 and 100 us of idle, and again once the toggling bias has settled.
      - The idle bench ``idle_CELL`` (``bltol/receivers/benches.py``) counts missed cycles at the target rate over 8 cycles from a DC start, after 1, 10 and 100 us of PAD held low and held high, and after 2 us of toggling, for the locked rows ``RECEIVER_after_idle``.
-       On the schematics rx3v_hv_1 misses 11 cycles at tt and rx3v_stk2_1 none (``signoff run``, spec rows); rx3v_stk3_1's row is pending, ``bltol:spec:rx3v_stk3_1_after_idle``.
+       On the schematics rx3v_hv_1 misses 11 cycles at tt and rx3v_stk2_1 none (``signoff run``, spec rows); rx3v_stk3_1's figures are in ``doc/receivers.md``.
    * - 10
      - No stress bench runs cold.
        With PAD at 3.3 V, MN3's gate is near 2.45 V and its source must stay at or above 1.98 V, and Vtn rises about 0.1 V at -40 C, so D-S can pass 1.32 V cold while tt at 25 C and ss at 125 C both pass.
@@ -102,14 +102,15 @@ The last column names the test or sign-off item that catches a case now, or the 
      - high
      - The middle nodes never leave the receiver.
        The divider and its capacitors sit inside rx3v_stk3_1 or in a divider cell that abuts it, only PAD and at most VBH are routed, and the wire-load rule applies to VBH.
-     - Pending, ``plan:cell:rx3v_stk3_1``, ``plan:cell:pad_divider`` and ``plan:spec:tap_wiring``.
+     - ``cells/rx3v_stk3_1.cdl`` holds the divider and its capacitors, so only PAD leaves the cell and no tap is routed; the wire-load rule then has no wire to bound.
+       The layout is pending, ``plan:cell:rx3v_stk3_1``.
    * - 13
      - With VDD at 0 V and every node starting at 0 V, the first PAD edge to 3.3 V puts 1.563 V (tt) and 1.617 V (ss, -40 C) on MN3's G-D, because MN3's gate starts at 0 V.
        MN2's p-well sits 0.44 to 0.49 V above its ring on that edge.
      - high
      - The stress benches run the first edge, steady toggling and the edge after idle with VDD at 0 V as well as on, and MN3's gate gets a pull-up that needs no VDD.
      - The stress bench ``stress_CELL`` runs every first edge, edge after idle and stretch of toggling with VDD at 0 V as well as on, for every receiver.
-       rx3v_stk3_1's own case is pending, ``bltol:spec:rx3v_stk3_1_stress``.
+       For rx3v_stk3_1, MPU (a diode-connected PMOS from the 5/6 tap to MN3's gate) lifts that gate without VDD.
    * - 14
      - 100 ns of the reference chain at 1.5 GHz with a step of a 400th of the period took 34.3 s on one thread, so benches that settle the bias for 2 us at full resolution would take about 35 minutes on two cores.
      - medium
@@ -120,7 +121,7 @@ The last column names the test or sign-off item that catches a case now, or the 
      - The study reported cell area from LVS while rx3v_stk3_1's divider (about 1200 um2 of MIM) sat outside the cell.
      - medium
      - The study and the datasheet report rx3v_stk3_1's area as cell plus divider, and MIM over a cell is a Metal5 and TopMetal1 obstruction in its LEF.
-     - Pending, ``plan:cell:rx3v_stk3_1`` and ``plan:study``.
+     - The area section of ``doc/receivers.md`` counts the MIM of the divider; the layout and the study are pending, ``plan:cell:rx3v_stk3_1`` and ``plan:study``.
    * - 16
      - Our characteriser and the kit's Liberty differ by 10.5% (rise) and 14.0% (fall) in sg13g2_inv_1's output transition at tt, 50 ps and 10 fF, against a stated tolerance of 10%.
        At the kit's own index points around that point the difference runs from -13.5% to +0.1%, so interpolation does not explain it.

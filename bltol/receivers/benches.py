@@ -1,8 +1,12 @@
 import json
+import re
+
+import numpy as np
 
 from .. import stress as overstress
+from ..characterise import spice
 from . import waves
-from .deck import Run, dense_points, simulate, targets, toggle, transient
+from .deck import OPTIONS, BenchError, Environment, Run, dense_points, simulate, targets, toggle, transient
 
 RATE_CYCLES = 12  # the first two are not judged
 RATE_BOUNDS_MHZ = (100.0, 8000.0)
@@ -117,4 +121,55 @@ def stress(env):
     return figures
 
 
-BENCHES = {"rate": rate, "idle": idle, "stress": stress}
+# HEADROOM
+TRIP_STEP_V = 0.001
+
+
+def instances(netlist_text, cell):
+    """(line, name, nodes, model) of each kit MOS instance inside the cell's subcircuit."""
+    body = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?$(.*?)^\.ends", netlist_text, re.I | re.M | re.S)
+    if not body:
+        raise BenchError(f"the netlist holds no subcircuit {cell}")
+    found = []
+    for line in body[1].splitlines():
+        words = line.split()
+        if len(words) >= 6 and words[0][0] in "xXmM" and re.fullmatch(r"sg13_lv_[np]mos", words[5], re.I):
+            found.append((line, words[0], [word.upper() for word in words[1:5]], words[5].lower()))
+    return found
+
+
+def restorer_and_inverter(netlist_text, cell):
+    """The PMOS that lifts X to VDD from XB, and the devices of the inverter from X to XB."""
+    devices = instances(netlist_text, cell)
+    restorers = [d for d in devices if d[3] == "sg13_lv_pmos" and d[2][1] == "XB" and {d[2][0], d[2][2]} == {"X", "VDD"}]
+    inverter = [d for d in devices if d[2][1] == "X" and "XB" in (d[2][0], d[2][2])]
+    if len(restorers) != 1 or sorted(d[3] for d in inverter) != ["sg13_lv_nmos", "sg13_lv_pmos"]:
+        raise BenchError(f"{cell}: found {len(restorers)} restorers and {len(inverter)} inverter devices on X, not 1 and 2")
+    return restorers[0], inverter
+
+
+def headroom(env):
+    """x_margin_mv: the level that the stack passes to X with the restorer cut, above the first inverter's trip point."""
+    text = env.netlist.read_text()
+    restorer, inverter = restorer_and_inverter(text, env.cell)
+    cut = env.folder / "cut.spice"
+    cut.write_text(text.replace(restorer[0] + "\n", "* restorer cut for the headroom bench\n", 1))
+    level = Environment(env.cell, env.corner, env.process, env.vdd, env.temp, env.vpad, env.folder, cut, env.header)
+    run = Run("headroom_level", env.vpad, env.vdd, ["op", "print v(xdut.x)"])
+    log = simulate(level, run, log=True)
+    high = spice.read_values(log, ["v(xdut.x)"])["v(xdut.x)"]
+
+    lines = [f"* first inverter of {env.cell}", f'.include "{env.header}"', ".subckt first_inverter X XB VDD VSS",
+             *(device[0] for device in inverter), ".ends", "xinv x xb vdd vss first_inverter", f"vvdd vdd 0 {env.vdd:g}",
+             "vvss vss 0 0", "vx x 0 0", f".option {OPTIONS}", ".control", "set wr_singlescale",
+             f"dc vx 0 {env.vdd:g} {TRIP_STEP_V:g}", "wrdata trip.txt v(xb)", "quit", ".endc", ".end", ""]
+    spice.run("\n".join(lines), env.folder, "headroom_trip")
+    x, found = spice.read_table(env.folder / "trip.txt", ["xb"])
+    below = np.nonzero(found["xb"] <= x)[0]
+    if not below.size:
+        raise BenchError("the first inverter's output never falls to its input")
+    trip = float(x[below[0]])
+    return {"x_margin_mv": (high - trip) * 1000, "x_high_v": high, "trip_v": trip}
+
+
+BENCHES = {"rate": rate, "idle": idle, "stress": stress, "headroom": headroom}

@@ -168,19 +168,21 @@ def deck(env, run):
     return "\n".join(lines)
 
 
-def simulate(env, run, table=None):
-    """Runs one deck in the bench's folder; returns (time, {name: values}) of the wrdata table, or None."""
+def simulate(env, run, table=None, log=False):
+    """Runs one deck in the bench's folder; returns (time, {name: values}) of the wrdata table, the log, or None."""
     env.folder.mkdir(parents=True, exist_ok=True)
     models = env.folder / "dantenna_tt0.lib"
     if not models.exists():
         models.write_text(tt0_diodes())
     start = time.monotonic()
-    log = spice.run(deck(env, run), env.folder, run.stem, seconds=3600)
+    text = spice.run(deck(env, run), env.folder, run.stem, seconds=3600)
     seconds = time.monotonic() - start
-    points = re.search(r"^\s*points\s*=\s*(\S+)", log, re.M)
+    points = re.search(r"^\s*points\s*=\s*(\S+)", text, re.M)
     record = {"stem": run.stem, "seconds": round(seconds, 2), "points": int(float(points[1])) if points else None}
     with open(env.folder / "runs.txt", "a") as handle:
         handle.write(f"{record['stem']} {record['points']} {record['seconds']}\n")
+    if log:
+        return text
     if table is None:
         return None
     return spice.read_table(env.folder / f"{run.stem}.txt", table)

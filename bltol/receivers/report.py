@@ -6,13 +6,19 @@ import re
 import sys
 import tomllib
 
+import numpy as np
+
 
 from ..characterise import spice
 from ..characterise.setup import Corner
+from .. import stress as overstress
 from .deck import FIXTURE, LIMITS, ROOT, TIED_FIXTURE, BenchError, targets, tt0_diodes
 
 GENERATOR = "bltol.receivers.report"
-CELLS = ("rx3v_hv_1", "rx3v_stk2_1")
+CELLS = ("rx3v_hv_1", "rx3v_stk2_1", "rx3v_stk3_1")
+STACK = "rx3v_stk3_1"
+WELLS = (("MN3", "t4", "g3"), ("MN2", "t2", "g2"), ("MN1", "x", "vdd"))  # device, p-well, ring
+MIM_FF_PER_UM2 = 1.5
 SPEC = ROOT / "build" / "signoff" / "bltol" / "spec"
 SWEEPS = (  # corner, process, vdd, temp, highest PAD voltage
     ("tt", "tt", 1.2, 25, 3.3),
@@ -93,7 +99,6 @@ def model_change(folder, cell):
                  "set wr_singlescale", "tran 10p 88n 0 20p", f"wrdata {model}.txt v(pad) v(y)", "quit", ".endc", ".end", ""]
         spice.run("\n".join(lines), folder, model)
         results[model] = spice.read_table(folder / f"{model}.txt", ["pad", "y"])
-    import numpy as np
     (t0, shipped), (t1, changed) = results["dantenna"], results["dantenna_tt0"]
     grid = np.linspace(0, min(t0[-1], t1[-1]), 20001)
     return {name: float(np.max(np.abs(np.interp(grid, t0, shipped[name]) - np.interp(grid, t1, changed[name]))))
@@ -140,6 +145,103 @@ def worst_text(spec, cell, where):
     return f"{device.split('.')[-1][1:].upper()} {pair}, {float(value):.3f} V in {run}"
 
 
+# THREE-HIGH STACK
+def stack_runs(spec, where):
+    folder = pathlib.Path(spec) / f"stress_{STACK}" / where
+    raws = sorted(folder.glob("stress_*.raw"))
+    if not raws:
+        raise ReportError(f"no stress runs of {STACK} in {folder}")
+    return folder, raws
+
+
+def stack_states(spec, where):
+    """(run, worst sg13_lv pair text) for each stress run of the three-high stack, and the wells' excursions."""
+    folder, raws = stack_runs(spec, where)
+    netlist = (folder / "cells.spice").read_text()
+    states, wells = [], {name: (-1e9, "") for name, _, _ in WELLS}
+    for raw in raws:
+        report = overstress.check(netlist, [raw], top=[f"xdut pad y vdd vss {STACK}"])
+        worst = report.lv
+        state = re.sub(r"toggle_(\d+)", lambda m: m[0] if m[1] == "500" else "toggle_target", raw.stem.removeprefix("stress_"))
+        states.append((state, f"{worst.device.name.split('.')[-1][1:].upper()} {worst.pair}",
+                       f"{worst.value:.3f}"))
+        for plot in overstress.read_raw(raw):
+            columns = plot.voltages()
+            for name, well, ring in WELLS:
+                well_v = plot.values[:, columns[f"xdut.{well}"]]
+                ring_v = plot.values[:, columns[ring if ring == "vdd" else f"xdut.{ring}"]]
+                excursion = float(np.max(well_v - ring_v))
+                if excursion > wells[name][0]:
+                    wells[name] = (excursion, state)
+    return states, wells
+
+
+def divider_voltages(folder, corner, arrangement):
+    """Node voltages of diode-connected sg13_lv PMOS stacks on 3.3 V: the paper's three or our six."""
+    count = {"paper": 3, "ours": 6}[arrangement]
+    nodes = ["top"] + [f"n{k}" for k in range(count - 1, 0, -1)] + ["0"]
+    lines = [f"* bltol divider at {corner.name}: {count} diode-connected PMOS on 3.3 V", *header(corner), "vtop top 0 3.3"]
+    for k, (upper, lower) in enumerate(zip(nodes[:-1], nodes[1:])):
+        lines.append(f"xd{k} {lower} {lower} {upper} {upper} sg13_lv_pmos w=1u l=0.13u ng=1")
+    lines += [".control", "op", *(f"print v({node})" for node in nodes[1:-1]), "quit", ".endc", ".end", ""]
+    stem = f"divider_{arrangement}_{corner.name}"
+    log = spice.run("\n".join(lines), folder, stem)
+    return {node: spice.read_values(log, [f"v({node})"])[f"v({node})"] for node in nodes[1:-1]}
+
+
+def stack_sections(rows, spec):
+    lines = ["## Three-high stack", "",
+             "The stress runs of rx3v_stk3_1, one row each, with the worst pair of any sg13_lv device in that run at each "
+             "corner and temperature. The run names give the state: a DC state, a hold of PAD low or high for 0, 1, 10 or "
+             "100 us before toggling at the target rate (0 us is the first edge from a DC start), or toggling at 500 MHz "
+             "and at the target rate, each with VDD on or at 0 V.", ""]
+    wheres = [f"{corner}_temp_{temp}" for corner in ("tt", "ss") for temp in (-40, 25, 125)]
+    results = {where: stack_states(spec, where) for where in wheres}
+    names = [state for state, _, _ in results[wheres[0]][0]]
+    body = []
+    for index, name in enumerate(names):
+        cells = []
+        for where in wheres:
+            state, device, value = results[where][0][index]
+            if state != name:
+                raise ReportError(f"the stress runs of {STACK} differ between corners at {name}")
+            cells.append(f"{value} ({device})")
+        body.append((name, *cells))
+    lines += table(("run", *[where.replace("_temp_", " ") + " C" for where in wheres]), body)
+    lines += ["Each isolated p-well's highest excursion above its ring, over all of those runs (a positive figure "
+              "forward-biases the well's junction to its ring):", ""]
+    lines += table(("device", "well, ring", *[where.replace("_temp_", " ") + " C" for where in wheres]),
+                   [(name, f"{well.upper()}, {ring.upper()}", *[f"{results[where][1][name][0]:+.3f} V" for where in wheres])
+                    for name, well, ring in WELLS])
+    headroom = [(corner, temp, pick(rows, STACK + "_headroom", f"{corner} temp={temp}")) for corner in ("tt", "ss") for temp in (-40, 125)]
+    lines += ["The headroom bench cuts the restorer from a copy of the netlist, takes X's DC level with PAD at 3.3 V, and "
+              "subtracts the first inverter's trip point (its input where its output equals it). The margin is "
+              + ", ".join(f"{value:.0f} mV at {corner} {temp} C" for corner, temp, value in headroom) + ", against at least 100 mV.", ""]
+
+    folder = pathlib.Path(ROOT / "build" / "receivers").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    rows_out = []
+    for name, process, vdd, temp in (("tt", "tt", 1.2, 25), ("ss", "ss", 1.08, 125)):
+        corner = Corner(name, process, vdd, temp)
+        paper, ours = divider_voltages(folder, corner, "paper"), divider_voltages(folder, corner, "ours")
+        rows_out.append((f"{name}, {temp} C", f"{paper['n2']:.2f} and {paper['n1']:.2f}",
+                         ", ".join(f"{ours[f'n{k}']:.2f}" for k in range(5, 0, -1))))
+    lines += ["## Divider voltages", "",
+              "The paper's divider (section \"III. 3xVDD-Tolerant ESD Clamp Circuit\", Fig. 3) puts 2.2 V and 1.1 V on its two "
+              "nodes with three diode-connected PMOS on a 3.3 V bus. The same arrangement with the kit's models (sg13_lv_pmos, "
+              "1 by 0.13 um, n-well on source, DC operating point) and ours (six such devices on PAD at 3.3 V) give the node "
+              "voltages below, from the top. They are compared here and never used as pass marks.", ""]
+    lines += table(("corner", "paper's arrangement (V)", "ours, T5 to T1 (V)"), rows_out)
+
+    mim = 6 * 17.32 ** 2 + 1.83 ** 2
+    lines += ["## Area of the three-high stack", "",
+              f"Its MIM capacitors take {mim:.0f} um2 (six of 17.32 by 17.32 um and one of 1.83 by 1.83 um, at the kit's "
+              f"{MIM_FF_PER_UM2:g} fF/um2), before spacing. The cell's area with its divider is that MIM area or the "
+              "devices' area, whichever is larger, because the MIM can lie over the devices; the layout will settle it, and "
+              "the MIM then blocks Metal5 and TopMetal1 over the cell.", ""]
+    return lines
+
+
 # PAGE
 def table(header, rows):
     return ["| " + " | ".join(header) + " |", "|" + "---|" * len(header),
@@ -151,11 +253,11 @@ def microamps(amps):
 
 
 def page(rows, sweeps, change, runs, spec, spec_run):
-    hv, stk2 = (targets(cell) for cell in CELLS)
+    goals = [targets(cell) for cell in CELLS]
     lines = [f"<!-- Generated by {GENERATOR} from {spec_run}, its own DC sweeps and its own model comparison; do not edit. -->",
              "# Receivers", "",
-             "This note covers the two receivers that need no bias chain, rx3v_hv_1 and rx3v_stk2_1, on their schematics. "
-             "Both are non-inverting (Y = PAD), take a 3.3 V pad and drive the 1.2 V core. Every figure below was simulated "
+             "This note covers the three receivers, rx3v_hv_1, rx3v_stk2_1 and rx3v_stk3_1, on their schematics. "
+             "All are non-inverting (Y = PAD), take a 3.3 V pad and drive the 1.2 V core. Every figure below was simulated "
              "on the schematic, with no layout extracted.", "",
              "## Circuits", "",
              "rx3v_hv_1 takes the pad on the gates of a cascoded sg13_hv inverter on VDD: MPH (16 um) and MNH (1.5 um) "
@@ -171,6 +273,15 @@ def page(rows, sweeps, change, runs, spec, spec_run):
              "gates at VDD, so X rises to VDD less a threshold. The first inverter is skewed low (0.6 um PMOS, 4 um NMOS) "
              "so that it trips on that level, a weak PMOS restorer (0.3 by 0.5 um, gate on XB) lifts X to VDD, and a second "
              "inverter (2 um and 1 um) drives Y. MN2's bulk is the substrate, so 3.3 V on PAD lies across it by construction.", "",
+             "rx3v_stk3_1 passes the pad through three sg13_lv NMOS in series (MN3 at the pad, MN2, MN1, 8 um each), each in "
+             "its own isolated p-well tied to its source. A divider of six diode-connected sg13_lv PMOS (1 um, n-well on "
+             "source) hangs from PAD with 450 fF of MIM across each device, and its taps are the stack's middle nodes: MN3's "
+             "source is the 4/6 tap T4 and MN2's the 2/6 tap T2, while the 5/6 tap T5 is VBH. MN2's gate G2 is max(VDD, T2) "
+             "and MN3's gate G3 is max(G2, T4, T5), built from PMOS selectors with their n-wells on their outputs, and 5 fF "
+             "from PAD to G3 helps its edges. MPU, a 12 um diode-connected PMOS from T5 to G3, lifts G3 on the first edge "
+             "when VDD is at 0 V (design review, finding 13). MN1's gate is VDD. The rings of the isolated wells sit on G3, "
+             "G2 and VDD, each never below its well. X goes to a skewed first inverter (0.6 um PMOS, 4 um NMOS) with a weak "
+             "restorer, and a second inverter drives Y. The divider is inside the cell, so only PAD is routed.", "",
              "## Pad-side fixture", "",
              "Every receiver bench attaches the same fixture to PAD: two kit dpantenna diodes (1.26 by 27.78 um each, the "
              "kit's sg13g2_DCPDiode) from PAD to an ESD bus, two dantenna diodes of the same size from VSS to PAD, and 5 pF "
@@ -189,7 +300,7 @@ def page(rows, sweeps, change, runs, spec, spec_run):
               "the period, at 500 MHz.", ""]
     header = ("cell", "tt (target)", "tt -40 C", "tt 125 C", "ss -40 C (target)", "ss 125 C (target)", "distortion tt", "distortion ss")
     body = []
-    for cell, goal in zip(CELLS, (hv, stk2)):
+    for cell, goal in zip(CELLS, goals):
         body.append((cell, f"{pick(rows, cell + '_rate_tt', 'tt'):.0f} ({goal['tt']:.0f})",
                      f"{pick(rows, cell + '_rate', 'tt temp=-40'):.0f}", f"{pick(rows, cell + '_rate', 'tt temp=125'):.0f}",
                      f"{pick(rows, cell + '_rate', 'ss temp=-40'):.0f} ({goal['ss']:.0f})",
@@ -251,6 +362,8 @@ def page(rows, sweeps, change, runs, spec, spec_run):
             detail = ", ".join(f"{name.replace('_', ' ')} {count}" for name, count in missed.items() if count) or "none"
             body.append((cell, corner, f"{pick(rows, cell + '_after_idle', corner):.0f}", detail))
     lines += table(("cell", "corner", "missed cycles", "where"), body)
+    lines += stack_sections(rows, spec)
+
     # currents
     lines += ["## PAD and VDD current", "",
               f"A DC sweep of PAD from 0 V to the highest pad voltage in steps of {SWEEP_STEP_V * 1000:.0f} mV, with VDD at "

@@ -13,7 +13,7 @@ Diffusion inside a cell is wide-spaced: the kit's Act_b plus a margin of 0.10 um
 | grtap_1 | substrate and well tie rings, no logic | 4 | drawn, signed off for DRC, abutment, LVS, LEF, Liberty (area and leakage) |
 | grinv_2 | Y = !A, four fingers each side (NMOS 1.6 um, PMOS 2.24 um) | 10 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss |
 
-rx3v_hv_1 and rx3v_stk2_1 exist as schematics (`cells/`), and `signoff` judges their rate, stress and idle rows on them until their layouts exist; `doc/receivers.md` gives their figures. rx3v_stk3_1 and the second group of cells are listed in `signoff/pending` until they are built.
+The three receivers, rx3v_hv_1, rx3v_stk2_1 and rx3v_stk3_1, exist as schematics (`cells/`), and `signoff` judges their rate, stress, idle and headroom rows on them until their layouts exist; `doc/receivers.md` gives their figures. Their layouts and the second group of cells are listed in `signoff/pending` until they are built.
 Each drawn cell has a datasheet in `doc/datasheets/`.
 
 ## Use
