@@ -20,12 +20,9 @@ STACK = "rx3v_stk3_1"
 WELLS = (("MN3", "t4", "g3"), ("MN2", "t2", "g2"), ("MN1", "x", "vdd"))  # device, p-well, ring
 MIM_FF_PER_UM2 = 1.5
 SPEC = ROOT / "build" / "signoff" / "bltol" / "spec"
-SWEEPS = (  # corner, process, vdd, temp, highest PAD voltage
-    ("tt", "tt", 1.2, 25, 3.3),
-    ("ss", "ss", 1.08, 125, 3.3),
-    ("ff cold", "ff", 1.32, -40, 3.6),
-    ("ff hot", "ff", 1.32, 125, 3.6),
-)
+SWEEPS = tuple((name, process, vdd, temp, vpad) for name, process, vdd, temp in (  # corner, process, vdd, temp
+    ("tt", "tt", 1.2, 25), ("ss", "ss", 1.08, 125), ("ff cold", "ff", 1.32, -40), ("ff hot", "ff", 1.32, 125))
+    for vpad in (3.3, 3.6))  # highest PAD voltage
 SWEEP_STEP_V = 0.05
 LEVELDOWN = {  # the kit notes, section "The kit's own 3.3 V input path"
     "schematic": {"tt": 1059, "ss 125 C": 687, "ss -40 C": 491},
@@ -189,6 +186,21 @@ def divider_voltages(folder, corner, arrangement):
     return {node: spice.read_values(log, [f"v({node})"])[f"v({node})"] for node in nodes[1:-1]}
 
 
+def mim_plates(cell):
+    """(w, l) in um of each cap_cmim, and the count of MOS devices, from the cell's schematic."""
+    plates, devices = [], 0
+    for line in schematic(cell).splitlines():
+        words = line.split()
+        if len(words) > 3 and words[3] == "cap_cmim":
+            size = dict(re.findall(r"\b([wl])=([\d.]+)u", line))
+            if set(size) != {"w", "l"}:
+                raise ReportError(f"{cell}: cannot read the size of {words[0]}")
+            plates.append((float(size["w"]), float(size["l"])))
+        elif len(words) > 5 and re.fullmatch(r"sg13_(lv|hv)_[np]mos", words[5]):
+            devices += 1
+    return plates, devices
+
+
 def stack_sections(rows, spec):
     lines = ["## Three-high stack", "",
              "The stress runs of rx3v_stk3_1, one row each, with the worst pair of any sg13_lv device in that run at each "
@@ -233,12 +245,17 @@ def stack_sections(rows, spec):
               "voltages below, from the top. They are compared here and never used as pass marks.", ""]
     lines += table(("corner", "paper's arrangement (V)", "ours, T5 to T1 (V)"), rows_out)
 
-    mim = 6 * 17.32 ** 2 + 1.83 ** 2
-    lines += ["## Area of the three-high stack", "",
-              f"Its MIM capacitors take {mim:.0f} um2 (six of 17.32 by 17.32 um and one of 1.83 by 1.83 um, at the kit's "
-              f"{MIM_FF_PER_UM2:g} fF/um2), before spacing. The cell's area with its divider is that MIM area or the "
-              "devices' area, whichever is larger, because the MIM can lie over the devices; the layout will settle it, and "
-              "the MIM then blocks Metal5 and TopMetal1 over the cell.", ""]
+    rows_area = []
+    for cell in CELLS:
+        plates, devices = mim_plates(cell)
+        rows_area.append((cell, devices, len(plates), f"{sum(w * l for w, l in plates):.0f}",
+                          f"{sum(w * l for w, l in plates) * MIM_FF_PER_UM2:.0f}"))
+    lines += ["## Area", "",
+              f"The schematics give each rival's MIM area (at the kit's {MIM_FF_PER_UM2:g} fF/um2, before spacing) and its "
+              "count of transistors. rx3v_stk3_1 carries its divider inside the cell (design review, finding 15), so its "
+              "area with the divider is at least its MIM area, which can lie over its devices and then blocks Metal5 and "
+              "TopMetal1 over the cell. The drawn areas come with the layouts.", ""]
+    lines += table(("cell", "transistors", "MIM capacitors", "MIM area (um2)", "MIM capacitance (fF)"), rows_area)
     return lines
 
 
@@ -307,9 +324,9 @@ def page(rows, sweeps, change, runs, spec, spec_run):
                      f"{pick(rows, cell + '_rate', 'ss temp=125'):.0f} ({goal['ss']:.0f})",
                      f"{pick(rows, cell + '_dcd', 'tt'):.1f}%", f"{pick(rows, cell + '_dcd', 'ss'):.1f}%"))
     body.append(("sg13g2_LevelDown, schematic", LEVELDOWN["schematic"]["tt"], "", "", LEVELDOWN["schematic"]["ss -40 C"],
-                 LEVELDOWN["schematic"]["ss 125 C"], f"{LEVELDOWN['dcd']['tt']}%", f"{LEVELDOWN['dcd']['ss 125 C']}%"))
+                 LEVELDOWN["schematic"]["ss 125 C"], "", ""))
     body.append(("sg13g2_LevelDown, extracted", LEVELDOWN["extracted"]["tt"], "", "", LEVELDOWN["extracted"]["ss -40 C"],
-                 LEVELDOWN["extracted"]["ss 125 C"], "", ""))
+                 LEVELDOWN["extracted"]["ss 125 C"], f"{LEVELDOWN['dcd']['tt']}%", f"{LEVELDOWN['dcd']['ss 125 C']}%"))
     lines += table(header, body)
     minimum = {row["name"]: float(row["min"]) for row in tomllib.loads(LIMITS.read_text())["spec"] if "min" in row}
     misses = []
@@ -367,8 +384,8 @@ def page(rows, sweeps, change, runs, spec, spec_run):
     # currents
     lines += ["## PAD and VDD current", "",
               f"A DC sweep of PAD from 0 V to the highest pad voltage in steps of {SWEEP_STEP_V * 1000:.0f} mV, with VDD at "
-              "its corner value and at 0 V, gives the largest current into PAD and out of VDD (in uA). The ff rows use PAD "
-              "up to 3.6 V, the kit's IO fast corner, and are reported without a limit.", ""]
+              "its corner value and at 0 V, gives the largest current into PAD and out of VDD (in uA), at every corner up to "
+              "3.3 V and up to 3.6 V (the kit's IO fast corner). The ff rows (1.32 V) are reported without a limit.", ""]
     body = [(cell, name, f"{vpad:g}", microamps(found["on"][0]), microamps(found["on"][1]), microamps(found["off"][0]),
              microamps(found["off"][1])) for (cell, name, vpad), found in sweeps["right"].items()]
     lines += table(("cell", "corner", "PAD up to (V)", "PAD, VDD on", "VDD, VDD on", "PAD, VDD at 0 V", "VDD, VDD at 0 V"), body)

@@ -77,18 +77,18 @@ The Verilog `specify` delays are the typical Liberty's at slew 0.05 ns and load 
 
 ## Run times
 
-`.ci/run` prints the time of each stage, and the characteriser prints the time of each cell at each corner. One run on a clean clone of the commit that added the receiver benches, with an empty HOME and pinned to two cores with `taskset -c 0,1` on this workplace's machine, took 20 min 42 s in all:
+`.ci/run` prints the time of each stage, and the characteriser prints the time of each cell at each corner. One run on a clean clone of the commit that added the rx3v_stk3_1 schematic, with an empty HOME and pinned to two cores with `taskset -c 0,1` on this workplace's machine, took 35 min 20 s in all:
 
 | stage | seconds |
 |---|---|
 | virtual environment | 19 |
-| unit tests (pytest) | 98 |
-| rule table, GDS, ring rule, views, extraction | 13 |
-| Liberty: grtap_1 and grinv_2 at tt and ss (72 decks and 3 operating points) | 71 |
-| routed block (OpenROAD-flow-scripts, synthesis to GDS) | 82 |
-| `signoff run`, of which the spec rows (receiver benches on the schematics, tie bench) took 788 and the six planted faults 170 | 959 |
+| unit tests (pytest) | 85 |
+| rule table, GDS, ring rule, views, extraction | 10 |
+| Liberty: grtap_1 and grinv_2 at tt and ss (72 decks and 3 operating points) | 60 |
+| routed block (OpenROAD-flow-scripts, synthesis to GDS) | 69 |
+| `signoff run`, of which the spec rows (the three receivers' benches on their schematics, the tie bench) took 1435 and the seven planted faults 441 | 1877 |
 
-The plan's budget for the whole CI run is 60 minutes on two cores, of which 12 minutes are for characterisation and 5 for the routed block. `doc/receivers.md` gives each receiver bench's step count and run time. CI does not characterise the kit cells or write the datasheets and `doc/receivers.md`; `make kit` took 50 s on six workers.
+The plan's budget for the whole CI run is 60 minutes on two cores, of which 12 minutes are for characterisation, 5 for the routed block and 30 for `signoff run`. The receiver benches are over the last share by about a minute; `doc/receivers.md` gives each bench's step count and run time, and the idle bench's 2 us of toggling is the largest item. CI does not characterise the kit cells or write the datasheets and `doc/receivers.md`; `make kit` took 50 s on six workers.
 
 ## Tools the project needs
 
