@@ -1,20 +1,15 @@
-import re
-from pathlib import Path
-
 import pytest
 
 from bltol.characterise import spice
 from bltol.characterise.setup import Corner
-from bltol.receivers import benches
+from bltol.receivers import benches, report
 from bltol.receivers.deck import OPTIONS, BenchError, Environment, tt0_diodes
 
-ROOT = Path(__file__).resolve().parents[1]
 CELL = "rx3v_stk3_1"
 
 
 def schematic():
-    text = (ROOT / "cells" / f"{CELL}.cdl").read_text()
-    return "\n".join("X" + line if re.match(r"^M\S*\s", line) else line for line in text.splitlines()) + "\n"
+    return report.schematic(CELL)
 
 
 def header(folder, corner):

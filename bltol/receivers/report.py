@@ -12,7 +12,7 @@ import numpy as np
 from ..characterise import spice
 from ..characterise.setup import Corner
 from .. import stress as overstress
-from .deck import FIXTURE, LIMITS, ROOT, TIED_FIXTURE, BenchError, targets, tt0_diodes
+from .deck import LIMITS, ROOT, BenchError, Environment, Run, simulate, targets, tt0_diodes
 
 GENERATOR = "bltol.receivers.report"
 CELLS = ("rx3v_hv_1", "rx3v_stk2_1", "rx3v_stk3_1")
@@ -57,18 +57,13 @@ def header(corner):
 # DC SWEEP
 def sweep(folder, cell, corner, vpad, vdd, fixture="right"):
     """(largest PAD current, largest VDD current) in A over PAD from 0 to vpad."""
-    lines = [f"* bltol DC sweep: {cell} at {corner.name}, VDD {vdd:g} V", *header(corner),
-             f'.include "{folder / (cell + ".spice")}"', f'.include "{folder / "dantenna_tt0.lib"}"']
-    if fixture == "right":
-        lines += [f'.include "{FIXTURE}"', "xfix pad esdbus vss pad_divider"]
-    else:
-        lines += [f'.include "{TIED_FIXTURE}"', "xfix pad vdd vss pad_divider_tied"]
-    lines += [f"xdut pad y vdd vss {cell}", f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0", "vpad pad 0 0", "cload y 0 10f",
-              ".option klu reltol=1e-4", ".control", f"dc vpad 0 {vpad:g} {SWEEP_STEP_V:g}",
-              "let ipad = -i(vpad)", "let ivdd = -i(vvdd)", "print vecmax(abs(ipad))", "print vecmax(abs(ivdd))",
-              "quit", ".endc", ".end", ""]
+    models = folder / f"header_{corner.name}.spice"
+    models.write_text("\n".join(header(corner)) + "\n")
+    env = Environment(cell, corner.name, corner.process, corner.vdd, corner.temp, vpad, folder, folder / f"{cell}.spice", models)
+    control = [f"dc vpad 0 {vpad:g} {SWEEP_STEP_V:g}", "let ipad = -i(vpad)", "let ivdd = -i(vvdd)",
+               "print vecmax(abs(ipad))", "print vecmax(abs(ivdd))"]
     stem = f"sweep_{cell}_{corner.name}_{vdd:g}_{fixture}".replace(" ", "_").replace(".", "p")
-    log = spice.run("\n".join(lines), folder, stem)
+    log = simulate(env, Run(stem, 0.0, vdd, control, fixture=fixture), log=True)
     found = re.findall(r"^vecmax\(abs\((\w+)\)\)\s*=\s*(\S+)", log, re.M)
     values = {name: float(value) for name, value in found}
     if set(values) != {"ipad", "ivdd"}:
