@@ -1,19 +1,25 @@
 PYTHON_VERSION ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CELLS := grtap_1 grinv_2
+CELLS := grtap_1 grinv_2 rx3v_hv_1
 KIT_CELLS := sg13g2_inv_1 sg13g2_buf_1
 WORKERS ?= $(shell nproc)
 STAGE = @start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all gds views extract lib kit datasheets block receivers update-views rule-table ringcheck signoff pending test clean
+.PHONY: all gds views extract lib kit kitrate datasheets block receivers update-views rule-table ringcheck signoff pending test clean
 
-all: views lib datasheets block signoff receivers
+all: views lib block signoff receivers datasheets
 
 $(VENV)/done: requirements.txt
 	$(PYTHON_VERSION) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
+
+TT0_DIODES := build/spice/dantenna_tt0.lib
+
+# the kit's dantenna with transit time 0, named in spice.include for signoff and the characteriser
+$(TT0_DIODES): $(VENV)/done $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/diodes.lib
+	$(PYTHON) -m bltol.characterise.diodes $@
 
 gds: $(VENV)/done
 	$(STAGE) $(PYTHON) -m bltol.build gds $(CELLS)
@@ -25,13 +31,18 @@ views: gds
 extract: gds
 	$(STAGE) signoff extract signoff/bltol.toml $(CELLS) $(KIT_CELLS)
 
-lib: extract
+lib: extract $(TT0_DIODES)
 	$(STAGE) $(PYTHON) -m bltol.characterise --workers $(WORKERS)
 
-kit: extract
+kit: extract $(TT0_DIODES)
 	$(STAGE) $(PYTHON) -m bltol.characterise --kit --workers $(WORKERS)
 
-datasheets: lib kit
+# the kit cells through the receivers' rate bench, for the receivers' datasheets
+kitrate: extract $(TT0_DIODES)
+	$(STAGE) $(PYTHON) -m bltol.receivers.kitrate --workers $(WORKERS)
+
+# the receivers' pages read the last sign-off run's bench figures
+datasheets: lib kit kitrate
 	$(STAGE) $(PYTHON) -m bltol.datasheet $(CELLS)
 
 # the routed block, always from a clean folder because the flow does not track our views
@@ -46,10 +57,11 @@ block: views lib
 receivers: $(VENV)/done
 	$(STAGE) $(PYTHON) -m bltol.receivers.report
 
-update-views: views lib
-	cp build/lef/*.lef lef/
+# Liberty first, because the Verilog specify delays are read from the committed typical Liberty
+update-views: lib
 	cp build/lib/*.lib lib/
-	$(PYTHON) -m bltol.build verilog $(CELLS)
+	$(MAKE) --no-print-directory views
+	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
 
 rule-table: $(VENV)/done
@@ -61,7 +73,7 @@ ringcheck: gds
 	    -rd report=build/gds/$$cell.ring.lyrdb || exit 1; \
 	done
 
-signoff: views lib block
+signoff: views lib block $(TT0_DIODES)
 	$(STAGE) status=0; signoff run signoff/bltol.toml || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 pending:

@@ -17,10 +17,27 @@ LAYERS = {
     "Metal2.text": (10, 25),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
     "NWell": (31, 0),
+    "nBuLay.block": (32, 21),
+    "MIM": (36, 0),
+    "ThickGateOx": (44, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "Vmim": (129, 0),
     "prBoundary": (189, 4),
 }
-ROUTING = ("Metal1", "Metal2")
+ROUTING = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+# each cut layer between two metals, in order up the stack
+CUTS = (("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"), ("Metal3", "Via3", "Metal4"),
+        ("Metal4", "Via4", "Metal5"), ("Metal5", "TopVia1", "TopMetal1"))
 
 
 class LayoutError(ValueError):
@@ -309,3 +326,177 @@ def gate_pad(cell, x0, y0, net):
     cell.rect("GatPoly", x0, y0, x0 + w, y0 + w, net)
     cell.rect("Cont", x0 + enclose, y0 + enclose, x0 + enclose + side, y0 + enclose + side, net)
     return (round(x0 + w / 2, 4), round(y0 + w / 2, 4))
+
+
+# THICK-OXIDE AND GENERAL DEVICE STRIPS
+@dataclasses.dataclass
+class Strip:
+    """One Activ strip of straight gates, each finger with its own gate net and length.
+
+    columns holds the net of each source or drain column, left to right, one
+    more than the gates. Devices that share a column share that diffusion.
+    """
+
+    kind: str  # "nmos" or "pmos"
+    thick: bool  # sg13_hv under ThickGateOx
+    x0: float
+    y0: float
+    w: float
+    columns: list
+    gates: list  # (net, l) of each finger
+
+    @property
+    def extension(self):
+        return snap(KIT["Cnt_f"] + KIT["Cnt_a"] + KIT["Cnt_c"])
+
+    @property
+    def between(self):
+        return snap(2 * KIT["Cnt_f"] + KIT["Cnt_a"])
+
+    @property
+    def length(self):
+        return snap(2 * self.extension + sum(l for _, l in self.gates) + (len(self.gates) - 1) * self.between)
+
+    @property
+    def x1(self):
+        return round(self.x0 + self.length, 4)
+
+    @property
+    def y1(self):
+        return round(self.y0 + self.w, 4)
+
+    def gate_spans(self):
+        x, out = self.x0 + self.extension, []
+        for _, l in self.gates:
+            out.append((round(x, 4), round(x + l, 4)))
+            x += l + self.between
+        return out
+
+    def column_x(self):
+        spans = self.gate_spans()
+        edges = [self.x0 + KIT["Cnt_c"]] + [g[1] + KIT["Cnt_f"] for g in spans]
+        return [round(e + KIT["Cnt_a"] / 2, 4) for e in edges]
+
+    def oxide(self):
+        """ThickGateOx around the strip: TGO.a past the Activ ends, TGO.c past the gate edges."""
+        return (snap(self.x0 - KIT["TGO_a"]), snap(self.y0 - KIT["TGO_c"]),
+                snap(self.x1 + KIT["TGO_a"]), snap(self.y1 + KIT["TGO_c"]))
+
+
+def strip(cell, device, gate_reach):
+    """Activ, implant, oxide, gates and a contacted Metal1 column on every source and drain.
+
+    gate_reach gives, for each finger, the (bottom, top) y to which its poly runs,
+    so that the caller can join fingers by poly bars above or below the strip;
+    None leaves that end at the least end cap.
+    """
+    d = device
+    if len(d.columns) != len(d.gates) + 1:
+        raise LayoutError(f"{cell.name}: a strip of {len(d.gates)} gates needs {len(d.gates) + 1} columns")
+    side, enclose, cap = KIT["Cnt_a"], KIT["Cnt_c"], KIT["M1_c1"]
+    cell.rect("Activ", d.x0, d.y0, d.x1, d.y1)
+    if d.kind == "pmos":
+        around = KIT["pSD_i1"] if d.thick else KIT["pSD_i"]
+        grow_x = max(KIT["pSD_c"], around - d.extension)
+        cell.rect("pSD", d.x0 - grow_x, d.y0 - around, d.x1 + grow_x, d.y1 + around)
+    if d.thick:
+        cell.rect("ThickGateOx", *d.oxide())
+
+    # poly
+    for (net, _), (gx0, gx1), (low, high) in zip(d.gates, d.gate_spans(), gate_reach):
+        low = d.y0 - KIT["Gat_c"] if low is None else min(low, d.y0 - KIT["Gat_c"])
+        high = d.y1 + KIT["Gat_c"] if high is None else max(high, d.y1 + KIT["Gat_c"])
+        cell.rect("GatPoly", gx0, low, gx1, high, net)
+
+    # source and drain columns
+    metal = []
+    for net, xc in zip(d.columns, d.column_x()):
+        placed = contacts_along(cell, xc - side / 2, xc + side / 2, d.y0 + enclose, d.y1 - enclose, net)
+        low, high = placed[0][1] - cap, placed[-1][3] + cap
+        metal.append(cell.rect("Metal1", xc - side / 2, low, xc + side / 2, high, net))
+    return metal
+
+
+# CONTACTED POLY AND VIA STACKS
+def poly_tap(cell, x, y, net):
+    """A one-contact poly pad centred at (x, y) with a Metal1 pad that holds a Via1."""
+    w, side = contact_pad(), KIT["Cnt_a"]
+    cell.rect("GatPoly", x - w / 2, y - w / 2, x + w / 2, y + w / 2, net)
+    cell.rect("Cont", x - side / 2, y - side / 2, x + side / 2, y + side / 2, net)
+    return landing(cell, "Metal1", x, y, net)
+
+
+def landing(cell, layer, x, y, net):
+    """The smallest pad of a metal that holds a via at (x, y) and meets the metal's least area."""
+    if layer == "Metal1":
+        half_w = KIT["V1_a"] / 2 + KIT["V1_c"]
+        half_h = KIT["V1_a"] / 2 + KIT["V1_c1"]
+        while (2 * half_w) * (2 * half_h) < KIT["M1_d"] - 1e-9:
+            half_w, half_h = snap(half_w + KIT["grid"]), snap(half_h + KIT["grid"])
+    elif layer == "Metal5":
+        half_w = half_h = snap(KIT["TV1_a"] / 2 + KIT["TV1_c"])
+    elif layer == "TopMetal1":
+        half_w = half_h = snap(KIT["TM1_a"] / 2)
+    else:
+        half_w = half_h = snap(max(KIT["Mn_a"], KIT["Mn_d"] ** 0.5) / 2)
+    return cell.rect(layer, x - half_w, y - half_h, x + half_w, y + half_h, net)
+
+
+def stack(cell, x, y, bottom, top, net, skip=()):
+    """Vias from metal bottom up to metal top at (x, y), with a landing pad on each metal.
+
+    Metals named in skip get no pad, because the caller's own shapes hold the vias there.
+    """
+    names = [c[0] for c in CUTS] + [CUTS[-1][2]]
+    if bottom not in names or top not in names or names.index(bottom) >= names.index(top):
+        raise LayoutError(f"{cell.name}: no via stack from {bottom} to {top}")
+    for lower, cut, upper in CUTS[names.index(bottom):names.index(top)]:
+        half = (KIT["TV1_a"] if cut == "TopVia1" else KIT["Vn_a"] if cut != "Via1" else KIT["V1_a"]) / 2
+        cell.rect(cut, x - half, y - half, x + half, y + half, net)
+    for layer in names[names.index(bottom):names.index(top) + 1]:
+        if layer not in skip:
+            landing(cell, layer, x, y, net)
+
+
+def rail_drop(cell, x, rail, net):
+    """A Via1 just inside the cell off a rail, on a Metal1 stub of the rail, with its Metal2 pad.
+
+    The via and its pad keep V1.b and Mn.b from their mirror image in the next row,
+    whose rail is the same, so no via sits on the rail's middle. Returns the via's y.
+    """
+    half_w = KIT["V1_a"] / 2 + KIT["V1_c"]
+    pad = snap(max(KIT["Mn_a"], KIT["Mn_d"] ** 0.5) / 2)
+    inset = snap(max(KIT["V1_b"] / 2 + KIT["V1_a"] / 2, KIT["Mn_b"] / 2 + pad))  # the via's middle from the edge
+    if rail == "bottom":
+        y = inset
+        cell.rect("Metal1", x - half_w, 0.0, x + half_w, y + KIT["V1_a"] / 2 + KIT["V1_c1"], net)
+    else:
+        y = snap(cell.height - inset)
+        cell.rect("Metal1", x - half_w, y - KIT["V1_a"] / 2 - KIT["V1_c1"], x + half_w, cell.height, net)
+    stack(cell, x, y, "Metal1", "Metal2", net, skip=("Metal1",))
+    return y
+
+
+def mim(cell, x0, y0, w, l, top_net, bottom_net):
+    """A cap_cmim: MIM with Metal5 below by MIM.c, and Vmim up to a TopMetal1 plate.
+
+    One row of Vmim runs along the middle of the MIM, so that the TopMetal1 over
+    it is the kit's least width and stays clear of the cell's upper and lower edges.
+    Returns the Metal5 and TopMetal1 boxes.
+    """
+    if min(w, l) < KIT["Mim_a"] or w * l < KIT["Mim_f"]:
+        raise LayoutError(f"{cell.name}: MIM of {w} by {l} um is below MIM.a or MIM.f")
+    enclose, cut, over = KIT["Mim_c"], KIT["TV1_a"], KIT["Mim_d"]
+    cell.rect("MIM", x0, y0, x0 + w, y0 + l)
+    plate = cell.rect("Metal5", x0 - enclose, y0 - enclose, x0 + w + enclose, y0 + l + enclose, bottom_net)
+    pitch = snap(cut + 0.84)  # the kit's cmim spacing of Vmim
+    count = int((w - 2 * over - cut) / pitch + 1e-6) + 1
+    first = snap(x0 + (w - (count - 1) * pitch - cut) / 2)
+    yc = snap(y0 + l / 2 - cut / 2)
+    for i in range(count):
+        cell.rect("Vmim", first + i * pitch, yc, first + i * pitch + cut, yc + cut, top_net)
+    half = snap(KIT["TM1_a"] / 2)
+    xmid, ymid = snap(x0 + w / 2), yc + cut / 2
+    reach = max(half, snap((count - 1) * pitch / 2 + cut / 2 + KIT["TV1_d"]))
+    top = cell.rect("TopMetal1", xmid - reach, ymid - half, xmid + reach, ymid + half, top_net)
+    return plate, top

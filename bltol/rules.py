@@ -15,6 +15,16 @@ KIT = {
     "Gat_c": 0.18,
     "Gat_d": 0.07,
     "Gat_e": 0.09,
+    "Gat_a3": 0.45,
+    "Gat_a4": 0.40,
+    "Gat_b1": 0.25,
+    # thick gate oxide
+    "TGO_a": 0.27,
+    "TGO_b": 0.27,
+    "TGO_c": 0.34,
+    "TGO_d": 0.34,
+    "TGO_e": 0.86,
+    "TGO_f": 0.86,
     # p+ implant
     "pSD_a": 0.31,
     "pSD_b": 0.31,
@@ -25,6 +35,8 @@ KIT = {
     "pSD_i": 0.30,
     "pSD_j": 0.30,
     "pSD_k": 0.25,
+    "pSD_i1": 0.40,
+    "pSD_j1": 0.40,
     # n-well
     "NW_a": 0.62,
     "NW_b": 0.62,
@@ -32,6 +44,8 @@ KIT = {
     "NW_d": 0.31,
     "NW_e": 0.24,
     "NW_f": 0.24,
+    "NW_c1": 0.62,
+    "NW_d1": 0.62,
     # contact
     "Cnt_a": 0.16,
     "Cnt_b": 0.18,
@@ -47,6 +61,7 @@ KIT = {
     "M1_c": 0.0,
     "M1_c1": 0.05,
     "M1_d": 0.09,
+    "M1_e": 0.22,
     "V1_a": 0.19,
     "V1_b": 0.22,
     "V1_c": 0.01,
@@ -56,7 +71,24 @@ KIT = {
     "Mn_b": 0.21,
     "Mn_c": 0.005,
     "Mn_d": 0.144,
+    "Mn_e": 0.24,
+    "Vn_a": 0.19,
+    "Vn_b": 0.22,
+    "Vn_c": 0.005,
     "Vn_c1": 0.05,
+    # top via, top metal and MIM
+    "TV1_a": 0.42,
+    "TV1_b": 0.42,
+    "TV1_c": 0.10,
+    "TV1_d": 0.42,
+    "TM1_a": 1.64,
+    "TM1_b": 1.64,
+    "Mim_a": 1.14,
+    "Mim_b": 0.60,
+    "Mim_c": 0.60,
+    "Mim_d": 0.36,
+    "Mim_e": 0.60,
+    "Mim_f": 1.30,
     # latch-up
     "LU_a": 20.0,
     "LU_b": 20.0,
@@ -94,6 +126,21 @@ EDGE = {
     "kit_psd_y": 1.76,  # lowest pSD edge near a side, above the VSS rail
     "tie_psd": 0.07,  # pSD of the rail tie past the cell side, as in sg13g2_stdcell
 }
+
+
+# GENERATED nBuLay
+# The kit's deck makes nBuLay under every NWell that survives a shrink by this
+# much (nwell_drw.sized(-1.495.um) in ihp-sg13g2.drc; the maximal deck shrinks by
+# 1.5). A cell's n-well stays below twice this height, so that it never makes
+# nBuLay of its own and only joins the band that its row shares with the next;
+# a taller well next to a short one in the next row leaves NBL.b notches.
+NBULAY_GEN_SHRINK = 1.495
+
+
+def well_floor():
+    """Lowest bottom edge of an n-well that reaches the cell's top edge well, below which it makes its own nBuLay."""
+    top = ROW["site_h"] + ROW["tie_w"] / 2 + KIT["NW_e"]
+    return snap(top - 2 * NBULAY_GEN_SHRINK + KIT["grid"])
 
 
 def rule(name):

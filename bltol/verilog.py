@@ -9,6 +9,7 @@ TYPICAL = ROOT / "lib" / "bltol_tt.lib"
 FUNCTIONS = {
     "grinv_2": ["  not (Y, A);"],
     "grtap_1": [],
+    "rx3v_hv_1": ["  buf (Y, PAD);"],
 }
 
 

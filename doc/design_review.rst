@@ -5,6 +5,7 @@ Rows 1 to 8 are the findings of *Design review of the plan*, numbered and graded
 Rows 9 to 11 are cases found on a second reading of *bltol architecture*, and their fixes are the rules those parts will be built to.
 Rows 12 to 15 are the findings of the review of the revised three-high chain in *Design review of the plan*, which gives them no grade, so their severity is ours.
 Rows 16 and 17 were found while the characteriser and the tie cell's bench were built, and rows 18 to 20 while the receiver benches were run on the first two schematics.
+Rows 21 to 25 were found while rx3v_hv_1 was drawn, extracted, characterised and placed in the routed block.
 The last column names the test or sign-off item that catches a case now, or the row of ``signoff/pending`` that holds it until the part is built.
 
 .. list-table::
@@ -66,7 +67,8 @@ The last column names the test or sign-off item that catches a case now, or the 
      - medium
      - The targets stand, and the plan no longer claims that the kit's sizes meet them.
        rx3v_hv_1 uses a wider HV PMOS in a skewed stage and places its HV devices side by side.
-     - Pending, ``bltol:spec:rx3v_hv_1_rate_tt`` and ``bltol:spec:rx3v_hv_1_rate``, with the stretch row rx3v_hv_1_dcd, which is printed and gates nothing.
+     - ``rate_rx3v_hv_1`` in ``signoff run`` on the netlist that ``signoff extract`` writes (rows rx3v_hv_1_rate_tt and rx3v_hv_1_rate, with the stretch row rx3v_hv_1_dcd, which gates nothing).
+       The drawn stage reaches 1043 MHz at tt, 716 MHz at tt 125 C, 578 MHz at ss -40 C and 471 MHz at ss 125 C, so both rows stay pending, ``bltol:spec:rx3v_hv_1_rate_tt`` and ``bltol:spec:rx3v_hv_1_rate``; ``doc/receivers.md`` sets these beside the schematic and the kit's LevelDown.
    * - 8
      - The flow platform puts Metal3 on a 0.48 um pitch, and because 3.78 um is not a multiple of it a tap at a fixed height is on a router track in one row of eight.
        The power grid leaves 0.44 um Metal3 via pads on the rails under each TopMetal1 stripe, 0.10 um from a tap on the first 0.42 um track against M3.b of 0.21 um.
@@ -143,7 +145,7 @@ The last column names the test or sign-off item that catches a case now, or the 
      - high
      - The HV stage is cascoded (MPC with its gate at VSS, MNC with its gate at VDD) and XB carries a 10 fF MIM capacitor.
        The worst pair is then 1.307 V (tt, 125 C), but the stage is slower: the rate misses 800 MHz at ss and at tt 125 C.
-     - ``stress_rx3v_hv_1`` in ``signoff run``, and the planted fault ``rx3v_hv_1_no_cascode``, which removes the cascodes and must fail that row; the rate miss is pending, ``bltol:spec:rx3v_hv_1_rate/schematic``.
+     - ``stress_rx3v_hv_1`` in ``signoff run`` on the extracted netlist (1.297 V at worst, tt 125 C), and the planted fault ``rx3v_hv_1_no_cascode`` (row 24), which must fail that row; the rate miss is row 7.
    * - 19
      - rx3v_stk2_1 reaches 367 MHz at ss and -40 C against 1200 MHz, because X rises only to VDD less two NMOS thresholds when cold and the first inverter must trip below that.
      - medium
@@ -153,4 +155,36 @@ The last column names the test or sign-off item that catches a case now, or the 
      - At 1200 MHz (tt) rx3v_hv_1 loses the first two cycles after a DC start and after each hold low, while its toggle rate of 1228 MHz passes, because the rate judges only cycles after the second.
      - medium
      - None yet; this is the case that the locked ``after_idle`` rows were written for.
-     - ``idle_rx3v_hv_1`` in ``signoff run``; pending, ``bltol:spec:rx3v_hv_1_after_idle/schematic``.
+     - ``idle_rx3v_hv_1`` in ``signoff run`` on the extracted netlist, where the stage's rate is below the target, so every judged cycle is missed (49 at tt, 61 at ss); pending, ``bltol:spec:rx3v_hv_1_after_idle``.
+   * - 21
+     - rx3v_hv_1's first layout had an HV PMOS n-well from 0.39 um to 4.17 um, taller than twice the 1.495 um by which the kit's deck shrinks an n-well before it makes nBuLay.
+       Such a well makes nBuLay of its own, and two of these cells in neighbouring rows, offset sideways, left a 0.62 um notch in it against NBL.b (1.5 um) in the abutment check.
+       Blocking the generated nBuLay over the well instead left slivers below NBL.a where the block cut the next row's band.
+     - medium
+     - The HV PMOS well stops 2.985 um below the top of the VDD rail's well, so it never makes nBuLay alone and only joins the band that its row shares with the next.
+       Its fingers shrink from 1.335 um to 0.665 um and the cell grows from 79 to 127 sites.
+     - ``signoff run`` (``abutment``, rows_3.78um), and ``tests/test_hv_layout.py``, which holds every n-well of the cell below twice the shrink that it reads from the kit's deck.
+   * - 22
+     - Vias on a rail's middle (the VSS drop of MPC's gates and of the MIM's Metal5) met the vias of the mirrored cell in the next row, which shares the rail, and broke V1.b to V4.b and M2.b in the abutment check.
+     - low
+     - A rail drop is a Via1 on a Metal1 stub of the rail, inside the cell, far enough from the edge that it and its Metal2 pad keep V1.b and Mn.b from their mirror image (``bltol.layout.rail_drop``); the MIM's Metal5 meets VSS on the drop inside the cell.
+     - ``signoff run`` (``abutment``), and ``tests/test_hv_layout.py`` (no via crosses a rail's middle, and a rail drop keeps its spaces from its mirror).
+   * - 23
+     - Magic writes one instance a finger, 73 for rx3v_hv_1, and simulating them one by one took too long for the budget.
+       The idle bench's 2 us of toggling ran 594 s at ss and the characterisation of rx3v_hv_1 about 7 minutes on two cores.
+     - medium
+     - The characteriser and the receiver benches write each group of identical parallel instances as one with ``m`` set to their count, which the kit's subcircuits pass to the model as ``mult``, so the circuit is the same.
+       On the toggling stress run at tt the two netlists agree within 2.1 mV at Y, XB, P1, N1, PAD and the ESD bus, and the merged one runs 3.6 times faster.
+     - ``tests/test_merge.py`` (which instances join, and an operating point of the two netlists), and the run times of the README.
+   * - 24
+     - The planted fault that removed rx3v_hv_1's cascodes patched only the schematic, and once the cell had a layout its stress row ran on the extracted netlist, which the patch left as it was, so the fault could no longer be caught.
+       Re-planted on the layout, the shorted cascodes put the worst pair at 1.330 V (tt, 125 C) against 1.297 V with them, much less than the 1.544 V of the schematic fault, because the MIM and the drains of the shorted devices load XB.
+     - medium
+     - The fault now shorts P1 and N1 to XB in the generator and in the schematic alike, so that LVS still passes and the stress row on the extracted netlist judges the faulty cell.
+       It is caught by 10 mV at tt and 125 C, which we state here rather than widen.
+     - The ``[[fault]]`` ``rx3v_hv_1_no_cascode`` in ``signoff run`` (build ``make gds``, must fail ``spec:rx3v_hv_1_stress``).
+   * - 25
+     - rx3v_hv_1 holds a TopMetal1 plate, and the routed block's PDN draws TopMetal1 stripes every 37.8 um, so a placement under a stripe would short XB to a supply.
+     - low
+     - ``flow/tapcell.tcl`` places the cell fixed between the taps of the third row, where its plate keeps TM1.b from the stripes, and its LEF makes Metal5 and TopMetal1 obstructions for the router.
+     - ``signoff run`` (``routed``: the block's DRC and LVS with rx3v_hv_1 in it).

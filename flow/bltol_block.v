@@ -3,7 +3,9 @@ module bltol_block (
   input  [7:0] a,
   input  [7:0] b,
   output [7:0] y,
-  output [7:0] z
+  output [7:0] z,
+  input        pad,
+  output       pad_y
 );
   wire [7:0] n1, n2, n3, n4;
 
@@ -18,4 +20,6 @@ module bltol_block (
       sg13g2_buf_1 u_buf_z (.A(n1[i]), .X(z[i]));
     end
   endgenerate
+
+  rx3v_hv_1 u_rx_hv (.PAD(pad), .Y(pad_y));
 endmodule

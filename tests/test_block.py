@@ -11,7 +11,7 @@ from bltol.block import BlockError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-SIZES = {"grinv_2": (4.8, 3.78), "grtap_1": (1.92, 3.78)}
+SIZES = {"grinv_2": (4.8, 3.78), "grtap_1": (1.92, 3.78), "rx3v_hv_1": (60.96, 3.78)}
 STRIPE = "      + ROUTED TopMetal1 2200 + SHAPE STRIPE ( 76840 9960 ) ( 76840 171480 )\n"  # x 75740 to 77940
 
 
@@ -78,7 +78,8 @@ def test_tap_master_is_read():
 
 
 def test_missing_cells_names_the_unused_one():
-    assert block.missing_cells({"grinv_2", "sg13g2_inv_1"}) == ["grtap_1"]
+    used = set(cells.CELLS) - {"grtap_1"}
+    assert block.missing_cells(used | {"sg13g2_inv_1"}) == ["grtap_1"]
 
 
 def test_missing_flow_source_fails(tmp_path):

@@ -9,9 +9,11 @@ import numpy as np
 import pytest
 
 from bltol.characterise import spice
-from bltol.receivers import benches, deck, waves
+from bltol.receivers import __main__ as receivers_main
+from bltol.receivers import benches, deck, report, waves
 from bltol.receivers.deck import BenchError, Environment
 from bltol.receivers.waves import WaveError
+from bltol.stress import StressError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -440,3 +442,404 @@ def test_command_refuses_unknown_bench_or_cell(args):
     done = run_command(*args)
     assert done.returncode == 2
     assert "invalid choice" in done.stderr or "required" in done.stderr
+
+
+def test_command_lists_known_cells():
+    done = run_command("rate", "nokit_cell")
+    assert done.returncode == 2
+    assert "nokit_cell" in done.stderr
+    assert all(cell in done.stderr for cell in deck.RECEIVERS)
+
+
+def test_command_reports_unreadable_raw_file(signoff_env, monkeypatch, capsys):
+    def garbled(env):
+        raise StressError("stress_dc_low_vdd_on.raw: empty raw file")
+
+    monkeypatch.setitem(benches.BENCHES, "stress", garbled)
+    assert receivers_main.main(["stress", "rx3v_hv_1"]) == 1
+    captured = capsys.readouterr()
+    assert "bltol.receivers stress rx3v_hv_1: stress_dc_low_vdd_on.raw: empty raw file" in captured.err
+    assert captured.out == ""
+
+
+# FIXTURE
+def deck_env(tmp_path):
+    return Environment("rx3v_hv_1", "tt", "tt", VDD, 25.0, 3.3, tmp_path, CASES / "recv_rx3v_hv_1.spice",
+                       CASES / "recv_header.spice")
+
+
+@pytest.mark.parametrize("kind, name", [("right", "FIXTURE"), ("tied", "TIED_FIXTURE")])
+def test_deck_without_fixture_names_it(tmp_path, monkeypatch, kind, name):
+    missing = tmp_path / "fixtures" / "pad_divider.sp"
+    monkeypatch.setattr(deck, name, missing)
+    with pytest.raises(BenchError, match=f"no bench fixture at {re.escape(str(missing))}"):
+        deck.deck(deck_env(tmp_path), deck.Run("dc", 0.0, VDD, ["op"], fixture=kind))
+
+
+def test_deck_with_unreadable_fixture_names_it(tmp_path, monkeypatch):
+    folder = tmp_path / "pad_divider.sp"
+    folder.mkdir()
+    monkeypatch.setattr(deck, "FIXTURE", folder)
+    with pytest.raises(BenchError, match=f"cannot read the bench fixture {re.escape(str(folder))}"):
+        deck.deck(deck_env(tmp_path), deck.Run("dc", 0.0, VDD, ["op"]))
+
+
+def test_deck_includes_the_fixture(tmp_path):
+    text = deck.deck(deck_env(tmp_path), deck.Run("dc", 0.0, VDD, ["op"]))
+    assert f'.include "{deck.FIXTURE}"' in text
+    assert "xfix pad esdbus vss pad_divider" in text
+
+
+# STRESS RUNS WITHOUT RAW FILES
+@pytest.mark.parametrize("lost", [0, 2])
+def test_stress_run_without_raw_file_names_it(tmp_path, monkeypatch, lost):
+    done = []
+
+    def simulate(env, run, table=None, log=False):
+        if len(done) != lost:
+            (env.folder / f"{run.stem}.raw").write_text("")
+        done.append(run.stem)
+
+    monkeypatch.setattr(benches, "simulate", simulate)
+    with pytest.raises(BenchError) as error:
+        benches.stress(deck_env(tmp_path))
+    stem = done[lost]
+    assert len(done) == lost + 1
+    assert f"stress run {stem} left no {stem}.raw" in str(error.value)
+
+
+# REPORT: NETLIST OF EACH ROW
+# The case holds the receiver entries of a sign-off run's report.json and values.csv with the rows of the two drawn
+# cells marked extracted. Their rates and distortions there are stand-ins, not measurements, and the schematic_*.csv
+# files are the values.csv of signoff sim --schematic runs of their rate benches.
+REPORT_CASE = CASES / "receivers_report"
+DRAWN = ("rx3v_hv_1", "rx3v_stk2_1")
+
+
+def case_inputs():
+    rows = report.read_values(REPORT_CASE / "values.csv")
+    items, figures = report.read_report(REPORT_CASE / "report.json")
+    drawn, bench_cells = report.configuration(REPORT_CASE / "bltol.toml")
+    return rows, items, figures, drawn, bench_cells
+
+
+def test_report_refuses_unknown_cell(capsys):
+    with pytest.raises(SystemExit) as stop:
+        report.main(["rx3v_hv_1", "nokit_cell"])
+    assert stop.value.code == 2
+    error = capsys.readouterr().err
+    assert "unknown cell nokit_cell; the known cells are rx3v_hv_1, rx3v_stk2_1, rx3v_stk3_1" in error
+
+
+def test_configuration_gives_layouts_as_signoff_reads_them():
+    drawn, bench_cells = report.configuration(REPORT_CASE / "bltol.toml")
+    assert drawn == {"grtap_1": True, "grinv_2": True, "rx3v_hv_1": True, "rx3v_stk2_1": True, "rx3v_stk3_1": False}
+    assert bench_cells["rate_rx3v_stk2_1"] == "rx3v_stk2_1"
+    assert bench_cells["tap_grtap_1"] == "grtap_1"
+
+
+def test_configuration_entry_takes_library_layout_away(tmp_path):
+    path = tmp_path / "bltol.toml"
+    path.write_text('[library]\ncells = ["grinv_2"]\nlayout = "build/gds/{cell}.gds"\n\n'
+                    '[[cell]]\nname = "grinv_2"\nlayout = ""\n\n[[cell]]\nname = "rx3v_hv_1"\n')
+    assert report.configuration(path)[0] == {"grinv_2": False, "rx3v_hv_1": True}
+
+
+def test_configuration_follows_includes(tmp_path):
+    (tmp_path / "more.toml").write_text('[[cell]]\nname = "rx3v_hv_1"\nlayout = "build/gds/rx3v_hv_1.gds"\n')
+    path = tmp_path / "bltol.toml"
+    path.write_text(f'include = "{tmp_path / "more.toml"}"\n\n[[cell]]\nname = "rx3v_stk2_1"\n')
+    assert report.configuration(path)[0] == {"rx3v_hv_1": True, "rx3v_stk2_1": False}
+
+
+@pytest.mark.parametrize("text, match", [(None, "no signoff configuration"), ("[library\n", "bltol.toml")])
+def test_missing_or_garbled_configuration_fails(tmp_path, text, match):
+    path = tmp_path / "bltol.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(report.ReportError, match=match):
+        report.configuration(path)
+
+
+def test_drawn_cells_are_extracted_in_the_case():
+    rows, items, figures, drawn, _ = case_inputs()
+    kinds = report.netlists(report.CELLS, rows, items, figures, drawn)
+    assert kinds == {"rx3v_hv_1": "extracted", "rx3v_stk2_1": "extracted", "rx3v_stk3_1": "schematic"}
+
+
+def test_signoff_run_of_schematic_cells_reads_as_schematic():
+    rows = [dict(row, netlist="schematic") for row in report.read_values(REPORT_CASE / "values.csv")]
+    items = [f"{cell}_rate{suffix}" for cell in report.CELLS for suffix in ("", "/schematic")]
+    figures = [f"spec.{cell}_rate.schematic" for cell in report.CELLS]
+    drawn = dict.fromkeys(report.CELLS, False)
+    assert set(report.netlists(report.CELLS, rows, items, figures, drawn).values()) == {"schematic"}
+
+
+def test_configuration_without_layout_disagrees_with_extracted_rows(tmp_path):
+    rows, items, figures, _, _ = case_inputs()
+    text = (REPORT_CASE / "bltol.toml").read_text().replace('layout = "build/gds/rx3v_stk2_1.gds"', 'layout = ""')
+    (tmp_path / "bltol.toml").write_text(text)
+    drawn, _ = report.configuration(tmp_path / "bltol.toml")
+    with pytest.raises(report.ReportError, match="rx3v_stk2_1: .*extracted.* gives it no layout; run signoff again"):
+        report.netlists(report.CELLS, rows, items, figures, drawn)
+
+
+def test_configuration_with_layout_disagrees_with_schematic_rows():
+    rows, items, figures, drawn, _ = case_inputs()
+    with pytest.raises(report.ReportError, match="rx3v_stk3_1: .*schematic.* gives it a layout"):
+        report.netlists(report.CELLS, rows, items, figures, drawn | {"rx3v_stk3_1": True})
+
+
+def test_values_and_report_disagree():
+    rows, items, figures, drawn, _ = case_inputs()
+    rows = [dict(row, netlist="schematic") if row["row"].startswith("rx3v_hv_1_") else row for row in rows]
+    with pytest.raises(report.ReportError, match="rx3v_hv_1: values.csv has its rows schematic and report.json extracted"):
+        report.netlists(report.CELLS, rows, items, figures, drawn)
+
+
+def test_cell_on_both_netlists_in_values_fails():
+    rows, items, figures, drawn, _ = case_inputs()
+    rows = [dict(rows[0], netlist="schematic")] + rows[1:]
+    assert rows[0]["row"].startswith("rx3v_hv_1_")
+    with pytest.raises(report.ReportError, match="rx3v_hv_1's rows on both netlists"):
+        report.netlists(report.CELLS, rows, items, figures, drawn)
+
+
+@pytest.mark.parametrize("change", ["item", "figure"])
+def test_cell_on_both_netlists_in_report_fails(change):
+    rows, items, figures, drawn, _ = case_inputs()
+    if change == "item":
+        items = items + ["rx3v_hv_1_stress/schematic"]
+    else:
+        figures = figures + ["spec.rx3v_hv_1_stress.schematic"]
+    with pytest.raises(report.ReportError, match="rx3v_hv_1's rows on the schematic .* and extracted .* at once"):
+        report.netlists(report.CELLS, rows, items, figures, drawn)
+
+
+def test_cell_missing_from_report_or_configuration_fails():
+    rows, items, figures, drawn, _ = case_inputs()
+    with pytest.raises(report.ReportError, match="report.json has no spec rows of rx3v_stk3_1"):
+        report.netlists(report.CELLS, rows, [name for name in items if "stk3" not in name], figures, drawn)
+    drawn.pop("rx3v_stk3_1")
+    with pytest.raises(report.ReportError, match="has no cell rx3v_stk3_1"):
+        report.netlists(report.CELLS, rows, items, figures, drawn)
+
+
+@pytest.mark.parametrize("line, match", [
+    ("rx3v_hv_1_rate_tt,tt,fast,MHz,layout", "'fast' is no number"),
+    ("rx3v_hv_1_rate_tt,tt,1105,MHz,extracted", "netlist 'extracted' is neither"),
+    ("rx3v_hv_1_rate_tt,tt,1105,MHz", "not a row of"),
+    ("rx3v_hv_1_rate_tt,tt,1105,MHz,layout,spare", "not a row of"),
+])
+def test_garbled_values_fail(tmp_path, line, match):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + line + "\n")
+    with pytest.raises(report.ReportError, match=f"values.csv, line 2: {match}"):
+        report.read_values(path)
+
+
+@pytest.mark.parametrize("text, match", [(None, "no .*report.json"), ("{", "report.json: no spec check"),
+                                         ('{"checks": {}}', "report.json: no spec check")])
+def test_missing_or_garbled_report_fails(tmp_path, text, match):
+    path = tmp_path / "report.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(report.ReportError, match=match):
+        report.read_report(path)
+
+
+# REPORT: OWN SCHEMATIC RUNS
+class FakeSignoff:
+    """Stands in for signoff sim: writes a values.csv into the --out folder and exits as told."""
+
+    def __init__(self, source=None, code=1, output="", transform=None):
+        self.source, self.code, self.output, self.transform, self.calls = source, code, output, transform, []
+
+    def __call__(self, command, cwd, env, capture_output, text):
+        self.calls.append((command, env))
+        if self.source:
+            out = ROOT / command[command.index("--out") + 1]
+            (out / "spec").mkdir(parents=True, exist_ok=True)
+            written = self.source.read_text()
+            (out / "spec" / "values.csv").write_text(self.transform(written) if self.transform else written)
+        return subprocess.CompletedProcess(command, self.code, self.output, "")
+
+
+def test_schematic_rates_read_the_sim_values(tmp_path, monkeypatch):
+    fake = FakeSignoff(REPORT_CASE / "schematic_rx3v_hv_1.csv")
+    monkeypatch.setattr(report.subprocess, "run", fake)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    run = report.schematic_rates("rx3v_hv_1", report.CONFIG, tmp_path)
+    command, env = fake.calls[0]
+    assert command[:6] == ["signoff", "sim", "signoff/bltol.toml", "rate_rx3v_hv_1", "--schematic", "-j"]
+    assert command[6] == "2"
+    assert "SIGNOFF_CORNER" not in env
+    assert run.command == " ".join(command)
+    assert report.rates(run.rows, "rx3v_hv_1") == {"tt": 1227.65, "tt -40 C": 1126.95, "tt 125 C": 734.606,
+                                                   "ss -40 C": 512.793, "ss 125 C": 491.311}
+
+
+def test_schematic_rates_without_a_point_fail(tmp_path, monkeypatch):
+    fake = FakeSignoff(REPORT_CASE / "schematic_rx3v_hv_1.csv",
+                       transform=lambda text: re.sub(r"(?m)^rx3v_hv_1_rate,ss temp=-40,.*\n", "", text))
+    monkeypatch.setattr(report.subprocess, "run", fake)
+    with pytest.raises(report.ReportError, match="gave no rx3v_hv_1_rate at ss temp=-40; see .*schematic_rate_rx3v_hv_1.log"):
+        report.schematic_rates("rx3v_hv_1", report.CONFIG, tmp_path)
+
+
+def test_schematic_rates_on_extracted_netlist_fail(tmp_path, monkeypatch):
+    fake = FakeSignoff(REPORT_CASE / "schematic_rx3v_hv_1.csv", transform=lambda text: text.replace(",schematic", ",layout"))
+    monkeypatch.setattr(report.subprocess, "run", fake)
+    with pytest.raises(report.ReportError, match="on the extracted netlist, though .* asks for the schematic"):
+        report.schematic_rates("rx3v_hv_1", report.CONFIG, tmp_path)
+
+
+def test_schematic_rates_of_a_failed_sim_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(report.subprocess, "run", FakeSignoff(code=2, output="SIGNOFF ERROR: there is no bench rate_x\n"))
+    with pytest.raises(report.ReportError, match="exited 2: SIGNOFF ERROR: there is no bench rate_x"):
+        report.schematic_rates("rx3v_hv_1", report.CONFIG, tmp_path)
+
+
+def test_schematic_rates_never_read_an_earlier_run(tmp_path, monkeypatch):
+    stale = tmp_path / "schematic_rate_rx3v_hv_1" / "spec" / "values.csv"
+    stale.parent.mkdir(parents=True)
+    stale.write_text((REPORT_CASE / "schematic_rx3v_hv_1.csv").read_text())
+    monkeypatch.setattr(report.subprocess, "run", FakeSignoff(code=1))
+    with pytest.raises(report.ReportError, match="wrote no .*values.csv"):
+        report.schematic_rates("rx3v_hv_1", report.CONFIG, tmp_path)
+
+
+def test_schematic_rates_without_signoff_fail(tmp_path, monkeypatch):
+    def absent(*args, **kwargs):
+        raise FileNotFoundError("signoff")
+
+    monkeypatch.setattr(report.subprocess, "run", absent)
+    with pytest.raises(report.ReportError, match="signoff is not on PATH"):
+        report.schematic_rates("rx3v_hv_1", report.CONFIG, tmp_path)
+
+
+# REPORT: TOGGLE RATE AND LOSS
+def own_runs(tmp_path):
+    return {cell: report.OwnRun(report.read_values(REPORT_CASE / f"schematic_{cell}.csv"), f"signoff sim ... rate_{cell}",
+                                tmp_path / f"schematic_rate_{cell}.log", tmp_path / f"schematic_rate_{cell}") for cell in DRAWN}
+
+
+def test_losses_by_hand():
+    # rx3v_hv_1's schematic run and the case's stand-in extracted rates: 1227.65 - 1105 = 122.65 MHz, which is
+    # 9.991% of 1227.65; at ss -40 C the extracted 530 is above 512.793, a loss of -17.207 MHz or -3.355%
+    schematic = report.rates(report.read_values(REPORT_CASE / "schematic_rx3v_hv_1.csv"), "rx3v_hv_1")
+    extracted = report.rates(report.read_values(REPORT_CASE / "values.csv"), "rx3v_hv_1")
+    found = report.losses(schematic, extracted)
+    assert found["tt"] == pytest.approx((122.65, 9.991), abs=1e-3)
+    assert found["ss -40 C"] == pytest.approx((-17.207, -3.3555), abs=1e-3)
+    assert found["ss 125 C"] == pytest.approx((61.311, 12.479), abs=1e-3)
+    assert report.greatest_loss(found) == ("ss 125 C", pytest.approx(61.311), pytest.approx(12.479, abs=1e-3))
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_greatest_loss_in_either_order(order):
+    found = {"a": (50.0, 5.0), "b": (20.0, 8.0)}
+    assert report.greatest_loss({name: found[name] for name in order}) == ("b", 20.0, 8.0)
+
+
+def test_greatest_loss_is_by_share_not_by_mhz():
+    assert report.greatest_loss({"tt": (300.0, 10.0), "ss": (100.0, 20.0)})[0] == "ss"
+
+
+@pytest.mark.parametrize("schematic, extracted", [(0.0, 100.0), (100.0, 0.0), (-5.0, 100.0), (math.nan, 100.0)])
+def test_loss_of_a_rate_not_above_zero_fails(schematic, extracted):
+    with pytest.raises(report.ReportError, match="not above 0 MHz"):
+        report.losses({"tt": schematic}, {"tt": extracted})
+
+
+def test_greatest_loss_of_nothing_fails():
+    with pytest.raises(report.ReportError, match="no point"):
+        report.greatest_loss({})
+
+
+def test_rate_section_of_the_drawn_case(tmp_path):
+    rows, items, figures, drawn, _ = case_inputs()
+    kinds = report.netlists(report.CELLS, rows, items, figures, drawn)
+    lines = report.rate_section(list(report.CELLS), rows, kinds, own_runs(tmp_path), "the case's sign-off run", REPORT_CASE)
+    text = "\n".join(lines)
+    assert "| rx3v_hv_1 | schematic | own schematic run | 1228 | 1127 | 735 | 513 | 491 | 4.1% | 66.7% |" in text
+    assert "| rx3v_hv_1 | extracted | sign-off | 1105 (1200) | 1020 (800) | 690 (800) | 530 (800) | 430 (800) | 6.0% | 70.0% |" in text
+    assert ("| rx3v_hv_1 | loss |  | 123 MHz (10.0%) | 107 MHz (9.5%) | 45 MHz (6.1%) | -17 MHz (-3.4%) | 61 MHz (12.5%) "
+            "|  |  |" in text)
+    assert ("| rx3v_stk2_1 | extracted | sign-off | 3000 (2000) | 2600 (1200) | 2400 (1200) | 350 (1200) | 2100 (1200) | 28.0% "
+            "| 22.0% |") in text
+    assert ("| rx3v_stk3_1 | schematic | sign-off | 1601 (1500) | 1714 (1000) | 1360 (1000) | 1197 (1000) | 966 (1000) | 46.8% "
+            "| 53.6% |") in text
+    assert "rx3v_stk3_1 | loss" not in text
+    assert "| sg13g2_LevelDown | extracted | kit notes | 1258 |  |  | 580 | 805 | 41% | 54% |" in text
+    assert "| sg13g2_LevelDown | loss |  | -199 MHz (-18.8%) |  |  | -89 MHz (-18.1%) | -118 MHz (-17.2%) |  |  |" in text
+    assert "Extraction costs rx3v_hv_1 123 MHz (10.0%) at tt, and most at ss 125 C, 61 MHz (12.5%)." in text
+    assert "Extraction costs rx3v_stk2_1 342 MHz (10.2%) at tt, and most at tt 125 C, 416 MHz (14.8%)." in text
+    assert "rx3v_hv_1 at tt 25 C (1105 against 1200 MHz, extracted)" in text
+    assert "rx3v_stk3_1 at ss 125 C (966 against 1000 MHz, schematic)" in text
+    assert "own schematic run of rx3v_hv_1: `signoff sim ... rate_rx3v_hv_1`" in text
+
+
+def test_rate_section_of_schematic_cells_has_no_loss(tmp_path):
+    rows = [dict(row, netlist="schematic") for row in report.read_values(REPORT_CASE / "values.csv")]
+    kinds = dict.fromkeys(report.CELLS, "schematic")
+    text = "\n".join(report.rate_section(list(report.CELLS), rows, kinds, {}, "run", REPORT_CASE))
+    assert "| rx3v_hv_1 | schematic | sign-off | 1105 (1200) |" in text
+    assert "own schematic run" not in text
+    assert "Extraction costs" not in text
+
+
+def test_budget_names_netlist_and_run(tmp_path):
+    for folder, bench in ((tmp_path / "spec", "rate_rx3v_hv_1"), (tmp_path / "spec", "rate_rx3v_stk3_1"),
+                          (tmp_path / "own" / "spec", "rate_rx3v_hv_1")):
+        (folder / bench / "tt").mkdir(parents=True)
+        (folder / bench / "tt" / "runs.txt").write_text("rate_100 2000 1.5\nrate_200 None 2.5\n")
+    _, _, _, drawn, bench_cells = case_inputs()
+    own = {"rx3v_hv_1": report.OwnRun([], "signoff sim", tmp_path / "own.log", tmp_path / "own")}
+    assert report.budget_rows(tmp_path / "spec", own, drawn, bench_cells) == [
+        ("rate_rx3v_hv_1", "extracted", "sign-off", "tt", 2, 2000, 4.0),
+        ("rate_rx3v_stk3_1", "schematic", "sign-off", "tt", 2, 2000, 4.0),
+        ("rate_rx3v_hv_1", "schematic", "own schematic run", "tt", 2, 2000, 4.0)]
+
+
+def test_budget_of_unknown_bench_fails(tmp_path):
+    (tmp_path / "spec" / "rate_nokit" / "tt").mkdir(parents=True)
+    (tmp_path / "spec" / "rate_nokit" / "tt" / "runs.txt").write_text("rate_100 2000 1.5\n")
+    _, _, _, drawn, bench_cells = case_inputs()
+    with pytest.raises(report.ReportError, match="no cell of bench rate_nokit"):
+        report.budget_rows(tmp_path / "spec", {}, drawn, bench_cells)
+
+
+# REPORT: STACK RUNS
+def test_stack_run_without_raw_file_names_it(tmp_path):
+    folder = tmp_path / f"stress_{report.STACK}" / "tt_temp_25"
+    folder.mkdir(parents=True)
+    (folder / "runs.txt").write_text("stress_dc_low_vdd_on None 0.5\nstress_dc_high_vdd_on None 0.4\n")
+    (folder / "stress_dc_low_vdd_on.raw").write_text("")
+    with pytest.raises(report.ReportError, match="stress run stress_dc_high_vdd_on of rx3v_stk3_1 left no stress_dc_high_vdd_on.raw"):
+        report.stack_runs(tmp_path, "tt_temp_25")
+
+
+# NAMES OF EXTRACTED DEVICES
+SCHEMATIC_TWO = "MP1 Y XB VDD VDD sg13_lv_pmos w=2u l=0.13u\nMN1 Y XB VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+
+
+def test_an_extracted_instance_takes_its_schematic_name():
+    extracted = "X13 Y xb VSS VSS sg13_lv_nmos w=0.335u l=0.13u m=1\nX5 Y xb VDD VDD sg13_lv_pmos w=0.665u l=0.13u m=1\n"
+    assert report.extracted_name("x13", extracted, SCHEMATIC_TWO) == "MN1 (X13 of the extracted netlist)"
+    assert report.extracted_name("x5", extracted, SCHEMATIC_TWO) == "MP1 (X5 of the extracted netlist)"
+
+
+def test_source_and_drain_may_be_swapped():
+    extracted = "X60 VSS xb Y VSS sg13_lv_nmos w=0.335u l=0.13u m=1\n"
+    assert report.extracted_name("x60", extracted, SCHEMATIC_TWO) == "MN1 (X60 of the extracted netlist)"
+
+
+def test_an_instance_with_no_schematic_match_keeps_its_own_name():
+    extracted = "X7 Y xb VDD VSS sg13_lv_nmos w=0.335u l=0.13u m=1\n"
+    assert report.extracted_name("x7", extracted, SCHEMATIC_TWO) == "X7 of the extracted netlist"
+
+
+def test_a_missing_instance_fails():
+    with pytest.raises(report.ReportError, match="no single instance x9"):
+        report.extracted_name("x9", "X13 Y xb VSS VSS sg13_lv_nmos\n", SCHEMATIC_TWO)

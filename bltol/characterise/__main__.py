@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import os
 import pathlib
 import sys
@@ -6,12 +7,16 @@ import time
 
 from .. import cells as drawn
 from . import core, liberty, measure, spice
-from .setup import CELLS, KIT_CELLS, KIT_INDEX_POINTS, SetupError, cell_setup, corners
+from .setup import CONFIG, KIT_CELLS, KIT_INDEX_POINTS, SetupError, cell_setup, configure, corners, library_cells
 
 
-def areas(names):
+def areas(names, undrawn_zero=False):
+    """Cell areas from the layout generators; with undrawn_zero, a cell that has none gets 0."""
     found = {}
     for name in names:
+        if undrawn_zero and name not in drawn.CELLS:
+            found[name] = 0.0
+            continue
         cell = drawn.build(name)
         found[name] = round(cell.width * cell.height, 6)
     return found
@@ -19,12 +24,15 @@ def areas(names):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bltol.characterise")
-    parser.add_argument("cells", nargs="*", help="default: every cell of the library")
+    parser.add_argument("cells", nargs="*", help="default: library.cells of the signoff configuration")
     parser.add_argument("--corners", nargs="*", help="default: every corner of the limits file")
     parser.add_argument("--workers", type=int, default=os.cpu_count(), help="ngspice runs at once, one run folder each")
     parser.add_argument("--out", default="build/lib", help="folder for the Liberty files")
     parser.add_argument("--results", default="build/char", help="folder for the tables of each cell and corner")
     parser.add_argument("--kit", action="store_true", help="characterise the kit's comparison cells, for the datasheets")
+    parser.add_argument("--config", default=str(CONFIG), help="signoff configuration that gives levels, fixtures and spice.include")
+    parser.add_argument("--netlists", help="other netlists than signoff extract's, as a path with {cell}; undrawn cells get area 0")
+    parser.add_argument("--liberty", action="store_true", help="write bltol_CORNER.lib for the named cells alone")
     args = parser.parse_args(argv)
     try:
         known = corners()
@@ -32,8 +40,12 @@ def main(argv=None):
         for name in chosen:
             if name not in known:
                 raise SetupError(f"no corner {name}; the limits file has {', '.join(known)}")
-        names = args.cells or (list(KIT_CELLS) if args.kit else list(CELLS))
-        setups = [cell_setup(name) for name in names]
+        names = args.cells or (list(KIT_CELLS) if args.kit else library_cells(args.config))
+        setups = [configure(cell_setup(name), args.config) for name in names]
+        if args.netlists:
+            if "{cell}" not in args.netlists:
+                raise SetupError(f"--netlists {args.netlists} holds no {{cell}}")
+            setups = [dataclasses.replace(setup, netlist=args.netlists) for setup in setups]
     except (SetupError, drawn.UnknownCell) as error:
         print(f"bltol.characterise: {error}", file=sys.stderr)
         return 2
@@ -54,11 +66,12 @@ def main(argv=None):
                     # the kit's own index points, where its Liberty needs no interpolation
                     beside = core.characterise(setup, corner, workers, KIT_INDEX_POINTS["slews_ns"], KIT_INDEX_POINTS["loads_pf"])
                     core.save(beside, args.results, ".kit_index")
-            if not args.kit and not args.cells:
+            if not args.kit and (args.liberty or not args.cells):
                 out = pathlib.Path(args.out) / f"bltol_{corner.name}.lib"
                 out.parent.mkdir(parents=True, exist_ok=True)
-                source = "the netlists that signoff extract writes"
-                out.write_text(liberty.write(f"bltol_{corner.name}", corner, results, areas([r["cell"] for r in results]), source))
+                source = f"the netlists {args.netlists}" if args.netlists else "the netlists that signoff extract writes"
+                found = areas([r["cell"] for r in results], undrawn_zero=bool(args.netlists))
+                out.write_text(liberty.write(f"bltol_{corner.name}", corner, results, found, source))
                 print(out)
     except (SetupError, spice.SimulationError, core.CharacteriseError, measure.MeasureError) as error:
         print(f"bltol.characterise: {error}", file=sys.stderr)

@@ -1,4 +1,5 @@
 import concurrent.futures
+import dataclasses
 import itertools
 import json
 import os
@@ -9,14 +10,22 @@ import time
 import numpy as np
 
 from . import measure, spice
-from .setup import INPUT_PCT, OUTPUT_PCT, SLEW_LOWER_PCT, SLEW_UPPER_PCT, SLEWS_NS, SetupError, evaluate
+from .setup import INPUT_PCT, OUTPUT_PCT, ROOT, SLEW_LOWER_PCT, SLEW_UPPER_PCT, SLEWS_NS, SetupError, evaluate
 
 THRESHOLDS = {"input": INPUT_PCT / 100, "output": OUTPUT_PCT / 100, "slew_lower": SLEW_LOWER_PCT / 100,
               "slew_upper": SLEW_UPPER_PCT / 100, "slew_derate": 1.0}
 LEAD_NS = 0.1  # inputs hold still this long before the first edge
 SETTLE_SHARE = 0.01  # each edge must settle within 1% of the swing before the next
 TRIES = 3  # each retry doubles the settling window
-CAPACITANCE_SLEW_NS = 0.05
+
+# Every window is at least signoff's settling step, because slow inner nodes (a restorer pulling X up)
+# draw supply current after the output has settled, and signoff counts that energy.
+HOLD_NS = 2.0
+
+# CHARGE OVER SWING
+# Input edges and windows as in signoff's arcs check, because the pad fixture's floating ESD bus still
+# draws charge at the end of the window, so the figure depends on where the window ends.
+CAPACITANCE_SLEW_NS = 0.05  # least slew of the edge
 
 
 class CharacteriseError(RuntimeError):
@@ -92,10 +101,11 @@ class Point:
 
     def text(self):
         pin, output, _, levels = self.arc
-        vdd = self.corner.vdd
+        swings = self.setup.input_levels(self.corner)
+        low, high = swings[pin]
         rise, fall, end, ramp = self.times()
-        sources = {pin: spice.pwl([(0, 0), (rise, 0), (rise + ramp, vdd), (fall, vdd), (fall + ramp, 0)])}
-        sources |= {other: f"{vdd * level:g}" for other, level in levels.items()}
+        sources = {pin: spice.pwl([(0, low), (rise, low), (rise + ramp, high), (fall, high), (fall + ramp, low)])}
+        sources |= {other: f"{swings[other][level]:g}" for other, level in levels.items()}
         loads = {name: (self.load_pf if name == output else self.setup.loads_pf()[0]) for name in self.setup.outputs}
         step = min(ramp / 40, self.window_ns / 400)
         probes = [f"v({spice.node(pin)})", f"v({spice.node(output)})", "i(vvdd)", "i(vvss)", f"i(v{spice.node(pin)})"]
@@ -126,13 +136,14 @@ def simulate_point(folder, point):
 
 
 def first_window_ns(setup, load_pf):
-    return 0.5 + 60 * load_pf / setup.drive
+    return max(HOLD_NS, 0.5 + 60 * load_pf / setup.drive)
 
 
 def measure_point(t, waves, point, leakage_w):
-    """Delays, transitions, energies and input charges of the rising and the falling input edge."""
+    """Delays, transitions and energies of the rising and the falling input edge."""
     pin, output, sense, _ = point.arc
     vdd, load = point.corner.vdd, point.load_pf * 1e-12
+    swing = point.setup.input_levels(point.corner)[pin]
     rise, fall, end, _ = (x * 1e-9 for x in point.times())
     end = min(end, float(t[-1]))  # ngspice may stop a rounding short of the asked end
     found = {}
@@ -141,19 +152,80 @@ def measure_point(t, waves, point, leakage_w):
         name = "rise" if output_rising else "fall"
         before = t < start
         delay, transition = measure.edge(t[~before], waves["in"][~before], waves["out"][~before], 0.0, vdd, input_rising,
-                                         output_rising, THRESHOLDS)
+                                         output_rising, THRESHOLDS, input_levels=swing)
         q_vdd = -measure.charge(t, waves["ivdd"], start, stop)
-        q_vss = measure.charge(t, waves["ivss"], start, stop)
-        energy = measure.internal_energy(vdd, q_vdd, q_vss, load, leakage_w, stop - start)
-        q_in = -measure.charge(t, waves["iin"], start, stop)
-        found[name] = {"delay": delay, "transition": transition, "energy": energy,
-                       "input_charge": q_in, "input_rising": input_rising}
+        if point.setup.fixture:
+            # The fixture's diodes and bus return the input's charge through VSS, so only VDD's charge is the cell's.
+            energy = measure.supply_energy(vdd, q_vdd, load, output_rising, leakage_w, stop - start)
+        else:
+            q_vss = measure.charge(t, waves["ivss"], start, stop)
+            energy = measure.internal_energy(vdd, q_vdd, q_vss, load, leakage_w, stop - start)
+        found[name] = {"delay": delay, "transition": transition, "energy": energy, "input_rising": input_rising}
     return found
 
 
+class Charge:
+    """One input edge from the operating point of the level before it, as signoff's capacitance trial makes it."""
+
+    def __init__(self, setup, corner, ports, arc, rising, hold_ns):
+        self.setup, self.corner, self.ports, self.arc = setup, corner, ports, arc
+        self.rising, self.hold_ns = rising, hold_ns
+
+    @property
+    def slew_ns(self):
+        return max(CAPACITANCE_SLEW_NS, self.hold_ns / 200)
+
+    @property
+    def stem(self):
+        pin, _, _, levels = self.arc
+        side = "".join(f"{k}{v}" for k, v in sorted(levels.items()))
+        return f"{self.setup.name}_{self.corner.name}_{pin}{side}_charge_{'rise' if self.rising else 'fall'}"
+
+    def times(self):
+        """(middle of the edge, end of the run, 0-100% ramp) in ns."""
+        ramp = spice.ramp_ns(self.slew_ns)
+        middle = 0.02 * self.hold_ns + ramp
+        return middle, middle + ramp + self.hold_ns, ramp
+
+    def text(self):
+        pin, _, _, levels = self.arc
+        swings = self.setup.input_levels(self.corner)
+        low, high = swings[pin]
+        middle, end, ramp = self.times()
+        before, after = (low, high) if self.rising else (high, low)
+        points = [(0, before), (middle - ramp / 2, before), (middle + ramp / 2, after)]
+        sources = {pin: spice.pwl(points)} | {other: f"{swings[other][level]:g}" for other, level in levels.items()}
+        loads = {name: self.setup.loads_pf()[0] for name in self.setup.outputs}
+        step = min(ramp / 40, self.hold_ns / 400)
+        probes = [f"v({spice.node(pin)})", f"i(v{spice.node(pin)})"]
+        control = ["set wr_singlescale", f"save {' '.join(probes)}", f"tran {step / 10:.4g}n {end:.6g}n 0 {step:.4g}n",
+                   f"wrdata {self.stem}.txt {' '.join(probes)}"]
+        title = f"bltol input charge: {self.setup.name} at {self.corner.name}, {pin} {'rising' if self.rising else 'falling'}"
+        return spice.deck(title, self.corner, self.setup, self.ports, sources, loads, control)
+
+
+def simulate_charge(folder, trial):
+    """Charge into the input over the run, less the current that still flows at its end, over the swing, in farads."""
+    spice.run(trial.text(), folder, trial.stem)
+    t, waves = spice.read_table(folder / f"{trial.stem}.txt", ["in", "iin"])
+    _, end, _ = trial.times()
+    if t[-1] < end * 1e-9 * 0.9999:
+        raise spice.SimulationError(f"{folder / trial.stem}.sp: ngspice stopped at {t[-1]:.4g} s of {end:.4g} ns")
+    delivered = -waves["iin"]
+    charge = measure.charge(t, delivered - delivered[-1], float(t[0]), float(t[-1]))
+    low, high = trial.setup.input_levels(trial.corner)[trial.arc[0]]
+    return abs(charge) / (high - low)
+
+
+def capacitance_hold_ns(arcs_found):
+    """signoff's settling step at the lightest load: 4 delays and 5 transitions at the first slew, or 2 ns."""
+    slowest = [4 * arc[f"cell_{edge}"][0][0] + 5 * arc[f"{edge}_transition"][0][0] for arc in arcs_found for edge in ("rise", "fall")]
+    return max([HOLD_NS, *(seconds * 1e9 for seconds in slowest)])
+
+
 def leakage_deck(setup, corner, ports, levels):
-    vdd = corner.vdd
-    sources = {pin: f"{vdd * level:g}" for pin, level in levels.items()}
+    swings = setup.input_levels(corner)
+    sources = {pin: f"{swings[pin][level]:g}" for pin, level in levels.items()}
     loads = {name: setup.loads_pf()[0] for name in setup.outputs}
     prints = ["op", "print -i(vvdd)", "print i(vvss)"] + [f"print v({spice.node(out)})" for out in setup.outputs]
     title = f"bltol leakage: {setup.name} at {corner.name}, {when_text(levels)}"
@@ -181,17 +253,20 @@ def check_ports(setup, ports):
 def characterise(setup, corner, workers, slews=SLEWS_NS, loads=None):
     """The tables, capacitances, leakages and energies of one cell at one corner."""
     loads = tuple(loads or setup.loads_pf())
+    swings = setup.input_levels(corner)
     ports = spice.subckt_ports(setup.netlist_path(), setup.name)
     check_ports(setup, ports)
+    merged = spice.merged_copy(setup.netlist_path(), ROOT / "build" / "merged" / f"{setup.name}.spice")
+    setup = dataclasses.replace(setup, netlist=str(merged))
     states = [dict(zip(setup.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(setup.inputs))]
     leak = workers.map(lambda folder, levels: leakage_state(folder, setup, corner, ports, levels), [(s,) for s in states])
     leakage = {when_text(state): watts for state, watts in zip(states, leak)}
     mean_leak = float(np.mean(leak))
 
     result = {"cell": setup.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "functions": setup.functions,
-              "slews_ns": list(slews), "loads_pf": list(loads), "leakage_w": leakage, "arcs": [], "pins": {}}
-    charges = {pin: {"rise": [], "fall": []} for pin in setup.inputs}
-    capacitance_slew = min(slews, key=lambda slew: abs(slew - CAPACITANCE_SLEW_NS))
+              "slews_ns": list(slews), "loads_pf": list(loads), "leakage_w": leakage, "arcs": [], "pins": {},
+              "levels": {pin: list(swing) for pin, swing in swings.items()}, "fixture": setup.fixture,
+              "includes": [str(path) for path in setup.includes]}
     for arc in arcs(setup) if setup.functions else []:
         points = [Point(setup, corner, ports, arc, slew, load, first_window_ns(setup, load)) for slew in slews for load in loads]
         runs = workers.map(simulate_point, [(point,) for point in points])
@@ -204,16 +279,22 @@ def characterise(setup, corner, workers, slews=SLEWS_NS, loads=None):
                 tables[f"cell_{edge}"][i, j] = found[edge]["delay"]
                 tables[f"{edge}_transition"][i, j] = found[edge]["transition"]
                 tables[f"{edge}_power"][i, j] = found[edge]["energy"]
-                if point.slew_ns == capacitance_slew and j == 0:
-                    key = "rise" if found[edge]["input_rising"] else "fall"
-                    charges[arc[0]][key].append(abs(found[edge]["input_charge"]) / corner.vdd)
         pin, output, sense, levels = arc
         result["arcs"].append({"related": pin, "pin": output, "sense": sense, "when": when_text(levels) if levels else "",
                                **{key: value.tolist() for key, value in tables.items()}})
-    for pin, found in charges.items():
-        if not found["rise"] or not found["fall"]:
-            raise CharacteriseError(f"{setup.name}: no point at slew {capacitance_slew:g} ns gave the capacitance of {pin}")
-        result["pins"][pin] = {"rise_capacitance": max(found["rise"]), "fall_capacitance": max(found["fall"])}
+
+    # input capacitance, the greatest over the arcs' side states
+    if setup.functions:
+        hold = capacitance_hold_ns(result["arcs"])
+        trials = [Charge(setup, corner, ports, arc, rising, hold) for arc in arcs(setup) for rising in (True, False)]
+        farads = workers.map(simulate_charge, [(trial,) for trial in trials])
+        result["capacitance_hold_ns"] = hold
+        for pin in setup.inputs:
+            found = {edge: [value for trial, value in zip(trials, farads) if trial.arc[0] == pin and trial.rising == (edge == "rise")]
+                     for edge in ("rise", "fall")}
+            if not found["rise"] or not found["fall"]:
+                raise CharacteriseError(f"{setup.name}: no arc moves {pin}, so its capacitance was not measured")
+            result["pins"][pin] = {"rise_capacitance": max(found["rise"]), "fall_capacitance": max(found["fall"])}
     return result
 
 

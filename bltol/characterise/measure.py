@@ -31,12 +31,16 @@ def last_crossing(time, volts, level, rising, after=None, what="signal"):
     return float(found[-1])
 
 
-def edge(time, vin, vout, low, high, input_rising, output_rising, thresholds, start=0.0):
-    """(delay, transition) of one output edge, by the library's thresholds (shares of the swing)."""
+def edge(time, vin, vout, low, high, input_rising, output_rising, thresholds, start=0.0, input_levels=None):
+    """(delay, transition) of one output edge, by the library's thresholds (shares of each pin's own swing).
+
+    low and high are the output's rails; input_levels, where the input swings otherwise, are the input's.
+    """
     swing = high - low
-    if swing <= 0:
+    in_low, in_high = input_levels or (low, high)
+    if swing <= 0 or in_high <= in_low:
         raise MeasureError("the rails give no swing")
-    t_in = last_crossing(time, vin, low + thresholds["input"] * swing, input_rising, start, "the input")
+    t_in = last_crossing(time, vin, in_low + thresholds["input"] * (in_high - in_low), input_rising, start, "the input")
     t_out = last_crossing(time, vout, low + thresholds["output"] * swing, output_rising, start, "the output")
     t_lower = last_crossing(time, vout, low + thresholds["slew_lower"] * swing, output_rising, start, "the output")
     t_upper = last_crossing(time, vout, low + thresholds["slew_upper"] * swing, output_rising, start, "the output")
@@ -74,3 +78,12 @@ def worst(values, key=max):
     if not values:
         raise MeasureError("no state gave a value")
     return key(values)
+
+
+def supply_energy(vdd, q_vdd, load, output_rising, leakage_w, window):
+    """Energy of one edge from VDD alone, beyond the load's CV2 where VDD charges it and the leakage.
+
+    A rise and a fall together give VDD's energy less CV2, as signoff counts it. Taking the whole CV2 from the
+    rising output keeps each edge's figure near the cell's own energy.
+    """
+    return vdd * q_vdd - (load * vdd * vdd if output_rising else 0.0) - leakage_w * window

@@ -57,6 +57,65 @@ def subckt_ports(netlist, cell):
     return ports
 
 
+# PARALLEL FINGERS
+# An extracted netlist has one instance a finger. Instances of one model with the
+# same nodes and sizes are written as one with m set to their count, which the
+# kit's MOS subcircuits pass to the model as mult, so the circuit is the same and
+# ngspice evaluates a quarter of the devices.
+MERGED_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def merge_parallel(text):
+    """The netlist with identical parallel MOS instances of each subcircuit written once, with m."""
+    out, groups = [], {}
+    for line in logical_lines(text):
+        fields = line.split()
+        if fields and fields[0].lower() in (".subckt", ".ends"):
+            groups = {}
+        models = [i for i, field in enumerate(fields) if field.lower() in MERGED_MODELS]
+        if not fields or fields[0][0] not in "Xx" or not models:
+            out.append(line)
+            continue
+        model = models[0]
+        params = [field for field in fields[model + 1:] if not field.lower().startswith("m=")]
+        counts = [field.split("=", 1)[1] for field in fields[model + 1:] if field.lower().startswith("m=")]
+        try:
+            count = int(counts[0]) if counts else 1
+        except ValueError as error:
+            raise SetupError(f"cannot read the multiplier of {fields[0]}: {counts[0]}") from error
+        key = tuple(fields[1:model + 1] + params)
+        if key in groups:
+            groups[key][1] += count
+        else:
+            groups[key] = [fields[0], count, key]
+            out.append(groups[key])
+    return "\n".join(item if isinstance(item, str) else f"{item[0]} {' '.join(item[2])} m={item[1]}" for item in out) + "\n"
+
+
+def merged_copy(source, target):
+    """Writes the merged netlist of source to target, whole or not at all, and returns target."""
+    source, target = pathlib.Path(source), pathlib.Path(target)
+    if not source.is_file():
+        raise SetupError(f"no netlist at {source}")
+    text = merge_parallel(source.read_text(errors="replace"))
+    target.parent.mkdir(parents=True, exist_ok=True)
+    spare = target.with_name(f"{target.name}.{os.getpid()}")
+    spare.write_text(text)
+    os.replace(spare, target)
+    return target
+
+
+def logical_lines(text):
+    """Lines with '+' continuations joined and comments kept as they are."""
+    joined = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and joined:
+            joined[-1] += " " + raw[1:].strip()
+        else:
+            joined.append(raw)
+    return joined
+
+
 def node(port):
     return re.sub(r"\W", "_", port.lower())
 
@@ -74,6 +133,7 @@ def deck(title, corner, setup, ports, sources, loads, control):
     """A deck with the corner's models, the cell, its supplies, the given sources and loads, and control lines."""
     lines = [f"* {title}", *models(corner), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     lines += [f".param {name}={value}" for name, value in corner.params]
+    lines += [f'.include "{path}"' for path in setup.includes]
     lines += [f'.include "{setup.netlist_path()}"',
               f"xdut {' '.join(node(port) for port in ports)} {setup.name}",
               f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
@@ -102,7 +162,8 @@ def run(deck_text, folder, stem, seconds=600):
     (folder / f"{stem}.log").write_text(log)
     bad = ERRORS.search(log)
     if done.returncode != 0 or bad:
-        reason = bad[0].strip() if bad else f"exit {done.returncode}"
+        line = log[log.rfind("\n", 0, bad.end() - 1) + 1:].split("\n", 1)[0] if bad else ""
+        reason = line.strip() or f"exit {done.returncode}"
         raise SimulationError(f"{folder / stem}.sp: ngspice failed ({reason}); see {folder / stem}.log")
     return log
 

@@ -2,6 +2,7 @@ import argparse
 import sys
 
 from ..characterise.setup import SetupError
+from ..stress import StressError
 from ..characterise.spice import SimulationError
 from . import benches, waves
 from .deck import RECEIVERS, BenchError, Environment
@@ -15,7 +16,7 @@ def main(argv=None):
     try:
         env = Environment.from_signoff(args.cell)
         figures = benches.BENCHES[args.bench](env)
-    except (BenchError, SimulationError, SetupError, waves.WaveError) as error:
+    except (BenchError, SimulationError, SetupError, StressError, waves.WaveError) as error:
         print(f"bltol.receivers {args.bench} {args.cell}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -111,9 +111,12 @@ def stress(env):
     raws = []
     for run in stress_runs(env):
         simulate(env, run)
-        raws.append(env.folder / f"{run.stem}.raw")
+        raw = env.folder / f"{run.stem}.raw"
+        if not raw.is_file():
+            raise BenchError(f"stress run {run.stem} left no {raw.name} in {env.folder}, so it cannot be judged; see {run.stem}.log")
+        raws.append(raw)
     top = ["xdut pad y vdd vss " + env.cell]
-    report = overstress.check(env.netlist.read_text(), raws, top=top)
+    report = overstress.check(env.simulated().read_text(), raws, top=top)
     (env.folder / "stress.txt").write_text("\n".join(report.lines(every=True)) + "\n")
     figures = {"worst_pair_v": report.worst_pair_v}
     if report.hv is not None:

@@ -57,6 +57,11 @@ class Environment:
                    pathlib.Path(values["DIR"]), pathlib.Path(values["NETLIST"]), pathlib.Path(values["HEADER"]))
 
 
+    def simulated(self):
+        """The netlist that the decks include: this cell's, with its parallel fingers merged, written afresh."""
+        return spice.merged_copy(self.netlist, self.folder / f"{self.cell}.merged.spice")
+
+
 def targets(cell, path=LIMITS):
     """{corner: toggle-rate target in MHz} from the locked rate rows of a receiver."""
     path = pathlib.Path(path)
@@ -138,6 +143,18 @@ def dense_points(start_ns, end_ns, step_ns):
 
 
 # DECK
+def readable(path, what):
+    """Fails, naming the file, unless it can be opened for reading; ngspice would only say that an include failed."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise BenchError(f"no {what} at {path}")
+    try:
+        with open(path, "rb"):
+            pass
+    except OSError as error:
+        raise BenchError(f"cannot read the {what} {path} ({error.strerror or error})") from error
+
+
 @dataclasses.dataclass
 class Run:
     stem: str
@@ -154,12 +171,14 @@ def deck(env, run):
     if set(ports) != set(names):
         raise BenchError(f"{env.cell}: ports {' '.join(ports)} are not PAD Y VDD VSS")
     pad = pwl(run.pad) if isinstance(run.pad, list) else f"{run.pad:.6g}"
+    fixture = FIXTURE if run.fixture == "right" else TIED_FIXTURE
+    readable(fixture, "bench fixture")
     lines = [f"* bltol receiver bench {run.stem}: {env.cell} at {env.corner}, {env.temp:g} C",
-             f'.include "{env.header}"', f'.include "{env.netlist}"', f'.include "{env.folder / "dantenna_tt0.lib"}"']
+             f'.include "{env.header}"', f'.include "{env.simulated()}"', f'.include "{env.folder / "dantenna_tt0.lib"}"']
     if run.fixture == "right":
-        lines += [f'.include "{FIXTURE}"', "xfix pad esdbus vss pad_divider"]
+        lines += [f'.include "{fixture}"', "xfix pad esdbus vss pad_divider"]
     else:
-        lines += [f'.include "{TIED_FIXTURE}"', "xfix pad vdd vss pad_divider_tied"]
+        lines += [f'.include "{fixture}"', "xfix pad vdd vss pad_divider_tied"]
     lines += [f"xdut {' '.join(names[port] for port in ports)} {env.cell}",
               f"vvdd vdd 0 {run.vdd:.6g}", "vvss vss 0 0", f"vpad pad 0 {pad}", f"cload y 0 {LOAD_F:.6g}"]
     if run.dense:

@@ -1,8 +1,11 @@
 import argparse
 import csv
+import dataclasses
 import json
+import os
 import pathlib
 import re
+import subprocess
 import sys
 import tomllib
 
@@ -11,8 +14,9 @@ import numpy as np
 
 from ..characterise import spice
 from ..characterise.setup import Corner
+from .. import cells as drawn_cells
 from .. import stress as overstress
-from .deck import LIMITS, ROOT, BenchError, Environment, Run, simulate, targets, tt0_diodes
+from .deck import LIMITS, ROOT, BenchError, Environment, Run, simulate, tt0_diodes
 
 GENERATOR = "bltol.receivers.report"
 CELLS = ("rx3v_hv_1", "rx3v_stk2_1", "rx3v_stk3_1")
@@ -20,14 +24,47 @@ STACK = "rx3v_stk3_1"
 WELLS = (("MN3", "t4", "g3"), ("MN2", "t2", "g2"), ("MN1", "x", "vdd"))  # device, p-well, ring
 MIM_FF_PER_UM2 = 1.5
 SPEC = ROOT / "build" / "signoff" / "bltol" / "spec"
+CONFIG = ROOT / "signoff" / "bltol.toml"
+NETLIST_WORDS = {"schematic": "schematic", "layout": "extracted"}  # values.csv's netlist column, and ours
+SIM_CORES = 2
+RATE_POINTS = (("tt", "_rate_tt", "tt"), ("tt -40 C", "_rate", "tt temp=-40"), ("tt 125 C", "_rate", "tt temp=125"),
+               ("ss -40 C", "_rate", "ss temp=-40"), ("ss 125 C", "_rate", "ss temp=125"))  # column, row suffix, where
+DCD_POINTS = (("distortion tt", "tt"), ("distortion ss", "ss"))
 SWEEPS = tuple((name, process, vdd, temp, vpad) for name, process, vdd, temp in (  # corner, process, vdd, temp
     ("tt", "tt", 1.2, 25), ("ss", "ss", 1.08, 125), ("ff cold", "ff", 1.32, -40), ("ff hot", "ff", 1.32, 125))
     for vpad in (3.3, 3.6))  # highest PAD voltage
 SWEEP_STEP_V = 0.05
 LEVELDOWN = {  # the kit notes, section "The kit's own 3.3 V input path"
-    "schematic": {"tt": 1059, "ss 125 C": 687, "ss -40 C": 491},
-    "extracted": {"tt": 1258, "ss 125 C": 805, "ss -40 C": 580},
+    "schematic": {"tt": 1059.0, "ss 125 C": 687.0, "ss -40 C": 491.0},
+    "extracted": {"tt": 1258.0, "ss 125 C": 805.0, "ss -40 C": 580.0},
     "dcd": {"tt": 41, "ss 125 C": 54, "ss -40 C": 74},
+}
+CIRCUITS = {
+    "rx3v_hv_1": [
+        "rx3v_hv_1 takes the pad on the gates of a cascoded sg13_hv inverter on VDD: MPH (16 um) and MNH (1.5 um) "
+        "have their gates on PAD, and the cascodes MPC (24 um, gate at VSS) and MNC (3 um, gate at VDD) sit between "
+        "them and the output node XB. A 10 fF MIM capacitor (cap_cmim, 2.58 by 2.58 um) loads XB, and an sg13_lv "
+        "inverter (2 um and 1 um) drives Y.",
+        "The cascodes are there because a plain sg13_hv inverter does not keep its sg13_lv load inside the window. "
+        "Each pad edge couples through the gate-drain capacitance of the input devices into XB. Without MPC and MNC "
+        "(the same schematic with MPH and MNH driving XB, as the planted fault rx3v_hv_1_no_cascode builds it) the "
+        "stress bench gives 1.544 V on MP1's gate-source pair at tt and 25 C, in toggling at 1200 MHz. With the "
+        "cascodes the input devices' drains take that coupling, and the MIM capacitor holds what still reaches XB."],
+    "rx3v_stk2_1": [
+        "rx3v_stk2_1 passes the pad through two sg13_lv NMOS in series (MN2 at the pad and MN1, 6 um each) with their "
+        "gates at VDD, so X rises to VDD less a threshold. The first inverter is skewed low (0.6 um PMOS, 4 um NMOS) "
+        "so that it trips on that level, a weak PMOS restorer (0.3 by 0.5 um, gate on XB) lifts X to VDD, and a second "
+        "inverter (2 um and 1 um) drives Y. MN2's bulk is the substrate, so 3.3 V on PAD lies across it by construction."],
+    "rx3v_stk3_1": [
+        "rx3v_stk3_1 passes the pad through three sg13_lv NMOS in series (MN3 at the pad, MN2, MN1, 8 um each), each in "
+        "its own isolated p-well tied to its source. A divider of six diode-connected sg13_lv PMOS (1 um, n-well on "
+        "source) hangs from PAD with 450 fF of MIM across each device, and its taps are the stack's middle nodes: MN3's "
+        "source is the 4/6 tap T4 and MN2's the 2/6 tap T2, while the 5/6 tap T5 is VBH. MN2's gate G2 is max(VDD, T2) "
+        "and MN3's gate G3 is max(G2, T4, T5), built from PMOS selectors with their n-wells on their outputs, and 5 fF "
+        "from PAD to G3 helps its edges. MPU, a 12 um diode-connected PMOS from T5 to G3, lifts G3 on the first edge "
+        "when VDD is at 0 V (design review, finding 13). MN1's gate is VDD. The rings of the isolated wells sit on G3, "
+        "G2 and VDD, each never below its well. X goes to a skewed first inverter (0.6 um PMOS, 4 um NMOS) with a weak "
+        "restorer, and a second inverter drives Y. The divider is inside the cell, so only PAD is routed."],
 }
 
 
@@ -98,12 +135,30 @@ def model_change(folder, cell):
 
 
 # BENCH FIGURES
+def read_values(path):
+    """The rows of a values.csv that signoff wrote, each with its value as a number."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ReportError(f"no {path}")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    for number, row in enumerate(rows, 2):
+        if None in row or None in row.values() or not {"row", "where", "value", "netlist"} <= set(row):
+            raise ReportError(f"{path}, line {number}: not a row of row, where, value, unit and netlist")
+        try:
+            row["value"] = float(row["value"])
+        except ValueError:
+            raise ReportError(f"{path}, line {number}: {row['value']!r} is no number") from None
+        if row["netlist"] not in NETLIST_WORDS:
+            raise ReportError(f"{path}, line {number}: netlist {row['netlist']!r} is neither schematic nor layout")
+    return rows
+
+
 def values(spec=SPEC):
     path = pathlib.Path(spec) / "values.csv"
     if not path.is_file():
         raise ReportError(f"no {path}; run signoff run signoff/bltol.toml --only spec first")
-    with open(path) as handle:
-        return [row for row in csv.DictReader(handle)]
+    return read_values(path)
 
 
 def pick(rows, row, where):
@@ -118,11 +173,158 @@ def budget(spec=SPEC):
     found = []
     for path in sorted(pathlib.Path(spec).glob("*/*/runs.txt")):
         lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+        if any(len(line) != 3 for line in lines):
+            raise ReportError(f"{path}: a line is not stem, points and seconds")
         points = sum(int(line[1]) for line in lines if line[1] != "None")
         found.append((path.parent.parent.name, path.parent.name, len(lines), points, sum(float(line[2]) for line in lines)))
     if not found:
         raise ReportError(f"no runs.txt under {spec}")
     return found
+
+
+# NETLIST OF EACH ROW
+def configuration(path=CONFIG):
+    """({cell: whether it has a layout}, {bench: cell}) from a signoff configuration and the files it includes.
+
+    A [[cell]] entry is laid over [library], and an empty layout takes the library's away, as signoff reads them.
+    """
+    library, entries, benches, todo, seen = {}, [], [], [pathlib.Path(path).resolve()], set()
+    while todo:
+        file = todo.pop(0)
+        if file in seen:
+            continue
+        seen.add(file)
+        if not file.is_file():
+            raise ReportError(f"no signoff configuration at {file}")
+        try:
+            data = tomllib.loads(file.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise ReportError(f"{file}: {error}") from error
+        included = data.get("include", [])
+        todo += [ROOT / name for name in ([included] if isinstance(included, str) else included)]
+        library |= data.get("library", {})
+        entries += data.get("cell", [])
+        benches += data.get("bench", [])
+    merged = {name: dict(library) for name in library.get("cells", [])}
+    for entry in entries:
+        if "name" not in entry:
+            raise ReportError(f"{path}: a [[cell]] entry has no name")
+        merged.setdefault(entry["name"], dict(library)).update(entry)
+    drawn = {name: bool(settings.get("layout")) for name, settings in merged.items()}
+    cells = {}
+    for entry in benches:
+        held = entry.get("cell", [])
+        held = [held] if isinstance(held, str) else held
+        if len(held) == 1:
+            cells[entry.get("name")] = held[0]
+    return drawn, cells
+
+
+def read_report(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ReportError(f"no {path}; run signoff run signoff/bltol.toml --only spec first")
+    try:
+        report = json.loads(path.read_text())
+        items = [item["name"] for item in report["checks"]["spec"]["items"]]
+        figures = list(report.get("figures", {}))
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise ReportError(f"{path}: no spec check with named items ({error})") from error
+    return items, figures
+
+
+def report_netlist(items, figures, cell, path="report.json"):
+    """'schematic' or 'extracted' for the cell's rows, from how signoff names their items and figures.
+
+    signoff judges a row of a cell without a layout in a second item ROW/schematic and records its figure as
+    spec.ROW.schematic; once the cell has a layout the row stands alone.
+    """
+    names = [name for name in items if name.startswith(cell + "_")]
+    rows = {name for name in names if "/" not in name}
+    on_schematic = {name.removesuffix("/schematic") for name in names if name.endswith("/schematic")}
+    marks = {key.endswith(".schematic") for key in figures if key.startswith(f"spec.{cell}_")}
+    if not rows:
+        raise ReportError(f"{path} has no spec rows of {cell}")
+    if on_schematic == rows and marks <= {True}:
+        return "schematic"
+    if not on_schematic and marks <= {False}:
+        return "extracted"
+    raise ReportError(f"{path} has {cell}'s rows on the schematic ({', '.join(sorted(on_schematic)) or 'none'}) "
+                      f"and extracted ({', '.join(sorted(rows - on_schematic)) or 'none'}) at once")
+
+
+def values_netlist(rows, cell, path="values.csv"):
+    found = {NETLIST_WORDS[row["netlist"]] for row in rows if row["row"].startswith(cell + "_")}
+    if len(found) != 1:
+        raise ReportError(f"{path} has " + (f"{cell}'s rows on both netlists" if found else f"no rows of {cell}"))
+    return found.pop()
+
+
+def netlists(cells, rows, items, figures, drawn, config=CONFIG, values_path="values.csv", report_path="report.json"):
+    """{cell: 'schematic' or 'extracted'}, where values.csv, report.json and the configuration agree."""
+    found = {}
+    for cell in cells:
+        if cell not in drawn:
+            raise ReportError(f"{config} has no cell {cell}")
+        marked = values_netlist(rows, cell, values_path)
+        named = report_netlist(items, figures, cell, report_path)
+        given = "extracted" if drawn[cell] else "schematic"
+        if not marked == named == given:
+            raise ReportError(f"{cell}: {values_path} has its rows {marked} and {report_path} {named}, while {config} gives it "
+                              f"{'a layout' if drawn[cell] else 'no layout'}; run signoff again after the layout changes")
+        found[cell] = given
+    return found
+
+
+# SCHEMATIC RATES OF DRAWN CELLS
+@dataclasses.dataclass
+class OwnRun:
+    rows: list
+    command: str
+    log: pathlib.Path
+    folder: pathlib.Path
+
+
+def shown(path):
+    path = pathlib.Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def schematic_command(cell, config, out):
+    return ["signoff", "sim", shown(config), f"rate_{cell}", "--schematic", "-j", str(SIM_CORES), "--out", shown(out)]
+
+
+def schematic_rates(cell, config, folder):
+    """The rate bench of a drawn cell on its schematic, run by signoff sim into its own folder.
+
+    signoff sim exits 1 when a row is missed, which a slow schematic often is, so only its values.csv tells a run
+    that gave figures from one that did not.
+    """
+    out = pathlib.Path(folder) / f"schematic_rate_{cell}"
+    log = pathlib.Path(folder) / f"schematic_rate_{cell}.log"
+    command = schematic_command(cell, config, out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "spec" / "values.csv").unlink(missing_ok=True)
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    try:
+        done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise ReportError("signoff is not on PATH, so the schematic rates of drawn cells cannot be run") from error
+    log.write_text(done.stdout + done.stderr)
+    words = " ".join(command)
+    if done.returncode not in (0, 1):
+        last = (done.stdout + done.stderr).strip().splitlines()[-1:] or ["no output"]
+        raise ReportError(f"{words} exited {done.returncode}: {last[0]}; see {log}")
+    path = out / "spec" / "values.csv"
+    if not path.is_file():
+        raise ReportError(f"{words} wrote no {path}; see {log}")
+    rows = read_values(path)
+    if wrong := [row["row"] for row in rows if row["netlist"] != "schematic"]:
+        raise ReportError(f"{path} has {wrong[0]} on the extracted netlist, though {words} asks for the schematic")
+    for name, where in [(cell + suffix, where) for _, suffix, where in RATE_POINTS] + [(cell + "_dcd", where) for _, where in DCD_POINTS]:
+        if not any(row["row"] == name and row["where"] == where for row in rows):
+            raise ReportError(f"{words} gave no {name} at {where}; see {log}")
+    return OwnRun(rows, words, log, out)
 
 
 def worst_text(spec, cell, where):
@@ -134,16 +336,47 @@ def worst_text(spec, cell, where):
     if not match:
         raise ReportError(f"{path}: cannot read {line!r}")
     device, model, pair, value, at, run = match.groups()
-    return f"{device.split('.')[-1][1:].upper()} {pair}, {float(value):.3f} V in {run}"
+    name = device.split(".")[-1]
+    simulated = path.parent / "cells.spice"
+    if re.fullmatch(r"x\d+", name):
+        if not simulated.is_file():
+            raise ReportError(f"no {simulated}, the netlist that the stress bench simulated")
+        name = extracted_name(name, simulated.read_text(), (ROOT / "cells" / f"{cell}.cdl").read_text())
+    else:
+        name = name[1:].upper()
+    return f"{name} {pair}, {float(value):.3f} V in {run}"
+
+
+def extracted_name(instance, extracted, schematic):
+    """An extracted instance named after the schematic device of its model on the same nodes, source and drain either way."""
+    def terminals(fields):
+        d, g, s, b = (field.lower() for field in fields[1:5])
+        return (frozenset((d, s)), g, b)
+
+    found = [line.split() for line in extracted.splitlines() if line.split()[:1] == [instance.upper()] or line.split()[:1] == [instance]]
+    if len(found) != 1 or len(found[0]) < 6:
+        raise ReportError(f"the extracted netlist holds no single instance {instance}")
+    model, key = found[0][5].lower(), terminals(found[0])
+    names = [fields[0] for fields in (line.split() for line in schematic.splitlines())
+             if len(fields) >= 6 and fields[0][0] in "Mm" and fields[5].lower() == model and terminals(fields) == key]
+    label = f"{instance.upper()} of the extracted netlist"
+    return f"{names[0]} ({label})" if len(names) == 1 else label
 
 
 # THREE-HIGH STACK
 def stack_runs(spec, where):
+    """The raw files of the stack's stress runs; every run that runs.txt records must have left one."""
     folder = pathlib.Path(spec) / f"stress_{STACK}" / where
-    raws = sorted(folder.glob("stress_*.raw"))
-    if not raws:
+    record = folder / "runs.txt"
+    if not record.is_file():
         raise ReportError(f"no stress runs of {STACK} in {folder}")
-    return folder, raws
+    stems = [line.split()[0] for line in record.read_text().splitlines() if line.startswith("stress_")]
+    if not stems:
+        raise ReportError(f"{record} records no stress run")
+    raws = [folder / f"{stem}.raw" for stem in stems]
+    if missing := [raw.name for raw in raws if not raw.is_file()]:
+        raise ReportError(f"stress run {missing[0].removesuffix('.raw')} of {STACK} left no {missing[0]} in {folder}")
+    return folder, sorted(raws)
 
 
 def stack_states(spec, where):
@@ -196,12 +429,12 @@ def mim_plates(cell):
     return plates, devices
 
 
-def stack_sections(rows, spec):
+def stack_sections(rows, spec, folder, netlist):
     lines = ["## Three-high stack", "",
-             "The stress runs of rx3v_stk3_1, one row each, with the worst pair of any sg13_lv device in that run at each "
-             "corner and temperature. The run names give the state: a DC state, a hold of PAD low or high for 0, 1, 10 or "
-             "100 us before toggling at the target rate (0 us is the first edge from a DC start), or toggling at 500 MHz "
-             "and at the target rate, each with VDD on or at 0 V.", ""]
+             f"The stress runs of rx3v_stk3_1 on its {netlist} netlist, one row each, with the worst pair of any sg13_lv "
+             "device in that run at each corner and temperature. The run names give the state: a DC state, a hold of PAD "
+             "low or high for 0, 1, 10 or 100 us before toggling at the target rate (0 us is the first edge from a DC "
+             "start), or toggling at 500 MHz and at the target rate, each with VDD on or at 0 V.", ""]
     wheres = [f"{corner}_temp_{temp}" for corner in ("tt", "ss") for temp in (-40, 25, 125)]
     results = {where: stack_states(spec, where) for where in wheres}
     names = [state for state, _, _ in results[wheres[0]][0]]
@@ -209,9 +442,9 @@ def stack_sections(rows, spec):
     for index, name in enumerate(names):
         cells = []
         for where in wheres:
-            state, device, value = results[where][0][index]
-            if state != name:
+            if len(results[where][0]) != len(names) or results[where][0][index][0] != name:
                 raise ReportError(f"the stress runs of {STACK} differ between corners at {name}")
+            _, device, value = results[where][0][index]
             cells.append(f"{value} ({device})")
         body.append((name, *cells))
     lines += table(("run", *[where.replace("_temp_", " ") + " C" for where in wheres]), body)
@@ -221,12 +454,10 @@ def stack_sections(rows, spec):
                    [(name, f"{well.upper()}, {ring.upper()}", *[f"{results[where][1][name][0]:+.3f} V" for where in wheres])
                     for name, well, ring in WELLS])
     headroom = [(corner, temp, pick(rows, STACK + "_headroom", f"{corner} temp={temp}")) for corner in ("tt", "ss") for temp in (-40, 125)]
-    lines += ["The headroom bench cuts the restorer from a copy of the netlist, takes X's DC level with PAD at 3.3 V, and "
-              "subtracts the first inverter's trip point (its input where its output equals it). The margin is "
+    lines += [f"The headroom bench cuts the restorer from a copy of the {netlist} netlist, takes X's DC level with PAD at "
+              "3.3 V, and subtracts the first inverter's trip point (its input where its output equals it). The margin is "
               + ", ".join(f"{value:.0f} mV at {corner} {temp} C" for corner, temp, value in headroom) + ", against at least 100 mV.", ""]
 
-    folder = pathlib.Path(ROOT / "build" / "receivers").resolve()
-    folder.mkdir(parents=True, exist_ok=True)
     rows_out = []
     for name, process, vdd, temp in (("tt", "tt", 1.2, 25), ("ss", "ss", 1.08, 125)):
         corner = Corner(name, process, vdd, temp)
@@ -239,18 +470,127 @@ def stack_sections(rows, spec):
               "1 by 0.13 um, n-well on source, DC operating point) and ours (six such devices on PAD at 3.3 V) give the node "
               "voltages below, from the top. They are compared here and never used as pass marks.", ""]
     lines += table(("corner", "paper's arrangement (V)", "ours, T5 to T1 (V)"), rows_out)
+    return lines
 
+
+def area_section(cells):
     rows_area = []
-    for cell in CELLS:
+    for cell in cells:
         plates, devices = mim_plates(cell)
+        drawn = drawn_area(cell)
         rows_area.append((cell, devices, len(plates), f"{sum(w * l for w, l in plates):.0f}",
-                          f"{sum(w * l for w, l in plates) * MIM_FF_PER_UM2:.0f}"))
-    lines += ["## Area", "",
-              f"The schematics give each rival's MIM area (at the kit's {MIM_FF_PER_UM2:g} fF/um2, before spacing) and its "
-              "count of transistors. rx3v_stk3_1 carries its divider inside the cell (design review, finding 15), so its "
-              "area with the divider is at least its MIM area, which can lie over its devices and then blocks Metal5 and "
-              "TopMetal1 over the cell. The drawn areas come with the layouts.", ""]
-    lines += table(("cell", "transistors", "MIM capacitors", "MIM area (um2)", "MIM capacitance (fF)"), rows_area)
+                          f"{sum(w * l for w, l in plates) * MIM_FF_PER_UM2:.0f}", f"{drawn:.2f}" if drawn else "not drawn"))
+    lines = ["## Area", "",
+             f"The schematics give each rival's MIM area (at the kit's {MIM_FF_PER_UM2:g} fF/um2, before spacing) and its "
+             "count of transistors, and the generators give the drawn outline of each cell that has a layout. rx3v_stk3_1 "
+             "carries its divider inside the cell (design review, finding 15), so its area with the divider is at least its "
+             "MIM area, which can lie over its devices and then blocks Metal5 and TopMetal1 over the cell.", ""]
+    return lines + table(("cell", "transistors", "MIM capacitors", "MIM area (um2)", "MIM capacitance (fF)",
+                          "drawn area (um2)"), rows_area)
+
+
+def drawn_area(cell):
+    """The drawn outline's area in um2, or None for a cell that the library does not draw yet."""
+    if cell not in drawn_cells.CELLS:
+        return None
+    outline = drawn_cells.build(cell)
+    return outline.width * outline.height
+
+
+# TOGGLE RATE
+def rates(rows, cell):
+    """{column: MHz} of a cell's rate rows."""
+    return {column: pick(rows, cell + suffix, where) for column, suffix, where in RATE_POINTS}
+
+
+def losses(schematic, extracted):
+    """{column: (MHz, percent)}: the schematic rate less the extracted one, and that as a share of the schematic rate."""
+    found = {}
+    for column, before in schematic.items():
+        if column not in extracted:
+            continue
+        if not before > 0 or not extracted[column] > 0:
+            raise ReportError(f"a toggle rate at {column} is not above 0 MHz ({before:g} and {extracted[column]:g})")
+        found[column] = (before - extracted[column], 100 * (before - extracted[column]) / before)
+    return found
+
+
+def greatest_loss(found):
+    """(column, MHz, percent) of the greatest loss as a share of the schematic rate."""
+    if not found:
+        raise ReportError("no point has both a schematic and an extracted rate")
+    column, (mhz, percent) = max(found.items(), key=lambda item: item[1][1])
+    return column, mhz, percent
+
+
+def loss_text(mhz, percent):
+    return f"{mhz:.0f} MHz ({percent:.1f}%)"
+
+
+def rate_section(cells, rows, kinds, own, spec_run, spec):
+    """The toggle-rate table: for a drawn cell its schematic rate from its own run, its extracted rate from the
+    sign-off run and the loss between them; for the others the sign-off's schematic rate."""
+    minimum = {row["name"]: float(row["min"]) for row in tomllib.loads(LIMITS.read_text())["spec"] if "min" in row}
+    if absent := [cell + suffix for cell in cells for _, suffix, _ in RATE_POINTS if cell + suffix not in minimum]:
+        raise ReportError(f"{LIMITS} gives {absent[0]} no min")
+    goals = {cell: {column: minimum[cell + suffix] for column, suffix, _ in RATE_POINTS} for cell in cells}
+    columns = [column for column, _, _ in RATE_POINTS]
+    header = ("cell", "netlist", "run", *columns, *(column for column, _ in DCD_POINTS))
+
+    def line(cell, netlist, run, found, source, goal=None):
+        figures = [f"{found[column]:.0f}" + (f" ({goal[column]:.0f})" if goal else "") for column in columns]
+        return (cell, netlist, run, *figures, *(f"{pick(source, cell + '_dcd', where):.1f}%" for _, where in DCD_POINTS))
+
+    body, sentences = [], []
+    for cell in cells:
+        judged = rates(rows, cell)
+        if kinds[cell] == "extracted":
+            before = rates(own[cell].rows, cell)
+            found = losses(before, judged)
+            body.append(line(cell, "schematic", "own schematic run", before, own[cell].rows))
+            body.append(line(cell, "extracted", "sign-off", judged, rows, goals[cell]))
+            body.append((cell, "loss", "", *(loss_text(*found[column]) for column in columns), "", ""))
+            column, mhz, percent = greatest_loss(found)
+            most = "" if column == "tt" else f", and most at {column}, {loss_text(mhz, percent)}"
+            sentences.append(f"Extraction costs {cell} {loss_text(*found['tt'])} at tt{most}.")
+        else:
+            body.append(line(cell, "schematic", "sign-off", judged, rows, goals[cell]))
+    kit = {netlist: {column: LEVELDOWN[netlist].get(column) for column in columns} for netlist in ("schematic", "extracted")}
+    for netlist in ("schematic", "extracted"):
+        dcd = ("", "") if netlist == "schematic" else (f"{LEVELDOWN['dcd']['tt']}%", f"{LEVELDOWN['dcd']['ss 125 C']}%")
+        body.append(("sg13g2_LevelDown", netlist, "kit notes", *(f"{kit[netlist][c]:.0f}" if kit[netlist][c] else "" for c in columns), *dcd))
+    found = losses({c: v for c, v in kit["schematic"].items() if v}, {c: v for c, v in kit["extracted"].items() if v})
+    body.append(("sg13g2_LevelDown", "loss", "", *(loss_text(*found[c]) if c in found else "" for c in columns), "", ""))
+
+    lines = ["## Toggle rate", "",
+             "The toggle rate is the highest PAD square-wave frequency at which Y reaches within 10% of each rail in every "
+             "cycle after the second, with 20% of the period as the edge time and 10 fF on Y, found by nine steps of "
+             "geometric bisection between 100 and 8000 MHz. The distortion is high time minus low time of Y at VDD/2 over "
+             "the period, at 500 MHz.", ""]
+    lines += table(header, body)
+    lines += ["Rates are in MHz, with the target in parentheses on the row that sign-off judges. Each row names the run "
+              "that made it:", "",
+              f"- sign-off: {spec_run}, read from {shown(pathlib.Path(spec) / 'values.csv')}.",
+              *[f"- own schematic run of {cell}: `{own[cell].command}`, run by this generator (log {shown(own[cell].log)})."
+                for cell in cells if kinds[cell] == "extracted"],
+              "- kit notes: section \"The kit's own 3.3 V input path\" of the kit notes, run there with the same "
+              "definition. They give no LevelDown rate at tt and -40 C or 125 C, and its distortion there is at 500 MHz on "
+              "the extracted netlist.", ""]
+    if sentences:
+        lines += ["The loss is the schematic rate less the extracted one, in MHz and as a share of the schematic rate, so a "
+                  "negative loss means that the extracted netlist is faster. The schematic runs leave the kit's pre_layout "
+                  "switch at 1, which adds estimated overlap and fringe capacitance, while extracted netlists run with "
+                  "pre_layout=0. The loss is therefore measured against that estimate, and the kit's own LevelDown is "
+                  "faster extracted than on its schematic. " + " ".join(sentences), ""]
+    misses = []
+    for cell in cells:
+        for found in rows:
+            if found["row"] in (cell + "_rate", cell + "_rate_tt"):
+                limit = minimum[found["row"]]
+                where = found["where"].replace(" temp=", " ") if "temp=" in found["where"] else found["where"] + " 25"
+                if found["value"] < limit:
+                    misses.append(f"{cell} at {where} C ({found['value']:.0f} against {limit:.0f} MHz, {kinds[cell]})")
+    lines += ["The targets are missed by " + "; ".join(misses) + "." if misses else "Every target is met.", ""]
     return lines
 
 
@@ -264,78 +604,41 @@ def microamps(amps):
     return f"{amps * 1e6:.3g}"
 
 
-def page(rows, sweeps, change, runs, spec, spec_run):
-    goals = [targets(cell) for cell in CELLS]
-    lines = [f"<!-- Generated by {GENERATOR} from {spec_run}, its own DC sweeps and its own model comparison; do not edit. -->",
-             "# Receivers", "",
-             "This note covers the three receivers, rx3v_hv_1, rx3v_stk2_1 and rx3v_stk3_1, on their schematics. "
-             "All are non-inverting (Y = PAD), take a 3.3 V pad and drive the 1.2 V core. Every figure below was simulated "
-             "on the schematic, with no layout extracted.", "",
-             "## Circuits", "",
-             "rx3v_hv_1 takes the pad on the gates of a cascoded sg13_hv inverter on VDD: MPH (16 um) and MNH (1.5 um) "
-             "have their gates on PAD, and the cascodes MPC (24 um, gate at VSS) and MNC (3 um, gate at VDD) sit between "
-             "them and the output node XB. A 10 fF MIM capacitor (cap_cmim, 2.58 by 2.58 um) loads XB, and an sg13_lv "
-             "inverter (2 um and 1 um) drives Y.", "",
-             "The cascodes are there because a plain sg13_hv inverter does not keep its sg13_lv load inside the window. "
-             "Each pad edge couples through the gate-drain capacitance of the input devices into XB. Without MPC and MNC "
-             "(the same schematic with MPH and MNH driving XB, as the planted fault rx3v_hv_1_no_cascode builds it) the "
-             "stress bench gives 1.544 V on MP1's gate-source pair at tt and 25 C, in toggling at 1200 MHz. With the "
-             "cascodes the input devices' drains take that coupling, and the MIM capacitor holds what still reaches XB.", "",
-             "rx3v_stk2_1 passes the pad through two sg13_lv NMOS in series (MN2 at the pad and MN1, 6 um each) with their "
-             "gates at VDD, so X rises to VDD less a threshold. The first inverter is skewed low (0.6 um PMOS, 4 um NMOS) "
-             "so that it trips on that level, a weak PMOS restorer (0.3 by 0.5 um, gate on XB) lifts X to VDD, and a second "
-             "inverter (2 um and 1 um) drives Y. MN2's bulk is the substrate, so 3.3 V on PAD lies across it by construction.", "",
-             "rx3v_stk3_1 passes the pad through three sg13_lv NMOS in series (MN3 at the pad, MN2, MN1, 8 um each), each in "
-             "its own isolated p-well tied to its source. A divider of six diode-connected sg13_lv PMOS (1 um, n-well on "
-             "source) hangs from PAD with 450 fF of MIM across each device, and its taps are the stack's middle nodes: MN3's "
-             "source is the 4/6 tap T4 and MN2's the 2/6 tap T2, while the 5/6 tap T5 is VBH. MN2's gate G2 is max(VDD, T2) "
-             "and MN3's gate G3 is max(G2, T4, T5), built from PMOS selectors with their n-wells on their outputs, and 5 fF "
-             "from PAD to G3 helps its edges. MPU, a 12 um diode-connected PMOS from T5 to G3, lifts G3 on the first edge "
-             "when VDD is at 0 V (design review, finding 13). MN1's gate is VDD. The rings of the isolated wells sit on G3, "
-             "G2 and VDD, each never below its well. X goes to a skewed first inverter (0.6 um PMOS, 4 um NMOS) with a weak "
-             "restorer, and a second inverter drives Y. The divider is inside the cell, so only PAD is routed.", "",
-             "## Pad-side fixture", "",
-             "Every receiver bench attaches the same fixture to PAD: two kit dpantenna diodes (1.26 by 27.78 um each, the "
-             "kit's sg13g2_DCPDiode) from PAD to an ESD bus, two dantenna diodes of the same size from VSS to PAD, and 5 pF "
-             "on the bus, which is tied to no supply. A second fixture ties the bus to VDD; it exists only to show that "
-             "method beside the right one.", "",
-             "The shipped dantenna model (transit time 700 ns) stops ngspice with \"Timestep too small\" on pad edges, so "
-             "the benches use a copy with the transit time set to 0 (dantenna_tt0), written next to each deck from the "
-             "kit's own file. On an edge that the shipped model survives (a 2 ns edge through 50 ohm, rx3v_hv_1, tt), "
-             f"the two differ by at most {change['pad'] * 1e6:.3g} uV at PAD and {change['y'] * 1e6:.3g} uV at Y.", ""]
+def names(cells):
+    return cells[0] if len(cells) == 1 else ", ".join(cells[:-1]) + " and " + cells[-1]
 
-    # toggle rate
-    lines += ["## Toggle rate", "",
-              "The toggle rate is the highest PAD square-wave frequency at which Y reaches within 10% of each rail in every "
-              "cycle after the second, with 20% of the period as the edge time and 10 fF on Y, found by nine steps of "
-              "geometric bisection between 100 and 8000 MHz. The distortion is high time minus low time of Y at VDD/2 over "
-              "the period, at 500 MHz.", ""]
-    header = ("cell", "tt (target)", "tt -40 C", "tt 125 C", "ss -40 C (target)", "ss 125 C (target)", "distortion tt", "distortion ss")
-    body = []
-    for cell, goal in zip(CELLS, goals):
-        body.append((cell, f"{pick(rows, cell + '_rate_tt', 'tt'):.0f} ({goal['tt']:.0f})",
-                     f"{pick(rows, cell + '_rate', 'tt temp=-40'):.0f}", f"{pick(rows, cell + '_rate', 'tt temp=125'):.0f}",
-                     f"{pick(rows, cell + '_rate', 'ss temp=-40'):.0f} ({goal['ss']:.0f})",
-                     f"{pick(rows, cell + '_rate', 'ss temp=125'):.0f} ({goal['ss']:.0f})",
-                     f"{pick(rows, cell + '_dcd', 'tt'):.1f}%", f"{pick(rows, cell + '_dcd', 'ss'):.1f}%"))
-    body.append(("sg13g2_LevelDown, schematic", LEVELDOWN["schematic"]["tt"], "", "", LEVELDOWN["schematic"]["ss -40 C"],
-                 LEVELDOWN["schematic"]["ss 125 C"], "", ""))
-    body.append(("sg13g2_LevelDown, extracted", LEVELDOWN["extracted"]["tt"], "", "", LEVELDOWN["extracted"]["ss -40 C"],
-                 LEVELDOWN["extracted"]["ss 125 C"], f"{LEVELDOWN['dcd']['tt']}%", f"{LEVELDOWN['dcd']['ss 125 C']}%"))
-    lines += table(header, body)
-    minimum = {row["name"]: float(row["min"]) for row in tomllib.loads(LIMITS.read_text())["spec"] if "min" in row}
-    misses = []
-    for cell in CELLS:
-        for found in rows:
-            if found["row"] in (cell + "_rate", cell + "_rate_tt"):
-                limit = minimum[found["row"]]
-                where = found["where"].replace(" temp=", " ") if "temp=" in found["where"] else found["where"] + " 25"
-                if float(found["value"]) < limit:
-                    misses.append(f"{cell} at {where} C ({float(found['value']):.0f} against {limit:.0f} MHz)")
-    lines += ["Rates are in MHz. The kit's LevelDown figures are those of the kit notes (section \"The kit's own 3.3 V "
-              "input path\"), run with the same definition; its distortion there is at 500 MHz and was measured on the "
-              "extracted netlist.", ""]
-    lines += ["The targets are missed by " + "; ".join(misses) + "." if misses else "Every target is met.", ""]
+
+def page(cells, kinds, rows, own, sweeps, change, runs, spec, spec_run, folder):
+    drawn = [cell for cell in cells if kinds[cell] == "extracted"]
+    plain = [cell for cell in cells if kinds[cell] == "schematic"]
+    sources = f"its own schematic rate runs of {names(drawn)} (signoff sim --schematic), " if drawn else ""
+    lines = [f"<!-- Generated by {GENERATOR} from {spec_run}, {sources}its own DC sweeps and its own model comparison; do not edit. -->",
+             "# Receivers", ""]
+    count = {1: "the receiver", 2: "the two receivers", 3: "the three receivers"}[len(cells)]
+    intro = (f"This note covers {count} {names(cells)}. "
+             "All are non-inverting (Y = PAD), take a 3.3 V pad and drive the 1.2 V core. ")
+    if not drawn:
+        intro += "Every figure below was simulated on the schematic, with no layout extracted."
+    else:
+        intro += (f"{names(drawn)} {'has a layout' if len(drawn) == 1 else 'have layouts'}, so sign-off ran {'its' if len(drawn) == 1 else 'their'} "
+                  "benches on the netlists that signoff extract wrote, and this generator ran their rate bench on the "
+                  "schematic for comparison. " + (f"{names(plain)} {'is' if len(plain) == 1 else 'are'} still judged on the "
+                  "schematic. " if plain else "") + "Every table names the netlist of each row.")
+    lines += [intro, "", "## Circuits", ""]
+    for cell in cells:
+        for paragraph in CIRCUITS[cell]:
+            lines += [paragraph, ""]
+    lines += ["## Pad-side fixture", "",
+              "Every receiver bench attaches the same fixture to PAD: two kit dpantenna diodes (1.26 by 27.78 um each, the "
+              "kit's sg13g2_DCPDiode) from PAD to an ESD bus, two dantenna diodes of the same size from VSS to PAD, and 5 pF "
+              "on the bus, which is tied to no supply. A second fixture ties the bus to VDD. It exists only to show that "
+              "method beside the right one.", "",
+              "The shipped dantenna model (transit time 700 ns) stops ngspice with \"Timestep too small\" on pad edges, so "
+              "the benches use a copy with the transit time set to 0 (dantenna_tt0), written next to each deck from the "
+              "kit's own file. On an edge that the shipped model survives (a 2 ns edge through 50 ohm, "
+              f"{cells[0]} on its schematic, tt), the two differ by at most {change['pad'] * 1e6:.3g} uV at PAD and "
+              f"{change['y'] * 1e6:.3g} uV at Y.", ""]
+    lines += rate_section(cells, rows, kinds, own, spec_run, spec)
 
     # stress
     lines += ["## Oxide stress", "",
@@ -343,19 +646,20 @@ def page(rows, sweeps, change, runs, spec, spec_run):
               "start with PAD low and with PAD high, the edge after 1, 10 and 100 us of PAD held low and held high, and 24 "
               "cycles of toggling at 500 MHz and at the corner's target rate, each with VDD on and at 0 V. The overstress "
               "checker reads every sample of every run and reports the worst of the six terminal pairs of every sg13_lv "
-              "device against 1.32 V.", ""]
+              "device against 1.32 V. Every row comes from the sign-off run, on the netlist that it names.", ""]
     body = []
-    for cell in CELLS:
+    for cell in cells:
         for corner in ("tt", "ss"):
             for temp in (-40, 25, 125):
                 where = f"{corner} temp={temp}"
-                body.append((cell, corner, temp, f"{pick(rows, cell + '_stress', where):.3f}",
+                body.append((cell, kinds[cell], corner, temp, f"{pick(rows, cell + '_stress', where):.3f}",
                              worst_text(spec, cell, f"{corner}_temp_{temp}")))
-    lines += table(("cell", "corner", "temperature (C)", "worst pair (V)", "device, pair and run"), body)
-    for cell in CELLS:
+    lines += table(("cell", "netlist", "corner", "temperature (C)", "worst pair (V)", "device, pair and run"), body)
+    for cell in cells:
         worst = max(((pick(rows, cell + "_stress", f"{c} temp={k}"), c, k) for c in ("tt", "ss") for k in (-40, 25, 125)))
         verdict = "stays inside" if worst[0] <= 1.32 else "exceeds"
-        lines.append(f"{cell} {verdict} 1.32 V, its worst pair being {worst[0]:.3f} V at {worst[1]} and {worst[2]} C.")
+        lines.append(f"{cell} {verdict} 1.32 V on its {kinds[cell]} netlist, its worst pair being {worst[0]:.3f} V at "
+                     f"{worst[1]} and {worst[2]} C.")
     lines += [""]
 
     # idle
@@ -363,24 +667,27 @@ def page(rows, sweeps, change, runs, spec, spec_run):
               "At the corner's target rate, the idle bench counts the cycles in which Y misses a rail by more than 10%, over "
               "8 cycles from a DC start, after 1, 10 and 100 us of PAD held low and held high, and after 2 us of toggling. "
               "The settling stretches run with a maximum step of a tenth of the period (or a fiftieth of the hold), and the "
-              "judged cycles at a hundredth.", ""]
+              "judged cycles at a hundredth. Every row comes from the sign-off run.", ""]
     body = []
-    for cell in CELLS:
+    for cell in cells:
         for corner in ("tt", "ss"):
             path = pathlib.Path(spec) / f"idle_{cell}" / corner / "idle.json"
             if not path.is_file():
                 raise ReportError(f"no {path}")
             missed = json.loads(path.read_text())["missed"]
             detail = ", ".join(f"{name.replace('_', ' ')} {count}" for name, count in missed.items() if count) or "none"
-            body.append((cell, corner, f"{pick(rows, cell + '_after_idle', corner):.0f}", detail))
-    lines += table(("cell", "corner", "missed cycles", "where"), body)
-    lines += stack_sections(rows, spec)
+            body.append((cell, kinds[cell], corner, f"{pick(rows, cell + '_after_idle', corner):.0f}", detail))
+    lines += table(("cell", "netlist", "corner", "missed cycles", "where"), body)
+    if STACK in cells:
+        lines += stack_sections(rows, spec, folder, kinds[STACK])
+    lines += area_section(cells)
 
     # currents
     lines += ["## PAD and VDD current", "",
               f"A DC sweep of PAD from 0 V to the highest pad voltage in steps of {SWEEP_STEP_V * 1000:.0f} mV, with VDD at "
               "its corner value and at 0 V, gives the largest current into PAD and out of VDD (in uA), at every corner up to "
-              "3.3 V and up to 3.6 V (the kit's IO fast corner). The ff rows (1.32 V) are reported without a limit.", ""]
+              "3.3 V and up to 3.6 V (the kit's IO fast corner). This generator runs the sweeps on the schematics. The ff "
+              "rows (1.32 V) are reported without a limit.", ""]
     body = [(cell, name, f"{vpad:g}", microamps(found["on"][0]), microamps(found["on"][1]), microamps(found["off"][0]),
              microamps(found["off"][1])) for (cell, name, vpad), found in sweeps["right"].items()]
     lines += table(("cell", "corner", "PAD up to (V)", "PAD, VDD on", "VDD, VDD on", "PAD, VDD at 0 V", "VDD, VDD at 0 V"), body)
@@ -391,36 +698,64 @@ def page(rows, sweeps, change, runs, spec, spec_run):
 
     # budget
     lines += ["## Budget", "",
-              f"Run times of the benches in {spec_run}, each figure the sum over the bench's ngspice runs in one folder. "
-              "Points are the transient time points that ngspice kept.", ""]
-    lines += table(("bench", "corner and temperature", "runs", "points", "seconds"),
-                   [(bench, where, count, points, f"{seconds:.0f}") for bench, where, count, points, seconds in runs])
+              f"Run times of the benches in {spec_run}"
+              + (" and in this generator's own schematic rate runs" if drawn else "")
+              + ", each figure the sum over the bench's ngspice runs in one folder. Points are the transient time points "
+              "that ngspice kept.", ""]
+    lines += table(("bench", "netlist", "run", "corner and temperature", "runs", "points", "seconds"),
+                   [(bench, netlist, run, where, count, points, f"{seconds:.0f}")
+                    for bench, netlist, run, where, count, points, seconds in runs])
     return "\n".join(lines).rstrip() + "\n"
+
+
+def budget_rows(spec, own, drawn, bench_cells):
+    """Budget lines of the sign-off run and of the own schematic runs, each with its netlist and run."""
+    found = []
+    for bench, where, count, points, seconds in budget(spec):
+        if bench not in bench_cells or bench_cells[bench] not in drawn:
+            raise ReportError(f"the configuration names no cell of bench {bench}, so its netlist is not known")
+        netlist = "extracted" if drawn[bench_cells[bench]] else "schematic"
+        found.append((bench, netlist, "sign-off", where, count, points, seconds))
+    for run in own.values():
+        found += [(bench, "schematic", "own schematic run", where, count, points, seconds)
+                  for bench, where, count, points, seconds in budget(run.folder / "spec")]
+    return found
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=f"python -m {GENERATOR}")
-    parser.add_argument("--spec", default=SPEC, help="the spec folder of a signoff run")
+    parser.add_argument("cells", nargs="*", metavar="CELL", help=f"the receivers to cover, of {', '.join(CELLS)}; all by default")
+    parser.add_argument("--spec", default=SPEC, help="the spec folder of a signoff run, beside its report.json")
+    parser.add_argument("--config", default=CONFIG, help="the signoff configuration of that run")
     parser.add_argument("--run", default="signoff run signoff/bltol.toml --only spec",
                         help="the words that name the run that made the bench figures")
     parser.add_argument("--folder", default=ROOT / "build" / "receivers")
     parser.add_argument("--out", default=ROOT / "doc" / "receivers.md")
     args = parser.parse_args(argv)
+    if unknown := [cell for cell in args.cells if cell not in CELLS]:
+        parser.error(f"unknown cell {', '.join(unknown)}; the known cells are {', '.join(CELLS)}")
+    cells = list(dict.fromkeys(args.cells)) or list(CELLS)
     try:
         folder = pathlib.Path(args.folder).resolve()
         rows = values(args.spec)
-        runs = budget(args.spec)
+        report_path = pathlib.Path(args.spec).parent / "report.json"
+        items, figures = read_report(report_path)
+        drawn, bench_cells = configuration(args.config)
+        kinds = netlists(cells, rows, items, figures, drawn, args.config, pathlib.Path(args.spec) / "values.csv", report_path)
+        folder.mkdir(parents=True, exist_ok=True)
+        own = {cell: schematic_rates(cell, args.config, folder) for cell in cells if kinds[cell] == "extracted"}
+        runs = budget_rows(args.spec, own, drawn, bench_cells)
         sweeps = {"right": {}, "tied": {}}
-        for cell in CELLS:
+        for cell in cells:
             prepare(folder, cell)
             for name, process, vdd, temp, vpad in SWEEPS:
                 corner = Corner(name.replace(" ", "_"), process, vdd, temp)
                 sweeps["right"][(cell, name, vpad)] = {"on": sweep(folder, cell, corner, vpad, vdd),
                                                        "off": sweep(folder, cell, corner, vpad, 0.0)}
             sweeps["tied"][cell] = sweep(folder, cell, Corner("tt", "tt", 1.2, 25), 3.3, 1.2, "tied")[0]
-        change = model_change(folder, CELLS[0])
-        pathlib.Path(args.out).write_text(page(rows, sweeps, change, runs, args.spec, args.run))
-    except (ReportError, BenchError, spice.SimulationError) as error:
+        change = model_change(folder, cells[0])
+        pathlib.Path(args.out).write_text(page(cells, kinds, rows, own, sweeps, change, runs, args.spec, args.run, folder))
+    except (ReportError, BenchError, spice.SimulationError, overstress.StressError) as error:
         print(f"{GENERATOR}: {error}", file=sys.stderr)
         return 1
     print(args.out)

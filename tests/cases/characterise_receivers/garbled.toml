@@ -1,0 +1,5 @@
+[library]
+cells = ["rx3v_hv_1"
+
+[[cell]]
+name = "rx3v_hv_1"

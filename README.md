@@ -12,9 +12,18 @@ Diffusion inside a cell is wide-spaced: the kit's Act_b plus a margin of 0.10 um
 |---|---|---|---|
 | grtap_1 | substrate and well tie rings, no logic | 4 | drawn, signed off for DRC, abutment, LVS, LEF, Liberty (area and leakage) |
 | grinv_2 | Y = !A, four fingers each side (NMOS 1.6 um, PMOS 2.24 um) | 10 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss |
+| rx3v_hv_1 | Y = PAD, a cascoded sg13_hv stage on VDD (MPH 16 um, MPC 24 um, MNC 3 um, MNH 1.5 um) with 10 fF of MIM on XB, then an sg13_lv inverter | 127 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss, and in the routed block; its rate and after-idle rows miss on the extracted netlist (`signoff/pending`) |
 
-The three receivers, rx3v_hv_1, rx3v_stk2_1 and rx3v_stk3_1, exist as schematics (`cells/`), and `signoff` judges their rate, stress, idle and headroom rows on them until their layouts exist; `doc/receivers.md` gives their figures. Their layouts and the second group of cells are listed in `signoff/pending` until they are built.
+rx3v_stk2_1 and rx3v_stk3_1 exist as schematics (`cells/`), and `signoff` judges their rate, stress, idle and headroom rows on them until their layouts exist. rx3v_hv_1's rows are judged on its extracted netlist. `doc/receivers.md` gives the receivers' figures. The layouts still to come and the second group of cells are listed in `signoff/pending`.
 Each drawn cell has a datasheet in `doc/datasheets/`.
+
+### rx3v_hv_1
+
+The HV devices sit side by side, each group in its own ring across the row: MNH and MNC share one thick-oxide strip (0.75 um fingers) in a ptap1 ring at the left, and MPH and MPC share one strip (60 fingers of 0.665 um) in an ntap1 ring in their own n-well. The sg13_lv inverter takes the right end, with the row's usual rings, so that edge meets a kit cell as grinv_2 does. Thick oxide covers each HV strip by TGO.a at its ends and TGO.c past its gates, and the rings stay outside it, so the device-to-ring space is TGO.c plus TGO.b (0.61 um) across the gates and TGO.a plus TGO.b (0.54 um) at the ends.
+
+The kit's deck makes nBuLay under every n-well that survives a shrink by 1.495 um. An n-well that reached down to the VSS side would make nBuLay of its own, and two such cells in neighbouring rows, offset sideways, left notches of 0.62 um in it against NBL.b (1.5 um) in the abutment check. The HV PMOS well therefore stops 2.985 um below the top of the VDD rail's well, so it never makes nBuLay alone and only joins the band that its row shares with the next. That sets the PMOS fingers at 0.665 um and the cell at 127 sites.
+
+XB's 10 fF is a 2.58 by 2.58 um cap_cmim whose Metal5 plate (on VSS) is the full row height. Its TopMetal1 plate reaches XB through a Metal5 island beside the Metal5 and keeps half of TM1.b (0.82 um) from every cell edge. Metal5 and TopMetal1 are obstructions in the LEF. Vias that reach a rail sit off the rail's middle (`bltol.layout.rail_drop`), because the mirrored cell in the next row shares the rail.
 
 ## Use
 
@@ -53,9 +62,13 @@ Each grid point is one deck, run by one ngspice thread in the run folder of one 
 | input edge | a straight ramp whose 20-80% time is the slew, as in the kit's Liberty |
 | delay | 50% of the input to 50% of the output |
 | transition | 20% to 80% of the output swing |
-| pin capacitance | charge delivered by the input source over one edge, over the swing, at 0.05 ns and the lightest load, for each edge |
+| pin capacitance | charge delivered by the input source over one edge, over the swing, at 0.05 ns and the lightest load, for each edge; for a receiver this includes the pad-side fixture, as signoff measures it |
 | leakage | power from VDD at the DC operating point of each input state |
 | internal energy | the mean of the charge from VDD and the charge into VSS over one edge, times VDD, less the load's C V^2/2 and the leakage over the same time |
+
+A receiver's PAD swings from 0 V to the corner's `vpad` (3.3 V), and its decks carry the pad-side fixture. Both come from the receiver's `levels` and `fixture` keys and from `[spice] include` in `signoff/bltol.toml`, which `signoff` reads for its own simulations. PAD's delay point and slew points are shares of its own swing, and its Liberty pin names an `input_voltage` group of 0 V to 3.3 V. `make` writes the fixture's diode models, the kit's dantenna with its transit time set to 0, into `build/spice/dantenna_tt0.lib`.
+
+Magic writes one instance a finger. Before simulating, the characteriser and the receiver benches write each group of identical parallel instances as one with `m` set to their count, which the kit's MOS subcircuits hand to the model as `mult`, so the circuit is the same (`bltol.characterise.spice.merge_parallel`). On rx3v_hv_1's toggling stress run at tt the merged and the whole netlist agreed within 2.1 mV at Y, XB, P1, N1, PAD and the ESD bus, and the merged one ran 3.6 times faster; `tests/test_merge.py` compares the two by an operating point.
 
 Each edge must settle within 1% of the swing before the next one starts. A point that does not is run again with twice the settling time, at most three times, and then fails.
 Liberty keeps the kit's units and thresholds (ns, pF, pW, 50% delay, 20-80% slew), and its `area` is the drawn cell's.
@@ -72,6 +85,8 @@ The Verilog `specify` delays are the typical Liberty's at slew 0.05 ns and load 
 | global routing | layer adjustment 0.3 (`flow/fastroute.tcl`) | |
 | fill | sg13g2_fill_1 and sg13g2_fill_2 only | the kit's decap cells break M1.b beside the rails |
 | seed, cores | `OR_SEED = 1`, `NUM_CORES` from `WORKERS` | |
+
+rx3v_hv_1 is placed fixed by `flow/tapcell.tcl` between the taps of the third row, where its TopMetal1 plate keeps TM1.b from the PDN's TopMetal1 stripes; it drives the output `pad_y` from the input `pad`.
 
 `make block` first runs `python -m bltol.block views`, which stops with a message naming the file when a bltol cell of the block lacks its LEF, GDS or Liberty, or when a row cell of the library is missing from the block. It then runs the flow from a clean `build/block/` (the flow does not track our views as dependencies), and last `python -m bltol.block stripes`, which fails unless some bltol cell lies under a TopMetal1 stripe. `signoff`'s `routed` check judges the final GDS with the kit's DRC and LVS. The flow's own `make lvs` is not used, because it fails as installed.
 
@@ -103,8 +118,9 @@ The plan's budget for the whole CI run is 60 minutes on two cores, of which 12 m
 |---|---|---|
 | rule table | `make rule-table`, `tests/test_rules.py` | every entry of `bltol/rules.py` is at least the kit deck's value, with the deck's own merge of its two rule files |
 | ring rule | `make ringcheck`, `tests/test_guard_ring.py` | `rules/guard_ring.drc`: each device lies inside a closed tie ring of its own kind |
-| cell tests | `tests/test_cells.py` | row template, grid, pins on the routing grid, ring metal clear of the rails, committed views up to date |
-| characteriser | `tests/test_characterise.py` | delay, transition, charge and energy on hand-built waveforms, bad decks and netlists, and one point of each figure kind of `lib/bltol_tt.lib` against a second, separately written simulation or a hand calculation |
+| cell tests | `tests/test_cells.py`, `tests/test_hv_layout.py` | row template, grid, pins on the routing grid, ring metal clear of the rails, committed views up to date; for rx3v_hv_1 the drawn widths against the schematic, the thick-oxide enclosures, the n-well height against the kit's nBuLay shrink (read from the kit's deck), the MIM and TopMetal1 enclosures and spaces, and no via on a rail's middle |
+| merged fingers | `tests/test_merge.py` | which instances `merge_parallel` joins and which it keeps apart, and an operating point of a merged netlist against the whole one |
+| characteriser | `tests/test_characterise.py`, `tests/test_characterise_receivers.py` | delay, transition, charge and energy on hand-built waveforms, bad decks and netlists, and one point of each figure kind of `lib/bltol_tt.lib` against a second, separately written simulation or a hand calculation |
 | tie bench | `signoff run` (spec rows `grtap_1_*`), `tests/test_tapbench.py` | `bltol/tapbench.py`: leakage between the rails of the extracted grtap_1, the contacts that tie each well to its rail, and the largest distance from the well to a tie against LU.a and LU.b |
 | overstress checker | the receivers' stress benches, `tests/test_stress.py` | `bltol/stress.py`: reads every ngspice raw file of a bench (binary and ASCII), maps every sg13_lv and sg13_hv device of the netlist through its subcircuits to its four nodes, and reports the worst of the six terminal pairs against 1.1 times 1.2 V (sg13_hv against 1.1 times 3.3 V, not gating) |
 | receiver benches | `signoff run` (rows `RECEIVER_rate`, `_stress`, `_after_idle`, `rx3v_stk3_1_headroom`), `tests/test_receivers.py`, `tests/test_headroom.py` | `bltol/receivers/`: toggle rate by bisection, distortion at 500 MHz, missed cycles after idle, the stress runs and the headroom of node X (checked against a bisection of operating points), all with the pad-side fixture `spice/pad_divider.sp`; the measures are checked on waveforms built with known skews and misses, and the bisection against the closed-form limit of an RC stage |

@@ -34,12 +34,12 @@ We read every figure at an input transition of 50 ps and a load of 10 fF, the ch
 
 | cell | corner | run | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) | rise energy (fJ) | fall energy (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| grinv_2 | tt | make lib | 44.2 | 40.1 | 29.3 | 23.2 | 2.80 | 3.44 |
+| grinv_2 | tt | make lib | 44.2 | 40.1 | 29.3 | 23.1 | 2.80 | 3.44 |
 | sg13g2_inv_1 | tt | make kit | 58.1 | 52.2 | 48.0 | 36.2 | 1.65 | 1.80 |
 | sg13g2_inv_1 | tt | kit Liberty | 57.9 | 53.0 | 53.6 | 42.2 | 1.65 | 1.66 |
 | sg13g2_buf_1 | tt | make kit | 86.4 | 86.1 | 50.1 | 40.3 | 5.81 | 5.73 |
 | sg13g2_buf_1 | tt | kit Liberty | 89.6 | 88.3 | 51.4 | 41.4 | 5.76 | 5.69 |
-| grinv_2 | ss | make lib | 58.2 | 53.1 | 41.4 | 33.2 | 2.42 | 2.92 |
+| grinv_2 | ss | make lib | 58.2 | 53.1 | 41.5 | 33.2 | 2.42 | 2.92 |
 | sg13g2_inv_1 | ss | make kit | 80.1 | 72.7 | 73.6 | 58.7 | 1.42 | 1.55 |
 | sg13g2_inv_1 | ss | kit Liberty | 82.1 | 76.4 | 78.1 | 64.0 | 1.38 | 1.41 |
 | sg13g2_buf_1 | ss | make kit | 126.6 | 126.9 | 78.1 | 66.2 | 4.80 | 4.72 |
@@ -51,7 +51,7 @@ We hold our characteriser to within 10% of the kit's Liberty in every delay and 
 
 | cell | corner | figure | make kit (ps) | kit Liberty (ps) | difference (%) | within tolerance |
 |---|---|---|---|---|---|---|
-| sg13g2_inv_1 | tt | rise delay | 58.1 | 57.9 | +0.2 | yes |
+| sg13g2_inv_1 | tt | rise delay | 58.1 | 57.9 | +0.3 | yes |
 | sg13g2_inv_1 | tt | fall delay | 52.2 | 53.0 | -1.6 | yes |
 | sg13g2_inv_1 | tt | rise transition | 48.0 | 53.6 | -10.5 | no |
 | sg13g2_inv_1 | tt | fall transition | 36.2 | 42.2 | -14.0 | no |
@@ -79,14 +79,14 @@ The kit's Liberty is interpolated at our point. To take interpolation out, make 
 |---|---|---|---|---|---|---|---|
 | sg13g2_inv_1 | tt | rise transition | 18.6 | 1 | 11.8 | 12.6 | -6.6 |
 | sg13g2_inv_1 | tt | rise transition | 18.6 | 23.4 | 100.9 | 100.9 | +0.1 |
-| sg13g2_inv_1 | tt | rise transition | 96.6 | 1 | 29.1 | 29.4 | -1.1 |
-| sg13g2_inv_1 | tt | rise transition | 96.6 | 23.4 | 101.9 | 110.2 | -7.5 |
+| sg13g2_inv_1 | tt | rise transition | 96.6 | 1 | 29.2 | 29.4 | -0.8 |
+| sg13g2_inv_1 | tt | rise transition | 96.6 | 23.4 | 102.0 | 110.2 | -7.5 |
 | sg13g2_inv_1 | tt | fall transition | 18.6 | 1 | 9.0 | 10.4 | -13.1 |
 | sg13g2_inv_1 | tt | fall transition | 18.6 | 23.4 | 75.0 | 75.1 | -0.2 |
-| sg13g2_inv_1 | tt | fall transition | 96.6 | 1 | 25.1 | 25.1 | -0.2 |
+| sg13g2_inv_1 | tt | fall transition | 96.6 | 1 | 25.2 | 25.1 | +0.2 |
 | sg13g2_inv_1 | tt | fall transition | 96.6 | 23.4 | 76.9 | 88.9 | -13.5 |
 
-At these points the difference runs from -13.5% to +0.1%, and 3 of the 8 values lie within 1%, so interpolation does not explain the figures above. The kit's Liberty states neither the netlist nor the input waveform that it was made with, so the cause is not known. The tolerance stands, and these figures stay listed as outside it.
+At these points the difference runs from -13.5% to +0.2%, and 4 of the 8 values lie within 1%, so interpolation does not explain the figures above. The kit's Liberty states neither the netlist nor the input waveform that it was made with, so the cause is not known. The tolerance stands, and these figures stay listed as outside it.
 
 The kit notes (section The kit's own 3.3 V input path) record agreement within 4.5% in delay for these two cells with a 50 ps edge and 10 fF at tt. Here the largest delay difference at tt is 3.6% (sg13g2_buf_1, rise delay).
 
