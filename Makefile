@@ -80,7 +80,8 @@ pending:
 	@echo "signoff/pending, the open items:"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' | sed 's/^/  /'
 
-test: $(VENV)/done
+# the tests read the extracted netlists of the kit's comparison cells
+test: $(VENV)/done extract
 	$(STAGE) $(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory rule-table ringcheck signoff
 
