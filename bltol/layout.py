@@ -22,7 +22,6 @@ LAYERS = {
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
     "NWell": (31, 0),
-    "nBuLay.block": (32, 21),
     "MIM": (36, 0),
     "ThickGateOx": (44, 0),
     "Via3": (49, 0),
@@ -426,13 +425,19 @@ def poly_tap(cell, x, y, net):
     return landing(cell, "Metal1", x, y, net)
 
 
+def landing_half():
+    """Half width and half height of the Metal1 pad that holds a Via1 and meets M1.d on its own."""
+    half_w = KIT["V1_a"] / 2 + KIT["V1_c"]
+    half_h = KIT["V1_a"] / 2 + KIT["V1_c1"]
+    while (2 * half_w) * (2 * half_h) < KIT["M1_d"] - 1e-9:
+        half_w, half_h = snap(half_w + KIT["grid"]), snap(half_h + KIT["grid"])
+    return half_w, half_h
+
+
 def landing(cell, layer, x, y, net):
     """The smallest pad of a metal that holds a via at (x, y) and meets the metal's least area."""
     if layer == "Metal1":
-        half_w = KIT["V1_a"] / 2 + KIT["V1_c"]
-        half_h = KIT["V1_a"] / 2 + KIT["V1_c1"]
-        while (2 * half_w) * (2 * half_h) < KIT["M1_d"] - 1e-9:
-            half_w, half_h = snap(half_w + KIT["grid"]), snap(half_h + KIT["grid"])
+        half_w, half_h = landing_half()
     elif layer == "Metal5":
         half_w = half_h = snap(KIT["TV1_a"] / 2 + KIT["TV1_c"])
     elif layer == "TopMetal1":

@@ -10,6 +10,7 @@ FUNCTIONS = {
     "grinv_2": ["  not (Y, A);"],
     "grtap_1": [],
     "rx3v_hv_1": ["  buf (Y, PAD);"],
+    "rx3v_stk2_1": ["  buf (Y, PAD);"],
 }
 
 

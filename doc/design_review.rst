@@ -5,7 +5,7 @@ Rows 1 to 8 are the findings of *Design review of the plan*, numbered and graded
 Rows 9 to 11 are cases found on a second reading of *bltol architecture*, and their fixes are the rules those parts will be built to.
 Rows 12 to 15 are the findings of the review of the revised three-high chain in *Design review of the plan*, which gives them no grade, so their severity is ours.
 Rows 16 and 17 were found while the characteriser and the tie cell's bench were built, and rows 18 to 20 while the receiver benches were run on the first two schematics.
-Rows 21 to 25 were found while rx3v_hv_1 was drawn, extracted, characterised and placed in the routed block.
+Rows 21 to 25 were found while rx3v_hv_1 was drawn, extracted, characterised and placed in the routed block, and rows 26 and 27 while rx3v_stk2_1 was.
 The last column names the test or sign-off item that catches a case now, or the row of ``signoff/pending`` that holds it until the part is built.
 
 .. list-table::
@@ -84,14 +84,14 @@ The last column names the test or sign-off item that catches a case now, or the 
      - high
      - At the target rate Y must reach both rails in each cycle, from the first cycle after a DC start and after 1, 10 and 100 us of idle, and again once the toggling bias has settled.
      - The idle bench ``idle_CELL`` (``bltol/receivers/benches.py``) counts missed cycles at the target rate over 8 cycles from a DC start, after 1, 10 and 100 us of PAD held low and held high, and after 2 us of toggling, for the locked rows ``RECEIVER_after_idle``.
-       On the schematics rx3v_hv_1 misses 11 cycles at tt and rx3v_stk2_1 none (``signoff run``, spec rows); rx3v_stk3_1's figures are in ``doc/receivers.md``.
+       On the extracted netlists rx3v_hv_1 misses 49 cycles at tt, because its rate is below the target, and rx3v_stk2_1 none (``signoff run``, spec rows); rx3v_stk3_1's schematic figures are in ``doc/receivers.md``.
    * - 10
      - No stress bench runs cold.
        With PAD at 3.3 V, MN3's gate is near 2.45 V and its source must stay at or above 1.98 V, and Vtn rises about 0.1 V at -40 C, so D-S can pass 1.32 V cold while tt at 25 C and ss at 125 C both pass.
      - high
      - Each stress bench also runs at -40 C for tt and ss, and ``worst_pair_v`` is the worst over temperature.
      - The locked stress rows carry ``at = {temp = [-40, 25, 125]}``, so the stress bench ``stress_CELL`` runs at three temperatures at tt and ss and ``signoff`` takes the worst.
-       On the schematics rx3v_hv_1's worst is 1.307 V at tt and 125 C (``signoff run``, spec rows).
+       On its extracted netlist rx3v_hv_1's worst is 1.297 V at tt and 125 C, and rx3v_stk2_1's is 3.30 V at every temperature (``signoff run``, spec rows).
    * - 11
      - The bias fixture joins the divider straight to the cell, while VBH and VBL reach it through routed wires.
        Wire capacitance to ground of a quarter of the tap's total capacitance pulls the fast-edge tap from 2.48 V to 1.98 V, and more puts MN3's G-D above 1.32 V on each rising edge, yet every row still passes.
@@ -150,7 +150,7 @@ The last column names the test or sign-off item that catches a case now, or the 
      - rx3v_stk2_1 reaches 367 MHz at ss and -40 C against 1200 MHz, because X rises only to VDD less two NMOS thresholds when cold and the first inverter must trip below that.
      - medium
      - None in this topology; the first inverter is already skewed low (0.6 um PMOS, 4 um NMOS).
-     - ``rate_rx3v_stk2_1`` in ``signoff run``; pending, ``bltol:spec:rx3v_stk2_1_rate/schematic``.
+     - ``rate_rx3v_stk2_1`` in ``signoff run``, now on the extracted netlist, where the cell reaches 272 MHz at ss and -40 C (2675 MHz at tt); pending, ``bltol:spec:rx3v_stk2_1_rate``.
    * - 20
      - At 1200 MHz (tt) rx3v_hv_1 loses the first two cycles after a DC start and after each hold low, while its toggle rate of 1228 MHz passes, because the rate judges only cycles after the second.
      - medium
@@ -188,3 +188,16 @@ The last column names the test or sign-off item that catches a case now, or the 
      - low
      - ``flow/tapcell.tcl`` places the cell fixed between the taps of the third row, where its plate keeps TM1.b from the stripes, and its LEF makes Metal5 and TopMetal1 obstructions for the router.
      - ``signoff run`` (``routed``: the block's DRC and LVS with rx3v_hv_1 in it).
+   * - 26
+     - The routed block's resizer takes a receiver for a buffer (Y = PAD), and its buffer removal joined the block's input pad2 straight to the output pad2_y, so the block held no rx3v_stk2_1.
+       rx3v_hv_1 kept its place only because it is placed fixed.
+     - medium
+     - ``flow/tapcell.tcl`` places both receivers fixed between the taps, as rx3v_hv_1 already was, and stops the flow if either instance is missing.
+       Marking them dont_touch instead kept them, but the PDN's global connection then left their rails off VDD and VSS, and the block's LVS failed.
+     - ``signoff run`` (``routed``, ``uses/rx3v_stk2_1`` and the block's LVS), which found both.
+   * - 27
+     - On its extracted netlist rx3v_stk2_1 overstresses more than its pad-side device.
+       Besides MN2's 3.30 V from PAD to its bulk (by construction), MP1, MPR and MP4 reach 1.384 V and MN4 1.372 V at tt and -40 C on the edge after 1 us of PAD held high, with VDD on.
+     - medium
+     - None; the cell is a rival for speed, its stress row stays pending with these figures, and it is not changed to hide them.
+     - ``stress_rx3v_stk2_1`` in ``signoff run`` (``stress.txt`` of each corner lists every device's worst pair); pending, ``bltol:spec:rx3v_stk2_1_stress``.

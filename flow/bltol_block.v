@@ -5,7 +5,9 @@ module bltol_block (
   output [7:0] y,
   output [7:0] z,
   input        pad,
-  output       pad_y
+  output       pad_y,
+  input        pad2,
+  output       pad2_y
 );
   wire [7:0] n1, n2, n3, n4;
 
@@ -21,5 +23,6 @@ module bltol_block (
     end
   endgenerate
 
-  rx3v_hv_1 u_rx_hv (.PAD(pad), .Y(pad_y));
+  rx3v_hv_1   u_rx_hv  (.PAD(pad), .Y(pad_y));
+  rx3v_stk2_1 u_rx_stk2 (.PAD(pad2), .Y(pad2_y));
 endmodule

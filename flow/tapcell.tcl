@@ -2,12 +2,16 @@
 cut_rows
 tapcell -distance 40 -tapcell_master grtap_1
 
-# rx3v_hv_1 sits fixed between the taps of row 2, so that its TopMetal1 plate
-# (x 55.81 to 60.14 um in the cell) keeps TM1.b from the PDN's TopMetal1 stripes
-set hv [[ord::get_db_block] findInst u_rx_hv]
-if {$hv == "NULL"} {
-  error "the block has no instance u_rx_hv"
+# The receivers are placed fixed between the taps, because the flow's buffer
+# removal takes them for buffers (Y = PAD) and removed rx3v_stk2_1 while it could move.
+# rx3v_hv_1's TopMetal1 plate (x 55.81 to 60.14 um in the cell) keeps TM1.b from
+# the PDN's TopMetal1 stripes there.
+foreach {name x y} {u_rx_hv 67.2 34.02 u_rx_stk2 67.2 41.58} {
+  set receiver [[ord::get_db_block] findInst $name]
+  if {$receiver == "NULL"} {
+    error "the block has no instance $name"
+  }
+  $receiver setOrient R0
+  $receiver setLocation [ord::microns_to_dbu $x] [ord::microns_to_dbu $y]
+  $receiver setPlacementStatus FIRM
 }
-$hv setOrient R0
-$hv setLocation [ord::microns_to_dbu 67.2] [ord::microns_to_dbu 34.02]
-$hv setPlacementStatus FIRM

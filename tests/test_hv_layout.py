@@ -3,6 +3,7 @@ import pathlib
 import re
 
 import pytest
+from conftest import schematic_widths
 
 from bltol import cells
 from bltol.cells import rx3v_hv_1
@@ -22,19 +23,11 @@ def boxes(cell, layer, net=None):
     return [s.box for s in cell.shapes if s.layer == layer and (net is None or s.net == net)]
 
 
-def schematic_widths():
-    """Total w of each device of the CDL, in um."""
-    widths = {}
-    for line in (ROOT / "cells" / "rx3v_hv_1.cdl").read_text().splitlines():
-        if line.startswith("M"):
-            name = line.split()[0]
-            widths[name] = float(re.search(r"\bw=([\d.]+)u", line)[1])
-    return widths
 
 
 # SIZES AGAINST THE SCHEMATIC
 def test_drawn_widths_are_the_schematics_within_half_a_percent():
-    w = schematic_widths()
+    w = schematic_widths("rx3v_hv_1")
     drawn = {
         "MNH": rx3v_hv_1.MNH_FINGERS * rx3v_hv_1.HV_NMOS_W,
         "MNC": rx3v_hv_1.MNC_FINGERS * rx3v_hv_1.HV_NMOS_W,

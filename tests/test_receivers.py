@@ -773,8 +773,8 @@ def test_rate_section_of_the_drawn_case(tmp_path):
     assert "rx3v_stk3_1 | loss" not in text
     assert "| sg13g2_LevelDown | extracted | kit notes | 1258 |  |  | 580 | 805 | 41% | 54% |" in text
     assert "| sg13g2_LevelDown | loss |  | -199 MHz (-18.8%) |  |  | -89 MHz (-18.1%) | -118 MHz (-17.2%) |  |  |" in text
-    assert "Extraction costs rx3v_hv_1 123 MHz (10.0%) at tt, and most at ss 125 C, 61 MHz (12.5%)." in text
-    assert "Extraction costs rx3v_stk2_1 342 MHz (10.2%) at tt, and most at tt 125 C, 416 MHz (14.8%)." in text
+    assert "Extraction costs rx3v_hv_1 123 MHz (10.0%) at tt, and the largest share at ss 125 C, 61 MHz (12.5%)." in text
+    assert "Extraction costs rx3v_stk2_1 342 MHz (10.2%) at tt, and the largest share at tt 125 C, 416 MHz (14.8%)." in text
     assert "rx3v_hv_1 at tt 25 C (1105 against 1200 MHz, extracted)" in text
     assert "rx3v_stk3_1 at ss 125 C (966 against 1000 MHz, schematic)" in text
     assert "own schematic run of rx3v_hv_1: `signoff sim ... rate_rx3v_hv_1`" in text

@@ -1,6 +1,6 @@
 import math
 
-from ..layout import Cell, LayoutError, Mos, Ring, Strip, frame, mim, poly_tap, rail_drop, ring, stack, strip
+from ..layout import Cell, LayoutError, Mos, Ring, Strip, frame, landing_half, mim, poly_tap, rail_drop, ring, stack, strip
 from ..rules import KIT, ROW, contact_pad, device_to_ring, edge_activ, edge_ptap_activ, snap, well_floor
 from .common import guard_rings, inverter, inverter_place, row_plan
 
@@ -21,14 +21,6 @@ MIM_SIDE = 2.58  # XC1, its Metal5 the full row height
 PAD_PIN = (1.2, 0.84)  # on the routing grid, over MNH's gate contact
 XB_Y = 1.89  # XB on Metal3 at the HV NMOS, the MIM's middle and the LV gate
 
-
-def landing_half():
-    """Half width and half height of the Metal1 pad that holds a Via1."""
-    half_w = KIT["V1_a"] / 2 + KIT["V1_c"]
-    half_h = KIT["V1_a"] / 2 + KIT["V1_c1"]
-    while (2 * half_w) * (2 * half_h) < KIT["M1_d"] - 1e-9:
-        half_w, half_h = snap(half_w + KIT["grid"]), snap(half_h + KIT["grid"])
-    return half_w, half_h
 
 
 def landing_side(layer):

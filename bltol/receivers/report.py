@@ -551,7 +551,7 @@ def rate_section(cells, rows, kinds, own, spec_run, spec):
             body.append(line(cell, "extracted", "sign-off", judged, rows, goals[cell]))
             body.append((cell, "loss", "", *(loss_text(*found[column]) for column in columns), "", ""))
             column, mhz, percent = greatest_loss(found)
-            most = "" if column == "tt" else f", and most at {column}, {loss_text(mhz, percent)}"
+            most = "" if column == "tt" else f", and the largest share at {column}, {loss_text(mhz, percent)}"
             sentences.append(f"Extraction costs {cell} {loss_text(*found['tt'])} at tt{most}.")
         else:
             body.append(line(cell, "schematic", "sign-off", judged, rows, goals[cell]))

@@ -13,9 +13,14 @@ Diffusion inside a cell is wide-spaced: the kit's Act_b plus a margin of 0.10 um
 | grtap_1 | substrate and well tie rings, no logic | 4 | drawn, signed off for DRC, abutment, LVS, LEF, Liberty (area and leakage) |
 | grinv_2 | Y = !A, four fingers each side (NMOS 1.6 um, PMOS 2.24 um) | 10 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss |
 | rx3v_hv_1 | Y = PAD, a cascoded sg13_hv stage on VDD (MPH 16 um, MPC 24 um, MNC 3 um, MNH 1.5 um) with 10 fF of MIM on XB, then an sg13_lv inverter | 127 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss, and in the routed block; its rate and after-idle rows miss on the extracted netlist (`signoff/pending`) |
+| rx3v_stk2_1 | Y = PAD, two sg13_lv NMOS in series with their gates at VDD (MN2 on PAD, MN1, 6 um each), a PMOS restorer and two inverters | 38 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss, and in the routed block; it meets its tt rate and loses no cycle after idle, but misses its rate at ss -40 C and overstresses MN2 by construction (`signoff/pending`) |
 
-rx3v_stk2_1 and rx3v_stk3_1 exist as schematics (`cells/`), and `signoff` judges their rate, stress, idle and headroom rows on them until their layouts exist. rx3v_hv_1's rows are judged on its extracted netlist. `doc/receivers.md` gives the receivers' figures. The layouts still to come and the second group of cells are listed in `signoff/pending`.
+rx3v_stk3_1 exists as a schematic (`cells/`), and `signoff` judges its rate, stress, idle and headroom rows on it until its layout exists. The rows of rx3v_hv_1 and rx3v_stk2_1 are judged on their extracted netlists. `doc/receivers.md` gives the receivers' figures. The layouts still to come and the second group of cells are listed in `signoff/pending`.
 Each drawn cell has a datasheet in `doc/datasheets/`.
+
+### rx3v_stk2_1
+
+MN2 (on PAD) and MN1 share one sg13_lv strip of six 2 um fingers, all gates on VDD, in a ptap1 ring that spans the row at the cell's left, as rx3v_hv_1's HV NMOS does. Each net of the strip's columns (PAD, N1, X) joins on its own Metal2, and PAD's label sits on the first PAD column. The strip keeps the project's wide spacing from every other diffusion, because PAD swings to 3.3 V against the ring. The two inverters share one pair of the row's usual rings, MN3 (ten 0.4 um fingers) under MP1 (one 0.6 um finger) and MN4 under MP4 (three fingers each). The restorer MPR (0.3 by 0.5 um) sits beside MP4 on the same gate bar, and its drain returns X to the first inverter's gate on Metal3. The cell is 38 sites wide.
 
 ### rx3v_hv_1
 
@@ -86,24 +91,24 @@ The Verilog `specify` delays are the typical Liberty's at slew 0.05 ns and load 
 | fill | sg13g2_fill_1 and sg13g2_fill_2 only | the kit's decap cells break M1.b beside the rails |
 | seed, cores | `OR_SEED = 1`, `NUM_CORES` from `WORKERS` | |
 
-rx3v_hv_1 is placed fixed by `flow/tapcell.tcl` between the taps of the third row, where its TopMetal1 plate keeps TM1.b from the PDN's TopMetal1 stripes; it drives the output `pad_y` from the input `pad`.
+rx3v_hv_1 is placed fixed by `flow/tapcell.tcl` between the taps of the third row, where its TopMetal1 plate keeps TM1.b from the PDN's TopMetal1 stripes; it drives the output `pad_y` from the input `pad`. rx3v_stk2_1 drives `pad2_y` from `pad2` and is placed fixed in the fifth row. The flow's buffer removal takes the receivers for buffers (Y = PAD), and it removed rx3v_stk2_1 while the placer could move it.
 
 `make block` first runs `python -m bltol.block views`, which stops with a message naming the file when a bltol cell of the block lacks its LEF, GDS or Liberty, or when a row cell of the library is missing from the block. It then runs the flow from a clean `build/block/` (the flow does not track our views as dependencies), and last `python -m bltol.block stripes`, which fails unless some bltol cell lies under a TopMetal1 stripe. `signoff`'s `routed` check judges the final GDS with the kit's DRC and LVS. The flow's own `make lvs` is not used, because it fails as installed.
 
 ## Run times
 
-`.ci/run` prints the time of each stage, and the characteriser prints the time of each cell at each corner. One run on a clean clone of the commit that added the rx3v_stk3_1 schematic, with an empty HOME and pinned to two cores with `taskset -c 0,1` on this workplace's machine, took 35 min 20 s in all:
+`.ci/run` prints the time of each stage, and the characteriser prints the time of each cell at each corner. One run on a clean clone of the commit that added rx3v_hv_1's layout (before rx3v_stk2_1's), with an empty HOME and pinned to two cores with `taskset -c 0,1` on this workplace's machine, took 45 min 31 s in all:
 
 | stage | seconds |
 |---|---|
-| virtual environment | 19 |
-| unit tests (pytest) | 85 |
-| rule table, GDS, ring rule, views, extraction | 10 |
-| Liberty: grtap_1 and grinv_2 at tt and ss (72 decks and 3 operating points) | 60 |
-| routed block (OpenROAD-flow-scripts, synthesis to GDS) | 69 |
-| `signoff run`, of which the spec rows (the three receivers' benches on their schematics, the tie bench) took 1435 and the seven planted faults 441 | 1877 |
+| virtual environment | 17 |
+| extraction and unit tests (pytest) | 140 |
+| rule table, GDS, ring rule, views, extraction | 19 |
+| Liberty: grtap_1, grinv_2 and rx3v_hv_1 at tt and ss | 189 |
+| routed block (OpenROAD-flow-scripts, synthesis to GDS) | 87 |
+| `signoff run`, of which the spec rows (rx3v_hv_1's benches on its extracted netlist, the other receivers' on their schematics, the tie bench) took 1788 and the seven planted faults 489 | 2279 |
 
-The plan's budget for the whole CI run is 60 minutes on two cores, of which 12 minutes are for characterisation, 5 for the routed block and 30 for `signoff run`. The receiver benches are over the last share by about a minute; `doc/receivers.md` gives each bench's step count and run time, and the idle bench's 2 us of toggling is the largest item. CI does not characterise the kit cells or write the datasheets and `doc/receivers.md`; `make kit` took 50 s on six workers.
+The plan's budget for the whole CI run is 60 minutes on two cores, of which 12 minutes are for characterisation, 5 for the routed block and 30 for `signoff run`. `signoff run` is over its share by about 8 minutes, and the receiver benches are most of it: in that run ngspice spent 3333 s on them, led by the idle benches (777 s for rx3v_stk3_1, 430 s for rx3v_stk2_1 and 406 s for rx3v_hv_1), whose longest run is the 2 us of toggling. `doc/receivers.md` gives each bench's step count and run time. CI does not characterise the kit cells or write the datasheets and `doc/receivers.md`; `make kit` and the kit-rate run took 50 s and 31 s on eight workers.
 
 ## Tools the project needs
 
@@ -118,7 +123,7 @@ The plan's budget for the whole CI run is 60 minutes on two cores, of which 12 m
 |---|---|---|
 | rule table | `make rule-table`, `tests/test_rules.py` | every entry of `bltol/rules.py` is at least the kit deck's value, with the deck's own merge of its two rule files |
 | ring rule | `make ringcheck`, `tests/test_guard_ring.py` | `rules/guard_ring.drc`: each device lies inside a closed tie ring of its own kind |
-| cell tests | `tests/test_cells.py`, `tests/test_hv_layout.py` | row template, grid, pins on the routing grid, ring metal clear of the rails, committed views up to date; for rx3v_hv_1 the drawn widths against the schematic, the thick-oxide enclosures, the n-well height against the kit's nBuLay shrink (read from the kit's deck), the MIM and TopMetal1 enclosures and spaces, and no via on a rail's middle |
+| cell tests | `tests/test_cells.py`, `tests/test_hv_layout.py`, `tests/test_stk2_layout.py` | row template, grid, pins on the routing grid, ring metal clear of the rails, committed views up to date; for rx3v_hv_1 the drawn widths against the schematic, the thick-oxide enclosures, the n-well height against the kit's nBuLay shrink (read from the kit's deck), the MIM and TopMetal1 enclosures and spaces, and no via on a rail's middle; for rx3v_stk2_1 the drawn widths and the restorer's length against the schematic, and the PAD strip's wide spacing from every other diffusion |
 | merged fingers | `tests/test_merge.py` | which instances `merge_parallel` joins and which it keeps apart, and an operating point of a merged netlist against the whole one |
 | characteriser | `tests/test_characterise.py`, `tests/test_characterise_receivers.py` | delay, transition, charge and energy on hand-built waveforms, bad decks and netlists, and one point of each figure kind of `lib/bltol_tt.lib` against a second, separately written simulation or a hand calculation |
 | tie bench | `signoff run` (spec rows `grtap_1_*`), `tests/test_tapbench.py` | `bltol/tapbench.py`: leakage between the rails of the extracted grtap_1, the contacts that tie each well to its rail, and the largest distance from the well to a tie against LU.a and LU.b |
