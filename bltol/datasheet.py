@@ -18,6 +18,7 @@ from .characterise.setup import (CELLS, DATASHEET_POINT, INPUT_PCT, KIT_CELLS, L
 from .receivers import benches, kitrate
 from .receivers.deck import RECEIVERS, BenchError
 from .receivers.report import ReportError, extracted_name
+from .receivers.report import read_values as report_values
 
 GENERATOR = "bltol.datasheet"
 TOLERANCE_PCT = 10  # delay and transition, make kit against the kit's Liberty
@@ -506,17 +507,10 @@ def read_values(path):
     path = pathlib.Path(path)
     if not path.is_file():
         raise DatasheetError(f"no {path}; signoff run signoff/bltol.toml writes it")
-    with open(path, newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    for number, row in enumerate(rows, 2):
-        if None in row or None in row.values() or not {"row", "where", "value", "netlist"} <= set(row):
-            raise DatasheetError(f"{path}, line {number}: not a row of row, where, value, unit and netlist")
-        try:
-            row["value"] = float(row["value"])
-        except ValueError:
-            raise DatasheetError(f"{path}, line {number}: {row['value']!r} is no number") from None
-        if row["netlist"] not in NETLIST_NAMES:
-            raise DatasheetError(f"{path}, line {number}: netlist {row['netlist']!r} is neither layout nor schematic")
+    try:
+        rows = report_values(path)
+    except ReportError as error:
+        raise DatasheetError(str(error)) from error
     return {"path": path, "rows": rows}
 
 

@@ -228,6 +228,16 @@ def ring(cell, ring):
 
 
 # MOS DEVICES
+def contacted_end():
+    """Activ from a strip's end to its first gate: a contact, its Activ enclosure and its space to poly."""
+    return snap(KIT["Cnt_f"] + KIT["Cnt_a"] + KIT["Cnt_c"])
+
+
+def contacted_gap():
+    """Activ between two gates with a contact column between them."""
+    return snap(2 * KIT["Cnt_f"] + KIT["Cnt_a"])
+
+
 @dataclasses.dataclass
 class Mos:
     kind: str  # "nmos" or "pmos"
@@ -243,11 +253,11 @@ class Mos:
 
     @property
     def extension(self):
-        return snap(KIT["Cnt_f"] + KIT["Cnt_a"] + KIT["Cnt_c"])
+        return contacted_end()
 
     @property
     def between(self):
-        return snap(2 * KIT["Cnt_f"] + KIT["Cnt_a"])
+        return contacted_gap()
 
     @property
     def length(self):
@@ -346,11 +356,11 @@ class Strip:
 
     @property
     def extension(self):
-        return snap(KIT["Cnt_f"] + KIT["Cnt_a"] + KIT["Cnt_c"])
+        return contacted_end()
 
     @property
     def between(self):
-        return snap(2 * KIT["Cnt_f"] + KIT["Cnt_a"])
+        return contacted_gap()
 
     @property
     def length(self):

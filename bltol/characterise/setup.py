@@ -236,22 +236,24 @@ def expand(text, variables):
 
 
 def read_configuration(path, seen=()):
-    """[[cell]] entries, [library] defaults, [spice] include and [vars] of a configuration and the files it includes."""
+    """[[cell]] and [[bench]] entries, [library] defaults, [spice] include and [vars] of a configuration and the files it includes."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise SetupError(f"no signoff configuration at {path}")
     if path.resolve() in seen:
-        return {"cell": [], "library": {}, "include": [], "vars": {}}
+        return {"cell": [], "library": {}, "include": [], "vars": {}, "bench": []}
     try:
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SetupError(f"{path}: {error}") from error
     found = {"cell": list(data.get("cell", [])), "library": dict(data.get("library", {})),
-             "include": list(data.get("spice", {}).get("include", [])), "vars": dict(data.get("vars", {}))}
+             "include": list(data.get("spice", {}).get("include", [])), "vars": dict(data.get("vars", {})),
+             "bench": list(data.get("bench", []))}
     included = data.get("include", [])
     for other in [included] if isinstance(included, str) else included:
         part = read_configuration(ROOT / expand(other, found["vars"]), (*seen, path.resolve()))
         found["cell"] += part["cell"]
+        found["bench"] += part["bench"]
         found["library"] = part["library"] | found["library"]
         found["include"] += part["include"]
         found["vars"] = part["vars"] | found["vars"]

@@ -13,7 +13,7 @@ import numpy as np
 
 
 from ..characterise import spice
-from ..characterise.setup import Corner
+from ..characterise.setup import Corner, SetupError, read_configuration
 from .. import cells as drawn_cells
 from .. import stress as overstress
 from .deck import LIMITS, ROOT, BenchError, Environment, Run, simulate, tt0_diodes
@@ -188,23 +188,11 @@ def configuration(path=CONFIG):
 
     A [[cell]] entry is laid over [library], and an empty layout takes the library's away, as signoff reads them.
     """
-    library, entries, benches, todo, seen = {}, [], [], [pathlib.Path(path).resolve()], set()
-    while todo:
-        file = todo.pop(0)
-        if file in seen:
-            continue
-        seen.add(file)
-        if not file.is_file():
-            raise ReportError(f"no signoff configuration at {file}")
-        try:
-            data = tomllib.loads(file.read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise ReportError(f"{file}: {error}") from error
-        included = data.get("include", [])
-        todo += [ROOT / name for name in ([included] if isinstance(included, str) else included)]
-        library |= data.get("library", {})
-        entries += data.get("cell", [])
-        benches += data.get("bench", [])
+    try:
+        found = read_configuration(path)
+    except SetupError as error:
+        raise ReportError(str(error)) from error
+    library, entries, benches = found["library"], found["cell"], found["bench"]
     merged = {name: dict(library) for name in library.get("cells", [])}
     for entry in entries:
         if "name" not in entry:
