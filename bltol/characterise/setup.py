@@ -12,8 +12,8 @@ CONFIG = ROOT / "signoff" / "bltol.toml"
 
 # GRID
 # Input slew is the 20-80% time, as in the kit's Liberty. Loads scale with a cell's drive, as the kit's do.
-SLEWS_NS = (0.01, 0.05, 0.15, 0.4, 1.0, 2.5)
-LOADS_PF = (0.001, 0.005, 0.01, 0.03, 0.1, 0.3)
+SLEWS_NS = (0.01, 0.05, 0.2, 0.8, 2.5)
+LOADS_PF = (0.001, 0.005, 0.01, 0.05, 0.3)
 DATASHEET_POINT = {"slew_ns": 0.05, "load_pf": 0.01}
 KIT_INDEX_POINTS = {"slews_ns": (0.0186, 0.0966), "loads_pf": (0.001, 0.0234)}  # the kit's x1 index about the point
 

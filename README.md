@@ -63,7 +63,7 @@ Each grid point is one deck, run by one ngspice thread in the run folder of one 
 | item | definition |
 |---|---|
 | corners | those of `signoff/bltol.limits.toml`: tt at 1.2 V and 25 C, ss at 1.08 V and 125 C |
-| grid | input slew 0.01, 0.05, 0.15, 0.4, 1.0 and 2.5 ns by output load 0.001, 0.005, 0.01, 0.03, 0.1 and 0.3 pF times the cell's drive (0.002 to 0.6 pF for grinv_2), all in `bltol/characterise/setup.py` |
+| grid | input slew 0.01, 0.05, 0.2, 0.8 and 2.5 ns by output load 0.001, 0.005, 0.01, 0.05 and 0.3 pF times the cell's drive (0.002 to 0.6 pF for grinv_2), the plan's five by five, all in `bltol/characterise/setup.py` |
 | input edge | a straight ramp whose 20-80% time is the slew, as in the kit's Liberty |
 | delay | 50% of the input to 50% of the output |
 | transition | 20% to 80% of the output swing |
