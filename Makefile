@@ -65,7 +65,7 @@ update-views: lib
 	cp build/verilog/*.v verilog/
 
 rule-table: $(VENV)/done
-	$(STAGE) $(PYTHON) -m bltol.deck
+	$(STAGE) $(PYTHON) -m bltol.rule_deck
 
 ringcheck: gds
 	$(STAGE) for cell in $(CELLS); do \

@@ -16,8 +16,8 @@ from bltol.receivers.report import schematic
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "characterise_receivers"
-DIVIDER = ROOT / "spice" / "pad_divider.sp"
-FIXTURE = "xfix pad esdbus vss pad_divider"
+DIVIDER = ROOT / "spice" / "pad_esd.sp"
+FIXTURE = "xfix pad esdbus vss pad_esd"
 VPAD = 3.3
 PS = 1e-12
 TIME = np.arange(601) * PS
@@ -252,7 +252,7 @@ def test_liberty_thresholds_stay_shares_of_the_swing(written):
 def test_fixture_with_no_divider_model_fails(tmp_path, standin):
     without = dataclasses.replace(standin, includes=tuple(path for path in standin.includes if path != DIVIDER))
     ports = spice.subckt_ports(without.netlist_path(), "rx3v_hv_1")
-    with pytest.raises(SimulationError, match="unknown subckt: xfix pad esdbus vss pad_divider"):
+    with pytest.raises(SimulationError, match="unknown subckt: xfix pad esdbus vss pad_esd"):
         core.leakage_state(tmp_path, without, tt(), ports, {"PAD": 0})
 
 

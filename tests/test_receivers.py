@@ -470,14 +470,14 @@ def deck_env(tmp_path):
 
 @pytest.mark.parametrize("kind, name", [("right", "FIXTURE"), ("tied", "TIED_FIXTURE")])
 def test_deck_without_fixture_names_it(tmp_path, monkeypatch, kind, name):
-    missing = tmp_path / "fixtures" / "pad_divider.sp"
+    missing = tmp_path / "fixtures" / "pad_esd.sp"
     monkeypatch.setattr(deck, name, missing)
     with pytest.raises(BenchError, match=f"no bench fixture at {re.escape(str(missing))}"):
         deck.deck(deck_env(tmp_path), deck.Run("dc", 0.0, VDD, ["op"], fixture=kind))
 
 
 def test_deck_with_unreadable_fixture_names_it(tmp_path, monkeypatch):
-    folder = tmp_path / "pad_divider.sp"
+    folder = tmp_path / "pad_esd.sp"
     folder.mkdir()
     monkeypatch.setattr(deck, "FIXTURE", folder)
     with pytest.raises(BenchError, match=f"cannot read the bench fixture {re.escape(str(folder))}"):
@@ -487,7 +487,7 @@ def test_deck_with_unreadable_fixture_names_it(tmp_path, monkeypatch):
 def test_deck_includes_the_fixture(tmp_path):
     text = deck.deck(deck_env(tmp_path), deck.Run("dc", 0.0, VDD, ["op"]))
     assert f'.include "{deck.FIXTURE}"' in text
-    assert "xfix pad esdbus vss pad_divider" in text
+    assert "xfix pad esdbus vss pad_esd" in text
 
 
 # STRESS RUNS WITHOUT RAW FILES

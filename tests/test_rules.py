@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from bltol import rules
-from bltol.deck import DeckError, check, deck_rules
+from bltol.rule_deck import DeckError, check, deck_rules
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -21,7 +21,7 @@ def write_rules(path, values):
 
 
 def run_deck_command(cwd, env=None):
-    return subprocess.run([sys.executable, "-m", "bltol.deck"], cwd=cwd,
+    return subprocess.run([sys.executable, "-m", "bltol.rule_deck"], cwd=cwd,
                           env=env, capture_output=True, text=True)
 
 

@@ -11,8 +11,8 @@ from ..characterise import spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "bltol.limits.toml"
-FIXTURE = ROOT / "spice" / "pad_divider.sp"
-TIED_FIXTURE = ROOT / "spice" / "pad_divider_tied.sp"
+FIXTURE = ROOT / "spice" / "pad_esd.sp"
+TIED_FIXTURE = ROOT / "spice" / "pad_esd_tied.sp"
 KIT_DIODES = "ihp-sg13g2/libs.tech/ngspice/models/diodes.lib"
 LOAD_F = 10e-15
 EDGE_SHARE = 0.2  # 0-100% edge time as a share of the period
@@ -176,9 +176,9 @@ def deck(env, run):
     lines = [f"* bltol receiver bench {run.stem}: {env.cell} at {env.corner}, {env.temp:g} C",
              f'.include "{env.header}"', f'.include "{env.simulated()}"', f'.include "{env.folder / "dantenna_tt0.lib"}"']
     if run.fixture == "right":
-        lines += [f'.include "{fixture}"', "xfix pad esdbus vss pad_divider"]
+        lines += [f'.include "{fixture}"', "xfix pad esdbus vss pad_esd"]
     else:
-        lines += [f'.include "{fixture}"', "xfix pad vdd vss pad_divider_tied"]
+        lines += [f'.include "{fixture}"', "xfix pad vdd vss pad_esd_tied"]
     lines += [f"xdut {' '.join(names[port] for port in ports)} {env.cell}",
               f"vvdd vdd 0 {run.vdd:.6g}", "vvss vss 0 0", f"vpad pad 0 {pad}", f"cload y 0 {LOAD_F:.6g}"]
     if run.dense:

@@ -2,7 +2,7 @@
 cells = ["rx3v_hv_1"]
 
 [spice]
-include = ["spice/pad_divider.sp"]
+include = ["spice/pad_esd.sp"]
 
 [[cell]]
 name = "rx3v_hv_1"

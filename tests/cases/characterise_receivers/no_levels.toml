@@ -2,8 +2,8 @@
 cells = ["rx3v_hv_1"]
 
 [spice]
-include = ["spice/pad_divider.sp"]
+include = ["spice/pad_esd.sp"]
 
 [[cell]]
 name = "rx3v_hv_1"
-fixture = "xfix pad esdbus vss pad_divider"
+fixture = "xfix pad esdbus vss pad_esd"

@@ -5,9 +5,9 @@ cells = ["grinv_2", "rx3v_hv_1"]
 schematic = "cells/{cell}.cdl"
 
 [spice]
-include = ["spice/pad_divider.sp"]
+include = ["spice/pad_esd.sp"]
 
 [[cell]]
 name = "rx3v_hv_1"
 levels = {PAD = [0, "vpad"]}
-fixture = "xfix pad esdbus vss pad_divider"
+fixture = "xfix pad esdbus vss pad_esd"
