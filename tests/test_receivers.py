@@ -113,6 +113,25 @@ def test_after_counts_an_event_at_that_time():
     assert waves.full_swings(events, after=1.0 + 1e-12) == (0, 1)
 
 
+def test_before_excludes_later_events():
+    highs = [VDD - SHORT_V if k == 4 else VDD for k in range(6)]
+    time, volts = cycles_wave(highs, [0.0] * 6)
+    events = waves.rail_events(time, volts, 0.0, VDD)
+    assert waves.missed_cycles(events, 4, before=4.5) == 0
+    assert waves.missed_cycles(events, 5, before=5.5) == 1
+
+
+def test_before_excludes_an_event_at_that_time():
+    events = [(1.0, 1), (2.0, 0)]
+    assert waves.full_swings(events, before=2.0) == (1, 0)
+    assert waves.full_swings(events, before=2.0 + 1e-12) == (1, 1)
+
+
+def test_empty_window_fails():
+    with pytest.raises(WaveError, match="holds no time"):
+        waves.full_swings([(1.0, 1)], after=2.0, before=2.0)
+
+
 def test_negative_cycle_count_fails():
     time, volts = clean_wave(3)
     with pytest.raises(WaveError, match="negative"):
@@ -244,8 +263,7 @@ def rc_limit_share():
 def rc_simulate(env, run, table=None):
     """Runs a bench's Run on a series R into C to ground instead of the receiver and its fixture."""
     lines = [f"* RC low-pass {run.stem}", f"vpad pad 0 {deck.pwl(run.pad)}", f"rlow pad y {RC_OHMS:g}",
-             f"clow y 0 {RC_FARADS:g}", f"vdense dense 0 {deck.pwl(run.dense)}", "rdense dense 0 1k",
-             f".option {deck.OPTIONS}", ".control", *run.control, "quit", ".endc", ".end", ""]
+             f"clow y 0 {RC_FARADS:g}", f".option {deck.OPTIONS}", ".control", *run.control, "quit", ".endc", ".end", ""]
     spice.run("\n".join(lines), env.folder, run.stem)
     return spice.read_table(env.folder / f"{run.stem}.txt", table)
 
@@ -257,6 +275,60 @@ def test_rc_limit_share():
 def test_toggle_edges_are_a_fifth_of_the_period():
     assert deck.toggle(2.0, 2, 3.3, start_ns=1.0) == [(1.0, 0.0), (1.4, 3.3), (2.0, 3.3), (2.4, 0.0),
                                                        (3.0, 0.0), (3.4, 3.3), (4.0, 3.3), (4.4, 0.0)]
+
+
+def test_chain_holds_between_toggles():
+    points, starts, end = deck.chain(1.0, 3.3, [("toggle", 1), ("hold", 5.0), ("toggle", 1)], lead_ns=0.5, tail_ns=2.0)
+    assert points == [(0.0, 0.0), (0.5, 0.0), (0.7, 3.3), (1.0, 3.3), (1.2, 0.0),
+                      (6.5, 0.0), (6.7, 3.3), (7.0, 3.3), (7.2, 0.0)]
+    assert starts == [0.5, 1.5, 6.5]
+    assert end == 9.5
+
+
+def test_chain_from_high_without_lead():
+    points, starts, end = deck.chain(1.0, 3.3, [("toggle", 1)], first_level=1)
+    assert points == [(0.0, 3.3), (0.2, 0.0), (0.5, 0.0), (0.7, 3.3)]
+    assert (starts, end) == ([0.0], 1.0)
+
+
+@pytest.mark.parametrize("segment", [("hold", 0.0), ("hold", -1.0), ("pause", 1)])
+def test_chain_refuses_unknown_or_empty_segments(segment):
+    with pytest.raises(BenchError, match="PAD segment"):
+        deck.chain(1.0, 3.3, [("toggle", 1), segment])
+
+
+def test_hold_chain_alternates_toggles_and_holds():
+    assert benches.hold_chain(6, (1, 10), first=24) == [("toggle", 24), ("hold", 1000.0), ("toggle", 6),
+                                                       ("hold", 10000.0), ("toggle", 6)]
+
+
+def test_max_step_follows_the_longest_hold():
+    assert benches.max_step(2.0, [("toggle", 3)]) == pytest.approx(0.2)
+    assert benches.max_step(2.0, benches.hold_chain(6, (1, 100))) == pytest.approx(2000.0)
+
+
+def held_output(env, run, table=None):
+    """Y follows PAD except in the toggle segment after the 1 us hold, where its highs stop short of the rail."""
+    t = np.linspace(0.0, run.pad[-1][0] + 4.0, 400001)
+    pad = np.interp(t, *zip(*run.pad)) / 3.3 * VDD
+    short = (t > 1000.0) & (t < 1100.0) & (pad > VDD - SHORT_V)
+    return t * 1e-9, {"pad": pad, "y": np.where(short, VDD - SHORT_V, pad)}
+
+
+def test_judged_cycles_count_each_segment_apart(tmp_path, monkeypatch):
+    monkeypatch.setattr(benches, "simulate", held_output)
+    env = Environment("rx", "tt", "tt", VDD, 25.0, 3.3, tmp_path, tmp_path / "rx.spice", tmp_path / "header.spice")
+    missed = benches.judged_cycles(env, "chain", 100.0, benches.hold_chain(4, (1,)),
+                                   judged={"first": (0, 4), "after_hold": (2, 4)})
+    assert missed == {"first": 0, "after_hold": 4}
+
+
+def test_judged_cycles_refuse_a_hold_or_a_short_segment(tmp_path, monkeypatch):
+    monkeypatch.setattr(benches, "simulate", held_output)
+    env = Environment("rx", "tt", "tt", VDD, 25.0, 3.3, tmp_path, tmp_path / "rx.spice", tmp_path / "header.spice")
+    for judged in ({"hold": (1, 4)}, {"long": (0, 5)}):
+        with pytest.raises(BenchError, match="toggle cycles to judge"):
+            benches.judged_cycles(env, "chain", 100.0, benches.hold_chain(4, (1,)), judged=judged)
 
 
 def test_rate_bench_finds_the_rc_limit(tmp_path, monkeypatch):

@@ -6,47 +6,71 @@ import numpy as np
 from .. import stress as overstress
 from ..characterise import spice
 from . import waves
-from .deck import OPTIONS, BenchError, Environment, Run, dense_points, simulate, targets, toggle, transient
+from .deck import OPTIONS, BenchError, Environment, Run, chain, simulate, targets, transient
 
 RATE_CYCLES = 12  # the first two are not judged
 RATE_BOUNDS_MHZ = (100.0, 8000.0)
 RATE_STEPS = 9
 DCD_MHZ = 500.0
-FINE_SHARE = 0.01  # judged stretches keep ngspice's step at a hundredth of the period
-COARSE_SHARE = 0.1  # elsewhere at a tenth of the period, or a fiftieth of a hold
+FIRST_STEP_SHARE = 0.01  # ngspice's first step, a hundredth of the period
+MAX_STEP_SHARE = 0.1  # largest step a tenth of the period, or a fiftieth of the longest hold
 IDLE_CYCLES = 8
 HOLDS_US = (1, 10, 100)
 SETTLE_US = 2
 STRESS_CYCLES = 6
+TAIL_CYCLES = 2
 
 
 def period_ns(mhz):
     return 1000.0 / mhz
 
 
-def coarse(period, hold_ns):
-    return max(COARSE_SHARE * period, hold_ns / 50)
+def max_step(period, segments):
+    holds = [amount for kind, amount in segments if kind == "hold"]
+    return max([MAX_STEP_SHARE * period] + [hold / 50 for hold in holds])
 
 
-def toggle_run(env, stem, mhz, cycles, lead_ns, tail_cycles=2, vdd=None, first_level=0, hold_ns=0.0, judged_from_ns=None):
-    """A run that holds PAD for hold_ns, then toggles; the judged part is sampled finely."""
+def pad_run(env, stem, mhz, segments, first_level=0, lead_ns=0.0, vdd=None, probes=("pad", "y")):
+    """A run of PAD segments at one rate, then TAIL_CYCLES periods at rest; probes are written to a table, or with
+    none every node to a raw file. Returns the run and the start time of each segment."""
     period = period_ns(mhz)
-    start = lead_ns + hold_ns
-    pad = toggle(period, cycles, env.vpad, start, first_level=first_level)
-    if start > 0:
-        pad.insert(0, (0.0, env.vpad * first_level))
-    end = start + (cycles + tail_cycles) * period
-    judged = start if judged_from_ns is None else judged_from_ns
-    dense = dense_points(judged, end, FINE_SHARE * period)
-    control = transient(FINE_SHARE * period, end, ["v(pad)", "v(y)"], stem, coarse(period, hold_ns))
-    run = Run(stem, pad, env.vdd if vdd is None else vdd, control, dense)
+    pad, starts, end = chain(period, env.vpad, segments, first_level, lead_ns, TAIL_CYCLES * period)
+    control = transient(FIRST_STEP_SHARE * period, end, [f"v({probe})" for probe in probes], stem, max_step(period, segments))
+    if not probes:
+        control.append(f"write {stem}.raw")
+    return Run(stem, pad, env.vdd if vdd is None else vdd, control), starts, end
+
+
+def judged_cycles(env, stem, mhz, segments, first_level=0, lead_ns=0.0, judged=None):
+    """Missed cycles of Y in each judged toggle segment of one run, by {name: (segment index, cycles)}.
+
+    A segment's swings count until PAD toggles again, or the run ends, so a judged segment must end the
+    segment's toggling, followed by a hold or the tail, where only a late response of Y can swing."""
+    run, starts, end = pad_run(env, stem, mhz, segments, first_level, lead_ns)
     t, found = simulate(env, run, ["pad", "y"])
-    return t * 1e9, found, start, period
+    events = waves.rail_events(t * 1e9, found["y"], 0.0, env.vdd)
+    missed = {}
+    for name, (index, cycles) in judged.items():
+        kind, amount = segments[index]
+        if kind != "toggle" or amount < cycles:
+            raise BenchError(f"{stem}: segment {index} holds no {cycles} toggle cycles to judge")
+        after = starts[index] + (amount - cycles) * period_ns(mhz)
+        later = [start for start, (next_kind, _) in zip(starts[index + 1:], segments[index + 1:]) if next_kind == "toggle"]
+        before = later[0] if later else end
+        missed[name] = waves.missed_cycles(events, cycles, after=after, before=before)
+    return missed
 
 
 # RATE
+def rate_run(env, stem, mhz):
+    period = period_ns(mhz)
+    run, starts, end = pad_run(env, stem, mhz, [("toggle", RATE_CYCLES)], lead_ns=period / 2)
+    t, found = simulate(env, run, ["pad", "y"])
+    return t * 1e9, found, starts[0], period
+
+
 def rate_passes(env, mhz):
-    t, found, start, period = toggle_run(env, f"rate_{mhz:.0f}", mhz, RATE_CYCLES, lead_ns=period_ns(mhz) / 2)
+    t, found, start, period = rate_run(env, f"rate_{mhz:.0f}", mhz)
     events = waves.rail_events(t, found["y"], 0.0, env.vdd)
     # a response that lags a whole period would count for the cycle after it
     return waves.missed_cycles(events, RATE_CYCLES - 2, after=start + 2 * period) == 0
@@ -54,55 +78,58 @@ def rate_passes(env, mhz):
 
 def rate(env):
     low, high = waves.bisect(lambda mhz: rate_passes(env, mhz), *RATE_BOUNDS_MHZ, RATE_STEPS)
-    t, found, start, period = toggle_run(env, "dcd_500", DCD_MHZ, RATE_CYCLES, lead_ns=period_ns(DCD_MHZ) / 2)
+    t, found, start, period = rate_run(env, "dcd_500", DCD_MHZ)
     dcd = waves.duty_distortion(t, found["y"], env.vdd / 2, start + 2 * period, start + RATE_CYCLES * period)
     return {"rate_mhz": low, "rate_fail_mhz": high, "dcd_pct": abs(dcd), "dcd_signed_pct": dcd}
 
 
 # IDLE
+def hold_chain(cycles, holds_us=HOLDS_US, first=None):
+    """Toggle segments with a hold of each length between them; the first segment may be longer."""
+    segments = [("toggle", first or cycles)]
+    for hold in holds_us:
+        segments += [("hold", hold * 1000.0), ("toggle", cycles)]
+    return segments
+
+
 def idle(env):
+    """missed_cycles at the target rate from a DC start, after 2 us of toggling and after each hold.
+
+    PAD is held low after 2 us of toggling and held high after toggling from a DC start with PAD high, so
+    that each hold follows activity; a hold that began at the DC operating point would leave it unchanged."""
     mhz = targets(env.cell)[env.corner]
-    period = period_ns(mhz)
-    missed = {}
-    cases = [("dc_start_low", 0, 0.0)] + [(f"hold_{level}_{hold}us", first, hold * 1000.0)
-                                         for hold in HOLDS_US for level, first in (("low", 0), ("high", 1))]
-    for name, first, hold in cases:
-        t, found, start, _ = toggle_run(env, f"idle_{name}", mhz, IDLE_CYCLES, lead_ns=0.0, first_level=first, hold_ns=hold)
-        events = waves.rail_events(t, found["y"], 0.0, env.vdd)
-        missed[name] = waves.missed_cycles(events, IDLE_CYCLES, after=start)
-    settle = int(round(SETTLE_US * 1000.0 / period))
-    judged = settle * period
-    t, found, start, _ = toggle_run(env, "idle_after_toggling", mhz, settle + IDLE_CYCLES, lead_ns=0.0, judged_from_ns=judged)
-    events = waves.rail_events(t, found["y"], 0.0, env.vdd)
-    missed["after_toggling"] = waves.missed_cycles(events, IDLE_CYCLES, after=judged)
+    settle = int(round(SETTLE_US * 1000.0 / period_ns(mhz)))
+    holds = {f"{hold}us": 2 * k + 2 for k, hold in enumerate(HOLDS_US)}
+    missed = judged_cycles(env, "idle_dc_start_low", mhz, [("toggle", IDLE_CYCLES)],
+                           judged={"dc_start_low": (0, IDLE_CYCLES)})
+    missed |= judged_cycles(env, "idle_low_after_toggling", mhz, hold_chain(IDLE_CYCLES, first=settle + IDLE_CYCLES),
+                            judged={"after_toggling": (0, IDLE_CYCLES),
+                                    **{f"hold_low_{name}": (index, IDLE_CYCLES) for name, index in holds.items()}})
+    missed |= judged_cycles(env, "idle_high", mhz, hold_chain(IDLE_CYCLES), first_level=1,
+                            judged={"dc_start_high": (0, IDLE_CYCLES),
+                                    **{f"hold_high_{name}": (index, IDLE_CYCLES) for name, index in holds.items()}})
     (env.folder / "idle.json").write_text(json.dumps({"target_mhz": mhz, "missed": missed}, indent=1))
     return {"missed_cycles": sum(missed.values()), "target_mhz": mhz}
 
 
 # STRESS
 def stress_runs(env):
-    """The runs whose every sample the overstress checker reads: DC states, first edges, edges after idle, toggling."""
+    """The runs whose every sample the overstress checker reads: the DC states, then with PAD first low and
+    first high, the first edges from a DC start, steady toggling and the edges after each hold that follows
+    toggling, and steady toggling at 500 MHz."""
     mhz = targets(env.cell)[env.corner]
+    lead = period_ns(mhz) / 2
     runs = []
     for supply, vdd in (("on", env.vdd), ("off", 0.0)):
         for level, volts in (("low", 0.0), ("high", env.vpad)):
             runs.append(Run(f"stress_dc_{level}_vdd_{supply}", volts, vdd, ["op", f"write stress_dc_{level}_vdd_{supply}.raw"]))
-        for level, first in (("low", 0), ("high", 1)):
-            for hold in (0,) + HOLDS_US:
-                stem = f"stress_hold_{level}_{hold}us_vdd_{supply}"
-                period = period_ns(mhz)
-                start = hold * 1000.0 + period / 2
-                pad = [(0.0, env.vpad * first)] + toggle(period, STRESS_CYCLES, env.vpad, start, first_level=first)  # start > 0
-                end = start + (STRESS_CYCLES + 1) * period
-                control = transient(FINE_SHARE * period, end, [], stem, coarse(period, hold * 1000.0)) + [f"write {stem}.raw"]
-                runs.append(Run(stem, pad, vdd, control, dense_points(start, end, FINE_SHARE * period)))
-        for rate_mhz in sorted({DCD_MHZ, mhz}):
-            stem = f"stress_toggle_{rate_mhz:.0f}_vdd_{supply}"
-            period = period_ns(rate_mhz)
-            pad = toggle(period, 4 * STRESS_CYCLES, env.vpad, period / 2)
-            end = (4 * STRESS_CYCLES + 1) * period
-            control = transient(FINE_SHARE * period, end, [], stem, coarse(period, 0.0)) + [f"write {stem}.raw"]
-            runs.append(Run(stem, pad, vdd, control, dense_points(0.0, end, FINE_SHARE * period)))
+        runs.append(pad_run(env, f"stress_low_vdd_{supply}", mhz, hold_chain(STRESS_CYCLES, first=4 * STRESS_CYCLES),
+                            lead_ns=lead, vdd=vdd, probes=())[0])
+        runs.append(pad_run(env, f"stress_high_vdd_{supply}", mhz, hold_chain(STRESS_CYCLES), first_level=1,
+                            lead_ns=lead, vdd=vdd, probes=())[0])
+        if DCD_MHZ != mhz:
+            runs.append(pad_run(env, f"stress_toggle_{DCD_MHZ:.0f}_vdd_{supply}", DCD_MHZ, [("toggle", 4 * STRESS_CYCLES)],
+                                lead_ns=period_ns(DCD_MHZ) / 2, vdd=vdd, probes=())[0])
     return runs
 
 

@@ -5,8 +5,6 @@ import re
 import time
 import tomllib
 
-import numpy as np
-
 from ..characterise import spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -136,10 +134,22 @@ def pwl(points):
     return "pwl(" + " ".join(texts) + ")"
 
 
-def dense_points(start_ns, end_ns, step_ns):
-    """Breakpoints that hold ngspice's step at or below step_ns between start and end, on an unconnected source."""
-    count = int(np.ceil((end_ns - start_ns) / step_ns))
-    return [(start_ns + k * step_ns, k % 2 * 1e-3) for k in range(count + 1)]
+def chain(period_ns, high, segments, first_level=0, lead_ns=0.0, tail_ns=0.0):
+    """PWL points of a PAD that starts at first_level and then toggles or holds in turn, with the start of each
+    segment; a segment is ("toggle", cycles) or ("hold", ns), and every toggle cycle ends at first_level."""
+    points, starts, t = [(0.0, high * first_level)], [], lead_ns
+    for kind, amount in segments:
+        starts.append(t)
+        if kind == "toggle":
+            points += toggle(period_ns, amount, high, t, first_level=first_level)
+            t += amount * period_ns
+        elif kind == "hold" and amount > 0:
+            t += amount
+        else:
+            raise BenchError(f"a PAD segment is a toggle of whole cycles or a hold of some time, not {kind} {amount}")
+    if points[1][0] == 0.0:
+        points.pop(0)
+    return points, starts, t + tail_ns
 
 
 # DECK
@@ -161,7 +171,6 @@ class Run:
     pad: list  # PWL points (ns, V), or a DC value
     vdd: float
     control: list
-    dense: list = dataclasses.field(default_factory=list)
     fixture: str = "right"
 
 
@@ -181,8 +190,6 @@ def deck(env, run):
         lines += [f'.include "{fixture}"', "xfix pad vdd vss pad_esd_tied"]
     lines += [f"xdut {' '.join(names[port] for port in ports)} {env.cell}",
               f"vvdd vdd 0 {run.vdd:.6g}", "vvss vss 0 0", f"vpad pad 0 {pad}", f"cload y 0 {LOAD_F:.6g}"]
-    if run.dense:
-        lines += [f"vdense dense 0 {pwl(run.dense)}", "rdense dense 0 1k"]
     lines += [f".option {OPTIONS}", ".control", *run.control, "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -208,7 +215,7 @@ def simulate(env, run, table=None, log=False):
 
 
 def transient(step_ns, stop_ns, probes, stem, max_ns):
-    """A transient whose step is held below max_ns; dense breakpoints, where given, hold it finer."""
+    """A transient whose step is held below max_ns; the PAD corners are its breakpoints."""
     lines = ["set wr_singlescale", f"tran {step_ns:.4g}n {stop_ns:.6g}n 0 {max_ns:.4g}n",
              "let points = length(time)", "print points"]
     if probes:

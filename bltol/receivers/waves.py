@@ -32,18 +32,20 @@ def rail_events(time, volts, low, high, share=0.1):
     return events
 
 
-def full_swings(events, after=-np.inf):
-    """(rising, falling) counts of rail-to-rail swings at or after a time."""
-    rising = sum(1 for t, level in events if level == 1 and t >= after)
-    falling = sum(1 for t, level in events if level == 0 and t >= after)
+def full_swings(events, after=-np.inf, before=np.inf):
+    """(rising, falling) counts of rail-to-rail swings at or after one time and before another."""
+    if not after < before:
+        raise WaveError(f"a window from {after:g} to {before:g} holds no time")
+    rising = sum(1 for t, level in events if level == 1 and after <= t < before)
+    falling = sum(1 for t, level in events if level == 0 and after <= t < before)
     return rising, falling
 
 
-def missed_cycles(events, cycles, after=-np.inf):
-    """Cycles in which the output misses a rail, of the given count that start at or after a time."""
+def missed_cycles(events, cycles, after=-np.inf, before=np.inf):
+    """Cycles in which the output misses a rail, of the given count that start in a window of time."""
     if cycles < 0:
         raise WaveError("a count of cycles is never negative")
-    rising, falling = full_swings(events, after)
+    rising, falling = full_swings(events, after, before)
     return max(0, cycles - min(rising, falling))
 
 
