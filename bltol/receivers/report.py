@@ -420,9 +420,9 @@ def mim_plates(cell):
 def stack_sections(rows, spec, folder, netlist):
     lines = ["## Three-high stack", "",
              f"The stress runs of rx3v_stk3_1 on its {netlist} netlist, one row each, with the worst pair of any sg13_lv "
-             "device in that run at each corner and temperature. The run names give the state: a DC state, a hold of PAD "
-             "low or high for 0, 1, 10 or 100 us before toggling at the target rate (0 us is the first edge from a DC "
-             "start), or toggling at 500 MHz and at the target rate, each with VDD on or at 0 V.", ""]
+             "device in that run at each corner and temperature. The run names give the state: a DC state, a run from a "
+             "DC start with PAD low (24 cycles at the target rate, then 6 cycles after each of 1, 10 and 100 us of PAD "
+             "held low), the same from PAD high with 6 cycles first, or 24 cycles at 500 MHz, each with VDD on or at 0 V.", ""]
     wheres = [f"{corner}_temp_{temp}" for corner in ("tt", "ss") for temp in (-40, 25, 125)]
     results = {where: stack_states(spec, where) for where in wheres}
     names = [state for state, _, _ in results[wheres[0]][0]]
@@ -653,9 +653,12 @@ def page(cells, kinds, rows, own, sweeps, change, runs, spec, spec_run, folder):
     # idle
     lines += ["## Cycles missed after idle", "",
               "At the corner's target rate, the idle bench counts the cycles in which Y misses a rail by more than 10%, over "
-              "8 cycles from a DC start, after 1, 10 and 100 us of PAD held low and held high, and after 2 us of toggling. "
-              "The settling stretches run with a maximum step of a tenth of the period (or a fiftieth of the hold), and the "
-              "judged cycles at a hundredth. Every row comes from the sign-off run.", ""]
+              "8 cycles from a DC start with PAD low and with PAD high, after 2 us of toggling, and after 1, 10 and 100 us "
+              "of PAD held low and held high. The holds follow toggling in one run for each level, the low ones after the "
+              "2 us of toggling and the high ones after 8 cycles from a DC start with PAD high, because a hold that starts "
+              "at the DC operating point leaves the circuit where it is. ngspice's step is at most a tenth of the period, "
+              "or a fiftieth of the longest hold in the run, and its truncation-error control sets it on the edges. "
+              "Every row comes from the sign-off run.", ""]
     body = []
     for cell in cells:
         for corner in ("tt", "ss"):
