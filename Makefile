@@ -19,7 +19,7 @@ TT0_DIODES := build/spice/dantenna_tt0.lib
 
 # the kit's dantenna with transit time 0, named in spice.include for signoff and the characteriser
 $(TT0_DIODES): $(VENV)/done $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/diodes.lib
-	$(PYTHON) -m bltol.characterise.diodes $@
+	$(PYTHON) -m bltol.sim.diodes $@
 
 gds: $(VENV)/done
 	$(STAGE) $(PYTHON) -m bltol.build gds $(CELLS)

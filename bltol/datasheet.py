@@ -13,8 +13,8 @@ import numpy as np
 from . import cells, png
 from .rules import ROW
 from .characterise import core, liberty
-from .characterise.setup import (CELLS, DATASHEET_POINT, INPUT_PCT, KIT_CELLS, LIMITS, OUTPUT_PCT, ROOT,
-                                 SLEW_LOWER_PCT, SLEW_UPPER_PCT, SetupError, corners)
+from .characterise.setup import DATASHEET_POINT, INPUT_PCT, OUTPUT_PCT, SLEW_LOWER_PCT, SLEW_UPPER_PCT
+from .configuration import CELLS, KIT_CELLS, LIMITS, ROOT, SetupError, corners
 from .receivers import benches, kitrate
 from .receivers.deck import RECEIVERS, BenchError
 from .receivers.report import ReportError, extracted_name

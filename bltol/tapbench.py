@@ -7,10 +7,10 @@ import sys
 import gdstk
 import numpy as np
 
-from .characterise.setup import SetupError
-from .characterise.spice import SimulationError, read_values, run, subckt_ports
+from .configuration import SetupError
 from .layout import LAYERS
 from .rules import ROW
+from .sim import SimulationError, read_values, run, subckt_ports
 
 CELL = "grtap_1"
 RAILS = ("VDD", "VSS")

@@ -1,7 +1,8 @@
 import pathlib
 
 from .characterise import liberty
-from .characterise.setup import DATASHEET_POINT, ROOT
+from .characterise.setup import DATASHEET_POINT
+from .configuration import ROOT
 
 GENERATOR = "bltol.verilog"
 TYPICAL = ROOT / "lib" / "bltol_tt.lib"

@@ -8,12 +8,12 @@ import sys
 import numpy as np
 import pytest
 
+from bltol import configuration, sim
 from bltol.characterise import core, liberty, measure, setup, spice
 from bltol.characterise.core import CharacteriseError
 from bltol.characterise.liberty import LibertyError
 from bltol.characterise.measure import MeasureError
-from bltol.characterise.setup import SetupError
-from bltol.characterise.spice import SimulationError
+from bltol.configuration import SetupError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -152,112 +152,40 @@ def test_evaluate_of_an_unknown_pin_fails():
 
 
 def test_corners_of_the_limits_file():
-    found = setup.corners()
+    found = configuration.corners()
     assert set(found) == {"tt", "ss"}
     assert (found["tt"].process, found["tt"].vdd, found["tt"].temp) == ("tt", 1.2, 25.0)
 
 
 def test_corners_of_a_missing_file_fail(tmp_path):
     with pytest.raises(SetupError, match="no limits file"):
-        setup.corners(tmp_path / "missing.toml")
+        configuration.corners(tmp_path / "missing.toml")
 
 
 def test_corners_of_garbled_toml_fail(tmp_path):
     path = write(tmp_path / "garbled.toml", '[[corner]]\nname = "tt\nvdd = 1.2\n')
     with pytest.raises(SetupError, match="garbled.toml"):
-        setup.corners(path)
+        configuration.corners(path)
 
 
 def test_corners_of_a_file_with_no_corner_fail(tmp_path):
     path = write(tmp_path / "empty.toml", 'kind = "cells"\nkit = "ihp-sg13g2"\n')
     with pytest.raises(SetupError, match="names no corner"):
-        setup.corners(path)
+        configuration.corners(path)
 
 
 def test_corner_without_vdd_fails(tmp_path):
     path = write(tmp_path / "short.toml", '[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 25\n')
     with pytest.raises(SetupError, match="a corner lacks 'vdd'"):
-        setup.corners(path)
+        configuration.corners(path)
 
 
 def test_cell_setup_of_an_unknown_cell_fails():
     with pytest.raises(SetupError, match="no characterisation setup for 'nokit_inv_1'"):
-        setup.cell_setup("nokit_inv_1")
+        configuration.cell_setup("nokit_inv_1")
 
 
-# SPICE
-@pytest.mark.parametrize("text, message", [
-    ("* no cell here\n.subckt other A Y VDD VSS\n.ends other\n", "holds no .subckt grinv_2"),
-    (".subckt grinv_2 A Y VDD VSS\nX0 Y A VDD VDD sg13_lv_pmos w=0.56u l=0.13u\n", "has no .ends"),
-    (".subckt grinv_2 A Y VDD VSS w=1u\n.ends grinv_2\n", "cannot read the ports"),
-])
-def test_subckt_ports_of_a_garbled_netlist_fail(tmp_path, text, message):
-    path = write(tmp_path / "grinv_2.spice", text)
-    with pytest.raises(SetupError, match=message):
-        spice.subckt_ports(path, "grinv_2")
-
-
-def test_subckt_ports_of_a_missing_netlist_fail(tmp_path):
-    with pytest.raises(SetupError, match="run signoff extract first"):
-        spice.subckt_ports(tmp_path / "grinv_2.spice", "grinv_2")
-
-
-def test_subckt_ports_in_order(tmp_path):
-    path = write(tmp_path / "cell.spice", ".subckt grinv_2 A Y VDD VSS\nR1 A Y 1k\n.ends grinv_2\n")
-    assert spice.subckt_ports(path, "grinv_2") == ["A", "Y", "VDD", "VSS"]
-
-
-def test_read_table(tmp_path):
-    path = write(tmp_path / "run.txt", "0 0.1 0.2\n1e-9 0.3 0.4\n")
-    time, columns = spice.read_table(path, ["in", "out"])
-    assert time.tolist() == [0, 1e-9]
-    assert columns["in"].tolist() == [0.1, 0.3] and columns["out"].tolist() == [0.2, 0.4]
-
-
-def test_read_table_of_a_missing_file_fails(tmp_path):
-    with pytest.raises(SimulationError, match="ngspice wrote no run.txt"):
-        spice.read_table(tmp_path / "run.txt", ["in", "out"])
-
-
-@pytest.mark.parametrize("text, message", [
-    ("0 0.1 0.2\n1e-9 0.3\n", "5 values do not fill rows of 3"),
-    ("0 0.1 0.2\n1e-9 0.3 x0.4\n", "unreadable value"),
-    ("0 0.1 0.2\n1e-9 0.3 nan\n", "not finite"),
-    ("", "0 values do not fill rows of 3"),
-])
-def test_read_table_of_garbled_data_fails(tmp_path, text, message):
-    path = write(tmp_path / "run.txt", text)
-    with pytest.raises(SimulationError, match=message):
-        spice.read_table(path, ["in", "out"])
-
-
-def test_read_values():
-    log = "Circuit: leak\n-i(vvdd) = 5.629923e-11\ni(vvss) = 5.63e-11\n"
-    assert spice.read_values(log, ["-i(vvdd)", "i(vvss)"]) == {"-i(vvdd)": 5.629923e-11, "i(vvss)": 5.63e-11}
-
-
-def test_read_values_without_the_name_fails():
-    with pytest.raises(SimulationError, match=re.escape("ngspice printed no v(y)")):
-        spice.read_values("-i(vvdd) = 5.6e-11\n", ["-i(vvdd)", "v(y)"])
-
-
-def test_read_values_of_a_non_number_fails():
-    with pytest.raises(SimulationError, match="which is no number"):
-        spice.read_values("v(y) = 1.2.3\n", ["v(y)"])
-
-
-def test_read_values_of_nan_fails():
-    with pytest.raises(SimulationError):
-        spice.read_values("-i(vvdd) = nan\n", ["-i(vvdd)"])
-
-
-def test_run_of_a_rejected_deck_fails(tmp_path):
-    deck = "* unknown model\nm1 d g 0 0 nokit_nmos w=1u l=1u\nvd d 0 1\nvg g 0 1\n.control\nop\nquit\n.endc\n.end\n"
-    with pytest.raises(SimulationError, match="ngspice failed"):
-        spice.run(deck, tmp_path, "nokit")
-    assert "could not find a valid modelname" in (tmp_path / "nokit.log").read_text()
-
-
+# DECK
 def test_ramp_covers_the_slew_over_60_percent():
     assert spice.ramp_ns(0.06) == pytest.approx(0.1)
 
@@ -316,7 +244,7 @@ def synthetic_result():
 
 @pytest.fixture(scope="module")
 def written():
-    corner = setup.Corner("tt", "tt", 1.2, 25.0)
+    corner = configuration.Corner("tt", "tt", 1.2, 25.0)
     result = synthetic_result()
     text = liberty.write("char_tt", corner, [result], {"char_inv": 18.144}, "synthetic tables")
     return result, text, liberty.parse(text)
@@ -362,7 +290,7 @@ def test_written_liberty_reads_back_area_capacitance_and_leakage(written):
 
 
 # CORE
-STUCK = setup.CellSetup("char_stuck", {"Y": "!A"}, netlist="tests/cases/char_stuck.spice")
+STUCK = configuration.CellSetup("char_stuck", {"Y": "!A"}, netlist="tests/cases/char_stuck.spice")
 
 
 @pytest.fixture(scope="module")
@@ -370,7 +298,7 @@ def stuck_error(tmp_path_factory):
     workers = core.Workers(tmp_path_factory.mktemp("stuck"), 1)
     try:
         with pytest.raises(CharacteriseError) as error:
-            core.characterise(STUCK, setup.corners()["tt"], workers, slews=(0.05,), loads=(0.001,))
+            core.characterise(STUCK, configuration.corners()["tt"], workers, slews=(0.05,), loads=(0.001,))
     finally:
         workers.close()
     return str(error.value)
@@ -388,15 +316,15 @@ def test_point_that_never_settles_names_the_longest_window(stuck_error):
 @pytest.mark.parametrize("ports", [["A", "Y", "VDD"], ["A", "Y", "VDD", "VSS", "B"], ["A", "Z", "VDD", "VSS"]])
 def test_check_ports_of_other_ports_fails(ports):
     with pytest.raises(SetupError, match="are not A VDD VSS Y"):
-        core.check_ports(setup.cell_setup("grinv_2"), ports)
+        core.check_ports(configuration.cell_setup("grinv_2"), ports)
 
 
 def test_characterise_of_a_netlist_with_other_ports_fails(tmp_path):
-    renamed = setup.CellSetup("char_stuck", {"Z": "!A"}, netlist="tests/cases/char_stuck.spice")
+    renamed = configuration.CellSetup("char_stuck", {"Z": "!A"}, netlist="tests/cases/char_stuck.spice")
     workers = core.Workers(tmp_path, 1)
     try:
         with pytest.raises(SetupError, match="the netlist's ports A Y VDD VSS are not A VDD VSS Z"):
-            core.characterise(renamed, setup.corners()["tt"], workers)
+            core.characterise(renamed, configuration.corners()["tt"], workers)
     finally:
         workers.close()
 
@@ -421,7 +349,7 @@ def extract(path):
 
 @pytest.fixture(scope="module")
 def netlist():
-    path = setup.cell_setup("grinv_2").netlist_path()
+    path = configuration.cell_setup("grinv_2").netlist_path()
     if not path.exists():
         extract(path)
     assert re.search(r"^\.subckt grinv_2 A Y VDD VSS\s*$", path.read_text(), re.M), \
@@ -431,7 +359,7 @@ def netlist():
 
 @pytest.fixture(scope="module")
 def corner():
-    return setup.corners()["tt"]
+    return configuration.corners()["tt"]
 
 
 @pytest.fixture(scope="module")
@@ -440,13 +368,13 @@ def typical():
 
 
 def header(title, corner, netlist):
-    models = spice.pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    models = sim.pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
     return [f"* {title}", f".lib {models} mos_{corner.process}", f".temp {corner.temp:g}", f'.include "{netlist}"',
             "xinv a y vdd vss grinv_2", f"vsupply vdd 0 {corner.vdd:g}", "vground vss 0 0"]
 
 
 def simulate(folder, name, lines):
-    (folder / ".spiceinit").write_text(spice.spiceinit())
+    (folder / ".spiceinit").write_text(sim.spiceinit())
     (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
     environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, capture_output=True, text=True)
@@ -486,7 +414,7 @@ def netlist_parts(path):
 
 def model_value(kind, name, process):
     """A parameter of the kit's sg13g2_lv_KIND_psp model, times its factor at the process corner."""
-    models = spice.pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models = sim.pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     text = (models / "sg13g2_moslv_parm.lib").read_text()
     start = text.find(f".model sg13g2_lv_{kind}_psp ")
     assert start >= 0, f"sg13g2_moslv_parm.lib holds no sg13g2_lv_{kind}_psp"

@@ -7,12 +7,13 @@ import subprocess
 import numpy as np
 import pytest
 
-from bltol.characterise import core, liberty, measure, setup, spice
+from bltol import configuration, sim
+from bltol.characterise import core, liberty, measure, setup
 from bltol.characterise.measure import MeasureError
-from bltol.characterise.setup import SetupError
-from bltol.characterise.spice import SimulationError
-from bltol.receivers.deck import tt0_diodes
+from bltol.configuration import SetupError
 from bltol.receivers.report import schematic
+from bltol.sim import SimulationError
+from bltol.sim.diodes import tt0_diodes
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "characterise_receivers"
@@ -30,11 +31,11 @@ def ramp(start_ps, stop_ps, v0, v1):
 
 
 def tt():
-    return setup.corners()["tt"]
+    return configuration.corners()["tt"]
 
 
 def configured(name="receivers.toml", cell="rx3v_hv_1"):
-    return setup.configure(setup.cell_setup(cell), CASES / name)
+    return setup.configure(configuration.cell_setup(cell), CASES / name)
 
 
 # CONFIGURATION
@@ -84,8 +85,8 @@ def test_levels_follow_the_corner():
     high_pad = dataclasses.replace(tt(), params=(("vpad", 3.6),))
     assert found.input_levels(tt()) == {"PAD": (0.0, VPAD)}
     assert found.input_levels(high_pad) == {"PAD": (0.0, 3.6)}
-    assert setup.volts("vdd + 2.1", tt(), "test") == pytest.approx(3.3)
-    assert setup.volts("vdd + 2.1", setup.corners()["ss"], "test") == pytest.approx(3.18)
+    assert configuration.volts("vdd + 2.1", tt(), "test") == pytest.approx(3.3)
+    assert configuration.volts("vdd + 2.1", configuration.corners()["ss"], "test") == pytest.approx(3.18)
 
 
 @pytest.mark.parametrize("vpad, fails", [(0.0, True), (0.001, False)])
@@ -99,7 +100,7 @@ def test_levels_with_no_swing_fail_and_a_millivolt_passes(vpad, fails):
 
 
 def test_inputs_without_levels_swing_to_vdd():
-    assert setup.cell_setup("grinv_2").input_levels(tt()) == {"A": (0.0, 1.2)}
+    assert configuration.cell_setup("grinv_2").input_levels(tt()) == {"A": (0.0, 1.2)}
 
 
 def test_characterise_with_reversed_levels_fails_before_any_run(tmp_path):
@@ -137,7 +138,7 @@ def pwl_points(deck, source):
 
 
 def test_point_deck_drives_pad_to_vpad_with_the_fixture(standin):
-    ports = spice.subckt_ports(standin.netlist_path(), "rx3v_hv_1")
+    ports = sim.subckt_ports(standin.netlist_path(), "rx3v_hv_1")
     deck = core.Point(standin, tt(), ports, arc_of(standin), SLEW_NS, LOAD_PF, 2.0).text()
     lines = deck.splitlines()
     points = pwl_points(deck, "vpad")
@@ -151,7 +152,7 @@ def test_point_deck_drives_pad_to_vpad_with_the_fixture(standin):
 
 @pytest.mark.parametrize("rising, levels", [(True, [0, 0, VPAD]), (False, [VPAD, VPAD, 0])])
 def test_charge_deck_starts_from_the_level_before_the_edge(standin, rising, levels):
-    ports = spice.subckt_ports(standin.netlist_path(), "rx3v_hv_1")
+    ports = sim.subckt_ports(standin.netlist_path(), "rx3v_hv_1")
     trial = core.Charge(standin, tt(), ports, arc_of(standin), rising, 2.5)
     deck = trial.text()
     points = pwl_points(deck, "vpad")
@@ -164,7 +165,7 @@ def test_charge_deck_starts_from_the_level_before_the_edge(standin, rising, leve
 
 @pytest.mark.parametrize("level, volts", [(0, "0"), (1, "3.3")])
 def test_leakage_deck_holds_pad_at_its_level(standin, level, volts):
-    ports = spice.subckt_ports(standin.netlist_path(), "rx3v_hv_1")
+    ports = sim.subckt_ports(standin.netlist_path(), "rx3v_hv_1")
     lines = core.leakage_deck(standin, tt(), ports, {"PAD": level}).splitlines()
     assert f"vpad pad 0 {volts}" in lines and FIXTURE in lines
 
@@ -251,7 +252,7 @@ def test_liberty_thresholds_stay_shares_of_the_swing(written):
 # AGAINST A SECOND SIMULATION
 def test_fixture_with_no_divider_model_fails(tmp_path, standin):
     without = dataclasses.replace(standin, includes=tuple(path for path in standin.includes if path != DIVIDER))
-    ports = spice.subckt_ports(without.netlist_path(), "rx3v_hv_1")
+    ports = sim.subckt_ports(without.netlist_path(), "rx3v_hv_1")
     with pytest.raises(SimulationError, match="unknown subckt: xfix pad esdbus vss pad_esd"):
         core.leakage_state(tmp_path, without, tt(), ports, {"PAD": 0})
 
@@ -266,7 +267,7 @@ def characterised(standin, tmp_path_factory):
 
 
 def header(title, corner, found):
-    models = spice.pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models = sim.pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     lines = [f"* {title}", f".lib {models}/cornerMOSlv.lib mos_{corner.process}", f".lib {models}/cornerMOShv.lib mos_{corner.process}",
              f".lib {models}/cornerCAP.lib cap_typ", f".lib {models}/cornerDIO.lib dio_tt", f".temp {corner.temp:g}"]
     lines += [f'.include "{path}"' for path in (*found.includes, found.netlist_path())]
@@ -274,7 +275,7 @@ def header(title, corner, found):
 
 
 def simulate(folder, name, lines):
-    (folder / ".spiceinit").write_text(spice.spiceinit())
+    (folder / ".spiceinit").write_text(sim.spiceinit())
     (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
     environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, capture_output=True, text=True)
@@ -351,7 +352,7 @@ def test_fixture_share_of_the_falling_pad_against_junction_charge(tmp_path, stan
     Two of each hold 308.3 fC, so the fixture adds 308.3 / 3.3 = 93.4 fF to PAD's fall capacitance. A swing of
     1.2 V would give 257 fF, and a fixture left out would give none."""
     without = dataclasses.replace(standin, fixture="")
-    ports = spice.subckt_ports(without.netlist_path(), "rx3v_hv_1")
+    ports = sim.subckt_ports(without.netlist_path(), "rx3v_hv_1")
     trial = core.Charge(without, tt(), ports, arc_of(without), False, characterised["capacitance_hold_ns"])
     share = characterised["pins"]["PAD"]["fall_capacitance"] - core.simulate_charge(tmp_path, trial)
     assert share / 1e-15 == pytest.approx(93.4, rel=0.05)

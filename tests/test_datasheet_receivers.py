@@ -5,9 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bltol import datasheet
-from bltol.characterise import spice
-from bltol.characterise.setup import corners
+from bltol import datasheet, sim
+from bltol.configuration import corners
 from bltol.receivers import kitrate
 from bltol.receivers.deck import BenchError
 
@@ -223,15 +222,15 @@ def full_swings(folder, cell, corner, mhz, cycles=12):
     period = 1000.0 / mhz
     edge = 0.2 * period
     stem = f"second_{mhz:.0f}"
-    lines = [f"* second simulation of {cell} at {mhz:.0f} MHz", *spice.models(corner), f".temp {corner.temp:g}",
+    lines = [f"* second simulation of {cell} at {mhz:.0f} MHz", *sim.models(corner), f".temp {corner.temp:g}",
              f'.include "{ROOT / "build" / "extracted" / f"{cell}.spice"}"', f"xdut y a vdd vss {cell}",
              f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0",
              f"va a 0 pulse(0 {corner.vdd:g} {period / 2:.6g}n {edge:.6g}n {edge:.6g}n {period / 2 - edge:.6g}n "
              f"{period:.6g}n)", "cload y 0 10f", ".control", "set wr_singlescale",
              f"tran {period / 400:.4g}n {(cycles + 0.5) * period:.6g}n 0 {period / 400:.4g}n",
              f"wrdata {stem}.txt v(y)", "quit", ".endc", ".end", ""]
-    spice.run("\n".join(lines), folder, stem)
-    t, found = spice.read_table(folder / f"{stem}.txt", ["y"])
+    sim.run("\n".join(lines), folder, stem)
+    t, found = sim.read_table(folder / f"{stem}.txt", ["y"])
     t = t * 1e9
     for k in range(2, cycles):
         window = (t >= period / 2 + k * period) & (t <= period / 2 + (k + 1) * period)

@@ -1,9 +1,10 @@
 import pytest
 
-from bltol.characterise import spice
-from bltol.characterise.setup import Corner
+from bltol import sim
+from bltol.configuration import Corner
 from bltol.receivers import benches, report
-from bltol.receivers.deck import OPTIONS, BenchError, Environment, tt0_diodes
+from bltol.receivers.deck import OPTIONS, BenchError, Environment
+from bltol.sim.diodes import tt0_diodes
 
 CELL = "rx3v_stk3_1"
 
@@ -14,7 +15,7 @@ def schematic():
 
 def header(folder, corner):
     path = folder / "header.spice"
-    path.write_text("\n".join([*spice.models(corner), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
+    path.write_text("\n".join([*sim.models(corner), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
                                ".param vpad=3.3"]) + "\n")
     return path
 
@@ -49,8 +50,8 @@ def operating_output(folder, inverter, vin, corner):
              ".subckt first_inverter X XB VDD VSS", *(device[0] for device in inverter), ".ends",
              "xinv x xb vdd vss first_inverter", f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0", f"vx x 0 {vin:.6f}",
              f".option {OPTIONS}", ".control", "op", "print v(xb)", "quit", ".endc", ".end", ""]
-    log = spice.run("\n".join(lines), folder, f"op_{vin:.6f}".replace(".", "p"))
-    return spice.read_values(log, ["v(xb)"])["v(xb)"]
+    log = sim.run("\n".join(lines), folder, f"op_{vin:.6f}".replace(".", "p"))
+    return sim.read_values(log, ["v(xb)"])["v(xb)"]
 
 
 def test_trip_point_against_a_bisection_of_operating_points(tmp_path):

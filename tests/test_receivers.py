@@ -8,7 +8,7 @@ import sys
 import numpy as np
 import pytest
 
-from bltol.characterise import spice
+from bltol import sim
 from bltol.receivers import __main__ as receivers_main
 from bltol.receivers import benches, deck, report, waves
 from bltol.receivers.deck import BenchError, Environment
@@ -42,18 +42,6 @@ def clean_wave(cycles):
 
 def misses(time, volts, cycles, after=-np.inf):
     return waves.missed_cycles(waves.rail_events(time, volts, 0.0, VDD), cycles, after)
-
-
-def kit_root():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    return pathlib.Path(root)
-
-
-def model_parameters(text, name):
-    found = re.search(rf"^\.MODEL {name} D \((.*?)\)\s*$", text, re.M | re.S | re.I)
-    assert found, f"no model {name}"
-    return dict(re.findall(r"(\w+)\s*=\s*(\S+)", found[1]))
 
 
 # RAIL EVENTS AND MISSED CYCLES
@@ -246,8 +234,8 @@ def rc_simulate(env, run, table=None):
     lines = [f"* RC low-pass {run.stem}", f"vpad pad 0 {deck.pwl(run.pad)}", f"rlow pad y {RC_OHMS:g}",
              f"clow y 0 {RC_FARADS:g}", f"vdense dense 0 {deck.pwl(run.dense)}", "rdense dense 0 1k",
              f".option {deck.OPTIONS}", ".control", *run.control, "quit", ".endc", ".end", ""]
-    spice.run("\n".join(lines), env.folder, run.stem)
-    return spice.read_table(env.folder / f"{run.stem}.txt", table)
+    sim.run("\n".join(lines), env.folder, run.stem)
+    return sim.read_table(env.folder / f"{run.stem}.txt", table)
 
 
 def test_rc_limit_share():
@@ -286,65 +274,6 @@ def test_targets_without_slow_row_fail():
 def test_garbled_limits_file_fails():
     with pytest.raises(BenchError, match="recv_limits_garbled.toml"):
         deck.targets("rx3v_hv_1", CASES / "recv_limits_garbled.toml")
-
-
-# DIODE MODELS
-def test_tt0_diodes_keep_the_kit_parameters():
-    kit = (kit_root() / deck.KIT_DIODES).read_text()
-    written = deck.tt0_diodes()
-    assert re.search(r"^\.subckt dantenna_tt0 1 2$", written, re.M)
-    assert re.search(r"^\.ends dantenna_tt0$", written, re.M)
-    assert re.findall(r"^D\d+ 1 2 (\w+)", written, re.M) == ["darea_tt0", "dperim_tt0", "dcorner_tt0"]
-    assert set(re.findall(r"^\.MODEL (\w+)", written, re.M | re.I)) == {"darea_tt0", "dperim_tt0", "dcorner_tt0"}
-    for name in ("darea", "dperim"):
-        original = model_parameters(kit, name)
-        changed = model_parameters(written, f"{name}_tt0")
-        assert float(original.pop("tt")) > 0
-        assert changed.pop("tt") == "0"
-        assert changed == original
-    assert model_parameters(written, "dcorner_tt0") == model_parameters(kit, "dcorner")
-
-
-def test_tt0_diodes_match_the_kit_at_dc(tmp_path):
-    (tmp_path / "tt0.lib").write_text(deck.tt0_diodes())
-    lines = ["* dantenna and dantenna_tt0 at DC", f'.include "{kit_root() / deck.KIT_DIODES}"', '.include "tt0.lib"',
-             "xkit 0 a dantenna w=10u l=10u", "xtt0 0 b dantenna_tt0 w=10u l=10u", "va a 0 -0.6", "vb b 0 -0.6",
-             "xkitr 0 c dantenna w=10u l=10u", "xtt0r 0 d dantenna_tt0 w=10u l=10u", "vc c 0 3.3", "vd d 0 3.3",
-             ".control", "op", "print i(va) i(vb) i(vc) i(vd)", "quit", ".endc", ".end", ""]
-    log = spice.run("\n".join(lines), tmp_path, "tt0_dc")
-    found = spice.read_values(log, ["i(va)", "i(vb)", "i(vc)", "i(vd)"])
-    assert found["i(va)"] > 1e-9
-    assert found["i(vb)"] == pytest.approx(found["i(va)"], rel=1e-9)
-    assert found["i(vd)"] == pytest.approx(found["i(vc)"], rel=1e-9)
-
-
-def kit_copy(tmp_path, text):
-    path = tmp_path / deck.KIT_DIODES
-    path.parent.mkdir(parents=True)
-    path.write_text(text)
-    return tmp_path
-
-
-def test_tt0_diodes_without_dantenna_fail(tmp_path):
-    kit = (kit_root() / deck.KIT_DIODES).read_text()
-    cut = re.sub(r"^\.subckt dantenna 1 2$.*?^\.ends dantenna$", "", kit, flags=re.M | re.S)
-    assert cut != kit
-    with pytest.raises(BenchError, match="has no dantenna subcircuit"):
-        deck.tt0_diodes(kit_copy(tmp_path, cut))
-
-
-def test_tt0_diodes_without_darea_model_fail(tmp_path):
-    kit = (kit_root() / deck.KIT_DIODES).read_text()
-    cut = re.sub(r"^\.MODEL darea D .*$", "", kit, flags=re.M)
-    assert cut != kit
-    with pytest.raises(BenchError, match="has no model darea"):
-        deck.tt0_diodes(kit_copy(tmp_path, cut))
-
-
-def test_tt0_diodes_in_empty_pdk_root_fail(tmp_path, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(BenchError, match="no kit diode models"):
-        deck.tt0_diodes()
 
 
 # PWL SOURCES

@@ -275,66 +275,7 @@ def test_one_sample_peak():
     assert report.exceeded
 
 
-# RAW FILES
-def test_read_binary_and_ascii_alike():
-    (ascii_plot,) = stress.read_raw(case("stress_pairs_1v31.raw.txt"))
-    (binary_plot,) = stress.read_raw(case("stress_pairs_gd_1v33.raw.bin"))
-    assert ascii_plot.variables == binary_plot.variables
-    assert ascii_plot.values.shape == binary_plot.values.shape == (5, 25)
-    assert ascii_plot.name == "Transient Analysis"
-
-
-def test_read_mixed_plots():
-    plots = stress.read_raw(case("stress_sample.raw.bin"))
-    assert [plot.name for plot in plots] == ["Transient Analysis", "Operating Point"]
-    assert plots[0].scale()[0] == "time"
-    assert plots[1].scale() is None
-
-
-def test_truncated_binary():
-    with pytest.raises(StressError, match=r"stress_truncated\.raw\.bin.*fewer points than the header says.*3 of 5"):
-        stress.read_raw(case("stress_truncated.raw.bin"))
-
-
-def test_truncated_ascii():
-    with pytest.raises(StressError, match=r"stress_truncated\.raw\.txt.*fewer points than the header says.*3 of 5"):
-        stress.read_raw(case("stress_truncated.raw.txt"))
-
-
-def test_garbled_number():
-    with pytest.raises(StressError, match=r"stress_garbled\.raw\.txt.*unreadable number '1\.00000000000O000e\+00'"):
-        stress.read_raw(case("stress_garbled.raw.txt"))
-
-
-def test_missing_header_line():
-    with pytest.raises(StressError, match=r"stress_no_points\.raw\.bin.*no 'No\. Points:' line"):
-        stress.read_raw(case("stress_no_points.raw.bin"))
-
-
-def test_complex_plot():
-    with pytest.raises(StressError, match=r"stress_complex\.raw\.txt.*complex data"):
-        stress.read_raw(case("stress_complex.raw.txt"))
-
-
-def test_garbage_after_a_plot(tmp_path):
-    path = tmp_path / "tail.raw"
-    path.write_bytes(case("stress_order_first.raw.bin").read_bytes() + b"\x07\x00garbage\n")
-    with pytest.raises(StressError, match=r"tail\.raw: plot 2: .* is not a raw file header line"):
-        stress.read_raw(path)
-
-
-def test_empty_raw_file(tmp_path):
-    path = tmp_path / "empty.raw"
-    path.write_bytes(b"")
-    with pytest.raises(StressError, match="empty raw file"):
-        stress.read_raw(path)
-
-
-def test_missing_raw_file(tmp_path):
-    with pytest.raises(StressError, match=r"cannot read raw file .*absent\.raw"):
-        stress.read_raw(tmp_path / "absent.raw")
-
-
+# PLOTS
 def test_missing_node_in_second_plot():
     with pytest.raises(StressError, match=r"mb: node b_s \(S\) is not in .*stress_missing_node\.raw\.bin, "
                                           r"plot 2 \(Operating Point\)"):

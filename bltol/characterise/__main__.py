@@ -6,8 +6,10 @@ import sys
 import time
 
 from .. import cells as drawn
-from . import core, liberty, measure, spice
-from .setup import CONFIG, KIT_CELLS, KIT_INDEX_POINTS, SetupError, cell_setup, configure, corners, library_cells
+from ..configuration import CONFIG, KIT_CELLS, SetupError, cell_setup, corners
+from ..sim import SimulationError
+from . import core, liberty, measure
+from .setup import KIT_INDEX_POINTS, configure, library_cells
 
 
 def areas(names, undrawn_zero=False):
@@ -73,7 +75,7 @@ def main(argv=None):
                 found = areas([r["cell"] for r in results], undrawn_zero=bool(args.netlists))
                 out.write_text(liberty.write(f"bltol_{corner.name}", corner, results, found, source))
                 print(out)
-    except (SetupError, spice.SimulationError, core.CharacteriseError, measure.MeasureError) as error:
+    except (SetupError, SimulationError, core.CharacteriseError, measure.MeasureError) as error:
         print(f"bltol.characterise: {error}", file=sys.stderr)
         return 1
     finally:

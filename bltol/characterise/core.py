@@ -9,8 +9,10 @@ import time
 
 import numpy as np
 
+from .. import sim
+from ..configuration import ROOT, SetupError
 from . import measure, spice
-from .setup import INPUT_PCT, OUTPUT_PCT, ROOT, SLEW_LOWER_PCT, SLEW_UPPER_PCT, SLEWS_NS, SetupError, evaluate
+from .setup import INPUT_PCT, OUTPUT_PCT, SLEW_LOWER_PCT, SLEW_UPPER_PCT, SLEWS_NS, evaluate, loads_pf
 
 THRESHOLDS = {"input": INPUT_PCT / 100, "output": OUTPUT_PCT / 100, "slew_lower": SLEW_LOWER_PCT / 100,
               "slew_upper": SLEW_UPPER_PCT / 100, "slew_derate": 1.0}
@@ -106,7 +108,7 @@ class Point:
         rise, fall, end, ramp = self.times()
         sources = {pin: spice.pwl([(0, low), (rise, low), (rise + ramp, high), (fall, high), (fall + ramp, low)])}
         sources |= {other: f"{swings[other][level]:g}" for other, level in levels.items()}
-        loads = {name: (self.load_pf if name == output else self.setup.loads_pf()[0]) for name in self.setup.outputs}
+        loads = {name: (self.load_pf if name == output else loads_pf(self.setup)[0]) for name in self.setup.outputs}
         step = min(ramp / 40, self.window_ns / 400)
         probes = [f"v({spice.node(pin)})", f"v({spice.node(output)})", "i(vvdd)", "i(vvss)", f"i(v{spice.node(pin)})"]
         control = ["set wr_singlescale", f"save {' '.join(probes)}", f"tran {step / 10:.4g}n {end:.6g}n 0 {step:.4g}n",
@@ -120,11 +122,11 @@ def simulate_point(folder, point):
     for attempt in range(TRIES):
         if attempt:
             point = Point(point.setup, point.corner, point.ports, point.arc, point.slew_ns, point.load_pf, point.window_ns * 2)
-        spice.run(point.text(), folder, point.stem)
-        t, waves = spice.read_table(folder / f"{point.stem}.txt", ["in", "out", "ivdd", "ivss", "iin"])
+        sim.run(point.text(), folder, point.stem)
+        t, waves = sim.read_table(folder / f"{point.stem}.txt", ["in", "out", "ivdd", "ivss", "iin"])
         rise, fall, end, _ = point.times()
         if t[-1] < end * 1e-9 * 0.9999:
-            raise spice.SimulationError(f"{folder / point.stem}.sp: ngspice stopped at {t[-1]:.4g} s of {end:.4g} ns")
+            raise sim.SimulationError(f"{folder / point.stem}.sp: ngspice stopped at {t[-1]:.4g} s of {end:.4g} ns")
         pin, output, sense, _ = point.arc
         high_first = sense == "positive_unate"
         vdd = point.corner.vdd
@@ -195,7 +197,7 @@ class Charge:
         before, after = (low, high) if self.rising else (high, low)
         points = [(0, before), (middle - ramp / 2, before), (middle + ramp / 2, after)]
         sources = {pin: spice.pwl(points)} | {other: f"{swings[other][level]:g}" for other, level in levels.items()}
-        loads = {name: self.setup.loads_pf()[0] for name in self.setup.outputs}
+        loads = {name: loads_pf(self.setup)[0] for name in self.setup.outputs}
         step = min(ramp / 40, self.hold_ns / 400)
         probes = [f"v({spice.node(pin)})", f"i(v{spice.node(pin)})"]
         control = ["set wr_singlescale", f"save {' '.join(probes)}", f"tran {step / 10:.4g}n {end:.6g}n 0 {step:.4g}n",
@@ -206,11 +208,11 @@ class Charge:
 
 def simulate_charge(folder, trial):
     """Charge into the input over the run, less the current that still flows at its end, over the swing, in farads."""
-    spice.run(trial.text(), folder, trial.stem)
-    t, waves = spice.read_table(folder / f"{trial.stem}.txt", ["in", "iin"])
+    sim.run(trial.text(), folder, trial.stem)
+    t, waves = sim.read_table(folder / f"{trial.stem}.txt", ["in", "iin"])
     _, end, _ = trial.times()
     if t[-1] < end * 1e-9 * 0.9999:
-        raise spice.SimulationError(f"{folder / trial.stem}.sp: ngspice stopped at {t[-1]:.4g} s of {end:.4g} ns")
+        raise sim.SimulationError(f"{folder / trial.stem}.sp: ngspice stopped at {t[-1]:.4g} s of {end:.4g} ns")
     delivered = -waves["iin"]
     charge = measure.charge(t, delivered - delivered[-1], float(t[0]), float(t[-1]))
     low, high = trial.setup.input_levels(trial.corner)[trial.arc[0]]
@@ -226,7 +228,7 @@ def capacitance_hold_ns(arcs_found):
 def leakage_deck(setup, corner, ports, levels):
     swings = setup.input_levels(corner)
     sources = {pin: f"{swings[pin][level]:g}" for pin, level in levels.items()}
-    loads = {name: setup.loads_pf()[0] for name in setup.outputs}
+    loads = {name: loads_pf(setup)[0] for name in setup.outputs}
     prints = ["op", "print -i(vvdd)", "print i(vvss)"] + [f"print v({spice.node(out)})" for out in setup.outputs]
     title = f"bltol leakage: {setup.name} at {corner.name}, {when_text(levels)}"
     return spice.deck(title, corner, setup, ports, sources, loads, prints)
@@ -234,9 +236,9 @@ def leakage_deck(setup, corner, ports, levels):
 
 def leakage_state(folder, setup, corner, ports, levels):
     stem = f"{setup.name}_{corner.name}_leak_" + "".join(f"{k}{v}" for k, v in sorted(levels.items()))
-    log = spice.run(leakage_deck(setup, corner, ports, levels), folder, stem)
+    log = sim.run(leakage_deck(setup, corner, ports, levels), folder, stem)
     names = ["-i(vvdd)", "i(vvss)"] + [f"v({spice.node(out)})" for out in setup.outputs]
-    values = spice.read_values(log, names)
+    values = sim.read_values(log, names)
     for out, function in setup.functions.items():
         expected = evaluate(function, levels) * corner.vdd
         if abs(values[f"v({spice.node(out)})"] - expected) > 0.1 * corner.vdd:
@@ -252,11 +254,11 @@ def check_ports(setup, ports):
 
 def characterise(setup, corner, workers, slews=SLEWS_NS, loads=None):
     """The tables, capacitances, leakages and energies of one cell at one corner."""
-    loads = tuple(loads or setup.loads_pf())
+    loads = tuple(loads or loads_pf(setup))
     swings = setup.input_levels(corner)
-    ports = spice.subckt_ports(setup.netlist_path(), setup.name)
+    ports = sim.subckt_ports(setup.netlist_path(), setup.name)
     check_ports(setup, ports)
-    merged = spice.merged_copy(setup.netlist_path(), ROOT / "build" / "merged" / f"{setup.name}.spice")
+    merged = sim.merged_copy(setup.netlist_path(), ROOT / "build" / "merged" / f"{setup.name}.spice")
     setup = dataclasses.replace(setup, netlist=str(merged))
     states = [dict(zip(setup.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(setup.inputs))]
     leak = workers.map(lambda folder, levels: leakage_state(folder, setup, corner, ports, levels), [(s,) for s in states])

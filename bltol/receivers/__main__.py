@@ -1,9 +1,9 @@
 import argparse
 import sys
 
-from ..characterise.setup import SetupError
+from ..configuration import SetupError
+from ..sim import SimulationError
 from ..stress import StressError
-from ..characterise.spice import SimulationError
 from . import benches, waves
 from .deck import RECEIVERS, BenchError, Environment
 

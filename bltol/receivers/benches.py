@@ -4,7 +4,7 @@ import re
 import numpy as np
 
 from .. import stress as overstress
-from ..characterise import spice
+from .. import sim as spice
 from . import waves
 from .deck import OPTIONS, BenchError, Environment, Run, dense_points, simulate, targets, toggle, transient
 

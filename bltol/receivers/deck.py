@@ -7,13 +7,13 @@ import tomllib
 
 import numpy as np
 
-from ..characterise import spice
+from .. import sim as spice
+from ..sim.diodes import tt0_diodes
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "bltol.limits.toml"
 FIXTURE = ROOT / "spice" / "pad_esd.sp"
 TIED_FIXTURE = ROOT / "spice" / "pad_esd_tied.sp"
-KIT_DIODES = "ihp-sg13g2/libs.tech/ngspice/models/diodes.lib"
 LOAD_F = 10e-15
 EDGE_SHARE = 0.2  # 0-100% edge time as a share of the period
 OPTIONS = "klu method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16"
@@ -81,34 +81,6 @@ def targets(cell, path=LIMITS):
     if missing:
         raise BenchError(f"the limits file gives {cell} no rate target at {', '.join(missing)}")
     return found
-
-
-# MODELS
-def tt0_diodes(pdk_root=None):
-    """The kit's dantenna and its models, renamed with _tt0 and with transit time 0."""
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set, so the kit's diode models cannot be found")
-    path = pathlib.Path(root) / KIT_DIODES
-    if not path.is_file():
-        raise BenchError(f"no kit diode models at {path}")
-    text = path.read_text(errors="replace")
-    body = re.search(r"^\.subckt dantenna 1 2\s*$(.*?)^\.ends dantenna\s*$", text, re.M | re.S)
-    if not body:
-        raise BenchError(f"{path} has no dantenna subcircuit")
-    names = re.findall(r"^D\d+\s+\S+\s+\S+\s+(\w+)", body[1], re.M)
-    if not names:
-        raise BenchError(f"{path}: the dantenna subcircuit holds no diode")
-    lines = ["* the kit's dantenna with transit time 0, written by bltol.receivers", ""]
-    for name in names:
-        model = re.search(rf"^\.MODEL {name} D \((.*?)\)\s*$", text, re.M | re.S | re.I)
-        if not model:
-            raise BenchError(f"{path} has no model {name}")
-        parameters = re.sub(r"\btt\s*=\s*\S+", "tt=0", model[1])
-        lines.append(f".MODEL {name}_tt0 D ({parameters})")
-    subckt = re.sub(r"^(D\d+\s+\S+\s+\S+\s+)(\w+)", lambda m: m[1] + m[2] + "_tt0", body[1], flags=re.M)
-    lines += ["", ".subckt dantenna_tt0 1 2" + subckt.rstrip(), ".ends dantenna_tt0", ""]
-    return "\n".join(lines)
 
 
 # STIMULUS

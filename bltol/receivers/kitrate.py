@@ -7,8 +7,8 @@ import pathlib
 import sys
 import tomllib
 
-from ..characterise import spice
-from ..characterise.setup import KIT_CELLS, SetupError, corners
+from .. import sim
+from ..configuration import KIT_CELLS, SetupError, corners
 from . import benches, waves
 from .deck import EDGE_SHARE, LIMITS, LOAD_F, ROOT, BenchError, Environment
 
@@ -62,7 +62,7 @@ def wrapper(cell, netlist):
         raise BenchError(f"no kit cell {cell}; the kit-rate run knows {', '.join(KIT_CELLS)}")
     if len(setup.inputs) != 1 or len(setup.outputs) != 1:
         raise BenchError(f"{cell} has {len(setup.inputs)} inputs and {len(setup.outputs)} outputs, not one each")
-    ports = spice.subckt_ports(netlist, cell)
+    ports = sim.subckt_ports(netlist, cell)
     names = {setup.inputs[0]: "PAD", setup.outputs[0]: "Y", "VDD": "VDD", "VSS": "VSS"}
     if sorted(ports) != sorted(names):
         raise BenchError(f"{netlist}: {cell} has ports {' '.join(ports)}, not {' '.join(sorted(names))}")
@@ -74,7 +74,7 @@ def wrapper(cell, netlist):
 
 def header(corner, temp):
     """Models, temperature and supply as signoff's header gives them, with PAD's high level at vdd."""
-    return "\n".join([f"* {corner.name} temp={temp:g}", *spice.models(corner), ".option seed=1", f".temp {temp:g}",
+    return "\n".join([f"* {corner.name} temp={temp:g}", *sim.models(corner), ".option seed=1", f".temp {temp:g}",
                       f".param vdd={corner.vdd:g}", f".param vpad={corner.vdd:g}", ""])
 
 
@@ -136,7 +136,7 @@ def main(argv=None):
     folder = pathlib.Path(args.folder).resolve()
     try:
         results = run(cells, folder, args.workers)
-    except (BenchError, SetupError, spice.SimulationError, waves.WaveError) as error:
+    except (BenchError, SetupError, sim.SimulationError, waves.WaveError) as error:
         print(f"{GENERATOR}: {error}", file=sys.stderr)
         return 1
     record = {"generator": GENERATOR, "command": " ".join(["python -m", GENERATOR, *sys.argv[1:]] if argv is None else

@@ -12,11 +12,12 @@ import tomllib
 import numpy as np
 
 
-from ..characterise import spice
-from ..characterise.setup import Corner, SetupError, read_configuration
 from .. import cells as drawn_cells
+from .. import sim
 from .. import stress as overstress
-from .deck import LIMITS, ROOT, BenchError, Environment, Run, simulate, tt0_diodes
+from ..configuration import Corner, SetupError, read_configuration
+from ..sim.diodes import tt0_diodes
+from .deck import LIMITS, ROOT, BenchError, Environment, Run, simulate
 
 GENERATOR = "bltol.receivers.report"
 CELLS = ("rx3v_hv_1", "rx3v_stk2_1", "rx3v_stk3_1")
@@ -88,7 +89,7 @@ def prepare(folder, cell):
 
 
 def header(corner):
-    return [*spice.models(corner), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    return [*sim.models(corner), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
 
 
 # DC SWEEP
@@ -126,8 +127,8 @@ def model_change(folder, cell):
                  "xdp0 pad esdbus dpantenna l=1.26u w=27.78u", "xdp1 pad esdbus dpantenna l=1.26u w=27.78u",
                  "cbus esdbus vss 5p", "cload y 0 10f", ".option klu method=gear reltol=1e-4", ".control",
                  "set wr_singlescale", "tran 10p 88n 0 20p", f"wrdata {model}.txt v(pad) v(y)", "quit", ".endc", ".end", ""]
-        spice.run("\n".join(lines), folder, model)
-        results[model] = spice.read_table(folder / f"{model}.txt", ["pad", "y"])
+        sim.run("\n".join(lines), folder, model)
+        results[model] = sim.read_table(folder / f"{model}.txt", ["pad", "y"])
     (t0, shipped), (t1, changed) = results["dantenna"], results["dantenna_tt0"]
     grid = np.linspace(0, min(t0[-1], t1[-1]), 20001)
     return {name: float(np.max(np.abs(np.interp(grid, t0, shipped[name]) - np.interp(grid, t1, changed[name]))))
@@ -378,7 +379,7 @@ def stack_states(spec, where):
         state = re.sub(r"toggle_(\d+)", lambda m: m[0] if m[1] == "500" else "toggle_target", raw.stem.removeprefix("stress_"))
         states.append((state, f"{worst.device.name.split('.')[-1][1:].upper()} {worst.pair}",
                        f"{worst.value:.3f}"))
-        for plot in overstress.read_raw(raw):
+        for plot in sim.read_raw(raw):
             columns = plot.voltages()
             for name, well, ring in WELLS:
                 well_v = plot.values[:, columns[f"xdut.{well}"]]
@@ -398,8 +399,8 @@ def divider_voltages(folder, corner, arrangement):
         lines.append(f"xd{k} {lower} {lower} {upper} {upper} sg13_lv_pmos w=1u l=0.13u ng=1")
     lines += [".control", "op", *(f"print v({node})" for node in nodes[1:-1]), "quit", ".endc", ".end", ""]
     stem = f"divider_{arrangement}_{corner.name}"
-    log = spice.run("\n".join(lines), folder, stem)
-    return {node: spice.read_values(log, [f"v({node})"])[f"v({node})"] for node in nodes[1:-1]}
+    log = sim.run("\n".join(lines), folder, stem)
+    return {node: sim.read_values(log, [f"v({node})"])[f"v({node})"] for node in nodes[1:-1]}
 
 
 def mim_plates(cell):
@@ -743,7 +744,7 @@ def main(argv=None):
             sweeps["tied"][cell] = sweep(folder, cell, Corner("tt", "tt", 1.2, 25), 3.3, 1.2, "tied")[0]
         change = model_change(folder, cells[0])
         pathlib.Path(args.out).write_text(page(cells, kinds, rows, own, sweeps, change, runs, args.spec, args.run, folder))
-    except (ReportError, BenchError, spice.SimulationError, overstress.StressError) as error:
+    except (ReportError, BenchError, sim.SimulationError, overstress.StressError) as error:
         print(f"{GENERATOR}: {error}", file=sys.stderr)
         return 1
     print(args.out)
