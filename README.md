@@ -71,9 +71,11 @@ Each grid point is one deck, run by one ngspice thread in the run folder of one 
 | leakage | power from VDD at the DC operating point of each input state |
 | internal energy | the mean of the charge from VDD and the charge into VSS over one edge, times VDD, less the load's C V^2/2 and the leakage over the same time |
 
-A receiver's PAD swings from 0 V to the corner's `vpad` (3.3 V), and its decks carry the pad-side fixture. Both come from the receiver's `levels` and `fixture` keys and from `[spice] include` in `signoff/bltol.toml`, which `signoff` reads for its own simulations. PAD's delay point and slew points are shares of its own swing, and its Liberty pin names an `input_voltage` group of 0 V to 3.3 V. `make` writes the fixture's diode models, the kit's dantenna with its transit time set to 0, into `build/spice/dantenna_tt0.lib`.
+A receiver's PAD swings from 0 V to the corner's `vpad` (3.3 V), and its decks carry the pad-side fixture. Both come from the receiver's `levels` and `fixture` keys and from `[spice] include` in `signoff/bltol.toml`, which `signoff` reads for its own simulations. PAD's delay point and slew points are shares of its own swing, and its Liberty pin names an `input_voltage` group of 0 V to 3.3 V. `make` writes the fixture's diode models, the kit's dantenna with its transit time set to 0, into `build/spice/dantenna_tt0.lib` (`python -m bltol.sim.diodes`).
 
-Magic writes one instance a finger. Before simulating, the characteriser and the receiver benches write each group of identical parallel instances as one with `m` set to their count, which the kit's MOS subcircuits hand to the model as `mult`, so the circuit is the same (`bltol.characterise.spice.merge_parallel`). On rx3v_hv_1's toggling stress run at tt the merged and the whole netlist agreed within 2.1 mV at Y, XB, P1, N1, PAD and the ESD bus, and the merged one ran 3.6 times faster; `tests/test_merge.py` compares the two by an operating point.
+Magic writes one instance a finger. Before simulating, the characteriser and the receiver benches write each group of identical parallel instances as one with `m` set to their count, which the kit's MOS subcircuits hand to the model as `mult`, so the circuit is the same (`bltol.sim.netlist.merge_parallel`). On rx3v_hv_1's toggling stress run at tt the merged and the whole netlist agreed within 2.1 mV at Y, XB, P1, N1, PAD and the ESD bus, and the merged one ran 3.6 times faster; `tests/test_merge.py` compares the two by an operating point.
+
+The characteriser and the receiver benches share one simulation layer, `bltol/sim/`. It runs ngspice with the kit's OSDI models and fails on any error line of the log (`runner`), merges the fingers and reads a cell's ports (`netlist`), reads wrdata tables, printed values (`readers`) and raw files (`raw`), and writes the diode copy (`diodes`). Neither package imports the other. The corners and cell setups that both read from the limits file and the signoff configuration are in `bltol/configuration.py`.
 
 Each edge must settle within 1% of the swing before the next one starts. A point that does not is run again with twice the settling time, at most three times, and then fails.
 Liberty keeps the kit's units and thresholds (ns, pF, pW, 50% delay, 20-80% slew), and its `area` is the drawn cell's.
@@ -124,10 +126,11 @@ The plan's budget for the whole CI run is 60 minutes on two cores, of which 12 m
 | rule table | `make rule-table`, `tests/test_rules.py` | every entry of `bltol/rules.py` is at least the kit deck's value, with the deck's own merge of its two rule files |
 | ring rule | `make ringcheck`, `tests/test_guard_ring.py` | `rules/guard_ring.drc`: each device lies inside a closed tie ring of its own kind |
 | cell tests | `tests/test_cells.py`, `tests/test_hv_layout.py`, `tests/test_stk2_layout.py` | row template, grid, pins on the routing grid, ring metal clear of the rails, committed views up to date; for rx3v_hv_1 the drawn widths against the schematic, the thick-oxide enclosures, the n-well height against the kit's nBuLay shrink (read from the kit's deck), the MIM and TopMetal1 enclosures and spaces, and no via on a rail's middle; for rx3v_stk2_1 the drawn widths and the restorer's length against the schematic, and the PAD strip's wide spacing from every other diffusion |
+| simulation layer | `tests/test_sim.py` | `bltol/sim/`: a deck that ngspice rejects, no ngspice on PATH, a PDK_ROOT without the kit, missing, short and garbled tables, values and raw files, and the diode copy against the kit's own models at DC |
 | merged fingers | `tests/test_merge.py` | which instances `merge_parallel` joins and which it keeps apart, and an operating point of a merged netlist against the whole one |
 | characteriser | `tests/test_characterise.py`, `tests/test_characterise_receivers.py` | delay, transition, charge and energy on hand-built waveforms, bad decks and netlists, and one point of each figure kind of `lib/bltol_tt.lib` against a second, separately written simulation or a hand calculation |
 | tie bench | `signoff run` (spec rows `grtap_1_*`), `tests/test_tapbench.py` | `bltol/tapbench.py`: leakage between the rails of the extracted grtap_1, the contacts that tie each well to its rail, and the largest distance from the well to a tie against LU.a and LU.b |
-| overstress checker | the receivers' stress benches, `tests/test_stress.py` | `bltol/stress.py`: reads every ngspice raw file of a bench (binary and ASCII), maps every sg13_lv and sg13_hv device of the netlist through its subcircuits to its four nodes, and reports the worst of the six terminal pairs against 1.1 times 1.2 V (sg13_hv against 1.1 times 3.3 V, not gating) |
+| overstress checker | the receivers' stress benches, `tests/test_stress.py` | `bltol/stress.py`: reads every ngspice raw file of a bench (binary and ASCII, by `bltol.sim.raw`), maps every sg13_lv and sg13_hv device of the netlist through its subcircuits to its four nodes, and reports the worst of the six terminal pairs against 1.1 times 1.2 V (sg13_hv against 1.1 times 3.3 V, not gating) |
 | receiver benches | `signoff run` (rows `RECEIVER_rate`, `_stress`, `_after_idle`, `rx3v_stk3_1_headroom`), `tests/test_receivers.py`, `tests/test_headroom.py` | `bltol/receivers/`: toggle rate by bisection, distortion at 500 MHz, missed cycles after idle, the stress runs and the headroom of node X (checked against a bisection of operating points), all with the pad-side fixture `spice/pad_esd.sp`; the measures are checked on waveforms built with known skews and misses, and the bisection against the closed-form limit of an RC stage |
 | datasheets | `tests/test_datasheet.py` | the pages' figures equal the committed Liberty's, the kit's tables interpolate as a bilinear calculation written out in the test, and the PNG writer makes valid files |
 
