@@ -4,7 +4,7 @@ import re
 import numpy as np
 
 from .. import stress as overstress
-from ..characterise import spice
+from .. import sim
 from . import waves
 from .deck import OPTIONS, BenchError, Environment, Run, chain, simulate, targets, transient
 
@@ -187,14 +187,14 @@ def headroom(env):
     level = Environment(env.cell, env.corner, env.process, env.vdd, env.temp, env.vpad, env.folder, cut, env.header)
     run = Run("headroom_level", env.vpad, env.vdd, ["op", "print v(xdut.x)"])
     log = simulate(level, run, log=True)
-    high = spice.read_values(log, ["v(xdut.x)"])["v(xdut.x)"]
+    high = sim.read_values(log, ["v(xdut.x)"])["v(xdut.x)"]
 
     lines = [f"* first inverter of {env.cell}", f'.include "{env.header}"', ".subckt first_inverter X XB VDD VSS",
              *(device[0] for device in inverter), ".ends", "xinv x xb vdd vss first_inverter", f"vvdd vdd 0 {env.vdd:g}",
              "vvss vss 0 0", "vx x 0 0", f".option {OPTIONS}", ".control", "set wr_singlescale",
              f"dc vx 0 {env.vdd:g} {TRIP_STEP_V:g}", "wrdata trip.txt v(xb)", "quit", ".endc", ".end", ""]
-    spice.run("\n".join(lines), env.folder, "headroom_trip")
-    x, found = spice.read_table(env.folder / "trip.txt", ["xb"])
+    sim.run("\n".join(lines), env.folder, "headroom_trip")
+    x, found = sim.read_table(env.folder / "trip.txt", ["xb"])
     below = np.nonzero(found["xb"] <= x)[0]
     if not below.size:
         raise BenchError("the first inverter's output never falls to its input")
