@@ -1,5 +1,6 @@
 import argparse
 import csv
+import io
 import json
 import math
 import os
@@ -9,8 +10,11 @@ import sys
 import tomllib
 
 import numpy as np
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+from matplotlib.ticker import NullLocator
 
-from . import cells, png
+from . import cells
 from .rules import ROW
 from .characterise import core, liberty
 from .characterise.setup import (CELLS, DATASHEET_POINT, INPUT_PCT, KIT_CELLS, LIMITS, OUTPUT_PCT, ROOT,
@@ -44,6 +48,7 @@ COLOURS = {
 }
 RAILS = {"VDD": "power", "VSS": "ground"}
 PLOT_CORNER = "tt"
+PLOT_INCHES, PLOT_DPI = (6.4, 4.0), 100  # 640 by 400 pixels
 
 
 class DatasheetError(ValueError):
@@ -418,17 +423,38 @@ def ticks(low, high, log):
 
 
 def plot(found):
-    series, lines = [], []
+    """The delay plot as PNG bytes, and the rows of its legend."""
+    figure = Figure(figsize=PLOT_INCHES, dpi=PLOT_DPI, layout="constrained")
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+    lines, loads, delays = [], [], []
     for key, points in found["curves"].items():
         colour_name, colour = COLOURS[key]
-        series.append(([(load * 1000, delay * 1000) for load, delay in points], colour))
+        x = [load * 1000 for load, _ in points]
+        y = [delay * 1000 for _, delay in points]
+        axes.plot(x, y, color=[part / 255 for part in colour], marker="o", markersize=4, linewidth=1.5)
+        loads += x
+        delays += y
         run = "make lib" if key[0] == found["cell"] else "make kit"
         lines.append((colour_name, f"{key[0]}, {key[1]} ({run})"))
-    loads = [x for points, _ in series for x, _ in points]
-    delays = [y for points, _ in series for _, y in points]
-    canvas = png.chart(series, ticks(min(loads), max(loads), True), ticks(0, max(delays), False),
-                       "load (fF)", "delay (ps)", log_x=True)
-    return canvas.png(), lines
+
+    # axes and grid
+    axes.set_xscale("log")
+    x_ticks, y_ticks = ticks(min(loads), max(loads), True), ticks(0, max(delays), False)
+    axes.set_xticks([value for value, _ in x_ticks], [label for _, label in x_ticks])
+    axes.xaxis.set_minor_locator(NullLocator())
+    axes.set_yticks([value for value, _ in y_ticks], [label for _, label in y_ticks])
+    axes.set_xlim(x_ticks[0][0], x_ticks[-1][0])
+    axes.set_ylim(y_ticks[0][0], y_ticks[-1][0])
+    axes.grid(True, color="0.87", linewidth=0.8)
+    axes.set_axisbelow(True)
+    axes.set_xlabel("load (fF)")
+    axes.set_ylabel("delay (ps)")
+
+    # no Software entry, which names the matplotlib version, so the file holds the image alone
+    image = io.BytesIO()
+    figure.savefig(image, format="png", dpi=PLOT_DPI, metadata={"Software": None})
+    return image.getvalue(), lines
 
 
 def plot_section(found, image_name, legend):

@@ -115,7 +115,7 @@ The plan's budget for the whole CI run is 60 minutes on two cores, of which 12 m
 - `signoff`, the machine's sign-off command. `make signoff` runs `signoff run signoff/bltol.toml` whole. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 - KLayout (with its Python module) for the ring rule, and Magic, Netgen and ngspice, which `signoff` runs.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
-- Python 3.11 with gdstk, numpy and pytest. The datasheet plot is written as a PNG by a small writer on numpy and zlib (`bltol/png.py`), because no plotting package is among the project's.
+- Python 3.11 with gdstk, numpy, matplotlib and pytest, at the versions in `requirements.txt`. The datasheet's delay plot is drawn with matplotlib, a PyPI package made for plotting.
 
 ## Checks of our own
 
@@ -129,7 +129,7 @@ The plan's budget for the whole CI run is 60 minutes on two cores, of which 12 m
 | tie bench | `signoff run` (spec rows `grtap_1_*`), `tests/test_tapbench.py` | `bltol/tapbench.py`: leakage between the rails of the extracted grtap_1, the contacts that tie each well to its rail, and the largest distance from the well to a tie against LU.a and LU.b |
 | overstress checker | the receivers' stress benches, `tests/test_stress.py` | `bltol/stress.py`: reads every ngspice raw file of a bench (binary and ASCII), maps every sg13_lv and sg13_hv device of the netlist through its subcircuits to its four nodes, and reports the worst of the six terminal pairs against 1.1 times 1.2 V (sg13_hv against 1.1 times 3.3 V, not gating) |
 | receiver benches | `signoff run` (rows `RECEIVER_rate`, `_stress`, `_after_idle`, `rx3v_stk3_1_headroom`), `tests/test_receivers.py`, `tests/test_headroom.py` | `bltol/receivers/`: toggle rate by bisection, distortion at 500 MHz, missed cycles after idle, the stress runs and the headroom of node X (checked against a bisection of operating points), all with the pad-side fixture `spice/pad_esd.sp`; the measures are checked on waveforms built with known skews and misses, and the bisection against the closed-form limit of an RC stage |
-| datasheets | `tests/test_datasheet.py` | the pages' figures equal the committed Liberty's, the kit's tables interpolate as a bilinear calculation written out in the test, and the PNG writer makes valid files |
+| datasheets | `tests/test_datasheet.py` | the pages' figures equal the committed Liberty's, the kit's tables interpolate as a bilinear calculation written out in the test, and the delay plot is a valid PNG of the set size, the same bytes each time it is drawn |
 
 grtap_1 has no logic, so its bench stands in for logic and arcs in `signoff`. The kit models no junction between the NWell and the substrate, so its leakage row judges only what extraction finds between the rails (0 pA at tt and ss). Its tie rows are read from the drawn GDS.
 
