@@ -532,14 +532,15 @@ def check(netlist_text, raw_paths, top=""):
 
 
 # COMMAND LINE
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        self.exit(1, f"{self.prog}: {message}\n")
+INSIDE, EXCEEDED, CANNOT_CHECK = 0, 1, 2  # exit codes
 
 
 def main(argv=None):
-    parser = Parser(prog="python -m bltol.stress",
-                    description=f"Worst terminal pair of each sg13_lv device, against {LV_LIMIT_V:.3g} V.")
+    parser = argparse.ArgumentParser(prog="python -m bltol.stress",
+                                     description=f"Worst terminal pair of each sg13_lv device, against {LV_LIMIT_V:.3g} V.",
+                                     epilog=f"Exits {INSIDE} inside the limit, {EXCEEDED} when it is exceeded and "
+                                            f"{CANNOT_CHECK} when it cannot judge (a missing or unreadable file, a "
+                                            "netlist that does not match the raw files, or a wrong command line).")
     parser.add_argument("netlist", help="netlist or whole deck; .include files are read, the kit's models are not")
     parser.add_argument("raw", nargs="+", help="ngspice raw files, binary or ASCII")
     parser.add_argument("--all", action="store_true", help="also print the worst pair of every device")
@@ -548,9 +549,13 @@ def main(argv=None):
         report = check(read_deck(args.netlist), args.raw)
     except StressError as error:
         print(f"stress: {error}", file=sys.stderr)
-        return 1
+        return CANNOT_CHECK
+    except Exception:
+        # an uncaught error exits 1, which here means exceeded
+        sys.excepthook(*sys.exc_info())
+        return CANNOT_CHECK
     print("\n".join(report.lines(args.all)))
-    return 0
+    return EXCEEDED if report.exceeded else INSIDE
 
 
 if __name__ == "__main__":

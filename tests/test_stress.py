@@ -474,15 +474,20 @@ def test_sample_hv_over_its_limit_does_not_gate():
 
 
 # COMMAND LINE
+def run_module(*paths):
+    return subprocess.run([sys.executable, "-m", "bltol.stress", *map(str, paths)], cwd=ROOT, capture_output=True,
+                          text=True, timeout=60)
+
+
 def test_cli_within_limit(capsys):
-    assert stress.main([str(case("stress_pairs.spice")), str(case("stress_pairs_1v31.raw.txt"))]) == 0
+    assert stress.main([str(case("stress_pairs.spice")), str(case("stress_pairs_1v31.raw.txt"))]) == stress.INSIDE
     lines = capsys.readouterr().out.splitlines()
     assert [line for line in lines if "=" in line] == ["worst_pair_v = 1.31"]
     assert any("not exceeded" in line and "1.32 V" in line for line in lines)
 
 
 def test_cli_over_limit(capsys):
-    assert stress.main([str(case("stress_pairs.spice")), str(case("stress_pairs_sb_1v33.raw.txt"))]) == 0
+    assert stress.main([str(case("stress_pairs.spice")), str(case("stress_pairs_sb_1v33.raw.txt"))]) == stress.EXCEEDED
     out = capsys.readouterr().out
     assert "worst_pair_v = 1.33\n" in out
     assert "xsb (sg13_lv_nmos) pair S-B" in out
@@ -490,23 +495,73 @@ def test_cli_over_limit(capsys):
 
 
 def test_cli_missing_node(capsys):
-    assert stress.main([str(case("stress_order.spice")), str(case("stress_missing_node.raw.bin"))]) == 1
+    assert stress.main([str(case("stress_order.spice")), str(case("stress_missing_node.raw.bin"))]) == stress.CANNOT_CHECK
     captured = capsys.readouterr()
     assert "worst_pair_v" not in captured.out
     assert "node b_s (S) is not in" in captured.err
 
 
 def test_cli_missing_files(tmp_path, capsys):
-    assert stress.main([str(tmp_path / "absent.sp"), str(case("stress_order_first.raw.bin"))]) == 1
-    assert stress.main([str(case("stress_order.spice")), str(tmp_path / "absent.raw")]) == 1
+    assert stress.main([str(tmp_path / "absent.sp"), str(case("stress_order_first.raw.bin"))]) == stress.CANNOT_CHECK
+    assert stress.main([str(case("stress_order.spice")), str(tmp_path / "absent.raw")]) == stress.CANNOT_CHECK
     assert "absent.raw" in capsys.readouterr().err
 
 
+def test_exit_codes():
+    assert (stress.INSIDE, stress.EXCEEDED, stress.CANNOT_CHECK) == (0, 1, 2)
+
+
+def test_cli_error_in_the_checker_is_not_read_as_exceeded(monkeypatch, capsys):
+    def broken(*args):
+        raise IndexError("planted")
+
+    monkeypatch.setattr(stress, "check", broken)
+    assert stress.main([str(case("stress_pairs.spice")), str(case("stress_pairs_1v31.raw.txt"))]) == stress.CANNOT_CHECK
+    assert "IndexError: planted" in capsys.readouterr().err
+
+
+def test_module_just_past_the_limit():
+    result = run_module(case("stress_pairs.spice"), case("stress_pairs_gs_1v33.raw.txt"))
+    assert result.returncode == stress.EXCEEDED, result.stderr
+    assert "worst_pair_v = 1.33" in result.stdout.splitlines()
+    assert "EXCEEDED" in result.stdout
+
+
+def test_module_just_inside_the_limit():
+    result = run_module(case("stress_pairs.spice"), case("stress_pairs_1v31.raw.txt"))
+    assert result.returncode == stress.INSIDE, result.stderr
+    assert "worst_pair_v = 1.31" in result.stdout.splitlines()
+
+
+def test_module_with_garbled_raw_file():
+    result = run_module(case("stress_order.spice"), case("stress_garbled.raw.txt"))
+    assert result.returncode == stress.CANNOT_CHECK
+    assert result.stdout == ""
+    assert re.search(r"^stress: .*stress_garbled\.raw\.txt.*unreadable number", result.stderr, re.M)
+
+
+def test_module_with_missing_raw_file(tmp_path):
+    result = run_module(case("stress_pairs.spice"), tmp_path / "absent.raw")
+    assert result.returncode == stress.CANNOT_CHECK
+    assert result.stdout == ""
+    assert f"stress: cannot read raw file {tmp_path / 'absent.raw'}" in result.stderr
+
+
+def test_module_with_missing_netlist(tmp_path):
+    result = run_module(tmp_path / "absent.spice", case("stress_pairs_1v31.raw.txt"))
+    assert result.returncode == stress.CANNOT_CHECK
+    assert f"stress: cannot read netlist {tmp_path / 'absent.spice'}" in result.stderr
+
+
+def test_module_with_a_wrong_command_line():
+    result = run_module(case("stress_pairs.spice"))
+    assert result.returncode == stress.CANNOT_CHECK
+    assert "the following arguments are required: raw" in result.stderr
+
+
 def test_cli_module():
-    result = subprocess.run([sys.executable, "-m", "bltol.stress", str(case("stress_sample.spice")),
-                             str(case("stress_sample.raw.bin")), str(case("stress_sample_pad3v7.raw.txt"))],
-                            cwd=ROOT, capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, result.stderr
+    result = run_module(case("stress_sample.spice"), case("stress_sample.raw.bin"), case("stress_sample_pad3v7.raw.txt"))
+    assert result.returncode == stress.INSIDE, result.stderr
     lines = result.stdout.splitlines()
     assert [line for line in lines if "=" in line] == ["worst_pair_v = 1.25"]
     assert any("xdut.xmnh" in line and "3.63 V (1.1 times 3.3 V) exceeded" in line for line in lines)

@@ -127,7 +127,7 @@ The plan's budget for the whole CI run is 60 minutes on two cores, of which 12 m
 | merged fingers | `tests/test_merge.py` | which instances `merge_parallel` joins and which it keeps apart, and an operating point of a merged netlist against the whole one |
 | characteriser | `tests/test_characterise.py`, `tests/test_characterise_receivers.py` | delay, transition, charge and energy on hand-built waveforms, bad decks and netlists, and one point of each figure kind of `lib/bltol_tt.lib` against a second, separately written simulation or a hand calculation |
 | tie bench | `signoff run` (spec rows `grtap_1_*`), `tests/test_tapbench.py` | `bltol/tapbench.py`: leakage between the rails of the extracted grtap_1, the contacts that tie each well to its rail, and the largest distance from the well to a tie against LU.a and LU.b |
-| overstress checker | the receivers' stress benches, `tests/test_stress.py` | `bltol/stress.py`: reads every ngspice raw file of a bench (binary and ASCII), maps every sg13_lv and sg13_hv device of the netlist through its subcircuits to its four nodes, and reports the worst of the six terminal pairs against 1.1 times 1.2 V (sg13_hv against 1.1 times 3.3 V, not gating) |
+| overstress checker | the receivers' stress benches, `tests/test_stress.py` | `bltol/stress.py`: reads every ngspice raw file of a bench (binary and ASCII), maps every sg13_lv and sg13_hv device of the netlist through its subcircuits to its four nodes, and reports the worst of the six terminal pairs against 1.1 times 1.2 V (sg13_hv against 1.1 times 3.3 V, not gating). `python -m bltol.stress` exits 0 inside the limit, 1 when it is exceeded and 2 when it cannot judge its files. |
 | receiver benches | `signoff run` (rows `RECEIVER_rate`, `_stress`, `_after_idle`, `rx3v_stk3_1_headroom`), `tests/test_receivers.py`, `tests/test_headroom.py` | `bltol/receivers/`: toggle rate by bisection, distortion at 500 MHz, missed cycles after idle, the stress runs and the headroom of node X (checked against a bisection of operating points), all with the pad-side fixture `spice/pad_esd.sp`; the measures are checked on waveforms built with known skews and misses, and the bisection against the closed-form limit of an RC stage |
 | datasheets | `tests/test_datasheet.py` | the pages' figures equal the committed Liberty's, the kit's tables interpolate as a bilinear calculation written out in the test, and the delay plot is a valid PNG of the set size, the same bytes each time it is drawn |
 
