@@ -21,7 +21,7 @@ from .characterise.setup import (CELLS, DATASHEET_POINT, INPUT_PCT, KIT_CELLS, L
                                  SLEW_LOWER_PCT, SLEW_UPPER_PCT, SetupError, corners)
 from .receivers import benches, kitrate
 from .receivers.deck import RECEIVERS, BenchError
-from .receivers.report import ReportError, extracted_name
+from .receivers.report import SIGNED_DCD, ReportError, extracted_name, signed_distortion
 from .receivers.report import read_values as report_values
 
 GENERATOR = "bltol.datasheet"
@@ -576,10 +576,15 @@ def read_kit_rates(path):
     try:
         for result in results:
             found[(result["cell"], result["corner"], float(result["temp"]))] = result
-            for key in ("rate_mhz", "rate_fail_mhz", "dcd_pct"):
+            for key in ("rate_mhz", "rate_fail_mhz", "dcd_pct", SIGNED_DCD):
                 float(result[key])
     except (KeyError, TypeError, ValueError) as error:
         raise DatasheetError(f"{path}: a result lacks a cell, corner, temperature or figure ({error!r})") from error
+    for (cell, corner, temp), result in found.items():
+        signed, magnitude = float(result[SIGNED_DCD]), float(result["dcd_pct"])
+        if abs(abs(signed) - magnitude) > 1e-6 * max(1.0, magnitude):
+            raise DatasheetError(f"{path}: {cell} at {corner} and {temp:g} C has {SIGNED_DCD} {signed:g}, whose "
+                                 f"magnitude is not its dcd_pct {magnitude:g}")
     return {"path": path, "command": command, "results": found}
 
 
@@ -622,6 +627,17 @@ def bench_value(values, row, where):
         if found["row"] == row and found["where"] == where:
             return found["value"], found["netlist"]
     raise DatasheetError(f"{values['path']} has no row {row} at {where}; signoff run writes it")
+
+
+def signed_points(sources, figure, magnitudes):
+    """{(corner, temperature): dcd_signed_pct} of the rate bench that prints a distortion figure, from its logs."""
+    found = {}
+    for _, where, corner, temp, *_ in spec_points(sources, figure):
+        try:
+            found[(corner, temp)] = signed_distortion(sources.spec, figure.split(".")[0], where, magnitudes[(corner, temp)])
+        except ReportError as error:
+            raise DatasheetError(str(error)) from error
+    return found
 
 
 def bench_points(sources, figure):
@@ -822,7 +838,9 @@ def gather_receiver(name, sources, point=DATASHEET_POINT):
     if len({netlist, dcd_netlist, stress_netlist}) != 1:
         raise DatasheetError(f"{sources.values()['path']} has the rows of {name} on both netlists")
     found["netlist"] = NETLIST_NAMES[netlist]
-    found["rates"], found["dcds"], found["stress"] = rates, dcds, stress
+    found["rates"], found["stress"] = rates, stress
+    found["dcds"] = signed_points(sources, DCD_FIGURE.format(cell=name), dcds)
+    found["dcd_rows"] = [(row, points[0][4]) for row, points in dcd_rows.items()]  # name, stretch
     found["targets"] = {(corner, temp): low for _, _, corner, temp, low, *_ in
                         spec_points(sources, RATE_FIGURE.format(cell=name))}
     limits = {high for *_, high, _ in spec_points(sources, STRESS_FIGURE.format(cell=name))}
@@ -837,7 +855,7 @@ def gather_receiver(name, sources, point=DATASHEET_POINT):
     kit = sources.kit_rates()
     found["kit_rates"], found["kit_dcds"] = {}, {}
     for kit_cell in KIT_CELLS:
-        for key, target, figure in ((rates, found["kit_rates"], "rate_mhz"), (dcds, found["kit_dcds"], "dcd_pct")):
+        for key, target, figure in ((rates, found["kit_rates"], "rate_mhz"), (dcds, found["kit_dcds"], SIGNED_DCD)):
             for corner, temp in key:
                 result = kit["results"].get((kit_cell, corner, temp))
                 if result is None:
@@ -933,13 +951,15 @@ def receiver_rate_section(found):
     rows += [(cell, "extracted", "kit-rate run", *[f"{found['kit_rates'][(cell, *point)]:.0f}" for point in points])
              for cell in KIT_CELLS]
     dcd_points = sorted(found["dcds"], key=lambda point: (order.index(point[0]), point[1]))
-    dcd_rows = [(name, netlist, "signoff run", *[f"{found['dcds'][point]:.1f}" for point in dcd_points])]
-    dcd_rows += [(cell, "extracted", "kit-rate run", *[f"{found['kit_dcds'][(cell, *point)]:.1f}" for point in dcd_points])
+    dcd_rows = [(name, netlist, "signoff run", *[f"{found['dcds'][point]:+.1f}" for point in dcd_points])]
+    dcd_rows += [(cell, "extracted", "kit-rate run", *[f"{found['kit_dcds'][(cell, *point)]:+.1f}" for point in dcd_points])
                  for cell in KIT_CELLS]
     low, high = found["levels"]
     bench = kitrate.definition()
     bounds, steps = bench["bounds_mhz"], bench["steps"]
     spacing = 100 * ((bounds[1] / bounds[0]) ** (1 / 2 ** steps) - 1)
+    judging = " and ".join(f"{'stretch row' if stretch else 'row'} {row}" for row, stretch in found["dcd_rows"])
+    judging += " judges" if len(found["dcd_rows"]) == 1 else " judge"
     judged = {1: "first", 2: "second", 3: "third"}.get(bench["judged_after_cycles"], f"{bench['judged_after_cycles']}th")
     lines = ["## Toggle rate and duty-cycle distortion", "",
              f"The toggle rate is the highest square-wave frequency on the input at which {found['output']} reaches "
@@ -948,7 +968,8 @@ def receiver_rate_section(found):
              f"{found['output']}. It is found by {steps} steps of geometric bisection between {bounds[0]:g} and "
              f"{bounds[1]:g} MHz, so each rate lies within {spacing:.2f}% below the lowest failing frequency that the "
              f"search tried. The distortion is the high time minus the low time of {found['output']} at VDD/2 over the "
-             f"period, at {bench['dcd_mhz']:g} MHz, as a magnitude.", "",
+             f"period, at {bench['dcd_mhz']:g} MHz, signed, so it is negative where {found['output']}'s high time is the "
+             f"shorter. The sign-off's {judging} its magnitude.", "",
              f"{found['input']} swings from {low:g} V to {high:g} V. sg13g2_inv_1 and sg13g2_buf_1 are 1.2 V cells, so "
              "the kit-rate run drives their input A from 0 V to VDD instead, with the same bench functions on the kit's "
              "extracted netlists. In both the input is driven by an ideal source, so the pad diodes that every receiver "
@@ -997,7 +1018,8 @@ def receiver_runs_section(found, sources):
                 f"{KIT_LIBERTY[corner]} for {corner}" for corner in found["corners"]) + ", interpolated bilinearly"),
             ("signoff run", f"signoff run signoff/bltol.toml, the benches rate_{name} and stress_{name} on the "
                             f"{found['netlist']} netlist, read from {shown(sources.spec / 'values.csv')} and "
-                            f"{shown(sources.spec.parent / 'report.json')}"),
+                            f"{shown(sources.spec.parent / 'report.json')}, with the signed distortion from the "
+                            f"command.log of each rate_{name} run"),
             ("kit-rate run", f"`{found['kit_command']}`, the rate bench of bltol.receivers on the kit cells' extracted "
                              f"netlists with their input on PAD and their output on Y, read from "
                              f"{shown(sources.kit_rates_path)}"),

@@ -56,7 +56,12 @@ def test_page_from_the_case(tmp_path):
     assert "| sg13g2_buf_1 | A | tt | make kit | 2.50 | 50.0 |" in text
     assert "| rx3v_hv_1 | extracted | signoff run | 1100 | 1250 | 900 | 820 | 810 |" in text
     assert "| sg13g2_inv_1 | extracted | kit-rate run | 5040 | 4975 | 4875 | 3540 | 3375 |" in text
-    assert "| rx3v_hv_1 | extracted | signoff run | 5.0 | 9.0 |" in text
+    assert "| rx3v_hv_1 | extracted | signoff run | -5.0 | -9.0 |" in text
+    assert "| sg13g2_buf_1 | extracted | kit-rate run | -2.5 | -2.5 |" in text
+    assert ("The distortion is the high time minus the low time of Y at VDD/2 over the period, at 500 MHz, signed, so it "
+            "is negative where Y's high time is the shorter. The sign-off's stretch row rx3v_hv_1_dcd judges its "
+            "magnitude.") in text
+    assert "| rx3v_hv_1_dcd | stretch | 9 at worst (at most 10), printed and not gating |" in text
     assert "| rx3v_hv_1_stress | pass | 1.25 V (at most 1.32) at ss temp=-40 |" in text
     assert ("the gate to drain of MP1 (X5 of the extracted netlist), an sg13_lv PMOS with its drain on Y, gate on xb, source on VDD, bulk on VDD. It "
             "reaches 1.250 V on the first edge after 10 us of PAD held low, with VDD at 0 V, at ss and -40 C, which is "
@@ -86,7 +91,8 @@ def test_figures_are_read_at_the_datasheet_point(found):
                if (row["cell"], row["corner"], row["run"]) == ("sg13g2_buf_1", "ss", "make kit"))
     assert kit["figures"]["cell_fall"] == pytest.approx(0.126, rel=1e-9)
     assert found["targets"][("tt", 25.0)] == 1200 and found["targets"][("ss", -40.0)] == 800
-    assert found["kit_dcds"][("sg13g2_buf_1", "ss", 125.0)] == 2.5
+    assert found["kit_dcds"][("sg13g2_buf_1", "ss", 125.0)] == -2.5
+    assert found["dcds"] == {("tt", 25.0): -5.0, ("ss", 125.0): -9.0}
 
 
 # BAD INPUT
@@ -137,6 +143,39 @@ def test_kit_rates_of_another_bench_fail(tmp_path, capsys):
     (tmp_path / "kitrate.json").write_text(json.dumps(data))
     assert run_main(tmp_path, kit_rates=tmp_path / "kitrate.json") == 1
     assert "another rate bench (steps differ)" in capsys.readouterr().err
+
+
+def test_positive_distortion_keeps_its_plus(tmp_path):
+    spec = signoff_copy(tmp_path)
+    edit(spec / "rate_rx3v_hv_1" / "tt" / "command.log", "dcd_signed_pct = -5", "dcd_signed_pct = 5")
+    text = datasheet.receiver_page(datasheet.gather_receiver("rx3v_hv_1", sources(spec)), sources(spec))
+    assert "| rx3v_hv_1 | extracted | signoff run | +5.0 | -9.0 |" in text
+
+
+def test_missing_distortion_log_fails(tmp_path, capsys):
+    spec = signoff_copy(tmp_path)
+    (spec / "rate_rx3v_hv_1" / "ss" / "command.log").unlink()
+    assert run_main(tmp_path, spec) == 1
+    assert "rate_rx3v_hv_1/ss/command.log, the log of rate_rx3v_hv_1 at ss" in capsys.readouterr().err
+
+
+def test_distortion_log_of_another_run_fails(tmp_path, capsys):
+    spec = signoff_copy(tmp_path)
+    edit(spec / "rate_rx3v_hv_1" / "ss" / "command.log", "dcd_signed_pct = -9", "dcd_signed_pct = -8")
+    assert run_main(tmp_path, spec) == 1
+    assert "gives dcd_signed_pct -8, values.csv 9 as its magnitude; they come from different runs" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda result: result.pop("dcd_signed_pct"), "a result lacks a cell, corner, temperature or figure"),
+    (lambda result: result.update(dcd_signed_pct=-1.0), "has dcd_signed_pct -1, whose magnitude is not its dcd_pct 2.5"),
+])
+def test_kit_rates_without_a_fitting_signed_distortion_fail(tmp_path, capsys, change, match):
+    data = json.loads((CASE / "kitrate.json").read_text())
+    change(next(result for result in data["results"] if result["cell"] == "sg13g2_buf_1"))
+    (tmp_path / "kitrate.json").write_text(json.dumps(data))
+    assert run_main(tmp_path, kit_rates=tmp_path / "kitrate.json") == 1
+    assert match in capsys.readouterr().err
 
 
 def test_missing_kit_rate_fails(tmp_path, capsys):

@@ -511,7 +511,8 @@ def test_stress_run_without_raw_file_names_it(tmp_path, monkeypatch, lost):
 # REPORT: NETLIST OF EACH ROW
 # The case holds the receiver entries of a sign-off run's report.json and values.csv with the rows of the two drawn
 # cells marked extracted. Their rates and distortions there are stand-ins, not measurements, and the schematic_*.csv
-# files are the values.csv of signoff sim --schematic runs of their rate benches.
+# files are the values.csv of signoff sim --schematic runs of their rate benches. The command.log of each rate run
+# holds the signed distortion, under rate_CELL for the sign-off and under schematic_rate_CELL for the own runs.
 REPORT_CASE = CASES / "receivers_report"
 DRAWN = ("rx3v_hv_1", "rx3v_stk2_1")
 
@@ -721,7 +722,7 @@ def test_schematic_rates_without_signoff_fail(tmp_path, monkeypatch):
 # REPORT: TOGGLE RATE AND LOSS
 def own_runs(tmp_path):
     return {cell: report.OwnRun(report.read_values(REPORT_CASE / f"schematic_{cell}.csv"), f"signoff sim ... rate_{cell}",
-                                tmp_path / f"schematic_rate_{cell}.log", tmp_path / f"schematic_rate_{cell}") for cell in DRAWN}
+                                tmp_path / f"schematic_rate_{cell}.log", REPORT_CASE / f"schematic_rate_{cell}") for cell in DRAWN}
 
 
 def test_losses_by_hand():
@@ -762,14 +763,14 @@ def test_rate_section_of_the_drawn_case(tmp_path):
     kinds = report.netlists(report.CELLS, rows, items, figures, drawn)
     lines = report.rate_section(list(report.CELLS), rows, kinds, own_runs(tmp_path), "the case's sign-off run", REPORT_CASE)
     text = "\n".join(lines)
-    assert "| rx3v_hv_1 | schematic | own schematic run | 1228 | 1127 | 735 | 513 | 491 | 4.1% | 66.7% |" in text
-    assert "| rx3v_hv_1 | extracted | sign-off | 1105 (1200) | 1020 (800) | 690 (800) | 530 (800) | 430 (800) | 6.0% | 70.0% |" in text
+    assert "| rx3v_hv_1 | schematic | own schematic run | 1228 | 1127 | 735 | 513 | 491 | -4.1% | -66.7% |" in text
+    assert "| rx3v_hv_1 | extracted | sign-off | 1105 (1200) | 1020 (800) | 690 (800) | 530 (800) | 430 (800) | -6.0% | -70.0% |" in text
     assert ("| rx3v_hv_1 | loss |  | 123 MHz (10.0%) | 107 MHz (9.5%) | 45 MHz (6.1%) | -17 MHz (-3.4%) | 61 MHz (12.5%) "
             "|  |  |" in text)
-    assert ("| rx3v_stk2_1 | extracted | sign-off | 3000 (2000) | 2600 (1200) | 2400 (1200) | 350 (1200) | 2100 (1200) | 28.0% "
-            "| 22.0% |") in text
-    assert ("| rx3v_stk3_1 | schematic | sign-off | 1601 (1500) | 1714 (1000) | 1360 (1000) | 1197 (1000) | 966 (1000) | 46.8% "
-            "| 53.6% |") in text
+    assert ("| rx3v_stk2_1 | extracted | sign-off | 3000 (2000) | 2600 (1200) | 2400 (1200) | 350 (1200) | 2100 (1200) | +28.0% "
+            "| +22.0% |") in text
+    assert ("| rx3v_stk3_1 | schematic | sign-off | 1601 (1500) | 1714 (1000) | 1360 (1000) | 1197 (1000) | 966 (1000) | +46.8% "
+            "| +53.6% |") in text
     assert "rx3v_stk3_1 | loss" not in text
     assert "| sg13g2_LevelDown | extracted | kit notes | 1258 |  |  | 580 | 805 | 41% | 54% |" in text
     assert "| sg13g2_LevelDown | loss |  | -199 MHz (-18.8%) |  |  | -89 MHz (-18.1%) | -118 MHz (-17.2%) |  |  |" in text
@@ -778,6 +779,34 @@ def test_rate_section_of_the_drawn_case(tmp_path):
     assert "rx3v_hv_1 at tt 25 C (1105 against 1200 MHz, extracted)" in text
     assert "rx3v_stk3_1 at ss 125 C (966 against 1000 MHz, schematic)" in text
     assert "own schematic run of rx3v_hv_1: `signoff sim ... rate_rx3v_hv_1`" in text
+
+
+def test_rate_section_says_the_distortion_is_signed(tmp_path):
+    rows, items, figures, drawn, _ = case_inputs()
+    kinds = report.netlists(report.CELLS, rows, items, figures, drawn)
+    text = " ".join(report.rate_section(list(report.CELLS), rows, kinds, own_runs(tmp_path), "run", REPORT_CASE))
+    assert "high time minus low time of Y at VDD/2 over the period, at 500 MHz, signed" in text
+    assert "stretch rows rx3v_hv_1_dcd, rx3v_stk2_1_dcd and rx3v_stk3_1_dcd judge its magnitude" in text
+
+
+def test_signed_distortion_of_the_case():
+    assert report.signed_distortion(REPORT_CASE, "rate_rx3v_hv_1", "ss", 70.0) == -70.0
+    assert report.signed_distortion(REPORT_CASE, "rate_rx3v_stk2_1", "tt", 28.0) == 28.0
+
+
+@pytest.mark.parametrize("text, match", [
+    (None, "no .*command.log, the log of rate_rx3v_hv_1 at tt"),
+    ("rate_mhz = 1105\n", "has 0 lines of dcd_signed_pct"),
+    ("dcd_signed_pct = -6\ndcd_signed_pct = -6\n", "has 2 lines of dcd_signed_pct"),
+    ("dcd_signed_pct = wide\n", "'wide' is no number"),
+    ("dcd_signed_pct = -7\n", "gives dcd_signed_pct -7, values.csv 6 as its magnitude; they come from different runs"),
+])
+def test_signed_distortion_missing_or_garbled_fails(tmp_path, text, match):
+    if text is not None:
+        (tmp_path / "rate_rx3v_hv_1" / "tt").mkdir(parents=True)
+        (tmp_path / "rate_rx3v_hv_1" / "tt" / "command.log").write_text(text)
+    with pytest.raises(report.ReportError, match=match):
+        report.signed_distortion(tmp_path, "rate_rx3v_hv_1", "tt", 6.0)
 
 
 def test_rate_section_of_schematic_cells_has_no_loss(tmp_path):

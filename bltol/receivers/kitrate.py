@@ -145,7 +145,8 @@ def main(argv=None):
     (folder / RESULTS).write_text(json.dumps(record, indent=1) + "\n")
     for result in results:
         print(f"{result['cell']} {result['corner']} {result['temp']:g} C: rate {result['rate_mhz']:.0f} MHz "
-              f"(fails at {result['rate_fail_mhz']:.0f}), distortion {result['dcd_pct']:.1f}% at {benches.DCD_MHZ:g} MHz")
+              f"(fails at {result['rate_fail_mhz']:.0f}), distortion {result['dcd_signed_pct']:+.1f}% at "
+              f"{benches.DCD_MHZ:g} MHz")
     print(folder / RESULTS)
     return 0
 

@@ -30,6 +30,7 @@ SIM_CORES = 2
 RATE_POINTS = (("tt", "_rate_tt", "tt"), ("tt -40 C", "_rate", "tt temp=-40"), ("tt 125 C", "_rate", "tt temp=125"),
                ("ss -40 C", "_rate", "ss temp=-40"), ("ss 125 C", "_rate", "ss temp=125"))  # column, row suffix, where
 DCD_POINTS = (("distortion tt", "tt"), ("distortion ss", "ss"))
+SIGNED_DCD = "dcd_signed_pct"
 SWEEPS = tuple((name, process, vdd, temp, vpad) for name, process, vdd, temp in (  # corner, process, vdd, temp
     ("tt", "tt", 1.2, 25), ("ss", "ss", 1.08, 125), ("ff cold", "ff", 1.32, -40), ("ff hot", "ff", 1.32, 125))
     for vpad in (3.3, 3.6))  # highest PAD voltage
@@ -166,6 +167,27 @@ def pick(rows, row, where):
         if found["row"] == row and found["where"] == where:
             return float(found["value"])
     raise ReportError(f"values.csv has no {row} at {where}")
+
+
+def signed_distortion(spec, bench, where, magnitude):
+    """The rate bench's dcd_signed_pct at one point, read from the log that signoff keeps of the bench command.
+
+    values.csv holds only the figures that a spec row names, and the distortion rows name the magnitude, dcd_pct.
+    """
+    path = pathlib.Path(spec) / bench / re.sub(r"[^\w.+-]", "_", where) / "command.log"
+    if not path.is_file():
+        raise ReportError(f"no {path}, the log of {bench} at {where} that holds its {SIGNED_DCD}")
+    found = re.findall(rf"(?m)^{SIGNED_DCD} = (\S+)\s*$", path.read_text(errors="replace"))
+    if len(found) != 1:
+        raise ReportError(f"{path} has {len(found)} lines of {SIGNED_DCD}, not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ReportError(f"{path}: {SIGNED_DCD} = {found[0]!r} is no number") from None
+    if abs(abs(value) - magnitude) > 1e-6 * max(1.0, magnitude):
+        raise ReportError(f"{path} gives {SIGNED_DCD} {value:g}, values.csv {magnitude:g} as its magnitude; they come "
+                          "from different runs")
+    return value
 
 
 def budget(spec=SPEC):
@@ -525,9 +547,11 @@ def rate_section(cells, rows, kinds, own, spec_run, spec):
     columns = [column for column, _, _ in RATE_POINTS]
     header = ("cell", "netlist", "run", *columns, *(column for column, _ in DCD_POINTS))
 
-    def line(cell, netlist, run, found, source, goal=None):
+    def line(cell, netlist, run, found, source, folder, goal=None):
         figures = [f"{found[column]:.0f}" + (f" ({goal[column]:.0f})" if goal else "") for column in columns]
-        return (cell, netlist, run, *figures, *(f"{pick(source, cell + '_dcd', where):.1f}%" for _, where in DCD_POINTS))
+        distortions = [signed_distortion(folder, f"rate_{cell}", where, pick(source, cell + "_dcd", where))
+                       for _, where in DCD_POINTS]
+        return (cell, netlist, run, *figures, *(f"{value:+.1f}%" for value in distortions))
 
     body, sentences = [], []
     for cell in cells:
@@ -535,14 +559,14 @@ def rate_section(cells, rows, kinds, own, spec_run, spec):
         if kinds[cell] == "extracted":
             before = rates(own[cell].rows, cell)
             found = losses(before, judged)
-            body.append(line(cell, "schematic", "own schematic run", before, own[cell].rows))
-            body.append(line(cell, "extracted", "sign-off", judged, rows, goals[cell]))
+            body.append(line(cell, "schematic", "own schematic run", before, own[cell].rows, own[cell].folder / "spec"))
+            body.append(line(cell, "extracted", "sign-off", judged, rows, spec, goals[cell]))
             body.append((cell, "loss", "", *(loss_text(*found[column]) for column in columns), "", ""))
             column, mhz, percent = greatest_loss(found)
             most = "" if column == "tt" else f", and the largest share at {column}, {loss_text(mhz, percent)}"
             sentences.append(f"Extraction costs {cell} {loss_text(*found['tt'])} at tt{most}.")
         else:
-            body.append(line(cell, "schematic", "sign-off", judged, rows, goals[cell]))
+            body.append(line(cell, "schematic", "sign-off", judged, rows, spec, goals[cell]))
     kit = {netlist: {column: LEVELDOWN[netlist].get(column) for column in columns} for netlist in ("schematic", "extracted")}
     for netlist in ("schematic", "extracted"):
         dcd = ("", "") if netlist == "schematic" else (f"{LEVELDOWN['dcd']['tt']}%", f"{LEVELDOWN['dcd']['ss 125 C']}%")
@@ -550,15 +574,18 @@ def rate_section(cells, rows, kinds, own, spec_run, spec):
     found = losses({c: v for c, v in kit["schematic"].items() if v}, {c: v for c, v in kit["extracted"].items() if v})
     body.append(("sg13g2_LevelDown", "loss", "", *(loss_text(*found[c]) if c in found else "" for c in columns), "", ""))
 
+    stretch = f"row {cells[0]}_dcd judges" if len(cells) == 1 else f"rows {names([cell + '_dcd' for cell in cells])} judge"
     lines = ["## Toggle rate", "",
              "The toggle rate is the highest PAD square-wave frequency at which Y reaches within 10% of each rail in every "
              "cycle after the second, with 20% of the period as the edge time and 10 fF on Y, found by nine steps of "
              "geometric bisection between 100 and 8000 MHz. The distortion is high time minus low time of Y at VDD/2 over "
-             "the period, at 500 MHz.", ""]
+             "the period, at 500 MHz, signed, so it is negative where Y's high time is the shorter. The sign-off's "
+             f"stretch {stretch} its magnitude. The kit notes give LevelDown's distortion as a magnitude.", ""]
     lines += table(header, body)
     lines += ["Rates are in MHz, with the target in parentheses on the row that sign-off judges. Each row names the run "
               "that made it:", "",
-              f"- sign-off: {spec_run}, read from {shown(pathlib.Path(spec) / 'values.csv')}.",
+              f"- sign-off: {spec_run}, read from {shown(pathlib.Path(spec) / 'values.csv')}, and the signed distortion "
+              "from the command.log of each rate run in that folder.",
               *[f"- own schematic run of {cell}: `{own[cell].command}`, run by this generator (log {shown(own[cell].log)})."
                 for cell in cells if kinds[cell] == "extracted"],
               "- kit notes: section \"The kit's own 3.3 V input path\" of the kit notes, run there with the same "
