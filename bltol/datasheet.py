@@ -631,10 +631,10 @@ def bench_value(values, row, where):
 
 def signed_points(sources, figure, magnitudes):
     """{(corner, temperature): dcd_signed_pct} of the rate bench that prints a distortion figure, from its logs."""
-    found = {}
+    found, bench = {}, figure.split(".")[0]
     for _, where, corner, temp, *_ in spec_points(sources, figure):
         try:
-            found[(corner, temp)] = signed_distortion(sources.spec, figure.split(".")[0], where, magnitudes[(corner, temp)])
+            found[(corner, temp)] = signed_distortion(sources.spec, bench, where, magnitudes[(corner, temp)])
         except ReportError as error:
             raise DatasheetError(str(error)) from error
     return found

@@ -174,7 +174,7 @@ def signed_distortion(spec, bench, where, magnitude):
 
     values.csv holds only the figures that a spec row names, and the distortion rows name the magnitude, dcd_pct.
     """
-    path = pathlib.Path(spec) / bench / re.sub(r"[^\w.+-]", "_", where) / "command.log"
+    path = pathlib.Path(spec) / bench / re.sub(r"[^\w.+-]", "_", where) / "command.log"  # signoff's folder of the point
     if not path.is_file():
         raise ReportError(f"no {path}, the log of {bench} at {where} that holds its {SIGNED_DCD}")
     found = re.findall(rf"(?m)^{SIGNED_DCD} = (\S+)\s*$", path.read_text(errors="replace"))
