@@ -1,5 +1,6 @@
 import argparse
 import csv
+import io
 import json
 import math
 import os
@@ -9,15 +10,18 @@ import sys
 import tomllib
 
 import numpy as np
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+from matplotlib.ticker import NullLocator
 
-from . import cells, png
+from . import cells
 from .rules import ROW
 from .characterise import core, liberty
 from .characterise.setup import DATASHEET_POINT, INPUT_PCT, OUTPUT_PCT, SLEW_LOWER_PCT, SLEW_UPPER_PCT
 from .configuration import CELLS, KIT_CELLS, LIMITS, ROOT, SetupError, corners
 from .receivers import benches, kitrate
 from .receivers.deck import RECEIVERS, BenchError
-from .receivers.report import ReportError, extracted_name
+from .receivers.report import SIGNED_DCD, ReportError, extracted_name, signed_distortion
 from .receivers.report import read_values as report_values
 
 GENERATOR = "bltol.datasheet"
@@ -44,6 +48,7 @@ COLOURS = {
 }
 RAILS = {"VDD": "power", "VSS": "ground"}
 PLOT_CORNER = "tt"
+PLOT_INCHES, PLOT_DPI = (6.4, 4.0), 100  # 640 by 400 pixels
 
 
 class DatasheetError(ValueError):
@@ -418,17 +423,38 @@ def ticks(low, high, log):
 
 
 def plot(found):
-    series, lines = [], []
+    """The delay plot as PNG bytes, and the rows of its legend."""
+    figure = Figure(figsize=PLOT_INCHES, dpi=PLOT_DPI, layout="constrained")
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+    lines, loads, delays = [], [], []
     for key, points in found["curves"].items():
         colour_name, colour = COLOURS[key]
-        series.append(([(load * 1000, delay * 1000) for load, delay in points], colour))
+        x = [load * 1000 for load, _ in points]
+        y = [delay * 1000 for _, delay in points]
+        axes.plot(x, y, color=[part / 255 for part in colour], marker="o", markersize=4, linewidth=1.5)
+        loads += x
+        delays += y
         run = "make lib" if key[0] == found["cell"] else "make kit"
         lines.append((colour_name, f"{key[0]}, {key[1]} ({run})"))
-    loads = [x for points, _ in series for x, _ in points]
-    delays = [y for points, _ in series for _, y in points]
-    canvas = png.chart(series, ticks(min(loads), max(loads), True), ticks(0, max(delays), False),
-                       "load (fF)", "delay (ps)", log_x=True)
-    return canvas.png(), lines
+
+    # axes and grid
+    axes.set_xscale("log")
+    x_ticks, y_ticks = ticks(min(loads), max(loads), True), ticks(0, max(delays), False)
+    axes.set_xticks([value for value, _ in x_ticks], [label for _, label in x_ticks])
+    axes.xaxis.set_minor_locator(NullLocator())
+    axes.set_yticks([value for value, _ in y_ticks], [label for _, label in y_ticks])
+    axes.set_xlim(x_ticks[0][0], x_ticks[-1][0])
+    axes.set_ylim(y_ticks[0][0], y_ticks[-1][0])
+    axes.grid(True, color="0.87", linewidth=0.8)
+    axes.set_axisbelow(True)
+    axes.set_xlabel("load (fF)")
+    axes.set_ylabel("delay (ps)")
+
+    # no Software entry, which names the matplotlib version, so the file holds the image alone
+    image = io.BytesIO()
+    figure.savefig(image, format="png", dpi=PLOT_DPI, metadata={"Software": None})
+    return image.getvalue(), lines
 
 
 def plot_section(found, image_name, legend):
@@ -550,10 +576,15 @@ def read_kit_rates(path):
     try:
         for result in results:
             found[(result["cell"], result["corner"], float(result["temp"]))] = result
-            for key in ("rate_mhz", "rate_fail_mhz", "dcd_pct"):
+            for key in ("rate_mhz", "rate_fail_mhz", "dcd_pct", SIGNED_DCD):
                 float(result[key])
     except (KeyError, TypeError, ValueError) as error:
         raise DatasheetError(f"{path}: a result lacks a cell, corner, temperature or figure ({error!r})") from error
+    for (cell, corner, temp), result in found.items():
+        signed, magnitude = float(result[SIGNED_DCD]), float(result["dcd_pct"])
+        if abs(abs(signed) - magnitude) > 1e-6 * max(1.0, magnitude):
+            raise DatasheetError(f"{path}: {cell} at {corner} and {temp:g} C has {SIGNED_DCD} {signed:g}, whose "
+                                 f"magnitude is not its dcd_pct {magnitude:g}")
     return {"path": path, "command": command, "results": found}
 
 
@@ -596,6 +627,17 @@ def bench_value(values, row, where):
         if found["row"] == row and found["where"] == where:
             return found["value"], found["netlist"]
     raise DatasheetError(f"{values['path']} has no row {row} at {where}; signoff run writes it")
+
+
+def signed_points(sources, figure, magnitudes):
+    """{(corner, temperature): dcd_signed_pct} of the rate bench that prints a distortion figure, from its logs."""
+    found, bench = {}, figure.split(".")[0]
+    for _, where, corner, temp, *_ in spec_points(sources, figure):
+        try:
+            found[(corner, temp)] = signed_distortion(sources.spec, bench, where, magnitudes[(corner, temp)])
+        except ReportError as error:
+            raise DatasheetError(str(error)) from error
+    return found
 
 
 def bench_points(sources, figure):
@@ -796,7 +838,9 @@ def gather_receiver(name, sources, point=DATASHEET_POINT):
     if len({netlist, dcd_netlist, stress_netlist}) != 1:
         raise DatasheetError(f"{sources.values()['path']} has the rows of {name} on both netlists")
     found["netlist"] = NETLIST_NAMES[netlist]
-    found["rates"], found["dcds"], found["stress"] = rates, dcds, stress
+    found["rates"], found["stress"] = rates, stress
+    found["dcds"] = signed_points(sources, DCD_FIGURE.format(cell=name), dcds)
+    found["dcd_rows"] = [(row, points[0][4]) for row, points in dcd_rows.items()]  # name, stretch
     found["targets"] = {(corner, temp): low for _, _, corner, temp, low, *_ in
                         spec_points(sources, RATE_FIGURE.format(cell=name))}
     limits = {high for *_, high, _ in spec_points(sources, STRESS_FIGURE.format(cell=name))}
@@ -811,7 +855,7 @@ def gather_receiver(name, sources, point=DATASHEET_POINT):
     kit = sources.kit_rates()
     found["kit_rates"], found["kit_dcds"] = {}, {}
     for kit_cell in KIT_CELLS:
-        for key, target, figure in ((rates, found["kit_rates"], "rate_mhz"), (dcds, found["kit_dcds"], "dcd_pct")):
+        for key, target, figure in ((rates, found["kit_rates"], "rate_mhz"), (dcds, found["kit_dcds"], SIGNED_DCD)):
             for corner, temp in key:
                 result = kit["results"].get((kit_cell, corner, temp))
                 if result is None:
@@ -907,13 +951,15 @@ def receiver_rate_section(found):
     rows += [(cell, "extracted", "kit-rate run", *[f"{found['kit_rates'][(cell, *point)]:.0f}" for point in points])
              for cell in KIT_CELLS]
     dcd_points = sorted(found["dcds"], key=lambda point: (order.index(point[0]), point[1]))
-    dcd_rows = [(name, netlist, "signoff run", *[f"{found['dcds'][point]:.1f}" for point in dcd_points])]
-    dcd_rows += [(cell, "extracted", "kit-rate run", *[f"{found['kit_dcds'][(cell, *point)]:.1f}" for point in dcd_points])
+    dcd_rows = [(name, netlist, "signoff run", *[f"{found['dcds'][point]:+.1f}" for point in dcd_points])]
+    dcd_rows += [(cell, "extracted", "kit-rate run", *[f"{found['kit_dcds'][(cell, *point)]:+.1f}" for point in dcd_points])
                  for cell in KIT_CELLS]
     low, high = found["levels"]
     bench = kitrate.definition()
     bounds, steps = bench["bounds_mhz"], bench["steps"]
     spacing = 100 * ((bounds[1] / bounds[0]) ** (1 / 2 ** steps) - 1)
+    judging = " and ".join(f"{'stretch row' if stretch else 'row'} {row}" for row, stretch in found["dcd_rows"])
+    judging += " judges" if len(found["dcd_rows"]) == 1 else " judge"
     judged = {1: "first", 2: "second", 3: "third"}.get(bench["judged_after_cycles"], f"{bench['judged_after_cycles']}th")
     lines = ["## Toggle rate and duty-cycle distortion", "",
              f"The toggle rate is the highest square-wave frequency on the input at which {found['output']} reaches "
@@ -922,7 +968,8 @@ def receiver_rate_section(found):
              f"{found['output']}. It is found by {steps} steps of geometric bisection between {bounds[0]:g} and "
              f"{bounds[1]:g} MHz, so each rate lies within {spacing:.2f}% below the lowest failing frequency that the "
              f"search tried. The distortion is the high time minus the low time of {found['output']} at VDD/2 over the "
-             f"period, at {bench['dcd_mhz']:g} MHz, as a magnitude.", "",
+             f"period, at {bench['dcd_mhz']:g} MHz, signed, so it is negative where {found['output']}'s high time is the "
+             f"shorter. The sign-off's {judging} its magnitude.", "",
              f"{found['input']} swings from {low:g} V to {high:g} V. sg13g2_inv_1 and sg13g2_buf_1 are 1.2 V cells, so "
              "the kit-rate run drives their input A from 0 V to VDD instead, with the same bench functions on the kit's "
              "extracted netlists. In both the input is driven by an ideal source, so the pad diodes that every receiver "
@@ -971,7 +1018,8 @@ def receiver_runs_section(found, sources):
                 f"{KIT_LIBERTY[corner]} for {corner}" for corner in found["corners"]) + ", interpolated bilinearly"),
             ("signoff run", f"signoff run signoff/bltol.toml, the benches rate_{name} and stress_{name} on the "
                             f"{found['netlist']} netlist, read from {shown(sources.spec / 'values.csv')} and "
-                            f"{shown(sources.spec.parent / 'report.json')}"),
+                            f"{shown(sources.spec.parent / 'report.json')}, with the signed distortion from the "
+                            f"command.log of each rate_{name} run"),
             ("kit-rate run", f"`{found['kit_command']}`, the rate bench of bltol.receivers on the kit cells' extracted "
                              f"netlists with their input on PAD and their output on Y, read from "
                              f"{shown(sources.kit_rates_path)}"),
