@@ -23,7 +23,7 @@ def tt0_diodes(pdk_root=None):
     names = re.findall(r"^D\d+\s+\S+\s+\S+\s+(\w+)", body[1], re.M)
     if not names:
         raise SimulationError(f"{path}: the dantenna subcircuit holds no diode")
-    lines = ["* the kit's dantenna with transit time 0, written by bltol.receivers", ""]
+    lines = ["* the kit's dantenna with transit time 0, written by bltol.sim.diodes", ""]
     for name in names:
         model = re.search(rf"^\.MODEL {name} D \((.*?)\)\s*$", text, re.M | re.S | re.I)
         if not model:
