@@ -2,6 +2,7 @@ import pathlib
 import re
 import shutil
 
+import numpy as np
 import pytest
 
 from bltol import sim
@@ -20,19 +21,46 @@ def multiplier(fields):
 
 
 # MERGING
-def test_identical_fingers_become_one_instance_with_their_count():
-    merged = sim.merge_parallel((CASES / "fingers.spice").read_text())
-    found = devices(merged, "fingers")
-    by_nodes = {(tuple(f[1:5]), f[5], next(x for x in f if x.startswith("ad="))): multiplier(f) for f in found}
-    assert by_nodes[(("Y", "A", "VSS", "VSS"), "sg13_lv_nmos", "ad=0.1p")] == 2
-    assert by_nodes[(("Y", "A", "VDD", "VDD"), "sg13_lv_pmos", "ad=0.1p")] == 2
-
-
-def test_swapped_terminals_or_other_sizes_stay_apart():
+def test_fingers_on_the_same_nets_become_one_instance_with_their_count():
     found = devices(sim.merge_parallel((CASES / "fingers.spice").read_text()), "fingers")
-    assert any(f[1:5] == ["VSS", "A", "Y", "VSS"] and multiplier(f) == 1 for f in found)
-    assert any("ad=0.2p" in f and multiplier(f) == 1 for f in found)
-    assert sum(multiplier(f) for f in found) == 6
+    by_model = {f[5]: f for f in found}
+    assert len(found) == 2
+    assert multiplier(by_model["sg13_lv_nmos"]) == 4
+    assert multiplier(by_model["sg13_lv_pmos"]) == 2
+
+
+def junction(fields):
+    return {name: sim.spice_number(value) for name, _, value in (f.partition("=") for f in fields) if name in sim.JUNCTION}
+
+
+def test_swapped_fingers_keep_the_sums_of_their_junctions():
+    (nmos,) = [f for f in devices(sim.merge_parallel((CASES / "fingers.spice").read_text()), "fingers") if f[5] == "sg13_lv_nmos"]
+    assert nmos[1:5] == ["VSS", "A", "Y", "VSS"]
+    sizes = junction(nmos)
+    # on Y: 0.1p three times and 0.2p once; on VSS: 0.1p four times
+    assert 4 * sizes["as"] == pytest.approx(0.5e-12)
+    assert 4 * sizes["ad"] == pytest.approx(0.4e-12)
+    assert 4 * sizes["ps"] == pytest.approx(6.0e-6)
+    assert 4 * sizes["pd"] == pytest.approx(4.8e-6)
+
+
+def test_other_widths_or_lengths_stay_apart():
+    text = (CASES / "fingers.spice").read_text().replace("X2 Y A VSS VSS sg13_lv_nmos ad=0.1p pd=1.2u as=0.1p ps=1.2u w=0.4u",
+                                                         "X2 Y A VSS VSS sg13_lv_nmos ad=0.1p pd=1.2u as=0.1p ps=1.2u w=0.5u")
+    found = devices(sim.merge_parallel(text), "fingers")
+    assert sorted(multiplier(f) for f in found if f[5] == "sg13_lv_nmos") == [1, 3]
+
+
+@pytest.mark.parametrize("text, number", [("0.1p", 1e-13), ("63.65f", 63.65e-15), ("1.045u", 1.045e-6), ("2meg", 2e6),
+                                          ("3", 3.0), ("1e-6", 1e-6), ("0.4um", 0.4e-6)])
+def test_spice_numbers_with_scales(text, number):
+    assert sim.spice_number(text) == pytest.approx(number)
+
+
+def test_a_garbled_junction_size_fails():
+    text = (CASES / "fingers.spice").read_text().replace("X0 Y A VSS VSS sg13_lv_nmos ad=0.1p", "X0 Y A VSS VSS sg13_lv_nmos ad=big")
+    with pytest.raises(SetupError, match="cannot read ad of X0: big"):
+        sim.merge_parallel(text)
 
 
 def test_continued_lines_are_joined_before_comparing():
@@ -82,6 +110,25 @@ def test_merged_netlist_draws_the_same_current(tmp_path):
     assert whole[0] != 0
     assert fewer[0] == pytest.approx(whole[0], rel=1e-6)
     assert fewer[1] == pytest.approx(whole[1], abs=1e-6)
+
+
+def falling_edge(folder, netlist, stem):
+    """Time points and v(y) of the inverter's output while its input rises in 20 ps; the junctions load y."""
+    corner = Corner("tt", "tt", 1.2, 25.0)
+    lines = [f"* merge check {stem}", *sim.models(corner), f'.include "{netlist}"',
+             "xdut a y vdd 0 fingers", "vvdd vdd 0 1.2", "va a 0 pwl(0 0 10p 0 30p 1.2)", ".option reltol=1e-4",
+             ".control", "tran 0.5p 150p 0 0.5p", "wrdata edge.txt v(y)", "quit", ".endc", ".end", ""]
+    sim.run("\n".join(lines), folder, stem)
+    return sim.read_table(folder / "edge.txt", ["y"])
+
+
+def test_merged_netlist_switches_the_same(tmp_path):
+    source = CASES / "fingers.spice"
+    merged = sim.merged_copy(source, tmp_path / "merged.spice")
+    t0, whole = falling_edge(tmp_path / "a", source, "whole")
+    t1, fewer = falling_edge(tmp_path / "b", merged, "fewer")
+    assert whole["y"].max() - whole["y"].min() > 1.0
+    assert np.max(np.abs(np.interp(t0, t1, fewer["y"]) - whole["y"])) < 1e-3
 
 
 # RECEIVER BENCHES

@@ -6,7 +6,7 @@ import numpy as np
 from .. import stress as overstress
 from .. import sim
 from . import waves
-from .deck import OPTIONS, BenchError, Environment, Run, chain, simulate, targets, transient
+from .deck import OPTIONS, SETTLING_OPTIONS, BenchError, Environment, Run, chain, simulate, targets, transient
 
 RATE_CYCLES = 12  # the first two are not judged
 RATE_BOUNDS_MHZ = (100.0, 8000.0)
@@ -30,7 +30,7 @@ def max_step(period, segments):
     return max([MAX_STEP_SHARE * period] + [hold / 50 for hold in holds])
 
 
-def pad_run(env, stem, mhz, segments, first_level=0, lead_ns=0.0, vdd=None, probes=("pad", "y")):
+def pad_run(env, stem, mhz, segments, first_level=0, lead_ns=0.0, vdd=None, probes=("pad", "y"), options=OPTIONS):
     """A run of PAD segments at one rate, then TAIL_CYCLES periods at rest; probes are written to a table, or with
     none every node to a raw file. Returns the run and the start time of each segment."""
     period = period_ns(mhz)
@@ -38,15 +38,15 @@ def pad_run(env, stem, mhz, segments, first_level=0, lead_ns=0.0, vdd=None, prob
     control = transient(FIRST_STEP_SHARE * period, end, [f"v({probe})" for probe in probes], stem, max_step(period, segments))
     if not probes:
         control.append(f"write {stem}.raw")
-    return Run(stem, pad, env.vdd if vdd is None else vdd, control), starts, end
+    return Run(stem, pad, env.vdd if vdd is None else vdd, control, options=options), starts, end
 
 
-def judged_cycles(env, stem, mhz, segments, first_level=0, lead_ns=0.0, judged=None):
+def judged_cycles(env, stem, mhz, segments, first_level=0, lead_ns=0.0, judged=None, options=OPTIONS):
     """Missed cycles of Y in each judged toggle segment of one run, by {name: (segment index, cycles)}.
 
     A segment's swings count until PAD toggles again, or the run ends, so a judged segment must end the
     segment's toggling, followed by a hold or the tail, where only a late response of Y can swing."""
-    run, starts, end = pad_run(env, stem, mhz, segments, first_level, lead_ns)
+    run, starts, end = pad_run(env, stem, mhz, segments, first_level, lead_ns, options=options)
     t, found = simulate(env, run, ["pad", "y"])
     events = waves.rail_events(t * 1e9, found["y"], 0.0, env.vdd)
     missed = {}
@@ -102,9 +102,11 @@ def idle(env):
     holds = {f"{hold}us": 2 * k + 2 for k, hold in enumerate(HOLDS_US)}
     missed = judged_cycles(env, "idle_dc_start_low", mhz, [("toggle", IDLE_CYCLES)],
                            judged={"dc_start_low": (0, IDLE_CYCLES)})
+    # ngspice's own tolerances here, where thousands of unjudged cycles are most of the bench's work
     missed |= judged_cycles(env, "idle_low_after_toggling", mhz, hold_chain(IDLE_CYCLES, first=settle + IDLE_CYCLES),
                             judged={"after_toggling": (0, IDLE_CYCLES),
-                                    **{f"hold_low_{name}": (index, IDLE_CYCLES) for name, index in holds.items()}})
+                                    **{f"hold_low_{name}": (index, IDLE_CYCLES) for name, index in holds.items()}},
+                            options=SETTLING_OPTIONS)
     missed |= judged_cycles(env, "idle_high", mhz, hold_chain(IDLE_CYCLES), first_level=1,
                             judged={"dc_start_high": (0, IDLE_CYCLES),
                                     **{f"hold_high_{name}": (index, IDLE_CYCLES) for name, index in holds.items()}})

@@ -15,6 +15,8 @@ TIED_FIXTURE = ROOT / "spice" / "pad_esd_tied.sp"
 LOAD_F = 10e-15
 EDGE_SHARE = 0.2  # 0-100% edge time as a share of the period
 OPTIONS = "klu method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16"
+# ngspice's own tolerances, for the one run whose cost is a long unjudged stretch
+SETTLING_OPTIONS = "klu method=gear reltol=1e-3 abstol=1e-12 chgtol=1e-14"
 RECEIVERS = ("rx3v_hv_1", "rx3v_stk2_1", "rx3v_stk3_1")
 
 
@@ -144,6 +146,7 @@ class Run:
     vdd: float
     control: list
     fixture: str = "right"
+    options: str = OPTIONS
 
 
 def deck(env, run):
@@ -162,7 +165,7 @@ def deck(env, run):
         lines += [f'.include "{fixture}"', "xfix pad vdd vss pad_esd_tied"]
     lines += [f"xdut {' '.join(names[port] for port in ports)} {env.cell}",
               f"vvdd vdd 0 {run.vdd:.6g}", "vvss vss 0 0", f"vpad pad 0 {pad}", f"cload y 0 {LOAD_F:.6g}"]
-    lines += [f".option {OPTIONS}", ".control", *run.control, "quit", ".endc", ".end", ""]
+    lines += [f".option {run.options}", ".control", *run.control, "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 

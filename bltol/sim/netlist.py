@@ -23,38 +23,76 @@ def subckt_ports(netlist, cell):
 
 
 # PARALLEL FINGERS
-# An extracted netlist has one instance a finger. Instances of one model with the
-# same nodes and sizes are written as one with m set to their count, which the
-# kit's MOS subcircuits pass to the model as mult, so the circuit is the same and
-# ngspice evaluates a quarter of the devices.
+# An extracted netlist has one instance a finger. Fingers of one model on the same
+# nets with the same w and l are written as one instance with m set to their count
+# and the mean of their junction areas and perimeters. The kit's MOS subcircuits
+# pass m to the model as mult, and the junction charges and currents are sums of
+# area and perimeter terms, so the circuit is the same while ngspice evaluates far
+# fewer devices. A finger whose drain and source are swapped is the same device.
 MERGED_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+JUNCTION = ("ad", "as", "pd", "ps")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.I)
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix, as a float; None where the text is no plain number."""
+    match = NUMBER.fullmatch(text)
+    if not match:
+        return None
+    return float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
 
 
 def merge_parallel(text):
-    """The netlist with identical parallel MOS instances of each subcircuit written once, with m."""
+    """The netlist with parallel MOS fingers of each subcircuit written once, with m and mean junction sizes."""
     out, groups = [], {}
     for line in logical_lines(text):
         fields = line.split()
         if fields and fields[0].lower() in (".subckt", ".ends"):
             groups = {}
         models = [i for i, field in enumerate(fields) if field.lower() in MERGED_MODELS]
-        if not fields or fields[0][0] not in "Xx" or not models:
+        if not fields or fields[0][0] not in "Xx" or not models or models[0] != 5:
             out.append(line)
             continue
-        model = models[0]
-        params = [field for field in fields[model + 1:] if not field.lower().startswith("m=")]
-        counts = [field.split("=", 1)[1] for field in fields[model + 1:] if field.lower().startswith("m=")]
-        try:
-            count = int(counts[0]) if counts else 1
-        except ValueError as error:
-            raise SetupError(f"cannot read the multiplier of {fields[0]}: {counts[0]}") from error
-        key = tuple(fields[1:model + 1] + params)
+        drain, gate, source, bulk = fields[1:5]
+        params, junction, count = [], {}, 1
+        for field in fields[6:]:
+            name, _, value = field.partition("=")
+            name = name.lower()
+            if name == "m":
+                try:
+                    count = int(value)
+                except ValueError as error:
+                    raise SetupError(f"cannot read the multiplier of {fields[0]}: {value}") from error
+            elif name in JUNCTION:
+                size = spice_number(value)
+                if size is None:
+                    raise SetupError(f"cannot read {name} of {fields[0]}: {value}")
+                junction[name] = size
+            else:
+                params.append(field)
+        if source < drain:
+            drain, source = source, drain
+            junction = {SWAPPED[name]: size for name, size in junction.items()}
+        key = (drain, gate, source, bulk, fields[5], *params, *sorted(junction))
         if key in groups:
-            groups[key][1] += count
+            group = groups[key]
+            group["count"] += count
+            for name, size in junction.items():
+                group["sums"][name] += size * count
         else:
-            groups[key] = [fields[0], count, key]
+            groups[key] = {"name": fields[0], "key": key, "count": count,
+                           "sums": {name: size * count for name, size in junction.items()}}
             out.append(groups[key])
-    return "\n".join(item if isinstance(item, str) else f"{item[0]} {' '.join(item[2])} m={item[1]}" for item in out) + "\n"
+    return "\n".join(item if isinstance(item, str) else merged_line(item) for item in out) + "\n"
+
+
+def merged_line(group):
+    drain, gate, source, bulk, model, *rest = group["key"]
+    params = rest[:len(rest) - len(group["sums"])]
+    sizes = [f"{name}={group['sums'][name] / group['count']:.6g}" for name in JUNCTION if name in group["sums"]]
+    return " ".join([group["name"], drain, gate, source, bulk, model, *sizes, *params, f"m={group['count']}"])
 
 
 def merged_copy(source, target):
