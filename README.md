@@ -53,6 +53,7 @@ Two commands do all the set-up on a fresh machine and run everything:
 | `rule-table`, `ringcheck`, `signoff`, `pending` | the own checks, the sign-off and the list of open items |
 
 Each target prints how long it took (`stage NAME: N s`), and `.ci/run` prints the time of each of its stages and the total.
+`python -m bltol.budget LOG build/signoff/bltol --commit SHA` reads the output of one `.ci/run` and its sign-off folder, and prints in Markdown where the two-core time went, by stage, bench run and cell, with a projection for the ten-cell library.
 `WORKERS` sets how many ngspice runs go at once (default `nproc`).
 
 ## Characterisation
