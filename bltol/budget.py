@@ -5,7 +5,7 @@ import re
 import sys
 
 from .characterise.setup import SetupError
-from .characterise.spice import merge_parallel
+from .sim import merge_parallel
 
 PLANNED = ("grtap_1", "grinv_2", "rx3v_hv_1", "rx3v_stk2_1", "rx3v_stk3_1",
            "rx3v_hv_4", "rx3v_stk2_4", "rx3v_stk3_4", "grbuf_4", "grnand2_1")
