@@ -4,30 +4,33 @@ import pathlib
 import re
 import sys
 
-from .characterise.setup import SetupError
+from .configuration import SetupError
 from .sim import merge_parallel
 
 PLANNED = ("grtap_1", "grinv_2", "rx3v_hv_1", "rx3v_stk2_1", "rx3v_stk3_1",
            "rx3v_hv_4", "rx3v_stk2_4", "rx3v_stk3_4", "grbuf_4", "grnand2_1")
 CELL_CHECKS = ("drc", "abutment", "lvs", "pex", "lef", "logic", "liberty", "arcs")
-SIMULATED = ("characterise", "logic", "arcs")
 SHARED_CHECKS = ("lock", "original", "rebuilt", "goals")
 BENCHES = ("rate", "stress", "idle", "headroom")
 UNTIMED_BENCHES = ("tap",)  # the tie cell's bench keeps no runs.txt
 FAULT_RERUNS = "fault re-runs"
-FAULT_PARTS = (FAULT_RERUNS, "ring fault")  # a _4 cell plants no fault of its own
 CORES = 2
 LIMITS_S = (3300, 3600)
 
 # PROJECTION
+# Each factor is a stated allowance where the cell is not drawn yet; the model reproduces today's run exactly.
 BLOCK_GROWTH = 1.5  # six more cell types in the block's lanes, on the same flow start-up
-DRIVE_FACTOR = 2.0  # a _4 receiver has four times the output fingers on the same pad-side front end
-NAND_INPUTS = 2  # grnand2_1 characterises, models and times two inputs where grinv_2 has one
-STACK = "rx3v_stk3_1"  # a schematic today; its benches grow by the measured extraction ratio
-STACK_NEIGHBOUR = "rx3v_stk2_1"  # the drawn receiver whose checks and characterisation it costs as
-DERIVED = {  # cell: (cell it costs as, factor on every part, further factor on simulated parts)
-    "rx3v_hv_4": ("rx3v_hv_1", DRIVE_FACTOR, 1.0), "rx3v_stk2_4": ("rx3v_stk2_1", DRIVE_FACTOR, 1.0),
-    "rx3v_stk3_4": (STACK, DRIVE_FACTOR, 1.0), "grbuf_4": ("grinv_2", 1.0, 1.0), "grnand2_1": ("grinv_2", 1.0, NAND_INPUTS)}
+PYTEST_GROWTH = 1.5  # layout and view tests for six more cells
+DRIVE_FACTOR = 1.2  # a _4 receiver merges its 4x output fingers into the same instances, with a 40 fF load
+PARASITIC_ALLOWANCE = 1.2  # the tt rate bench took 1.10 and 1.00 times as long extracted as on the schematics of rx3v_hv_1 and rx3v_stk2_1
+TWO_STAGES = 2  # grbuf_4 has two inverters where grinv_2 has one
+NAND_INPUTS = 2  # grnand2_1 characterises two inputs where grinv_2 has one
+STACK = "rx3v_stk3_1"  # a schematic today
+STACK_NEIGHBOUR = "rx3v_stk2_1"  # the drawn receiver whose characterisation it scales
+DERIVED = {  # cell: (cell it costs as, factor on its characterisation and benches)
+    "rx3v_hv_4": ("rx3v_hv_1", DRIVE_FACTOR), "rx3v_stk2_4": ("rx3v_stk2_1", DRIVE_FACTOR),
+    "rx3v_stk3_4": (STACK, DRIVE_FACTOR), "grbuf_4": ("grinv_2", TWO_STAGES), "grnand2_1": ("grinv_2", NAND_INPUTS)}
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
 KINDS = (  # new and old run names
     ("rate step", r"rate_\d+"),
@@ -143,72 +146,97 @@ def bench_runs(folder):
     return rows, sorted(set(untimed))
 
 
+def mos_count(path):
+    """MOS instances of a netlist once parallel fingers are merged; device evaluation is most of ngspice's time."""
+    try:
+        text = merge_parallel(pathlib.Path(path).read_text())
+    except (OSError, SetupError) as error:
+        raise BudgetError(f"cannot count the instances of {path}: {error}") from error
+    count = sum(1 for line in text.splitlines() if len(line.split()) > 5 and line.split()[5].lower() in MOS_MODELS)
+    if not count:
+        raise BudgetError(f"{path} holds no MOS instance")
+    return count
+
+
 def extraction_ratio(folder, schematics, items):
-    """Instance lines of the extracted receivers' netlists over their schematics', parallel fingers merged."""
+    """MOS instances of the extracted receivers' netlists over their schematics', parallel fingers merged."""
     drawn = [cell for cell in PLANNED if cell.startswith("rx3v_") and (cell, "pass") in items["pex"]]
     if not drawn:
         raise BudgetError("pex passed no receiver, so no extracted netlist can be compared with its schematic")
-    counts = []
-    for path in [folder / "netlists" / f"{cell}.spice" for cell in drawn] + [pathlib.Path(schematics) / f"{cell}.cdl" for cell in drawn]:
-        try:
-            counts.append(sum(1 for line in merge_parallel(path.read_text()).splitlines() if line[:1].isalpha()))
-        except (OSError, SetupError) as error:
-            raise BudgetError(f"cannot count the instances of {path}: {error}") from error
-        if not counts[-1]:
-            raise BudgetError(f"{path} holds no instance")
-    return sum(counts[:len(drawn)]) / sum(counts[len(drawn):]), drawn
+    extracted = sum(mos_count(folder / "netlists" / f"{cell}.spice") for cell in drawn)
+    return extracted / sum(mos_count(pathlib.Path(schematics) / f"{cell}.cdl") for cell in drawn), drawn
 
 
 # COSTS
-def cell_costs(log, checks, items, rows):
-    """{cell: {part: seconds}}; each check is split evenly over the cells it judged, and abutment's rows name none."""
-    judged = {name: [cell for cell in PLANNED if any(item.split("/")[0] == cell and status != "error" for item, status in items[name])]
-              for name in CELL_CHECKS}
-    if not judged["drc"]:
+def signoff_parts(log, checks, rows):
+    """Sign-off's core-seconds less the benches' ngspice seconds, split into a part a cell and a part an abutting pair."""
+    stages = dict(log["stage"])
+    if "signoff" not in stages:
+        raise BudgetError("the log has no stage signoff")
+    benches = sum(row[4] for row in rows)
+    other = CORES * stages["signoff"] - benches
+    if other < 0:
+        raise BudgetError(f"the benches took {benches:.0f} ngspice seconds, more than sign-off's {stages['signoff']} s on {CORES} cores")
+    timed = sum(seconds for name, seconds in checks.items() if name not in ("spec", "faults"))
+    if not timed:
+        raise BudgetError("report.json times none of sign-off's own checks")
+    return other, checks["abutment"] / timed
+
+
+def cell_costs(log, items, rows):
+    """{cell: {part: seconds}} of the measured run, and the cells that drc judged."""
+    drawn = [cell for cell in PLANNED if any(item.split("/")[0] == cell and status != "error" for item, status in items["drc"])]
+    if not drawn:
         raise BudgetError("drc judged no cell of the plan")
-    fallback = [name for name in CELL_CHECKS if not judged[name]]
-    judged |= {name: judged["drc"] for name in fallback}
-    cells = set(sum(judged.values(), [])) | {cell for cell, _ in log["characterise"]} | {row[0] for row in rows}
+    cells = set(drawn) | {cell for cell, _ in log["characterise"]} | {row[0] for row in rows}
     return {cell: {"characterise": sum(s for (name, _), s in log["characterise"].items() if name == cell),
-                   **{name: checks[name] / len(judged[name]) * (cell in judged[name]) for name in CELL_CHECKS},
                    "benches": sum(row[4] for row in rows if row[0] == cell and row[1] != FAULT_RERUNS) / CORES,
                    FAULT_RERUNS: sum(row[4] for row in rows if row[0] == cell and row[1] == FAULT_RERUNS) / CORES}
-            for cell in sorted(cells, key=PLANNED.index)}, fallback
+            for cell in sorted(cells, key=PLANNED.index)}, drawn
 
 
-def fixed_costs(log, checks, plain_faults, growth):
-    stages, ci = {name: sum(s for n, s in log["stage"] if n == name) for name, _ in log["stage"]}, dict(log["ci_stage"])
-    named = ("test", "rule-table", "ringcheck", "block", "signoff")
+def pairs(count):
+    return count * (count + 1) // 2
+
+
+def fixed_parts(log, drawn, growth, cells):
+    """(part, basis, seconds) of CI outside sign-off and characterisation; per-cell stages scale with the cells."""
+    stages, ci = {}, dict(log["ci_stage"])
+    for name, seconds in log["stage"]:
+        stages[name] = stages.get(name, 0) + seconds
+    named = ("test", "rule-table", "ringcheck", "block", "signoff", "lib")
     if missing := [name for name in named if name not in stages] + ["venv"] * ("venv" not in ci):
         raise BudgetError(f"the log has no stage {', '.join(missing)}")
-    return [
-        ("venv", ci["venv"]), ("pytest", stages["test"]), ("rule table", stages["rule-table"]), ("ring rule", stages["ringcheck"]),
-        ("other make stages and make itself", log["ci_total"] - sum(stages[name] for name in named) - log["characterise_all"]),
-        (f"routed block and its check, times {growth:g}", growth * (stages["block"] + checks["routed"])),
-        ("sign-off's shared checks", sum(checks[name] for name in SHARED_CHECKS)),
-        ("planted faults, less their bench re-runs", plain_faults),
-    ]
+    scale = cells / len(drawn)
+    layout = sum(stages.get(name, 0) for name in ("gds", "views", "extract"))
+    rest = log["ci_total"] - sum(stages.values())
+    grown = growth if cells > len(drawn) else 1.0
+    pytest_growth = PYTEST_GROWTH if cells > len(drawn) else 1.0
+    return [("venv", "the log", ci["venv"]), ("pytest", f"the log, times {pytest_growth:g}", pytest_growth * stages["test"]),
+            ("rule table", "the log", stages["rule-table"]),
+            ("ring rule, GDS, views and extraction", f"the log, times {scale:g}", scale * (stages["ringcheck"] + layout)),
+            ("Liberty outside the characteriser", "the log", stages["lib"] - log["characterise_all"]),
+            ("routed block", f"the log, times {grown:g}", grown * stages["block"]),
+            ("make itself and the diode models", "the log", rest)]
 
 
-def projection(costs, rows, ratio, fault):
-    """{cell: (basis, seconds)} for the planned library."""
+def projection(costs, drawn, ratio, other, abutment_share, plain_fault):
+    """{cell: (basis, characterise, bench and fault ngspice seconds on one core)} and sign-off's shared core-seconds."""
     if missing := [cell for cell in PLANNED if cell not in costs and cell not in DERIVED]:
         raise BudgetError(f"no measured cost of {', '.join(missing)}")
-    rate = {cell: sum(row[4] for row in rows if row[0] == cell and row[1] == "rate") for cell in (STACK, STACK_NEIGHBOUR)}
-    if not all(rate.values()):
-        raise BudgetError(f"{STACK} and {STACK_NEIGHBOUR} both need a rate bench")
-    heavier = rate[STACK] * ratio / rate[STACK_NEIGHBOUR]
-    parts = {cell: part for cell, part in costs.items() if cell != STACK}
-    parts[STACK] = {name: part * (heavier if name in SIMULATED else 1.0) for name, part in costs[STACK_NEIGHBOUR].items()}
-    parts[STACK] |= {part: ratio * costs[STACK][part] for part in ("benches", FAULT_RERUNS)} | {"ring fault": fault}
-    basis = {cell: "measured" for cell in parts}
-    basis[STACK] = f"as {STACK_NEIGHBOUR}, simulation times {heavier:.2f}; own benches and faults times {ratio:.2f}, and a ring fault"
-    for cell, (base, factor, simulated) in DERIVED.items():
-        parts[cell] = {name: part * factor * (simulated if name in SIMULATED else 1.0) for name, part in parts[base].items()
-                      if name not in FAULT_PARTS}
-        basis[cell] = (f"as {base}" + ", without its faults" * any(parts[base].get(name) for name in FAULT_PARTS)
-                       + f", times {factor:g}" * (factor != 1) + f", simulation times {simulated:g}" * (simulated != 1))
-    return {cell: (basis[cell], sum(parts[cell].values())) for cell in PLANNED}
+    found = {cell: ("measured", part["characterise"], CORES * (part["benches"] + part[FAULT_RERUNS])) for cell, part in costs.items()}
+    stack, neighbour = costs[STACK], costs[STACK_NEIGHBOUR]
+    heavier = ratio * PARASITIC_ALLOWANCE
+    found[STACK] = (f"characterisation as {STACK_NEIGHBOUR}; benches and faults as on its schematic, times {ratio:.2f} "
+                    f"(extracted MOS instances over schematic ones) and {PARASITIC_ALLOWANCE:g}, and an isolation-ring fault",
+                    neighbour["characterise"], CORES * heavier * (stack["benches"] + stack[FAULT_RERUNS]) + CORES * plain_fault)
+    for cell, (base, factor) in DERIVED.items():
+        basis, characterise, simulated = found[base]
+        faults = CORES * costs[base][FAULT_RERUNS] * (heavier if base == STACK else 1.0) if base in costs else 0.0
+        own = simulated - faults - (CORES * plain_fault if base == STACK else 0.0)
+        found[cell] = (f"as {base} without its faults, times {factor:g}", characterise * factor, own * factor)
+    per_cell, per_pair = other * (1 - abutment_share) / len(drawn), other * abutment_share / pairs(len(drawn))
+    return found, per_cell, per_pair
 
 
 # OUTPUT
@@ -232,23 +260,38 @@ def budget(log_path, folder, commit=None, schematics=None):
     log = read_log(log_path)
     checks, items = read_report(folder, log)
     rows, untimed = bench_runs(folder)
-    ratio, drawn = extraction_ratio(folder, schematics or folder.resolve().parents[2] / "cells", items)
-    costs, fallback = cell_costs(log, checks, items, rows)
+    ratio, drawn_receivers = extraction_ratio(folder, schematics or folder.resolve().parents[2] / "cells", items)
+    costs, drawn = cell_costs(log, items, rows)
     if not items["faults"]:
         raise BudgetError("report.json lists no planted fault")
-    plain_faults = checks["faults"] - sum(row[4] for row in rows if row[1] == FAULT_RERUNS) / CORES
-    projected = projection(costs, rows, ratio, plain_faults / len(items["faults"]))
-    fixed = fixed_costs(log, checks, plain_faults, BLOCK_GROWTH)
-    total = sum(s for _, s in fixed) + sum(s for _, s in projected.values())
-    today = sum(s for _, s in fixed_costs(log, checks, plain_faults, 1.0)) + sum(sum(part.values()) for part in costs.values())
+    other, abutment_share = signoff_parts(log, checks, rows)
+    plain_fault = (checks["faults"] - sum(row[4] for row in rows if row[1] == FAULT_RERUNS) / CORES) / len(items["faults"])
+    found, per_cell, per_pair = projection(costs, drawn, ratio, other, abutment_share, plain_fault)
     ci = sum(s for _, s in log["ci_stage"])
     run = f"one two-core CI run of {f'commit {commit}' if commit else 'an unnamed commit'}"
+
+    def total(parts, count, growth):
+        fixed = fixed_parts(log, drawn, growth, count)
+        shared = (per_cell * count + per_pair * pairs(count)) / CORES
+        return fixed, sum(c + s / CORES for _, c, s in parts) + shared + sum(s for _, _, s in fixed)
+
+    measured = [("", part["characterise"], CORES * (part["benches"] + part[FAULT_RERUNS])) for part in costs.values()]
+    _, today = total(measured, len(drawn), 1.0)
+    fixed, projected = total([found[cell] for cell in PLANNED], len(PLANNED), BLOCK_GROWTH)
     stages = [(name, s) for name, s in log["ci_stage"] if name != "test"]
     stages += [({"test": "pytest"}.get(name, f"make {name}"), s) for name, s in log["stage"]]
     stages += [("make itself and the diode models", f"{log['ci_total'] - sum(s for _, s in log['stage']):.0f}"),
                ("make test (ci total)", f"{log['ci_total']:.0f}"), ("**CI, every ci stage**", f"**{ci}**")]
-    header = ("cell", "characterise") + CELL_CHECKS + ("benches", FAULT_RERUNS, "total")
-    limits = ", ".join(f"{total / limit:.0%} of {limit / 60:.0f} min ({limit} s)" for limit in LIMITS_S)
+    limits = ", ".join(f"{projected / limit:.0%} of {limit / 60:.0f} min ({limit} s)" for limit in LIMITS_S)
+    per_cell_rows = [(cell, f"{part['characterise']:.0f}", f"{per_cell / CORES:.0f}" if cell in drawn else "0",
+                 f"{part['benches']:.0f}", f"{part[FAULT_RERUNS]:.0f}") for cell, part in costs.items()]
+    body = [(cell, basis, f"{characterise:.0f}", f"{per_cell / CORES:.0f}", f"{simulated / CORES:.0f}",
+             f"{characterise + (per_cell + simulated) / CORES:.0f}") for cell, (basis, characterise, simulated) in found.items()
+            if cell in PLANNED]
+    body += [("abutment", f"{pairs(len(PLANNED))} pairs of cells, as today's {pairs(len(drawn))}", "", "", "",
+              f"{per_pair * pairs(len(PLANNED)) / CORES:.0f}")]
+    body += [(name, basis, "", "", "", f"{s:.0f}") for name, basis, s in fixed]
+    body += [("**total**", limits, "", "", "", f"**{projected:.0f}**")]
     return "\n\n".join([
         f"Where the time of {run} goes; sign-off's verdict was {log['verdict']}.",
         table(("stage", "seconds"), stages),
@@ -259,17 +302,17 @@ def budget(log_path, folder, commit=None, schematics=None):
               work(rows, lambda row: row[:2], [(cell, bench) for cell in PLANNED for bench in BENCHES + (FAULT_RERUNS,)])),
         f"Sign-off runs benches side by side, so on two cores their wall time is about half the ngspice seconds. "
         f"Not timed by any runs.txt: {', '.join(untimed) or 'none'}.",
-        f"Cost of each cell in seconds, in {run}.",
-        table(header, [(cell, *(f"{part[name]:.0f}" for name in header[1:-1]), f"{sum(part.values()):.0f}") for cell, part in costs.items()]),
-        f"Characterisation is both corners. report.json times no item, so each check is its time split evenly over the "
-        f"cells it judged ({', '.join(fallback) or 'none'} over those that drc judged). Benches are ngspice seconds "
-        f"divided by {CORES}.",
+        f"Cost of each cell in seconds of the two-core wall clock, in {run}.",
+        table(("cell", "characterise", "sign-off's own checks", "benches", FAULT_RERUNS), per_cell_rows),
+        f"Characterisation is both corners on {CORES} workers. Sign-off's own checks are its core-seconds less the "
+        f"benches' ngspice seconds, {other:.0f} s on {CORES} cores, split evenly over the {len(drawn)} drawn cells, with "
+        f"abutment's share ({abutment_share:.0%} of the checks' times) over the {pairs(len(drawn))} pairs of them. Benches "
+        f"and fault re-runs are ngspice seconds divided by {CORES}. Costed this way, today's run comes to {today:.0f} s "
+        f"against the {ci} s it took.",
         f"Projection of the ten-cell library on two cores, from {run}.",
-        table(("part", "basis", "seconds"), [(cell, basis, f"{s:.0f}") for cell, (basis, s) in projected.items()]
-              + [(name, "the log", f"{s:.0f}") for name, s in fixed] + [("**total**", limits, f"**{total:.0f}**")]),
-        f"Extracted netlists of {', '.join(drawn)} hold {ratio:.2f} times the instances of their schematics, once "
-        f"parallel fingers are merged. Sign-off's checks run side by side, so their summed seconds are not its wall time: "
-        f"today's cells costed the same way give {today:.0f} s, and the run took {ci} s.",
+        table(("part", "basis", "characterise", "own checks", "benches and faults", "seconds"), body),
+        f"The merged extracted netlists of {', '.join(drawn_receivers)} hold {ratio:.2f} times the MOS instances of "
+        f"their schematics.",
     ]) + "\n"
 
 

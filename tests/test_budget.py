@@ -40,7 +40,8 @@ def test_stages_and_total(case):
     text = run(case)
     assert text.startswith("Where the time of one two-core CI run of commit abc1234 goes")
     assert rows_of(text, "make gds") == [["make gds", "1"], ["make gds", "1"]]
-    assert rows_of(text, "make itself and the diode models") == [["make itself and the diode models", str(1020 - 1010)]]
+    assert [row for row in rows_of(text, "make itself and the diode models") if len(row) == 2] == [
+        ["make itself and the diode models", str(1020 - 1010)]]
     assert rows_of(text, "**CI, every ci stage**") == [["**CI, every ci stage**", f"**{10 + 1020}**"]]
 
 
@@ -56,39 +57,53 @@ def test_bench_kinds_and_shares(case):
     assert "Not timed by any runs.txt: tap_grtap_1." in text
 
 
-def test_cell_costs_split_evenly(case):
+# BY HAND: sign-off's 600 s on two cores less the 49.5 ngspice seconds of every bench run
+OTHER = 2 * 600 - 49.5
+ABUTMENT = 40 / (2 + 80 + 40 + 8 + 4 + 4 + 30 + 6 + 60 + 50)
+PER_CELL, PER_PAIR = OTHER * (1 - ABUTMENT) / 4, OTHER * ABUTMENT / 10
+
+
+def test_cell_costs_of_the_run(case):
     text = run(case)
-    costs = {row[0]: row for row in rows_of(text, "rx3v_hv_1") + rows_of(text, "grtap_1") if len(row) == 13}
-    # characterise, drc, abutment, lvs, pex, lef, logic, liberty, arcs, benches, fault re-runs
-    hv = [80, 80 / 4, 40 / 4, 8 / 4, 4 / 4, 4 / 4, 30 / 3, 6 / 4, 60 / 3, (8 + 10 + 2) / 2, 4 / 2]
-    assert costs["rx3v_hv_1"][1:] == [f"{value:.0f}" for value in hv] + [f"{sum(hv):.0f}"]
-    assert costs["grtap_1"][7:9] == ["0", "2"]
-    assert "(abutment over those that drc judged)" in text
+    costs = {row[0]: row for row in rows_of(text, "rx3v_hv_1") + rows_of(text, "rx3v_stk3_1") if len(row) == 5}
+    assert costs["rx3v_hv_1"] == ["rx3v_hv_1", "80", f"{PER_CELL / 2:.0f}", f"{(8 + 10 + 2) / 2:.0f}", f"{4 / 2:.0f}"]
+    assert costs["rx3v_stk3_1"] == ["rx3v_stk3_1", "0", "0", f"{10.5 / 2:.0f}", f"{8 / 2:.0f}"]
+    assert "abutment's share (14% of the checks' times) over the 10 pairs" in text
+
+
+def test_model_gives_the_run_back(case):
+    assert "today's run comes to 1030 s against the 1030 s it took" in run(case)
 
 
 def test_projection_by_hand(case):
     text = run(case)
-    ratio = (3 + 6) / (2 + 2)
-    heavier = 6 * ratio / (3 + 1)
-    plain_fault = 100 - (8 + 4) / 2
-    stk2 = {"characterise": 80, "drc": 20, "abutment": 10, "lvs": 2, "pex": 1, "lef": 1, "logic": 10, "liberty": 1.5, "arcs": 20}
-    stack = sum(value * (heavier if name in ("characterise", "logic", "arcs") else 1) for name, value in stk2.items())
-    stack += ratio * (6 + 4 + 0.5) / 2
-    stack_faults = ratio * 8 / 2 + plain_fault / 2
-    hv, stk2_total = 157.5, 149
-    grinv = 40 + 20 + 10 + 2 + 1 + 1 + 10 + 1.5 + 20
-    nand = grinv + 40 + 10 + 20
-    cells = 36.5 + grinv + hv + stk2_total + stack + stack_faults + 2 * (hv - 4 / 2) + 2 * stk2_total + 2 * stack + grinv + nand
-    fixed = 10 + 100 + 1 + 10 + 18 + 1.5 * (90 + 50) + 2 + plain_fault
-    assert rows_of(text, "rx3v_stk3_1")[-1][-1] == f"{stack + stack_faults:.0f}"
-    assert rows_of(text, "rx3v_hv_4") == [["rx3v_hv_4", "as rx3v_hv_1, without its faults, times 2", f"{2 * (hv - 2):.0f}"]]
-    assert rows_of(text, "grnand2_1") == [["grnand2_1", "as grinv_2, simulation times 2", f"{nand:.0f}"]]
-    total = rows_of(text, "**total**")[0]
-    assert total[2] == f"**{cells + fixed:.0f}**"
-    assert total[1] == f"{(cells + fixed) / 3300:.0%} of 55 min (3300 s), {(cells + fixed) / 3600:.0%} of 60 min (3600 s)"
-    assert f"hold {ratio:.2f} times the instances" in text
-    today = 36.5 + grinv + hv + stk2_total + (6 + 4 + 0.5 + 8) / 2 + fixed - 0.5 * (90 + 50)
-    assert f"today's cells costed the same way give {today:.0f} s, and the run took 1030 s" in text
+    ratio = (2 + 3) / (2 + 2)  # merged MOS instances: extracted hv 2 and stk2 3, schematics 2 and 2
+    heavier = ratio * budget.PARASITIC_ALLOWANCE
+    plain_fault = (100 - (4 + 8) / 2) / 2
+    stack = 2 * heavier * (10.5 / 2 + 8 / 2) + 2 * plain_fault
+    stack_own = stack - 2 * heavier * 8 / 2 - 2 * plain_fault
+    characterise = 1 + 40 + 80 + 80 + 80 + 1.2 * 80 * 3 + 2 * 40 * 2
+    simulated = 24 + 7 + stack + 1.2 * (24 - 4) + 1.2 * 7 + 1.2 * stack_own
+    shared = (PER_CELL * 10 + PER_PAIR * 55) / 2
+    fixed = 10 + 1.5 * 100 + 1 + 2.5 * (10 + 2 + 1 + 4) + (202 - 201) + 1.5 * 90 + 10
+    total = characterise + simulated / 2 + shared + fixed
+    assert rows_of(text, "rx3v_stk3_1")[-1][-1] == f"{80 + PER_CELL / 2 + stack / 2:.0f}"
+    assert rows_of(text, "rx3v_hv_4")[0][1:] == ["as rx3v_hv_1 without its faults, times 1.2", "96", f"{PER_CELL / 2:.0f}",
+                                                f"{1.2 * 20 / 2:.0f}", f"{96 + PER_CELL / 2 + 1.2 * 20 / 2:.0f}"]
+    assert rows_of(text, "grnand2_1")[0][1:3] == ["as grinv_2 without its faults, times 2", "80"]
+    assert rows_of(text, "abutment")[0][-1] == f"{PER_PAIR * 55 / 2:.0f}"
+    row = rows_of(text, "**total**")[0]
+    assert row[-1] == f"**{total:.0f}**"
+    assert row[1] == f"{total / 3300:.0%} of 55 min (3300 s), {total / 3600:.0%} of 60 min (3600 s)"
+    assert f"hold {ratio:.2f} times the MOS instances" in text
+
+
+def test_benches_beyond_the_signoff_time_fail(case):
+    edit(case / "ci.out", "stage signoff: 600 s", "stage signoff: 24 s")
+    with pytest.raises(BudgetError, match="more than sign-off's 24 s"):
+        run(case)
+    edit(case / "ci.out", "stage signoff: 24 s", "stage signoff: 25 s")
+    assert "Projection" in run(case)
 
 
 def test_command_prints_markdown(case, capsys):
@@ -192,7 +207,7 @@ def test_log_against_itself_or_report_fails(case, old, new, words):
 @pytest.mark.parametrize("path", ["out/signoff/bltol/netlists/rx3v_stk2_1.spice", "cells/rx3v_hv_1.cdl"])
 def test_netlist_without_instances_or_missing_fails(case, path):
     (case / path).write_text("* nothing\n.subckt empty A\n.ends\n")
-    with pytest.raises(BudgetError, match="holds no instance"):
+    with pytest.raises(BudgetError, match="holds no MOS instance"):
         run(case)
     (case / path).unlink()
     with pytest.raises(BudgetError, match="cannot count"):
@@ -205,7 +220,7 @@ def test_no_extracted_receiver_fails(case):
     items = {item["name"]: item for item in report["checks"]["pex"]["items"]}
     items["rx3v_hv_1"]["status"] = "fail"
     path.write_text(json.dumps(report))
-    assert f"Extracted netlists of rx3v_stk2_1 hold {6 / 2:.2f} times" in run(case)
+    assert f"netlists of rx3v_stk2_1 hold {3 / 2:.2f} times the MOS instances" in run(case)
     items["rx3v_stk2_1"]["status"] = "error"
     path.write_text(json.dumps(report))
     with pytest.raises(BudgetError, match="pex passed no receiver"):
