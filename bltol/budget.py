@@ -38,9 +38,8 @@ KINDS = (  # new and old run names
     ("stress DC state", r"stress_dc_(low|high)_vdd_(on|off)"),
     ("stress first edge and holds", r"stress_(low|high)_vdd_(on|off)|stress_hold_(low|high)_\d+us_vdd_(on|off)"),
     ("stress toggling", r"stress_toggle_\d+_vdd_(on|off)"),
-    ("idle DC start", r"idle_dc_start_low"),
+    ("idle DC starts and holds", r"idle_(low|high)|idle_dc_start_low|idle_hold_(low|high)_\d+us"),
     ("idle after toggling", r"idle_low_after_toggling|idle_after_toggling"),
-    ("idle holds", r"idle_high|idle_hold_(low|high)_\d+us"),
     ("headroom", r"headroom_(level|trip)"),
 )
 LOG_FORMS = (  # name, how its line starts, the whole line

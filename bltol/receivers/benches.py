@@ -93,23 +93,19 @@ def hold_chain(cycles, holds_us=HOLDS_US, first=None):
 
 
 def idle(env):
-    """missed_cycles at the target rate from a DC start, after 2 us of toggling and after each hold.
-
-    PAD is held low after 2 us of toggling and held high after toggling from a DC start with PAD high, so
-    that each hold follows activity; a hold that began at the DC operating point would leave it unchanged."""
+    """missed_cycles at the target rate from a DC start, after 1, 10 and 100 us held low and high, and after 2 us of
+    toggling. Each hold follows 8 judged cycles from a DC start, because a hold that began at the DC operating
+    point would leave the circuit where it is."""
     mhz = targets(env.cell)[env.corner]
     settle = int(round(SETTLE_US * 1000.0 / period_ns(mhz)))
-    holds = {f"{hold}us": 2 * k + 2 for k, hold in enumerate(HOLDS_US)}
-    missed = judged_cycles(env, "idle_dc_start_low", mhz, [("toggle", IDLE_CYCLES)],
-                           judged={"dc_start_low": (0, IDLE_CYCLES)})
+    missed = {}
+    for level, first in (("low", 0), ("high", 1)):
+        missed |= judged_cycles(env, f"idle_{level}", mhz, hold_chain(IDLE_CYCLES), first_level=first,
+                                judged={f"dc_start_{level}": (0, IDLE_CYCLES),
+                                        **{f"hold_{level}_{hold}us": (2 * k + 2, IDLE_CYCLES) for k, hold in enumerate(HOLDS_US)}})
     # ngspice's own tolerances here, where thousands of unjudged cycles are most of the bench's work
-    missed |= judged_cycles(env, "idle_low_after_toggling", mhz, hold_chain(IDLE_CYCLES, first=settle + IDLE_CYCLES),
-                            judged={"after_toggling": (0, IDLE_CYCLES),
-                                    **{f"hold_low_{name}": (index, IDLE_CYCLES) for name, index in holds.items()}},
-                            options=SETTLING_OPTIONS)
-    missed |= judged_cycles(env, "idle_high", mhz, hold_chain(IDLE_CYCLES), first_level=1,
-                            judged={"dc_start_high": (0, IDLE_CYCLES),
-                                    **{f"hold_high_{name}": (index, IDLE_CYCLES) for name, index in holds.items()}})
+    missed |= judged_cycles(env, "idle_after_toggling", mhz, [("toggle", settle + IDLE_CYCLES)],
+                            judged={"after_toggling": (0, IDLE_CYCLES)}, options=SETTLING_OPTIONS)
     (env.folder / "idle.json").write_text(json.dumps({"target_mhz": mhz, "missed": missed}, indent=1))
     return {"missed_cycles": sum(missed.values()), "target_mhz": mhz}
 

@@ -681,11 +681,11 @@ def page(cells, kinds, rows, own, sweeps, change, runs, spec, spec_run, folder):
     # idle
     lines += ["## Cycles missed after idle", "",
               "At the corner's target rate, the idle bench counts the cycles in which Y misses a rail by more than 10%, over "
-              "8 cycles from a DC start with PAD low and with PAD high, after 2 us of toggling, and after 1, 10 and 100 us "
-              "of PAD held low and held high. The holds follow toggling in one run for each level, the low ones after the "
-              "2 us of toggling and the high ones after 8 cycles from a DC start with PAD high, because a hold that starts "
-              "at the DC operating point leaves the circuit where it is. ngspice's step is at most a tenth of the period, "
-              "or a fiftieth of the longest hold in the run, and its truncation-error control sets it on the edges. "
+              "8 cycles from a DC start with PAD low and with PAD high, after 1, 10 and 100 us of PAD held low and held "
+              "high, and after 2 us of toggling. The holds follow toggling in one run for each level, each after 8 judged "
+              "cycles, because a hold that starts at the DC operating point leaves the circuit where it is. ngspice's step "
+              "is at most a tenth of the period, or a fiftieth of the longest hold in the run, and its truncation-error "
+              "control sets it on the edges. The 2 us run alone uses ngspice's own tolerances (reltol 1e-3, chgtol 1e-14). "
               "Every row comes from the sign-off run.", ""]
     body = []
     for cell in cells:
