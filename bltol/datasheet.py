@@ -20,7 +20,7 @@ from .characterise import core, liberty
 from .characterise.setup import DATASHEET_POINT, INPUT_PCT, OUTPUT_PCT, SLEW_LOWER_PCT, SLEW_UPPER_PCT
 from .configuration import CELLS, KIT_CELLS, LIMITS, ROOT, SetupError, corners
 from .receivers import benches, kitrate
-from .receivers.deck import RECEIVERS, BenchError
+from .receivers.deck import RECEIVERS, BenchError, chain, targets
 from .receivers.report import SIGNED_DCD, ReportError, extracted_name, signed_distortion
 from .receivers.report import read_values as report_values
 
@@ -496,10 +496,11 @@ RECEIVER_DESCRIPTIONS = {
 RATE_FIGURE, DCD_FIGURE, STRESS_FIGURE = "rate_{cell}.rate_mhz", "rate_{cell}.dcd_pct", "stress_{cell}.worst_pair_v"
 NETLIST_NAMES = {"layout": "extracted", "schematic": "schematic"}  # values.csv's netlist column, and the page's
 TERMINALS = {"G": "gate", "D": "drain", "S": "source", "B": "bulk"}
-WORST_LINE = re.compile(r"^worst sg13_lv device (\S+) \((\S+)\) pair ([GDSB])-([GDSB]), (\S+) V at .*? in (\S+)\.raw\b")
+WORST_LINE = re.compile(r"^worst sg13_lv device (\S+) \((\S+)\) pair ([GDSB])-([GDSB]), (\S+) V at "
+                        r"(?:time (\S+) s|point \d+) in (\S+)\.raw\b")
 STATES = (
     (re.compile(r"^stress_dc_(low|high)_vdd_(on|off)$"), "DC"),
-    (re.compile(r"^stress_hold_(low|high)_(\d+)us_vdd_(on|off)$"), "hold"),
+    (re.compile(r"^stress_(low|high)_vdd_(on|off)$"), "chain"),
     (re.compile(r"^stress_toggle_(\d+)_vdd_(on|off)$"), "toggle"),
 )
 
@@ -695,8 +696,8 @@ def stress_folder(sources, cell, corner, temp):
     return sources.spec / f"stress_{cell}" / where.replace(" temp=", "_temp_")
 
 
-def state_words(stem):
-    """The bench state that a stress run's name gives, in words."""
+def state_words(stem, time_s=None, mhz=None):
+    """The bench state that a stress run's name, and in a chained run the time at the target rate, give in words."""
     for pattern, kind in STATES:
         match = pattern.match(stem)
         if not match:
@@ -704,11 +705,22 @@ def state_words(stem):
         supply = "VDD on" if match.groups()[-1] == "on" else "VDD at 0 V"
         if kind == "DC":
             return f"in DC with PAD {'high' if match[1] == 'high' else 'low'} and {supply}"
+        if kind == "toggle":
+            return f"while PAD toggles at {match[1]} MHz with {supply}"
+        if time_s is None or mhz is None:
+            raise DatasheetError(f"the stress run {stem} holds several states, so its worst point needs a time and a rate")
+        period = benches.period_ns(mhz)
+        segments = benches.stress_chain(match[1])
+        _, starts, _ = chain(period, 1.0, segments, lead_ns=period / 2)
+        index = max([k for k, start in enumerate(starts) if start <= time_s * 1e9], default=None)
+        if index is None:
+            return f"in DC with PAD {match[1]} and {supply}, before the first edge"
+        kind, amount = segments[index]
         if kind == "hold":
-            if match[2] == "0":
-                return f"on the first edge from a DC start with PAD {match[1]} and {supply}"
-            return f"on the first edge after {match[2]} us of PAD held {match[1]}, with {supply}"
-        return f"while PAD toggles at {match[1]} MHz with {supply}"
+            return f"while PAD is held {match[1]} for {amount / 1000:g} us, with {supply}"
+        if index == 0:
+            return f"in the first {amount} cycles at {mhz:g} MHz from a DC start with PAD {match[1]}, with {supply}"
+        return f"on the edges after {segments[index - 1][1] / 1000:g} us of PAD held {match[1]}, with {supply}"
     raise DatasheetError(f"cannot tell the bench state from the stress run {stem}")
 
 
@@ -737,7 +749,7 @@ def worst_stress(sources, cell, points):
     match = WORST_LINE.match(lines[1]) if len(lines) > 1 else None
     if not match:
         raise DatasheetError(f"{path}: cannot read the worst sg13_lv device from {(lines[1:2] or ['nothing'])[0]!r}")
-    instance, _, first, second, value, raw = match.groups()
+    instance, _, first, second, value, time_s, raw = match.groups()
     if abs(float(value) - points[(corner, temp)]) > 1e-4:
         raise DatasheetError(f"{path} gives {value} V, values.csv {points[(corner, temp)]:g} V at {corner} and "
                              f"{temp:g} C; they come from different runs")
@@ -751,7 +763,8 @@ def worst_stress(sources, cell, points):
         label = extracted_name(name, netlist.read_text(), (ROOT / "cells" / f"{cell}.cdl").read_text())
         device = label + device[len(name):]
     return {"corner": corner, "temp": temp, "value": points[(corner, temp)], "device": device,
-            "pair": f"{TERMINALS[first]} to {TERMINALS[second]}", "state": state_words(pathlib.Path(raw).name),
+            "pair": f"{TERMINALS[first]} to {TERMINALS[second]}", "state": state_words(pathlib.Path(raw).name, float(time_s) if time_s else None,
+                                                                     targets(cell)[corner]),
             "path": path}
 
 
@@ -993,8 +1006,8 @@ def receiver_stress_section(found):
     verdict = "inside" if worst["value"] <= limit else "above"
     return ["## Oxide stress", "",
             f"The sign-off's stress bench drives {found['input']} from 0 V to {found['levels'][1]:g} V in DC, on the first "
-            f"edge from a DC start, on the edge after {holds} us held low and high, and in toggling, each with VDD "
-            f"on and at 0 V. The overstress checker reports the worst of the six terminal pairs of every sg13_lv device "
+            f"edges from a DC start, on the edges after {holds} us held low and high that follow them, and in toggling, "
+            f"each with VDD on and at 0 V. The overstress checker reports the worst of the six terminal pairs of every sg13_lv device "
             f"against {limit:g} V, on the {found['netlist']} netlist.", "",
             *table(("corner", "temperature (C)", "worst pair (V)"), rows), "",
             f"The worst pair over every corner and temperature is the {worst['pair']} of {worst['device']}. It reaches "

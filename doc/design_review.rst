@@ -6,6 +6,7 @@ Rows 9 to 11 are cases found on a second reading of *bltol architecture*, and th
 Rows 12 to 15 are the findings of the review of the revised three-high chain in *Design review of the plan*, which gives them no grade, so their severity is ours.
 Rows 16 and 17 were found while the characteriser and the tie cell's bench were built, and rows 18 to 20 while the receiver benches were run on the first two schematics.
 Rows 21 to 25 were found while rx3v_hv_1 was drawn, extracted, characterised and placed in the routed block, and rows 26 and 27 while rx3v_stk2_1 was.
+Row 28 is finding 16 of the review after the first receivers were drawn (*Design review of the plan*, no grade, so the severity is ours), and rows 29 and 30 were found while the benches were cut for it.
 The last column names the test or sign-off item that catches a case now, or the row of ``signoff/pending`` that holds it until the part is built.
 
 .. list-table::
@@ -117,8 +118,9 @@ The last column names the test or sign-off item that catches a case now, or the 
      - 100 ns of the reference chain at 1.5 GHz with a step of a 400th of the period took 34.3 s on one thread, so benches that settle the bias for 2 us at full resolution would take about 35 minutes on two cores.
      - medium
      - The settling stretch runs with a coarse maximum step and only the judged cycles at full resolution, and each bench's step count and run time go in the budget table.
-     - The idle bench holds ngspice's step at a tenth of the period (or a fiftieth of a hold) in the settling stretches and at a hundredth in the judged cycles, by breakpoints of an unconnected source.
-       Its step counts and run times on two cores are the budget table of ``doc/receivers.md``.
+     - Every receiver bench holds ngspice's step below a tenth of the period, or a fiftieth of the longest hold in its run, and ngspice's truncation-error control sets the step on every edge.
+       The dense breakpoints that held the judged cycles at a hundredth of the period are gone (row 28), and only the 2 us run of the idle bench uses ngspice's own tolerances.
+       Step counts and run times from one two-core CI run are the budget tables of the README (``python -m bltol.budget``).
    * - 15
      - The study reported cell area from LVS while rx3v_stk3_1's divider (about 1200 um2 of MIM) sat outside the cell.
      - medium
@@ -155,7 +157,7 @@ The last column names the test or sign-off item that catches a case now, or the 
      - At 1200 MHz (tt) rx3v_hv_1 loses the first two cycles after a DC start and after each hold low, while its toggle rate of 1228 MHz passes, because the rate judges only cycles after the second.
      - medium
      - None yet; this is the case that the locked ``after_idle`` rows were written for.
-     - ``idle_rx3v_hv_1`` in ``signoff run`` on the extracted netlist, where the stage's rate is below the target, so every judged cycle is missed (49 at tt, 61 at ss); pending, ``bltol:spec:rx3v_hv_1_after_idle``.
+     - ``idle_rx3v_hv_1`` in ``signoff run`` on the extracted netlist, where the stage's rate is below the target, so every judged cycle is missed (53 at tt, 68 at ss); pending, ``bltol:spec:rx3v_hv_1_after_idle``.
    * - 21
      - rx3v_hv_1's first layout had an HV PMOS n-well from 0.39 um to 4.17 um, taller than twice the 1.495 um by which the kit's deck shrinks an n-well before it makes nBuLay.
        Such a well makes nBuLay of its own, and two of these cells in neighbouring rows, offset sideways, left a 0.62 um notch in it against NBL.b (1.5 um) in the abutment check.
@@ -181,7 +183,7 @@ The last column names the test or sign-off item that catches a case now, or the 
        Re-planted on the layout, the shorted cascodes put the worst pair at 1.330 V (tt, 125 C) against 1.297 V with them, much less than the 1.544 V of the schematic fault, because the MIM and the drains of the shorted devices load XB.
      - medium
      - The fault now shorts P1 and N1 to XB in the generator and in the schematic alike, so that LVS still passes and the stress row on the extracted netlist judges the faulty cell.
-       It is caught by 10 mV at tt and 125 C, which we state here rather than widen.
+       It was caught by 10 mV at tt and 125 C. Since fingers with other junction sizes merge too (row 28) it is caught at 1.332 V, by 12 mV, which we state here rather than widen.
      - The ``[[fault]]`` ``rx3v_hv_1_no_cascode`` in ``signoff run`` (build ``make gds``, must fail ``spec:rx3v_hv_1_stress``).
    * - 25
      - rx3v_hv_1 holds a TopMetal1 plate, and the routed block's PDN draws TopMetal1 stripes every 37.8 um, so a placement under a stripe would short XB to a supply.
@@ -197,7 +199,30 @@ The last column names the test or sign-off item that catches a case now, or the 
      - ``signoff run`` (``routed``, ``uses/rx3v_stk2_1`` and the block's LVS), which found both.
    * - 27
      - On its extracted netlist rx3v_stk2_1 overstresses more than its pad-side device.
-       Besides MN2's 3.30 V from PAD to its bulk (by construction), MP1, MPR and MP4 reach 1.384 V and MN4 1.372 V at tt and -40 C on the edge after 1 us of PAD held high, with VDD on.
+       Besides MN2's 3.30 V from PAD to its bulk (by construction), MP1, MPR and MP4 reach 1.383 V and MN4 1.371 V at tt and -40 C on the first edge from a DC start with PAD high, with VDD on.
+       The earlier bench gave this as the edge after 1 us of PAD held high, which was the same state (row 29).
      - medium
      - None; the cell is a rival for speed, its stress row stays pending with these figures, and it is not changed to hide them.
      - ``stress_rx3v_stk2_1`` in ``signoff run`` (``stress.txt`` of each corner lists every device's worst pair); pending, ``bltol:spec:rx3v_stk2_1_stress``.
+   * - 28
+     - A two-core CI run of the commit with rx3v_hv_1 and rx3v_stk2_1 drawn took 47 to 56 minutes against 60, and about 70 s of characterisation and 150 s of sign-off's own checks for each cell still to come, with rx3v_stk3_1's larger benches and the _4 receivers, project the ten-cell library far past the hour.
+       The idle bench's 2 us of toggling alone took 1649 of the 4326 ngspice seconds of that run.
+     - high
+     - The benches were cut without dropping a row, corner, temperature or state.
+       Dense breakpoints, which cut ngspice's order to one and its step to a tenth at every breakpoint and tripled the points, are gone; no worst pair moved by more than 1 mV and no rate by more than one bisection step.
+       Fingers of one device merge into one instance whatever their junction sizes and orientation, which leaves the extracted receivers with as many MOS instances as their schematics.
+       The stress bench reaches its states in six transients a corner instead of twenty (row 29), and the idle bench's 2 us run uses ngspice's own tolerances, which gave the same count there in all six cases.
+       The budget tables measure each cell's and each bench's cost in one two-core CI run and project the ten-cell library from them.
+     - The README's budget tables, written by ``python -m bltol.budget`` from the two-core CI run that they name, with the projection against 55 minutes; ``tests/test_budget.py``.
+   * - 29
+     - The stress and idle benches held PAD for 1, 10 and 100 us from the DC operating point, where nothing moves, so each hold repeated the first edge from a DC start.
+       Every stress table of the sign-off runs showed the 0, 1, 10 and 100 us rows of one level equal to the millivolt.
+     - medium
+     - Each hold follows toggling in one run for each level and supply: from a DC start, the first edges, then 1, 10 and 100 us held, each followed by toggling.
+       The stress bench's low run also carries the 24 cycles of steady toggling at the target rate.
+     - ``stress_CELL`` and ``idle_CELL`` in ``signoff run``; ``tests/test_receivers.py`` (the chained stimulus, and missed cycles counted in each judged segment apart).
+   * - 30
+     - With ngspice's own tolerances on the idle bench's whole low run, the edge after 100 us of PAD held low missed 2 cycles for rx3v_stk3_1 at ss, against 7 with the project's tolerances, because the long hold was crossed in steps too coarse for the taps' slow decay.
+     - medium
+     - Only the 2 us run, which has no hold in it, uses ngspice's own tolerances; the holds run at the project's tolerances after 8 judged cycles from a DC start.
+     - The comparison of the two settings on the idle bench (README, budget), and ``idle_rx3v_stk3_1`` in ``signoff run``.

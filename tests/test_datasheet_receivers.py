@@ -63,7 +63,7 @@ def test_page_from_the_case(tmp_path):
     assert "| rx3v_hv_1_dcd | stretch | 9 at worst (at most 10), printed and not gating |" in text
     assert "| rx3v_hv_1_stress | pass | 1.25 V (at most 1.32) at ss temp=-40 |" in text
     assert ("the gate to drain of MP1 (X5 of the extracted netlist), an sg13_lv PMOS with its drain on Y, gate on xb, source on VDD, bulk on VDD. It "
-            "reaches 1.250 V on the first edge after 10 us of PAD held low, with VDD at 0 V, at ss and -40 C, which is "
+            "reaches 1.250 V in the first 6 cycles at 800 MHz from a DC start with PAD high, with VDD at 0 V, at ss and -40 C, which is "
             "inside the 1.32 V limit.") in text
     assert "pre-layout" not in text
 
@@ -212,7 +212,7 @@ def test_worst_wording_follows_the_largest(tmp_path, reverse):
     worst = datasheet.gather_receiver("rx3v_hv_1", sources(spec))["worst"]
     assert (worst["corner"], worst["temp"], worst["value"]) == ("tt", 125.0, 1.26)
     assert worst["pair"] == "gate to source" and worst["device"].startswith("MN1 (X13 of the extracted netlist), an sg13_lv NMOS")
-    assert worst["state"] == "while PAD toggles at 1200 MHz with VDD on"
+    assert worst["state"] == "in the first 24 cycles at 1200 MHz from a DC start with PAD low, with VDD on"
 
 
 def test_worst_wording_in_reversed_case_order(tmp_path):
@@ -225,9 +225,25 @@ def test_worst_wording_in_reversed_case_order(tmp_path):
 
 def test_state_words():
     assert datasheet.state_words("stress_dc_high_vdd_off") == "in DC with PAD high and VDD at 0 V"
-    assert datasheet.state_words("stress_hold_low_0us_vdd_on") == "on the first edge from a DC start with PAD low and VDD on"
-    assert (datasheet.state_words("stress_hold_high_100us_vdd_on")
-            == "on the first edge after 100 us of PAD held high, with VDD on")
+    assert datasheet.state_words("stress_toggle_500_vdd_on") == "while PAD toggles at 500 MHz with VDD on"
+
+
+# 1000 MHz from PAD high: 0.5 ns lead, 6 cycles to 6.5 ns, 1 us held, 6 cycles from 1006.5 ns, 10 us held from 1012.5 ns
+@pytest.mark.parametrize("time_ns, words", [
+    (0.2, "in DC with PAD high and VDD on, before the first edge"),
+    (0.5, "in the first 6 cycles at 1000 MHz from a DC start with PAD high, with VDD on"),
+    (6.49, "in the first 6 cycles at 1000 MHz from a DC start with PAD high, with VDD on"),
+    (6.51, "while PAD is held high for 1 us, with VDD on"),
+    (1006.6, "on the edges after 1 us of PAD held high, with VDD on"),
+    (1012.6, "while PAD is held high for 10 us, with VDD on"),
+])
+def test_state_words_of_a_chained_run(time_ns, words):
+    assert datasheet.state_words("stress_high_vdd_on", time_ns * 1e-9, 1000.0) == words
+
+
+def test_state_words_of_a_chained_run_need_a_time():
+    with pytest.raises(datasheet.DatasheetError, match="needs a time"):
+        datasheet.state_words("stress_low_vdd_off")
 
 
 def test_schematic_device_drops_the_x_of_its_m_line():

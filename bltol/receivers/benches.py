@@ -111,6 +111,12 @@ def idle(env):
 
 
 # STRESS
+def stress_chain(level):
+    """PAD segments of the stress run from a DC start at a level: its first edges, then the edges after each hold.
+    The run from PAD low also carries the steady toggling at the target rate."""
+    return hold_chain(STRESS_CYCLES, first=4 * STRESS_CYCLES if level == "low" else None)
+
+
 def stress_runs(env):
     """The runs whose every sample the overstress checker reads: the DC states, then with PAD first low and
     first high, the first edges from a DC start, steady toggling and the edges after each hold that follows
@@ -121,10 +127,9 @@ def stress_runs(env):
     for supply, vdd in (("on", env.vdd), ("off", 0.0)):
         for level, volts in (("low", 0.0), ("high", env.vpad)):
             runs.append(Run(f"stress_dc_{level}_vdd_{supply}", volts, vdd, ["op", f"write stress_dc_{level}_vdd_{supply}.raw"]))
-        runs.append(pad_run(env, f"stress_low_vdd_{supply}", mhz, hold_chain(STRESS_CYCLES, first=4 * STRESS_CYCLES),
-                            lead_ns=lead, vdd=vdd, probes=())[0])
-        runs.append(pad_run(env, f"stress_high_vdd_{supply}", mhz, hold_chain(STRESS_CYCLES), first_level=1,
-                            lead_ns=lead, vdd=vdd, probes=())[0])
+        for level, first in (("low", 0), ("high", 1)):
+            runs.append(pad_run(env, f"stress_{level}_vdd_{supply}", mhz, stress_chain(level), first_level=first,
+                                lead_ns=lead, vdd=vdd, probes=())[0])
         if DCD_MHZ != mhz:
             runs.append(pad_run(env, f"stress_toggle_{DCD_MHZ:.0f}_vdd_{supply}", DCD_MHZ, [("toggle", 4 * STRESS_CYCLES)],
                                 lead_ns=period_ns(DCD_MHZ) / 2, vdd=vdd, probes=())[0])

@@ -37,7 +37,7 @@ Two commands do all the set-up on a fresh machine and run everything:
     make          # every cell and view, Liberty, datasheets, the routed block, then sign-off
     make test     # what CI runs: unit tests, the rule table, the ring rule, Liberty, the routed block, then sign-off
 
-`make` creates a virtual environment in `.venv` from `requirements.txt` (gdstk, numpy and pytest from PyPI) on its first run. Other targets are:
+`make` creates a virtual environment in `.venv` from `requirements.txt` (gdstk, numpy, matplotlib and pytest from PyPI) on its first run. Other targets are:
 
 | target | what it makes |
 |---|---|
@@ -74,7 +74,7 @@ Each grid point is one deck, run by one ngspice thread in the run folder of one 
 
 A receiver's PAD swings from 0 V to the corner's `vpad` (3.3 V), and its decks carry the pad-side fixture. Both come from the receiver's `levels` and `fixture` keys and from `[spice] include` in `signoff/bltol.toml`, which `signoff` reads for its own simulations. PAD's delay point and slew points are shares of its own swing, and its Liberty pin names an `input_voltage` group of 0 V to 3.3 V. `make` writes the fixture's diode models, the kit's dantenna with its transit time set to 0, into `build/spice/dantenna_tt0.lib` (`python -m bltol.sim.diodes`).
 
-Magic writes one instance a finger. Before simulating, the characteriser and the receiver benches write each group of identical parallel instances as one with `m` set to their count, which the kit's MOS subcircuits hand to the model as `mult`, so the circuit is the same (`bltol.sim.netlist.merge_parallel`). On rx3v_hv_1's toggling stress run at tt the merged and the whole netlist agreed within 2.1 mV at Y, XB, P1, N1, PAD and the ESD bus, and the merged one ran 3.6 times faster; `tests/test_merge.py` compares the two by an operating point.
+Magic writes one instance a finger. Before simulating, the characteriser and the receiver benches write the fingers of one device as one instance (`bltol.sim.netlist.merge_parallel`): fingers of one model on the same four nets, in either orientation of drain and source, with the same `w` and `l`, become one instance with `m` set to their count and the mean of their junction areas and perimeters (`as`, `ad`, `ps`, `pd`). The kit's MOS subcircuits hand `m` to the model as `mult`, and the junction charges and currents are sums of area and perimeter terms, so the circuit is the same while ngspice evaluates one device where Magic wrote many (rx3v_hv_1 drops from 18 instances to 6, rx3v_stk2_1 to 7, as many as their schematics). Against the whole extracted netlist, the two stress runs of rx3v_hv_1 with VDD on at tt and 125 C gave the same worst pair within 0.2 mV (1.29701 V merged, 1.29685 V whole) and Y, XB, P1, N1, PAD and the ESD bus within 4.6 mV (at Y, where a 20 ps edge is compared across two time grids). Against the earlier merge, which joined only identical instances, the stress bench gave the same worst pair to 0.01 mV (1.29701 V, rx3v_hv_1 at tt and 125 C), the rate bench the same bisection step (rx3v_hv_1 at tt, 1043.4 MHz; rx3v_stk2_1 at ss and -40 C, 272.2 MHz), Liberty at tt and ss agreed within 0.01% at every entry, and the planted no-cascode fault moved from 1.3303 V to 1.3318 V. `tests/test_merge.py` compares a merged inverter with the whole one by an operating point and by its output edge, which a junction sum off by a factor of 2 fails.
 
 The characteriser and the receiver benches share one simulation layer, `bltol/sim/`. It runs ngspice with the kit's OSDI models and fails on any error line of the log (`runner`), merges the fingers and reads a cell's ports (`netlist`), reads wrdata tables, printed values (`readers`) and raw files (`raw`), and writes the diode copy (`diodes`). Neither package imports the other. The corners and cell setups that both read from the limits file and the signoff configuration are in `bltol/configuration.py`.
 
@@ -132,7 +132,7 @@ The plan's budget for the whole CI run is 60 minutes on two cores, of which 12 m
 | characteriser | `tests/test_characterise.py`, `tests/test_characterise_receivers.py` | delay, transition, charge and energy on hand-built waveforms, bad decks and netlists, and one point of each figure kind of `lib/bltol_tt.lib` against a second, separately written simulation or a hand calculation |
 | tie bench | `signoff run` (spec rows `grtap_1_*`), `tests/test_tapbench.py` | `bltol/tapbench.py`: leakage between the rails of the extracted grtap_1, the contacts that tie each well to its rail, and the largest distance from the well to a tie against LU.a and LU.b |
 | overstress checker | the receivers' stress benches, `tests/test_stress.py` | `bltol/stress.py`: reads every ngspice raw file of a bench (binary and ASCII, by `bltol.sim.raw`), maps every sg13_lv and sg13_hv device of the netlist through its subcircuits to its four nodes, and reports the worst of the six terminal pairs against 1.1 times 1.2 V (sg13_hv against 1.1 times 3.3 V, not gating). `python -m bltol.stress` exits 0 inside the limit, 1 when it is exceeded and 2 when it cannot judge its files. |
-| receiver benches | `signoff run` (rows `RECEIVER_rate`, `_stress`, `_after_idle`, `rx3v_stk3_1_headroom`), `tests/test_receivers.py`, `tests/test_headroom.py` | `bltol/receivers/`: toggle rate by bisection, distortion at 500 MHz, missed cycles after idle, the stress runs and the headroom of node X (checked against a bisection of operating points), all with the pad-side fixture `spice/pad_esd.sp`; the measures are checked on waveforms built with known skews and misses, and the bisection against the closed-form limit of an RC stage |
+| receiver benches | `signoff run` (rows `RECEIVER_rate`, `_stress`, `_after_idle`, `rx3v_stk3_1_headroom`), `tests/test_receivers.py`, `tests/test_headroom.py` | `bltol/receivers/`: toggle rate by bisection, distortion at 500 MHz, missed cycles after idle (counted in each judged stretch of a chained PAD stimulus apart), the stress runs and the headroom of node X (checked against a bisection of operating points), all with the pad-side fixture `spice/pad_esd.sp`; the measures are checked on waveforms built with known skews and misses, and the bisection against the closed-form limit of an RC stage |
 | datasheets | `tests/test_datasheet.py` | the pages' figures equal the committed Liberty's, the kit's tables interpolate as a bilinear calculation written out in the test, and the delay plot is a valid PNG of the set size, the same bytes each time it is drawn |
 
 grtap_1 has no logic, so its bench stands in for logic and arcs in `signoff`. The kit models no junction between the NWell and the substrate, so its leakage row judges only what extraction finds between the rails (0 pA at tt and ss). Its tie rows are read from the drawn GDS.
