@@ -35,13 +35,22 @@ def junction(fields):
 
 def test_swapped_fingers_keep_the_sums_of_their_junctions():
     (nmos,) = [f for f in devices(sim.merge_parallel((CASES / "fingers.spice").read_text()), "fingers") if f[5] == "sg13_lv_nmos"]
-    assert nmos[1:5] == ["VSS", "A", "Y", "VSS"]
+    assert nmos[1:5] == ["Y", "A", "VSS", "VSS"]  # as the first finger, X0
     sizes = junction(nmos)
     # on Y: 0.1p three times and 0.2p once; on VSS: 0.1p four times
-    assert 4 * sizes["as"] == pytest.approx(0.5e-12)
-    assert 4 * sizes["ad"] == pytest.approx(0.4e-12)
-    assert 4 * sizes["ps"] == pytest.approx(6.0e-6)
-    assert 4 * sizes["pd"] == pytest.approx(4.8e-6)
+    assert 4 * sizes["ad"] == pytest.approx(0.5e-12)
+    assert 4 * sizes["as"] == pytest.approx(0.4e-12)
+    assert 4 * sizes["pd"] == pytest.approx(6.0e-6)
+    assert 4 * sizes["ps"] == pytest.approx(4.8e-6)
+
+
+def test_a_later_swapped_finger_takes_the_first_orientation():
+    text = (CASES / "fingers.spice").read_text()
+    first, second = "X0 Y A VSS VSS sg13_lv_nmos ad=0.1p", "X1 VSS A Y VSS sg13_lv_nmos ad=0.1p"
+    swapped = text.replace(first, "X0 VSS A Y VSS sg13_lv_nmos ad=0.1p").replace(second, "X1 Y A VSS VSS sg13_lv_nmos ad=0.1p")
+    (nmos,) = [f for f in devices(sim.merge_parallel(swapped), "fingers") if f[5] == "sg13_lv_nmos"]
+    assert nmos[1:5] == ["VSS", "A", "Y", "VSS"]
+    assert 4 * junction(nmos)["as"] == pytest.approx(0.5e-12)
 
 
 def test_other_widths_or_lengths_stay_apart():

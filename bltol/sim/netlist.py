@@ -72,27 +72,29 @@ def merge_parallel(text):
                 junction[name] = size
             else:
                 params.append(field)
-        if source < drain:
-            drain, source = source, drain
-            junction = {SWAPPED[name]: size for name, size in junction.items()}
-        key = (drain, gate, source, bulk, fields[5], *params, *sorted(junction))
+        flip = source < drain
+        ends = sorted((drain, source))
+        key = (ends[0], gate, ends[1], bulk, fields[5], *params, *sorted(SWAPPED[name] if flip else name for name in junction))
         if key in groups:
             group = groups[key]
+            if (drain, source) != group["ends"]:
+                junction = {SWAPPED[name]: size for name, size in junction.items()}
             group["count"] += count
             for name, size in junction.items():
                 group["sums"][name] += size * count
         else:
-            groups[key] = {"name": fields[0], "key": key, "count": count,
-                           "sums": {name: size * count for name, size in junction.items()}}
+            # the first finger's drain and source stay, so the instance reads as in the extracted netlist
+            groups[key] = {"name": fields[0], "ends": (drain, source), "gate": gate, "bulk": bulk, "model": fields[5],
+                           "params": params, "count": count, "sums": {name: size * count for name, size in junction.items()}}
             out.append(groups[key])
     return "\n".join(item if isinstance(item, str) else merged_line(item) for item in out) + "\n"
 
 
 def merged_line(group):
-    drain, gate, source, bulk, model, *rest = group["key"]
-    params = rest[:len(rest) - len(group["sums"])]
+    drain, source = group["ends"]
     sizes = [f"{name}={group['sums'][name] / group['count']:.6g}" for name in JUNCTION if name in group["sums"]]
-    return " ".join([group["name"], drain, gate, source, bulk, model, *sizes, *params, f"m={group['count']}"])
+    return " ".join([group["name"], drain, group["gate"], source, group["bulk"], group["model"], *sizes, *group["params"],
+                     f"m={group['count']}"])
 
 
 def merged_copy(source, target):
