@@ -205,7 +205,7 @@ The last column names the test or sign-off item that catches a case now, or the 
      - None; the cell is a rival for speed, its stress row stays pending with these figures, and it is not changed to hide them.
      - ``stress_rx3v_stk2_1`` in ``signoff run`` (``stress.txt`` of each corner lists every device's worst pair); pending, ``bltol:spec:rx3v_stk2_1_stress``.
    * - 28
-     - A two-core CI run of the commit with rx3v_hv_1 and rx3v_stk2_1 drawn took 47 to 56 minutes against 60, and about 70 s of characterisation and 150 s of sign-off's own checks for each cell still to come, with rx3v_stk3_1's larger benches and the _4 receivers, project the ten-cell library far past the hour.
+     - Two-core CI runs of the commit with rx3v_hv_1 and rx3v_stk2_1 drawn took 47 and 56 minutes against 60, and about 70 s of characterisation and 150 s of sign-off's own checks for each cell still to come, with rx3v_stk3_1's larger benches and the _4 receivers, project the ten-cell library far past the hour.
        The idle bench's 2 us of toggling alone took 1649 of the 4326 ngspice seconds of that run.
      - high
      - The benches were cut without dropping a row, corner, temperature or state.
@@ -213,7 +213,7 @@ The last column names the test or sign-off item that catches a case now, or the 
        Fingers of one device merge into one instance whatever their junction sizes and orientation, which leaves the extracted receivers with as many MOS instances as their schematics.
        The stress bench reaches its states in six transients a corner instead of twenty (row 29), and the idle bench's 2 us run uses ngspice's own tolerances, which gave the same count there in all six cases.
        The budget tables measure each cell's and each bench's cost in one two-core CI run and project the ten-cell library from them.
-     - The README's budget tables, written by ``python -m bltol.budget`` from the two-core CI run that they name, with the projection against 55 minutes; ``tests/test_budget.py``.
+     - The README's budget tables, written by ``python -m bltol.budget`` from the two-core CI run of commit 082756d (18 min 55 s), whose projection puts the ten-cell library at 2635 s against 3300 s (55 minutes); ``tests/test_budget.py``.
    * - 29
      - The stress and idle benches held PAD for 1, 10 and 100 us from the DC operating point, where nothing moves, so each hold repeated the first edge from a DC start.
        Every stress table of the sign-off runs showed the 0, 1, 10 and 100 us rows of one level equal to the millivolt.

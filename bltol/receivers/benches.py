@@ -44,8 +44,8 @@ def pad_run(env, stem, mhz, segments, first_level=0, lead_ns=0.0, vdd=None, prob
 def judged_cycles(env, stem, mhz, segments, first_level=0, lead_ns=0.0, judged=None, options=OPTIONS):
     """Missed cycles of Y in each judged toggle segment of one run, by {name: (segment index, cycles)}.
 
-    A segment's swings count until PAD toggles again, or the run ends, so a judged segment must end the
-    segment's toggling, followed by a hold or the tail, where only a late response of Y can swing."""
+    A segment's swings count until PAD toggles again, or the run ends, so a judged segment must be followed by a
+    hold or the tail, where only a late response of Y can swing; its judged cycles are its last ones."""
     run, starts, end = pad_run(env, stem, mhz, segments, first_level, lead_ns, options=options)
     t, found = simulate(env, run, ["pad", "y"])
     events = waves.rail_events(t * 1e9, found["y"], 0.0, env.vdd)

@@ -98,20 +98,115 @@ rx3v_hv_1 is placed fixed by `flow/tapcell.tcl` between the taps of the third ro
 
 `make block` first runs `python -m bltol.block views`, which stops with a message naming the file when a bltol cell of the block lacks its LEF, GDS or Liberty, or when a row cell of the library is missing from the block. It then runs the flow from a clean `build/block/` (the flow does not track our views as dependencies), and last `python -m bltol.block stripes`, which fails unless some bltol cell lies under a TopMetal1 stripe. `signoff`'s `routed` check judges the final GDS with the kit's DRC and LVS. The flow's own `make lvs` is not used, because it fails as installed.
 
-## Run times
+## Budget
 
-`.ci/run` prints the time of each stage, and the characteriser prints the time of each cell at each corner. One run on a clean clone of the commit that added rx3v_hv_1's layout (before rx3v_stk2_1's), with an empty HOME and pinned to two cores with `taskset -c 0,1` on this workplace's machine, took 45 min 31 s in all:
+CI must end within 60 minutes on a machine with two cores. `.ci/run` prints the time of each stage and the characteriser the time of each cell at each corner, and every receiver bench writes the points and ngspice seconds of each of its runs to `runs.txt` in its run folder. `python -m bltol.budget LOG build/signoff/bltol --commit SHA` reads these from one CI run, with sign-off's `report.json`, and writes the tables below.
+
+The tables come from one run of `.ci/run` on a clean clone of commit 082756d with a copy of the shared folder beside it and an empty HOME, pinned to two cores with `taskset -c 0,1` on this workplace's eight-core machine while other work ran on the other six. It took 18 min 55 s and ended SIGNOFF OPEN, with every failing item on `signoff/pending` and all seven planted faults caught.
+
+Where the time of one two-core CI run of commit 082756d goes; sign-off's verdict was OPEN.
 
 | stage | seconds |
 |---|---|
-| virtual environment | 17 |
-| extraction and unit tests (pytest) | 140 |
-| rule table, GDS, ring rule, views, extraction | 19 |
-| Liberty: grtap_1, grinv_2 and rx3v_hv_1 at tt and ss | 189 |
-| routed block (OpenROAD-flow-scripts, synthesis to GDS) | 87 |
-| `signoff run`, of which the spec rows (rx3v_hv_1's benches on its extracted netlist, the other receivers' on their schematics, the tie bench) took 1788 and the seven planted faults 489 | 2279 |
+| venv | 30 |
+| make gds | 1 |
+| make extract | 4 |
+| pytest | 142 |
+| make rule-table | 0 |
+| make gds | 0 |
+| make ringcheck | 18 |
+| make views | 0 |
+| make extract | 4 |
+| make lib | 127 |
+| make block | 89 |
+| make signoff | 720 |
+| make itself and the diode models | 0 |
+| make test (ci total) | 1105 |
+| **CI, every ci stage** | **1135** |
 
-The plan's budget for the whole CI run is 60 minutes on two cores, of which 12 minutes are for characterisation, 5 for the routed block and 30 for `signoff run`. `signoff run` is over its share by about 8 minutes, and the receiver benches are most of it: in that run ngspice spent 3333 s on them, led by the idle benches (777 s for rx3v_stk3_1, 430 s for rx3v_stk2_1 and 406 s for rx3v_hv_1), whose longest run is the 2 us of toggling. `doc/receivers.md` gives each bench's step count and run time. CI does not characterise the kit cells or write the datasheets and `doc/receivers.md`; `make kit` and the kit-rate run took 50 s and 31 s on eight workers.
+Receiver bench work by kind in one two-core CI run of commit 082756d, summed over receivers and corners.
+
+| kind | runs | points | ngspice s | share |
+|---|---|---|---|---|
+| rate step | 198 | 394093 | 237 | 22.7% |
+| distortion | 18 | 43370 | 26 | 2.5% |
+| stress DC state | 72 | 0 | 21 | 2.0% |
+| stress first edge and holds | 72 | 339113 | 150 | 14.4% |
+| stress toggling | 36 | 140431 | 69 | 6.6% |
+| idle DC starts and holds | 12 | 62946 | 29 | 2.7% |
+| idle after toggling | 6 | 538392 | 267 | 25.6% |
+| headroom | 4 | 0 | 1 | 0.1% |
+| fault re-runs | 120 | 335339 | 242 | 23.2% |
+
+| receiver | bench | runs | points | ngspice s | share |
+|---|---|---|---|---|---|
+| rx3v_hv_1 | rate | 72 | 170293 | 68 | 6.5% |
+| rx3v_hv_1 | stress | 60 | 184845 | 58 | 5.6% |
+| rx3v_hv_1 | idle | 6 | 170385 | 49 | 4.7% |
+| rx3v_hv_1 | fault re-runs | 60 | 178651 | 76 | 7.3% |
+| rx3v_stk2_1 | rate | 72 | 137073 | 61 | 5.9% |
+| rx3v_stk2_1 | stress | 60 | 140319 | 48 | 4.6% |
+| rx3v_stk2_1 | idle | 6 | 225292 | 88 | 8.4% |
+| rx3v_stk3_1 | rate | 72 | 130097 | 134 | 12.8% |
+| rx3v_stk3_1 | stress | 60 | 154380 | 134 | 12.9% |
+| rx3v_stk3_1 | idle | 6 | 205661 | 158 | 15.2% |
+| rx3v_stk3_1 | headroom | 4 | 0 | 1 | 0.1% |
+| rx3v_stk3_1 | fault re-runs | 60 | 156688 | 166 | 15.9% |
+
+Sign-off runs benches side by side, so on two cores their wall time is about half the ngspice seconds. Not timed by any runs.txt: tap_grtap_1.
+
+Cost of each cell in seconds of the two-core wall clock, in one two-core CI run of commit 082756d.
+
+| cell | characterise | sign-off's own checks | benches | fault re-runs |
+|---|---|---|---|---|
+| grtap_1 | 1 | 41 | 0 | 0 |
+| grinv_2 | 26 | 41 | 0 | 0 |
+| rx3v_hv_1 | 49 | 41 | 88 | 38 |
+| rx3v_stk2_1 | 51 | 41 | 99 | 0 |
+| rx3v_stk3_1 | 0 | 0 | 214 | 83 |
+
+Characterisation is both corners on 2 workers. Sign-off's own checks are its core-seconds less the benches' ngspice seconds, 398 s on 2 cores, split evenly over the 4 drawn cells, with abutment's share (18% of the checks' times) over the 10 pairs of them. Benches and fault re-runs are ngspice seconds divided by 2. Costed this way, today's run comes to 1135 s against the 1135 s it took.
+
+Projection of the ten-cell library on two cores, from one two-core CI run of commit 082756d.
+
+| part | basis | characterise | own checks | benches and faults | seconds |
+|---|---|---|---|---|---|
+| grtap_1 | measured | 1 | 41 | 0 | 42 |
+| grinv_2 | measured | 26 | 41 | 0 | 67 |
+| rx3v_hv_1 | measured | 49 | 41 | 126 | 216 |
+| rx3v_stk2_1 | measured | 51 | 41 | 99 | 190 |
+| rx3v_stk3_1 | characterisation as rx3v_stk2_1; benches and faults as on its schematic, times 1.00 (extracted MOS instances over schematic ones) and 1.2, and an isolation-ring fault | 51 | 41 | 368 | 460 |
+| rx3v_hv_4 | as rx3v_hv_1 without its faults, times 1.2 | 59 | 41 | 105 | 205 |
+| rx3v_stk2_4 | as rx3v_stk2_1 without its faults, times 1.2 | 61 | 41 | 118 | 220 |
+| rx3v_stk3_4 | as rx3v_stk3_1 without its faults, times 1.2 | 61 | 41 | 308 | 410 |
+| grbuf_4 | as grinv_2 without its faults, times 2 | 52 | 41 | 0 | 92 |
+| grnand2_1 | as grinv_2 without its faults, times 2 | 52 | 41 | 0 | 92 |
+| abutment | 55 pairs of cells, as today's 10 |  |  |  | 195 |
+| venv | the log |  |  |  | 30 |
+| pytest | the log, times 1.5 |  |  |  | 213 |
+| rule table | the log |  |  |  | 0 |
+| ring rule, GDS, views and extraction | the log, times 2.5 |  |  |  | 68 |
+| Liberty outside the characteriser | the log |  |  |  | 0 |
+| routed block | the log, times 1.5 |  |  |  | 134 |
+| make itself and the diode models | the log |  |  |  | 0 |
+| **total** | 80% of 55 min (3300 s), 73% of 60 min (3600 s) |  |  |  | **2635** |
+
+The merged extracted netlists of rx3v_hv_1, rx3v_stk2_1 hold 1.00 times the MOS instances of their schematics.
+
+The projection costs the cells that are not drawn yet from the measured ones, by the factors that its basis column names (constants in `bltol/budget.py`, each with its reason). rx3v_stk3_1 is costed from its own schematic benches, because the merged extracted netlists of the drawn receivers hold as many MOS instances as their schematics, and the rate bench at tt took 1.10 and 1.00 times as long on the extracted netlists of rx3v_hv_1 and rx3v_stk2_1 as on their schematics (`signoff sim` with and without `--schematic`); the allowance of 1.2 covers that and the larger parasitic network of the double-height cell. The projection stays inside 55 minutes, so the benches keep their present shape.
+
+### Where the time went, and the cuts
+
+The same CI run of commit 0e736d1, before the cuts, pinned the same way, took 47 min 29 s, of which `signoff run` took 2364 s and its spec rows 1957 s. Its receiver benches spent 4326 ngspice seconds, 1649 of them in the idle benches' 2 us of toggling, 1153 in the stress runs and 768 in the rate bisections. Four changes cut that work. None drops a row, corner, temperature or run state, and no verdict of any row changed.
+
+| change | runs and points | compared on the same runs |
+|---|---|---|
+| The judged stretches are no longer held at a hundredth of the period by breakpoints of an unconnected source. ngspice cuts its order to one and its step to a tenth of the interval at every breakpoint, so they tripled the points. The step is now at most a tenth of the period, or a fiftieth of the longest hold in the run, and ngspice's truncation-error control sets it on every edge. | rx3v_hv_1's 24-cycle stress run at 500 MHz, tt: 12895 points before, 5414 after | On four stress runs of rx3v_hv_1 at tt the worst pair moved by at most 0.2 mV. Over the whole sign-off run every rate is the same but rx3v_stk2_1's at ss and 125 C, one bisection step higher (1804 to 1820 MHz), and every worst pair is within 0.7 mV. The schematic rate runs of rx3v_stk2_1 that `make receivers` makes moved by two to four steps (3342 to 3229 MHz at tt); the same run with the step held at a hundredth of the period, without breakpoints, also gave 3229 MHz, so the breakpoints had biased it. |
+| The holds of the stress and idle benches follow toggling in one run for each level (design review, row 29). A hold that began at the DC operating point left the circuit where it was, so the 1, 10 and 100 us runs repeated the first edge from a DC start. | stress: 24 runs a corner and temperature before, 10 after; idle: 8 runs before, 3 after | Worst pairs and verdicts as in the row above. The idle counts of rx3v_hv_1 rose from 49 to 53 (tt) and 61 to 68 (ss), because the high chain adds a DC start with PAD high; rx3v_stk2_1 stays at 0 and rx3v_stk3_1 at 4 and 31. |
+| Fingers of one device merge into one instance whatever their junction sizes and orientation (see *Characterisation*). | rx3v_hv_1: 18 instances before, 6 after | Worst pair and rates unchanged; the planted no-cascode fault moved from 1.3303 V to 1.3318 V, so it is caught by 12 mV. |
+| The idle bench's 2 us run uses ngspice's own tolerances (reltol 1e-3, chgtol 1e-14) instead of the project's (reltol 1e-4, chgtol 1e-16). | rx3v_hv_1 at tt: 403925 points for the first 2.1 us before, about a fifth after | The cycles missed after 2 us of toggling were the same in all six cases (8 for rx3v_hv_1, 0 for the others). The same tolerances over the holds gave 2 missed cycles instead of 7 for rx3v_stk3_1 at ss after 100 us held low, so the holds keep the project's tolerances (design review, row 30). chgtol 1e-14 on the stress and rate benches lowered the planted no-cascode fault's worst pair from 1.3303 V to 1.3273 V, under its 10 mV margin, and moved five rates by one step, so those benches keep 1e-16. |
+
+These comparisons are `signoff sim` runs of the benches made while the changes were written, against the sign-off run of commit 0e736d1 above; the whole-run figures are that run's and the one above, row by row. ngspice's step limits and breakpoints are the only numerical settings that changed besides the tolerances in the last row.
 
 ## Tools the project needs
 

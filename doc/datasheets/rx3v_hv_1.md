@@ -62,7 +62,7 @@ The capacitance of PAD is the Liberty pin capacitance that make lib measured, th
 
 ## Toggle rate and duty-cycle distortion
 
-The toggle rate is the highest square-wave frequency on the input at which Y reaches within 10% of each rail in every cycle after the second, with 20% of the period as the 0-100% edge time and 10 fF on Y. It is found by 9 steps of geometric bisection between 100 and 8000 MHz, so each rate lies within 0.86% below the lowest failing frequency that the search tried. The distortion is the high time minus the low time of Y at VDD/2 over the period, at 500 MHz, as a magnitude.
+The toggle rate is the highest square-wave frequency on the input at which Y reaches within 10% of each rail in every cycle after the second, with 20% of the period as the 0-100% edge time and 10 fF on Y. It is found by 9 steps of geometric bisection between 100 and 8000 MHz, so each rate lies within 0.86% below the lowest failing frequency that the search tried. The distortion is the high time minus the low time of Y at VDD/2 over the period, at 500 MHz, signed, so it is negative where Y's high time is the shorter. The sign-off's stretch row rx3v_hv_1_dcd judges its magnitude.
 
 PAD swings from 0 V to 3.3 V. sg13g2_inv_1 and sg13g2_buf_1 are 1.2 V cells, so the kit-rate run drives their input A from 0 V to VDD instead, with the same bench functions on the kit's extracted netlists. In both the input is driven by an ideal source, so the pad diodes that every receiver deck attaches do not shape its edges. The inverter's output is judged as it stands, because the rate counts full swings of either sense.
 
@@ -70,14 +70,14 @@ PAD swings from 0 V to 3.3 V. sg13g2_inv_1 and sg13g2_buf_1 are 1.2 V cells, so 
 |---|---|---|---|---|---|---|---|
 | rx3v_hv_1 | extracted | signoff run | 1573 | 1043 | 716 | 578 | 471 |
 | rx3v_hv_1 target |  | limits | 800 | 1200 | 800 | 800 | 800 |
-| sg13g2_inv_1 | extracted | kit-rate run | 5929 | 5584 | 5443 | 3672 | 3578 |
-| sg13g2_buf_1 | extracted | kit-rate run | 6242 | 5879 | 5584 | 3966 | 3735 |
+| sg13g2_inv_1 | extracted | kit-rate run | 5879 | 5584 | 5443 | 3672 | 3548 |
+| sg13g2_buf_1 | extracted | kit-rate run | 6188 | 5879 | 5537 | 3966 | 3703 |
 
 | cell | netlist | run | distortion at tt 25 C (%) | distortion at ss 125 C (%) |
 |---|---|---|---|---|
-| rx3v_hv_1 | extracted | signoff run | 11.8 | 81.8 |
-| sg13g2_inv_1 | extracted | kit-rate run | 0.5 | 0.7 |
-| sg13g2_buf_1 | extracted | kit-rate run | 0.3 | 0.2 |
+| rx3v_hv_1 | extracted | signoff run | -11.9 | -82.3 |
+| sg13g2_inv_1 | extracted | kit-rate run | -0.6 | -0.8 |
+| sg13g2_buf_1 | extracted | kit-rate run | -0.3 | -0.2 |
 
 The sign-off's verdicts on these rows and on the stress row below, with its own words, are:
 
@@ -85,23 +85,23 @@ The sign-off's verdicts on these rows and on the stress row below, with its own 
 |---|---|---|
 | rx3v_hv_1_rate_tt | fail | 1043.4 MHz (at least 1200) at tt |
 | rx3v_hv_1_rate | fail | 470.73 MHz (at least 800) at ss temp=125; 4 values from 470.73 to 1573.5, 3 outside |
-| rx3v_hv_1_dcd | stretch | 81.77 at worst (at most 10), printed and not gating |
-| rx3v_hv_1_stress | pass | 1.29689 V (at most 1.32) at tt temp=125; 6 values from 1.1464 to 1.2969 |
+| rx3v_hv_1_dcd | stretch | 82.34 at worst (at most 10), printed and not gating |
+| rx3v_hv_1_stress | pass | 1.29701 V (at most 1.32) at tt temp=125; 6 values from 1.147 to 1.297 |
 
 ## Oxide stress
 
-The sign-off's stress bench drives PAD from 0 V to 3.3 V in DC, on the first edge from a DC start, on the edge after 1, 10 and 100 us held low and high, and in toggling, each with VDD on and at 0 V. The overstress checker reports the worst of the six terminal pairs of every sg13_lv device against 1.32 V, on the extracted netlist.
+The sign-off's stress bench drives PAD from 0 V to 3.3 V in DC, on the first edges from a DC start, on the edges after 1, 10 and 100 us held low and high that follow them, and in toggling, each with VDD on and at 0 V. The overstress checker reports the worst of the six terminal pairs of every sg13_lv device against 1.32 V, on the extracted netlist.
 
 | corner | temperature (C) | worst pair (V) |
 |---|---|---|
-| tt | -40 | 1.282 |
+| tt | -40 | 1.283 |
 | tt | 25 | 1.288 |
 | tt | 125 | 1.297 |
-| ss | -40 | 1.146 |
+| ss | -40 | 1.147 |
 | ss | 25 | 1.152 |
 | ss | 125 | 1.160 |
 
-The worst pair over every corner and temperature is the gate to source of MN1 (X13 of the extracted netlist), an sg13_lv NMOS with its drain on Y, gate on xb, source on VSS, bulk on VSS. It reaches 1.297 V on the first edge from a DC start with PAD low and VDD on, at tt and 125 C, which is inside the 1.32 V limit.
+The worst pair over every corner and temperature is the gate to source of MN1 (X13 of the extracted netlist), an sg13_lv NMOS with its drain on Y, gate on xb, source on VSS, bulk on VSS. It reaches 1.297 V in the first 24 cycles at 1200 MHz from a DC start with PAD low, with VDD on, at tt and 125 C, which is inside the 1.32 V limit.
 
 The stress bench is not run on sg13g2_inv_1 and sg13g2_buf_1, because it drives the input to 3.3 V, which their 1.2 V inputs do not tolerate.
 
@@ -115,6 +115,6 @@ Each figure above names the run that made it. The corners are tt (mos_tt models,
 | make lib | bltol.characterise on build/extracted/rx3v_hv_1.spice, the netlist that signoff extract writes, with the pad-side fixture that signoff attaches, read from lib/bltol_tt.lib and lib/bltol_ss.lib |
 | make kit | bltol.characterise --kit, the same code on the kit cells' extracted netlists (build/extracted/sg13g2_inv_1.spice and sg13g2_buf_1.spice), tables read from build/char |
 | kit Liberty | the kit's sg13g2_stdcell Liberty, sg13g2_stdcell_typ_1p20V_25C.lib for tt and sg13g2_stdcell_slow_1p08V_125C.lib for ss, interpolated bilinearly |
-| signoff run | signoff run signoff/bltol.toml, the benches rate_rx3v_hv_1 and stress_rx3v_hv_1 on the extracted netlist, read from build/signoff/bltol/spec/values.csv and build/signoff/bltol/report.json |
-| kit-rate run | `python -m bltol.receivers.kitrate --workers 8`, the rate bench of bltol.receivers on the kit cells' extracted netlists with their input on PAD and their output on Y, read from build/kitrate/kitrate.json |
+| signoff run | signoff run signoff/bltol.toml, the benches rate_rx3v_hv_1 and stress_rx3v_hv_1 on the extracted netlist, read from build/signoff/bltol/spec/values.csv and build/signoff/bltol/report.json, with the signed distortion from the command.log of each rate_rx3v_hv_1 run |
+| kit-rate run | `python -m bltol.receivers.kitrate --workers 6`, the rate bench of bltol.receivers on the kit cells' extracted netlists with their input on PAD and their output on Y, read from build/kitrate/kitrate.json |
 | limits | the locked limits file of the sign-off, for the targets and the stress limit |

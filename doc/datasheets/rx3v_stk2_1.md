@@ -62,22 +62,22 @@ The capacitance of PAD is the Liberty pin capacitance that make lib measured, th
 
 ## Toggle rate and duty-cycle distortion
 
-The toggle rate is the highest square-wave frequency on the input at which Y reaches within 10% of each rail in every cycle after the second, with 20% of the period as the 0-100% edge time and 10 fF on Y. It is found by 9 steps of geometric bisection between 100 and 8000 MHz, so each rate lies within 0.86% below the lowest failing frequency that the search tried. The distortion is the high time minus the low time of Y at VDD/2 over the period, at 500 MHz, as a magnitude.
+The toggle rate is the highest square-wave frequency on the input at which Y reaches within 10% of each rail in every cycle after the second, with 20% of the period as the 0-100% edge time and 10 fF on Y. It is found by 9 steps of geometric bisection between 100 and 8000 MHz, so each rate lies within 0.86% below the lowest failing frequency that the search tried. The distortion is the high time minus the low time of Y at VDD/2 over the period, at 500 MHz, signed, so it is negative where Y's high time is the shorter. The sign-off's stretch row rx3v_stk2_1_dcd judges its magnitude.
 
 PAD swings from 0 V to 3.3 V. sg13g2_inv_1 and sg13g2_buf_1 are 1.2 V cells, so the kit-rate run drives their input A from 0 V to VDD instead, with the same bench functions on the kit's extracted netlists. In both the input is driven by an ideal source, so the pad diodes that every receiver deck attaches do not shape its edges. The inverter's output is judged as it stands, because the rate counts full swings of either sense.
 
 | cell | netlist | run | tt -40 C (MHz) | tt 25 C (MHz) | tt 125 C (MHz) | ss -40 C (MHz) | ss 125 C (MHz) |
 |---|---|---|---|---|---|---|---|
-| rx3v_stk2_1 | extracted | signoff run | 2313 | 2675 | 2313 | 272 | 1804 |
+| rx3v_stk2_1 | extracted | signoff run | 2313 | 2675 | 2313 | 272 | 1820 |
 | rx3v_stk2_1 target |  | limits | 1200 | 2000 | 1200 | 1200 | 1200 |
-| sg13g2_inv_1 | extracted | kit-rate run | 5929 | 5584 | 5443 | 3672 | 3578 |
-| sg13g2_buf_1 | extracted | kit-rate run | 6242 | 5879 | 5584 | 3966 | 3735 |
+| sg13g2_inv_1 | extracted | kit-rate run | 5879 | 5584 | 5443 | 3672 | 3548 |
+| sg13g2_buf_1 | extracted | kit-rate run | 6188 | 5879 | 5537 | 3966 | 3703 |
 
 | cell | netlist | run | distortion at tt 25 C (%) | distortion at ss 125 C (%) |
 |---|---|---|---|---|
-| rx3v_stk2_1 | extracted | signoff run | 25.9 | 17.9 |
-| sg13g2_inv_1 | extracted | kit-rate run | 0.5 | 0.7 |
-| sg13g2_buf_1 | extracted | kit-rate run | 0.3 | 0.2 |
+| rx3v_stk2_1 | extracted | signoff run | +25.9 | +18.0 |
+| sg13g2_inv_1 | extracted | kit-rate run | -0.6 | -0.8 |
+| sg13g2_buf_1 | extracted | kit-rate run | -0.3 | -0.2 |
 
 The sign-off's verdicts on these rows and on the stress row below, with its own words, are:
 
@@ -90,7 +90,7 @@ The sign-off's verdicts on these rows and on the stress row below, with its own 
 
 ## Oxide stress
 
-The sign-off's stress bench drives PAD from 0 V to 3.3 V in DC, on the first edge from a DC start, on the edge after 1, 10 and 100 us held low and high, and in toggling, each with VDD on and at 0 V. The overstress checker reports the worst of the six terminal pairs of every sg13_lv device against 1.32 V, on the extracted netlist.
+The sign-off's stress bench drives PAD from 0 V to 3.3 V in DC, on the first edges from a DC start, on the edges after 1, 10 and 100 us held low and high that follow them, and in toggling, each with VDD on and at 0 V. The overstress checker reports the worst of the six terminal pairs of every sg13_lv device against 1.32 V, on the extracted netlist.
 
 | corner | temperature (C) | worst pair (V) |
 |---|---|---|
@@ -115,6 +115,6 @@ Each figure above names the run that made it. The corners are tt (mos_tt models,
 | make lib | bltol.characterise on build/extracted/rx3v_stk2_1.spice, the netlist that signoff extract writes, with the pad-side fixture that signoff attaches, read from lib/bltol_tt.lib and lib/bltol_ss.lib |
 | make kit | bltol.characterise --kit, the same code on the kit cells' extracted netlists (build/extracted/sg13g2_inv_1.spice and sg13g2_buf_1.spice), tables read from build/char |
 | kit Liberty | the kit's sg13g2_stdcell Liberty, sg13g2_stdcell_typ_1p20V_25C.lib for tt and sg13g2_stdcell_slow_1p08V_125C.lib for ss, interpolated bilinearly |
-| signoff run | signoff run signoff/bltol.toml, the benches rate_rx3v_stk2_1 and stress_rx3v_stk2_1 on the extracted netlist, read from build/signoff/bltol/spec/values.csv and build/signoff/bltol/report.json |
-| kit-rate run | `python -m bltol.receivers.kitrate --workers 8`, the rate bench of bltol.receivers on the kit cells' extracted netlists with their input on PAD and their output on Y, read from build/kitrate/kitrate.json |
+| signoff run | signoff run signoff/bltol.toml, the benches rate_rx3v_stk2_1 and stress_rx3v_stk2_1 on the extracted netlist, read from build/signoff/bltol/spec/values.csv and build/signoff/bltol/report.json, with the signed distortion from the command.log of each rate_rx3v_stk2_1 run |
+| kit-rate run | `python -m bltol.receivers.kitrate --workers 6`, the rate bench of bltol.receivers on the kit cells' extracted netlists with their input on PAD and their output on Y, read from build/kitrate/kitrate.json |
 | limits | the locked limits file of the sign-off, for the targets and the stress limit |
