@@ -57,7 +57,7 @@ def test_bench_kinds_and_shares(case):
     assert "Not timed by any runs.txt: tap_grtap_1." in text
 
 
-# BY HAND: sign-off's 600 s on two cores less the 49.5 ngspice seconds of every bench run
+# EXPECTED: sign-off's 600 s on two cores less the 49.5 ngspice seconds of every bench run
 OTHER = 2 * 600 - 49.5
 ABUTMENT = 40 / (2 + 80 + 40 + 8 + 4 + 4 + 30 + 6 + 60 + 50)
 PER_CELL, PER_PAIR = OTHER * (1 - ABUTMENT) / 4, OTHER * ABUTMENT / 10
