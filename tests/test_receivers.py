@@ -832,6 +832,14 @@ def test_budget_names_netlist_and_run(tmp_path):
         ("rate_rx3v_hv_1", "schematic", "own schematic run", "tt", 2, 2000, 4.0)]
 
 
+@pytest.mark.parametrize("line, words", [("rate_100 2000", "not STEM POINTS SECONDS"), ("ramp_100 2000 1.5", "unknown run ramp_100")])
+def test_budget_of_a_garbled_runs_line_fails(tmp_path, line, words):
+    (tmp_path / "spec" / "rate_rx3v_hv_1" / "tt").mkdir(parents=True)
+    (tmp_path / "spec" / "rate_rx3v_hv_1" / "tt" / "runs.txt").write_text(line + "\n")
+    with pytest.raises(report.ReportError, match=words):
+        report.budget(tmp_path / "spec")
+
+
 def test_budget_of_unknown_bench_fails(tmp_path):
     (tmp_path / "spec" / "rate_nokit" / "tt").mkdir(parents=True)
     (tmp_path / "spec" / "rate_nokit" / "tt" / "runs.txt").write_text("rate_100 2000 1.5\n")

@@ -121,7 +121,7 @@ def chain(period_ns, high, segments, first_level=0, lead_ns=0.0, tail_ns=0.0):
             t += amount
         else:
             raise BenchError(f"a PAD segment is a toggle of whole cycles or a hold of some time, not {kind} {amount}")
-    if points[1][0] == 0.0:
+    if len(points) > 1 and points[1][0] == 0.0:
         points.pop(0)
     return points, starts, t + tail_ns
 

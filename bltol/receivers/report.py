@@ -13,6 +13,7 @@ import numpy as np
 
 
 from .. import cells as drawn_cells
+from ..budget import BudgetError, read_runs
 from .. import sim
 from .. import stress as overstress
 from ..configuration import Corner, SetupError, read_configuration
@@ -195,11 +196,12 @@ def budget(spec=SPEC):
     """(bench, where, runs, points, seconds) from each bench folder's runs.txt."""
     found = []
     for path in sorted(pathlib.Path(spec).glob("*/*/runs.txt")):
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-        if any(len(line) != 3 for line in lines):
-            raise ReportError(f"{path}: a line is not stem, points and seconds")
-        points = sum(int(line[1]) for line in lines if line[1] != "None")
-        found.append((path.parent.parent.name, path.parent.name, len(lines), points, sum(float(line[2]) for line in lines)))
+        try:
+            runs = read_runs(path)
+        except BudgetError as error:
+            raise ReportError(str(error)) from error
+        found.append((path.parent.parent.name, path.parent.name, len(runs), sum(run[1] for run in runs),
+                      sum(run[2] for run in runs)))
     if not found:
         raise ReportError(f"no runs.txt under {spec}")
     return found
