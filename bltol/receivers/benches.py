@@ -205,4 +205,22 @@ def headroom(env):
     return {"x_margin_mv": (high - trip) * 1000, "x_high_v": high, "trip_v": trip}
 
 
-BENCHES = {"rate": rate, "idle": idle, "stress": stress, "headroom": headroom}
+# PAD CURRENT
+def larger(on, off):
+    """Of the currents with VDD on and at 0 V, the one of larger magnitude, keeping its sign."""
+    return on if abs(on) >= abs(off) else off
+
+
+def current(env):
+    """pad_ua: the DC current into PAD held at vpad, the larger of VDD on and VDD at 0 V, with the ESD bus of the
+    pad-side fixture floating. ngspice gives a source's current as the current that enters it at its positive node,
+    so the current that it drives into PAD is the negative of i(vpad)."""
+    found = {}
+    for supply, vdd in (("on", env.vdd), ("off", 0.0)):
+        run = Run(f"current_vdd_{supply}", env.vpad, vdd, ["op", "print i(vpad)"])
+        log = simulate(env, run, log=True)
+        found[supply] = -sim.read_values(log, ["i(vpad)"])["i(vpad)"] * 1e6
+    return {"pad_ua": larger(found["on"], found["off"]), "pad_vdd_on_ua": found["on"], "pad_vdd_off_ua": found["off"]}
+
+
+BENCHES = {"rate": rate, "idle": idle, "stress": stress, "headroom": headroom, "current": current}
