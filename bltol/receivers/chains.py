@@ -1,0 +1,368 @@
+import argparse
+import csv
+import dataclasses
+import pathlib
+import re
+import subprocess
+import sys
+
+from .. import rules
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+CELL = "rx3v_stk3_1"
+SCHEMATIC = ROOT / "cells" / f"{CELL}.cdl"
+CONFIG = "signoff/bltol.toml"
+FOLDER = ROOT / "build" / "chains"
+TABLE = ROOT / "doc" / "stk3_chains.csv"
+BENCHES = ("stress", "rate", "current")
+CORES = 8
+GENERATOR = "python -m bltol.receivers.chains"
+
+# PLATE AND WIRING ESTIMATE
+# The kit's Magic extraction gives Metal5 7.136 aF/um2 and 27.527 aF/um to the substrate, and its cap_cmim model
+# carries no plate parasitics. A Metal5 bottom plate encloses its MIM by Mim_c (0.6 um). A TopMetal1 top plate lies
+# over its own bottom plate, so it adds only its via stack, taken as 0.5 fF. Wiring is 4 fF on T4 and T2, which
+# reach five devices and an isolated p-well each, and 2 fF on every other inner node.
+METAL5_AREA_F = 7.136e-18  # per um2
+METAL5_EDGE_F = 27.527e-18  # per um
+TOP_PLATE_F = 0.5e-15
+TAP_WIRING_F = {"T4": 4e-15, "T2": 4e-15}
+OTHER_WIRING_F = 2e-15
+INNER = ("T6", "T5", "T4", "T3", "T2", "T1", "G3", "G2", "M", "X", "XB")
+
+
+class ChainError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Chain:
+    name: str
+    about: str
+    devices: tuple = ()  # (instance, new line or None to remove), applied to the committed schematic
+    estimate: bool = False  # the plate and wiring estimate
+    added_f: tuple = ()  # (node, farads) more on top of the estimate
+    benches: tuple = BENCHES  # a chain that only moves the stress needs no rate runs
+
+
+def edited(text, chain):
+    """The committed schematic with a chain's device lines replaced, removed or added before .ENDS, in turn."""
+    lines = text.splitlines()
+    for name, line in chain.devices:
+        index = next((i for i, old in enumerate(lines) if old.split()[:1] == [name]), None)
+        if index is None and line is None:
+            raise ChainError(f"{chain.name}: no instance {name} to remove")
+        if index is None:
+            end = next((i for i, old in enumerate(lines) if old.upper().startswith(".ENDS")), len(lines))
+            lines.insert(end, line)
+        elif line is None:
+            del lines[index]
+        else:
+            lines[index] = line
+    end = next((i for i, line in enumerate(lines) if line.upper().startswith(".ENDS")), None)
+    if end is None:
+        raise ChainError(f"{chain.name}: the schematic has no .ENDS")
+    extra = parasitics(lines, chain) if chain.estimate or chain.added_f else []
+    return "\n".join(lines[:end] + extra + lines[end:]) + "\n"
+
+
+def cap_sides(lines):
+    """(top node, bottom node, side in um) of each cap_cmim; PLUS is the top plate."""
+    found = []
+    for line in lines:
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "Xx" and words[3].lower() == "cap_cmim":
+            w = re.search(r"\bw=([\d.]+)u", line)
+            l = re.search(r"\bl=([\d.]+)u", line)
+            if not (w and l):
+                raise ChainError(f"cap_cmim without w and l in um: {line}")
+            found.append((words[1].upper(), words[2].upper(), float(w[1]), float(l[1])))
+    return found
+
+
+def bottom_plate_f(w_um, l_um):
+    enclose = rules.KIT["Mim_c"]
+    w, l = w_um + 2 * enclose, l_um + 2 * enclose
+    return w * l * METAL5_AREA_F + 2 * (w + l) * METAL5_EDGE_F
+
+
+def node_estimate(lines):
+    """{node: farads to VSS} of the plate and wiring estimate."""
+    terminals = {word.upper() for line in lines if line[:1] and line[0] in "MX" for word in line.split()[1:5]}
+    found = {node: TAP_WIRING_F.get(node, OTHER_WIRING_F) for node in INNER if node in terminals}
+    for top, bottom, w, l in cap_sides(lines):
+        if top in found:
+            found[top] += TOP_PLATE_F
+        if bottom in found:
+            found[bottom] += bottom_plate_f(w, l)
+    return found
+
+
+def parasitics(lines, chain):
+    caps = node_estimate(lines) if chain.estimate else {}
+    for node, farads in chain.added_f:
+        caps[node] = caps.get(node, 0.0) + farads
+    out = ["* plate and wiring estimate" if chain.estimate else "* added capacitance"]
+    out += [f"CP{node} {node} VSS {farads * 1e15:.3f}f" for node, farads in caps.items()]
+    return out
+
+
+# CHAINS
+OLD_SELECTORS = (("MS2A", "MS2A G2 T2 VDD G2 sg13_lv_pmos m=1 w=1u l=0.13u ng=1"), ("XCG2", None))
+G2_10F = (("XCG2", "XCG2 T3 G2 cap_cmim w=2.58u l=2.58u"),)
+OLD_STACK = tuple((name, f"{name} {nodes} sg13_lv_nmos m=1 w=8u l=0.13u ng=1") for name, nodes in
+                  (("MN3", "PAD G3 T4 T4"), ("MN2", "T4 G2 T2 T2"), ("MN1", "T2 VDD X X"))) + \
+            tuple((name, f"{name} {nodes} VSS isolbox l=8u w=8u") for name, nodes in
+                  (("XISO3", "T4 G3"), ("XISO2", "T2 G2"), ("XISO1", "X VDD")))
+UNIFORM_CAPS = tuple((f"XC{k}", f"XC{k} {top} {bottom} cap_cmim w={{side}}u l={{side}}u") for k, top, bottom in
+                     ((6, "PAD", "T5"), (5, "T4", "T5"), (4, "T4", "T3"), (3, "T2", "T3"), (2, "T2", "T1"), (1, "VSS", "T1")))
+
+
+def caps(side):
+    return tuple((name, line.format(side=side)) for name, line in UNIFORM_CAPS)
+
+
+def xcg3(side):
+    return (("XCG3", f"XCG3 PAD G3 cap_cmim w={side}u l={side}u"),)
+
+
+SPLIT_300 = OLD_SELECTORS + OLD_STACK + caps(14.1) + xcg3(1.83)
+UNIFORM_DIVIDER = (("MD6B", None), ("MD6A", "MD6 T5 T5 PAD PAD sg13_lv_pmos m=1 w=1u l=0.13u ng=1"),
+                   ("XC6A", None), ("XC6B", None),
+                   *((f"MD{k}", f"MD{k} {low} {low} {high} {high} sg13_lv_pmos m=1 w=1u l=0.13u ng=1") for k, high, low in
+                     ((5, "T5", "T4"), (4, "T4", "T3"), (3, "T3", "T2"), (2, "T2", "T1"), (1, "T1", "VSS"))),
+                   ("MP1", "MP1 XB X VDD VDD sg13_lv_pmos m=1 w=0.6u l=0.13u ng=1"))
+SMALL_STACK = tuple((name, f"{name} {nodes} sg13_lv_nmos m=1 w=6u l=0.13u ng=1") for name, nodes in
+                    (("MN3", "PAD G3 T4 T4"), ("MN2", "T4 G2 T2 T2"), ("MN1", "T2 VDD X X"))) + \
+              tuple((name, f"{name} {nodes} VSS isolbox l=5u w=5u") for name, nodes in
+                    (("XISO3", "T4 G3"), ("XISO2", "T2 G2"), ("XISO1", "X VDD")))
+FF = 1e-15
+STRESS_ONLY = ("stress", "current")
+WITH_IDLE = BENCHES + ("idle",)
+
+CHAINS = (
+    Chain("previous", "six 1/0.13 um diodes, 450 fF across each, 5 fF from PAD to G3, stack 8 um, first inverter's "
+          "PMOS 0.6 um", UNIFORM_DIVIDER + OLD_SELECTORS + OLD_STACK + caps(17.32) + xcg3(1.83)),
+    Chain("split_300", "split divider, 300 fF across each, 5 fF from PAD to G3, stack 8 um, first inverter's PMOS "
+          "1.2 um", SPLIT_300),
+    Chain("split_300_g3_15", "as split_300 with 15 fF from PAD to G3", SPLIT_300 + xcg3(3.16)),
+    Chain("split_300_g3_15_estimate", "as split_300_g3_15, with the plate and wiring estimate",
+          SPLIT_300 + xcg3(3.16), estimate=True),
+    Chain("split_450_estimate", "as split_300_g3_15 with 450 fF across each, with the estimate",
+          SPLIT_300 + xcg3(3.16) + caps(17.3), estimate=True),
+    Chain("split_450_small_estimate", "as split_450_estimate with a 6 um stack in 5 by 5 um isolated wells",
+          SPLIT_300 + xcg3(3.16) + caps(17.3) + SMALL_STACK, estimate=True),
+    Chain("split_450_small_estimate_5f", "as split_450_small_estimate with 5 fF more on T4 and on T2",
+          SPLIT_300 + xcg3(3.16) + caps(17.3) + SMALL_STACK, estimate=True, added_f=(("T4", 5 * FF), ("T2", 5 * FF)), benches=STRESS_ONLY),
+    Chain("rings_on_taps_estimate", "as split_450_small_estimate with MN3's ring on T5 and MN2's ring on T3, and "
+          "8 fF from PAD to G3", SPLIT_300 + xcg3(2.31) + caps(17.3) + SMALL_STACK +
+          (("XISO3", "XISO3 T4 T5 VSS isolbox l=5u w=5u"), ("XISO2", "XISO2 T2 T3 VSS isolbox l=5u w=5u")), estimate=True),
+    Chain("c5_700_estimate", "as split_450_small_estimate with 700 fF for C5 and 300 fF for the others",
+          SPLIT_300 + xcg3(3.16) + caps(14.1) + SMALL_STACK + (("XC5", "XC5 T4 T5 cap_cmim w=21.5u l=21.5u"),),
+          estimate=True),
+    Chain("c5_700_g2_estimate", "as c5_700_estimate with 10 fF from T3 to G2",
+          SPLIT_300 + xcg3(3.16) + caps(14.1) + SMALL_STACK + (("XC5", "XC5 T4 T5 cap_cmim w=21.5u l=21.5u"),
+                                                                *G2_10F), estimate=True, benches=WITH_IDLE),
+    Chain("c5_700_g2_ms2a_estimate", "as c5_700_g2_estimate with MS2A at 4 um",
+          xcg3(3.16) + caps(14.1) + SMALL_STACK + (("XC5", "XC5 T4 T5 cap_cmim w=21.5u l=21.5u"),) + G2_10F, estimate=True, benches=WITH_IDLE),
+    Chain("final_no_t6_caps_estimate", "the committed chain without XC6A and XC6B, with the estimate",
+          (("XC6A", None), ("XC6B", None)), estimate=True, benches=STRESS_ONLY),
+    Chain("final_estimate", "the committed chain (XCG2 12.5 fF) with the plate and wiring estimate", estimate=True),
+    Chain("final_estimate_t4_5f", "as final_estimate with 5 fF more on T4", estimate=True, added_f=(("T4", 5 * FF),), benches=STRESS_ONLY),
+    Chain("final_estimate_t4_10f", "as final_estimate with 10 fF more on T4", estimate=True, added_f=(("T4", 10 * FF),), benches=STRESS_ONLY),
+    Chain("final_estimate_5f", "as final_estimate with 5 fF more on T4 and on T2", estimate=True,
+          added_f=(("T4", 5 * FF), ("T2", 5 * FF)), benches=STRESS_ONLY),
+    Chain("final_first_inverter_1p6", "the committed chain with the first inverter at 1.6 um PMOS and 3 um NMOS",
+          (("MP1", "MP1 XB X VDD VDD sg13_lv_pmos m=1 w=1.6u l=0.13u ng=1"),
+           ("MN4", "MN4 XB X VSS VSS sg13_lv_nmos m=1 w=3u l=0.13u ng=1"))),
+    Chain("final_first_inverter_2", "the committed chain with the first inverter at 2 um PMOS and 3 um NMOS",
+          (("MP1", "MP1 XB X VDD VDD sg13_lv_pmos m=1 w=2u l=0.13u ng=1"),
+           ("MN4", "MN4 XB X VSS VSS sg13_lv_nmos m=1 w=3u l=0.13u ng=1"))),
+    Chain("final_g2_x_100f", "the committed chain with 100 fF from G2 to VSS and 100 fF from T2 to X",
+          (("XCG2V", "XCG2V G2 VSS cap_cmim w=8.15u l=8.15u"), ("XCTX", "XCTX T2 X cap_cmim w=8.15u l=8.15u"))),
+)
+
+
+# RUNS
+def write(chain, schematic=SCHEMATIC, folder=FOLDER):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{chain.name}.cdl"
+    path.write_text(f"* {chain.name}: {chain.about}; written by {GENERATOR}\n" + edited(schematic.read_text(), chain))
+    return path
+
+
+def command(chain, cores=CORES, folder=FOLDER):
+    path = folder / f"{chain.name}.cdl"
+    return ["signoff", "sim", CONFIG, *(f"{bench}_{CELL}" for bench in chain.benches), "--schematic", "-j", str(cores),
+            "-D", f"stk3_schematic={path.relative_to(ROOT)}", "--out", str((folder / chain.name).relative_to(ROOT))]
+
+
+def run(chain, cores=CORES, folder=FOLDER):
+    """signoff sim of the chain's benches on its schematic; returns the folder of its values.csv and the command."""
+    write(chain, folder=folder)
+    words = command(chain, cores, folder)
+    done = subprocess.run(words, cwd=ROOT, capture_output=True, text=True)
+    (folder / f"{chain.name}.log").write_text(done.stdout + done.stderr)
+    return folder / chain.name, " ".join(words)
+
+
+def read_table(path=TABLE):
+    """The rows of the committed chain table, keyed by chain; its first line is the generator's comment."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ChainError(f"no chain table at {path}; run {GENERATOR}")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    if not rows or "chain" not in rows[0]:
+        raise ChainError(f"{path}: no chain rows")
+    return {row["chain"]: row for row in rows}
+
+
+def figure(rows, name, where):
+    """A row's value at one point of signoff's values.csv, or nothing where the run gave none."""
+    for row in rows:
+        if row["row"] == name and row["where"] == where:
+            return f"{row['value']:g}"
+    return ""
+
+
+STACK_DEVICES = ("mn3", "mn2", "mn1")
+WORST = re.compile(r"^worst sg13_lv device xdut\.x?(\S+) \(\S+\) pair (\S+), ([\d.]+) V at time \S+ s in \S+/(stress_\w+)\.raw", re.M)
+DEVICE = re.compile(r"^device xdut\.x?(\S+) \(\S+\) pair (\S+), ([\d.]+) V at time \S+ s in \S+/(stress_\w+)\.raw", re.M)
+
+
+def worst_text(out, devices=None):
+    """The worst pair over every stress folder of a run, of every device or of the named ones, with its device,
+    pair, run and point, from stress.txt."""
+    worst = None
+    for path in sorted((out / "spec" / f"stress_{CELL}").glob("*/stress.txt")):
+        text = path.read_text()
+        found = [match for match in (DEVICE.finditer(text) if devices else WORST.finditer(text))
+                 if not devices or match[1] in devices]
+        if not found or (devices and len(found) != len(devices)):
+            raise ChainError(f"{path}: no worst pair" + (f" for {', '.join(devices)}" if devices else ""))
+        match = max(found, key=lambda match: float(match[3]))
+        value = float(match[3])
+        if worst is None or value > worst[0]:
+            worst = (value, f"{match[1].upper()} {match[2]}, {match[4].removeprefix('stress_')}, "
+                            f"{path.parent.name.replace('_temp_', ' ')} C")
+    if worst is None:
+        raise ChainError(f"{out}: no stress report")
+    return worst
+
+
+FIELDS = ("chain", "about", "pad_ua_tt", "worst_pair_v", "where", "stack_worst_v", "stack_where", "rate_tt", "rate_ss_125", "rate_ss_-40", "dcd_tt",
+          "dcd_ss", "missed_tt", "missed_ss", "failed_runs", "mim_um2", "command")
+
+
+def summary(chain, out, command):
+    from .report import read_values  # the report reads this table, so it is imported here
+    rows = read_values(out / "spec" / "values.csv") if (out / "spec" / "values.csv").is_file() else []
+    stressed = (out / "spec" / f"stress_{CELL}").is_dir()
+    stress = worst_text(out) if stressed else None
+    stack = worst_text(out, STACK_DEVICES) if stressed else None
+    logs = [path.read_text() for path in sorted(out.glob(f"spec/*_{CELL}/*/command.log"))]
+    failed = sum("ngspice failed" in log for log in logs)
+    stalls = sum("Timestep too small" in log for log in logs)
+    return {
+        "chain": chain.name, "about": chain.about,
+        "pad_ua_tt": figure(rows, f"{CELL}_pad_current", "tt"),
+        "worst_pair_v": f"{stress[0]:.4f}" if stress else "",
+        "where": stress[1] if stress else "",
+        "stack_worst_v": f"{stack[0]:.4f}" if stack else "",
+        "stack_where": stack[1] if stack else "",
+        "rate_tt": figure(rows, f"{CELL}_rate_tt", "tt"),
+        "rate_ss_125": figure(rows, f"{CELL}_rate", "ss temp=125"),
+        "rate_ss_-40": figure(rows, f"{CELL}_rate", "ss temp=-40"),
+        "dcd_tt": signed_dcd(out, "tt"),
+        "dcd_ss": signed_dcd(out, "ss"),
+        "missed_tt": figure(rows, f"{CELL}_after_idle", "tt"),
+        "missed_ss": figure(rows, f"{CELL}_after_idle", "ss"),
+        "failed_runs": f"{failed} ({stalls} with Timestep too small)" if stalls else str(failed),
+        "mim_um2": f"{mim_area(write(chain)):.0f}",
+        "command": command,
+    }
+
+
+def signed_dcd(out, where):
+    """dcd_signed_pct as the rate bench printed it in the point's command.log."""
+    log = out / "spec" / f"rate_{CELL}" / where / "command.log"
+    match = re.search(r"^dcd_signed_pct = (\S+)", log.read_text(), re.M) if log.is_file() else None
+    return match[1] if match else ""
+
+
+# FOOTPRINT
+PDN = pathlib.Path("platforms/ihp-sg13g2/pdn.tcl")  # under $FLOW_HOME
+
+
+def stripes(flow_home):
+    """(width, pitch) in um of the platform's TopMetal1 stripes, read from its pdn.tcl."""
+    path = pathlib.Path(flow_home) / PDN
+    if not path.is_file():
+        raise ChainError(f"no {path}")
+    match = re.search(r"add_pdn_stripe[^\n]*-layer \{TopMetal1\} -width \{([\d.]+)\} -pitch \{([\d.]+)\}", path.read_text())
+    if not match:
+        raise ChainError(f"{path}: no TopMetal1 stripe")
+    return float(match[1]), float(match[2])
+
+
+def footprints(areas, flow_home, rows=(2, 4)):
+    """Footprints of a set of MIM areas (um2), as (form, rows, width um, height um, stripes crossed).
+
+    Capacitors lie side by side, each as tall as the cell allows, in a cell of a given count of rows, or stacked
+    in one column as wide as the gap between two TopMetal1 stripes allows. A TopMetal1 plate keeps TM1.b from a
+    stripe and half of TM1.b from a cell edge, Metal5 encloses MIM by MIM.c, and neighbouring Metal5 plates keep
+    Mn.b. The platform's VDD and VSS stripes alternate at half the pitch that pdn.tcl gives each pair."""
+    row = rules.ROW["site_h"]
+    width, pitch = stripes(flow_home)
+    gap = pitch / 2 - width
+    enclose, space = rules.KIT["Mim_c"], rules.KIT["Mn_b"]
+    step = 2 * enclose + space  # from one MIM to the next
+    found = []
+    for count in rows:
+        side = count * row - rules.KIT["TM1_b"] - 2 * enclose
+        span = sum(area / side + step for area in areas)
+        found.append(("capacitors side by side", count, span, count * row, int(span // (pitch / 2)) + 1))
+    side = gap - 2 * rules.KIT["TM1_b"] - 2 * enclose
+    height = sum(area / side + step for area in areas)
+    count = 2 * int(-(-height // (2 * row)))  # whole rows, even so that VSS is at both edges
+    found.append(("one column between two stripes", count, gap - 2 * rules.KIT["TM1_b"], count * row, 0))
+    return found
+
+
+def mim_areas(path):
+    return [w * l for _, _, w, l in cap_sides(pathlib.Path(path).read_text().splitlines())]
+
+
+def mim_area(path):
+    return sum(w * l for _, _, w, l in cap_sides(path.read_text().splitlines()))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR, description=f"Runs every chain of {CELL} tried through the "
+                                     "stress, rate and current benches on its schematic and writes their table.")
+    parser.add_argument("--cores", type=int, default=CORES)
+    parser.add_argument("--only", nargs="*", help="chains to run again; the others keep their rows")
+    parser.add_argument("--table", action="store_true", help="write the table again from the runs in build/chains")
+    args = parser.parse_args(argv)
+    rows = read_table() if args.only else {}
+    for chain in CHAINS:
+        if args.only and chain.name not in args.only:
+            continue
+        if args.table:
+            out, words = FOLDER / chain.name, " ".join(command(chain, args.cores))
+        else:
+            out, words = run(chain, args.cores)
+        rows[chain.name] = summary(chain, out, words)
+        print(f"{chain.name}: {rows[chain.name]['worst_pair_v']} V, {rows[chain.name]['rate_tt']} MHz", flush=True)
+    ordered = [rows[chain.name] for chain in CHAINS if chain.name in rows]
+    with open(TABLE, "w", newline="") as handle:
+        handle.write(f"# generated by {GENERATOR} from signoff sim runs of each chain's schematic; do not edit\n")
+        writer = csv.DictWriter(handle, fieldnames=FIELDS, restval="")
+        writer.writeheader()
+        writer.writerows(ordered)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,156 @@
+import pytest
+
+from bltol import rules
+from bltol.receivers import chains
+from bltol.receivers.chains import Chain, ChainError
+
+CELL = """* test cell
+.SUBCKT rx3v_stk3_1 PAD Y VDD VSS
+MN3 PAD G3 T4 T4 sg13_lv_nmos m=1 w=6u l=0.13u ng=1
+MN2 T4 G2 T2 T2 sg13_lv_nmos m=1 w=6u l=0.13u ng=1
+XC5 T4 T5 cap_cmim w=10u l=10u
+.ENDS
+"""
+
+
+# EDITS
+def test_edits_replace_remove_and_add():
+    chain = Chain("c", "test", (("MN3", "MN3 PAD G3 T4 T4 sg13_lv_nmos m=1 w=4u l=0.13u ng=1"), ("MN2", None),
+                                ("XCG2", "XCG2 T3 G2 cap_cmim w=2u l=2u")))
+    lines = chains.edited(CELL, chain).splitlines()
+    assert "MN3 PAD G3 T4 T4 sg13_lv_nmos m=1 w=4u l=0.13u ng=1" in lines
+    assert not any(line.startswith("MN2 ") for line in lines)
+    assert lines[-2:] == ["XCG2 T3 G2 cap_cmim w=2u l=2u", ".ENDS"]
+
+
+def test_removing_an_unknown_instance_fails():
+    with pytest.raises(ChainError, match="no instance MX"):
+        chains.edited(CELL, Chain("c", "test", (("MX", None),)))
+
+
+def test_schematic_without_ends_fails():
+    with pytest.raises(ChainError, match="no .ENDS"):
+        chains.edited(CELL.replace(".ENDS", ""), Chain("c", "test"))
+
+
+# PLATE AND WIRING ESTIMATE
+def test_bottom_plate_by_hand():
+    # a 10 um MIM has a 11.2 um Metal5 plate: 125.44 um2 at 7.136 aF/um2 and 44.8 um at 27.527 aF/um
+    assert chains.bottom_plate_f(10.0, 10.0) == pytest.approx(0.895140e-15 + 1.233210e-15, rel=1e-5)
+
+
+def test_estimate_puts_bottom_plates_and_wiring_on_their_nodes():
+    found = chains.node_estimate(CELL.splitlines())
+    assert found["T4"] == pytest.approx(4e-15 + 0.5e-15)  # wiring and one top plate
+    assert found["T2"] == pytest.approx(4e-15)
+    assert found["T5"] == pytest.approx(2e-15 + chains.bottom_plate_f(10.0, 10.0))  # wiring and one bottom plate
+    assert set(found) == {"T5", "T4", "T2", "G3", "G2"}
+
+
+def test_added_capacitance_adds_to_the_estimate():
+    text = chains.edited(CELL, Chain("c", "test", estimate=True, added_f=(("T4", 5e-15),)))
+    assert "CPT4 T4 VSS 9.500f" in text
+
+
+def test_cap_without_size_fails():
+    with pytest.raises(ChainError, match="without w and l"):
+        chains.cap_sides(["XC1 A B cap_cmim"])
+
+
+# FOOTPRINT
+@pytest.fixture
+def flow_home(tmp_path):
+    path = tmp_path / "platforms" / "ihp-sg13g2"
+    path.mkdir(parents=True)
+    (path / "pdn.tcl").write_text("add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.200} -pitch {75.6} "
+                                  "-offset {13.600} \\\n  -extend_to_core_ring\n")
+    return tmp_path
+
+
+def test_footprints_by_hand(flow_home):
+    found = chains.footprints([100.0, 200.0], flow_home, rows=(2,))
+    row_h = 2 * rules.ROW["site_h"] - rules.KIT["TM1_b"] - 2 * rules.KIT["Mim_c"]
+    step = 2 * rules.KIT["Mim_c"] + rules.KIT["Mn_b"]
+    assert found[0][2] == pytest.approx(300.0 / row_h + 2 * step)
+    # the gap between stripes is 75.6 / 2 - 2.2 = 35.6 um, less TM1.b at each side
+    assert found[1][2] == pytest.approx(35.6 - 2 * rules.KIT["TM1_b"])
+    column = 300.0 / (35.6 - 4 * rules.KIT["TM1_b"] - 2 * rules.KIT["Mim_c"]) + 2 * step
+    assert found[1][1] % 2 == 0 and (found[1][1] - 2) * rules.ROW["site_h"] < column <= found[1][1] * rules.ROW["site_h"]
+
+
+def test_platform_without_stripes_fails(tmp_path, flow_home):
+    with pytest.raises(ChainError, match="no .*pdn.tcl"):
+        chains.stripes(tmp_path / "nothing")
+    (flow_home / chains.PDN).write_text("add_pdn_ring -grid {grid}\n")
+    with pytest.raises(ChainError, match="no TopMetal1 stripe"):
+        chains.stripes(flow_home)
+
+
+# RESULTS
+def stress_folder(root, values):
+    for where, (value, device) in values.items():
+        folder = root / "spec" / "stress_rx3v_stk3_1" / where
+        folder.mkdir(parents=True)
+        (folder / "stress.txt").write_text(
+            f"worst_pair_v = {value}\nworst sg13_lv device xdut.x{device} (sg13_lv_nmos) pair D-S, {value} V at time "
+            f"1e-09 s in {folder}/stress_low_vdd_off.raw, plot 1 (Transient Analysis)\n")
+
+
+@pytest.mark.parametrize("first, second", [(1.30, 1.25), (1.25, 1.30)])
+def test_worst_pair_is_the_greatest_in_either_order(tmp_path, first, second):
+    stress_folder(tmp_path, {"ss_temp_125": (first, "mn3"), "tt_temp_25": (second, "mn2")})
+    value, where = chains.worst_text(tmp_path)
+    assert value == 1.30
+    assert where.startswith("MN3" if first > second else "MN2")
+
+
+def test_stress_report_without_worst_pair_fails(tmp_path):
+    stress_folder(tmp_path, {"tt_temp_25": (1.2, "mn3")})
+    path = tmp_path / "spec" / "stress_rx3v_stk3_1" / "tt_temp_25" / "stress.txt"
+    path.write_text("worst_pair_v = 1.2\n")
+    with pytest.raises(ChainError, match="no worst pair"):
+        chains.worst_text(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["", "# generated\n", "# generated\nname,value\nx,1\n"])
+def test_garbled_chain_table_fails(tmp_path, text):
+    path = tmp_path / "chains.csv"
+    path.write_text(text)
+    with pytest.raises(ChainError):
+        chains.read_table(path)
+
+
+def test_missing_chain_table_fails(tmp_path):
+    with pytest.raises(ChainError, match="no chain table"):
+        chains.read_table(tmp_path / "none.csv")
+
+
+def test_committed_table_holds_every_chain():
+    rows = chains.read_table()
+    assert [name for name in rows] == [chain.name for chain in chains.CHAINS]
+
+
+def device_lines(root, where, values):
+    folder = root / "spec" / "stress_rx3v_stk3_1" / where
+    folder.mkdir(parents=True)
+    worst = max(values.items(), key=lambda item: item[1])
+    text = [f"worst_pair_v = {worst[1]}", f"worst sg13_lv device xdut.x{worst[0]} (sg13_lv_nmos) pair G-S, {worst[1]} V at "
+            f"time 1e-09 s in {folder}/stress_low_vdd_on.raw, plot 1 (Transient Analysis)"]
+    text += [f"device xdut.x{name} (sg13_lv_nmos) pair D-S, {value} V at time 1e-09 s in {folder}/stress_high_vdd_on.raw, "
+             "plot 1 (Transient Analysis)" for name, value in values.items()]
+    (folder / "stress.txt").write_text("\n".join(text) + "\n")
+
+
+@pytest.mark.parametrize("mn3, mn2", [(1.28, 1.21), (1.21, 1.28)])
+def test_stack_worst_is_the_greatest_of_the_named_devices(tmp_path, mn3, mn2):
+    device_lines(tmp_path, "tt_temp_25", {"mn4": 1.30, "mn3": mn3, "mn2": mn2, "mn1": 1.20})
+    value, where = chains.worst_text(tmp_path, chains.STACK_DEVICES)
+    assert value == 1.28
+    assert where.startswith("MN3 D-S" if mn3 > mn2 else "MN2 D-S")
+    assert chains.worst_text(tmp_path)[0] == 1.30
+
+
+def test_stack_worst_without_a_device_fails(tmp_path):
+    device_lines(tmp_path, "tt_temp_25", {"mn3": 1.2, "mn2": 1.1})
+    with pytest.raises(ChainError, match="no worst pair for mn3, mn2, mn1"):
+        chains.worst_text(tmp_path, chains.STACK_DEVICES)
