@@ -7,6 +7,8 @@ Rows 12 to 15 are the findings of the review of the revised three-high chain in 
 Rows 16 and 17 were found while the characteriser and the tie cell's bench were built, and rows 18 to 20 while the receiver benches were run on the first two schematics.
 Rows 21 to 25 were found while rx3v_hv_1 was drawn, extracted, characterised and placed in the routed block, and rows 26 and 27 while rx3v_stk2_1 was.
 Row 28 is finding 16 of the review after the first receivers were drawn (*Design review of the plan*, no grade, so the severity is ours), and rows 29 and 30 were found while the benches were cut for it.
+Rows 31 and 32 are findings 17 and 19 of that review (no grade, so the severity is ours), and rows 33 to 37 were found while rx3v_stk3_1 was sized to its final schematic.
+The chains named in rows 31 to 37 are rows of ``doc/stk3_chains.csv``, written by ``python -m bltol.receivers.chains`` (``make chains``), one ``signoff sim`` run of the stress, rate and current benches for each chain on its schematic.
 The last column names the test or sign-off item that catches a case now, or the row of ``signoff/pending`` that holds it until the part is built.
 
 .. list-table::
@@ -226,3 +228,55 @@ The last column names the test or sign-off item that catches a case now, or the 
      - medium
      - Only the 2 us run, which has no hold in it, uses ngspice's own tolerances; the holds run at the project's tolerances after 8 judged cycles from a DC start.
      - The comparison of the two settings on the idle bench (README, budget), and ``idle_rx3v_stk3_1`` in ``signoff run``.
+   * - 31
+     - The split divider's worst pair on the schematic was 11 to 16 mV inside the limit, and extraction adds capacitance to T4 at 10 to 16 mV per fF.
+       With an estimate of each capacitor's plate parasitics and of the wiring on every inner node, the split divider with 300 fF across each device reaches 1.401 V (MN3 G-D, chain split_300_g3_15_estimate) and with 450 fF 1.353 V (split_450_estimate), on the first edges with VDD at 0 V.
+       With a 6 um stack in 5 by 5 um wells it holds at 1.291 V but reaches 1.319 V with 5 fF more on T4 and on T2 (split_450_small_estimate_5f).
+     - high
+     - With equal capacitors T4 loses part of its share of each PAD edge to its parasitics, so its edge share falls below the share that the divider gives it at DC.
+       C5 (T5 to T4) is 700 fF and the others 300 fF, so that T4 follows an edge at about its DC share; T4 and T2 sit on top plates only.
+       The chain was sized with the estimate and with 5 fF more on T4 and on T2.
+       With the estimate the stack's worst pair is 1.258 V, 1.246 V with 5 fF more on T4 and on T2, and 1.256 V with 10 fF more on T4, so added T4 capacitance no longer raises it (-0.24 mV per fF over 10 fF).
+     - Chains final_estimate, final_estimate_t4_5f, final_estimate_t4_10f and final_estimate_5f (``doc/stk3_chains.csv``, shown in ``doc/receivers.md``); ``stress_rx3v_stk3_1`` in ``signoff run`` on the schematic.
+       The extracted netlist replaces the estimate once the cell is drawn (``signoff/pending``, ``plan:cell:rx3v_stk3_1``).
+   * - 32
+     - The MIM sets the cell's footprint and meets the block's power grid.
+       The committed chain holds about 1500 um2 of MIM, which in a two-row cell is about 323 um wide and crosses nine TopMetal1 stripes, and in a four-row cell about 131 um wide, wider than the routed block's 130 um core.
+     - high
+     - The capacitors take one column as wide as the gap between two TopMetal1 stripes (32.3 um once TM1.b is kept from each stripe), 16 rows tall with the devices under the MIM.
+       The block's power grid stays whole, no instance needs a blockage or a supply-drop study, and the block places the cell fixed in a gap between stripes, as it places rx3v_hv_1.
+       Thin-oxide MOS capacitors were not taken up again, because the plan's schematic probe of them failed.
+     - The footprint table of ``doc/receivers.md``, from ``bltol.receivers.chains.footprints`` with the rule table and the platform's ``pdn.tcl`` (``tests/test_chains.py`` checks it against a hand calculation); the layout and the block are plan step 5 (``plan:cell:rx3v_stk3_1``).
+   * - 33
+     - With 100 fF from G2 to VSS and 100 fF from T2 to X (the plan's probe for lower distortion), four of the six stress points stop with "Timestep too small", each in a run with VDD at 0 V (chain final_g2_x_100f).
+       One such run was examined while the chain was sized: the same two capacitors on an earlier chain (10 fF from T3 to G2, no capacitors on T6, with the estimate), the edge after 10 us of PAD held low, VDD at 0 V, tt.
+       There the stall is at the start of a falling PAD edge, with X at 0.60 V against its ring on VDD (0 V) and T2 0.35 V above G2.
+       On copies of that deck, run outside the benches, a looser reltol (1e-3), the trapezoidal method, itl4 = 100 and rshunt of 1e12 and 1e15 ohm all stalled at the same point, while leaving out the junction capacitance of the kit's dpwdnw (dincaparea) alone, or a gmin of 1e-10, let it finish.
+     - medium
+     - Cause: with VDD at 0 V nothing holds X or G2 (every device on them is off), so the capacitors drive MN1's and MN2's isolated p-wells above their rings, and ngspice fails to converge on the kit's isolated-well junction capacitance in forward bias.
+       Fixed in the circuit: the committed chain puts no capacitor on X and none from G2 to VSS, and lifts G2 from T3 so that MN2's well follows its ring; no ngspice option is changed, and the stalled points of chain final_g2_x_100f stay failures in the table.
+     - Chain final_g2_x_100f (its failed bench points); ``stress_rx3v_stk3_1`` in ``signoff run``, whose runs with VDD at 0 V complete on the committed schematic; the well excursions in ``doc/receivers.md``.
+   * - 34
+     - With MN3's isolation ring on T5 and MN2's on T3, which unload the gates, the wells' junctions rectify each PAD edge into the taps.
+       The taps climb until T2 stays near 0.7 V with PAD at 0 V, X never falls, the rate at tt drops to 231 MHz, and one stress point (tt, 125 C) stops with "Timestep too small" (chain rings_on_taps_estimate).
+     - high
+     - The rings stay on G3, G2 and VDD, which are never below their wells by more than the excursions that the stress runs report.
+     - Chain rings_on_taps_estimate; ``rate_rx3v_stk3_1`` and ``stress_rx3v_stk3_1`` in ``signoff run``.
+   * - 35
+     - T6, between the two weak top devices, has no capacitor of its own.
+       With 3.7 fF of wiring and n-well to VSS it lags each PAD edge, and MD6B's gate-source pair reaches 1.758 V on the first edge with VDD at 0 V (chain final_no_t6_caps_estimate).
+       The schematic alone shows nothing, because the kit models no n-well to substrate junction.
+     - high
+     - XC6A and XC6B (30 fF each) across the two top devices hold T6 at its share of each edge.
+     - Chains final_no_t6_caps_estimate and final_estimate; ``stress_rx3v_stk3_1`` in ``signoff run``.
+   * - 36
+     - With C5 at 700 fF, T4 follows the first edge with VDD at 0 V, but G2, which carries MN2's isolation ring, lags T2, and MSMA's gate-source pair (T4 to G2) reaches 1.399 V (chain c5_700_estimate).
+     - high
+     - A 12.5 fF capacitor from T3 to G2 lifts G2 with T2 on rising edges (10 fF in chain c5_700_g2_estimate holds at 1.268 V).
+       Because the capacitor also pulls G2 below VDD on falling edges, MS2A, which returns G2 to VDD, is 4 um (row 37).
+     - Chains c5_700_estimate, c5_700_g2_estimate and final_estimate; ``stress_rx3v_stk3_1`` in ``signoff run``.
+   * - 37
+     - The capacitor from T3 to G2 pulls G2 below VDD on each falling edge, MN2 then discharges X slowly, and with a 1 um MS2A the first cycle after PAD is held low is missed at ss and 125 C.
+     - medium
+     - MS2A is 4 um, so G2 returns to VDD before X must fall.
+     - Chains c5_700_g2_estimate and c5_700_g2_ms2a_estimate (missed cycles after idle); ``idle_rx3v_stk3_1`` in ``signoff run``.

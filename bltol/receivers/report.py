@@ -18,6 +18,7 @@ from .. import sim
 from .. import stress as overstress
 from ..configuration import Corner, SetupError, read_configuration
 from ..sim.diodes import tt0_diodes
+from . import chains
 from .deck import LIMITS, ROOT, BenchError, Environment, Run, simulate
 
 GENERATOR = "bltol.receivers.report"
@@ -34,7 +35,8 @@ RATE_POINTS = (("tt", "_rate_tt", "tt"), ("tt -40 C", "_rate", "tt temp=-40"), (
 DCD_POINTS = (("distortion tt", "tt"), ("distortion ss", "ss"))
 SIGNED_DCD = "dcd_signed_pct"
 SWEEPS = tuple((name, process, vdd, temp, vpad) for name, process, vdd, temp in (  # corner, process, vdd, temp
-    ("tt", "tt", 1.2, 25), ("ss", "ss", 1.08, 125), ("ff cold", "ff", 1.32, -40), ("ff hot", "ff", 1.32, 125))
+    ("tt", "tt", 1.2, 25), ("ss", "ss", 1.08, 125), ("ss cold", "ss", 1.08, -40), ("ff cold", "ff", 1.32, -40),
+    ("ff hot", "ff", 1.32, 125))
     for vpad in (3.3, 3.6))  # highest PAD voltage
 SWEEP_STEP_V = 0.05
 LEVELDOWN = {  # the kit notes, section "The kit's own 3.3 V input path"
@@ -59,15 +61,21 @@ CIRCUITS = {
         "so that it trips on that level, a weak PMOS restorer (0.3 by 0.5 um, gate on XB) lifts X to VDD, and a second "
         "inverter (2 um and 1 um) drives Y. MN2's bulk is the substrate, so 3.3 V on PAD lies across it by construction."],
     "rx3v_stk3_1": [
-        "rx3v_stk3_1 passes the pad through three sg13_lv NMOS in series (MN3 at the pad, MN2, MN1, 8 um each), each in "
-        "its own isolated p-well tied to its source. A divider of six diode-connected sg13_lv PMOS (1 um, n-well on "
-        "source) hangs from PAD with 450 fF of MIM across each device, and its taps are the stack's middle nodes: MN3's "
-        "source is the 4/6 tap T4 and MN2's the 2/6 tap T2, while the 5/6 tap T5 is VBH. MN2's gate G2 is max(VDD, T2) "
-        "and MN3's gate G3 is max(G2, T4, T5), built from PMOS selectors with their n-wells on their outputs, and 5 fF "
-        "from PAD to G3 helps its edges. MPU, a 12 um diode-connected PMOS from T5 to G3, lifts G3 on the first edge "
-        "when VDD is at 0 V (design review, finding 13). MN1's gate is VDD. The rings of the isolated wells sit on G3, "
-        "G2 and VDD, each never below its well. X goes to a skewed first inverter (0.6 um PMOS, 4 um NMOS) with a weak "
-        "restorer, and a second inverter drives Y. The divider is inside the cell, so only PAD is routed."],
+        "rx3v_stk3_1 passes the pad through three sg13_lv NMOS in series (MN3 at the pad, MN2, MN1, 6 um each), each in "
+        "its own isolated p-well (5 by 5 um) tied to its source. A split divider of diode-connected sg13_lv PMOS, each "
+        "n-well on its source, hangs from PAD: two weak devices (0.15 by 1 um) from PAD to T5, one strong device (2 by "
+        "0.13 um) from T5 to T4 and four weak devices below. The strong device keeps T5 0.2 to 0.4 V above T4, so MN3 "
+        "stays in deep subthreshold while it follows G3, and the weak ones set the PAD current. The taps are the "
+        "stack's middle nodes: MN3's source is T4 and MN2's is T2. MIM capacitors across the divider devices carry the "
+        "edges, 300 fF each but C5 (T5 to T4), which is 700 fF so that T4 takes on an edge the share of PAD that the "
+        "divider gives it at DC. T4 and T2 sit on top plates only.",
+        "MN2's gate G2 is max(VDD, T2), M is max(G2, T4) and MN3's gate G3 is max(M, T5), built from PMOS selectors "
+        "with their n-wells on their outputs. With VDD at 0 V the selectors alone are too slow on a first edge, so 15 fF "
+        "from PAD to G3 and MPU, a 12 um diode-connected PMOS from T5, lift G3, and 10 fF from T3 to G2 lift G2 so that "
+        "M, which follows T4, never runs ahead of G2 by more than the window. MS2A (4 um) returns G2 to VDD after each "
+        "falling edge. MN1's gate is VDD. The rings of the isolated wells sit on G3, G2 and VDD, each never below its "
+        "well. X goes to a skewed first inverter (1.2 um PMOS, 4 um NMOS) with a weak restorer (0.3 by 0.5 um), and a "
+        "second inverter drives Y. The divider is inside the cell, so only PAD is routed."],
 }
 
 
@@ -414,17 +422,28 @@ def stack_states(spec, where):
     return states, wells
 
 
-def divider_voltages(folder, corner, arrangement):
-    """Node voltages of diode-connected sg13_lv PMOS stacks on 3.3 V: the paper's three or our six."""
-    count = {"paper": 3, "ours": 6}[arrangement]
-    nodes = ["top"] + [f"n{k}" for k in range(count - 1, 0, -1)] + ["0"]
-    lines = [f"* bltol divider at {corner.name}: {count} diode-connected PMOS on 3.3 V", *header(corner), "vtop top 0 3.3"]
+def divider_voltages(folder, corner):
+    """Node voltages of the paper's three diode-connected sg13_lv PMOS (1 by 0.13 um) on 3.3 V."""
+    nodes = ["top", "n2", "n1", "0"]
+    lines = [f"* bltol divider at {corner.name}: the paper's three diode-connected PMOS on 3.3 V", *header(corner), "vtop top 0 3.3"]
     for k, (upper, lower) in enumerate(zip(nodes[:-1], nodes[1:])):
         lines.append(f"xd{k} {lower} {lower} {upper} {upper} sg13_lv_pmos w=1u l=0.13u ng=1")
     lines += [".control", "op", *(f"print v({node})" for node in nodes[1:-1]), "quit", ".endc", ".end", ""]
-    stem = f"divider_{arrangement}_{corner.name}"
+    stem = f"divider_paper_{corner.name}"
     log = sim.run("\n".join(lines), folder, stem)
     return {node: sim.read_values(log, [f"v({node})"])[f"v({node})"] for node in nodes[1:-1]}
+
+
+TAPS = ("t5", "t4", "t3", "t2", "t1")
+
+
+def cell_taps(folder, corner):
+    """The taps of rx3v_stk3_1's own divider at the DC operating point with PAD at 3.3 V and VDD on."""
+    models = folder / f"header_taps_{corner.name}.spice"
+    models.write_text("\n".join(header(corner)) + "\n")
+    env = Environment(STACK, corner.name, corner.process, corner.vdd, corner.temp, 3.3, folder, folder / f"{STACK}.spice", models)
+    log = simulate(env, Run(f"taps_{corner.name}", 3.3, corner.vdd, ["op", *(f"print v(xdut.{tap})" for tap in TAPS)]), log=True)
+    return {tap: sim.read_values(log, [f"v(xdut.{tap})"])[f"v(xdut.{tap})"] for tap in TAPS}
 
 
 def mim_plates(cell):
@@ -474,15 +493,91 @@ def stack_sections(rows, spec, folder, netlist):
     rows_out = []
     for name, process, vdd, temp in (("tt", "tt", 1.2, 25), ("ss", "ss", 1.08, 125)):
         corner = Corner(name, process, vdd, temp)
-        paper, ours = divider_voltages(folder, corner, "paper"), divider_voltages(folder, corner, "ours")
+        paper, ours = divider_voltages(folder, corner), cell_taps(folder, corner)
         rows_out.append((f"{name}, {temp} C", f"{paper['n2']:.2f} and {paper['n1']:.2f}",
-                         ", ".join(f"{ours[f'n{k}']:.2f}" for k in range(5, 0, -1))))
+                         ", ".join(f"{ours[tap]:.2f}" for tap in TAPS)))
     lines += ["## Divider voltages", "",
               "The paper's divider (section \"III. 3xVDD-Tolerant ESD Clamp Circuit\", Fig. 3) puts 2.2 V and 1.1 V on its two "
               "nodes with three diode-connected PMOS on a 3.3 V bus. The same arrangement with the kit's models (sg13_lv_pmos, "
-              "1 by 0.13 um, n-well on source, DC operating point) and ours (six such devices on PAD at 3.3 V) give the node "
-              "voltages below, from the top. They are compared here and never used as pass marks.", ""]
+              "1 by 0.13 um, n-well on source, DC operating point) and the taps of rx3v_stk3_1's own split divider (its "
+              "schematic with PAD at 3.3 V and VDD on, where MN3 also feeds T4) give the node voltages below, from the top. "
+              "They are compared here and never used as pass marks.", ""]
     lines += table(("corner", "paper's arrangement (V)", "ours, T5 to T1 (V)"), rows_out)
+    return lines
+
+
+def chain_section(path=chains.TABLE, flow_home=None):
+    """The chains of rx3v_stk3_1 tried for its final size, from the committed chain table."""
+    rows = chains.read_table(path)
+    sizing = ("final_estimate", "final_estimate_t4_5f", "final_estimate_t4_10f", "final_estimate_5f")
+    for name in sizing:
+        if not rows.get(name, {}).get("worst_pair_v") or not rows[name].get("stack_worst_v"):
+            raise ReportError(f"{path}: no worst pair for chain {name}")
+    lines = ["## Chains of the three-high stack", "",
+             f"Every chain tried for rx3v_stk3_1's final size ran through the stress, rate and current benches on its "
+             f"schematic, one `signoff sim` run for each chain, made by `{chains.GENERATOR}` (each command is in "
+             f"`{path.relative_to(ROOT)}`). Each chain is the committed schematic with the changes named. The chains "
+             "marked estimate carry each capacitor's plate parasitics and an estimate of the wiring on every inner node, "
+             "to VSS: a bottom plate's Metal5 at the kit's extraction coefficients (7.136 aF/um2 and 27.527 aF/um, with "
+             "MIM.c of enclosure), 0.5 fF for a top plate's via stack, 4 fF of wiring on T4 and T2 and 2 fF on every other "
+             "node. The worst pair is over all six stress points (tt and ss at -40 C, 25 C and 125 C), rates are in MHz "
+             "and the distortion is at 500 MHz, signed.", ""]
+    body = []
+    for chain in chains.CHAINS:
+        row = rows.get(chain.name)
+        if row is None:
+            continue
+        body.append((row["chain"], row["about"], row["mim_um2"], row["pad_ua_tt"] and f"{float(row['pad_ua_tt']):.3g}",
+                     row["worst_pair_v"], row["where"], row["stack_worst_v"], row["stack_where"],
+                     *(row[key] and f"{float(row[key]):.0f}" for key in
+                                                          ("rate_tt", "rate_ss_125", "rate_ss_-40")),
+                     *(row[key] and f"{float(row[key]):+.1f}%" for key in ("dcd_tt", "dcd_ss")),
+                     "/".join(row[key] and f"{float(row[key]):.0f}" for key in ("missed_tt", "missed_ss")).strip("/"),
+                     row["failed_runs"]))
+    lines += table(("chain", "change", "MIM (um2)", "PAD current tt (uA)", "worst pair (V)", "where",
+                    "stack's worst pair (V)", "where", "rate tt",
+                    "rate ss 125 C", "rate ss -40 C", "distortion tt", "distortion ss", "missed after idle tt/ss",
+                    "failed bench points"), body)
+    worst = {name: float(rows[name]["worst_pair_v"]) for name in sizing}
+    stack = {name: float(rows[name]["stack_worst_v"]) for name in sizing}
+    slope = (stack["final_estimate_t4_10f"] - stack["final_estimate"]) / 10 * 1000
+    lines += [f"With the estimate the committed chain's worst pair is {worst['final_estimate']:.4f} V "
+              f"({rows['final_estimate']['where']}), and the stack's own (MN3, MN2 and MN1) is "
+              f"{stack['final_estimate']:.4f} V. With 5 fF more on T4 the stack's worst pair is "
+              f"{stack['final_estimate_t4_5f']:.4f} V and with 10 fF more {stack['final_estimate_t4_10f']:.4f} V, so its "
+              f"sensitivity to added T4 capacitance is {slope:+.2f} mV per fF over the first 10 fF. With 5 fF more on T4 "
+              f"and on T2 the worst pair is {worst['final_estimate_5f']:.4f} V and the stack's {stack['final_estimate_5f']:.4f} V, "
+              "against 1.32 V. With equal capacitors T4 loses part of its share of each PAD edge to its parasitics, and "
+              "the split divider with 300 fF and with 450 fF across each device fails once the estimate is added. With C5 "
+              "at 700 fF, T4 follows an edge at about the share that the divider gives it at DC, so added capacitance on "
+              "T4 no longer sets the worst pair. T4 carries 1000 fF of MIM (C5 and C4).", ""]
+    skew = [rows[name] for name in ("final_first_inverter_1p6", "final_first_inverter_2") if name in rows]
+    lines += ["The distortion is positive at every point, so Y's high time is the longer, because X falls late. On each "
+              "rising edge MN2's gate capacitance and the 10 fF from T3 lift G2 above VDD, MN2 follows it and lifts T2 "
+              "above its DC level in the high state, and on the falling edge T2 must come down below X less a threshold "
+              "before MN1 starts to discharge X. A first inverter with a higher trip point moves the falling edge earlier "
+              + ("(" + "; ".join(f"{row['chain']}: {float(row['dcd_tt']):+.1f}% at tt, {float(row['rate_ss_-40']):.0f} MHz "
+                                 f"at ss -40 C" for row in skew if row["dcd_tt"] and row["rate_ss_-40"]) + ") " if skew else "")
+              + "but lowers the rate at ss -40 C, where X's high level is lowest, so the committed sizes keep the largest "
+              "margin over the slowest target. No stress-clean chain tried here comes near 10%.", ""]
+    if "final_g2_x_100f" in rows:
+        row = rows["final_g2_x_100f"]
+        lines += [f"The chain final_g2_x_100f, with 100 fF from G2 to VSS and 100 fF from T2 to X, has {row['failed_runs']} "
+                  "failed bench points. With VDD at 0 V nothing holds X or G2, the capacitors push MN1's and MN2's isolated p-wells "
+                  "above their rings, and ngspice stalls in the forward-biased well junction (design review, row 33). The "
+                  "committed chain's wells stay within the excursions of the table above, and its runs with VDD at 0 V complete.", ""]
+    flow_home = flow_home or os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    areas = chains.mim_areas(chains.SCHEMATIC)
+    found = chains.footprints(areas, flow_home)
+    lines += [f"The committed chain holds {sum(areas):.0f} um2 of MIM in {len(areas)} capacitors. Its footprint, from the "
+              "rule table and the TopMetal1 stripes of the platform's pdn.tcl, in each form considered (design review, "
+              "finding 19):", ""]
+    lines += table(("form", "rows", "width (um)", "height (um)", "TopMetal1 stripes crossed"),
+                   [(form, count, f"{width:.1f}", f"{height:.2f}", crossed) for form, count, width, height, crossed in found])
+    lines += ["The column between two stripes is the form chosen. It leaves the block's power grid whole, so no "
+              "instance needs a blockage or a supply-drop study, and it fits the routed block's 130 um core, which the "
+              "4-row form (131 um) and the 2-row form do not. The devices lie under the MIM. Its cost is a cell of that "
+              "many rows, which the block places fixed in a gap between stripes, as it places rx3v_hv_1.", ""]
     return lines
 
 
@@ -701,6 +796,7 @@ def page(cells, kinds, rows, own, sweeps, change, runs, spec, spec_run, folder):
     lines += table(("cell", "netlist", "corner", "missed cycles", "where"), body)
     if STACK in cells:
         lines += stack_sections(rows, spec, folder, kinds[STACK])
+        lines += chain_section()
     lines += area_section(cells)
 
     # currents
@@ -776,7 +872,7 @@ def main(argv=None):
             sweeps["tied"][cell] = sweep(folder, cell, Corner("tt", "tt", 1.2, 25), 3.3, 1.2, "tied")[0]
         change = model_change(folder, cells[0])
         pathlib.Path(args.out).write_text(page(cells, kinds, rows, own, sweeps, change, runs, args.spec, args.run, folder))
-    except (ReportError, BenchError, sim.SimulationError, overstress.StressError) as error:
+    except (ReportError, BenchError, chains.ChainError, sim.SimulationError, overstress.StressError) as error:
         print(f"{GENERATOR}: {error}", file=sys.stderr)
         return 1
     print(args.out)

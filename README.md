@@ -15,7 +15,7 @@ Diffusion inside a cell is wide-spaced: the kit's Act_b plus a margin of 0.10 um
 | rx3v_hv_1 | Y = PAD, a cascoded sg13_hv stage on VDD (MPH 16 um, MPC 24 um, MNC 3 um, MNH 1.5 um) with 10 fF of MIM on XB, then an sg13_lv inverter | 127 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss, and in the routed block; its rate and after-idle rows miss on the extracted netlist (`signoff/pending`) |
 | rx3v_stk2_1 | Y = PAD, two sg13_lv NMOS in series with their gates at VDD (MN2 on PAD, MN1, 6 um each), a PMOS restorer and two inverters | 38 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss, and in the routed block; it meets its tt rate and loses no cycle after idle, but misses its rate at ss -40 C and overstresses MN2 by construction (`signoff/pending`) |
 
-rx3v_stk3_1 exists as a schematic (`cells/`), and `signoff` judges its rate, stress, idle and headroom rows on it until its layout exists. The rows of rx3v_hv_1 and rx3v_stk2_1 are judged on their extracted netlists. `doc/receivers.md` gives the receivers' figures. The layouts still to come and the second group of cells are listed in `signoff/pending`.
+rx3v_stk3_1 exists as a schematic at its final size (`cells/`), and `signoff` judges its rate, stress, idle, headroom and PAD-current rows on it until its layout exists. The rows of rx3v_hv_1 and rx3v_stk2_1 are judged on their extracted netlists. `doc/receivers.md` gives the receivers' figures. The layouts still to come and the second group of cells are listed in `signoff/pending`.
 Each drawn cell has a datasheet in `doc/datasheets/`.
 
 ### rx3v_stk2_1
@@ -29,6 +29,12 @@ The HV devices sit side by side, each group in its own ring across the row: MNH 
 The kit's deck makes nBuLay under every n-well that survives a shrink by 1.495 um. An n-well that reached down to the VSS side would make nBuLay of its own, and two such cells in neighbouring rows, offset sideways, left notches of 0.62 um in it against NBL.b (1.5 um) in the abutment check. The HV PMOS well therefore stops 2.985 um below the top of the VDD rail's well, so it never makes nBuLay alone and only joins the band that its row shares with the next. That sets the PMOS fingers at 0.665 um and the cell at 127 sites.
 
 XB's 10 fF is a 2.58 by 2.58 um cap_cmim whose Metal5 plate (on VSS) is the full row height. Its TopMetal1 plate reaches XB through a Metal5 island beside the Metal5 and keeps half of TM1.b (0.82 um) from every cell edge. Metal5 and TopMetal1 are obstructions in the LEF. Vias that reach a rail sit off the rail's middle (`bltol.layout.rail_drop`), because the mirrored cell in the next row shares the rail.
+
+### rx3v_stk3_1
+
+The schematic is at its final size, and its layout is the next step. A split divider hangs from PAD: two weak diode-connected PMOS (0.15 by 1 um) from PAD to T5, one strong one (2 by 0.13 um) from T5 to T4 and four weak ones below. It draws 0.38 uA from PAD at 3.3 V at tt (`current_rx3v_stk3_1`). MIM capacitors across the divider devices carry PAD's edges: 300 fF each, except C5 (T5 to T4), which is 700 fF so that T4 takes on an edge the share of PAD that the divider gives it at DC, and two of 30 fF across the top pair. The three stack NMOS are 6 um in isolated p-wells of 5 by 5 um. Capacitors of 15 fF from PAD to G3 and 12.5 fF from T3 to G2 lift the gates on the first edges with VDD at 0 V.
+
+The chain was sized on its schematic with an estimate of each capacitor's plate parasitics and of the wiring on every inner node, and with 5 fF more on T4 and on T2. `make chains` runs every chain tried through the stress, rate and current benches and writes `doc/stk3_chains.csv`, which `doc/receivers.md` shows with the sensitivity to T4's capacitance and the footprint of each form of the capacitors. The MIM (about 1500 um2) takes a column one stripe gap wide: the cell will be 16 rows tall and fit between two of the block's TopMetal1 stripes, so the block's power grid stays whole.
 
 ## Use
 
@@ -48,7 +54,8 @@ Two commands do all the set-up on a fresh machine and run everything:
 | `kit` | the same characterisation of sg13g2_inv_1 and sg13g2_buf_1, for the datasheets |
 | `datasheets` | `doc/datasheets/CELL.md` and its delay plot |
 | `block` | the routed block, in `build/block/` |
-| `receivers` | `doc/receivers.md`, from the last sign-off run's receiver benches and its own DC sweeps |
+| `receivers` | `doc/receivers.md`, from the last sign-off run's receiver benches, `doc/stk3_chains.csv` and its own DC sweeps |
+| `chains` | `doc/stk3_chains.csv`: every chain of rx3v_stk3_1 tried, each through the stress, rate and current benches on its schematic (`python -m bltol.receivers.chains`, about 40 minutes on eight cores, outside CI) |
 | `update-views` | copies LEF and Liberty to `lef/` and `lib/`, then writes Verilog from the new Liberty into `verilog/` |
 | `rule-table`, `ringcheck`, `signoff`, `pending` | the own checks, the sign-off and the list of open items |
 
@@ -227,7 +234,8 @@ These comparisons are `signoff sim` runs of the benches made while the changes w
 | characteriser | `tests/test_characterise.py`, `tests/test_characterise_receivers.py` | delay, transition, charge and energy on hand-built waveforms, bad decks and netlists, and one point of each figure kind of `lib/bltol_tt.lib` against a second, separately written simulation or a hand calculation |
 | tie bench | `signoff run` (spec rows `grtap_1_*`), `tests/test_tapbench.py` | `bltol/tapbench.py`: leakage between the rails of the extracted grtap_1, the contacts that tie each well to its rail, and the largest distance from the well to a tie against LU.a and LU.b |
 | overstress checker | the receivers' stress benches, `tests/test_stress.py` | `bltol/stress.py`: reads every ngspice raw file of a bench (binary and ASCII, by `bltol.sim.raw`), maps every sg13_lv and sg13_hv device of the netlist through its subcircuits to its four nodes, and reports the worst of the six terminal pairs against 1.1 times 1.2 V (sg13_hv against 1.1 times 3.3 V, not gating). `python -m bltol.stress` exits 0 inside the limit, 1 when it is exceeded and 2 when it cannot judge its files. |
-| receiver benches | `signoff run` (rows `RECEIVER_rate`, `_stress`, `_after_idle`, `rx3v_stk3_1_headroom`), `tests/test_receivers.py`, `tests/test_headroom.py` | `bltol/receivers/`: toggle rate by bisection, distortion at 500 MHz, missed cycles after idle (counted in each judged stretch of a chained PAD stimulus apart), the stress runs and the headroom of node X (checked against a bisection of operating points), all with the pad-side fixture `spice/pad_esd.sp`; the measures are checked on waveforms built with known skews and misses, and the bisection against the closed-form limit of an RC stage |
+| receiver benches | `signoff run` (rows `RECEIVER_rate`, `_stress`, `_after_idle`, `rx3v_stk3_1_headroom`, `rx3v_stk3_1_pad_current`), `tests/test_receivers.py`, `tests/test_headroom.py`, `tests/test_current.py` | `bltol/receivers/`: toggle rate by bisection, distortion at 500 MHz, missed cycles after idle (counted in each judged stretch of a chained PAD stimulus apart), the stress runs and the headroom of node X (checked against a bisection of operating points), all with the pad-side fixture `spice/pad_esd.sp`; the measures are checked on waveforms built with known skews and misses, and the bisection against the closed-form limit of an RC stage; the PAD current (the larger of VDD on and at 0 V, with the bus floating) against a resistor of known value to VSS and to VDD |
+| chain sweep | `make chains`, `tests/test_chains.py` | `bltol/receivers/chains.py`: writes each chain of rx3v_stk3_1 as edits of the committed schematic, with the plate and wiring estimate where asked, runs `signoff sim` on it with `-D stk3_schematic=FILE`, and tabulates the worst pair, rates, distortion and PAD current; the estimate and the footprints are checked against hand calculations, the worst pair in both orders, and a garbled or missing table fails |
 | datasheets | `tests/test_datasheet.py` | the pages' figures equal the committed Liberty's, the kit's tables interpolate as a bilinear calculation written out in the test, and the delay plot is a valid PNG of the set size, the same bytes each time it is drawn |
 
 grtap_1 has no logic, so its bench stands in for logic and arcs in `signoff`. The kit models no junction between the NWell and the substrate, so its leakage row judges only what extraction finds between the rails (0 pA at tt and ss). Its tie rows are read from the drawn GDS.
