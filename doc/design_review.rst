@@ -241,9 +241,9 @@ The last column names the test or sign-off item that catches a case now, or the 
        The extracted netlist replaces the estimate once the cell is drawn (``signoff/pending``, ``plan:cell:rx3v_stk3_1``).
    * - 32
      - The MIM sets the cell's footprint and meets the block's power grid.
-       The committed chain holds about 1500 um2 of MIM, which in a two-row cell is about 323 um wide and crosses nine TopMetal1 stripes, and in a four-row cell about 131 um wide, wider than the routed block's 130 um core.
+       The committed chain holds 1515 um2 of MIM in ten capacitors, which in a two-row cell is about 335 um wide and crosses nine TopMetal1 stripes, and in a four-row cell about 137 um wide, wider than the routed block's 130 um core.
      - high
-     - The capacitors take one column as wide as the gap between two TopMetal1 stripes (32.3 um once TM1.b is kept from each stripe), 16 rows tall with the devices under the MIM.
+     - The capacitors take one column as wide as the gap between two TopMetal1 stripes (32.3 um once TM1.b is kept from each stripe), 18 rows tall with the devices under the MIM.
        The block's power grid stays whole, no instance needs a blockage or a supply-drop study, and the block places the cell fixed in a gap between stripes, as it places rx3v_hv_1.
        Thin-oxide MOS capacitors were not taken up again, because the plan's schematic probe of them failed.
      - The footprint table of ``doc/receivers.md``, from ``bltol.receivers.chains.footprints`` with the rule table and the platform's ``pdn.tcl`` (``tests/test_chains.py`` checks it against a hand calculation); the layout and the block are plan step 5 (``plan:cell:rx3v_stk3_1``).

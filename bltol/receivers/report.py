@@ -553,7 +553,7 @@ def chain_section(path=chains.TABLE, flow_home=None):
               "T4 no longer sets the worst pair. T4 carries 1000 fF of MIM (C5 and C4).", ""]
     skew = [rows[name] for name in ("final_first_inverter_1p6", "final_first_inverter_2") if name in rows]
     lines += ["The distortion is positive at every point, so Y's high time is the longer, because X falls late. On each "
-              "rising edge MN2's gate capacitance and the 10 fF from T3 lift G2 above VDD, MN2 follows it and lifts T2 "
+              "rising edge MN2's gate capacitance and the 12.5 fF from T3 lift G2 above VDD, MN2 follows it and lifts T2 "
               "above its DC level in the high state, and on the falling edge T2 must come down below X less a threshold "
               "before MN1 starts to discharge X. A first inverter with a higher trip point moves the falling edge earlier "
               + ("(" + "; ".join(f"{row['chain']}: {float(row['dcd_tt']):+.1f}% at tt, {float(row['rate_ss_-40']):.0f} MHz "
@@ -574,10 +574,12 @@ def chain_section(path=chains.TABLE, flow_home=None):
               "finding 19):", ""]
     lines += table(("form", "rows", "width (um)", "height (um)", "TopMetal1 stripes crossed"),
                    [(form, count, f"{width:.1f}", f"{height:.2f}", crossed) for form, count, width, height, crossed in found])
-    lines += ["The column between two stripes is the form chosen. It leaves the block's power grid whole, so no "
-              "instance needs a blockage or a supply-drop study, and it fits the routed block's 130 um core, which the "
-              "4-row form (131 um) and the 2-row form do not. The devices lie under the MIM. Its cost is a cell of that "
-              "many rows, which the block places fixed in a gap between stripes, as it places rx3v_hv_1.", ""]
+    column = next(entry for entry in found if entry[4] == 0)
+    wide = [f"{count}-row form ({width:.0f} um)" for form, count, width, _, crossed in found if crossed]
+    lines += [f"The column between two stripes is the form chosen, {column[1]} rows tall. It leaves the block's power "
+              "grid whole, so no instance needs a blockage or a supply-drop study, and it fits the routed block's 130 um "
+              f"core, which the {' and the '.join(wide)} do not. The devices lie under the MIM. The block places the "
+              "cell fixed in a gap between stripes, as it places rx3v_hv_1.", ""]
     return lines
 
 

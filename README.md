@@ -34,7 +34,7 @@ XB's 10 fF is a 2.58 by 2.58 um cap_cmim whose Metal5 plate (on VSS) is the full
 
 The schematic is at its final size, and its layout is the next step. A split divider hangs from PAD: two weak diode-connected PMOS (0.15 by 1 um) from PAD to T5, one strong one (2 by 0.13 um) from T5 to T4 and four weak ones below. It draws 0.38 uA from PAD at 3.3 V at tt (`current_rx3v_stk3_1`). MIM capacitors across the divider devices carry PAD's edges: 300 fF each, except C5 (T5 to T4), which is 700 fF so that T4 takes on an edge the share of PAD that the divider gives it at DC, and two of 30 fF across the top pair. The three stack NMOS are 6 um in isolated p-wells of 5 by 5 um. Capacitors of 15 fF from PAD to G3 and 12.5 fF from T3 to G2 lift the gates on the first edges with VDD at 0 V.
 
-The chain was sized on its schematic with an estimate of each capacitor's plate parasitics and of the wiring on every inner node, and with 5 fF more on T4 and on T2. `make chains` runs every chain tried through the stress, rate and current benches and writes `doc/stk3_chains.csv`, which `doc/receivers.md` shows with the sensitivity to T4's capacitance and the footprint of each form of the capacitors. The MIM (about 1500 um2) takes a column one stripe gap wide: the cell will be 16 rows tall and fit between two of the block's TopMetal1 stripes, so the block's power grid stays whole.
+The chain was sized on its schematic with an estimate of each capacitor's plate parasitics and of the wiring on every inner node, and with 5 fF more on T4 and on T2. `make chains` runs every chain tried through the stress, rate and current benches and writes `doc/stk3_chains.csv`, which `doc/receivers.md` shows with the sensitivity to T4's capacitance and the footprint of each form of the capacitors. The MIM (1515 um2) takes one column as wide as the gap between two of the block's TopMetal1 stripes, so the cell will be 18 rows tall and the block's power grid stays whole.
 
 ## Use
 
