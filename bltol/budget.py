@@ -11,7 +11,7 @@ PLANNED = ("grtap_1", "grinv_2", "rx3v_hv_1", "rx3v_stk2_1", "rx3v_stk3_1",
            "rx3v_hv_4", "rx3v_stk2_4", "rx3v_stk3_4", "grbuf_4", "grnand2_1")
 CELL_CHECKS = ("drc", "abutment", "lvs", "pex", "lef", "logic", "liberty", "arcs")
 SHARED_CHECKS = ("lock", "original", "rebuilt", "goals")
-BENCHES = ("rate", "stress", "idle", "headroom")
+BENCHES = ("rate", "stress", "idle", "headroom", "current")
 UNTIMED_BENCHES = ("tap",)  # the tie cell's bench keeps no runs.txt
 FAULT_RERUNS = "fault re-runs"
 CORES = 2
@@ -41,6 +41,7 @@ KINDS = (  # new and old run names
     ("idle DC starts and holds", r"idle_(low|high)|idle_dc_start_low|idle_hold_(low|high)_\d+us"),
     ("idle after toggling", r"idle_low_after_toggling|idle_after_toggling"),
     ("headroom", r"headroom_(level|trip)"),
+    ("PAD current", r"current_vdd_(on|off)"),
 )
 LOG_FORMS = (  # name, how its line starts, the whole line
     ("ci_stage", r"ci stage\b", r"ci stage ([\w.-]+): (\d+) s"),

@@ -237,3 +237,9 @@ def test_cell_without_cost_fails(case):
         path.write_text(json.dumps(report))
     with pytest.raises(BudgetError, match="no measured cost of grtap_1"):
         run(case)
+
+
+def test_pad_current_runs_have_their_kind(tmp_path):
+    path = tmp_path / "runs.txt"
+    path.write_text("current_vdd_on None 0.4\ncurrent_vdd_off None 0.3\n")
+    assert budget.read_runs(path) == [("PAD current", 0, 0.4), ("PAD current", 0, 0.3)]
