@@ -7,7 +7,7 @@ Rows 12 to 15 are the findings of the review of the revised three-high chain in 
 Rows 16 and 17 were found while the characteriser and the tie cell's bench were built, and rows 18 to 20 while the receiver benches were run on the first two schematics.
 Rows 21 to 25 were found while rx3v_hv_1 was drawn, extracted, characterised and placed in the routed block, and rows 26 and 27 while rx3v_stk2_1 was.
 Row 28 is finding 16 of the review after the first receivers were drawn (*Design review of the plan*, no grade, so the severity is ours), and rows 29 and 30 were found while the benches were cut for it.
-Rows 31 and 32 are findings 17 and 19 of that review (no grade, so the severity is ours), and rows 33 to 37 were found while rx3v_stk3_1 was sized to its final schematic.
+Rows 31 and 32 are findings 17 and 19 of that review (no grade, so the severity is ours), and rows 33 to 38 were found while rx3v_stk3_1 was sized to its final schematic.
 The chains named in rows 31 to 37 are rows of ``doc/stk3_chains.csv``, written by ``python -m bltol.receivers.chains`` (``make chains``), one ``signoff sim`` run of the stress, rate and current benches for each chain on its schematic.
 The last column names the test or sign-off item that catches a case now, or the row of ``signoff/pending`` that holds it until the part is built.
 
@@ -280,3 +280,11 @@ The last column names the test or sign-off item that catches a case now, or the 
      - medium
      - MS2A is 4 um, so G2 returns to VDD before X must fall.
      - Chains c5_700_g2_estimate and c5_700_g2_ms2a_estimate (missed cycles after idle); ``idle_rx3v_stk3_1`` in ``signoff run``.
+   * - 38
+     - The DC sweep of PAD that ``doc/receivers.md`` gives for each corner does not converge on the committed schematic at ss and -40 C with VDD on: from about 0.3 V to 1.5 V of PAD ngspice reports a singular matrix, with or without the pad-side fixture and with rshunt at 1e15 ohm.
+       Removing MSMA, MSMB or MS3B, the devices on node M, lets the operating point at 0.8 V converge, so the cold subthreshold currents leave M's selectors nearly without conductance; the cause inside them is not found.
+       The chain "previous" (the former schematic, rebuilt by the chain sweep with its instances in another order) also fails one DC state at ss and 25 C with a singular matrix.
+     - medium
+     - None yet. Every operating point and transient of the sign-off benches converges on the committed schematic, and the PAD current at ss -40 C comes from the current bench's operating point at 3.3 V and 3.6 V, which converges.
+       The report leaves the cold ss sweep out and says why.
+     - ``plan:check:stk3_dc_sweep_ss_cold`` in ``signoff/pending``; the PAD-current table of ``doc/receivers.md`` (``bltol.receivers.report.stack_currents``).

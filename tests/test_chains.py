@@ -154,3 +154,26 @@ def test_stack_worst_without_a_device_fails(tmp_path):
     device_lines(tmp_path, "tt_temp_25", {"mn3": 1.2, "mn2": 1.1})
     with pytest.raises(ChainError, match="no worst pair for mn3, mn2, mn1"):
         chains.worst_text(tmp_path, chains.STACK_DEVICES)
+
+
+# REPORT SECTION
+def test_report_section_without_the_sizing_chains_fails(tmp_path):
+    from bltol.receivers import report
+    rows = chains.read_table()
+    path = tmp_path / "chains.csv"
+    kept = [row for name, row in rows.items() if name != "final_estimate_t4_10f"]
+    with open(path, "w", newline="") as handle:
+        handle.write("# test table\n")
+        writer = chains.csv.DictWriter(handle, fieldnames=chains.FIELDS, restval="")
+        writer.writeheader()
+        writer.writerows(kept)
+    with pytest.raises(report.ReportError, match="final_estimate_t4_10f"):
+        report.chain_section(path, flow_home=tmp_path)
+
+
+def test_report_section_of_the_committed_table(flow_home):
+    from bltol.receivers import report
+    text = "\n".join(report.chain_section(flow_home=flow_home))
+    assert "| final_estimate |" in text
+    assert "mV per fF" in text
+    assert "The column between two stripes is the form chosen" in text

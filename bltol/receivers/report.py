@@ -18,7 +18,7 @@ from .. import sim
 from .. import stress as overstress
 from ..configuration import Corner, SetupError, read_configuration
 from ..sim.diodes import tt0_diodes
-from . import chains
+from . import benches, chains
 from .deck import LIMITS, ROOT, BenchError, Environment, Run, simulate
 
 GENERATOR = "bltol.receivers.report"
@@ -35,10 +35,11 @@ RATE_POINTS = (("tt", "_rate_tt", "tt"), ("tt -40 C", "_rate", "tt temp=-40"), (
 DCD_POINTS = (("distortion tt", "tt"), ("distortion ss", "ss"))
 SIGNED_DCD = "dcd_signed_pct"
 SWEEPS = tuple((name, process, vdd, temp, vpad) for name, process, vdd, temp in (  # corner, process, vdd, temp
-    ("tt", "tt", 1.2, 25), ("ss", "ss", 1.08, 125), ("ss cold", "ss", 1.08, -40), ("ff cold", "ff", 1.32, -40),
-    ("ff hot", "ff", 1.32, 125))
+    ("tt", "tt", 1.2, 25), ("ss", "ss", 1.08, 125), ("ff cold", "ff", 1.32, -40), ("ff hot", "ff", 1.32, 125))
     for vpad in (3.3, 3.6))  # highest PAD voltage
 SWEEP_STEP_V = 0.05
+STACK_CURRENT_POINTS = tuple((process, vdd, temp, vpad) for process, vdd, temps in (
+    ("tt", 1.2, (-40, 25, 125)), ("ss", 1.08, (-40, 25, 125)), ("ff", 1.32, (-40, 125))) for temp in temps for vpad in (3.3, 3.6))
 LEVELDOWN = {  # the kit notes, section "The kit's own 3.3 V input path"
     "schematic": {"tt": 1059.0, "ss 125 C": 687.0, "ss -40 C": 491.0},
     "extracted": {"tt": 1258.0, "ss 125 C": 805.0, "ss -40 C": 580.0},
@@ -71,10 +72,10 @@ CIRCUITS = {
         "divider gives it at DC. T4 and T2 sit on top plates only.",
         "MN2's gate G2 is max(VDD, T2), M is max(G2, T4) and MN3's gate G3 is max(M, T5), built from PMOS selectors "
         "with their n-wells on their outputs. With VDD at 0 V the selectors alone are too slow on a first edge, so 15 fF "
-        "from PAD to G3 and MPU, a 12 um diode-connected PMOS from T5, lift G3, and 10 fF from T3 to G2 lift G2 so that "
+        "from PAD to G3 and MPU, a 12 um diode-connected PMOS from T5, lift G3, and 12.5 fF from T3 to G2 lift G2 so that "
         "M, which follows T4, never runs ahead of G2 by more than the window. MS2A (4 um) returns G2 to VDD after each "
-        "falling edge. MN1's gate is VDD. The rings of the isolated wells sit on G3, G2 and VDD, each never below its "
-        "well. X goes to a skewed first inverter (1.2 um PMOS, 4 um NMOS) with a weak restorer (0.3 by 0.5 um), and a "
+        "falling edge. MN1's gate is VDD. The rings of the isolated wells sit on G3, G2 and VDD, and the stress runs "
+        "give each well's excursion above its ring (table below). X goes to a skewed first inverter (1.2 um PMOS, 4 um NMOS) with a weak restorer (0.3 by 0.5 um), and a "
         "second inverter drives Y. The divider is inside the cell, so only PAD is routed."],
 }
 
@@ -117,6 +118,20 @@ def sweep(folder, cell, corner, vpad, vdd, fixture="right"):
     if set(values) != {"ipad", "ivdd"}:
         raise ReportError(f"{folder / stem}.log holds no sweep maxima")
     return values["ipad"], values["ivdd"]
+
+
+def stack_currents(folder):
+    """{(process, temp, vpad): current bench figures} of rx3v_stk3_1's schematic at its pad level."""
+    found = {}
+    for process, vdd, temp, vpad in STACK_CURRENT_POINTS:
+        point = folder / f"current_{process}_{temp}_{vpad:g}".replace(".", "p")
+        point.mkdir(parents=True, exist_ok=True)
+        corner = Corner(f"{process}_{temp}", process, vdd, temp)
+        models = point / "header.spice"
+        models.write_text("\n".join(header(corner)) + "\n")
+        env = Environment(STACK, corner.name, process, vdd, temp, vpad, point, folder / f"{STACK}.spice", models)
+        found[(process, temp, vpad)] = benches.current(env)
+    return found
 
 
 # MODEL CHANGE
@@ -723,7 +738,7 @@ def names(cells):
     return cells[0] if len(cells) == 1 else ", ".join(cells[:-1]) + " and " + cells[-1]
 
 
-def page(cells, kinds, rows, own, sweeps, change, runs, spec, spec_run, folder):
+def page(cells, kinds, rows, own, sweeps, change, runs, spec, spec_run, folder, stack_current=None):
     drawn = [cell for cell in cells if kinds[cell] == "extracted"]
     plain = [cell for cell in cells if kinds[cell] == "schematic"]
     sources = f"its own schematic rate runs of {names(drawn)} (signoff sim --schematic), " if drawn else ""
@@ -810,6 +825,14 @@ def page(cells, kinds, rows, own, sweeps, change, runs, spec, spec_run, folder):
     body = [(cell, name, f"{vpad:g}", microamps(found["on"][0]), microamps(found["on"][1]), microamps(found["off"][0]),
              microamps(found["off"][1])) for (cell, name, vpad), found in sweeps["right"].items()]
     lines += table(("cell", "corner", "PAD up to (V)", "PAD, VDD on", "VDD, VDD on", "PAD, VDD at 0 V", "VDD, VDD at 0 V"), body)
+    if stack_current:
+        lines += [f"The sweep of {STACK} does not converge at ss and -40 C with VDD on between about 0.3 V and 1.5 V of "
+                  "PAD (design review, row 38), so the table gives no cold ss row. The current bench (`current_"
+                  f"{STACK}`, a DC operating point with PAD at its level and the bus floating) gives {STACK}'s PAD "
+                  "current at every corner and temperature, in uA:", ""]
+        lines += table(("corner", "temperature (C)", "PAD (V)", "VDD on", "VDD at 0 V"),
+                       [(process, f"{temp:g}", f"{vpad:g}", f"{found['pad_vdd_on_ua']:.3g}", f"{found['pad_vdd_off_ua']:.3g}")
+                        for (process, temp, vpad), found in stack_current.items()])
     tied = sweeps["tied"]
     lines += ["With the bus tied to VDD (the wrong fixture), Dp conducts into VDD once PAD passes VDD by a diode drop: at "
               "tt the PAD current reaches " + ", ".join(f"{microamps(amps)} uA for {cell}" for cell, amps in tied.items())
@@ -872,8 +895,10 @@ def main(argv=None):
                 sweeps["right"][(cell, name, vpad)] = {"on": sweep(folder, cell, corner, vpad, vdd),
                                                        "off": sweep(folder, cell, corner, vpad, 0.0)}
             sweeps["tied"][cell] = sweep(folder, cell, Corner("tt", "tt", 1.2, 25), 3.3, 1.2, "tied")[0]
+        stack_current = stack_currents(folder) if STACK in cells else None
         change = model_change(folder, cells[0])
-        pathlib.Path(args.out).write_text(page(cells, kinds, rows, own, sweeps, change, runs, args.spec, args.run, folder))
+        pathlib.Path(args.out).write_text(page(cells, kinds, rows, own, sweeps, change, runs, args.spec, args.run, folder,
+                                               stack_current))
     except (ReportError, BenchError, chains.ChainError, sim.SimulationError, overstress.StressError) as error:
         print(f"{GENERATOR}: {error}", file=sys.stderr)
         return 1
