@@ -67,7 +67,7 @@ def edited(text, chain):
 
 
 def cap_sides(lines):
-    """(top node, bottom node, side in um) of each cap_cmim; PLUS is the top plate."""
+    """(top node, bottom node, w, l in um) of each cap_cmim; PLUS is the top plate."""
     found = []
     for line in lines:
         words = line.split()

@@ -577,8 +577,11 @@ def chain_section(path=chains.TABLE, flow_home=None):
               "margin over the slowest target. No stress-clean chain tried here comes near 10%.", ""]
     if "final_g2_x_100f" in rows:
         row = rows["final_g2_x_100f"]
-        lines += [f"The chain final_g2_x_100f, with 100 fF from G2 to VSS and 100 fF from T2 to X, has {row['failed_runs']} "
-                  "failed bench points. With VDD at 0 V nothing holds X or G2, the capacitors push MN1's and MN2's isolated p-wells "
+        failed = re.fullmatch(r"(\d+)(?: \((\d+) with Timestep too small\))?", row["failed_runs"])
+        if not failed:
+            raise ReportError(f"{path}: failed bench points of final_g2_x_100f unreadable: {row['failed_runs']!r}")
+        lines += [f"The chain final_g2_x_100f, with 100 fF from G2 to VSS and 100 fF from T2 to X, has {failed[1]} failed "
+                  f"bench points, {failed[2] or 0} of them stopped by \"Timestep too small\". With VDD at 0 V nothing holds X or G2, the capacitors push MN1's and MN2's isolated p-wells "
                   "above their rings, and ngspice stalls in the forward-biased well junction (design review, row 33). The "
                   "committed chain's wells stay within the excursions of the table above, and its runs with VDD at 0 V complete.", ""]
     flow_home = flow_home or os.environ.get("FLOW_HOME", "/opt/orfs/flow")

@@ -109,98 +109,102 @@ rx3v_hv_1 is placed fixed by `flow/tapcell.tcl` between the taps of the third ro
 
 CI must end within 60 minutes on a machine with two cores. `.ci/run` prints the time of each stage and the characteriser the time of each cell at each corner, and every receiver bench writes the points and ngspice seconds of each of its runs to `runs.txt` in its run folder. `python -m bltol.budget LOG build/signoff/bltol --commit SHA` reads these from one CI run, with sign-off's `report.json`, and writes the tables below.
 
-The tables come from one run of `.ci/run` on a clean clone of commit 082756d with a copy of the shared folder beside it and an empty HOME, pinned to two cores with `taskset -c 0,1` on this workplace's eight-core machine while other work ran on the other six. It took 18 min 55 s and ended SIGNOFF OPEN, with every failing item on `signoff/pending` and all seven planted faults caught.
+The tables come from one run of `.ci/run` on a clean clone of commit 1b2e1aa with a copy of the shared folder beside it and an empty HOME, pinned to two cores with `taskset -c 0,1` on this workplace's eight-core machine, with no other simulation running. It took 21 min 4 s and ended SIGNOFF OPEN, with every failing item on `signoff/pending` and all seven planted faults caught.
 
-Where the time of one two-core CI run of commit 082756d goes; sign-off's verdict was OPEN.
+Where the time of one two-core CI run of commit 1b2e1aa goes; sign-off's verdict was OPEN.
 
 | stage | seconds |
 |---|---|
-| venv | 30 |
-| make gds | 1 |
-| make extract | 4 |
-| pytest | 142 |
-| make rule-table | 0 |
+| venv | 27 |
 | make gds | 0 |
-| make ringcheck | 18 |
-| make views | 0 |
 | make extract | 4 |
-| make lib | 127 |
-| make block | 89 |
-| make signoff | 720 |
+| pytest | 139 |
+| make rule-table | 0 |
+| make gds | 1 |
+| make ringcheck | 15 |
+| make views | 1 |
+| make extract | 3 |
+| make lib | 134 |
+| make block | 95 |
+| make signoff | 845 |
 | make itself and the diode models | 0 |
-| make test (ci total) | 1105 |
-| **CI, every ci stage** | **1135** |
+| make test (ci total) | 1237 |
+| **CI, every ci stage** | **1264** |
 
-Receiver bench work by kind in one two-core CI run of commit 082756d, summed over receivers and corners.
+Receiver bench work by kind in one two-core CI run of commit 1b2e1aa, summed over receivers and corners.
 
 | kind | runs | points | ngspice s | share |
 |---|---|---|---|---|
-| rate step | 198 | 394093 | 237 | 22.7% |
-| distortion | 18 | 43370 | 26 | 2.5% |
-| stress DC state | 72 | 0 | 21 | 2.0% |
-| stress first edge and holds | 72 | 339113 | 150 | 14.4% |
-| stress toggling | 36 | 140431 | 69 | 6.6% |
-| idle DC starts and holds | 12 | 62946 | 29 | 2.7% |
-| idle after toggling | 6 | 538392 | 267 | 25.6% |
-| headroom | 4 | 0 | 1 | 0.1% |
-| fault re-runs | 120 | 335339 | 242 | 23.2% |
+| rate step | 198 | 399844 | 278 | 21.8% |
+| distortion | 18 | 44320 | 29 | 2.3% |
+| stress DC state | 72 | 0 | 27 | 2.1% |
+| stress first edge and holds | 72 | 341940 | 196 | 15.4% |
+| stress toggling | 36 | 140877 | 89 | 7.0% |
+| idle DC starts and holds | 12 | 64909 | 45 | 3.5% |
+| idle after toggling | 6 | 537153 | 342 | 26.9% |
+| headroom | 4 | 0 | 2 | 0.1% |
+| PAD current | 4 | 0 | 3 | 0.2% |
+| fault re-runs | 120 | 337314 | 264 | 20.7% |
 
 | receiver | bench | runs | points | ngspice s | share |
 |---|---|---|---|---|---|
-| rx3v_hv_1 | rate | 72 | 170293 | 68 | 6.5% |
-| rx3v_hv_1 | stress | 60 | 184845 | 58 | 5.6% |
-| rx3v_hv_1 | idle | 6 | 170385 | 49 | 4.7% |
-| rx3v_hv_1 | fault re-runs | 60 | 178651 | 76 | 7.3% |
-| rx3v_stk2_1 | rate | 72 | 137073 | 61 | 5.9% |
-| rx3v_stk2_1 | stress | 60 | 140319 | 48 | 4.6% |
-| rx3v_stk2_1 | idle | 6 | 225292 | 88 | 8.4% |
-| rx3v_stk3_1 | rate | 72 | 130097 | 134 | 12.8% |
-| rx3v_stk3_1 | stress | 60 | 154380 | 134 | 12.9% |
-| rx3v_stk3_1 | idle | 6 | 205661 | 158 | 15.2% |
-| rx3v_stk3_1 | headroom | 4 | 0 | 1 | 0.1% |
-| rx3v_stk3_1 | fault re-runs | 60 | 156688 | 166 | 15.9% |
+| rx3v_hv_1 | rate | 72 | 170293 | 74 | 5.8% |
+| rx3v_hv_1 | stress | 60 | 184845 | 72 | 5.6% |
+| rx3v_hv_1 | idle | 6 | 170385 | 56 | 4.4% |
+| rx3v_hv_1 | fault re-runs | 60 | 178651 | 77 | 6.1% |
+| rx3v_stk2_1 | rate | 72 | 137073 | 72 | 5.6% |
+| rx3v_stk2_1 | stress | 60 | 140319 | 69 | 5.4% |
+| rx3v_stk2_1 | idle | 6 | 225292 | 102 | 8.0% |
+| rx3v_stk3_1 | rate | 72 | 136798 | 162 | 12.7% |
+| rx3v_stk3_1 | stress | 60 | 157653 | 170 | 13.4% |
+| rx3v_stk3_1 | idle | 6 | 206385 | 229 | 18.0% |
+| rx3v_stk3_1 | headroom | 4 | 0 | 2 | 0.1% |
+| rx3v_stk3_1 | current | 4 | 0 | 3 | 0.2% |
+| rx3v_stk3_1 | fault re-runs | 60 | 158663 | 186 | 14.6% |
 
 Sign-off runs benches side by side, so on two cores their wall time is about half the ngspice seconds. Not timed by any runs.txt: tap_grtap_1.
 
-Cost of each cell in seconds of the two-core wall clock, in one two-core CI run of commit 082756d.
+Cost of each cell in seconds of the two-core wall clock, in one two-core CI run of commit 1b2e1aa.
 
 | cell | characterise | sign-off's own checks | benches | fault re-runs |
 |---|---|---|---|---|
-| grtap_1 | 1 | 41 | 0 | 0 |
-| grinv_2 | 26 | 41 | 0 | 0 |
-| rx3v_hv_1 | 49 | 41 | 88 | 38 |
-| rx3v_stk2_1 | 51 | 41 | 99 | 0 |
-| rx3v_stk3_1 | 0 | 0 | 214 | 83 |
+| grtap_1 | 1 | 43 | 0 | 0 |
+| grinv_2 | 25 | 43 | 0 | 0 |
+| rx3v_hv_1 | 55 | 43 | 101 | 39 |
+| rx3v_stk2_1 | 52 | 43 | 121 | 0 |
+| rx3v_stk3_1 | 0 | 0 | 282 | 93 |
 
-Characterisation is both corners on 2 workers. Sign-off's own checks are its core-seconds less the benches' ngspice seconds, 398 s on 2 cores, split evenly over the 4 drawn cells, with abutment's share (18% of the checks' times) over the 10 pairs of them. Benches and fault re-runs are ngspice seconds divided by 2. Costed this way, today's run comes to 1135 s against the 1135 s it took.
+Characterisation is both corners on 2 workers. Sign-off's own checks are its core-seconds less the benches' ngspice seconds, 417 s on 2 cores, split evenly over the 4 drawn cells, with abutment's share (18% of the checks' times) over the 10 pairs of them. Benches and fault re-runs are ngspice seconds divided by 2. Costed this way, today's run comes to 1264 s against the 1264 s it took.
 
-Projection of the ten-cell library on two cores, from one two-core CI run of commit 082756d.
+Projection of the ten-cell library on two cores, from one two-core CI run of commit 1b2e1aa.
 
 | part | basis | characterise | own checks | benches and faults | seconds |
 |---|---|---|---|---|---|
-| grtap_1 | measured | 1 | 41 | 0 | 42 |
-| grinv_2 | measured | 26 | 41 | 0 | 67 |
-| rx3v_hv_1 | measured | 49 | 41 | 126 | 216 |
-| rx3v_stk2_1 | measured | 51 | 41 | 99 | 190 |
-| rx3v_stk3_1 | characterisation as rx3v_stk2_1; benches and faults as on its schematic, times 1.00 (extracted MOS instances over schematic ones) and 1.2, and an isolation-ring fault | 51 | 41 | 368 | 460 |
-| rx3v_hv_4 | as rx3v_hv_1 without its faults, times 1.2 | 59 | 41 | 105 | 205 |
-| rx3v_stk2_4 | as rx3v_stk2_1 without its faults, times 1.2 | 61 | 41 | 118 | 220 |
-| rx3v_stk3_4 | as rx3v_stk3_1 without its faults, times 1.2 | 61 | 41 | 308 | 410 |
-| grbuf_4 | as grinv_2 without its faults, times 2 | 52 | 41 | 0 | 92 |
-| grnand2_1 | as grinv_2 without its faults, times 2 | 52 | 41 | 0 | 92 |
-| abutment | 55 pairs of cells, as today's 10 |  |  |  | 195 |
-| venv | the log |  |  |  | 30 |
-| pytest | the log, times 1.5 |  |  |  | 213 |
+| grtap_1 | measured | 1 | 43 | 0 | 43 |
+| grinv_2 | measured | 25 | 43 | 0 | 68 |
+| rx3v_hv_1 | measured | 55 | 43 | 140 | 238 |
+| rx3v_stk2_1 | measured | 52 | 43 | 121 | 216 |
+| rx3v_stk3_1 | characterisation as rx3v_stk2_1; benches and faults as on its schematic, times 1.00 (extracted MOS instances over schematic ones) and 1.2, and an isolation-ring fault | 52 | 43 | 464 | 559 |
+| rx3v_hv_4 | as rx3v_hv_1 without its faults, times 1.2 | 66 | 43 | 121 | 230 |
+| rx3v_stk2_4 | as rx3v_stk2_1 without its faults, times 1.2 | 63 | 43 | 145 | 251 |
+| rx3v_stk3_4 | as rx3v_stk3_1 without its faults, times 1.2 | 63 | 43 | 407 | 512 |
+| grbuf_4 | as grinv_2 without its faults, times 2 | 50 | 43 | 0 | 93 |
+| grnand2_1 | as grinv_2 without its faults, times 2 | 50 | 43 | 0 | 93 |
+| abutment | 55 pairs of cells, as today's 10 |  |  |  | 208 |
+| venv | the log |  |  |  | 27 |
+| pytest | the log, times 1.5 |  |  |  | 208 |
 | rule table | the log |  |  |  | 0 |
-| ring rule, GDS, views and extraction | the log, times 2.5 |  |  |  | 68 |
-| Liberty outside the characteriser | the log |  |  |  | 0 |
-| routed block | the log, times 1.5 |  |  |  | 134 |
+| ring rule, GDS, views and extraction | the log, times 2.5 |  |  |  | 60 |
+| Liberty outside the characteriser | the log |  |  |  | 1 |
+| routed block | the log, times 1.5 |  |  |  | 142 |
 | make itself and the diode models | the log |  |  |  | 0 |
-| **total** | 80% of 55 min (3300 s), 73% of 60 min (3600 s) |  |  |  | **2635** |
+| **total** | 89% of 55 min (3300 s), 82% of 60 min (3600 s) |  |  |  | **2948** |
 
 The merged extracted netlists of rx3v_hv_1, rx3v_stk2_1 hold 1.00 times the MOS instances of their schematics.
 
-The projection costs the cells that are not drawn yet from the measured ones, by the factors that its basis column names (constants in `bltol/budget.py`, each with its reason). rx3v_stk3_1 is costed from its own schematic benches, because the merged extracted netlists of the drawn receivers hold as many MOS instances as their schematics, and the rate bench at tt took 1.10 and 1.00 times as long on the extracted netlists of rx3v_hv_1 and rx3v_stk2_1 as on their schematics (`signoff sim` with and without `--schematic`); the allowance of 1.2 covers that and the larger parasitic network of the double-height cell. The projection stays inside 55 minutes, so the benches keep their present shape.
+rx3v_stk3_1 at its final size costs more than the chain before it: its benches and fault re-runs took 375 s of the two-core wall clock here against 297 s in the run of commit 082756d, about 1.3 minutes more, most of it in the idle and stress benches of the larger schematic. Its PAD-current bench (`current_rx3v_stk3_1`, four operating points) adds 3 ngspice seconds. The projection of the ten-cell library rises from 2635 s to 2948 s, 89% of 55 minutes.
+
+The projection costs the cells that are not drawn yet from the measured ones, by the factors that its basis column names (constants in `bltol/budget.py`, each with its reason). rx3v_stk3_1 is costed from its own schematic benches, because the merged extracted netlists of the drawn receivers hold as many MOS instances as their schematics, and the rate bench at tt took 1.10 and 1.00 times as long on the extracted netlists of rx3v_hv_1 and rx3v_stk2_1 as on their schematics (`signoff sim` with and without `--schematic`); the allowance of 1.2 covers that and the larger parasitic network of the taller cell. The projection stays inside 55 minutes, so the benches keep their present shape.
 
 ### Where the time went, and the cuts
 
