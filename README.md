@@ -32,7 +32,9 @@ XB's 10 fF is a 2.58 by 2.58 um cap_cmim whose Metal5 plate (on VSS) is the full
 
 ### rx3v_stk3_1
 
-The schematic is at its final size, and its layout is the next step. A split divider hangs from PAD: two weak diode-connected PMOS (0.15 by 1 um) from PAD to T5, one strong one (2 by 0.13 um) from T5 to T4 and four weak ones below. It draws 0.38 uA from PAD at 3.3 V at tt (`current_rx3v_stk3_1`). MIM capacitors across the divider devices carry PAD's edges: 300 fF each, except C5 (T5 to T4), which is 700 fF so that T4 takes on an edge the share of PAD that the divider gives it at DC, and two of 30 fF across the top pair. The three stack NMOS are 6 um in isolated p-wells of 5 by 5 um. Capacitors of 15 fF from PAD to G3 and 12.5 fF from T3 to G2 lift the gates on the first edges with VDD at 0 V.
+The schematic is at its final size, and its layout is the next step. A split divider hangs from PAD: two weak diode-connected PMOS (0.15 by 1 um) from PAD to T5, one strong one (2 by 0.13 um) from T5 to T4 and four weak ones below. It draws 0.38 uA from PAD at 3.3 V at tt (`current_rx3v_stk3_1`), and at most 1.0 uA over tt, ss and ff from -40 C to 125 C (`doc/receivers.md`). MIM capacitors across the divider devices carry PAD's edges: 300 fF each, except C5 (T5 to T4), which is 700 fF so that T4 takes on an edge the share of PAD that the divider gives it at DC, and two of 30 fF across the top pair. The three stack NMOS are 6 um in isolated p-wells of 5 by 5 um. Capacitors of 15 fF from PAD to G3 and 12.5 fF from T3 to G2 lift the gates on the first edges with VDD at 0 V.
+
+On the schematic its worst pair is 1.277 V (MSMA, gate to source, ss and 125 C), it meets its rates (2141 MHz at tt, 1207 MHz at ss and 125 C, 1372 MHz at ss and -40 C) and misses no cycle after idle. The planted fault that removes MN3 and joins PAD to MN2's drain (`stk3_top_device_removed`) puts 2.269 to 2.336 V on the stress row, 0.95 V or more past the limit. These figures are from the two-core CI run of commit 1b2e1aa.
 
 The chain was sized on its schematic with an estimate of each capacitor's plate parasitics and of the wiring on every inner node, and with 5 fF more on T4 and on T2. `make chains` runs every chain tried through the stress, rate and current benches and writes `doc/stk3_chains.csv`, which `doc/receivers.md` shows with the sensitivity to T4's capacitance and the footprint of each form of the capacitors. The MIM (1515 um2) takes one column as wide as the gap between two of the block's TopMetal1 stripes, so the cell will be 18 rows tall and the block's power grid stays whole.
 
