@@ -330,12 +330,8 @@ def footprints(areas, flow_home, rows=(2, 4)):
     return found
 
 
-def mim_areas(path):
-    return [w * l for _, _, w, l in cap_sides(pathlib.Path(path).read_text().splitlines())]
-
-
 def mim_area(path):
-    return sum(w * l for _, _, w, l in cap_sides(path.read_text().splitlines()))
+    return sum(w * l for _, _, w, l in cap_sides(pathlib.Path(path).read_text().splitlines()))
 
 
 def main(argv=None):

@@ -103,12 +103,18 @@ def header(corner):
     return [*sim.models(corner), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
 
 
+def environment(folder, cell, corner, vpad, run_folder=None):
+    """A bench environment for the cell's schematic prepared in folder, with the corner's models, run in run_folder."""
+    run_folder = run_folder or folder
+    models = run_folder / f"header_{corner.name}.spice"
+    models.write_text("\n".join(header(corner)) + "\n")
+    return Environment(cell, corner.name, corner.process, corner.vdd, corner.temp, vpad, run_folder, folder / f"{cell}.spice", models)
+
+
 # DC SWEEP
 def sweep(folder, cell, corner, vpad, vdd, fixture="right"):
     """(largest PAD current, largest VDD current) in A over PAD from 0 to vpad."""
-    models = folder / f"header_{corner.name}.spice"
-    models.write_text("\n".join(header(corner)) + "\n")
-    env = Environment(cell, corner.name, corner.process, corner.vdd, corner.temp, vpad, folder, folder / f"{cell}.spice", models)
+    env = environment(folder, cell, corner, vpad)
     control = [f"dc vpad 0 {vpad:g} {SWEEP_STEP_V:g}", "let ipad = -i(vpad)", "let ivdd = -i(vvdd)",
                "print vecmax(abs(ipad))", "print vecmax(abs(ivdd))"]
     stem = f"sweep_{cell}_{corner.name}_{vdd:g}_{fixture}".replace(" ", "_").replace(".", "p")
@@ -126,10 +132,7 @@ def stack_currents(folder):
     for process, vdd, temp, vpad in STACK_CURRENT_POINTS:
         point = folder / f"current_{process}_{temp}_{vpad:g}".replace(".", "p")
         point.mkdir(parents=True, exist_ok=True)
-        corner = Corner(f"{process}_{temp}", process, vdd, temp)
-        models = point / "header.spice"
-        models.write_text("\n".join(header(corner)) + "\n")
-        env = Environment(STACK, corner.name, process, vdd, temp, vpad, point, folder / f"{STACK}.spice", models)
+        env = environment(folder, STACK, Corner(f"{process}_{temp}", process, vdd, temp), vpad, point)
         found[(process, temp, vpad)] = benches.current(env)
     return found
 
@@ -454,25 +457,16 @@ TAPS = ("t5", "t4", "t3", "t2", "t1")
 
 def cell_taps(folder, corner):
     """The taps of rx3v_stk3_1's own divider at the DC operating point with PAD at 3.3 V and VDD on."""
-    models = folder / f"header_taps_{corner.name}.spice"
-    models.write_text("\n".join(header(corner)) + "\n")
-    env = Environment(STACK, corner.name, corner.process, corner.vdd, corner.temp, 3.3, folder, folder / f"{STACK}.spice", models)
+    env = environment(folder, STACK, corner, 3.3)
     log = simulate(env, Run(f"taps_{corner.name}", 3.3, corner.vdd, ["op", *(f"print v(xdut.{tap})" for tap in TAPS)]), log=True)
     return {tap: sim.read_values(log, [f"v(xdut.{tap})"])[f"v(xdut.{tap})"] for tap in TAPS}
 
 
 def mim_plates(cell):
     """(w, l) in um of each cap_cmim, and the count of MOS devices, from the cell's schematic."""
-    plates, devices = [], 0
-    for line in schematic(cell).splitlines():
-        words = line.split()
-        if len(words) > 3 and words[3] == "cap_cmim":
-            size = dict(re.findall(r"\b([wl])=([\d.]+)u", line))
-            if set(size) != {"w", "l"}:
-                raise ReportError(f"{cell}: cannot read the size of {words[0]}")
-            plates.append((float(size["w"]), float(size["l"])))
-        elif len(words) > 5 and re.fullmatch(r"sg13_(lv|hv)_[np]mos", words[5]):
-            devices += 1
+    lines = schematic(cell).splitlines()
+    plates = [(w, l) for _, _, w, l in chains.cap_sides(lines)]
+    devices = sum(len(words) > 5 and bool(re.fullmatch(r"sg13_(lv|hv)_[np]mos", words[5])) for words in map(str.split, lines))
     return plates, devices
 
 
@@ -585,7 +579,7 @@ def chain_section(path=chains.TABLE, flow_home=None):
                   "above their rings, and ngspice stalls in the forward-biased well junction (design review, row 33). The "
                   "committed chain's wells stay within the excursions of the table above, and its runs with VDD at 0 V complete.", ""]
     flow_home = flow_home or os.environ.get("FLOW_HOME", "/opt/orfs/flow")
-    areas = chains.mim_areas(chains.SCHEMATIC)
+    areas = [w * l for w, l in mim_plates(STACK)[0]]
     found = chains.footprints(areas, flow_home)
     lines += [f"The committed chain holds {sum(areas):.0f} um2 of MIM in {len(areas)} capacitors. Its footprint, from the "
               "rule table and the TopMetal1 stripes of the platform's pdn.tcl, in each form considered (design review, "

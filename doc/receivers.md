@@ -287,15 +287,15 @@ Run times of the benches in signoff run signoff/bltol.toml, whole, in the two-co
 | stress_rx3v_stk3_1 | schematic | sign-off | tt_temp_-40 | 10 | 27003 | 30 |
 | stress_rx3v_stk3_1 | schematic | sign-off | tt_temp_125 | 10 | 26303 | 22 |
 | stress_rx3v_stk3_1 | schematic | sign-off | tt_temp_25 | 10 | 26879 | 36 |
-| rate_rx3v_hv_1 | schematic | own schematic run | ss | 12 | 28079 | 15 |
-| rate_rx3v_hv_1 | schematic | own schematic run | ss_temp_-40 | 12 | 30256 | 16 |
-| rate_rx3v_hv_1 | schematic | own schematic run | ss_temp_125 | 12 | 28079 | 15 |
-| rate_rx3v_hv_1 | schematic | own schematic run | tt | 12 | 26833 | 15 |
-| rate_rx3v_hv_1 | schematic | own schematic run | tt_temp_-40 | 12 | 28212 | 15 |
-| rate_rx3v_hv_1 | schematic | own schematic run | tt_temp_125 | 12 | 28768 | 15 |
-| rate_rx3v_stk2_1 | schematic | own schematic run | ss | 12 | 22321 | 15 |
-| rate_rx3v_stk2_1 | schematic | own schematic run | ss_temp_-40 | 12 | 25450 | 16 |
-| rate_rx3v_stk2_1 | schematic | own schematic run | ss_temp_125 | 12 | 22321 | 14 |
-| rate_rx3v_stk2_1 | schematic | own schematic run | tt | 12 | 21836 | 14 |
-| rate_rx3v_stk2_1 | schematic | own schematic run | tt_temp_-40 | 12 | 22586 | 14 |
-| rate_rx3v_stk2_1 | schematic | own schematic run | tt_temp_125 | 12 | 22522 | 15 |
+| rate_rx3v_hv_1 | schematic | own schematic run | ss | 12 | 28079 | 12 |
+| rate_rx3v_hv_1 | schematic | own schematic run | ss_temp_-40 | 12 | 30256 | 12 |
+| rate_rx3v_hv_1 | schematic | own schematic run | ss_temp_125 | 12 | 28079 | 13 |
+| rate_rx3v_hv_1 | schematic | own schematic run | tt | 12 | 26833 | 12 |
+| rate_rx3v_hv_1 | schematic | own schematic run | tt_temp_-40 | 12 | 28212 | 12 |
+| rate_rx3v_hv_1 | schematic | own schematic run | tt_temp_125 | 12 | 28768 | 14 |
+| rate_rx3v_stk2_1 | schematic | own schematic run | ss | 12 | 22321 | 11 |
+| rate_rx3v_stk2_1 | schematic | own schematic run | ss_temp_-40 | 12 | 25450 | 13 |
+| rate_rx3v_stk2_1 | schematic | own schematic run | ss_temp_125 | 12 | 22321 | 12 |
+| rate_rx3v_stk2_1 | schematic | own schematic run | tt | 12 | 21836 | 11 |
+| rate_rx3v_stk2_1 | schematic | own schematic run | tt_temp_-40 | 12 | 22586 | 12 |
+| rate_rx3v_stk2_1 | schematic | own schematic run | tt_temp_125 | 12 | 22522 | 10 |
