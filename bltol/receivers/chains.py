@@ -274,21 +274,23 @@ def summary(chain, out, command):
         "rate_tt": figure(rows, f"{CELL}_rate_tt", "tt"),
         "rate_ss_125": figure(rows, f"{CELL}_rate", "ss temp=125"),
         "rate_ss_-40": figure(rows, f"{CELL}_rate", "ss temp=-40"),
-        "dcd_tt": signed_dcd(out, "tt"),
-        "dcd_ss": signed_dcd(out, "ss"),
+        "dcd_tt": signed_dcd(rows, out, "tt"),
+        "dcd_ss": signed_dcd(rows, out, "ss"),
         "missed_tt": figure(rows, f"{CELL}_after_idle", "tt"),
         "missed_ss": figure(rows, f"{CELL}_after_idle", "ss"),
         "failed_runs": f"{failed} ({stalls} with Timestep too small)" if stalls else str(failed),
-        "mim_um2": f"{mim_area(write(chain)):.0f}",
+        "mim_um2": f"{mim_area(edited(SCHEMATIC.read_text(), chain)):.0f}",
         "command": command,
     }
 
 
-def signed_dcd(out, where):
-    """dcd_signed_pct as the rate bench printed it in the point's command.log."""
-    log = out / "spec" / f"rate_{CELL}" / where / "command.log"
-    match = re.search(r"^dcd_signed_pct = (\S+)", log.read_text(), re.M) if log.is_file() else None
-    return match[1] if match else ""
+def signed_dcd(rows, out, where):
+    """The signed distortion at one point, read by the report's reader against the magnitude in values.csv."""
+    from .report import signed_distortion
+    magnitude = next((row["value"] for row in rows if row["row"] == f"{CELL}_dcd" and row["where"] == where), None)
+    if magnitude is None:
+        return ""
+    return f"{signed_distortion(out / 'spec', f'rate_{CELL}', where, magnitude):g}"
 
 
 # FOOTPRINT
@@ -330,8 +332,8 @@ def footprints(areas, flow_home, rows=(2, 4)):
     return found
 
 
-def mim_area(path):
-    return sum(w * l for _, _, w, l in cap_sides(pathlib.Path(path).read_text().splitlines()))
+def mim_area(text):
+    return sum(w * l for _, _, w, l in cap_sides(text.splitlines()))
 
 
 def main(argv=None):
