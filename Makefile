@@ -1,7 +1,7 @@
 PYTHON_VERSION ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CELLS := grtap_1 grinv_2 rx3v_hv_1 rx3v_stk2_1
+CELLS := grtap_1 grinv_2 rx3v_hv_1 rx3v_stk2_1 rx3v_stk3_1
 KIT_CELLS := sg13g2_inv_1 sg13g2_buf_1
 WORKERS ?= $(shell nproc)
 STAGE = @start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s"' EXIT;

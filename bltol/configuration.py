@@ -71,6 +71,7 @@ CELLS = {
     "grinv_2": CellSetup("grinv_2", {"Y": "!A"}, drive=2),
     "rx3v_hv_1": CellSetup("rx3v_hv_1", {"Y": "PAD"}, configured=RECEIVER_KEYS),
     "rx3v_stk2_1": CellSetup("rx3v_stk2_1", {"Y": "PAD"}, configured=RECEIVER_KEYS),
+    "rx3v_stk3_1": CellSetup("rx3v_stk3_1", {"Y": "PAD"}, configured=RECEIVER_KEYS),
 }
 KIT_CELLS = {
     "sg13g2_inv_1": CellSetup("sg13g2_inv_1", {"Y": "!A"}, kit=True),

@@ -22,6 +22,7 @@ LAYERS = {
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
     "NWell": (31, 0),
+    "nBuLay": (32, 0),
     "MIM": (36, 0),
     "ThickGateOx": (44, 0),
     "Via3": (49, 0),
@@ -32,7 +33,9 @@ LAYERS = {
     "TopMetal1": (126, 0),
     "Vmim": (129, 0),
     "prBoundary": (189, 4),
+    "Recog.diode": (99, 31),
 }
+TEXT = (63, 0)  # device marks, such as the kit's isolbox text
 ROUTING = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 # each cut layer between two metals, in order up the stack
 CUTS = (("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"), ("Metal3", "Via3", "Metal4"),
@@ -60,6 +63,7 @@ class Cell:
         self.shapes = []
         self.pins = {}  # net: (layer, x, y) of its label
         self.direction = {}
+        self.marks = []  # (text, x, y) on the kit's TEXT layer
 
     def rect(self, layer, x0, y0, x1, y1, net=""):
         if layer not in LAYERS:
@@ -78,8 +82,13 @@ class Cell:
         self.pins[net] = (layer, round(x, 4), round(y, 4))
         self.direction[net] = direction
 
+    def mark(self, text, x, y):
+        self.marks.append((text, round(x, 4), round(y, 4)))
+
     def gds(self):
         cell = gdstk.Cell(self.name)
+        for text, x, y in self.marks:
+            cell.add(gdstk.Label(text, (x, y), layer=TEXT[0], texttype=TEXT[1]))
         for shape in self.shapes:
             layer, datatype = LAYERS[shape.layer]
             x0, y0, x1, y1 = shape.box
@@ -143,6 +152,18 @@ def frame(cell):
     cell.rect("Metal1", 0, cell.height - half, cell.width, cell.height + half, "VDD")
     cell.pin("VSS", "Metal1", cell.width / 2, 0, "INOUT")
     cell.pin("VDD", "Metal1", cell.width / 2, cell.height, "INOUT")
+
+
+def rails(cell):
+    """Boundary and a Metal1 rail on every row edge, VSS on the even ones, as rows of flipped sites give."""
+    half = ROW["rail_w"] / 2
+    rows = round(cell.height / ROW["site_h"])
+    cell.rect("prBoundary", 0, 0, cell.width, cell.height)
+    for k in range(rows + 1):
+        y = snap(k * ROW["site_h"])
+        cell.rect("Metal1", 0, y - half, cell.width, y + half, "VSS" if k % 2 == 0 else "VDD")
+    cell.pin("VSS", "Metal1", cell.width / 2, 0, "INOUT")
+    cell.pin("VDD", "Metal1", cell.width / 2, ROW["site_h"], "INOUT")
 
 
 def nwell(cell, y0, y1):

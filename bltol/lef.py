@@ -1,3 +1,5 @@
+import gdstk
+
 from .layout import ROUTING
 
 GENERATOR = "bltol.lef"
@@ -17,6 +19,49 @@ def rects(shapes, indent):
     return lines
 
 
+# ANTENNA FIGURES
+# As the kit's LEF carries them: the gate area on an input pin and the diffusion area on any signal pin, in um2.
+ANTENNA_MODEL = "OXIDE1"
+
+
+def polygons(cell, layer, net=None):
+    return [gdstk.rectangle(s.box[:2], s.box[2:]) for s in cell.shapes if s.layer == layer and (net is None or s.net == net)]
+
+
+def area(shapes):
+    return sum(p.area() for p in shapes)
+
+
+def antenna(cell, net):
+    """(gate area, diffusion area) of net: its poly over Activ, and the pieces of Activ outside poly that its contacts land on."""
+    activ = gdstk.boolean(polygons(cell, "Activ"), [], "or")
+    gates = gdstk.boolean(gdstk.boolean(polygons(cell, "GatPoly", net), [], "or"), activ, "and")
+    pieces = gdstk.boolean(activ, polygons(cell, "GatPoly"), "not")
+    contacts = [((s.box[0] + s.box[2]) / 2, (s.box[1] + s.box[3]) / 2) for s in cell.shapes if s.layer == "Cont" and s.net == net]
+    touched = [piece for piece in pieces if any(piece.contain(point) for point in contacts)]
+    return area(gates), area(touched)
+
+
+def antenna_lines(cell, net):
+    gate, diffusion = antenna(cell, net)
+    lines = []
+    if gate > 0:
+        lines += [f"    ANTENNAMODEL {ANTENNA_MODEL} ;", f"      ANTENNAGATEAREA {gate:.4f} LAYER Metal1 ;"]
+    if diffusion > 0:
+        lines.append(f"    ANTENNADIFFAREA {diffusion:.4f} LAYER Metal1 ;")
+    return lines
+
+
+def port(cell, net):
+    """The shapes of a pin: a signal's label shape, a supply's every shape on its label's layer. The rest of the
+    net's metal is an obstruction, so that the router reaches a pin only where the cell offers it."""
+    layer, x, y = cell.pins[net]
+    shapes = [s for s in cell.shapes if s.net == net and s.layer == layer]
+    if net in ("VDD", "VSS"):
+        return shapes
+    return [s for s in shapes if s.box[0] <= x <= s.box[2] and s.box[1] <= y <= s.box[3]]
+
+
 def macro(cell):
     """A LEF abstract of a drawn cell: each labelled net is a pin, all other metal an obstruction."""
     pins = [net for net in cell.pins if net not in ("VDD", "VSS")] + ["VDD", "VSS"]
@@ -34,8 +79,11 @@ def macro(cell):
         lines += [f"  PIN {net}", f"    DIRECTION {cell.direction[net]} ;", f"    USE {use} ;"]
         if use != "SIGNAL":
             lines.append("    SHAPE ABUTMENT ;")
-        lines += ["    PORT"] + rects([s for s in cell.shapes if s.net == net], "      ") + ["    END", f"  END {net}"]
-    others = [s for s in cell.shapes if s.layer in ROUTING and s.net not in cell.pins]
+        else:
+            lines += antenna_lines(cell, net)
+        lines += ["    PORT"] + rects(port(cell, net), "      ") + ["    END", f"  END {net}"]
+    ported = {id(shape) for net in pins for shape in port(cell, net)}
+    others = [s for s in cell.shapes if s.layer in ROUTING and id(s) not in ported]
     if others:
         lines += ["  OBS"] + rects(others, "    ") + ["  END"]
     lines.append(f"END {cell.name}")

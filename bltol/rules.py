@@ -89,6 +89,17 @@ KIT = {
     "Mim_d": 0.36,
     "Mim_e": 0.60,
     "Mim_f": 1.30,
+    "Mn_f": 0.60,  # Metal2 to Metal5 beside a line wider than 10 um over more than 10 um
+    # nBuLay and the isolated NMOS
+    "NBL_a": 1.0,
+    "NBL_b": 1.5,
+    "NBL_c": 3.2,
+    "NBL_d": 2.2,
+    "NBL_e": 1.0,
+    "NBL_f": 0.5,
+    "nmosi_b": 1.24,
+    "nmosi_c": 0.39,
+    "nmosi_d": 0.62,
     # latch-up
     "LU_a": 20.0,
     "LU_b": 20.0,

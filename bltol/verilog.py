@@ -12,6 +12,7 @@ FUNCTIONS = {
     "grtap_1": [],
     "rx3v_hv_1": ["  buf (Y, PAD);"],
     "rx3v_stk2_1": ["  buf (Y, PAD);"],
+    "rx3v_stk3_1": ["  buf (Y, PAD);"],
 }
 
 

@@ -7,7 +7,9 @@ module bltol_block (
   input        pad,
   output       pad_y,
   input        pad2,
-  output       pad2_y
+  output       pad2_y,
+  input        pad3,
+  output       pad3_y
 );
   wire [7:0] n1, n2, n3, n4;
 
@@ -25,4 +27,5 @@ module bltol_block (
 
   rx3v_hv_1   u_rx_hv  (.PAD(pad), .Y(pad_y));
   rx3v_stk2_1 u_rx_stk2 (.PAD(pad2), .Y(pad2_y));
+  rx3v_stk3_1 u_rx_stk3 (.PAD(pad3), .Y(pad3_y));
 endmodule

@@ -8,7 +8,7 @@ export VERILOG_FILES = $(BLTOL)/flow/bltol_block.v
 export SDC_FILE = $(BLTOL)/flow/bltol_block.sdc
 
 # BLTOL VIEWS
-BLOCK_CELLS := grtap_1 grinv_2 rx3v_hv_1 rx3v_stk2_1
+BLOCK_CELLS := grtap_1 grinv_2 rx3v_hv_1 rx3v_stk2_1 rx3v_stk3_1
 export ADDITIONAL_LEFS = $(foreach cell,$(BLOCK_CELLS),$(BLTOL)/lef/$(cell).lef)
 export ADDITIONAL_GDS = $(foreach cell,$(BLOCK_CELLS),$(BLTOL)/build/gds/$(cell).gds)
 export ADDITIONAL_TYP_LIBS = $(BLTOL)/lib/bltol_tt.lib

@@ -93,11 +93,22 @@ ntap_layer.output("ring.ntap", "PMOS Activ not inside a hole of a closed ntap1 r
 distance_layer = guard_ring_layer(nmos_far + pmos_far)
 distance_layer.output("ring.distance", "device Activ farther than #{reach_um} um from the ring that holds it (LU.a, LU.b)")
 
-# ISOLATED NMOS
-# An NMOS over nBuLay needs an NWell ring around its p-well as well, which this
-# script does not check yet, so each such gate is reported rather than passed.
-isolated_layer = nmos_gate.interacting(nbulay)
-isolated_layer.output("ring.isolated", "NMOS gate over nBuLay, whose NWell ring is not checked yet")
+# ISOLATION RING
+# An NMOS over nBuLay sits in an isolated p-well, which must be the hole of a closed
+# NWell ring whose whole hole lies on the nBuLay. Magic takes the p-well from the
+# nBuLay alone, so LVS does not see an open ring; this section does.
+isolation_rings = nwell.data.each_merged.select { |ring| ring.holes > 0 }
+unisolated = RBA::Region.new
+nmos_gate.data.interacting(nbulay.data).each_merged do |gate|
+  piece = RBA::Region.new(gate)
+  held = isolation_rings.any? do |ring|
+    hole = RBA::Region.new(ring).holes
+    !piece.inside(hole).is_empty? && (hole - nbulay.data).is_empty?
+  end
+  unisolated.insert(gate) unless held
+end
+isolation_layer = guard_ring_layer(unisolated)
+isolation_layer.output("ring.isolation", "NMOS gate over nBuLay not inside a closed NWell ring whose hole lies on nBuLay")
 
 # TIE CELL
 device_count = gate.count
@@ -121,7 +132,7 @@ counts = {
   "ring.ptap" => ptap_layer.count,
   "ring.ntap" => ntap_layer.count,
   "ring.distance" => distance_layer.count,
-  "ring.isolated" => isolated_layer.count,
+  "ring.isolation" => isolation_layer.count,
   "ring.none" => bare_layer.count,
   "ring.open" => open_layer.count,
 }

@@ -29,17 +29,23 @@ def gap(a, b):
 
 
 # ROW TEMPLATE
+def rows(cell):
+    return round(cell.height / ROW["site_h"])
+
+
 def test_size_is_whole_sites(drawn):
-    assert drawn.height == ROW["site_h"]
+    assert drawn.height == pytest.approx(rows(drawn) * ROW["site_h"])
+    assert rows(drawn) == 1 or rows(drawn) % 2 == 0  # a taller cell has VSS at both edges
     sites = drawn.width / ROW["site_w"]
     assert abs(sites - round(sites)) < 1e-9
 
 
-def test_rails_are_centred_on_the_edges(drawn):
+def test_rails_are_centred_on_every_row_edge(drawn):
     half = ROW["rail_w"] / 2
-    expected = {"VSS": (0, -half, drawn.width, half), "VDD": (0, drawn.height - half, drawn.width, drawn.height + half)}
-    for net, box in expected.items():
-        assert any(got == pytest.approx(box) for got in boxes(drawn, "Metal1", net)), net
+    for k in range(rows(drawn) + 1):
+        y = k * ROW["site_h"]
+        net = "VSS" if k % 2 == 0 else "VDD"
+        assert any(got == pytest.approx((0, y - half, drawn.width, y + half)) for got in boxes(drawn, "Metal1", net)), (net, k)
 
 
 def test_every_edge_is_on_the_grid(drawn):
@@ -89,10 +95,12 @@ def test_devices_keep_the_wide_spacing_to_their_rings(drawn):
 def test_inner_shapes_keep_clear_of_kit_neighbours(drawn):
     """Kit cells come within kit_activ (Activ) and kit_metal1 (Metal1) of their side."""
     rails = {"VDD", "VSS"}
+    edges = [k * ROW["site_h"] for k in range(rows(drawn) + 1)]
     for shape in drawn.shapes:
-        x0, _, x1, _ = shape.box
+        x0, y0, x1, _ = shape.box
         side = min(x0, drawn.width - x1)
-        if shape.layer == "Activ" and not (x0 == 0 and x1 == drawn.width):
+        under_rail = any(abs(y0 + ROW["tie_w"] / 2 - y) < 1e-6 for y in edges)  # a tie, as the kit's run to the side
+        if shape.layer == "Activ" and not (x0 == 0 and x1 == drawn.width) and not under_rail:
             assert side >= KIT["Act_b"] - EDGE["kit_activ"] - 1e-9, shape
         if shape.layer == "Metal1" and not (x0 == 0 and x1 == drawn.width and shape.net in rails):
             assert side >= KIT["M1_b"] - EDGE["kit_metal1"] - 1e-9, shape
@@ -166,3 +174,32 @@ def test_a_label_off_its_net_is_refused():
     cell.pin("A", "Metal1", 0.7, 0.2, "INPUT")
     with pytest.raises(LayoutError, match="label A"):
         cell.gds()
+
+
+# ANTENNA FIGURES
+def test_antenna_gate_area_is_the_drawn_gate_area_of_a_simple_cell():
+    """grinv_2's A drives four NMOS fingers of 0.40 um and four PMOS fingers of 0.56 um, all 0.13 um long:
+    (1.6 + 2.24) * 0.13 = 0.4992 um2, as its schematic's widths give."""
+    cell = cells.build("grinv_2")
+    gate, diffusion = lef.antenna(cell, "A")
+    assert gate == pytest.approx((4 * 0.40 + 4 * 0.56) * 0.13, abs=1e-6)
+    assert diffusion == 0
+    text = lef.write(cell)
+    assert "ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA 0.4992 LAYER Metal1 ;" in text
+
+
+def test_antenna_diffusion_area_lies_on_outputs_and_on_a_pad_that_meets_diffusion():
+    inverter = cells.build("grinv_2")
+    gate, diffusion = lef.antenna(inverter, "Y")
+    assert gate == 0 and diffusion > 0
+    stack = cells.build("rx3v_stk2_1")
+    gate, diffusion = lef.antenna(stack, "PAD")
+    assert gate == 0 and diffusion > 0  # PAD meets the stack's drain, never a gate
+    assert "ANTENNAGATEAREA" not in lef.write(stack).split("PIN PAD")[1].split("END PAD")[0]
+
+
+def test_a_net_with_no_device_has_no_antenna_figure():
+    cell = Cell("nokit_wire", 2)
+    cell.rect("Metal1", 0.1, 0.1, 0.9, 0.5, "A")
+    assert lef.antenna(cell, "A") == (0, 0)
+    assert lef.antenna_lines(cell, "A") == []

@@ -13,7 +13,7 @@ from bltol.characterise.measure import MeasureError
 from bltol.configuration import SetupError
 from bltol.receivers.report import schematic
 from bltol.sim import SimulationError
-from bltol.sim.diodes import tt0_diodes
+from bltol.sim.diodes import kit_copies
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "characterise_receivers"
@@ -119,7 +119,7 @@ def standin(tmp_path_factory):
     """rx3v_hv_1 from its CDL, as the receiver report converts it, with the tt0 diodes beside it."""
     folder = tmp_path_factory.mktemp("standin")
     (folder / "rx3v_hv_1.spice").write_text(schematic("rx3v_hv_1"))
-    (folder / "dantenna_tt0.lib").write_text(tt0_diodes())
+    (folder / "dantenna_tt0.lib").write_text(kit_copies())
     found = configured()
     return dataclasses.replace(found, netlist=str(folder / "{cell}.spice"), includes=(*found.includes, folder / "dantenna_tt0.lib"))
 

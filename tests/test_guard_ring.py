@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from cases.ring_cases import CLOSED, GAP, NONE, PSD_GAP, TOP, garbage, guarded_pair, wide_nmos_ring
+from cases.ring_cases import CLOSED, GAP, NONE, PSD_GAP, TOP, garbage, guarded_pair, isolated_nmos, wide_nmos_ring
 
 RULE = Path(__file__).resolve().parent.parent / "rules" / "guard_ring.drc"
 
@@ -119,10 +119,32 @@ def test_device_within_latchup_reach(tmp_path, side, clean):
     assert found(tmp_path) == (Counter() if clean else Counter({"ring.distance": 1}))
 
 
-def test_nmos_over_nbulay_fails(tmp_path):
+def test_nmos_over_nbulay_without_isolation_ring_fails(tmp_path):
     result = run_rule(tmp_path, guarded_pair(tmp_path / "pair.gds", nbulay=True))
     assert result.returncode != 0
-    assert found(tmp_path) == Counter({"ring.isolated": 1})
+    assert found(tmp_path) == Counter({"ring.isolation": 1})
+
+
+# ISOLATION RING
+def test_isolated_nmos_in_closed_ring_passes(tmp_path):
+    result = run_rule(tmp_path, isolated_nmos(tmp_path / "iso.gds"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert found(tmp_path) == Counter()
+
+
+@pytest.mark.parametrize("ring", [GAP, NONE])
+def test_open_or_missing_isolation_ring_fails(tmp_path, ring):
+    result = run_rule(tmp_path, isolated_nmos(tmp_path / "iso.gds", ring=ring))
+    assert result.returncode != 0
+    assert found(tmp_path) == Counter({"ring.isolation": 1})
+
+
+@pytest.mark.parametrize("inset, clean", [(1.05, True), (1.06, False)])
+def test_nbulay_must_reach_the_ring(tmp_path, inset, clean):
+    # the ring is 1.05 um wide, so an nBuLay inset by more than that leaves a strip of the hole over substrate
+    result = run_rule(tmp_path, isolated_nmos(tmp_path / "iso.gds", nbulay_inset=inset))
+    assert (result.returncode == 0) == clean, result.stdout + result.stderr
+    assert found(tmp_path) == (Counter() if clean else Counter({"ring.isolation": 1}))
 
 
 # INPUT ERRORS

@@ -4,7 +4,7 @@ from bltol import sim
 from bltol.configuration import Corner
 from bltol.receivers import benches, report
 from bltol.receivers.deck import OPTIONS, BenchError, Environment
-from bltol.sim.diodes import tt0_diodes
+from bltol.sim.diodes import kit_copies
 
 CELL = "rx3v_stk3_1"
 
@@ -39,6 +39,32 @@ def test_netlist_with_two_restorers_fails():
         benches.restorer_and_inverter(text, CELL)
 
 
+def fingered(text):
+    """The schematic with the first inverter drawn as an extraction gives it: one instance a finger, lowercase
+    nets, and every other finger's drain and source swapped."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in ("XMN4", "XMP1"):
+            count = 10 if words[0] == "XMN4" else 2
+            width = float(words[7].removeprefix("w=").removesuffix("u")) / count
+            for k in range(count):
+                drain, source = (words[1], words[3]) if k % 2 == 0 else (words[3], words[1])
+                lines.append(f"X{k}{words[0]} {drain.lower()} {words[2].lower()} {source.lower()} {words[4].lower()} "
+                             f"{words[5]} m=1 w={width:g}u l=0.13u")
+            continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def test_fingers_are_found_once_merged():
+    text = fingered(schematic())
+    with pytest.raises(BenchError, match="12 inverter devices"):
+        benches.restorer_and_inverter(text, CELL)
+    _, inverter = benches.restorer_and_inverter(sim.merge_parallel(text), CELL)
+    assert sorted(device[3] for device in inverter) == ["sg13_lv_nmos", "sg13_lv_pmos"]
+
+
 def test_netlist_without_the_cell_fails():
     with pytest.raises(BenchError, match="no subcircuit nokit_rx"):
         benches.instances(schematic(), "nokit_rx")
@@ -62,7 +88,7 @@ def test_trip_point_against_a_bisection_of_operating_points(tmp_path):
     cells = tmp_path / "cells.spice"
     cells.write_text(schematic())
     env = Environment(CELL, "tt", "tt", corner.vdd, corner.temp, 3.3, tmp_path, cells, header(tmp_path, corner))
-    (tmp_path / "dantenna_tt0.lib").write_text(tt0_diodes())
+    (tmp_path / "dantenna_tt0.lib").write_text(kit_copies())
     figures = benches.headroom(env)
 
     _, inverter = benches.restorer_and_inverter(schematic(), CELL)

@@ -152,3 +152,53 @@ def test_two_cells_in_one_folder_get_their_own_merged_netlists(tmp_path):
         made[cell] = env.simulated()
     assert made["fingers"] != made["other"]
     assert all(path.name.startswith(cell) for cell, path in made.items())
+
+
+# ISOLATED P-WELLS
+CELL_TEXT = """* two cells
+.subckt one A B
+M1 A B 0 0 sg13_lv_nmos w=1u l=0.13u
+.ends one
+.subckt two A B
+M1 A B 0 0 sg13_lv_nmos w=1u l=0.13u
+.ends two
+"""
+
+
+def wells(folder, name, lines):
+    (folder / f"{name}_wells.sp").write_text("* wells\n" + "".join(f"{line}\n" for line in lines))
+    return folder
+
+
+def test_well_lines_go_inside_their_own_subcircuit(tmp_path):
+    folder = wells(tmp_path, "two", ["XISO1 A B 0 isolbox_lc l=7u w=6u"])
+    text = sim.netlist.with_wells(CELL_TEXT, folder)
+    one = text[text.index(".subckt one"):text.index(".ends one")]
+    two = text[text.index(".subckt two"):text.index(".ends two")]
+    assert "XISO1" not in one
+    assert two.splitlines()[-1] == "XISO1 A B 0 isolbox_lc l=7u w=6u"
+
+
+def test_a_cell_without_a_wells_file_is_unchanged(tmp_path):
+    assert sim.netlist.with_wells(CELL_TEXT, tmp_path) == CELL_TEXT
+
+
+def test_wells_already_in_the_netlist_are_refused(tmp_path):
+    folder = wells(tmp_path, "one", ["XISO1 A B 0 isolbox_lc l=7u w=6u"])
+    twice = CELL_TEXT.replace(".ends one", "xiso1 A B 0 isolbox_lc l=7u w=6u\n.ends one")
+    with pytest.raises(SetupError, match="already holds"):
+        sim.netlist.with_wells(twice, folder)
+
+
+@pytest.mark.parametrize("line", ["XISO1 A B isolbox_lc", "D1 A B dpwdnw", ""])
+def test_a_garbled_wells_file_fails(tmp_path, line):
+    folder = wells(tmp_path, "one", [line])
+    with pytest.raises(SetupError, match="isolbox instance"):
+        sim.netlist.with_wells(CELL_TEXT, folder)
+
+
+def test_the_drawn_cell_gets_its_wells():
+    from bltol.cells import rx3v_stk3_1
+    text = sim.netlist.with_wells(".subckt rx3v_stk3_1 PAD Y VDD VSS\n.ends rx3v_stk3_1\n")
+    assert sorted(line.split()[0] for line in text.splitlines() if line.startswith("XISO")) == ["XISO1", "XISO2", "XISO3"]
+    assert rx3v_stk3_1.ROWS == 18

@@ -8,7 +8,7 @@ import pytest
 
 from bltol import sim
 from bltol.configuration import Corner, SetupError
-from bltol.sim import SimulationError, diodes
+from bltol.sim import SimulationError, diodes, runner
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -257,12 +257,43 @@ def test_tt0_diodes_in_a_pdk_root_without_the_kit_fail(tmp_path, monkeypatch):
         diodes.tt0_diodes()
 
 
+def linear_capacitance(tmp_path, subckt, bias):
+    """Capacitance from isosub to NWell of one isolbox at a reverse bias, from an AC run at 1 MHz."""
+    lines = [f"* {subckt} at {bias} V", f'.include "{kit_root() / diodes.KIT_DIODES}"', '.include "copies.lib"',
+             f"x1 a 0 0 {subckt} l=7.245u w=6.38u", f"va a 0 dc {-bias} ac 1", ".control", "ac lin 1 1meg 1meg",
+             "print imag(i(va))", "quit", ".endc", ".end", ""]
+    log = sim.run("\n".join(lines), tmp_path, f"{subckt}_{bias}".replace(".", "p"))
+    current = sim.read_values(log, ["imag(i(va))"])["imag(i(va))"]
+    return abs(current) / (2 * 3.141592653589793 * 1e6)
+
+
+def test_linear_isolbox_holds_the_kit_capacitance_at_zero_bias(tmp_path):
+    """Hand calculation for the drawn isolbox (7.245 by 6.38 um, ring 1.05 um): inner area (5.145)(4.28) = 22.02 um2
+    and perimeter term 18.85 - 3 = 15.85 um give 967.2e-18 * 22.02 + 436e-18 * 15.85 = 28.21 fF. The kit's own
+    isolbox, whose capacitance is a diode's, must give the same at 0 V, and less at 1 V of reverse bias."""
+    (tmp_path / "copies.lib").write_text(diodes.kit_copies())
+    linear = linear_capacitance(tmp_path, "isolbox_lc", 0.0)
+    kit = linear_capacitance(tmp_path, "isolbox", 0.0)
+    assert linear == pytest.approx(28.21e-15, rel=0.01)
+    assert kit == pytest.approx(linear, rel=0.05)
+    assert linear_capacitance(tmp_path, "isolbox", 1.0) < 0.85 * kit
+    assert linear_capacitance(tmp_path, "isolbox_lc", 1.0) == pytest.approx(linear, rel=0.02)
+
+
+def test_linear_isolbox_without_its_capacitance_diode_fails(tmp_path):
+    kit = (kit_root() / diodes.KIT_DIODES).read_text()
+    cut = re.sub(r"^dincaparea .*$", "", kit, flags=re.M)
+    assert cut != kit
+    with pytest.raises(SimulationError, match="no dincaparea"):
+        diodes.linear_isolbox(kit_copy(tmp_path, cut))
+
+
 def test_diodes_command_writes_the_copy(tmp_path):
     out = tmp_path / "spice" / "dantenna_tt0.lib"
     done = subprocess.run([sys.executable, "-m", "bltol.sim.diodes", str(out)], cwd=ROOT, capture_output=True, text=True,
                           timeout=60)
     assert done.returncode == 0, done.stderr
-    assert out.read_text() == diodes.tt0_diodes()
+    assert out.read_text() == diodes.kit_copies()
 
 
 def test_diodes_command_in_a_pdk_root_without_the_kit_fails(tmp_path, monkeypatch, capsys):
@@ -276,3 +307,27 @@ def test_diodes_command_in_a_pdk_root_without_the_kit_fails(tmp_path, monkeypatc
 def test_diodes_command_without_a_file_name_fails(capsys):
     assert diodes.main([]) == 2
     assert "usage" in capsys.readouterr().err
+
+
+# NGSPICE LOGS
+RECOVERED_LOG = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node n.xdut.x45.nsg13_lv_pmos#NOI
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+points = 1.081660e+05
+"""
+
+
+def test_a_singular_matrix_that_gmin_stepping_gets_past_is_no_error():
+    assert runner.first_error(RECOVERED_LOG) is None
+
+
+def test_a_singular_matrix_with_no_completed_stepping_is_an_error():
+    log = RECOVERED_LOG.replace("Note: True gmin stepping completed\n", "")
+    assert runner.first_error(log)[0] == "singular matrix"
+
+
+def test_a_recovered_singular_matrix_hides_no_later_error():
+    log = RECOVERED_LOG + "doAnalyses: TRAN:  Timestep too small; time = 1e-06\n"
+    assert runner.first_error(log)[0] == "Timestep too small"

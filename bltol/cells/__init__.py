@@ -1,6 +1,6 @@
 import importlib
 
-CELLS = ("grtap_1", "grinv_2", "rx3v_hv_1", "rx3v_stk2_1")
+CELLS = ("grtap_1", "grinv_2", "rx3v_hv_1", "rx3v_stk2_1", "rx3v_stk3_1")
 
 
 class UnknownCell(KeyError):

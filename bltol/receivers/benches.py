@@ -177,13 +177,16 @@ def restorer_and_inverter(netlist_text, cell):
     restorers = [d for d in devices if d[3] == "sg13_lv_pmos" and d[2][1] == "XB" and {d[2][0], d[2][2]} == {"X", "VDD"}]
     inverter = [d for d in devices if d[2][1] == "X" and "XB" in (d[2][0], d[2][2])]
     if len(restorers) != 1 or sorted(d[3] for d in inverter) != ["sg13_lv_nmos", "sg13_lv_pmos"]:
-        raise BenchError(f"{cell}: found {len(restorers)} restorers and {len(inverter)} inverter devices on X, not 1 and 2")
+        raise BenchError(f"{cell}: found {len(restorers)} restorers (a PMOS from VDD to X, its gate on XB) and "
+                         f"{len(inverter)} inverter devices (gate on X, drain or source on XB) once parallel fingers are "
+                         "merged, not 1 and 2; the headroom bench finds them by these net names, so the netlist must keep them")
     return restorers[0], inverter
 
 
 def headroom(env):
     """x_margin_mv: the level that the stack passes to X with the restorer cut, above the first inverter's trip point."""
-    text = env.netlist.read_text()
+    # an extracted netlist holds one instance a finger
+    text = sim.merge_parallel(env.netlist.read_text())
     restorer, inverter = restorer_and_inverter(text, env.cell)
     cut = env.folder / "cut.spice"
     cut.write_text(text.replace(restorer[0] + "\n", "* restorer cut for the headroom bench\n", 1))

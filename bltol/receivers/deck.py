@@ -6,7 +6,7 @@ import time
 import tomllib
 
 from .. import sim
-from ..sim.diodes import tt0_diodes
+from ..sim.diodes import kit_copies
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "bltol.limits.toml"
@@ -174,7 +174,7 @@ def simulate(env, run, table=None, log=False):
     env.folder.mkdir(parents=True, exist_ok=True)
     models = env.folder / "dantenna_tt0.lib"
     if not models.exists():
-        models.write_text(tt0_diodes())
+        models.write_text(kit_copies())
     start = time.monotonic()
     text = sim.run(deck(env, run), env.folder, run.stem, seconds=3600)
     seconds = time.monotonic() - start

@@ -17,7 +17,7 @@ from ..budget import BudgetError, read_runs
 from .. import sim
 from .. import stress as overstress
 from ..configuration import Corner, SetupError, read_configuration
-from ..sim.diodes import tt0_diodes
+from ..sim.diodes import kit_copies
 from . import benches, chains
 from .deck import LIMITS, ROOT, BenchError, Environment, Run, simulate
 
@@ -96,7 +96,7 @@ def schematic(cell):
 def prepare(folder, cell):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{cell}.spice").write_text(schematic(cell))
-    (folder / "dantenna_tt0.lib").write_text(tt0_diodes())
+    (folder / "dantenna_tt0.lib").write_text(kit_copies())
 
 
 def header(corner):

@@ -35,13 +35,68 @@ def tt0_diodes(pdk_root=None):
     return "\n".join(lines)
 
 
+# Diodes of the isolbox that stand only for junction capacitance (no current to speak of) and stop ngspice with
+# "Timestep too small" on pad edges with VDD at 0 V: the p-well's own and the ring's corner term. The copy holds
+# each as a linear capacitor at its zero-bias value; the ring's area and edge capacitance stay the kit's.
+CAPACITANCE_DIODES = {"dpwdnw": ("dincaparea",), "ddnwpsub": ("doutcapcorner",)}
+
+
+def subcircuit(text, name, path):
+    found = re.search(rf"^\.subckt {name} .*?^\.ends {name}\s*$", text, re.M | re.S)
+    if not found:
+        raise SimulationError(f"{path} has no {name} subcircuit")
+    return found[0]
+
+
+def linear(body, name, diodes, path):
+    """body with each named diode a capacitor of its model's zero-bias cj over its area and cjsw over its perimeter."""
+    for diode in diodes:
+        line = re.search(rf"^{diode} (\S+) (\S+) (\w+) area=(\S+) pj=(\S+)\s*$", body, re.M)
+        if not line:
+            raise SimulationError(f"{path}: {name} holds no {diode} diode")
+        model = re.search(rf"^\.model {line[3]} d (.*?)(?=^\.model|^\.ends)", body, re.M | re.S)
+        if not model:
+            raise SimulationError(f"{path}: {name} has no model {line[3]}")
+        values = dict(re.findall(r"(\w+)=('[^']*'|\S+)", re.sub(r"^\+", " ", model[1], flags=re.M)))
+        if "cj" not in values and "cjsw" not in values:
+            raise SimulationError(f"{path}: {line[3]} gives neither cj nor cjsw")
+        terms = [f"({values[key].strip(chr(39))})*({size})" for key, size in (("cj", line[4]), ("cjsw", line[5])) if key in values]
+        body = body.replace(line[0], f"c{diode[1:]} {line[1]} {line[2]} '{'+'.join(terms)}'")
+    return body
+
+
+def linear_isolbox(pdk_root=None):
+    """The kit's isolbox as isolbox_lc, with the capacitance diodes of CAPACITANCE_DIODES as linear capacitors.
+
+    Every diode that carries current is kept as the kit has it."""
+    root = pdk_root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set, so the kit's diode models cannot be found")
+    path = pathlib.Path(root) / KIT_DIODES
+    if not path.is_file():
+        raise SimulationError(f"no kit diode models at {path}")
+    text = path.read_text(errors="replace")
+    top = subcircuit(text, "isolbox", path).replace("isolbox", "isolbox_lc")
+    parts = []
+    for name, diodes in CAPACITANCE_DIODES.items():
+        body = linear(subcircuit(text, name, path), name, diodes, path)
+        parts.append(body.replace(name, f"{name}_lc"))
+        top = re.sub(rf"(^x\w+ .*?){name}\b", rf"\g<1>{name}_lc", top, flags=re.M)
+    return "\n".join(["* the kit's isolbox with two junction capacitances linear, written by bltol.sim.diodes", "", top, "", *parts, ""])
+
+
+def kit_copies(pdk_root=None):
+    """Every kit model that the benches take from a local copy: dantenna_tt0 and isolbox_lc."""
+    return tt0_diodes(pdk_root) + "\n" + linear_isolbox(pdk_root)
+
+
 def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
     if len(args) != 1:
         print("usage: python -m bltol.sim.diodes OUT.lib", file=sys.stderr)
         return 2
     try:
-        text = tt0_diodes()
+        text = kit_copies()
     except SimulationError as error:
         print(f"bltol.sim.diodes: {error}", file=sys.stderr)
         return 1

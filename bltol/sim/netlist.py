@@ -97,12 +97,42 @@ def merged_line(group):
                      f"m={group['count']}"])
 
 
+# ISOLATED P-WELLS
+# Magic extracts no junction of an isolated p-well and signoff's schematic reader has no isolbox, so a cell
+# whose devices sit in isolated p-wells keeps the kit's isolbox lines in spice/CELL_wells.sp, and every deck
+# gets them inside that cell's subcircuit.
+WELLS = pathlib.Path(__file__).resolve().parents[2] / "spice"
+
+
+def with_wells(text, folder=None):
+    """The netlist with each subcircuit's well lines, from folder/NAME_wells.sp, added before its .ends."""
+    out, current, folder = [], None, pathlib.Path(folder or WELLS)
+    for line in text.splitlines():
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if first == ".subckt" and len(words) > 1:
+            current = words[1]
+        elif first == ".ends" and current is not None:
+            path = folder / f"{current}_wells.sp"
+            if path.is_file():
+                body = [one for one in path.read_text().splitlines() if one.strip() and not one.startswith("*")]
+                if not body or any(len(one.split()) < 5 or not one.split()[0].upper().startswith("X") for one in body):
+                    raise SetupError(f"{path}: each line must be an isolbox instance with its three nodes")
+                held = {one.split()[0].upper() for one in out if one.split()}
+                if any(one.split()[0].upper() in held for one in body):
+                    raise SetupError(f"{current} already holds the instances of {path}")
+                out += body
+            current = None
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
 def merged_copy(source, target):
-    """Writes the merged netlist of source to target, whole or not at all, and returns target."""
+    """Writes the merged netlist of source, with its cells' well lines, to target, whole or not at all, and returns target."""
     source, target = pathlib.Path(source), pathlib.Path(target)
     if not source.is_file():
         raise SetupError(f"no netlist at {source}")
-    text = merge_parallel(source.read_text(errors="replace"))
+    text = with_wells(merge_parallel(source.read_text(errors="replace")))
     target.parent.mkdir(parents=True, exist_ok=True)
     spare = target.with_name(f"{target.name}.{os.getpid()}")
     spare.write_text(text)

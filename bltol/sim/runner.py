@@ -6,6 +6,19 @@ import subprocess
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
                     r"Unable to open|no such command|is not a valid .* line|Too (few|many) parameters|"
                     r"could not find a valid modelname|singular matrix", re.M)
+# ngspice meets a singular matrix on the way to some operating points and then finds the point by gmin or source
+# stepping; only a singular matrix that no completed stepping follows is a failure.
+SINGULAR = re.compile(r"singular matrix")
+RECOVERED = re.compile(r"(gmin|source) stepping completed", re.I)
+
+
+def first_error(log):
+    """The first error in an ngspice log, or None."""
+    for bad in ERRORS.finditer(log):
+        if SINGULAR.fullmatch(bad[0]) and RECOVERED.search(log, bad.end()):
+            continue
+        return bad
+    return None
 
 
 class SimulationError(RuntimeError):
@@ -50,7 +63,7 @@ def run(deck_text, folder, stem, seconds=600):
         raise SimulationError(f"{folder / stem}.sp: ngspice ran past {seconds} s") from error
     log = done.stdout + done.stderr
     (folder / f"{stem}.log").write_text(log)
-    bad = ERRORS.search(log)
+    bad = first_error(log)
     if done.returncode != 0 or bad:
         line = log[log.rfind("\n", 0, bad.end() - 1) + 1:].split("\n", 1)[0] if bad else ""
         reason = line.strip() or f"exit {done.returncode}"

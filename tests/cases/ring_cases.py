@@ -87,6 +87,27 @@ def guarded_pair(path, nmos_ring=CLOSED, pmos_ring=CLOSED, devices=True, nbulay=
     return write(cell, path)
 
 
+def isolated_nmos(path, ring=CLOSED, nbulay_inset=0.4):
+    """An NMOS in a closed 4 um ptap1 ring over nBuLay, inside an NWell ring 1.05 um wide, as the kit's isolbox.
+
+    ring GAP takes one side of the NWell ring away; nbulay_inset is the nBuLay's edge inside the ring's outline.
+    """
+    cell = gdstk.Cell(TOP)
+    ptap_ring(cell, 0.0, 0.0, 4.0, 4.0, CLOSED)
+    nmos(cell, 2.0, 2.0)
+    outer, width = 1.7, 1.05
+    if ring != NONE:
+        x0, y0, x1, y1 = -outer, -outer, 4.0 + outer, 4.0 + outer
+        box(cell, x0, y0, x1, y0 + width, NWELL)
+        box(cell, x0, y0, x0 + width, y1, NWELL)
+        box(cell, x1 - width, y0, x1, y1, NWELL)
+        if ring != GAP:
+            box(cell, x0, y1 - width, x1, y1, NWELL)
+    edge = outer - nbulay_inset
+    box(cell, -edge, -edge, 4.0 + edge, 4.0 + edge, NBULAY)
+    return write(cell, path)
+
+
 def wide_nmos_ring(path, side):
     """An NMOS in the middle of a square ptap1 ring of the given outer side."""
     cell = gdstk.Cell(TOP)
