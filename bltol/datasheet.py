@@ -492,7 +492,15 @@ RECEIVER_DESCRIPTIONS = {
                  "no thin-oxide device sees the pad.",
     "rx3v_stk2_1": "Two sg13_lv NMOS in series with their gates at VDD pass the pad to an inner node, which a skewed "
                    "inverter with a PMOS restorer and a second inverter bring to Y.",
+    "rx3v_stk3_1": "Three sg13_lv NMOS in series, each in an isolated p-well on its source, pass the pad to an inner "
+                   "node, which a skewed inverter with a PMOS restorer and a second inverter bring to Y. A divider of "
+                   "diode-connected PMOS hung from the pad, with MIM capacitors across it, holds the stack's middle "
+                   "nodes and, through PMOS selectors, its gates, so that no thin-oxide pair sees more than 1.32 V. "
+                   "The divider and its capacitors lie inside the cell, which is 18 rows tall with the MIM in one "
+                   "column over the devices.",
 }
+DIVIDERS = {"rx3v_stk3_1"}  # receivers whose divider and capacitors lie inside the cell
+CURRENT_FIGURE = "current_{cell}.pad_ua"
 RATE_FIGURE, DCD_FIGURE, STRESS_FIGURE = "rate_{cell}.rate_mhz", "rate_{cell}.dcd_pct", "stress_{cell}.worst_pair_v"
 NETLIST_NAMES = {"layout": "extracted", "schematic": "schematic"}  # values.csv's netlist column, and the page's
 TERMINALS = {"G": "gate", "D": "drain", "S": "source", "B": "bulk"}
@@ -863,6 +871,12 @@ def gather_receiver(name, sources, point=DATASHEET_POINT):
     found["verdicts"] = [*verdicts(sources, rate_rows, netlist), *verdicts(sources, dcd_rows, netlist),
                          *verdicts(sources, stress_rows, netlist)]
     found["worst"] = worst_stress(sources, name, stress)
+    found["currents"] = {}
+    if any(row.get("figure") == CURRENT_FIGURE.format(cell=name) for row in tomllib.loads(sources.limits.read_text()).get("spec", [])):
+        found["currents"], current_rows, current_netlist = bench_points(sources, CURRENT_FIGURE.format(cell=name))
+        if current_netlist != netlist:
+            raise DatasheetError(f"{sources.values()['path']} has the rows of {name} on both netlists")
+        found["verdicts"] += verdicts(sources, current_rows, netlist)
 
     # kit-rate run
     kit = sources.kit_rates()
@@ -919,10 +933,26 @@ def receiver_pins_section(found):
 def receiver_area_section(found):
     sites = round(found["width"] / ROW["site_w"])
     rows = [(cell, f"{area:g}", run) for cell, area, run in found["areas"]]
+    height = round(found["height"] / ROW["site_h"])
+    tall = f", {height} rows tall" if height > 1 else ""
+    divider = (" The divider and its capacitors are inside that outline, so the figure is the receiver's whole area."
+               if found["cell"] in DIVIDERS else "")
     return ["## Area", "",
             f"{found['cell']} covers {found['area']:g} um2 in every corner's Liberty (make lib), which equals its drawn "
-            f"outline of {found['width']:g} um by {found['height']:g} um, {sites} sites of the kit's CoreSite row "
-            "(make views).", "", *table(("cell", "area (um2)", "run"), rows), ""]
+            f"outline of {found['width']:g} um by {found['height']:g} um, {sites} sites of the kit's CoreSite row{tall} "
+            f"(make views).{divider}", "", *table(("cell", "area (um2)", "run"), rows), ""]
+
+
+def receiver_current_section(found):
+    if not found["currents"]:
+        return []
+    rows = [(corner, f"{temp:g}", f"{value:.3f}") for (corner, temp), value in found["currents"].items()]
+    high = found["levels"][1]
+    return ["## PAD current", "",
+            f"The sign-off's current bench holds {found['input']} at {high:g} V and reads the DC current into it, the "
+            f"larger of VDD on and VDD at 0 V, with the pad-side fixture's ESD bus floating, on the {found['netlist']} "
+            "netlist. The divider hangs from the pad, so this current is the divider's.", "",
+            *table(("corner", "temperature (C)", f"PAD current at {high:g} V (uA)"), rows), ""]
 
 
 def receiver_timing_section(found):
@@ -1054,7 +1084,7 @@ def receiver_page(found, sources):
              "sg13g2_inv_1 and sg13g2_buf_1 for scale.", ""]
     lines += receiver_pins_section(found) + receiver_area_section(found) + receiver_timing_section(found)
     lines += receiver_inputs_section(found) + receiver_rate_section(found) + receiver_stress_section(found)
-    lines += receiver_runs_section(found, sources)
+    lines += receiver_current_section(found) + receiver_runs_section(found, sources)
     return "\n".join(lines).rstrip("\n") + "\n"
 
 

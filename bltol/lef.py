@@ -52,16 +52,6 @@ def antenna_lines(cell, net):
     return lines
 
 
-def port(cell, net):
-    """The shapes of a pin: a signal's label shape, a supply's every shape on its label's layer. The rest of the
-    net's metal is an obstruction, so that the router reaches a pin only where the cell offers it."""
-    layer, x, y = cell.pins[net]
-    shapes = [s for s in cell.shapes if s.net == net and s.layer == layer]
-    if net in ("VDD", "VSS"):
-        return shapes
-    return [s for s in shapes if s.box[0] <= x <= s.box[2] and s.box[1] <= y <= s.box[3]]
-
-
 def macro(cell):
     """A LEF abstract of a drawn cell: each labelled net is a pin, all other metal an obstruction."""
     pins = [net for net in cell.pins if net not in ("VDD", "VSS")] + ["VDD", "VSS"]
@@ -81,9 +71,8 @@ def macro(cell):
             lines.append("    SHAPE ABUTMENT ;")
         else:
             lines += antenna_lines(cell, net)
-        lines += ["    PORT"] + rects(port(cell, net), "      ") + ["    END", f"  END {net}"]
-    ported = {id(shape) for net in pins for shape in port(cell, net)}
-    others = [s for s in cell.shapes if s.layer in ROUTING and id(s) not in ported]
+        lines += ["    PORT"] + rects([s for s in cell.shapes if s.net == net], "      ") + ["    END", f"  END {net}"]
+    others = [s for s in cell.shapes if s.layer in ROUTING and s.net not in cell.pins]
     if others:
         lines += ["  OBS"] + rects(others, "    ") + ["  END"]
     lines.append(f"END {cell.name}")

@@ -26,8 +26,9 @@ KIT_LEAVES = frozenset({
     "diodevss_2kv", "diodevss_4kv", "dpantenna", "dpwdnw", "isolbox", "nmoscl_2", "nmoscl_4", "npn13g2",
     "npn13g2_5t", "npn13g2l", "npn13g2l_5t", "npn13g2v", "npn13g2v_5t", "ntap1", "pnpmpa", "ptap1", "rhigh",
     "rparasitic", "rppd", "rsil", "schottky_nbl1", "sg13_hv_svaricap",
-    "dantenna_tt0", "isolbox_lc", "dpwdnw_lc", "ddnwpsub_lc",  # the project's copies of kit models (bltol.sim.diodes)
 })
+# The project's copies of kit models (bltol.sim.diodes), leaves as well.
+COPIES = frozenset({"dantenna_tt0", "isolbox_lc", "dpwdnw_lc", "ddnwpsub_lc"})
 MOS_LIKE = re.compile(r"mos|fet|^sg13_")
 KIT_MODELS = re.compile(r"libs\.tech/ngspice/models/")
 TOKEN = re.compile(r"""(?:\{[^}]*\}|'[^']*'|"[^"]*"|[^\s{}'"])+""")
@@ -196,7 +197,7 @@ def devices(netlist_text, top=""):
                 continue
             definition = scope.find(cell)
             if definition is None:
-                if cell in KIT_LEAVES:
+                if cell in KIT_LEAVES | COPIES:
                     continue
                 if MOS_LIKE.search(cell):
                     raise StressError(f"line {number}: {name} is an unknown device ({cell}); "

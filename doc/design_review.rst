@@ -8,6 +8,7 @@ Rows 16 and 17 were found while the characteriser and the tie cell's bench were 
 Rows 21 to 25 were found while rx3v_hv_1 was drawn, extracted, characterised and placed in the routed block, and rows 26 and 27 while rx3v_stk2_1 was.
 Row 28 is finding 16 of the review after the first receivers were drawn (*Design review of the plan*, no grade, so the severity is ours), and rows 29 and 30 were found while the benches were cut for it.
 Rows 31 and 32 are findings 17 and 19 of that review (no grade, so the severity is ours), and rows 33 to 38 were found while rx3v_stk3_1 was sized to its final schematic.
+Row 39 is finding 18 of that review, and rows 40 to 49 were found while rx3v_stk3_1 was drawn, extracted, characterised and placed in the routed block.
 The chains named in rows 31 to 37 are rows of ``doc/stk3_chains.csv``, written by ``python -m bltol.receivers.chains`` (``make chains``), one ``signoff sim`` run of the stress, rate and current benches for each chain on its schematic.
 The last column names the test or sign-off item that catches a case now, or the row of ``signoff/pending`` that holds it until the part is built.
 
@@ -238,7 +239,7 @@ The last column names the test or sign-off item that catches a case now, or the 
        The chain was sized with the estimate and with 5 fF more on T4 and on T2.
        With the estimate the stack's worst pair is 1.258 V, 1.246 V with 5 fF more on T4 and on T2, and 1.256 V with 10 fF more on T4, so added T4 capacitance no longer raises it (-0.24 mV per fF over 10 fF).
      - Chains final_estimate, final_estimate_t4_5f, final_estimate_t4_10f and final_estimate_5f (``doc/stk3_chains.csv``, shown in ``doc/receivers.md``); ``stress_rx3v_stk3_1`` in ``signoff run`` on the schematic.
-       The extracted netlist replaces the estimate once the cell is drawn (``signoff/pending``, ``plan:cell:rx3v_stk3_1``).
+       The drawn cell's extracted netlist replaces the estimate in ``signoff run`` (rows 40 to 43).
    * - 32
      - The MIM sets the cell's footprint and meets the block's power grid.
        The committed chain holds 1515 um2 of MIM in ten capacitors, which in a two-row cell is about 335 um wide and crosses nine TopMetal1 stripes, and in a four-row cell about 137 um wide, wider than the routed block's 130 um core.
@@ -246,7 +247,8 @@ The last column names the test or sign-off item that catches a case now, or the 
      - The capacitors take one column as wide as the gap between two TopMetal1 stripes (32.3 um once TM1.b is kept from each stripe), 18 rows tall with the devices under the MIM.
        The block's power grid stays whole, no instance needs a blockage or a supply-drop study, and the block places the cell fixed in a gap between stripes, as it places rx3v_hv_1.
        Thin-oxide MOS capacitors were not taken up again, because the plan's schematic probe of them failed.
-     - The footprint table of ``doc/receivers.md``, from ``bltol.receivers.chains.footprints`` with the rule table and the platform's ``pdn.tcl`` (``tests/test_chains.py`` checks it against a hand calculation); the layout and the block are plan step 5 (``plan:cell:rx3v_stk3_1``).
+     - The footprint table of ``doc/receivers.md``, from ``bltol.receivers.chains.footprints`` with the rule table and the platform's ``pdn.tcl`` (``tests/test_chains.py`` checks it against a hand calculation).
+       The drawn cell is 72 sites by 18 rows with its TopMetal1 inside 31.7 um (``tests/test_stk3_layout.py``, against the stripe gap less TM1.b on each side), and ``make block`` places u_rx_stk3 fixed at x 40.32 um between the stripes at 39.04 and 76.84 um; ``routed`` in ``signoff run`` passes the block's DRC and LVS with it.
    * - 33
      - With 100 fF from G2 to VSS and 100 fF from T2 to X (the plan's probe for lower distortion), four of the six stress points stop with "Timestep too small", each in a run with VDD at 0 V (chain final_g2_x_100f).
        One such run was examined while the chain was sized: the same two capacitors on an earlier chain (10 fF from T3 to G2, no capacitors on T6, with the estimate), the edge after 10 us of PAD held low, VDD at 0 V, tt.
@@ -288,3 +290,66 @@ The last column names the test or sign-off item that catches a case now, or the 
      - None yet. Every operating point and transient of the sign-off benches converges on the committed schematic, and the PAD current at ss -40 C comes from the current bench's operating point at 3.3 V and 3.6 V, which converges.
        The report leaves the cold ss sweep out and says why.
      - ``plan:check:stk3_dc_sweep_ss_cold`` in ``signoff/pending``; the PAD-current table of ``doc/receivers.md`` (``bltol.receivers.report.stack_currents``).
+   * - 39
+     - With MN3 simply deleted and PAD at 3.3 V, the divider still holds T4 near 2.07 V and T2 near 1.03 V, so no stack pair comes near 1.32 V and a fault that only deletes the top device is never caught.
+     - high
+     - The planted fault removes MN3 and its isolbox from the layout, the schematic and the wells file, and joins PAD to MN2's drain where MN3 was, which makes a true two-high stack; its first lines say why.
+       The stress row then runs on the faulted cell's extracted netlist.
+     - The ``[[fault]]`` entry ``stk3_top_device_removed`` (``fails = "spec:rx3v_stk3_1_stress"``, ``build = "make gds"``) in ``signoff run``; its margin is in the README.
+   * - 40
+     - signoff's schematic reader has no isolbox among the kit's devices and Magic extracts none, so a schematic that holds the isolated wells' junctions cannot be compared or extracted, and a netlist without them leaves out about 28 fF from each p-well to its ring and 10 to 20 fF from each ring to the substrate.
+     - high
+     - The schematic and the extracted netlist hold no isolbox.
+       The three isolboxes at their drawn outlines are in ``spice/rx3v_stk3_1_wells.sp``, and ``bltol.sim`` adds them inside the cell's subcircuit of every deck that the benches and the characteriser run.
+       signoff's own re-simulations (``arcs``, ``logic``) run without them, and its ``arcs`` items of the rising edge differ from the Liberty by up to 78% (at tt, 50 ps and 10 fF, 75.9 ps without the wells against 114.9 ps with them).
+     - ``tests/test_stk3_layout.py`` (the wells file against the drawn rings and nBuLay), ``tests/test_merge.py`` (the lines go inside their own subcircuit, once), ``tests/test_characterise_receivers.py`` (the rising delay and the leakage of the Liberty against a deck written apart with the wells); the ``tool:`` row ``bltol:arcs:rx3v_stk3_1/*`` in ``signoff/pending``.
+   * - 41
+     - Two diodes of the kit's isolbox that stand only for junction capacitance (``dincaparea`` in ``dpwdnw`` and ``doutcapcorner`` in ``ddnwpsub``) stop ngspice with "Timestep too small" on pad edges with VDD at 0 V, on the extracted netlist at tt and ss 125 C; with either taken out the same runs finish.
+     - high
+     - ``isolbox_lc``, a copy written by ``bltol.sim.diodes``, holds those two as linear capacitors at their zero-bias values and keeps every current diode.
+       On the 58 stress runs where the kit's own isolbox converges, the copy raises the worst pair by -1.1 to +29.1 mV (worst 1.303 V against 1.279 V), so it is the pessimistic side for stress; the toggle rates differ by -9% to +3%.
+     - ``tests/test_sim.py`` (the copy's capacitance at 0 V against the kit's and a hand calculation, 28.2 fF); the comparison in ``doc/receivers.md``.
+   * - 42
+     - On the extracted netlist the wiring and the larger isolbox put about 45 fF on G3, and on the edge after 100 us of PAD held low with VDD at 0 V G3 lags PAD: MN3's gate-drain pair reaches 1.353 to 1.377 V at tt and ss.
+     - high
+     - XCG3, from PAD to G3, is 25 fF instead of 15 fF.
+       Moving MN3's ring to T5 also cleared the stress but cut the rate to 1000 MHz at tt and 346 MHz at ss 125 C (row 34), and 10 fF more from PAD or 15 fF from T5 were the alternatives tried.
+     - ``stress_rx3v_stk3_1`` in ``signoff run`` on the extracted netlist.
+   * - 43
+     - With MN1's ring on VDD its isolbox puts about 28 fF of junction from X to VDD, and on the extracted netlist the rate at ss and -40 C falls to 794 to 850 MHz against 1000.
+     - high
+     - MN1's ring is X, its own p-well, so that junction has no voltage across it; the ring's 10 to 20 fF to the substrate remains on X.
+       MN1 keeps its own p-well, which removes its body effect.
+     - ``rate_rx3v_stk3_1`` and ``headroom_rx3v_stk3_1`` in ``signoff run``.
+   * - 44
+     - The headroom bench finds the restorer and the first inverter by their nets, and on an extracted netlist, with one instance a finger, it found 12 inverter devices and stopped.
+     - medium
+     - It merges parallel fingers before it looks, and a miss says what it looked for.
+     - ``tests/test_headroom.py`` (fingers as an extraction writes them), ``headroom_rx3v_stk3_1`` in ``signoff run``.
+   * - 45
+     - The runner took every "singular matrix" in an ngspice log for a failure, and the 2 us settling run of the idle bench at tt met one on the way to its first operating point, which gmin stepping then found; the run was complete.
+     - medium
+     - A singular matrix that a completed gmin or source stepping follows is no failure; any other error line after it still is.
+       The tighter tolerances would have avoided it at four times the run's cost (109 s against 445 s).
+     - ``tests/test_sim.py`` (a recovered log, one without the recovery, and one with a later error).
+   * - 46
+     - A narrow kit cell between two rx3v_stk3_1 keeps its tie's pSD alone under each inner VSS rail, below pSD.k (24 cases in ``abutment``).
+     - medium
+     - Short ptap1 ties run 1.2 um in from each side under every inner VSS rail, far enough from the isolboxes for NBL.f.
+     - ``abutment`` in ``signoff run``.
+   * - 47
+     - An isolation ring opened on one side (the planted fault) is not seen by Magic's well extraction.
+     - medium
+     - The ring rule's isolation-ring section asks each NMOS gate over nBuLay to lie in the hole of a closed NWell ring whose whole hole is on nBuLay.
+       ``signoff``'s LVS, run once on the faulted cell, does fail, though not on the opened well: it reports that the device at (14.58, 9.34) um, in MN2's isolbox, reaches the rest of its net only through the well or substrate.
+     - The ``[[fault]]`` entry ``stk3_isolation_ring_open`` (``says = "ring.isolation"``) and ``tests/test_guard_ring.py``.
+   * - 48
+     - The isolbox's ptap1 ring was drawn with one pSD box over the whole ring, which made the stack NMOS p+ diffusion: LVS found 2 NMOS of 5.
+     - medium
+     - A closed ptap1 ring carries pSD on its four sides only.
+     - ``lvs`` in ``signoff run``.
+   * - 49
+     - A LEF pin that holds only its label's Metal1 shape left the router no access point on grinv_2's A, on rx3v_hv_1's PAD and on rx3v_stk3_1's PAD, whose own Metal2 pads then lay in the obstruction.
+     - medium
+     - Every shape of a pin's net stays in the pin, as before; the pins gain the kit's antenna figures.
+     - ``routed`` in ``signoff run``; ``tests/test_cells.py`` (the antenna figures).

@@ -11,7 +11,8 @@ from bltol.block import BlockError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-SIZES = {"grinv_2": (4.8, 3.78), "grtap_1": (1.92, 3.78), "rx3v_hv_1": (60.96, 3.78), "rx3v_stk2_1": (18.24, 3.78)}
+SIZES = {"grinv_2": (4.8, 3.78), "grtap_1": (1.92, 3.78), "rx3v_hv_1": (60.96, 3.78), "rx3v_stk2_1": (18.24, 3.78),
+         "rx3v_stk3_1": (34.56, 68.04)}
 STRIPE = "      + ROUTED TopMetal1 2200 + SHAPE STRIPE ( 76840 9960 ) ( 76840 171480 )\n"  # x 75740 to 77940
 
 

@@ -472,8 +472,10 @@ def test_delay_and_transition_against_meas(tmp_path, netlist, corner, typical):
 @pytest.mark.parametrize("level, when", [(0, "!A&Y"), (1, "A&!Y")])
 def test_leakage_against_operating_point(tmp_path, netlist, corner, typical, level, when):
     lines = header(f"grinv_2 leakage, {when}", corner, netlist) + [
-        f"vin a 0 {corner.vdd * level:g}", ".control", "op", "print i(vsupply)", "quit", ".endc", ".end"]
-    watts = -printed(simulate(tmp_path, "leakage", lines), "i(vsupply)") * corner.vdd
+        f"vin a 0 {corner.vdd * level:g}", ".control", "op", "print i(vsupply)", "print i(vin)", "quit", ".endc", ".end"]
+    log = simulate(tmp_path, "leakage", lines)
+    # the supply's power and the input's, whose gate current the Liberty counts too
+    watts = -printed(log, "i(vsupply)") * corner.vdd - printed(log, "i(vin)") * corner.vdd * level
 
     cell = liberty.cell(typical, "grinv_2")
     states = {group.attributes.get("when"): group.number("value") for group in cell.all("leakage_power")}

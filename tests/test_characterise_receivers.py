@@ -362,7 +362,59 @@ def test_fixture_share_of_the_falling_pad_against_junction_charge(tmp_path, stan
 def test_leakage_against_operating_point(tmp_path, standin, characterised, level, volts):
     corner = tt()
     lines = header(f"rx3v_hv_1 leakage, PAD at {volts} V", corner, standin) + [
-        f"vpad pad 0 {volts}", FIXTURE, ".control", "op", "print i(vvdd)", "quit", ".endc", ".end"]
-    watts = -printed(simulate(tmp_path, "leakage", lines), "i(vvdd)") * corner.vdd
+        f"vpad pad 0 {volts}", FIXTURE, ".control", "op", "print i(vvdd)", "print i(vpad)", "quit", ".endc", ".end"]
+    log = simulate(tmp_path, "leakage", lines)
+    # every source's power, the pad-side fixture's diodes on PAD included
+    watts = -printed(log, "i(vvdd)") * corner.vdd - printed(log, "i(vpad)") * volts
     when = "PAD" if level else "!PAD"
     assert characterised["leakage_w"][when] == pytest.approx(watts, rel=0.02)
+
+
+# RX3V_STK3_1 AGAINST A SEPARATE SIMULATION WITH ITS WELLS
+# signoff's arcs check simulates the extracted netlist without the isolated wells' junctions, which it cannot read
+# (design review, row 40), so these two points of the typical Liberty are checked here against a deck written apart
+# from the characteriser, on the same extracted netlist with the wells added.
+STK3 = "rx3v_stk3_1"
+
+
+def stk3_deck(tmp_path, corner, pad, control):
+    extracted = ROOT / "build" / "extracted" / f"{STK3}.spice"
+    if not extracted.is_file():
+        pytest.fail(f"no {extracted}; make extract writes it")
+    netlist = tmp_path / "stk3.spice"
+    netlist.write_text(sim.netlist.with_wells(extracted.read_text()))
+    (tmp_path / "copies.lib").write_text(kit_copies())
+    return "\n".join([f"* {STK3} apart from the characteriser", *sim.models(corner), f".temp {corner.temp:g}",
+                      f'.include "{DIVIDER}"', '.include "copies.lib"', f'.include "{netlist}"',
+                      f"xdut pad y vdd vss {STK3}", FIXTURE, f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0",
+                      f"vpad pad 0 {pad}", f"cload y 0 {LOAD_PF}p", ".option klu method=gear reltol=1e-4 chgtol=1e-16",
+                      ".control", *control, "quit", ".endc", ".end", ""])
+
+
+def test_stk3_rise_delay_at_the_datasheet_point(tmp_path):
+    """PAD rises 0 to 3.3 V over a straight ramp of 83.3 ps (0-100%), 50 ps from 20% to 80%; the delay is from
+    PAD at 1.65 V to Y at 0.6 V."""
+    corner = tt()
+    ramp_ns = SLEW_NS / 0.6
+    pad = f"pwl(0 0 1n 0 {1 + ramp_ns:.6g}n {VPAD} 4n {VPAD})"
+    control = ["tran 0.5p 4n", f"meas tran tpad when v(pad)={VPAD / 2} rise=1", f"meas tran ty when v(y)={corner.vdd / 2} rise=1",
+               "print ty-tpad"]
+    log = sim.run(stk3_deck(tmp_path, corner, pad, control), tmp_path, "stk3_rise")
+    delay_ns = sim.read_values(log, ["ty-tpad"])["ty-tpad"] * 1e9
+    cell = liberty.cell(liberty.read(ROOT / "lib" / "bltol_tt.lib"), STK3)
+    arc = next(arc for pin in cell.all("pin") for arc in pin.all("timing"))
+    table = liberty.lookup(arc.first("cell_rise"), SLEW_NS, LOAD_PF)
+    assert table == pytest.approx(delay_ns, rel=0.05)
+
+
+def test_stk3_leakage_with_pad_high_is_the_dividers_current(tmp_path):
+    """With PAD held at 3.3 V the divider draws its current from the PAD source, so the state's leakage is about
+    3.3 V times that current (0.34 uA at tt gives about 1.1 uW), far above the supply's share and the fixture's."""
+    corner = tt()
+    log = sim.run(stk3_deck(tmp_path, corner, f"{VPAD}", ["op", "print -i(vpad)", "print -i(vvdd)"]), tmp_path, "stk3_leak")
+    found = sim.read_values(log, ["-i(vpad)", "-i(vvdd)"])
+    watts = VPAD * found["-i(vpad)"] + corner.vdd * found["-i(vvdd)"]
+    assert found["-i(vpad)"] > 1e-7
+    cell = liberty.cell(liberty.read(ROOT / "lib" / "bltol_tt.lib"), STK3)
+    states = {group.attributes["when"].strip('"'): group.number("value") for group in cell.all("leakage_power")}
+    assert states["PAD&Y"] * 1e-12 == pytest.approx(watts, rel=0.02)

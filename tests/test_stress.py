@@ -213,6 +213,12 @@ def test_kit_leaves_match_the_kit_models():
     assert names == stress.KIT_LEAVES | set(stress.MODELS)
 
 
+def test_copies_are_the_subcircuits_of_the_diode_copies():
+    from bltol.sim import diodes
+    written = re.findall(r"^\.subckt\s+(\S+)", diodes.kit_copies(), re.I | re.M)
+    assert set(written) == stress.COPIES
+
+
 def test_limits():
     assert stress.LV_LIMIT_V == pytest.approx(1.32)
     assert stress.HV_LIMIT_V == pytest.approx(3.63)

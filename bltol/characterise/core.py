@@ -229,7 +229,8 @@ def leakage_deck(setup, corner, ports, levels):
     swings = setup.input_levels(corner)
     sources = {pin: f"{swings[pin][level]:g}" for pin, level in levels.items()}
     loads = {name: loads_pf(setup)[0] for name in setup.outputs}
-    prints = ["op", "print -i(vvdd)", "print i(vvss)"] + [f"print v({spice.node(out)})" for out in setup.outputs]
+    prints = ["op", "print -i(vvdd)", "print i(vvss)"] + [f"print -i(v{spice.node(pin)})" for pin in sources]
+    prints += [f"print v({spice.node(out)})" for out in setup.outputs]
     title = f"bltol leakage: {setup.name} at {corner.name}, {when_text(levels)}"
     return spice.deck(title, corner, setup, ports, sources, loads, prints)
 
@@ -237,13 +238,17 @@ def leakage_deck(setup, corner, ports, levels):
 def leakage_state(folder, setup, corner, ports, levels):
     stem = f"{setup.name}_{corner.name}_leak_" + "".join(f"{k}{v}" for k, v in sorted(levels.items()))
     log = sim.run(leakage_deck(setup, corner, ports, levels), folder, stem)
-    names = ["-i(vvdd)", "i(vvss)"] + [f"v({spice.node(out)})" for out in setup.outputs]
+    inputs = [f"-i(v{spice.node(pin)})" for pin in levels]
+    names = ["-i(vvdd)", "i(vvss)", *inputs] + [f"v({spice.node(out)})" for out in setup.outputs]
     values = sim.read_values(log, names)
     for out, function in setup.functions.items():
         expected = evaluate(function, levels) * corner.vdd
         if abs(values[f"v({spice.node(out)})"] - expected) > 0.1 * corner.vdd:
             raise CharacteriseError(f"{stem}: {out} sits at {values[f'v({spice.node(out)})']:.3g} V, not at {expected:g} V")
-    return corner.vdd * values["-i(vvdd)"]
+    # the power of every source, as signoff counts it: a receiver's divider draws its current from PAD, and the
+    # pad-side fixture's diodes on PAD leak as well
+    swings = setup.input_levels(corner)
+    return corner.vdd * values["-i(vvdd)"] + sum(swings[pin][level] * values[f"-i(v{spice.node(pin)})"] for pin, level in levels.items())
 
 
 def check_ports(setup, ports):

@@ -37,6 +37,7 @@ class Environment:
     folder: pathlib.Path
     netlist: pathlib.Path
     header: pathlib.Path
+    wells: pathlib.Path = None  # another folder of CELL_wells.sp files, for a comparison
 
     @classmethod
     def from_signoff(cls, cell):
@@ -59,7 +60,7 @@ class Environment:
 
     def simulated(self):
         """The netlist that the decks include: this cell's, with its parallel fingers merged, written afresh."""
-        return sim.merged_copy(self.netlist, self.folder / f"{self.cell}.merged.spice")
+        return sim.merged_copy(self.netlist, self.folder / f"{self.cell}.merged.spice", self.wells)
 
 
 def targets(cell, path=LIMITS):

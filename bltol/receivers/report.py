@@ -9,6 +9,7 @@ import subprocess
 import sys
 import tomllib
 
+import gdstk
 import numpy as np
 
 
@@ -19,12 +20,12 @@ from .. import stress as overstress
 from ..configuration import Corner, SetupError, read_configuration
 from ..sim.diodes import kit_copies
 from . import benches, chains
-from .deck import LIMITS, ROOT, BenchError, Environment, Run, simulate
+from .deck import FIXTURE, LIMITS, ROOT, BenchError, Environment, Run, simulate
 
 GENERATOR = "bltol.receivers.report"
 CELLS = ("rx3v_hv_1", "rx3v_stk2_1", "rx3v_stk3_1")
 STACK = "rx3v_stk3_1"
-WELLS = (("MN3", "t4", "g3"), ("MN2", "t2", "g2"), ("MN1", "x", "vdd"))  # device, p-well, ring
+WELLS = (("MN3", "t4", "g3"), ("MN2", "t2", "g2"))  # device, p-well, ring; MN1's ring is its own well, X
 MIM_FF_PER_UM2 = 1.5
 SPEC = ROOT / "build" / "signoff" / "bltol" / "spec"
 CONFIG = ROOT / "signoff" / "bltol.toml"
@@ -63,7 +64,7 @@ CIRCUITS = {
         "inverter (2 um and 1 um) drives Y. MN2's bulk is the substrate, so 3.3 V on PAD lies across it by construction."],
     "rx3v_stk3_1": [
         "rx3v_stk3_1 passes the pad through three sg13_lv NMOS in series (MN3 at the pad, MN2, MN1, 6 um each), each in "
-        "its own isolated p-well (5 by 5 um) tied to its source. A split divider of diode-connected sg13_lv PMOS, each "
+        "its own isolated p-well tied to its source, in the kit's isolbox form (7.245 by 6.38 um with a 1.05 um NWell ring). A split divider of diode-connected sg13_lv PMOS, each "
         "n-well on its source, hangs from PAD: two weak devices (0.15 by 1 um) from PAD to T5, one strong device (2 by "
         "0.13 um) from T5 to T4 and four weak devices below. The strong device keeps T5 0.2 to 0.4 V above T4, so MN3 "
         "stays in deep subthreshold while it follows G3, and the weak ones set the PAD current. The taps are the "
@@ -71,11 +72,12 @@ CIRCUITS = {
         "edges, 300 fF each but C5 (T5 to T4), which is 700 fF so that T4 takes on an edge the share of PAD that the "
         "divider gives it at DC. T4 and T2 sit on top plates only.",
         "MN2's gate G2 is max(VDD, T2), M is max(G2, T4) and MN3's gate G3 is max(M, T5), built from PMOS selectors "
-        "with their n-wells on their outputs. With VDD at 0 V the selectors alone are too slow on a first edge, so 15 fF "
+        "with their n-wells on their outputs. With VDD at 0 V the selectors alone are too slow on a first edge, so 25 fF "
         "from PAD to G3 and MPU, a 12 um diode-connected PMOS from T5, lift G3, and 12.5 fF from T3 to G2 lift G2 so that "
         "M, which follows T4, never runs ahead of G2 by more than the window. MS2A (4 um) returns G2 to VDD after each "
-        "falling edge. MN1's gate is VDD. The rings of the isolated wells sit on G3, G2 and VDD, and the stress runs "
-        "give each well's excursion above its ring (table below). X goes to a skewed first inverter (1.2 um PMOS, 4 um NMOS) with a weak restorer (0.3 by 0.5 um), and a "
+        "falling edge. MN1's gate is VDD. The rings of MN3's and MN2's isolated wells sit on G3 and G2, and the stress "
+        "runs give each well's excursion above its ring (table below). MN1's ring is X, its own well, so that X carries "
+        "no junction to VDD. X goes to a skewed first inverter (1.2 um PMOS, 4 um NMOS) with a weak restorer (0.3 by 0.5 um), and a "
         "second inverter drives Y. The divider is inside the cell, so only PAD is routed."],
 }
 
@@ -161,6 +163,61 @@ def model_change(folder, cell):
     grid = np.linspace(0, min(t0[-1], t1[-1]), 20001)
     return {name: float(np.max(np.abs(np.interp(grid, t0, shipped[name]) - np.interp(grid, t1, changed[name]))))
             for name in ("pad", "y")}
+
+
+# ISOLBOX MODEL CHANGE
+ISOLBOX_POINTS = (Corner("tt", "tt", 1.2, 25), Corner("ss", "ss", 1.08, -40))
+
+
+def isolbox_change(spec, folder, netlist=ROOT / "build" / "extracted" / f"{STACK}.spice"):
+    """(where, run, worst pair with the kit's isolbox or None where ngspice stopped, with isolbox_lc as signed off)
+    for every stress run of rx3v_stk3_1 at ISOLBOX_POINTS, on the extracted netlist that signoff extract writes."""
+    netlist = pathlib.Path(netlist)
+    if not netlist.is_file():
+        raise ReportError(f"no {netlist}; make extract writes it")
+    wells = pathlib.Path(folder) / "kit_isolbox"
+    wells.mkdir(parents=True, exist_ok=True)
+    text = (sim.netlist.WELLS / f"{STACK}_wells.sp").read_text()
+    if " isolbox_lc " not in text:
+        raise ReportError(f"{sim.netlist.WELLS / (STACK + '_wells.sp')} holds no isolbox_lc")
+    (wells / f"{STACK}_wells.sp").write_text(text.replace(" isolbox_lc ", " isolbox "))
+    rows = []
+    for corner in ISOLBOX_POINTS:
+        where = f"{corner.process}_temp_{corner.temp:g}"
+        signed = {state: float(value) for state, _, value in stack_states(spec, where)[0]}
+        run_folder = pathlib.Path(folder) / f"isolbox_{where}"
+        run_folder.mkdir(parents=True, exist_ok=True)
+        models = run_folder / "header.spice"
+        models.write_text("\n".join([*header(corner), f".param vpad=3.3", f'.include "{FIXTURE}"']) + "\n")
+        env = Environment(STACK, corner.name, corner.process, corner.vdd, corner.temp, 3.3, run_folder, netlist, models, wells)
+        for run in benches.stress_runs(env):
+            state = re.sub(r"toggle_(\d+)", lambda m: m[0] if m[1] == "500" else "toggle_target", run.stem.removeprefix("stress_"))
+            try:
+                simulate(env, run)
+                kit = overstress.check(env.simulated().read_text(), [run_folder / f"{run.stem}.raw"],
+                                       top=[f"xdut pad y vdd vss {STACK}"]).lv.value
+            except (BenchError, sim.SimulationError):
+                kit = None
+            rows.append((f"{corner.process} {corner.temp:g} C", state, kit, signed[state]))
+    return rows
+
+
+def isolbox_section(rows):
+    lines = ["## Isolated wells' model", "",
+             "The benches add the isolated wells' junctions to the extracted netlist of rx3v_stk3_1 from "
+             "`spice/rx3v_stk3_1_wells.sp`, as `isolbox_lc`, the kit's isolbox with the capacitance of its p-well and of "
+             "its ring's corner as linear capacitors at their zero-bias values, because the kit's diodes for them stop "
+             "ngspice on pad edges with VDD at 0 V (design review, rows 40 and 41). The stress runs with the kit's own "
+             "isolbox, on the same extracted netlist, against the sign-off's:", ""]
+    body = [(where, state, "stopped" if kit is None else f"{kit:.3f}", f"{signed:.3f}",
+             "" if kit is None else f"{(signed - kit) * 1000:+.1f}") for where, state, kit, signed in rows]
+    lines += table(("point", "run", "kit's isolbox (V)", "isolbox_lc, signed off (V)", "difference (mV)"), body)
+    done = [signed - kit for _, _, kit, signed in rows if kit is not None]
+    if not done:
+        raise ReportError("no stress run converged with the kit's isolbox")
+    lines += [f"Where both run, isolbox_lc moves the worst pair by {min(done) * 1000:+.1f} to {max(done) * 1000:+.1f} mV, "
+              f"and the kit's model stops in {sum(kit is None for _, _, kit, _ in rows)} of {len(rows)} runs.", ""]
+    return lines
 
 
 # BENCH FIGURES
@@ -602,13 +659,29 @@ def area_section(cells):
         drawn = drawn_area(cell)
         rows_area.append((cell, devices, len(plates), f"{sum(w * l for w, l in plates):.0f}",
                           f"{sum(w * l for w, l in plates) * MIM_FF_PER_UM2:.0f}", f"{drawn:.2f}" if drawn else "not drawn"))
+    kit = leveldown_area()
+    rows_area.append(("sg13g2_LevelDown (the kit's)", "", "", "", "", f"{kit:.2f}"))
     lines = ["## Area", "",
              f"The schematics give each rival's MIM area (at the kit's {MIM_FF_PER_UM2:g} fF/um2, before spacing) and its "
-             "count of transistors, and the generators give the drawn outline of each cell that has a layout. rx3v_stk3_1 "
-             "carries its divider inside the cell (design review, finding 15), so its area with the divider is at least its "
-             "MIM area, which can lie over its devices and then blocks Metal5 and TopMetal1 over the cell.", ""]
+             "count of transistors, and the generators give the drawn outline of each cell. rx3v_stk3_1 carries its divider "
+             "and its capacitors inside the cell (design review, finding 15), so its drawn area is its area with the divider; "
+             "its MIM lies over its devices and blocks Metal5 and TopMetal1 over the cell. The kit's sg13g2_LevelDown is "
+             "given by the bounding box of its cell in the kit's sg13g2_io GDS.", ""]
     return lines + table(("cell", "transistors", "MIM capacitors", "MIM area (um2)", "MIM capacitance (fF)",
                           "drawn area (um2)"), rows_area)
+
+
+def leveldown_area(pdk_root=None):
+    """The area in um2 of the bounding box of sg13g2_LevelDown in the kit's sg13g2_io GDS."""
+    root = pdk_root or os.environ.get("PDK_ROOT")
+    path = pathlib.Path(root or "") / "ihp-sg13g2" / "libs.ref" / "sg13g2_io" / "gds" / "sg13g2_io.gds"
+    if not root or not path.is_file():
+        raise ReportError(f"no kit IO GDS at {path}")
+    found = [cell for cell in gdstk.read_gds(str(path)).cells if cell.name == "sg13g2_LevelDown"]
+    if len(found) != 1:
+        raise ReportError(f"{path} holds no single sg13g2_LevelDown")
+    (x0, y0), (x1, y1) = found[0].bounding_box()
+    return (x1 - x0) * (y1 - y0)
 
 
 def drawn_area(cell):
@@ -735,7 +808,7 @@ def names(cells):
     return cells[0] if len(cells) == 1 else ", ".join(cells[:-1]) + " and " + cells[-1]
 
 
-def page(cells, kinds, rows, own, sweeps, change, runs, spec, spec_run, folder, stack_current=None):
+def page(cells, kinds, rows, own, sweeps, change, runs, spec, spec_run, folder, stack_current=None, isolbox_rows=None):
     drawn = [cell for cell in cells if kinds[cell] == "extracted"]
     plain = [cell for cell in cells if kinds[cell] == "schematic"]
     sources = f"its own schematic rate runs of {names(drawn)} (signoff sim --schematic), " if drawn else ""
@@ -810,6 +883,8 @@ def page(cells, kinds, rows, own, sweeps, change, runs, spec, spec_run, folder, 
     lines += table(("cell", "netlist", "corner", "missed cycles", "where"), body)
     if STACK in cells:
         lines += stack_sections(rows, spec, folder, kinds[STACK])
+        if isolbox_rows:
+            lines += isolbox_section(isolbox_rows)
         lines += chain_section()
     lines += area_section(cells)
 
@@ -893,9 +968,10 @@ def main(argv=None):
                                                        "off": sweep(folder, cell, corner, vpad, 0.0)}
             sweeps["tied"][cell] = sweep(folder, cell, Corner("tt", "tt", 1.2, 25), 3.3, 1.2, "tied")[0]
         stack_current = stack_currents(folder) if STACK in cells else None
+        isolbox_rows = isolbox_change(args.spec, folder) if STACK in cells and kinds[STACK] == "extracted" else None
         change = model_change(folder, cells[0])
         pathlib.Path(args.out).write_text(page(cells, kinds, rows, own, sweeps, change, runs, args.spec, args.run, folder,
-                                               stack_current))
+                                               stack_current, isolbox_rows))
     except (ReportError, BenchError, chains.ChainError, sim.SimulationError, overstress.StressError) as error:
         print(f"{GENERATOR}: {error}", file=sys.stderr)
         return 1

@@ -127,12 +127,13 @@ def with_wells(text, folder=None):
     return "\n".join(out) + "\n"
 
 
-def merged_copy(source, target):
-    """Writes the merged netlist of source, with its cells' well lines, to target, whole or not at all, and returns target."""
+def merged_copy(source, target, wells=None):
+    """Writes the merged netlist of source, with its cells' well lines (from wells, default WELLS), to target, whole
+    or not at all, and returns target."""
     source, target = pathlib.Path(source), pathlib.Path(target)
     if not source.is_file():
         raise SetupError(f"no netlist at {source}")
-    text = with_wells(merge_parallel(source.read_text(errors="replace")))
+    text = with_wells(merge_parallel(source.read_text(errors="replace")), wells)
     target.parent.mkdir(parents=True, exist_ok=True)
     spare = target.with_name(f"{target.name}.{os.getpid()}")
     spare.write_text(text)

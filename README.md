@@ -14,8 +14,9 @@ Diffusion inside a cell is wide-spaced: the kit's Act_b plus a margin of 0.10 um
 | grinv_2 | Y = !A, four fingers each side (NMOS 1.6 um, PMOS 2.24 um) | 10 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss |
 | rx3v_hv_1 | Y = PAD, a cascoded sg13_hv stage on VDD (MPH 16 um, MPC 24 um, MNC 3 um, MNH 1.5 um) with 10 fF of MIM on XB, then an sg13_lv inverter | 127 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss, and in the routed block; its rate and after-idle rows miss on the extracted netlist (`signoff/pending`) |
 | rx3v_stk2_1 | Y = PAD, two sg13_lv NMOS in series with their gates at VDD (MN2 on PAD, MN1, 6 um each), a PMOS restorer and two inverters | 38 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss, and in the routed block; it meets its tt rate and loses no cycle after idle, but misses its rate at ss -40 C and overstresses MN2 by construction (`signoff/pending`) |
+| rx3v_stk3_1 | Y = PAD, three sg13_lv NMOS in series in isolated p-wells, held by a divider hung from PAD with its MIM capacitors, PMOS gate selectors, a restorer and two inverters | 72, 18 rows | drawn, signed off for DRC, abutment, LVS, LEF, logic and Liberty at tt and ss, and in the routed block; it meets its rate, stress, after-idle and headroom rows on the extracted netlist; `arcs` differs on its rising edge because signoff simulates it without its wells' junctions (`signoff/pending`, a `tool:` row) |
 
-rx3v_stk3_1 exists as a schematic at its final size (`cells/`), and `signoff` judges its rate, stress, idle, headroom and PAD-current rows on it until its layout exists. The rows of rx3v_hv_1 and rx3v_stk2_1 are judged on their extracted netlists. `doc/receivers.md` gives the receivers' figures. The layouts still to come and the second group of cells are listed in `signoff/pending`.
+The rows of every receiver are judged on its extracted netlist. `doc/receivers.md` gives the receivers' figures. The second group of cells is listed in `signoff/pending`.
 Each drawn cell has a datasheet in `doc/datasheets/`.
 
 ### rx3v_stk2_1
@@ -32,11 +33,15 @@ XB's 10 fF is a 2.58 by 2.58 um cap_cmim whose Metal5 plate (on VSS) is the full
 
 ### rx3v_stk3_1
 
-The schematic is at its final size, and its layout is the next step. A split divider hangs from PAD: two weak diode-connected PMOS (0.15 by 1 um) from PAD to T5, one strong one (2 by 0.13 um) from T5 to T4 and four weak ones below. It draws 0.38 uA from PAD at 3.3 V at tt (`current_rx3v_stk3_1`), and at most 1.0 uA over tt, ss and ff from -40 C to 125 C (`doc/receivers.md`). MIM capacitors across the divider devices carry PAD's edges: 300 fF each, except C5 (T5 to T4), which is 700 fF so that T4 takes on an edge the share of PAD that the divider gives it at DC, and two of 30 fF across the top pair. The three stack NMOS are 6 um in isolated p-wells of 5 by 5 um. Capacitors of 15 fF from PAD to G3 and 12.5 fF from T3 to G2 lift the gates on the first edges with VDD at 0 V.
+A split divider hangs from PAD: two weak diode-connected PMOS (0.15 by 1 um) from PAD to T5, one strong one (2 by 0.13 um) from T5 to T4 and four weak ones below, each in its own n-well on its source. MIM capacitors across the divider devices carry PAD's edges: 300 fF each, except C5 (T5 to T4), which is 700 fF so that T4 takes on an edge the share of PAD that the divider gives it at DC, and two of 30 fF across the top pair. PMOS selectors set the stack's gates (G2 is max(VDD, T2), M is max(G2, T4), G3 is max(M, T5)), and 25 fF from PAD to G3 and 12.5 fF from T3 to G2 lift the gates on the first edges with VDD at 0 V. The three stack NMOS are 6 um, each in an isolated p-well on its source in the kit's isolbox form (nBuLay inside an NWell ring 1.05 um wide, 7.245 by 6.38 um outside). The rings of MN3 and MN2 sit on G3 and G2; MN1's ring is X, its own well, so that X carries no junction to VDD (design review, row 43).
 
-On the schematic its worst pair is 1.277 V (MSMA, gate to source, ss and 125 C), it meets its rates (2141 MHz at tt, 1207 MHz at ss and 125 C, 1372 MHz at ss and -40 C) and misses no cycle after idle. The planted fault that removes MN3 and joins PAD to MN2's drain (`stk3_top_device_removed`) puts 2.269 to 2.336 V on the stress row, 0.95 V or more past the limit. These figures are from the two-core CI run of commit 1b2e1aa.
+The cell is 72 sites wide and 18 rows tall, with a Metal1 rail on every row edge (VSS on the even ones) so that the block's follow-pins meet it as they meet any row. The ten capacitors lie in one column (1522 um2 of MIM) over the devices, their TopMetal1 within 31.7 um, so that the routed block places the cell between two TopMetal1 stripes and its power grid stays whole. The devices sit in bands between the rails, 2.1 um clear of either side, each group in a closed tie ring: the output stage in the bottom row's usual rings, each stack device in a ptap1 ring inside its isolbox, each divider device and each selector group in an ntap1 ring in its own n-well. Every net joins on its own vertical Metal4 trunk, which each device reaches on a Metal3 track of its band; the divider's taps never leave the cell, and the LEF has PAD, Y, VDD and VSS as its only pins. Short ptap1 ties under each inner VSS rail at both sides keep a narrow kit neighbour's tie implant above pSD.k.
 
-The chain was sized on its schematic with an estimate of each capacitor's plate parasitics and of the wiring on every inner node, and with 5 fF more on T4 and on T2. `make chains` runs every chain tried through the stress, rate and current benches and writes `doc/stk3_chains.csv`, which `doc/receivers.md` shows with the sensitivity to T4's capacitance and the footprint of each form of the capacitors. The MIM (1515 um2) takes one column as wide as the gap between two of the block's TopMetal1 stripes, so the cell will be 18 rows tall and the block's power grid stays whole.
+Magic extracts no junction of an isolated p-well, and signoff's schematic reader has no isolbox, so the schematic and the extracted netlist hold none. `spice/rx3v_stk3_1_wells.sp` holds the three isolboxes at their drawn outlines, and `bltol.sim` adds them inside the cell's subcircuit of every deck that the benches and the characteriser run (design review, row 40). Two of the kit's isolbox diodes that stand only for capacitance stop ngspice on pad edges with VDD at 0 V, so the decks use `isolbox_lc`, a copy with those two as linear capacitors at their zero-bias values (row 41); on the stress runs where the kit's own model converges, the copy gives a worst pair 1 mV lower to 29 mV higher.
+
+On its extracted netlist (the sign-off run named in `doc/receivers.md`) its worst pair is 1.303 V (MN3, gate to drain, ss and 25 C, on the first edge from a DC start with PAD low and VDD at 0 V), inside 1.32 V at every corner and temperature. It reaches 2178 MHz at tt, 1270 MHz at ss and 125 C and 1043 MHz at ss and -40 C against 1500 and 1000, misses no cycle after idle, keeps X 403 mV or more above the first inverter's trip point, and draws 0.34 uA from PAD at 3.3 V at tt. Its distortion at 500 MHz is +35.1% at tt and +37.3% at ss, a stretch row. The planted fault that removes MN3 and joins PAD to MN2's drain (`stk3_top_device_removed`) puts 2.277 to 2.337 V on the stress row, 0.95 V or more past the limit, and the one that opens a side of MN3's isolation ring (`stk3_isolation_ring_open`) is caught by the ring rule.
+
+The chain was sized on its schematic with an estimate of each capacitor's plate parasitics and of the wiring on every inner node, and with 5 fF more on T4 and on T2. `make chains` runs every chain tried through the stress, rate and current benches on its schematic and writes `doc/stk3_chains.csv`, which `doc/receivers.md` shows.
 
 ## Use
 
@@ -78,7 +83,7 @@ Each grid point is one deck, run by one ngspice thread in the run folder of one 
 | delay | 50% of the input to 50% of the output |
 | transition | 20% to 80% of the output swing |
 | pin capacitance | charge delivered by the input source over one edge, over the swing, at 0.05 ns and the lightest load, for each edge; for a receiver this includes the pad-side fixture, as signoff measures it |
-| leakage | power from VDD at the DC operating point of each input state |
+| leakage | power from every source (VDD and each input held at its level, through the pad-side fixture for a receiver, as signoff counts it) at the DC operating point of each input state; for rx3v_stk3_1 with PAD high that is mostly its divider's current from PAD |
 | internal energy | the mean of the charge from VDD and the charge into VSS over one edge, times VDD, less the load's C V^2/2 and the leakage over the same time |
 
 A receiver's PAD swings from 0 V to the corner's `vpad` (3.3 V), and its decks carry the pad-side fixture. Both come from the receiver's `levels` and `fixture` keys and from `[spice] include` in `signoff/bltol.toml`, which `signoff` reads for its own simulations. PAD's delay point and slew points are shares of its own swing, and its Liberty pin names an `input_voltage` group of 0 V to 3.3 V. `make` writes the fixture's diode models, the kit's dantenna with its transit time set to 0, into `build/spice/dantenna_tt0.lib` (`python -m bltol.sim.diodes`).
@@ -103,7 +108,7 @@ The Verilog `specify` delays are the typical Liberty's at slew 0.05 ns and load 
 | fill | sg13g2_fill_1 and sg13g2_fill_2 only | the kit's decap cells break M1.b beside the rails |
 | seed, cores | `OR_SEED = 1`, `NUM_CORES` from `WORKERS` | |
 
-rx3v_hv_1 is placed fixed by `flow/tapcell.tcl` between the taps of the third row, where its TopMetal1 plate keeps TM1.b from the PDN's TopMetal1 stripes; it drives the output `pad_y` from the input `pad`. rx3v_stk2_1 drives `pad2_y` from `pad2` and is placed fixed in the fifth row. The flow's buffer removal takes the receivers for buffers (Y = PAD), and it removed rx3v_stk2_1 while the placer could move it.
+The receivers are placed fixed by `flow/tapcell.tcl` before the taps, so that the taps keep off them. rx3v_hv_1 sits in the third row, where its TopMetal1 plate keeps TM1.b from the PDN's TopMetal1 stripes, and drives the output `pad_y` from the input `pad`. rx3v_stk2_1 drives `pad2_y` from `pad2` in the fifth row. rx3v_stk3_1 drives `pad3_y` from `pad3`; it takes rows 9 to 26 at x 40.32 um, where its TopMetal1 lies between the stripes at 39.04 and 76.84 um, TM1.b clear of both, so the power grid needs no cut. The flow's buffer removal takes the receivers for buffers (Y = PAD), and it removed rx3v_stk2_1 while the placer could move it.
 
 `make block` first runs `python -m bltol.block views`, which stops with a message naming the file when a bltol cell of the block lacks its LEF, GDS or Liberty, or when a row cell of the library is missing from the block. It then runs the flow from a clean `build/block/` (the flow does not track our views as dependencies), and last `python -m bltol.block stripes`, which fails unless some bltol cell lies under a TopMetal1 stripe. `signoff`'s `routed` check judges the final GDS with the kit's DRC and LVS. The flow's own `make lvs` is not used, because it fails as installed.
 
@@ -225,6 +230,7 @@ These comparisons are `signoff sim` runs of the benches made while the changes w
 
 - `signoff`, the machine's sign-off command. `make signoff` runs `signoff run signoff/bltol.toml` whole. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 - KLayout (with its Python module) for the ring rule, and Magic, Netgen and ngspice, which `signoff` runs.
+- `signoff` knows no isolbox, so it neither compares nor extracts the isolated wells' junctions of rx3v_stk3_1. Its LVS and extraction see the wells as Magic does (the nBuLay area), the project's benches and characteriser add the junctions from `spice/rx3v_stk3_1_wells.sp`, and its own re-simulation of the Liberty runs without them, so the `arcs` items of rx3v_stk3_1's rising edge stay on `signoff/pending` with a `tool:` reason and `tests/test_characterise_receivers.py` stands in for them.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - Python 3.11 with gdstk, numpy, matplotlib and pytest, at the versions in `requirements.txt`. The datasheet's delay plot is drawn with matplotlib, a PyPI package made for plotting.
 
@@ -233,11 +239,11 @@ These comparisons are `signoff sim` runs of the benches made while the changes w
 | check | run by | what it judges |
 |---|---|---|
 | rule table | `make rule-table`, `tests/test_rules.py` | every entry of `bltol/rules.py` is at least the kit deck's value, with the deck's own merge of its two rule files |
-| ring rule | `make ringcheck`, `tests/test_guard_ring.py` | `rules/guard_ring.drc`: each device lies inside a closed tie ring of its own kind |
-| cell tests | `tests/test_cells.py`, `tests/test_hv_layout.py`, `tests/test_stk2_layout.py` | row template, grid, pins on the routing grid, ring metal clear of the rails, committed views up to date; for rx3v_hv_1 the drawn widths against the schematic, the thick-oxide enclosures, the n-well height against the kit's nBuLay shrink (read from the kit's deck), the MIM and TopMetal1 enclosures and spaces, and no via on a rail's middle; for rx3v_stk2_1 the drawn widths and the restorer's length against the schematic, and the PAD strip's wide spacing from every other diffusion |
-| simulation layer | `tests/test_sim.py` | `bltol/sim/`: a deck that ngspice rejects, no ngspice on PATH, a PDK_ROOT without the kit, missing, short and garbled tables, values and raw files, and the diode copy against the kit's own models at DC |
+| ring rule | `make ringcheck`, `tests/test_guard_ring.py` | `rules/guard_ring.drc`: each device lies inside a closed tie ring of its own kind, and each NMOS over nBuLay inside the hole of a closed NWell ring whose whole hole lies on the nBuLay (an isolation ring, which Magic's extraction does not see) |
+| cell tests | `tests/test_cells.py`, `tests/test_hv_layout.py`, `tests/test_stk2_layout.py`, `tests/test_stk3_layout.py` | row template (a rail on every row edge of a taller cell), grid, pins on the routing grid, ring metal clear of the rails, committed views up to date, the LEF's antenna figures against the drawn gate area of grinv_2; for rx3v_stk3_1 its only pins, its isolboxes against `spice/rx3v_stk3_1_wells.sp`, every capacitor of the schematic at its drawn size and its TopMetal1 within the block's stripe gap; for rx3v_hv_1 the drawn widths against the schematic, the thick-oxide enclosures, the n-well height against the kit's nBuLay shrink (read from the kit's deck), the MIM and TopMetal1 enclosures and spaces, and no via on a rail's middle; for rx3v_stk2_1 the drawn widths and the restorer's length against the schematic, and the PAD strip's wide spacing from every other diffusion |
+| simulation layer | `tests/test_sim.py`, `tests/test_merge.py` | `bltol/sim/`: a deck that ngspice rejects, no ngspice on PATH, a PDK_ROOT without the kit, missing, short and garbled tables, values and raw files, the diode copy against the kit's own models at DC, `isolbox_lc` against the kit's isolbox and a hand calculation of its capacitance, a singular matrix that gmin stepping gets past against one that it does not, and the wells lines going inside their own subcircuit once |
 | merged fingers | `tests/test_merge.py` | which instances `merge_parallel` joins and which it keeps apart, and an operating point of a merged netlist against the whole one |
-| characteriser | `tests/test_characterise.py`, `tests/test_characterise_receivers.py` | delay, transition, charge and energy on hand-built waveforms, bad decks and netlists, and one point of each figure kind of `lib/bltol_tt.lib` against a second, separately written simulation or a hand calculation |
+| characteriser | `tests/test_characterise.py`, `tests/test_characterise_receivers.py` | delay, transition, charge and energy on hand-built waveforms, bad decks and netlists, and one point of each figure kind of `lib/bltol_tt.lib` against a second, separately written simulation or a hand calculation; for rx3v_stk3_1, whose arcs signoff cannot simulate with its wells, the rising delay at the datasheet point and the leakage with PAD high against a deck written apart with the wells |
 | tie bench | `signoff run` (spec rows `grtap_1_*`), `tests/test_tapbench.py` | `bltol/tapbench.py`: leakage between the rails of the extracted grtap_1, the contacts that tie each well to its rail, and the largest distance from the well to a tie against LU.a and LU.b |
 | overstress checker | the receivers' stress benches, `tests/test_stress.py` | `bltol/stress.py`: reads every ngspice raw file of a bench (binary and ASCII, by `bltol.sim.raw`), maps every sg13_lv and sg13_hv device of the netlist through its subcircuits to its four nodes, and reports the worst of the six terminal pairs against 1.1 times 1.2 V (sg13_hv against 1.1 times 3.3 V, not gating). `python -m bltol.stress` exits 0 inside the limit, 1 when it is exceeded and 2 when it cannot judge its files. |
 | receiver benches | `signoff run` (rows `RECEIVER_rate`, `_stress`, `_after_idle`, `rx3v_stk3_1_headroom`, `rx3v_stk3_1_pad_current`), `tests/test_receivers.py`, `tests/test_headroom.py`, `tests/test_current.py` | `bltol/receivers/`: toggle rate by bisection, distortion at 500 MHz, missed cycles after idle (counted in each judged stretch of a chained PAD stimulus apart), the stress runs and the headroom of node X (checked against a bisection of operating points), all with the pad-side fixture `spice/pad_esd.sp`; the measures are checked on waveforms built with known skews and misses, and the bisection against the closed-form limit of an RC stage; the PAD current (the larger of VDD on and at 0 V, with the bus floating) against a resistor of known value to VSS and to VDD |
