@@ -980,7 +980,8 @@ def receiver_inputs_section(found):
             f"rise and fall values, with {found['input']} swinging over its full {found['levels'][1]:g} V. make lib "
             "measures a receiver with the pad-side fixture attached, as signoff simulates it, so the figure includes the "
             "pad diodes and the floating ESD bus behind them. The kit cells' input A swings from 0 V to VDD and carries "
-            "no fixture. The leakage is the mean over the input states (cell_leakage_power).", "",
+            "no fixture. The leakage is the mean over the input states (cell_leakage_power) of the power that every "
+            "source delivers, the input's through the fixture included, as signoff counts it.", "",
             *table(("cell", "pin", "corner", "run", "capacitance (fF)", "leakage (pW)"), rows), ""]
 
 
@@ -1059,7 +1060,8 @@ def receiver_runs_section(found, sources):
                          f"{shown(sources.results)}"),
             ("kit Liberty", "the kit's sg13g2_stdcell Liberty, " + " and ".join(
                 f"{KIT_LIBERTY[corner]} for {corner}" for corner in found["corners"]) + ", interpolated bilinearly"),
-            ("signoff run", f"signoff run signoff/bltol.toml, the benches rate_{name} and stress_{name} on the "
+            ("signoff run", f"signoff run signoff/bltol.toml, the benches "
+                            + (f"rate_{name}, stress_{name} and current_{name}" if found["currents"] else f"rate_{name} and stress_{name}") + " on the "
                             f"{found['netlist']} netlist, read from {shown(sources.spec / 'values.csv')} and "
                             f"{shown(sources.spec.parent / 'report.json')}, with the signed distortion from the "
                             f"command.log of each rate_{name} run"),

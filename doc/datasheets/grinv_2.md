@@ -23,8 +23,8 @@ The cell covers 18.144 um2 in every corner's Liberty (make lib), which equals it
 | state | tt (pW) | ss (pW) |
 |---|---|---|
 | A = 0, Y = 1 | 67.6 | 227.1 |
-| A = 1, Y = 0 | 123.2 | 925.3 |
-| mean (cell_leakage_power) | 95.4 | 576.2 |
+| A = 1, Y = 0 | 164.4 | 932.7 |
+| mean (cell_leakage_power) | 116.0 | 579.9 |
 
 The leakage is from make lib, per input state and as the mean over them.
 

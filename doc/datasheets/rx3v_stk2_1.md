@@ -45,19 +45,19 @@ Every figure is read at an input transition of 50 ps and a load of 10 fF, the ch
 
 ## Input capacitance and leakage
 
-The capacitance of PAD is the Liberty pin capacitance that make lib measured, the mean of its rise and fall values, with PAD swinging over its full 3.3 V. make lib measures a receiver with the pad-side fixture attached, as signoff simulates it, so the figure includes the pad diodes and the floating ESD bus behind them. The kit cells' input A swings from 0 V to VDD and carries no fixture. The leakage is the mean over the input states (cell_leakage_power).
+The capacitance of PAD is the Liberty pin capacitance that make lib measured, the mean of its rise and fall values, with PAD swinging over its full 3.3 V. make lib measures a receiver with the pad-side fixture attached, as signoff simulates it, so the figure includes the pad diodes and the floating ESD bus behind them. The kit cells' input A swings from 0 V to VDD and carries no fixture. The leakage is the mean over the input states (cell_leakage_power) of the power that every source delivers, the input's through the fixture included, as signoff counts it.
 
 | cell | pin | corner | run | capacitance (fF) | leakage (pW) |
 |---|---|---|---|---|---|
-| rx3v_stk2_1 | PAD | tt | make lib | 100.23 | 412.1 |
-| sg13g2_inv_1 | A | tt | make kit | 3.09 | 45.8 |
+| rx3v_stk2_1 | PAD | tt | make lib | 100.23 | 3244.4 |
+| sg13g2_inv_1 | A | tt | make kit | 3.09 | 58.0 |
 | sg13g2_inv_1 | A | tt | kit Liberty | 2.87 | 63.0 |
-| sg13g2_buf_1 | A | tt | make kit | 2.64 | 92.7 |
+| sg13g2_buf_1 | A | tt | make kit | 2.64 | 100.9 |
 | sg13g2_buf_1 | A | tt | kit Liberty | 2.26 | 110.3 |
-| rx3v_stk2_1 | PAD | ss | make lib | 101.67 | 940.8 |
-| sg13g2_inv_1 | A | ss | make kit | 2.98 | 301.3 |
+| rx3v_stk2_1 | PAD | ss | make lib | 101.67 | 11034.9 |
+| sg13g2_inv_1 | A | ss | make kit | 2.98 | 303.5 |
 | sg13g2_inv_1 | A | ss | kit Liberty | 2.70 | 306.5 |
-| sg13g2_buf_1 | A | ss | make kit | 2.55 | 524.4 |
+| sg13g2_buf_1 | A | ss | make kit | 2.55 | 525.8 |
 | sg13g2_buf_1 | A | ss | kit Liberty | 2.12 | 531.7 |
 
 ## Toggle rate and duty-cycle distortion
@@ -116,5 +116,5 @@ Each figure above names the run that made it. The corners are tt (mos_tt models,
 | make kit | bltol.characterise --kit, the same code on the kit cells' extracted netlists (build/extracted/sg13g2_inv_1.spice and sg13g2_buf_1.spice), tables read from build/char |
 | kit Liberty | the kit's sg13g2_stdcell Liberty, sg13g2_stdcell_typ_1p20V_25C.lib for tt and sg13g2_stdcell_slow_1p08V_125C.lib for ss, interpolated bilinearly |
 | signoff run | signoff run signoff/bltol.toml, the benches rate_rx3v_stk2_1 and stress_rx3v_stk2_1 on the extracted netlist, read from build/signoff/bltol/spec/values.csv and build/signoff/bltol/report.json, with the signed distortion from the command.log of each rate_rx3v_stk2_1 run |
-| kit-rate run | `python -m bltol.receivers.kitrate --workers 6`, the rate bench of bltol.receivers on the kit cells' extracted netlists with their input on PAD and their output on Y, read from build/kitrate/kitrate.json |
+| kit-rate run | `python -m bltol.receivers.kitrate --workers 8`, the rate bench of bltol.receivers on the kit cells' extracted netlists with their input on PAD and their output on Y, read from build/kitrate/kitrate.json |
 | limits | the locked limits file of the sign-off, for the targets and the stress limit |
