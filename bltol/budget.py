@@ -25,7 +25,7 @@ DRIVE_FACTOR = 1.2  # a _4 receiver merges its 4x output fingers into the same i
 PARASITIC_ALLOWANCE = 1.2  # the tt rate bench took 1.10 and 1.00 times as long extracted as on the schematics of rx3v_hv_1 and rx3v_stk2_1
 TWO_STAGES = 2  # grbuf_4 has two inverters where grinv_2 has one
 NAND_INPUTS = 2  # grnand2_1 characterises two inputs where grinv_2 has one
-STACK = "rx3v_stk3_1"  # a schematic today
+STACK = "rx3v_stk3_1"  # costed from its schematic until it is drawn
 STACK_NEIGHBOUR = "rx3v_stk2_1"  # the drawn receiver whose characterisation it scales
 DERIVED = {  # cell: (cell it costs as, factor on its characterisation and benches)
     "rx3v_hv_4": ("rx3v_hv_1", DRIVE_FACTOR), "rx3v_stk2_4": ("rx3v_stk2_1", DRIVE_FACTOR),
@@ -225,15 +225,17 @@ def projection(costs, drawn, ratio, other, abutment_share, plain_fault):
     if missing := [cell for cell in PLANNED if cell not in costs and cell not in DERIVED]:
         raise BudgetError(f"no measured cost of {', '.join(missing)}")
     found = {cell: ("measured", part["characterise"], CORES * (part["benches"] + part[FAULT_RERUNS])) for cell, part in costs.items()}
-    stack, neighbour = costs[STACK], costs[STACK_NEIGHBOUR]
-    heavier = ratio * PARASITIC_ALLOWANCE
-    found[STACK] = (f"characterisation as {STACK_NEIGHBOUR}; benches and faults as on its schematic, times {ratio:.2f} "
-                    f"(extracted MOS instances over schematic ones) and {PARASITIC_ALLOWANCE:g}, and an isolation-ring fault",
-                    neighbour["characterise"], CORES * heavier * (stack["benches"] + stack[FAULT_RERUNS]) + CORES * plain_fault)
+    estimated = STACK not in drawn  # costed from its schematic benches until it is drawn
+    heavier = ratio * PARASITIC_ALLOWANCE if estimated else 1.0
+    if estimated:
+        stack, neighbour = costs[STACK], costs[STACK_NEIGHBOUR]
+        found[STACK] = (f"characterisation as {STACK_NEIGHBOUR}; benches and faults as on its schematic, times {ratio:.2f} "
+                        f"(extracted MOS instances over schematic ones) and {PARASITIC_ALLOWANCE:g}, and an isolation-ring fault",
+                        neighbour["characterise"], CORES * heavier * (stack["benches"] + stack[FAULT_RERUNS]) + CORES * plain_fault)
     for cell, (base, factor) in DERIVED.items():
         basis, characterise, simulated = found[base]
         faults = CORES * costs[base][FAULT_RERUNS] * (heavier if base == STACK else 1.0) if base in costs else 0.0
-        own = simulated - faults - (CORES * plain_fault if base == STACK else 0.0)
+        own = simulated - faults - (CORES * plain_fault if base == STACK and estimated else 0.0)
         found[cell] = (f"as {base} without its faults, times {factor:g}", characterise * factor, own * factor)
     per_cell, per_pair = other * (1 - abutment_share) / len(drawn), other * abutment_share / pairs(len(drawn))
     return found, per_cell, per_pair

@@ -1,6 +1,6 @@
 import gdstk
 
-from .layout import ROUTING
+from .layout import ROUTING, Shape
 
 GENERATOR = "bltol.lef"
 
@@ -73,6 +73,11 @@ def macro(cell):
             lines += antenna_lines(cell, net)
         lines += ["    PORT"] + rects([s for s in cell.shapes if s.net == net], "      ") + ["    END", f"  END {net}"]
     others = [s for s in cell.shapes if s.layer in ROUTING and s.net not in cell.pins]
+    # a MIM makes Metal5 and TopMetal1 over it an obstruction, whatever pin its plates belong to
+    if any(s.layer == "MIM" for s in cell.shapes):
+        for layer in ("Metal5", "TopMetal1"):
+            boxes = [s.box for s in cell.shapes if s.layer in (layer, "MIM")]
+            others.append(Shape(layer, (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))))
     if others:
         lines += ["  OBS"] + rects(others, "    ") + ["  END"]
     lines.append(f"END {cell.name}")

@@ -100,9 +100,9 @@ The last column names the test or sign-off item that catches a case now, or the 
      - The bias fixture joins the divider straight to the cell, while VBH and VBL reach it through routed wires.
        Wire capacitance to ground of a quarter of the tap's total capacitance pulls the fast-edge tap from 2.48 V to 1.98 V, and more puts MN3's G-D above 1.32 V on each rising edge, yet every row still passes.
      - medium
-     - The datasheet states a maximum wire capacitance and resistance for VBH and VBL, and the fixture carries them.
-       The stress and rate benches run with no wire and with that maximum.
-     - Pending, ``plan:spec:tap_wiring``.
+     - The divider and its capacitors are inside rx3v_stk3_1, so no tap is routed and the case is settled by construction: the wire on each tap is the cell's own, and it is in the extracted netlist that the stress and rate benches run.
+       A divider cell placed apart from its receiver would reopen the case, with a stated maximum wire load and benches at zero and at that load.
+     - ``tests/test_stk3_layout.py`` holds the LEF of rx3v_stk3_1 to PAD, Y, VDD and VSS as its only pins and every tap's shapes inside the cell; ``stress_rx3v_stk3_1`` and ``rate_rx3v_stk3_1`` in ``signoff run`` on the extracted netlist.
    * - 12
      - A pi wire model on each of the stack's middle nodes (Metal3, 1.54 ohm/um and 0.183 fF/um) takes MN3's D-S to 1.366 V at 100 um (ss, 125 C, 1 GHz) and 1.634 V at 300 um, because the wire's capacitance takes a share of every PAD step.
      - high
@@ -352,4 +352,5 @@ The last column names the test or sign-off item that catches a case now, or the 
      - A LEF pin that holds only its label's Metal1 shape left the router no access point on grinv_2's A, on rx3v_hv_1's PAD and on rx3v_stk3_1's PAD, whose own Metal2 pads then lay in the obstruction.
      - medium
      - Every shape of a pin's net stays in the pin, as before; the pins gain the kit's antenna figures.
-     - ``routed`` in ``signoff run``; ``tests/test_cells.py`` (the antenna figures).
+       A cell with MIM also obstructs Metal5 and TopMetal1 over the whole of it, so the plates that belong to PAD are no way in for the router.
+     - ``routed`` in ``signoff run``; ``tests/test_cells.py`` (the antenna figures), ``tests/test_stk3_layout.py`` (the obstruction over every MIM).

@@ -243,3 +243,19 @@ def test_pad_current_runs_have_their_kind(tmp_path):
     path = tmp_path / "runs.txt"
     path.write_text("current_vdd_on None 0.4\ncurrent_vdd_off None 0.3\n")
     assert budget.read_runs(path) == [("PAD current", 0, 0.4), ("PAD current", 0, 0.3)]
+
+
+def test_a_drawn_stack_is_measured_not_estimated(case):
+    """Once drc judges rx3v_stk3_1, its row is its own measured cost, and rx3v_stk3_4 scales that without the
+    parasitic allowance."""
+    path = case / SIGNOFF / "report.json"
+    report = json.loads(path.read_text())
+    for item in report["checks"]["drc"]["items"]:
+        if item["name"] == "rx3v_stk3_1":
+            item["status"] = "pass"
+    path.write_text(json.dumps(report))
+    text = run(case)
+    assert rows_of(text, "rx3v_stk3_1")[-1][1] == "measured"
+    assert rows_of(text, "rx3v_stk3_1")[-1][2] == "0"  # the case characterises no rx3v_stk3_1
+    assert rows_of(text, "rx3v_stk3_4")[0][1] == "as rx3v_stk3_1 without its faults, times 1.2"
+    assert "isolation-ring" not in text

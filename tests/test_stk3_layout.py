@@ -93,3 +93,14 @@ def test_every_capacitor_of_the_schematic_is_drawn_at_its_size(stk3):
     assert set(drawn) == set(wanted)
     for name, size in wanted.items():
         assert drawn[name] == pytest.approx(size), name
+
+
+def test_lef_obstructs_metal5_and_topmetal1_over_every_mim(stk3):
+    """The plates of PAD's capacitors belong to the PAD pin, yet the router must see the whole MIM column blocked."""
+    text = (ROOT / "lef" / "rx3v_stk3_1.lef").read_text()
+    obstruction = text.split("  OBS\n")[1].split("  END\n")[0]
+    for layer in ("Metal5", "TopMetal1"):
+        part = obstruction.split(f"LAYER {layer} ;\n")[1].split("LAYER")[0]
+        boxes = [tuple(map(float, line.split()[1:5])) for line in part.splitlines() if line.strip().startswith("RECT")]
+        for name, mim in stk3.mims.items():
+            assert any(inside(mim, box) for box in boxes), (layer, name)

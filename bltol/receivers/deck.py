@@ -173,9 +173,9 @@ def deck(env, run):
 def simulate(env, run, table=None, log=False):
     """Runs one deck in the bench's folder; returns (time, {name: values}) of the wrdata table, the log, or None."""
     env.folder.mkdir(parents=True, exist_ok=True)
-    models = env.folder / "dantenna_tt0.lib"
-    if not models.exists():
-        models.write_text(kit_copies())
+    models, copies = env.folder / "dantenna_tt0.lib", kit_copies()
+    if not models.exists() or models.read_text() != copies:  # a folder of an earlier run may hold older copies
+        models.write_text(copies)
     start = time.monotonic()
     text = sim.run(deck(env, run), env.folder, run.stem, seconds=3600)
     seconds = time.monotonic() - start

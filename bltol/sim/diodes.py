@@ -8,15 +8,20 @@ from .runner import SimulationError
 KIT_DIODES = "ihp-sg13g2/libs.tech/ngspice/models/diodes.lib"
 
 
-def tt0_diodes(pdk_root=None):
-    """The kit's dantenna and its models, renamed with _tt0 and with transit time 0."""
+def kit_diodes(pdk_root=None):
+    """(path, text) of the kit's diodes.lib under pdk_root or $PDK_ROOT."""
     root = pdk_root or os.environ.get("PDK_ROOT")
     if not root:
         raise SimulationError("PDK_ROOT is not set, so the kit's diode models cannot be found")
     path = pathlib.Path(root) / KIT_DIODES
     if not path.is_file():
         raise SimulationError(f"no kit diode models at {path}")
-    text = path.read_text(errors="replace")
+    return path, path.read_text(errors="replace")
+
+
+def tt0_diodes(pdk_root=None):
+    """The kit's dantenna and its models, renamed with _tt0 and with transit time 0."""
+    path, text = kit_diodes(pdk_root)
     body = re.search(r"^\.subckt dantenna 1 2\s*$(.*?)^\.ends dantenna\s*$", text, re.M | re.S)
     if not body:
         raise SimulationError(f"{path} has no dantenna subcircuit")
@@ -69,13 +74,7 @@ def linear_isolbox(pdk_root=None):
     """The kit's isolbox as isolbox_lc, with the capacitance diodes of CAPACITANCE_DIODES as linear capacitors.
 
     Every diode that carries current is kept as the kit has it."""
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set, so the kit's diode models cannot be found")
-    path = pathlib.Path(root) / KIT_DIODES
-    if not path.is_file():
-        raise SimulationError(f"no kit diode models at {path}")
-    text = path.read_text(errors="replace")
+    path, text = kit_diodes(pdk_root)
     top = subcircuit(text, "isolbox", path).replace("isolbox", "isolbox_lc")
     parts = []
     for name, diodes in CAPACITANCE_DIODES.items():
