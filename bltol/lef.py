@@ -1,6 +1,7 @@
 import gdstk
 
 from .layout import ROUTING, Shape
+from .rules import ROW
 
 GENERATOR = "bltol.lef"
 
@@ -52,6 +53,17 @@ def antenna_lines(cell, net):
     return lines
 
 
+def port(cell, net):
+    """The shapes of a pin: every shape of its net, but in a cell taller than a row only those of a signal pin
+    that hold its label, the pin and the vias on it. A taller cell's nets reach across it on every metal, and the
+    router would otherwise look for access on all of them (PAD's MIM plates among them); the rest is an obstruction."""
+    shapes = [s for s in cell.shapes if s.net == net]
+    if cell.height <= ROW["site_h"] + 1e-9 or net in ("VDD", "VSS"):
+        return shapes
+    _, x, y = cell.pins[net]
+    return [s for s in shapes if s.box[0] <= x <= s.box[2] and s.box[1] <= y <= s.box[3]]
+
+
 def macro(cell):
     """A LEF abstract of a drawn cell: each labelled net is a pin, all other metal an obstruction."""
     pins = [net for net in cell.pins if net not in ("VDD", "VSS")] + ["VDD", "VSS"]
@@ -71,8 +83,9 @@ def macro(cell):
             lines.append("    SHAPE ABUTMENT ;")
         else:
             lines += antenna_lines(cell, net)
-        lines += ["    PORT"] + rects([s for s in cell.shapes if s.net == net], "      ") + ["    END", f"  END {net}"]
-    others = [s for s in cell.shapes if s.layer in ROUTING and s.net not in cell.pins]
+        lines += ["    PORT"] + rects(port(cell, net), "      ") + ["    END", f"  END {net}"]
+    ported = {id(shape) for net in pins for shape in port(cell, net)}
+    others = [s for s in cell.shapes if s.layer in ROUTING and id(s) not in ported]
     # a MIM makes Metal5 and TopMetal1 over it an obstruction, whatever pin its plates belong to
     if any(s.layer == "MIM" for s in cell.shapes):
         for layer in ("Metal5", "TopMetal1"):

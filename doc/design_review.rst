@@ -307,16 +307,16 @@ The last column names the test or sign-off item that catches a case now, or the 
      - Two diodes of the kit's isolbox that stand only for junction capacitance (``dincaparea`` in ``dpwdnw`` and ``doutcapcorner`` in ``ddnwpsub``) stop ngspice with "Timestep too small" on pad edges with VDD at 0 V, on the extracted netlist at tt and ss 125 C; with either taken out the same runs finish.
      - high
      - ``isolbox_lc``, a copy written by ``bltol.sim.diodes``, holds those two as linear capacitors at their zero-bias values and keeps every current diode.
-       On the 58 stress runs where the kit's own isolbox converges, the copy raises the worst pair by -1.1 to +29.1 mV (worst 1.303 V against 1.279 V), so it is the pessimistic side for stress; the toggle rates differ by -9% to +3%.
+       On the stress runs of ``doc/receivers.md`` (tt and ss, at 25 C or -40 C and at 125 C), the copy moves the worst pair by -1.3 to +29.0 mV where the kit's own isolbox also runs, so it is the pessimistic side for stress, and the kit's model stops in 2 of the 40 runs.
      - ``tests/test_sim.py`` (the copy's capacitance at 0 V against the kit's and a hand calculation, 28.2 fF); the comparison in ``doc/receivers.md``.
    * - 42
-     - On the extracted netlist the wiring and the larger isolbox put about 45 fF on G3, and on the edge after 100 us of PAD held low with VDD at 0 V G3 lags PAD: MN3's gate-drain pair reaches 1.353 to 1.377 V at tt and ss.
+     - On the first extracted netlist (rings on G3, G2 and VDD, 15 fF from PAD to G3) the wiring and the larger isolbox put about 45 fF on G3, and after PAD has been held low with VDD at 0 V, G3 lags the next rising edge: in a ``signoff sim`` run of the stress bench MN3's gate-drain pair reached 1.364 to 1.379 V at tt and ss where ngspice finished.
      - high
      - XCG3, from PAD to G3, is 25 fF instead of 15 fF.
-       Moving MN3's ring to T5 also cleared the stress but cut the rate to 1000 MHz at tt and 346 MHz at ss 125 C (row 34), and 10 fF more from PAD or 15 fF from T5 were the alternatives tried.
+       In probe runs of the same benches on copies of the extracted netlist (not kept), moving MN3's ring to T5 also cleared the stress but cut the rate to 1000 MHz at tt and 346 MHz at ss 125 C (row 34), and 15 fF from T5 or from T4 to G3 were the other changes tried.
      - ``stress_rx3v_stk3_1`` in ``signoff run`` on the extracted netlist.
    * - 43
-     - With MN1's ring on VDD its isolbox puts about 28 fF of junction from X to VDD, and on the extracted netlist the rate at ss and -40 C falls to 794 to 850 MHz against 1000.
+     - With MN1's ring on VDD its isolbox puts about 28 fF of junction from X to VDD, and a ``signoff sim`` run of the rate bench on the extracted netlist gave 850 MHz at ss and -40 C against 1000.
      - high
      - MN1's ring is X, its own p-well, so that junction has no voltage across it; the ring's 10 to 20 fF to the substrate remains on X.
        MN1 keeps its own p-well, which removes its body effect.
@@ -350,7 +350,9 @@ The last column names the test or sign-off item that catches a case now, or the 
      - ``lvs`` in ``signoff run``.
    * - 49
      - A LEF pin that holds only its label's Metal1 shape left the router no access point on grinv_2's A, on rx3v_hv_1's PAD and on rx3v_stk3_1's PAD, whose own Metal2 pads then lay in the obstruction.
+       A pin that holds every shape of its net, on the other hand, gave rx3v_stk3_1's PAD its trunk, its tracks and its MIM plates, and the router's pin access took about two minutes in each of the global and the detailed routing, so the routed block took 314 s on two cores against 95 s before (two-core CI run of commit e0e286b).
      - medium
-     - Every shape of a pin's net stays in the pin, as before; the pins gain the kit's antenna figures.
-       A cell with MIM also obstructs Metal5 and TopMetal1 over the whole of it, so the plates that belong to PAD are no way in for the router.
+     - A one-row cell's pin keeps every shape of its net, as before.
+       In a taller cell a signal pin holds the shapes that hold its label (the Metal1 pin, the vias on it and the Metal3 that leaves it), and the rest of the net is an obstruction; the block then took 99 s on two cores.
+       The pins gain the kit's antenna figures, and a cell with MIM also obstructs Metal5 and TopMetal1 over the whole of it.
      - ``routed`` in ``signoff run``; ``tests/test_cells.py`` (the antenna figures), ``tests/test_stk3_layout.py`` (the obstruction over every MIM).

@@ -881,3 +881,27 @@ def test_an_instance_with_no_schematic_match_keeps_its_own_name():
 def test_a_missing_instance_fails():
     with pytest.raises(report.ReportError, match="no single instance x9"):
         report.extracted_name("x9", "X13 Y xb VSS VSS sg13_lv_nmos\n", SCHEMATIC_TWO)
+
+
+# ISOLATED WELLS' MODEL IN THE REPORT
+def test_isolbox_section_gives_the_range_of_the_differences():
+    rows = [("tt 25 C", "low_vdd_off", 1.267, 1.290), ("tt 25 C", "high_vdd_off", 1.116, 1.115),
+            ("tt 125 C", "low_vdd_off", None, 1.269)]
+    text = "\n".join(report.isolbox_section(rows))
+    assert "| tt 25 C | low_vdd_off | 1.267 | 1.290 | +23.0 |" in text
+    assert "| tt 125 C | low_vdd_off | stopped | 1.269 |  |" in text
+    assert "moves the worst pair by -1.0 to +23.0 mV, and the kit's model stops in 1 of 3 runs" in text
+
+
+def test_isolbox_section_with_no_run_of_the_kits_model_fails():
+    with pytest.raises(report.ReportError, match="no stress run converged"):
+        report.isolbox_section([("tt 25 C", "low_vdd_off", None, 1.29)])
+
+
+def test_extracted_devices_take_their_schematic_names():
+    extracted = "X4 pad g3 t4 t4 sg13_lv_nmos w=1.5u l=0.13u\nX7 t2 vdd x x sg13_lv_nmos w=1.5u l=0.13u\n"
+    assert report.device_name("x4", extracted) == "MN3"
+    assert report.device_name("X7", extracted) == "MN1"
+    assert report.device_name("xmn2", extracted) == "MN2"
+    with pytest.raises(report.ReportError, match="no single instance x9"):
+        report.device_name("x9", extracted)

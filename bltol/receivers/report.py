@@ -166,7 +166,8 @@ def model_change(folder, cell):
 
 
 # ISOLBOX MODEL CHANGE
-ISOLBOX_POINTS = (Corner("tt", "tt", 1.2, 25), Corner("ss", "ss", 1.08, -40))
+ISOLBOX_POINTS = (Corner("tt", "tt", 1.2, 25), Corner("tt", "tt", 1.2, 125), Corner("ss", "ss", 1.08, -40),
+                  Corner("ss", "ss", 1.08, 125))
 
 
 def isolbox_change(spec, folder, netlist=ROOT / "build" / "extracted" / f"{STACK}.spice"):
@@ -484,8 +485,7 @@ def stack_states(spec, where):
         report = overstress.check(netlist, [raw], top=[f"xdut pad y vdd vss {STACK}"])
         worst = report.lv
         state = re.sub(r"toggle_(\d+)", lambda m: m[0] if m[1] == "500" else "toggle_target", raw.stem.removeprefix("stress_"))
-        states.append((state, f"{worst.device.name.split('.')[-1][1:].upper()} {worst.pair}",
-                       f"{worst.value:.3f}"))
+        states.append((state, f"{device_name(worst.device.name.split('.')[-1], netlist)} {worst.pair}", f"{worst.value:.3f}"))
         for plot in sim.read_raw(raw):
             columns = plot.voltages()
             for name, well, ring in WELLS:
@@ -495,6 +495,15 @@ def stack_states(spec, where):
                 if excursion > wells[name][0]:
                     wells[name] = (excursion, state)
     return states, wells
+
+
+def device_name(instance, simulated):
+    """A device's schematic name: the instance without its X, or for an extracted instance the schematic device
+    on the same nodes, else the instance itself."""
+    if not re.fullmatch(r"x\d+", instance, re.I):
+        return instance[1:].upper()
+    named = extracted_name(instance, simulated, (ROOT / "cells" / f"{STACK}.cdl").read_text())
+    return named.split(" (")[0] if " (" in named else instance.upper()
 
 
 def divider_voltages(folder, corner):

@@ -100,16 +100,16 @@ The stress runs of rx3v_stk3_1 on its extracted netlist, one row each, with the 
 
 | run | tt -40 C | tt 25 C | tt 125 C | ss -40 C | ss 25 C | ss 125 C |
 |---|---|---|---|---|---|---|
-| dc_high_vdd_off | 1.159 (4 D-S) | 1.110 (6 G-D) | 1.173 (6 G-D) | 1.226 (4 D-S) | 1.151 (4 D-S) | 1.138 (14 G-D) |
-| dc_high_vdd_on | 1.200 (2 D-S) | 1.200 (22 D-S) | 1.200 (22 D-S) | 1.226 (4 D-S) | 1.151 (4 D-S) | 1.144 (14 G-D) |
-| dc_low_vdd_off | 0.000 (0 G-D) | 0.000 (0 G-D) | 0.000 (0 G-D) | 0.000 (13 G-D) | 0.000 (0 G-D) | 0.000 (0 G-D) |
-| dc_low_vdd_on | 1.200 (33 D-S) | 1.200 (33 D-S) | 1.200 (33 D-S) | 1.080 (33 D-S) | 1.080 (33 D-S) | 1.080 (33 D-S) |
-| high_vdd_off | 1.160 (4 D-S) | 1.115 (14 G-D) | 1.173 (6 G-D) | 1.227 (4 D-S) | 1.154 (4 D-S) | 1.138 (14 G-D) |
-| high_vdd_on | 1.248 (22 D-S) | 1.235 (22 D-S) | 1.222 (22 D-S) | 1.226 (4 D-S) | 1.151 (4 D-S) | 1.160 (14 D-S) |
-| low_vdd_off | 1.290 (4 G-D) | 1.290 (4 G-D) | 1.269 (4 G-D) | 1.300 (4 G-D) | 1.303 (4 G-D) | 1.275 (4 G-D) |
-| low_vdd_on | 1.252 (2 G-S) | 1.250 (2 G-S) | 1.243 (2 G-S) | 1.153 (4 G-D) | 1.143 (4 G-D) | 1.127 (2 G-S) |
-| toggle_500_vdd_off | 1.280 (4 G-D) | 1.271 (4 G-D) | 1.220 (4 G-D) | 1.297 (4 G-D) | 1.297 (4 G-D) | 1.257 (4 G-D) |
-| toggle_500_vdd_on | 1.230 (2 G-S) | 1.228 (2 G-S) | 1.223 (2 G-S) | 1.125 (2 G-S) | 1.120 (2 G-S) | 1.113 (2 G-S) |
+| dc_high_vdd_off | 1.159 (MN3 D-S) | 1.110 (MS2A G-D) | 1.173 (MS2A G-D) | 1.226 (MN3 D-S) | 1.151 (MN3 D-S) | 1.138 (MN2 G-D) |
+| dc_high_vdd_on | 1.200 (MN5 D-S) | 1.200 (MP1 D-S) | 1.200 (MP1 D-S) | 1.226 (MN3 D-S) | 1.151 (MN3 D-S) | 1.144 (MN2 G-D) |
+| dc_low_vdd_off | 0.000 (MS3A G-D) | 0.000 (MS3A G-D) | 0.000 (MS3A G-D) | 0.000 (MD5 G-D) | 0.000 (MS3A G-D) | 0.000 (MS3A G-D) |
+| dc_low_vdd_on | 1.200 (MP5 D-S) | 1.200 (MP5 D-S) | 1.200 (MP5 D-S) | 1.080 (MP5 D-S) | 1.080 (MP5 D-S) | 1.080 (MP5 D-S) |
+| high_vdd_off | 1.160 (MN3 D-S) | 1.115 (MN2 G-D) | 1.173 (MS2A G-D) | 1.227 (MN3 D-S) | 1.154 (MN3 D-S) | 1.138 (MN2 G-D) |
+| high_vdd_on | 1.248 (MP1 D-S) | 1.235 (MP1 D-S) | 1.222 (MP1 D-S) | 1.226 (MN3 D-S) | 1.151 (MN3 D-S) | 1.160 (MN2 D-S) |
+| low_vdd_off | 1.290 (MN3 G-D) | 1.290 (MN3 G-D) | 1.269 (MN3 G-D) | 1.300 (MN3 G-D) | 1.303 (MN3 G-D) | 1.275 (MN3 G-D) |
+| low_vdd_on | 1.252 (MN5 G-S) | 1.250 (MN5 G-S) | 1.243 (MN5 G-S) | 1.153 (MN3 G-D) | 1.143 (MN3 G-D) | 1.127 (MN5 G-S) |
+| toggle_500_vdd_off | 1.280 (MN3 G-D) | 1.271 (MN3 G-D) | 1.220 (MN3 G-D) | 1.297 (MN3 G-D) | 1.297 (MN3 G-D) | 1.257 (MN3 G-D) |
+| toggle_500_vdd_on | 1.230 (MN5 G-S) | 1.228 (MN5 G-S) | 1.223 (MN5 G-S) | 1.125 (MN5 G-S) | 1.120 (MN5 G-S) | 1.113 (MN5 G-S) |
 
 Each isolated p-well's highest excursion above its ring, over all of those runs (a positive figure forward-biases the well's junction to its ring):
 
@@ -145,6 +145,16 @@ The benches add the isolated wells' junctions to the extracted netlist of rx3v_s
 | tt 25 C | low_vdd_off | 1.267 | 1.290 | +23.2 |
 | tt 25 C | high_vdd_off | 1.116 | 1.115 | -1.3 |
 | tt 25 C | toggle_500_vdd_off | 1.251 | 1.271 | +20.1 |
+| tt 125 C | dc_low_vdd_on | 1.200 | 1.200 | +0.0 |
+| tt 125 C | dc_high_vdd_on | 1.200 | 1.200 | +0.0 |
+| tt 125 C | low_vdd_on | 1.244 | 1.243 | -0.6 |
+| tt 125 C | high_vdd_on | 1.222 | 1.222 | +0.1 |
+| tt 125 C | toggle_500_vdd_on | 1.223 | 1.223 | -0.1 |
+| tt 125 C | dc_low_vdd_off | 0.000 | 0.000 | -0.0 |
+| tt 125 C | dc_high_vdd_off | 1.173 | 1.173 | +0.2 |
+| tt 125 C | low_vdd_off | 1.245 | 1.269 | +24.3 |
+| tt 125 C | high_vdd_off | stopped | 1.173 |  |
+| tt 125 C | toggle_500_vdd_off | 1.202 | 1.220 | +17.8 |
 | ss -40 C | dc_low_vdd_on | 1.080 | 1.080 | +0.0 |
 | ss -40 C | dc_high_vdd_on | 1.226 | 1.226 | -0.4 |
 | ss -40 C | low_vdd_on | 1.142 | 1.153 | +11.4 |
@@ -155,8 +165,18 @@ The benches add the isolated wells' junctions to the extracted netlist of rx3v_s
 | ss -40 C | low_vdd_off | 1.271 | 1.300 | +29.0 |
 | ss -40 C | high_vdd_off | 1.227 | 1.227 | +0.4 |
 | ss -40 C | toggle_500_vdd_off | 1.268 | 1.297 | +28.5 |
+| ss 125 C | dc_low_vdd_on | 1.080 | 1.080 | +0.0 |
+| ss 125 C | dc_high_vdd_on | 1.144 | 1.144 | -0.2 |
+| ss 125 C | low_vdd_on | 1.127 | 1.127 | +0.0 |
+| ss 125 C | high_vdd_on | 1.160 | 1.160 | -0.1 |
+| ss 125 C | toggle_500_vdd_on | 1.113 | 1.113 | -0.5 |
+| ss 125 C | dc_low_vdd_off | 0.000 | 0.000 | -0.0 |
+| ss 125 C | dc_high_vdd_off | 1.138 | 1.138 | +0.2 |
+| ss 125 C | low_vdd_off | 1.250 | 1.275 | +24.8 |
+| ss 125 C | high_vdd_off | stopped | 1.138 |  |
+| ss 125 C | toggle_500_vdd_off | 1.236 | 1.257 | +21.0 |
 
-Where both run, isolbox_lc moves the worst pair by -1.3 to +29.0 mV, and the kit's model stops in 0 of 20 runs.
+Where both run, isolbox_lc moves the worst pair by -1.3 to +29.0 mV, and the kit's model stops in 2 of 40 runs.
 
 ## Chains of the three-high stack
 
@@ -319,21 +339,21 @@ Run times of the benches in signoff run signoff/bltol.toml, whole, on eight core
 | stress_rx3v_stk3_1 | extracted | sign-off | tt_temp_-40 | 10 | 26166 | 34 |
 | stress_rx3v_stk3_1 | extracted | sign-off | tt_temp_125 | 10 | 25129 | 33 |
 | stress_rx3v_stk3_1 | extracted | sign-off | tt_temp_25 | 10 | 25881 | 33 |
-| rate_rx3v_hv_1 | schematic | own schematic run | ss | 12 | 28079 | 14 |
-| rate_rx3v_hv_1 | schematic | own schematic run | ss_temp_-40 | 12 | 30256 | 16 |
-| rate_rx3v_hv_1 | schematic | own schematic run | ss_temp_125 | 12 | 28079 | 14 |
+| rate_rx3v_hv_1 | schematic | own schematic run | ss | 12 | 28079 | 12 |
+| rate_rx3v_hv_1 | schematic | own schematic run | ss_temp_-40 | 12 | 30256 | 13 |
+| rate_rx3v_hv_1 | schematic | own schematic run | ss_temp_125 | 12 | 28079 | 12 |
 | rate_rx3v_hv_1 | schematic | own schematic run | tt | 12 | 26833 | 13 |
-| rate_rx3v_hv_1 | schematic | own schematic run | tt_temp_-40 | 12 | 28212 | 15 |
-| rate_rx3v_hv_1 | schematic | own schematic run | tt_temp_125 | 12 | 28768 | 14 |
+| rate_rx3v_hv_1 | schematic | own schematic run | tt_temp_-40 | 12 | 28212 | 13 |
+| rate_rx3v_hv_1 | schematic | own schematic run | tt_temp_125 | 12 | 28768 | 13 |
 | rate_rx3v_stk2_1 | schematic | own schematic run | ss | 12 | 22321 | 12 |
-| rate_rx3v_stk2_1 | schematic | own schematic run | ss_temp_-40 | 12 | 25450 | 14 |
-| rate_rx3v_stk2_1 | schematic | own schematic run | ss_temp_125 | 12 | 22321 | 13 |
-| rate_rx3v_stk2_1 | schematic | own schematic run | tt | 12 | 21836 | 12 |
-| rate_rx3v_stk2_1 | schematic | own schematic run | tt_temp_-40 | 12 | 22586 | 13 |
+| rate_rx3v_stk2_1 | schematic | own schematic run | ss_temp_-40 | 12 | 25450 | 12 |
+| rate_rx3v_stk2_1 | schematic | own schematic run | ss_temp_125 | 12 | 22321 | 12 |
+| rate_rx3v_stk2_1 | schematic | own schematic run | tt | 12 | 21836 | 10 |
+| rate_rx3v_stk2_1 | schematic | own schematic run | tt_temp_-40 | 12 | 22586 | 10 |
 | rate_rx3v_stk2_1 | schematic | own schematic run | tt_temp_125 | 12 | 22522 | 11 |
-| rate_rx3v_stk3_1 | schematic | own schematic run | ss | 12 | 20050 | 29 |
-| rate_rx3v_stk3_1 | schematic | own schematic run | ss_temp_-40 | 12 | 24831 | 33 |
-| rate_rx3v_stk3_1 | schematic | own schematic run | ss_temp_125 | 12 | 20050 | 29 |
-| rate_rx3v_stk3_1 | schematic | own schematic run | tt | 12 | 21090 | 28 |
-| rate_rx3v_stk3_1 | schematic | own schematic run | tt_temp_-40 | 12 | 21248 | 30 |
-| rate_rx3v_stk3_1 | schematic | own schematic run | tt_temp_125 | 12 | 21770 | 29 |
+| rate_rx3v_stk3_1 | schematic | own schematic run | ss | 12 | 20050 | 25 |
+| rate_rx3v_stk3_1 | schematic | own schematic run | ss_temp_-40 | 12 | 24831 | 30 |
+| rate_rx3v_stk3_1 | schematic | own schematic run | ss_temp_125 | 12 | 20050 | 23 |
+| rate_rx3v_stk3_1 | schematic | own schematic run | tt | 12 | 21090 | 22 |
+| rate_rx3v_stk3_1 | schematic | own schematic run | tt_temp_-40 | 12 | 21248 | 23 |
+| rate_rx3v_stk3_1 | schematic | own schematic run | tt_temp_125 | 12 | 21770 | 25 |
