@@ -116,102 +116,104 @@ The receivers are placed fixed by `flow/tapcell.tcl` before the taps, so that th
 
 CI must end within 60 minutes on a machine with two cores. `.ci/run` prints the time of each stage and the characteriser the time of each cell at each corner, and every receiver bench writes the points and ngspice seconds of each of its runs to `runs.txt` in its run folder. `python -m bltol.budget LOG build/signoff/bltol --commit SHA` reads these from one CI run, with sign-off's `report.json`, and writes the tables below.
 
-The tables come from one run of `.ci/run` on a clean clone of commit 1b2e1aa with a copy of the shared folder beside it and an empty HOME, pinned to two cores with `taskset -c 0,1` on this workplace's eight-core machine, with no other simulation running. It took 21 min 4 s and ended SIGNOFF OPEN, with every failing item on `signoff/pending` and all seven planted faults caught.
+The tables come from one run of `.ci/run` on a clean clone of commit 967a815 with a copy of the shared folder beside it and an empty HOME, pinned to two cores with `taskset -c 0,1` on this workplace's eight-core machine, with no other simulation running. It took 25 min 45 s and ended SIGNOFF OPEN, with every failing item on `signoff/pending` and all eight planted faults caught.
 
-Where the time of one two-core CI run of commit 1b2e1aa goes; sign-off's verdict was OPEN.
+Where the time of one two-core CI run of commit 967a815 goes; sign-off's verdict was OPEN.
 
 | stage | seconds |
 |---|---|
-| venv | 27 |
+| venv | 33 |
 | make gds | 0 |
 | make extract | 4 |
-| pytest | 139 |
+| pytest | 176 |
 | make rule-table | 0 |
 | make gds | 1 |
-| make ringcheck | 15 |
-| make views | 1 |
-| make extract | 3 |
-| make lib | 134 |
-| make block | 95 |
-| make signoff | 845 |
+| make ringcheck | 19 |
+| make views | 2 |
+| make extract | 4 |
+| make lib | 251 |
+| make block | 93 |
+| make signoff | 962 |
 | make itself and the diode models | 0 |
-| make test (ci total) | 1237 |
-| **CI, every ci stage** | **1264** |
+| make test (ci total) | 1512 |
+| **CI, every ci stage** | **1545** |
 
-Receiver bench work by kind in one two-core CI run of commit 1b2e1aa, summed over receivers and corners.
+Receiver bench work by kind in one two-core CI run of commit 967a815, summed over receivers and corners.
 
 | kind | runs | points | ngspice s | share |
 |---|---|---|---|---|
-| rate step | 198 | 399844 | 278 | 21.8% |
-| distortion | 18 | 44320 | 29 | 2.3% |
-| stress DC state | 72 | 0 | 27 | 2.1% |
-| stress first edge and holds | 72 | 341940 | 196 | 15.4% |
-| stress toggling | 36 | 140877 | 89 | 7.0% |
-| idle DC starts and holds | 12 | 64909 | 45 | 3.5% |
-| idle after toggling | 6 | 537153 | 342 | 26.9% |
-| headroom | 4 | 0 | 2 | 0.1% |
-| PAD current | 4 | 0 | 3 | 0.2% |
-| fault re-runs | 120 | 337314 | 264 | 20.7% |
+| rate step | 198 | 389685 | 281 | 21.8% |
+| distortion | 18 | 43174 | 29 | 2.3% |
+| stress DC state | 72 | 0 | 31 | 2.4% |
+| stress first edge and holds | 72 | 337565 | 212 | 16.5% |
+| stress toggling | 36 | 139478 | 94 | 7.3% |
+| idle DC starts and holds | 12 | 63350 | 34 | 2.6% |
+| idle after toggling | 6 | 532953 | 351 | 27.3% |
+| headroom | 4 | 0 | 3 | 0.2% |
+| PAD current | 4 | 0 | 2 | 0.2% |
+| fault re-runs | 120 | 332118 | 250 | 19.4% |
 
 | receiver | bench | runs | points | ngspice s | share |
 |---|---|---|---|---|---|
-| rx3v_hv_1 | rate | 72 | 170293 | 74 | 5.8% |
-| rx3v_hv_1 | stress | 60 | 184845 | 72 | 5.6% |
-| rx3v_hv_1 | idle | 6 | 170385 | 56 | 4.4% |
-| rx3v_hv_1 | fault re-runs | 60 | 178651 | 77 | 6.1% |
-| rx3v_stk2_1 | rate | 72 | 137073 | 72 | 5.6% |
-| rx3v_stk2_1 | stress | 60 | 140319 | 69 | 5.4% |
-| rx3v_stk2_1 | idle | 6 | 225292 | 102 | 8.0% |
-| rx3v_stk3_1 | rate | 72 | 136798 | 162 | 12.7% |
-| rx3v_stk3_1 | stress | 60 | 157653 | 170 | 13.4% |
-| rx3v_stk3_1 | idle | 6 | 206385 | 229 | 18.0% |
-| rx3v_stk3_1 | headroom | 4 | 0 | 2 | 0.1% |
-| rx3v_stk3_1 | current | 4 | 0 | 3 | 0.2% |
-| rx3v_stk3_1 | fault re-runs | 60 | 158663 | 186 | 14.6% |
+| rx3v_hv_1 | rate | 72 | 170293 | 77 | 6.0% |
+| rx3v_hv_1 | stress | 60 | 184845 | 79 | 6.1% |
+| rx3v_hv_1 | idle | 6 | 170385 | 69 | 5.4% |
+| rx3v_hv_1 | fault re-runs | 60 | 178651 | 75 | 5.8% |
+| rx3v_stk2_1 | rate | 72 | 137073 | 78 | 6.1% |
+| rx3v_stk2_1 | stress | 60 | 140319 | 67 | 5.2% |
+| rx3v_stk2_1 | idle | 6 | 225292 | 99 | 7.7% |
+| rx3v_stk3_1 | rate | 72 | 125493 | 155 | 12.0% |
+| rx3v_stk3_1 | stress | 60 | 151879 | 191 | 14.9% |
+| rx3v_stk3_1 | idle | 6 | 200626 | 217 | 16.8% |
+| rx3v_stk3_1 | headroom | 4 | 0 | 3 | 0.2% |
+| rx3v_stk3_1 | current | 4 | 0 | 2 | 0.2% |
+| rx3v_stk3_1 | fault re-runs | 60 | 153467 | 175 | 13.6% |
 
 Sign-off runs benches side by side, so on two cores their wall time is about half the ngspice seconds. Not timed by any runs.txt: tap_grtap_1.
 
-Cost of each cell in seconds of the two-core wall clock, in one two-core CI run of commit 1b2e1aa.
+Cost of each cell in seconds of the two-core wall clock, in one two-core CI run of commit 967a815.
 
 | cell | characterise | sign-off's own checks | benches | fault re-runs |
 |---|---|---|---|---|
-| grtap_1 | 1 | 43 | 0 | 0 |
-| grinv_2 | 25 | 43 | 0 | 0 |
-| rx3v_hv_1 | 55 | 43 | 101 | 39 |
-| rx3v_stk2_1 | 52 | 43 | 121 | 0 |
-| rx3v_stk3_1 | 0 | 0 | 282 | 93 |
+| grtap_1 | 1 | 49 | 0 | 0 |
+| grinv_2 | 25 | 49 | 0 | 0 |
+| rx3v_hv_1 | 52 | 49 | 112 | 37 |
+| rx3v_stk2_1 | 50 | 49 | 123 | 0 |
+| rx3v_stk3_1 | 121 | 49 | 284 | 87 |
 
-Characterisation is both corners on 2 workers. Sign-off's own checks are its core-seconds less the benches' ngspice seconds, 417 s on 2 cores, split evenly over the 4 drawn cells, with abutment's share (18% of the checks' times) over the 10 pairs of them. Benches and fault re-runs are ngspice seconds divided by 2. Costed this way, today's run comes to 1264 s against the 1264 s it took.
+Characterisation is both corners on 2 workers. Sign-off's own checks are its core-seconds less the benches' ngspice seconds, 637 s on 2 cores, split evenly over the 5 drawn cells, with abutment's share (23% of the checks' times) over the 15 pairs of them. Benches and fault re-runs are ngspice seconds divided by 2. Costed this way, today's run comes to 1545 s against the 1545 s it took.
 
-Projection of the ten-cell library on two cores, from one two-core CI run of commit 1b2e1aa.
+Projection of the ten-cell library on two cores, from one two-core CI run of commit 967a815.
 
 | part | basis | characterise | own checks | benches and faults | seconds |
 |---|---|---|---|---|---|
-| grtap_1 | measured | 1 | 43 | 0 | 43 |
-| grinv_2 | measured | 25 | 43 | 0 | 68 |
-| rx3v_hv_1 | measured | 55 | 43 | 140 | 238 |
-| rx3v_stk2_1 | measured | 52 | 43 | 121 | 216 |
-| rx3v_stk3_1 | characterisation as rx3v_stk2_1; benches and faults as on its schematic, times 1.00 (extracted MOS instances over schematic ones) and 1.2, and an isolation-ring fault | 52 | 43 | 464 | 559 |
-| rx3v_hv_4 | as rx3v_hv_1 without its faults, times 1.2 | 66 | 43 | 121 | 230 |
-| rx3v_stk2_4 | as rx3v_stk2_1 without its faults, times 1.2 | 63 | 43 | 145 | 251 |
-| rx3v_stk3_4 | as rx3v_stk3_1 without its faults, times 1.2 | 63 | 43 | 407 | 512 |
-| grbuf_4 | as grinv_2 without its faults, times 2 | 50 | 43 | 0 | 93 |
-| grnand2_1 | as grinv_2 without its faults, times 2 | 50 | 43 | 0 | 93 |
-| abutment | 55 pairs of cells, as today's 10 |  |  |  | 208 |
-| venv | the log |  |  |  | 27 |
-| pytest | the log, times 1.5 |  |  |  | 208 |
+| grtap_1 | measured | 1 | 49 | 0 | 50 |
+| grinv_2 | measured | 25 | 49 | 0 | 74 |
+| rx3v_hv_1 | measured | 52 | 49 | 150 | 251 |
+| rx3v_stk2_1 | measured | 50 | 49 | 123 | 222 |
+| rx3v_stk3_1 | measured | 121 | 49 | 371 | 542 |
+| rx3v_hv_4 | as rx3v_hv_1 without its faults, times 1.2 | 63 | 49 | 135 | 247 |
+| rx3v_stk2_4 | as rx3v_stk2_1 without its faults, times 1.2 | 60 | 49 | 147 | 257 |
+| rx3v_stk3_4 | as rx3v_stk3_1 without its faults, times 1.2 | 146 | 49 | 341 | 535 |
+| grbuf_4 | as grinv_2 without its faults, times 2 | 51 | 49 | 0 | 100 |
+| grnand2_1 | as grinv_2 without its faults, times 2 | 51 | 49 | 0 | 100 |
+| abutment | 55 pairs of cells, as today's 15 |  |  |  | 267 |
+| venv | the log |  |  |  | 33 |
+| pytest | the log, times 1.5 |  |  |  | 264 |
 | rule table | the log |  |  |  | 0 |
-| ring rule, GDS, views and extraction | the log, times 2.5 |  |  |  | 60 |
+| ring rule, GDS, views and extraction | the log, times 2 |  |  |  | 60 |
 | Liberty outside the characteriser | the log |  |  |  | 1 |
-| routed block | the log, times 1.5 |  |  |  | 142 |
+| routed block | the log, times 1.5 |  |  |  | 140 |
 | make itself and the diode models | the log |  |  |  | 0 |
-| **total** | 89% of 55 min (3300 s), 82% of 60 min (3600 s) |  |  |  | **2948** |
+| **total** | 95% of 55 min (3300 s), 87% of 60 min (3600 s) |  |  |  | **3142** |
 
-The merged extracted netlists of rx3v_hv_1, rx3v_stk2_1 hold 1.00 times the MOS instances of their schematics.
+The merged extracted netlists of rx3v_hv_1, rx3v_stk2_1, rx3v_stk3_1 hold 1.00 times the MOS instances of their schematics.
 
-rx3v_stk3_1 at its final size costs more than the chain before it: its benches and fault re-runs took 375 s of the two-core wall clock here against 297 s in the run of commit 082756d, about 1.3 minutes more, most of it in the idle and stress benches of the larger schematic. Its PAD-current bench (`current_rx3v_stk3_1`, four operating points) adds 3 ngspice seconds. The projection of the ten-cell library rises from 2635 s to 2948 s, 89% of 55 minutes.
+Drawn and extracted, rx3v_stk3_1 costs about as its schematic was projected to: its benches and fault re-runs took 371 s of the two-core wall clock here against the 464 s that the projection of commit 1b2e1aa allowed, its characterisation 121 s against 52 s, and the routed block that now holds it 93 s. The fixed parts grew with a fifth drawn cell (pytest 176 s, sign-off's own checks 637 s on two cores). The projection of the ten-cell library rises from 2948 s to 3142 s, 95% of 55 minutes, so the benches keep their present shape; the margin that is left is about three minutes.
 
-The projection costs the cells that are not drawn yet from the measured ones, by the factors that its basis column names (constants in `bltol/budget.py`, each with its reason). rx3v_stk3_1 is costed from its own schematic benches, because the merged extracted netlists of the drawn receivers hold as many MOS instances as their schematics, and the rate bench at tt took 1.10 and 1.00 times as long on the extracted netlists of rx3v_hv_1 and rx3v_stk2_1 as on their schematics (`signoff sim` with and without `--schematic`); the allowance of 1.2 covers that and the larger parasitic network of the taller cell. The projection stays inside 55 minutes, so the benches keep their present shape.
+A first two-core run of commit e0e286b took 28 min 3 s, of which the routed block took 314 s: every shape of rx3v_stk3_1's PAD net was in its LEF pin, and the router's pin access searched its trunk and MIM plates for about two minutes in each routing stage (design review, row 49). With the pin held to the shapes on its label the block took 93 s; that run projected 3311 s, this one 3142 s.
+
+The projection costs the cells that are not drawn yet from the measured ones, by the factors that its basis column names (constants in `bltol/budget.py`, each with its reason). rx3v_stk3_4 is costed from the drawn rx3v_stk3_1, whose merged extracted netlist holds as many MOS instances as its schematic.
 
 ### Where the time went, and the cuts
 
