@@ -67,6 +67,7 @@ def port(cell, net):
 def macro(cell):
     """A LEF abstract of a drawn cell: each labelled net is a pin, all other metal an obstruction."""
     pins = [net for net in cell.pins if net not in ("VDD", "VSS")] + ["VDD", "VSS"]
+    ports = {net: port(cell, net) for net in pins}
     lines = [
         f"MACRO {cell.name}",
         "  CLASS CORE ;",
@@ -83,8 +84,8 @@ def macro(cell):
             lines.append("    SHAPE ABUTMENT ;")
         else:
             lines += antenna_lines(cell, net)
-        lines += ["    PORT"] + rects(port(cell, net), "      ") + ["    END", f"  END {net}"]
-    ported = {id(shape) for net in pins for shape in port(cell, net)}
+        lines += ["    PORT"] + rects(ports[net], "      ") + ["    END", f"  END {net}"]
+    ported = {id(shape) for shapes in ports.values() for shape in shapes}
     others = [s for s in cell.shapes if s.layer in ROUTING and id(s) not in ported]
     # a MIM makes Metal5 and TopMetal1 over it an obstruction, whatever pin its plates belong to
     if any(s.layer == "MIM" for s in cell.shapes):

@@ -179,6 +179,13 @@ def test_well_lines_go_inside_their_own_subcircuit(tmp_path):
     assert two.splitlines()[-1] == "XISO1 A B 0 isolbox_lc l=7u w=6u"
 
 
+def test_a_like_named_instance_of_another_subcircuit_is_no_twin(tmp_path):
+    folder = wells(tmp_path, "two", ["XISO1 A B 0 isolbox_lc l=7u w=6u"])
+    other = CELL_TEXT.replace(".ends one", "XISO1 A B 0 isolbox_lc l=7u w=6u\n.ends one")
+    text = sim.netlist.with_wells(other, folder)
+    assert text.count("XISO1") == 2
+
+
 def test_a_cell_without_a_wells_file_is_unchanged(tmp_path):
     assert sim.netlist.with_wells(CELL_TEXT, tmp_path) == CELL_TEXT
 

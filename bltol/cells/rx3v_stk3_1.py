@@ -1,9 +1,8 @@
 import dataclasses
-import math
 
 from ..layout import (Cell, LayoutError, Mos, Ring, Strip, contacts_along, landing, landing_half, mos, poly_tap, rail_drop, rails,
                       stack, strip, via1)
-from ..rules import EDGE, KIT, ROW, contact_pad, device_to_ring, edge_activ, edge_ptap_activ, snap
+from ..rules import EDGE, KIT, ROW, contact_pad, device_to_ring, edge_ptap_activ, snap
 from .common import guard_rings, inverter, inverter_place, next_track, row_plan
 
 # SIZES
@@ -111,7 +110,7 @@ class Router:
         return y
 
     def route(self):
-        cell, half = self.cell, KIT["Mn_a"] / 2
+        cell = self.cell
         by_net = {}
         for t in self.terminals:
             by_net.setdefault((t.band, t.net), []).append(t)

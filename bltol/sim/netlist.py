@@ -106,19 +106,19 @@ WELLS = pathlib.Path(__file__).resolve().parents[2] / "spice"
 
 def with_wells(text, folder=None):
     """The netlist with each subcircuit's well lines, from folder/NAME_wells.sp, added before its .ends."""
-    out, current, folder = [], None, pathlib.Path(folder or WELLS)
+    out, current, start, folder = [], None, 0, pathlib.Path(folder or WELLS)
     for line in text.splitlines():
         words = line.split()
         first = words[0].lower() if words else ""
         if first == ".subckt" and len(words) > 1:
-            current = words[1]
+            current, start = words[1], len(out)
         elif first == ".ends" and current is not None:
             path = folder / f"{current}_wells.sp"
             if path.is_file():
                 body = [one for one in path.read_text().splitlines() if one.strip() and not one.startswith("*")]
                 if not body or any(len(one.split()) < 5 or not one.split()[0].upper().startswith("X") for one in body):
                     raise SetupError(f"{path}: each line must be an isolbox instance with its three nodes")
-                held = {one.split()[0].upper() for one in out if one.split()}
+                held = {one.split()[0].upper() for one in out[start:] if one.split()}
                 if any(one.split()[0].upper() in held for one in body):
                     raise SetupError(f"{current} already holds the instances of {path}")
                 out += body
