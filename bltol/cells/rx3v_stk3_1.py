@@ -149,7 +149,16 @@ class Router:
         half = KIT["Vn_a"] / 2
         self.cell.rect(f"Via{level}", x - half, y - half, x + half, y + half, net)
 
+    def drop(self, x, y, net):
+        """From Metal5 at (x, y) down to Metal3 on a claimed track, and along it to the net's trunk."""
+        self.via(4, x, y, net)
+        landing(self.cell, "Metal4", x, y, net)
+        self.via(3, x, y, net)
+        self.wire3(self.trunk_x[net], x, y, net)
+        self.via(3, self.trunk_x[net], y, net)
+
     def wire3(self, x0, x1, y, net):
+        x0, x1 = sorted((x0, x1))
         reach = KIT["Vn_a"] / 2 + KIT["Vn_c1"]
         half = KIT["Mn_a"] / 2
         self.cell.rect("Metal3", snap(x0 - reach), y - half, snap(x1 + reach), y + half, net)
@@ -468,11 +477,7 @@ def draw_mims(cell, router, placed):
         cell.rect("TopMetal1", box[0], y - half_tm, snap(ISLAND_X + KIT["TV1_a"] / 2 + KIT["TV1_d"]), y + half_tm, top)
         cell.rect("TopVia1", ISLAND_X - cut / 2, y - cut / 2, ISLAND_X + cut / 2, y + cut / 2, top)
         cell.rect("Metal5", ISLAND_X - island, y - island, ISLAND_X + island, y + island, top)
-        router.via(4, ISLAND_X, y, top)
-        landing(cell, "Metal4", ISLAND_X, y, top)
-        router.via(3, ISLAND_X, y, top)
-        router.wire3(router.trunk_x[top], ISLAND_X, y, top)
-        router.via(3, router.trunk_x[top], y, top)
+        router.drop(ISLAND_X, y, top)
         done.add(top)
     # a plate that no trunk passes under is reached on Metal3, as an island is
     direct = []
@@ -482,12 +487,7 @@ def draw_mims(cell, router, placed):
             direct.append((bottom, box))
             continue
         xp = snap(box[2] + enclose - 0.5)
-        y = island_track(router, bottom, box[1], box[3], xp)
-        router.via(4, xp, y, bottom)
-        landing(cell, "Metal4", xp, y, bottom)
-        router.via(3, xp, y, bottom)
-        router.wire3(xp, router.trunk_x[bottom], y, bottom)
-        router.via(3, router.trunk_x[bottom], y, bottom)
+        router.drop(xp, island_track(router, bottom, box[1], box[3], xp), bottom)
     missing = {nets[n][0] for n in names} - done
     if missing:
         raise LayoutError(f"{cell.name}: no island for the top plates of {', '.join(sorted(missing))}")
@@ -521,7 +521,7 @@ def output_stage(name, width):
     ptap, ntap = guard_rings(row, plan, right=right)
     row.rect("NWell", right - 0.01, plan.nwell[0], width + KIT["NW_e"], plan.nwell[1])
     one = inverter(row, plan, ptap, ntap, (MN4_FINGERS, MP1_FINGERS), MN4_W, MP1_W, "X", "XB")
-    two = inverter(row, plan, ptap, ntap, (MN5_FINGERS, MP5_FINGERS), (MN5_W, MP5_W)[0], MP5_W, "XB", "Y",
+    two = inverter(row, plan, ptap, ntap, (MN5_FINGERS, MP5_FINGERS), MN5_W, MP5_W, "XB", "Y",
                    start=max(one.nmos.x0 + one.nmos.length, one.pmos.x0 + one.pmos.length))
     half = KIT["Mn_a"] / 2
     xb_y = snap((one.gate_y[0] + one.gate_y[1]) / 2 - 0.4)

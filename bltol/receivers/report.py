@@ -191,11 +191,12 @@ def isolbox_change(spec, folder, netlist=ROOT / "build" / "extracted" / f"{STACK
         models = run_folder / "header.spice"
         models.write_text("\n".join([*header(corner), f".param vpad=3.3", f'.include "{FIXTURE}"']) + "\n")
         env = Environment(STACK, corner.name, corner.process, corner.vdd, corner.temp, 3.3, run_folder, netlist, models, wells)
+        checked = env.simulated().read_text()
         for run in benches.stress_runs(env):
-            state = re.sub(r"toggle_(\d+)", lambda m: m[0] if m[1] == "500" else "toggle_target", run.stem.removeprefix("stress_"))
+            state = state_name(run.stem)
             try:
                 simulate(env, run)
-                kit = overstress.check(env.simulated().read_text(), [run_folder / f"{run.stem}.raw"],
+                kit = overstress.check(checked, [run_folder / f"{run.stem}.raw"],
                                        top=[f"xdut pad y vdd vss {STACK}"]).lv.value
             except (BenchError, sim.SimulationError):
                 kit = None
@@ -476,6 +477,11 @@ def stack_runs(spec, where):
     return folder, sorted(raws)
 
 
+def state_name(stem):
+    """A stress run's state as the tables give it: the toggling at the corner's target rate is toggle_target."""
+    return re.sub(r"toggle_(\d+)", lambda m: m[0] if m[1] == "500" else "toggle_target", stem.removeprefix("stress_"))
+
+
 def stack_states(spec, where):
     """(run, worst sg13_lv pair text) for each stress run of the three-high stack, and the wells' excursions."""
     folder, raws = stack_runs(spec, where)
@@ -484,7 +490,7 @@ def stack_states(spec, where):
     for raw in raws:
         report = overstress.check(netlist, [raw], top=[f"xdut pad y vdd vss {STACK}"])
         worst = report.lv
-        state = re.sub(r"toggle_(\d+)", lambda m: m[0] if m[1] == "500" else "toggle_target", raw.stem.removeprefix("stress_"))
+        state = state_name(raw.stem)
         states.append((state, f"{device_name(worst.device.name.split('.')[-1], netlist)} {worst.pair}", f"{worst.value:.3f}"))
         for plot in sim.read_raw(raw):
             columns = plot.voltages()
@@ -682,9 +688,8 @@ def area_section(cells):
 
 def leveldown_area(pdk_root=None):
     """The area in um2 of the bounding box of sg13g2_LevelDown in the kit's sg13g2_io GDS."""
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    path = pathlib.Path(root or "") / "ihp-sg13g2" / "libs.ref" / "sg13g2_io" / "gds" / "sg13g2_io.gds"
-    if not root or not path.is_file():
+    path = pathlib.Path(pdk_root or sim.pdk_root()) / "ihp-sg13g2" / "libs.ref" / "sg13g2_io" / "gds" / "sg13g2_io.gds"
+    if not path.is_file():
         raise ReportError(f"no kit IO GDS at {path}")
     found = [cell for cell in gdstk.read_gds(str(path)).cells if cell.name == "sg13g2_LevelDown"]
     if len(found) != 1:
