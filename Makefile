@@ -6,7 +6,7 @@ KIT_CELLS := sg13g2_inv_1 sg13g2_buf_1
 WORKERS ?= $(shell nproc)
 STAGE = @start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all gds views extract lib kit kitrate datasheets block receivers chains update-views rule-table ringcheck signoff pending test clean
+.PHONY: all gds views extract lib kit kitrate datasheets block receivers chains variants update-views rule-table ringcheck signoff pending test clean
 
 all: views lib block signoff receivers datasheets
 
@@ -60,6 +60,10 @@ receivers: $(VENV)/done
 # doc/stk3_chains.csv: every chain of rx3v_stk3_1 tried, through its stress, rate and current benches on the schematic
 chains: $(VENV)/done $(TT0_DIODES)
 	$(STAGE) $(PYTHON) -m bltol.receivers.chains --cores $(WORKERS)
+
+# doc/rival_variants.csv: every variant of rx3v_hv_1 and rx3v_stk2_1 tried, through their rate and stress benches on the schematic
+variants: $(VENV)/done $(TT0_DIODES)
+	$(STAGE) $(PYTHON) -m bltol.receivers.variants --cores $(WORKERS)
 
 # Liberty first, because the Verilog specify delays are read from the committed typical Liberty
 update-views: lib

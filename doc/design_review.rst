@@ -9,6 +9,7 @@ Rows 21 to 25 were found while rx3v_hv_1 was drawn, extracted, characterised and
 Row 28 is finding 16 of the review after the first receivers were drawn (*Design review of the plan*, no grade, so the severity is ours), and rows 29 and 30 were found while the benches were cut for it.
 Rows 31 and 32 are findings 17 and 19 of that review (no grade, so the severity is ours), and rows 33 to 38 were found while rx3v_stk3_1 was sized to its final schematic.
 Row 39 is finding 18 of that review, and rows 40 to 49 were found while rx3v_stk3_1 was drawn, extracted, characterised and placed in the routed block.
+Rows 50 to 57 were found while rx3v_hv_1 and rx3v_stk2_1 were searched, drawn again and judged again before the study compares them; the variants named there are rows of ``doc/rival_variants.csv``, written by ``python -m bltol.receivers.variants``.
 The chains named in rows 31 to 37 are rows of ``doc/stk3_chains.csv``, written by ``python -m bltol.receivers.chains`` (``make chains``), one ``signoff sim`` run of the stress, rate and current benches for each chain on its schematic.
 The last column names the test or sign-off item that catches a case now, or the row of ``signoff/pending`` that holds it until the part is built.
 
@@ -356,3 +357,47 @@ The last column names the test or sign-off item that catches a case now, or the 
        In a taller cell a signal pin holds the shapes that hold its label (the Metal1 pin, the vias on it and the Metal3 that leaves it), and the rest of the net is an obstruction; the block then took 99 s on two cores.
        The pins gain the kit's antenna figures, and a cell with MIM also obstructs Metal5 and TopMetal1 over the whole of it.
      - ``routed`` in ``signoff run``; ``tests/test_cells.py`` (the antenna figures), ``tests/test_stk3_layout.py`` (the obstruction over every MIM).
+   * - 50
+     - rx3v_hv_1 as drawn before (cascodes and 10 fF on XB, variant ``previous``) missed its rate target at tt (1043 MHz extracted), tt 125 C, ss -40 C and ss 125 C (471 to 716 MHz).
+       A plain sg13_hv inverter fast enough for the targets puts 1.64 V on MP1's G-S (variant ``plain``), and clamps of XB in thin oxide, a keeper, the kit's rppd before the gates, and capacitors on the cascode nodes or from them to XB gave no variant that stays inside 1.32 V and is faster than ``previous`` at every point.
+     - high
+     - The least MIM (2.2 fF) from P1 to N1, a cancelling coupling between the cascode nodes (variant ``previous_cancel_2f``), MNC 4 um and MNH 2 um, and the LV inverter at 4 and 2 um in place of the capacitor on XB.
+       Extracted: 1804 MHz at tt, 1521 at tt -40 C, 1260 at tt 125 C and 894 at ss 125 C, all met, and 669 at ss -40 C, still a miss; the stress row passes at 1.316 V.
+     - ``rx3v_hv_1_rate_tt``, ``rx3v_hv_1_rate`` and ``rx3v_hv_1_stress`` in ``signoff run``; ``bltol:spec:rx3v_hv_1_rate`` holds the cold ss miss.
+   * - 51
+     - The chosen rx3v_hv_1's worst pair is MP1's G-S on the first falling edge from a DC start with PAD high, 1.316 V at tt 125 C extracted (1.306 V on the schematic), 4 mV inside the limit: after the long high state P1 sits at 0.33 V, and the pull-up starts late.
+     - medium
+     - None kept: every variant that lowered it cost more rate than its few mV (``chosen_c1_2f`` 3 mV for 5% at tt, ``chosen_lv_6_3`` 5 mV for 11%), and a hold on P1 would draw current through MPC whenever PAD is high.
+     - ``rx3v_hv_1_stress`` in ``signoff run``.
+   * - 52
+     - The planted fault ``rx3v_hv_1_no_cascode`` is caught at 1.344 V, at tt 125 C and at 3 of the 6 points, against 1.544 V on the earlier schematic: the shorted cascodes' diffusions and the larger inverter's gates now load XB.
+     - low
+     - None: the fault still fails the stress row, 24 mV past the limit, and the design is not made weaker to widen that.
+     - The ``[[fault]]`` entry ``rx3v_hv_1_no_cascode``.
+   * - 53
+     - rx3v_stk2_1 reached 272 MHz extracted at ss -40 C against 1200 (variant ``previous``, 370 on the schematic): X settles about 30 mV above the first inverter's trip point.
+       A lower trip point and a stronger restorer moved that rate by at most 27 MHz on the schematic.
+     - high
+     - The least MIM (2.2 fF) from PAD to X feeds each edge past the trip point (variant ``feed_forward``), and MN4 at 3 um keeps XB's overshoot on MN3 and every pair but MN2's no higher than before.
+       Extracted: 2585, 2721, 2456, 1396 and 1614 MHz at tt, tt -40 C, tt 125 C, ss -40 C and ss 125 C, all met; MN3 1.266 V against 1.277 V before, MN1 1.299 V as before, the others 1.314 V against 1.383 V; MN2 3.352 V from drain to source with VDD at 0 V.
+     - ``rx3v_stk2_1_rate`` and ``rx3v_stk2_1_stress`` in ``signoff run``; ``bltol:spec:rx3v_stk2_1_stress`` holds MN2.
+   * - 54
+     - A feed-forward capacitor of 1 to 2 fF is below the kit's least MIM: MIM.a (1.14 um) and MIM.f (1.3 um2) give at least 1.15 by 1.15 um, 2.2 fF with the model's edge term.
+     - low
+     - sg13_hv NMOS capacitors of 0.3 and 0.6 um (gate on PAD) stand for smaller values in the search and gave 440 and 828 MHz at ss -40 C on the schematic, so the least MIM was chosen.
+     - ``doc/rival_variants.csv`` (variants ``hv_mos_0p3`` and ``hv_mos_0p6``).
+   * - 55
+     - With XCX over MPH, rx3v_hv_1's TopMetal1 at its old place in the routed block (x 67.2 um) lay under the PDN's stripe at 75.74 to 77.94 um, and the block's LVS joined N1 to VDD.
+     - high
+     - The block places rx3v_hv_1 at x 48.0 um, where its TopMetal1 (x 2.5 to 12.16 um in the cell) lies between two stripes with TM1.b to spare; ``flow/tapcell.tcl`` gives each receiver plate's span.
+     - ``routed`` in ``signoff run``.
+   * - 56
+     - The characteriser's tests took the committed rx3v_hv_1 schematic as their stand-in, and the new cell's PAD capacitances differ by 1.4% between the edges, under the 6% at which the 3% comparisons with ngspice would show a swap of the two (``test_pad_capacitances_of_the_two_edges_differ`` failed).
+     - medium
+     - The stand-in is a fixed copy of the earlier CDL in ``tests/cases/characterise_receivers``, so the tests' figures no longer follow the cell; the assertion is unchanged.
+     - ``tests/test_characterise_receivers.py``.
+   * - 57
+     - The chain search's readers of ``stress.txt`` took only a worst pair at a time, so MN2's of rx3v_stk2_1, at the operating point of a DC state, stopped the variant search.
+     - low
+     - Both a time and an operating point's point are read, and a search can ask for the worst pair of every device but one.
+     - ``tests/test_chains.py``.

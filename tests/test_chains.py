@@ -177,3 +177,37 @@ def test_report_section_of_the_committed_table(flow_home):
     assert "| final_estimate |" in text
     assert "mV per fF" in text
     assert "The column between two stripes is the form chosen" in text
+
+
+# ALL BUT ONE DEVICE, AND OPERATING POINTS
+def op_lines(root, cell, where, values):
+    """stress.txt of one folder whose device lines are at an operating point, as the DC states give them."""
+    folder = root / "spec" / f"stress_{cell}" / where
+    folder.mkdir(parents=True)
+    worst = max(values.items(), key=lambda item: item[1])
+    text = [f"worst_pair_v = {worst[1]}", f"worst sg13_lv device xdut.x{worst[0]} (sg13_lv_nmos) pair S-B, {worst[1]} V "
+            f"at point 0 in {folder}/stress_dc_high_vdd_on.raw, plot 1 (Operating Point)"]
+    text += [f"device xdut.x{name} (sg13_lv_nmos) pair G-S, {value} V at point 0 in {folder}/stress_dc_high_vdd_on.raw, "
+             "plot 1 (Operating Point)" for name, value in values.items()]
+    (folder / "stress.txt").write_text("\n".join(text) + "\n")
+
+
+def test_worst_pair_at_an_operating_point_is_read(tmp_path):
+    op_lines(tmp_path, "rx3v_stk2_1", "tt_temp_25", {"mn2": 3.3, "mp1": 1.25})
+    value, where = chains.worst_text(tmp_path, cell="rx3v_stk2_1")
+    assert value == 3.3
+    assert where == "MN2 S-B, dc_high_vdd_on, tt 25 C"
+
+
+@pytest.mark.parametrize("mp1, mn4", [(1.31, 1.29), (1.29, 1.31)])
+def test_worst_but_one_device_is_the_greatest_of_the_others(tmp_path, mp1, mn4):
+    op_lines(tmp_path, "rx3v_stk2_1", "tt_temp_25", {"mn2": 3.3, "mp1": mp1, "mn4": mn4})
+    value, where = chains.worst_text(tmp_path, cell="rx3v_stk2_1", but="mn2")
+    assert value == 1.31
+    assert where.startswith("MP1" if mp1 > mn4 else "MN4")
+
+
+def test_worst_but_the_only_device_fails(tmp_path):
+    op_lines(tmp_path, "rx3v_stk2_1", "tt_temp_25", {"mn2": 3.3})
+    with pytest.raises(ChainError, match="other than mn2"):
+        chains.worst_text(tmp_path, cell="rx3v_stk2_1", but="mn2")

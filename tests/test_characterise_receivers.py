@@ -116,9 +116,10 @@ def test_characterise_with_reversed_levels_fails_before_any_run(tmp_path):
 # DECKS
 @pytest.fixture(scope="module")
 def standin(tmp_path_factory):
-    """rx3v_hv_1 from its CDL, as the receiver report converts it, with the tt0 diodes beside it."""
+    """rx3v_hv_1 from a fixed copy of its earlier CDL, as the receiver report converts it, with the tt0 diodes beside
+    it. The copy keeps the tests' figures and the edges' difference apart from later changes to the cell."""
     folder = tmp_path_factory.mktemp("standin")
-    (folder / "rx3v_hv_1.spice").write_text(schematic("rx3v_hv_1"))
+    (folder / "rx3v_hv_1.spice").write_text(schematic("rx3v_hv_1", CASES / "rx3v_hv_1_previous.cdl"))
     (folder / "dantenna_tt0.lib").write_text(kit_copies())
     found = configured()
     return dataclasses.replace(found, netlist=str(folder / "{cell}.spice"), includes=(*found.includes, folder / "dantenna_tt0.lib"))

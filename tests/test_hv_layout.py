@@ -80,7 +80,7 @@ def test_well_floor_is_one_grid_step_inside_the_limit():
 def test_mim_sits_in_its_metal5_by_mim_c(hv):
     (m,) = boxes(hv, "MIM")
     assert m[2] - m[0] == pytest.approx(rx3v_hv_1.MIM_SIDE)
-    plate = [b for b in boxes(hv, "Metal5", "VSS") if b[0] <= m[0] and b[2] >= m[2]]
+    plate = [b for b in boxes(hv, "Metal5", "P1") if b[0] <= m[0] and b[2] >= m[2]]
     assert plate and m[0] - plate[0][0] == pytest.approx(KIT["Mim_c"])
     assert plate[0][1] >= 0 and plate[0][3] <= hv.height
 

@@ -905,3 +905,37 @@ def test_extracted_devices_take_their_schematic_names():
     assert report.device_name("xmn2", extracted) == "MN2"
     with pytest.raises(report.ReportError, match="no single instance x9"):
         report.device_name("x9", extracted)
+
+
+# START-UP WINDOWS
+SLOW_START_MHZ = 500.0  # above this the first SLOW_CYCLES cycles stop short of the high rail
+ALL_FAIL_MHZ = 2000.0  # above this every cycle does
+SLOW_CYCLES = 14
+
+
+def slow_start(env, run, table=None):
+    """Y follows PAD, but its highs stop short in the first cycles above one rate and in every cycle above another."""
+    mhz = float(run.stem.rsplit("_", 1)[1])
+    period = 1000.0 / mhz
+    t = np.linspace(0.0, run.pad[-1][0] + 2 * period, 200001)
+    pad = np.interp(t, *zip(*run.pad)) / 3.3 * VDD
+    cycle = np.floor((t - period / 2) / period) + 1
+    short = (mhz > ALL_FAIL_MHZ) | ((mhz > SLOW_START_MHZ) & (cycle <= SLOW_CYCLES))
+    return t * 1e-9, {"pad": pad, "y": np.where(short & (pad > VDD - SHORT_V), VDD - SHORT_V, pad)}
+
+
+def test_startup_windows_judge_early_and_late_cycles(tmp_path, monkeypatch):
+    monkeypatch.setattr(benches, "simulate", slow_start)
+    env = Environment("rx", "tt", "tt", VDD, 25.0, 3.3, tmp_path, tmp_path / "rx.spice", tmp_path / "header.spice")
+    found = benches.startup(env)
+    step = (benches.RATE_BOUNDS_MHZ[1] / benches.RATE_BOUNDS_MHZ[0]) ** (1 / 2 ** benches.RATE_STEPS)
+    # the stem rounds the rate to whole MHz, so a bracket may end half a MHz past the threshold
+    assert SLOW_START_MHZ / step <= found["early_mhz"] <= SLOW_START_MHZ + 0.5
+    assert ALL_FAIL_MHZ / step <= found["late_mhz"] <= ALL_FAIL_MHZ + 0.5
+
+
+@pytest.mark.parametrize("first, last", [(0, 10), (11, 10)])
+def test_startup_window_without_cycles_fails(tmp_path, first, last):
+    env = Environment("rx", "tt", "tt", VDD, 25.0, 3.3, tmp_path, tmp_path / "rx.spice", tmp_path / "header.spice")
+    with pytest.raises(BenchError, match="holds none"):
+        benches.window_passes(env, 100.0, first, last)

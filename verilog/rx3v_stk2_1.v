@@ -7,7 +7,7 @@ module rx3v_stk2_1 (PAD, Y);
   buf (Y, PAD);
 
   specify
-    (PAD => Y) = (0.170, 0.203);
+    (PAD => Y) = (0.114, 0.194);
   endspecify
 endmodule
 `endcelldefine

@@ -55,6 +55,18 @@ def guard_rings(cell, plan, left=None, right=None):
     return ptap, ntap
 
 
+def landing_side(layer):
+    """Half the side of a via's landing pad on Metal2 to Metal5."""
+    if layer == "Metal5":
+        return snap(KIT["TV1_a"] / 2 + KIT["TV1_c"])
+    return snap(max(KIT["Mn_a"], KIT["Mn_d"] ** 0.5) / 2)
+
+
+def covers(box, x, y, margin):
+    """Whether a box holds the point (x, y) with margin to spare on every side, to the layout grid's rounding."""
+    return box[0] + margin - 1e-6 <= x <= box[2] - margin + 1e-6 and box[1] + margin - 1e-6 <= y <= box[3] - margin + 1e-6
+
+
 def next_track(x):
     """The first vertical routing track at or right of x."""
     return round(ROW["track_x0"] + ROW["track_x"] * math.ceil((x - ROW["track_x0"]) / ROW["track_x"] - 1e-9), 4)

@@ -2,32 +2,27 @@ import math
 
 from ..layout import Cell, LayoutError, Mos, Ring, Strip, frame, landing_half, mim, poly_tap, rail_drop, ring, stack, strip
 from ..rules import KIT, ROW, contact_pad, device_to_ring, edge_activ, edge_ptap_activ, snap, well_floor
-from .common import guard_rings, inverter, inverter_place, row_plan
+from .common import covers, guard_rings, inverter, inverter_place, landing_side, row_plan
 
 # SIZES
 # Each device of the schematic is split into fingers of one width so that its
 # group shares diffusion; the drawn widths are the schematic's within 0.5%.
-HV_NMOS_W = 0.75  # MNH 2 fingers (1.5 um), MNC 4 fingers (3.0 um)
+HV_NMOS_W = 1.0  # MNH 2 fingers (2.0 um), MNC 4 fingers (4.0 um)
 HV_PMOS_W = 0.665  # MPH 24 fingers (15.96 um), MPC 36 fingers (23.94 um)
 MNH_FINGERS = 2
 MNC_FINGERS = 4
 MPH_FINGERS = 24
 MPC_FINGERS = 36
-LV_FINGERS = 3
-LV_NMOS_W = 0.335  # MN1, 1.005 um
-LV_PMOS_W = 0.665  # MP1, 1.995 um
-MIM_SIDE = 2.58  # XC1, its Metal5 the full row height
+LV_FINGERS = 6
+LV_NMOS_W = 0.335  # MN1, 2.01 um
+LV_PMOS_W = 0.665  # MP1, 3.99 um
+MIM_SIDE = 1.15  # XCX, from P1 to N1, the least MIM that MIM.a and MIM.f allow
 
 PAD_PIN = (1.2, 0.84)  # on the routing grid, over MNH's gate contact
-XB_Y = 1.89  # XB on Metal3 at the HV NMOS, the MIM's middle and the LV gate
+XB_Y = 1.89  # XB on Metal3 at the HV NMOS and the LV gate, and the middle of the MIM and its TopMetal1
+N1_TAP = 1  # XCX's top plate comes down to N1 on this column of MNH's drains
+P1_TAP = 1  # its Metal5 comes down to P1's bus on this column of MPH's drains
 
-
-
-def landing_side(layer):
-    """Half the side of a via's landing pad on Metal2 to Metal5."""
-    if layer == "Metal5":
-        return snap(KIT["TV1_a"] / 2 + KIT["TV1_c"])
-    return snap(max(KIT["Mn_a"], KIT["Mn_d"] ** 0.5) / 2)
 
 
 def build():
@@ -155,29 +150,30 @@ def build():
     stack(cell, stage.gate_x, XB_Y, "Metal2", "Metal3", "XB", skip=("Metal2",))
 
     # MIM
-    # XC1's top plate reaches XB through a Metal5 island beside its Metal5, and
-    # TopMetal1 keeps half of TM1.b from the cell's side for the next cell's.
-    island_half = snap(KIT["TV1_a"] / 2 + KIT["TV1_c"])
-    tm1_right = snap(cell.width - KIT["TM1_b"] / 2)
-    island_x = snap(tm1_right - KIT["TV1_d"] - KIT["TV1_a"] / 2)
-    mim_x0 = snap(island_x - island_half - KIT["Mn_e"] - KIT["Mim_c"] - MIM_SIDE)
-    plate, top = mim(cell, mim_x0, snap(XB_Y - MIM_SIDE / 2), MIM_SIDE, MIM_SIDE, "XB", "VSS")
-    cell.rect("TopMetal1", top[0], top[1], tm1_right, top[3], "XB")
-    stack(cell, island_x, XB_Y, "Metal3", "TopMetal1", "XB", skip=("TopMetal1",))
-    # the plate meets VSS on MPC's gate drop, below the XB bus
-    plate_via = (p_vss_tap[0], snap(XB_Y - 2 * landing_side("Metal3") - KIT["Mn_b"]))
-    if not plate[0] + landing_side("Metal5") <= plate_via[0] <= plate[2] - landing_side("Metal5"):
-        raise LayoutError(f"rx3v_hv_1: the MIM's Metal5 does not cover the VSS drop at x = {plate_via[0]}")
-    stack(cell, *plate_via, "Metal2", "Metal5", "VSS", skip=("Metal5",))
+    # XCX lies over MPH, and P1's via stack lands on its Metal5. Its TopMetal1 runs left to a Metal5
+    # island over one of N1's columns, and TopMetal1 keeps half of TM1.b from the cell's side for the next cell's.
+    p1_x = [xc for xc, net in zip(hv_p.column_x(), hv_p.columns) if net == "P1"][P1_TAP]
+    p1_y = snap((p_bus[0] + p_bus[1]) / 2)
+    n1_x = [xc for xc, net in zip(hv_n.column_x(), hv_n.columns) if net == "N1"][N1_TAP]
+    if n1_x - KIT["TV1_a"] / 2 - KIT["TV1_d"] < KIT["TM1_b"] / 2:
+        raise LayoutError(f"rx3v_hv_1: N1's TopMetal1 island at x = {n1_x} is closer than half of TM1.b to the cell's side")
+    mim_x0 = snap(p1_x - landing_side("Metal5") + KIT["Mim_c"])
+    plate, top = mim(cell, mim_x0, snap(XB_Y - MIM_SIDE / 2), MIM_SIDE, MIM_SIDE, "N1", "P1")
+    land = landing_side("Metal5")
+    if not covers(plate, p1_x, p1_y, land):
+        raise LayoutError(f"rx3v_hv_1: the MIM's Metal5 does not cover P1's via stack at ({p1_x}, {p1_y})")
+    stack(cell, p1_x, p1_y, "Metal1", "Metal5", "P1", skip=("Metal5",))
+    cell.rect("TopMetal1", snap(n1_x - KIT["TV1_a"] / 2 - KIT["TV1_d"]), top[1], top[2], top[3], "N1")
+    stack(cell, n1_x, XB_Y, "Metal1", "TopMetal1", "N1", skip=("TopMetal1",))
 
     # XB BUS
-    # along the HV PMOS's middle, with a riser to each of the other three at XB_Y
+    # along the HV PMOS's middle, with a riser to each of the other two at XB_Y
     bus_half = snap(KIT["Mn_a"] / 2 + 0.04)
     n_xb = [xc for xc, net in zip(hv_n.column_x(), hv_n.columns) if net == "XB"]
-    far = max(island_x, stage.gate_x)
+    far = stage.gate_x
     cell.rect("Metal3", n_xb[0] - bus_half, XB_Y - bus_half, n_xb[-1] + bus_half, XB_Y + bus_half, "XB")
     cell.rect("Metal3", n_xb[-1] - bus_half, p_xb_y - bus_half, far + bus_half, p_xb_y + bus_half, "XB")
-    for xc in (n_xb[-1], island_x, stage.gate_x):
+    for xc in (n_xb[-1], stage.gate_x):
         cell.rect("Metal3", xc - bus_half, XB_Y - bus_half, xc + bus_half, p_xb_y + bus_half, "XB")
 
     # PINS

@@ -1,8 +1,8 @@
 import math
 
-from ..layout import Cell, Mos, Ring, Strip, frame, landing_half, mos, poly_tap, rail_drop, ring, stack, strip
+from ..layout import Cell, LayoutError, Mos, Ring, Strip, frame, landing_half, mim, mos, poly_tap, rail_drop, ring, stack, strip
 from ..rules import KIT, ROW, contact_pad, device_to_ring, edge_activ, edge_ptap_activ, snap
-from .common import guard_rings, inverter, inverter_place, next_track, row_plan
+from .common import covers, guard_rings, inverter, inverter_place, landing_side, next_track, row_plan
 
 # SIZES
 # MN2 and MN1 share one strip and one ring, MN2's source on PAD; each device
@@ -11,9 +11,10 @@ STACK_W = 2.0  # MN2 3 fingers (6 um), MN1 3 fingers (6 um)
 STACK_FINGERS = 3
 MN3_FINGERS, MN3_W = 10, 0.40  # 4.0 um
 MP1_FINGERS, MP1_W = 1, 0.60
-MN4_FINGERS, MN4_W = 3, 0.335  # 1.005 um
+MN4_FINGERS, MN4_W = 8, 0.375  # 3.0 um
 MP4_FINGERS, MP4_W = 3, 0.665  # 1.995 um
 MPR_W, MPR_L = 0.30, 0.50
+MIM_SIDE = 1.15  # XCF, from PAD to X, the least MIM that MIM.a and MIM.f allow
 
 PIN_Y = 0.84  # PAD's label, on the routing grid over the first PAD column
 PAD_Y, N1_Y, X_Y = 0.80, 1.40, 1.95  # Metal2 of each net along the stack
@@ -83,7 +84,7 @@ def build():
     # INVERTERS
     ptap, ntap = guard_rings(cell, plan, left=left)
     one = inverter(cell, plan, ptap, ntap, (MN3_FINGERS, MP1_FINGERS), MN3_W, MP1_W, "X", "XB")
-    two = inverter(cell, plan, ptap, ntap, MN4_FINGERS, MN4_W, MP4_W, "XB", "Y",
+    two = inverter(cell, plan, ptap, ntap, (MN4_FINGERS, MP4_FINGERS), MN4_W, MP4_W, "XB", "Y",
                    start=max(one.nmos.x0 + one.nmos.length, one.pmos.x0 + one.pmos.length))
 
     # X from the stack to the first inverter's gate, XB from its output to the second's
@@ -106,6 +107,23 @@ def build():
     m3 = snap(KIT["Mn_a"] / 2 + 0.04)
     cell.rect("Metal3", one.gate_x - m3, X_Y - m3, one.gate_x + m3, drain_y + m3, "X")
     cell.rect("Metal3", one.gate_x - m3, drain_y - m3, drain_x + m3, drain_y + m3, "X")
+
+    # FEED-FORWARD MIM
+    # XCF lies over the stack. PAD's via stack lands on its Metal5 from PAD's first column, and its TopMetal1
+    # runs right to a Metal5 island over X's last column, at the height of X's Metal2.
+    land = landing_side("Metal5")
+    pad_x = xs[stack_strip.columns.index("PAD")]
+    pad_y = snap(X_Y + land)
+    x_x = taken[-1]
+    mim_x0 = snap(pad_x - land + KIT["Mim_c"])
+    plate, top = mim(cell, mim_x0, snap(X_Y - MIM_SIDE / 2), MIM_SIDE, MIM_SIDE, "X", "PAD")
+    if not covers(plate, pad_x, pad_y, land):
+        raise LayoutError(f"rx3v_stk2_1: the MIM's Metal5 does not cover PAD's via stack at ({pad_x}, {pad_y})")
+    if x_x - land < plate[2] + KIT["Mn_b"]:
+        raise LayoutError(f"rx3v_stk2_1: X's Metal5 island at x = {x_x} is closer than Mn.b to the MIM's Metal5")
+    stack(cell, pad_x, pad_y, "Metal1", "Metal5", "PAD", skip=("Metal5",))
+    cell.rect("TopMetal1", top[0], top[1], snap(x_x + KIT["TV1_a"] / 2 + KIT["TV1_d"]), top[3], "X")
+    stack(cell, x_x, X_Y, "Metal2", "TopMetal1", "X", skip=("Metal2", "TopMetal1"))
 
     # PINS
     cell.pin("PAD", "Metal1", xs[0], PIN_Y, "INPUT")

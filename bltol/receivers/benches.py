@@ -83,6 +83,30 @@ def rate(env):
     return {"rate_mhz": low, "rate_fail_mhz": high, "dcd_pct": abs(dcd), "dcd_signed_pct": dcd}
 
 
+# START-UP
+# The rate judged on early and on late cycles of one run from a DC start with PAD low, each by its own
+# bisection. A window (first, last) runs last cycles and judges cycles first to last, the first cycle being 1,
+# so the rate bench is the window (3, 12).
+STARTUP_WINDOWS = (("early", 3, 10), ("late", 20, 30))
+
+
+def window_passes(env, mhz, first, last):
+    """Whether Y reaches within 10% of each rail in every one of PAD's cycles first to last of a run of last cycles."""
+    if not 1 <= first <= last:
+        raise BenchError(f"a window of cycles {first} to {last} holds none")
+    period = period_ns(mhz)
+    run, starts, end = pad_run(env, f"startup_{first}_{last}_{mhz:.0f}", mhz, [("toggle", last)], lead_ns=period / 2)
+    t, found = simulate(env, run, ["pad", "y"])
+    events = waves.rail_events(t * 1e9, found["y"], 0.0, env.vdd)
+    return waves.missed_cycles(events, last - first + 1, after=starts[0] + (first - 1) * period) == 0
+
+
+def startup(env):
+    """{early_mhz, late_mhz}: the rate judged on each window of STARTUP_WINDOWS."""
+    return {f"{name}_mhz": waves.bisect(lambda mhz: window_passes(env, mhz, first, last), *RATE_BOUNDS_MHZ, RATE_STEPS)[0]
+            for name, first, last in STARTUP_WINDOWS}
+
+
 # IDLE
 def hold_chain(cycles, holds_us=HOLDS_US, first=None):
     """Toggle segments with a hold of each length between them; the first segment may be longer."""

@@ -12,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 CELL = "rx3v_stk3_1"
 SCHEMATIC = ROOT / "cells" / f"{CELL}.cdl"
 CONFIG = "signoff/bltol.toml"
+SCHEMATIC_VARS = {"rx3v_stk3_1": "stk3_schematic", "rx3v_hv_1": "hv_schematic", "rx3v_stk2_1": "stk2_schematic"}  # of CONFIG
 FOLDER = ROOT / "build" / "chains"
 TABLE = ROOT / "doc" / "stk3_chains.csv"
 BENCHES = ("stress", "rate", "current")
@@ -184,23 +185,23 @@ CHAINS = (
 
 
 # RUNS
-def write(chain, schematic=SCHEMATIC, folder=FOLDER):
+def write(chain, schematic=SCHEMATIC, folder=FOLDER, generator=GENERATOR):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{chain.name}.cdl"
-    path.write_text(f"* {chain.name}: {chain.about}; written by {GENERATOR}\n" + edited(schematic.read_text(), chain))
+    path.write_text(f"* {chain.name}: {chain.about}; written by {generator}\n" + edited(schematic.read_text(), chain))
     return path
 
 
-def command(chain, cores=CORES, folder=FOLDER):
+def command(chain, cores=CORES, folder=FOLDER, cell=CELL):
     path = folder / f"{chain.name}.cdl"
-    return ["signoff", "sim", CONFIG, *(f"{bench}_{CELL}" for bench in chain.benches), "--schematic", "-j", str(cores),
-            "-D", f"stk3_schematic={path.relative_to(ROOT)}", "--out", str((folder / chain.name).relative_to(ROOT))]
+    return ["signoff", "sim", CONFIG, *(f"{bench}_{cell}" for bench in chain.benches), "--schematic", "-j", str(cores),
+            "-D", f"{SCHEMATIC_VARS[cell]}={path.relative_to(ROOT)}", "--out", str((folder / chain.name).relative_to(ROOT))]
 
 
-def run(chain, cores=CORES, folder=FOLDER):
+def run(chain, cores=CORES, folder=FOLDER, cell=CELL, generator=GENERATOR):
     """signoff sim of the chain's benches on its schematic; returns the folder of its values.csv and the command."""
-    write(chain, folder=folder)
-    words = command(chain, cores, folder)
+    write(chain, ROOT / "cells" / f"{cell}.cdl", folder, generator)
+    words = command(chain, cores, folder, cell)
     done = subprocess.run(words, cwd=ROOT, capture_output=True, text=True)
     (folder / f"{chain.name}.log").write_text(done.stdout + done.stderr)
     return folder / chain.name, " ".join(words)
@@ -227,20 +228,26 @@ def figure(rows, name, where):
 
 
 STACK_DEVICES = ("mn3", "mn2", "mn1")
-WORST = re.compile(r"^worst sg13_lv device xdut\.x?(\S+) \(\S+\) pair (\S+), ([\d.]+) V at time \S+ s in \S+/(stress_\w+)\.raw", re.M)
-DEVICE = re.compile(r"^device xdut\.x?(\S+) \(\S+\) pair (\S+), ([\d.]+) V at time \S+ s in \S+/(stress_\w+)\.raw", re.M)
+# a transient's worst is at a time, an operating point's at its only point
+AT = r"([\d.]+) V at (?:time \S+ s|point \d+) in \S+/(stress_\w+)\.raw"
+WORST = re.compile(r"^worst sg13_lv device xdut\.x?(\S+) \(\S+\) pair (\S+), " + AT, re.M)
+DEVICE = re.compile(r"^device xdut\.x?(\S+) \(sg13_lv_\w+\) pair (\S+), " + AT, re.M)
 
 
-def worst_text(out, devices=None):
-    """The worst pair over every stress folder of a run, of every device or of the named ones, with its device,
-    pair, run and point, from stress.txt."""
+def worst_text(out, devices=None, cell=CELL, but=None):
+    """The worst pair over every stress folder of a run, of every device, of the named ones or of all but one,
+    with its device, pair, run and point, from stress.txt."""
     worst = None
-    for path in sorted((out / "spec" / f"stress_{CELL}").glob("*/stress.txt")):
+    for path in sorted((out / "spec" / f"stress_{cell}").glob("*/stress.txt")):
         text = path.read_text()
-        found = [match for match in (DEVICE.finditer(text) if devices else WORST.finditer(text))
-                 if not devices or match[1] in devices]
+        if but:
+            found = [match for match in DEVICE.finditer(text) if match[1] != but]
+        else:
+            found = [match for match in (DEVICE.finditer(text) if devices else WORST.finditer(text))
+                     if not devices or match[1] in devices]
         if not found or (devices and len(found) != len(devices)):
-            raise ChainError(f"{path}: no worst pair" + (f" for {', '.join(devices)}" if devices else ""))
+            raise ChainError(f"{path}: no worst pair" + (f" for {', '.join(devices)}" if devices else "")
+                             + (f" for a device other than {but}" if but else ""))
         match = max(found, key=lambda match: float(match[3]))
         value = float(match[3])
         if worst is None or value > worst[0]:
@@ -255,42 +262,42 @@ FIELDS = ("chain", "about", "pad_ua_tt", "worst_pair_v", "where", "stack_worst_v
           "dcd_ss", "missed_tt", "missed_ss", "failed_runs", "mim_um2", "command")
 
 
-def summary(chain, out, command):
+def summary(chain, out, command, cell=CELL):
     from .report import read_values  # the report reads this table, so it is imported here
     rows = read_values(out / "spec" / "values.csv") if (out / "spec" / "values.csv").is_file() else []
-    stressed = (out / "spec" / f"stress_{CELL}").is_dir()
-    stress = worst_text(out) if stressed else None
-    stack = worst_text(out, STACK_DEVICES) if stressed else None
-    logs = [path.read_text() for path in sorted(out.glob(f"spec/*_{CELL}/*/command.log"))]
+    stressed = (out / "spec" / f"stress_{cell}").is_dir()
+    stress = worst_text(out, cell=cell) if stressed else None
+    stack = worst_text(out, STACK_DEVICES, cell) if stressed and cell == CELL else None
+    logs = [path.read_text() for path in sorted(out.glob(f"spec/*_{cell}/*/command.log"))]
     failed = sum("ngspice failed" in log for log in logs)
     stalls = sum("Timestep too small" in log for log in logs)
     return {
         "chain": chain.name, "about": chain.about,
-        "pad_ua_tt": figure(rows, f"{CELL}_pad_current", "tt"),
+        "pad_ua_tt": figure(rows, f"{cell}_pad_current", "tt"),
         "worst_pair_v": f"{stress[0]:.4f}" if stress else "",
         "where": stress[1] if stress else "",
         "stack_worst_v": f"{stack[0]:.4f}" if stack else "",
         "stack_where": stack[1] if stack else "",
-        "rate_tt": figure(rows, f"{CELL}_rate_tt", "tt"),
-        "rate_ss_125": figure(rows, f"{CELL}_rate", "ss temp=125"),
-        "rate_ss_-40": figure(rows, f"{CELL}_rate", "ss temp=-40"),
-        "dcd_tt": signed_dcd(rows, out, "tt"),
-        "dcd_ss": signed_dcd(rows, out, "ss"),
-        "missed_tt": figure(rows, f"{CELL}_after_idle", "tt"),
-        "missed_ss": figure(rows, f"{CELL}_after_idle", "ss"),
+        "rate_tt": figure(rows, f"{cell}_rate_tt", "tt"),
+        "rate_ss_125": figure(rows, f"{cell}_rate", "ss temp=125"),
+        "rate_ss_-40": figure(rows, f"{cell}_rate", "ss temp=-40"),
+        "dcd_tt": signed_dcd(rows, out, "tt", cell),
+        "dcd_ss": signed_dcd(rows, out, "ss", cell),
+        "missed_tt": figure(rows, f"{cell}_after_idle", "tt"),
+        "missed_ss": figure(rows, f"{cell}_after_idle", "ss"),
         "failed_runs": f"{failed} ({stalls} with Timestep too small)" if stalls else str(failed),
-        "mim_um2": f"{mim_area(edited(SCHEMATIC.read_text(), chain)):.0f}",
+        "mim_um2": f"{mim_area(edited((ROOT / 'cells' / f'{cell}.cdl').read_text(), chain)):.0f}",
         "command": command,
     }
 
 
-def signed_dcd(rows, out, where):
+def signed_dcd(rows, out, where, cell=CELL):
     """The signed distortion at one point, read by the report's reader against the magnitude in values.csv."""
     from .report import signed_distortion
-    magnitude = next((row["value"] for row in rows if row["row"] == f"{CELL}_dcd" and row["where"] == where), None)
+    magnitude = next((row["value"] for row in rows if row["row"] == f"{cell}_dcd" and row["where"] == where), None)
     if magnitude is None:
         return ""
-    return f"{signed_distortion(out / 'spec', f'rate_{CELL}', where, magnitude):g}"
+    return f"{signed_distortion(out / 'spec', f'rate_{cell}', where, magnitude):g}"
 
 
 # FOOTPRINT

@@ -19,7 +19,7 @@ from .. import sim
 from .. import stress as overstress
 from ..configuration import Corner, SetupError, read_configuration
 from ..sim.diodes import kit_copies
-from . import benches, chains
+from . import benches, chains, leveldown, variants
 from .deck import FIXTURE, LIMITS, ROOT, BenchError, Environment, Run, simulate
 
 GENERATOR = "bltol.receivers.report"
@@ -48,20 +48,28 @@ LEVELDOWN = {  # the kit notes, section "The kit's own 3.3 V input path"
 }
 CIRCUITS = {
     "rx3v_hv_1": [
-        "rx3v_hv_1 takes the pad on the gates of a cascoded sg13_hv inverter on VDD: MPH (16 um) and MNH (1.5 um) "
-        "have their gates on PAD, and the cascodes MPC (24 um, gate at VSS) and MNC (3 um, gate at VDD) sit between "
-        "them and the output node XB. A 10 fF MIM capacitor (cap_cmim, 2.58 by 2.58 um) loads XB, and an sg13_lv "
-        "inverter (2 um and 1 um) drives Y.",
+        "rx3v_hv_1 takes the pad on the gates of a cascoded sg13_hv inverter on VDD: MPH (16 um) and MNH (2 um) "
+        "have their gates on PAD, and the cascodes MPC (24 um, gate at VSS) and MNC (4 um, gate at VDD) sit between "
+        "them and the output node XB. The least MIM capacitor (cap_cmim, 1.15 by 1.15 um, 2.2 fF) joins the two "
+        "cascode nodes P1 and N1, and an sg13_lv inverter (4 um and 2 um) drives Y.",
         "The cascodes are there because a plain sg13_hv inverter does not keep its sg13_lv load inside the window. "
-        "Each pad edge couples through the gate-drain capacitance of the input devices into XB. Without MPC and MNC "
-        "(the same schematic with MPH and MNH driving XB, as the planted fault rx3v_hv_1_no_cascode builds it) the "
-        "stress bench gives 1.544 V on MP1's gate-source pair at tt and 25 C, in toggling at 1200 MHz. With the "
-        "cascodes the input devices' drains take that coupling, and the MIM capacitor holds what still reaches XB."],
+        "Each pad edge couples through the gate-drain capacitance of the input devices into XB, 0.2 to 0.4 V outside "
+        "the rails (variant plain below). With the cascodes the input devices' drains P1 and N1 take that coupling, and "
+        "what reaches XB comes through the cascodes as they conduct. The capacitor from P1 to N1 is a cancelling "
+        "coupling: on a rising edge N1 falls as soon as MNH turns on, while P1 is still being lifted through MPH, and on "
+        "a falling edge P1 rises while N1 is being pulled down, so each node's early swing offsets the other's kick. It "
+        "replaced the 10 fF that the cell loaded XB with before (variant previous), and the larger inverter's gates load "
+        "XB in its place and drive Y harder. The variant search below chose these sizes."],
     "rx3v_stk2_1": [
         "rx3v_stk2_1 passes the pad through two sg13_lv NMOS in series (MN2 at the pad and MN1, 6 um each) with their "
         "gates at VDD, so X rises to VDD less a threshold. The first inverter is skewed low (0.6 um PMOS, 4 um NMOS) "
         "so that it trips on that level, a weak PMOS restorer (0.3 by 0.5 um, gate on XB) lifts X to VDD, and a second "
-        "inverter (2 um and 1 um) drives Y. MN2's bulk is the substrate, so 3.3 V on PAD lies across it by construction."],
+        "inverter (2 um and 3 um) drives Y. The least MIM capacitor (1.15 by 1.15 um, 2.2 fF) feeds each pad edge "
+        "forward from PAD to X: cold at ss, X settles only about 30 mV above the first inverter's trip point, and the "
+        "capacitor's step carries X past it. The larger NMOS of the second inverter loads XB, which keeps XB's "
+        "overshoot on the first inverter's NMOS no higher than before. MN2's bulk is the substrate, so 3.3 V on PAD lies "
+        "across it by construction, and with VDD at 0 V the capacitor's step adds to it (table of variants below). The "
+        "variant search below chose these sizes."],
     "rx3v_stk3_1": [
         "rx3v_stk3_1 passes the pad through three sg13_lv NMOS in series (MN3 at the pad, MN2, MN1, 6 um each), each in "
         "its own isolated p-well tied to its source, in the kit's isolbox form (7.245 by 6.38 um with a 1.05 um NWell ring). A split divider of diode-connected sg13_lv PMOS, each "
@@ -87,9 +95,10 @@ class ReportError(RuntimeError):
 
 
 # NETLISTS
-def schematic(cell):
-    """The cell's CDL as ngspice reads it: kit MOS devices are subcircuits, so M lines become X lines."""
-    path = ROOT / "cells" / f"{cell}.cdl"
+def schematic(cell, path=None):
+    """The cell's CDL (or another CDL of it) as ngspice reads it: kit MOS devices are subcircuits, so M lines
+    become X lines."""
+    path = pathlib.Path(path) if path else ROOT / "cells" / f"{cell}.cdl"
     if not path.is_file():
         raise ReportError(f"no schematic at {path}")
     return "\n".join("X" + line if re.match(r"^M\S*\s", line) else line for line in path.read_text().splitlines()) + "\n"
@@ -808,6 +817,81 @@ def rate_section(cells, rows, kinds, own, spec_run, spec):
     return lines
 
 
+# START-UP
+def startup_rates(folder, cells, extracted=ROOT / "build" / "extracted"):
+    """{cell: {early_mhz, late_mhz}} of each drawn receiver at tt on the netlist that signoff extract writes."""
+    corner = Corner("tt", "tt", 1.2, 25)
+    found = {}
+    for cell in cells:
+        netlist = pathlib.Path(extracted) / f"{cell}.spice"
+        if not netlist.is_file():
+            raise ReportError(f"no {netlist}; make extract writes it")
+        run_folder = pathlib.Path(folder) / f"startup_{cell}"
+        run_folder.mkdir(parents=True, exist_ok=True)
+        (run_folder / "runs.txt").unlink(missing_ok=True)
+        models = run_folder / "header.spice"
+        models.write_text("\n".join([*header(corner), ".param vpad=3.3"]) + "\n")
+        env = Environment(cell, corner.name, corner.process, corner.vdd, corner.temp, 3.3, run_folder, netlist, models)
+        found[cell] = benches.startup(env)
+    return found
+
+
+def startup_section(found, rows):
+    lines = ["## Start-up", "",
+             "From the DC state with PAD low, a receiver's inner nodes may sit away from their levels in steady toggling, "
+             "so its first cycles can be slower than later ones. This generator runs the rate bench's bisection on the "
+             "extracted netlist at tt twice more: once judging cycles 3 to 10 of a 10-cycle run and once judging cycles "
+             "20 to 30 of a 30-cycle run, both from a DC start with PAD low. The rate row judges cycles 3 to 12 of a "
+             "12-cycle run. Rates in MHz:", ""]
+    body = [(cell, f"{figures['early_mhz']:.0f}", f"{pick(rows, cell + '_rate_tt', 'tt'):.0f}", f"{figures['late_mhz']:.0f}",
+             f"{100 * (figures['late_mhz'] / figures['early_mhz'] - 1):+.1f}%") for cell, figures in found.items()]
+    lines += table(("cell", "cycles 3 to 10", "cycles 3 to 12 (sign-off)", "cycles 20 to 30", "late against early"), body)
+    lines += ["A pad after a long idle starts from that state, so the idle row is right to count the early cycles.", ""]
+    return lines
+
+
+# RIVAL VARIANTS
+def variant_section(path=variants.TABLE):
+    found = variants.read_table(path)
+    lines = ["## Rival variants", "",
+             "Before the study compares the receivers, each rival was searched on its schematic for a variant that its "
+             "topology allows to be faster without leaving the stress window. Each variant is a set of device edits to "
+             f"the committed schematic, run through the project's own rate and stress benches (`{variants.GENERATOR}`, "
+             "one `signoff sim --schematic` run for each, the command in "
+             f"{shown(variants.TABLE)}). Rates are in MHz, the worst pair is over both corners and three temperatures, "
+             "and the distortion is signed at 500 MHz. The chosen variant of each is the committed cell; it was then drawn, "
+             "extracted and judged again by sign-off (tables above).", ""]
+    for cell, entries in found.items():
+        others = cell in variants.BUT
+        header = ("variant", "netlist change", "tt", "ss 125 C", "ss -40 C", "worst pair (V)", "where",
+                  *(("worst pair but " + variants.BUT[cell].upper() + " (V)", "where") if others else ()),
+                  "distortion tt", "distortion ss")
+        body = []
+        for entry in entries:
+            body.append((entry["variant"], entry["about"], entry["rate_tt"], entry["rate_ss_125"], entry["rate_ss_-40"],
+                         entry["worst_pair_v"], entry["where"],
+                         *((entry["others_worst_v"], entry["others_where"]) if others else ()),
+                         f"{float(entry['dcd_tt']):+.1f}%" if entry["dcd_tt"] else "",
+                         f"{float(entry['dcd_ss']):+.1f}%" if entry["dcd_ss"] else ""))
+        lines += [f"### {cell}", ""]
+        lines += table(header, body)
+    return lines
+
+
+def leveldown_section(found):
+    lines = ["The kit's sg13g2_LevelDown, on its own schematic from the kit's sg13g2_io netlist, through the same "
+             f"checker (`python -m {leveldown.GENERATOR}`, at {found['corner']}, with iovdd at {found['iovdd']:g} V, VDD at "
+             f"{found['vdd']:g} V, {found['load_f'] * 1e15:g} fF on its core output and {found['cycles']} cycles of PAD "
+             "with edges of a fifth of the period; its secondary protection's dantenna is the copy with transit time 0, "
+             "and dpantenna the kit's own):", ""]
+    body = [(f"{entry['mhz']:g}", f"{entry['edge_ns']:g}", str(entry["pre_layout"]), f"{entry['worst_pair_v']:.3f}",
+             f"{entry['device'].removeprefix('xdut.x')} {entry['pair']}") for entry in found["points"]]
+    lines += table(("PAD (MHz)", "edge (ns)", "pre_layout", "worst pair (V)", "device and pair"), body)
+    lines += ["At the study's edge rates its thin-oxide inverter leaves the window, because each falling PAD edge "
+              "couples its HV stage's output below VSS; with 2 ns edges it stays inside.", ""]
+    return lines
+
+
 # PAGE
 def table(header, rows):
     return ["| " + " | ".join(header) + " |", "|" + "---|" * len(header),
@@ -822,7 +906,8 @@ def names(cells):
     return cells[0] if len(cells) == 1 else ", ".join(cells[:-1]) + " and " + cells[-1]
 
 
-def page(cells, kinds, rows, own, sweeps, change, runs, spec, spec_run, folder, stack_current=None, isolbox_rows=None):
+def page(cells, kinds, rows, own, sweeps, change, runs, spec, spec_run, folder, stack_current=None, isolbox_rows=None,
+         startup=None, kit_stress=None, rivals=True):
     drawn = [cell for cell in cells if kinds[cell] == "extracted"]
     plain = [cell for cell in cells if kinds[cell] == "schematic"]
     sources = f"its own schematic rate runs of {names(drawn)} (signoff sim --schematic), " if drawn else ""
@@ -875,6 +960,8 @@ def page(cells, kinds, rows, own, sweeps, change, runs, spec, spec_run, folder, 
         lines.append(f"{cell} {verdict} 1.32 V on its {kinds[cell]} netlist, its worst pair being {worst[0]:.3f} V at "
                      f"{worst[1]} and {worst[2]} C.")
     lines += [""]
+    if kit_stress:
+        lines += leveldown_section(kit_stress)
 
     # idle
     lines += ["## Cycles missed after idle", "",
@@ -895,6 +982,10 @@ def page(cells, kinds, rows, own, sweeps, change, runs, spec, spec_run, folder, 
             detail = ", ".join(f"{name.replace('_', ' ')} {count}" for name, count in missed.items() if count) or "none"
             body.append((cell, kinds[cell], corner, f"{pick(rows, cell + '_after_idle', corner):.0f}", detail))
     lines += table(("cell", "netlist", "corner", "missed cycles", "where"), body)
+    if startup:
+        lines += startup_section(startup, rows)
+    if rivals and any(cell in variants.RIVALS for cell in cells):
+        lines += variant_section()
     if STACK in cells:
         lines += stack_sections(rows, spec, folder, kinds[STACK])
         if isolbox_rows:
@@ -984,8 +1075,10 @@ def main(argv=None):
         stack_current = stack_currents(folder) if STACK in cells else None
         isolbox_rows = isolbox_change(args.spec, folder) if STACK in cells and kinds[STACK] == "extracted" else None
         change = model_change(folder, cells[0])
+        startup = startup_rates(folder, [cell for cell in cells if kinds[cell] == "extracted"])
+        kit_stress = leveldown.measure(folder / "leveldown")
         pathlib.Path(args.out).write_text(page(cells, kinds, rows, own, sweeps, change, runs, args.spec, args.run, folder,
-                                               stack_current, isolbox_rows))
+                                               stack_current, isolbox_rows, startup, kit_stress))
     except (ReportError, BenchError, chains.ChainError, sim.SimulationError, overstress.StressError) as error:
         print(f"{GENERATOR}: {error}", file=sys.stderr)
         return 1

@@ -34,7 +34,7 @@ library (bltol_tt) {
     index_2 ("0.01, 0.03");
   }
   cell (rx3v_hv_1) {
-    area : 230.429;
+    area : 237.686;
     cell_leakage_power : 100;
     leakage_power () {
       value : 120;

@@ -12,8 +12,8 @@ Diffusion inside a cell is wide-spaced: the kit's Act_b plus a margin of 0.10 um
 |---|---|---|---|
 | grtap_1 | substrate and well tie rings, no logic | 4 | drawn, signed off for DRC, abutment, LVS, LEF, Liberty (area and leakage) |
 | grinv_2 | Y = !A, four fingers each side (NMOS 1.6 um, PMOS 2.24 um) | 10 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss |
-| rx3v_hv_1 | Y = PAD, a cascoded sg13_hv stage on VDD (MPH 16 um, MPC 24 um, MNC 3 um, MNH 1.5 um) with 10 fF of MIM on XB, then an sg13_lv inverter | 127 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss, and in the routed block; its rate and after-idle rows miss on the extracted netlist (`signoff/pending`) |
-| rx3v_stk2_1 | Y = PAD, two sg13_lv NMOS in series with their gates at VDD (MN2 on PAD, MN1, 6 um each), a PMOS restorer and two inverters | 38 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss, and in the routed block; it meets its tt rate and loses no cycle after idle, but misses its rate at ss -40 C and overstresses MN2 by construction (`signoff/pending`) |
+| rx3v_hv_1 | Y = PAD, a cascoded sg13_hv stage on VDD (MPH 16 um, MPC 24 um, MNC 4 um, MNH 2 um) with 2.2 fF of MIM from P1 to N1, then an sg13_lv inverter (4 and 2 um) | 131 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss, and in the routed block; it meets its stress row and its rates but at ss -40 C, where its rate and after-idle rows miss on the extracted netlist (`signoff/pending`) |
+| rx3v_stk2_1 | Y = PAD, two sg13_lv NMOS in series with their gates at VDD (MN2 on PAD, MN1, 6 um each), 2.2 fF of MIM from PAD to X, a PMOS restorer and two inverters | 43 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss, and in the routed block; it meets every rate row and loses no cycle after idle, and overstresses MN2 by construction (`signoff/pending`) |
 | rx3v_stk3_1 | Y = PAD, three sg13_lv NMOS in series in isolated p-wells, held by a divider hung from PAD with its MIM capacitors, PMOS gate selectors, a restorer and two inverters | 72, 18 rows | drawn, signed off for DRC, abutment, LVS, LEF, logic and Liberty at tt and ss, and in the routed block; it meets its rate, stress, after-idle and headroom rows on the extracted netlist; `arcs` differs on its rising edge because signoff simulates it without its wells' junctions (`signoff/pending`, a `tool:` row) |
 
 The rows of every receiver are judged on its extracted netlist. `doc/receivers.md` gives the receivers' figures. The second group of cells is listed in `signoff/pending`.
@@ -21,15 +21,19 @@ Each drawn cell has a datasheet in `doc/datasheets/`.
 
 ### rx3v_stk2_1
 
-MN2 (on PAD) and MN1 share one sg13_lv strip of six 2 um fingers, all gates on VDD, in a ptap1 ring that spans the row at the cell's left, as rx3v_hv_1's HV NMOS does. Each net of the strip's columns (PAD, N1, X) joins on its own Metal2, and PAD's label sits on the first PAD column. The strip keeps the project's wide spacing from every other diffusion, because PAD swings to 3.3 V against the ring. The two inverters share one pair of the row's usual rings, MN3 (ten 0.4 um fingers) under MP1 (one 0.6 um finger) and MN4 under MP4 (three fingers each). The restorer MPR (0.3 by 0.5 um) sits beside MP4 on the same gate bar, and its drain returns X to the first inverter's gate on Metal3. The cell is 38 sites wide.
+MN2 (on PAD) and MN1 share one sg13_lv strip of six 2 um fingers, all gates on VDD, in a ptap1 ring that spans the row at the cell's left, as rx3v_hv_1's HV NMOS does. Each net of the strip's columns (PAD, N1, X) joins on its own Metal2, and PAD's label sits on the first PAD column. The strip keeps the project's wide spacing from every other diffusion, because PAD swings to 3.3 V against the ring. The two inverters share one pair of the row's usual rings, MN3 (ten 0.4 um fingers) under MP1 (one 0.6 um finger) and MN4 (eight 0.375 um fingers) under MP4 (three 0.665 um fingers). The restorer MPR (0.3 by 0.5 um) sits beside MP4 on the same gate bar, and its drain returns X to the first inverter's gate on Metal3. The feed-forward capacitor XCF, the kit's least MIM (1.15 by 1.15 um), lies over the stack: PAD's via stack from its first column lands on the Metal5 plate, and the TopMetal1 plate runs to a Metal5 island over X's last column. The cell is 43 sites wide.
+
+The feed-forward capacitor and the larger MN4 are the choice of a schematic search (`make variants`, `doc/rival_variants.csv`, shown in `doc/receivers.md`): cold at ss, X settled only about 30 mV above the first inverter's trip point, and the rate was 272 MHz extracted against 1200. It now reaches 2585 MHz at tt, 1396 MHz at ss -40 C and 1614 MHz at ss 125 C extracted. With VDD at 0 V the capacitor's step adds to MN2's drain-to-source voltage (3.352 V at ss -40 C), while every other device stays at or below 1.314 V, lower than before.
 
 ### rx3v_hv_1
 
-The HV devices sit side by side, each group in its own ring across the row: MNH and MNC share one thick-oxide strip (0.75 um fingers) in a ptap1 ring at the left, and MPH and MPC share one strip (60 fingers of 0.665 um) in an ntap1 ring in their own n-well. The sg13_lv inverter takes the right end, with the row's usual rings, so that edge meets a kit cell as grinv_2 does. Thick oxide covers each HV strip by TGO.a at its ends and TGO.c past its gates, and the rings stay outside it, so the device-to-ring space is TGO.c plus TGO.b (0.61 um) across the gates and TGO.a plus TGO.b (0.54 um) at the ends.
+The HV devices sit side by side, each group in its own ring across the row: MNH and MNC share one thick-oxide strip (1 um fingers) in a ptap1 ring at the left, and MPH and MPC share one strip (60 fingers of 0.665 um) in an ntap1 ring in their own n-well. The sg13_lv inverter takes the right end, with the row's usual rings, so that edge meets a kit cell as grinv_2 does. Thick oxide covers each HV strip by TGO.a at its ends and TGO.c past its gates, and the rings stay outside it, so the device-to-ring space is TGO.c plus TGO.b (0.61 um) across the gates and TGO.a plus TGO.b (0.54 um) at the ends.
 
-The kit's deck makes nBuLay under every n-well that survives a shrink by 1.495 um. An n-well that reached down to the VSS side would make nBuLay of its own, and two such cells in neighbouring rows, offset sideways, left notches of 0.62 um in it against NBL.b (1.5 um) in the abutment check. The HV PMOS well therefore stops 2.985 um below the top of the VDD rail's well, so it never makes nBuLay alone and only joins the band that its row shares with the next. That sets the PMOS fingers at 0.665 um and the cell at 127 sites.
+The kit's deck makes nBuLay under every n-well that survives a shrink by 1.495 um. An n-well that reached down to the VSS side would make nBuLay of its own, and two such cells in neighbouring rows, offset sideways, left notches of 0.62 um in it against NBL.b (1.5 um) in the abutment check. The HV PMOS well therefore stops 2.985 um below the top of the VDD rail's well, so it never makes nBuLay alone and only joins the band that its row shares with the next. That sets the PMOS fingers at 0.665 um, and with the sg13_lv inverter's six fingers the cell is 131 sites.
 
-XB's 10 fF is a 2.58 by 2.58 um cap_cmim whose Metal5 plate (on VSS) is the full row height. Its TopMetal1 plate reaches XB through a Metal5 island beside the Metal5 and keeps half of TM1.b (0.82 um) from every cell edge. Metal5 and TopMetal1 are obstructions in the LEF. Vias that reach a rail sit off the rail's middle (`bltol.layout.rail_drop`), because the mirrored cell in the next row shares the rail.
+XCX, the kit's least cap_cmim (1.15 by 1.15 um, 2.2 fF), joins the cascode nodes: its Metal5 plate lies over MPH on P1's via stack, and its TopMetal1 plate runs left to a Metal5 island over one of N1's columns, half of TM1.b (0.82 um) from every cell edge. Metal5 and TopMetal1 are obstructions in the LEF, and the routed block places the cell so that its TopMetal1 (x 2.5 to 12.16 um in the cell) lies between two of the PDN's stripes.
+
+The cell's sizes and XCX are the choice of a schematic search (`make variants`, `doc/rival_variants.csv`, shown in `doc/receivers.md`). Before it the cell carried 10 fF on XB and reached 1043 MHz at tt extracted. A fast HV stage couples each PAD edge into XB through its gate-drain capacitance; the cascodes take that coupling on P1 and N1, and XCX makes each node's early swing offset the other's kick. Extracted, it reaches 1804 MHz at tt, 1260 MHz at tt 125 C and 894 MHz at ss 125 C, but 669 MHz at ss -40 C against 800, and its worst pair is 1.316 V (MP1, gate to source, tt 125 C, on the first falling edge from a DC start with PAD high), 4 mV inside the limit. The planted fault that shorts the cascodes (`rx3v_hv_1_no_cascode`) puts 1.344 V on the stress row, 24 mV past the limit. Vias that reach a rail sit off the rail's middle (`bltol.layout.rail_drop`), because the mirrored cell in the next row shares the rail.
 
 ### rx3v_stk3_1
 
@@ -63,6 +67,7 @@ Two commands do all the set-up on a fresh machine and run everything:
 | `block` | the routed block, in `build/block/` |
 | `receivers` | `doc/receivers.md`, from the last sign-off run's receiver benches, `doc/stk3_chains.csv` and its own DC sweeps |
 | `chains` | `doc/stk3_chains.csv`: every chain of rx3v_stk3_1 tried, each through the stress, rate and current benches on its schematic (`python -m bltol.receivers.chains`, about 40 minutes on eight cores, outside CI) |
+| `variants` | `doc/rival_variants.csv`: every variant of rx3v_hv_1 and rx3v_stk2_1 tried, each through the rate and stress benches on its schematic (`python -m bltol.receivers.variants`, about 10 minutes on eight cores, outside CI) |
 | `update-views` | copies LEF and Liberty to `lef/` and `lib/`, then writes Verilog from the new Liberty into `verilog/` |
 | `rule-table`, `ringcheck`, `signoff`, `pending` | the own checks, the sign-off and the list of open items |
 
