@@ -489,9 +489,11 @@ SPEC = ROOT / "build" / "signoff" / "bltol" / "spec"
 KIT_RATES = kitrate.FOLDER / kitrate.RESULTS
 RECEIVER_DESCRIPTIONS = {
     "rx3v_hv_1": "A cascoded sg13_hv inverter on VDD takes the pad on its gates, and an sg13_lv inverter drives Y, so "
-                 "no thin-oxide device sees the pad.",
+                 "no thin-oxide device sees the pad. A 2.2 fF MIM capacitor between the two cascode nodes makes each "
+                 "node's early swing offset the other's kick, which keeps the inverter's input inside 1.32 V.",
     "rx3v_stk2_1": "Two sg13_lv NMOS in series with their gates at VDD pass the pad to an inner node, which a skewed "
-                   "inverter with a PMOS restorer and a second inverter bring to Y.",
+                   "inverter with a PMOS restorer and a second inverter bring to Y. A 2.2 fF MIM capacitor from the "
+                   "pad to the inner node carries each edge past the first inverter's trip point.",
     "rx3v_stk3_1": "Three sg13_lv NMOS in series, each in an isolated p-well on its source, pass the pad to an inner "
                    "node, which a skewed inverter with a PMOS restorer and a second inverter bring to Y. A divider of "
                    "diode-connected PMOS hung from the pad, with MIM capacitors across it, holds the stack's middle "

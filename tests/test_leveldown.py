@@ -40,5 +40,5 @@ def test_kit_netlist_without_the_cell_fails(tmp_path, monkeypatch):
     path.parent.mkdir(parents=True)
     path.write_text(".subckt sg13g2_Other a b\n.ends sg13g2_Other\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(BenchError, match="no subcircuit sg13g2_LevelDown"):
+    with pytest.raises(sim.SimulationError, match="has no sg13g2_LevelDown subcircuit"):
         leveldown.kit_netlist()

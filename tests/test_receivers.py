@@ -939,3 +939,29 @@ def test_startup_window_without_cycles_fails(tmp_path, first, last):
     env = Environment("rx", "tt", "tt", VDD, 25.0, 3.3, tmp_path, tmp_path / "rx.spice", tmp_path / "header.spice")
     with pytest.raises(BenchError, match="holds none"):
         benches.window_passes(env, 100.0, first, last)
+
+
+# MODEL CHANGE
+def test_model_change_takes_the_first_cell_the_shipped_model_survives(tmp_path, monkeypatch):
+    def runs(folder, cell):
+        if cell == "a":
+            raise sim.SimulationError("a.sp: ngspice failed (doAnalyses: TRAN:  Timestep too small)")
+        return {"pad": 1e-6, "y": 2e-6}
+    monkeypatch.setattr(report, "model_runs", runs)
+    assert report.model_change(tmp_path, ["a", "b", "c"]) == {"pad": 1e-6, "y": 2e-6, "cell": "b", "stopped": ["a"]}
+
+
+def test_model_change_with_every_cell_stopped_fails(tmp_path, monkeypatch):
+    def runs(folder, cell):
+        raise sim.SimulationError("ngspice failed (Timestep too small)")
+    monkeypatch.setattr(report, "model_runs", runs)
+    with pytest.raises(report.ReportError, match="every cell"):
+        report.model_change(tmp_path, ["a", "b"])
+
+
+def test_model_change_raises_another_failure(tmp_path, monkeypatch):
+    def runs(folder, cell):
+        raise sim.SimulationError("ngspice failed (singular matrix)")
+    monkeypatch.setattr(report, "model_runs", runs)
+    with pytest.raises(sim.SimulationError, match="singular"):
+        report.model_change(tmp_path, ["a"])

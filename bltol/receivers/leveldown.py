@@ -8,7 +8,7 @@ import sys
 from .. import sim
 from .. import stress as overstress
 from ..configuration import corners
-from ..sim.diodes import kit_copies
+from ..sim.diodes import kit_copies, subcircuit
 from .deck import EDGE_SHARE, LIMITS, LOAD_F, ROOT, BenchError, pwl, toggle
 from .kitrate import header
 
@@ -31,13 +31,6 @@ OPTIONS = "klu method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16"
 MAX_STEP_SHARE = 0.01  # of the period
 
 
-def subcircuit(text, name, path):
-    found = re.search(rf"^\.subckt {name}\s.*?^\.ends {name}\s*$", text, re.M | re.S | re.I)
-    if not found:
-        raise BenchError(f"{path} has no subcircuit {name}")
-    return found[0]
-
-
 def kit_netlist(pre_layout=1):
     """sg13g2_LevelDown and the subcircuits under it, read from the kit's sg13g2_io netlist, with dantenna as
     dantenna_tt0 and, for pre_layout=0, that switch on each of its MOS."""
@@ -45,20 +38,15 @@ def kit_netlist(pre_layout=1):
     if not path.is_file():
         raise BenchError(f"no kit IO netlist at {path}")
     text = path.read_text(errors="replace")
-    top = subcircuit(text, CELL, path)
-    found, todo = [top], [top]
-    while todo:
-        body = todo.pop()
-        for line in body.splitlines()[1:-1]:
-            words = line.split()
-            if not words or words[0][0] not in "Xx":
-                continue
-            name = next((word for word in reversed(words[1:]) if "=" not in word), None)
-            if name and name.startswith("sg13g2_") and not any(part.lower().startswith(f".subckt {name.lower()} ") for part in found):
-                inner = subcircuit(text, name, path)
-                found.append(inner)
-                todo.append(inner)
-    netlist = "\n\n".join(found)
+    found, todo = {}, [CELL]
+    while todo:  # the cell and every sg13g2_ subcircuit under it; the kit's devices are leaves
+        name = todo.pop()
+        found[name] = subcircuit(text, name, path)
+        for line in found[name].splitlines()[1:-1]:
+            words = [word for word in line.split() if "=" not in word]
+            if words and words[0][0] in "Xx" and words[-1].startswith("sg13g2_") and words[-1] not in found:
+                todo.append(words[-1])
+    netlist = "\n\n".join(found.values())
     if not re.search(r"\bdantenna\b", netlist):
         raise BenchError(f"{path}: {CELL}'s protection holds no dantenna, which this bench replaces")
     netlist = re.sub(r"\bdantenna\b", "dantenna_tt0", netlist)

@@ -149,12 +149,27 @@ def stack_currents(folder):
 
 
 # MODEL CHANGE
-def model_change(folder, cell):
-    """Largest difference in the pad and output voltages between the kit's dantenna and dantenna_tt0.
+def model_change(folder, cells):
+    """Largest difference in the pad and output voltages between the kit's dantenna and dantenna_tt0, on the first
+    of the cells on which the shipped model runs, with that cell and the cells on which it stopped.
 
     The pad is driven through 50 ohm, so that the diode can move it; the edge is slow enough that the
-    shipped model runs.
+    shipped model ran on some cells.
     """
+    stopped = []
+    for cell in cells:
+        try:
+            found = model_runs(folder, cell)
+        except sim.SimulationError as error:
+            if "Timestep too small" not in str(error):
+                raise
+            stopped.append(cell)
+            continue
+        return found | {"cell": cell, "stopped": stopped}
+    raise ReportError(f"the kit's dantenna stopped ngspice on the 2 ns edge with every cell ({', '.join(cells)})")
+
+
+def model_runs(folder, cell):
     corner = Corner("tt", "tt", 1.2, 25)
     results = {}
     for model in ("dantenna", "dantenna_tt0"):
@@ -165,9 +180,9 @@ def model_change(folder, cell):
                  f"xdn0 vss pad {model} l=1.26u w=27.78u", f"xdn1 vss pad {model} l=1.26u w=27.78u",
                  "xdp0 pad esdbus dpantenna l=1.26u w=27.78u", "xdp1 pad esdbus dpantenna l=1.26u w=27.78u",
                  "cbus esdbus vss 5p", "cload y 0 10f", ".option klu method=gear reltol=1e-4", ".control",
-                 "set wr_singlescale", "tran 10p 88n 0 20p", f"wrdata {model}.txt v(pad) v(y)", "quit", ".endc", ".end", ""]
-        sim.run("\n".join(lines), folder, model)
-        results[model] = sim.read_table(folder / f"{model}.txt", ["pad", "y"])
+                 "set wr_singlescale", "tran 10p 88n 0 20p", f"wrdata {model}_{cell}.txt v(pad) v(y)", "quit", ".endc", ".end", ""]
+        sim.run("\n".join(lines), folder, f"{model}_{cell}")
+        results[model] = sim.read_table(folder / f"{model}_{cell}.txt", ["pad", "y"])
     (t0, shipped), (t1, changed) = results["dantenna"], results["dantenna_tt0"]
     grid = np.linspace(0, min(t0[-1], t1[-1]), 20001)
     return {name: float(np.max(np.abs(np.interp(grid, t0, shipped[name]) - np.interp(grid, t1, changed[name]))))
@@ -798,7 +813,7 @@ def rate_section(cells, rows, kinds, own, spec_run, spec):
                 for cell in cells if kinds[cell] == "extracted"],
               "- kit notes: section \"The kit's own 3.3 V input path\" of the kit notes, run there with the same "
               "definition. They give no LevelDown rate at tt and -40 C or 125 C, and its distortion there is at 500 MHz on "
-              "the extracted netlist.", ""]
+              "the extracted netlist. LevelDown's worst pair under the project's checker is in the next section.", ""]
     if sentences:
         lines += ["The loss is the schematic rate less the extracted one, in MHz and as a share of the schematic rate, so a "
                   "negative loss means that the extracted netlist is faster. The schematic runs leave the kit's pre_layout "
@@ -935,8 +950,10 @@ def page(cells, kinds, rows, own, sweeps, change, runs, spec, spec_run, folder, 
               "The shipped dantenna model (transit time 700 ns) stops ngspice with \"Timestep too small\" on pad edges, so "
               "the benches use a copy with the transit time set to 0 (dantenna_tt0), written next to each deck from the "
               "kit's own file. On an edge that the shipped model survives (a 2 ns edge through 50 ohm, "
-              f"{cells[0]} on its schematic, tt), the two differ by at most {change['pad'] * 1e6:.3g} uV at PAD and "
-              f"{change['y'] * 1e6:.3g} uV at Y.", ""]
+              f"{change['cell']} on its schematic, tt), the two differ by at most {change['pad'] * 1e6:.3g} uV at PAD and "
+              f"{change['y'] * 1e6:.3g} uV at Y."
+              + (f" The shipped model stopped ngspice (\"Timestep too small\") on the same edge with {names(change['stopped'])}."
+                 if change["stopped"] else ""), ""]
     lines += rate_section(cells, rows, kinds, own, spec_run, spec)
 
     # stress
@@ -1074,7 +1091,7 @@ def main(argv=None):
             sweeps["tied"][cell] = sweep(folder, cell, Corner("tt", "tt", 1.2, 25), 3.3, 1.2, "tied")[0]
         stack_current = stack_currents(folder) if STACK in cells else None
         isolbox_rows = isolbox_change(args.spec, folder) if STACK in cells and kinds[STACK] == "extracted" else None
-        change = model_change(folder, cells[0])
+        change = model_change(folder, cells)
         startup = startup_rates(folder, [cell for cell in cells if kinds[cell] == "extracted"])
         kit_stress = leveldown.measure(folder / "leveldown")
         pathlib.Path(args.out).write_text(page(cells, kinds, rows, own, sweeps, change, runs, args.spec, args.run, folder,

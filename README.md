@@ -23,7 +23,7 @@ Each drawn cell has a datasheet in `doc/datasheets/`.
 
 MN2 (on PAD) and MN1 share one sg13_lv strip of six 2 um fingers, all gates on VDD, in a ptap1 ring that spans the row at the cell's left, as rx3v_hv_1's HV NMOS does. Each net of the strip's columns (PAD, N1, X) joins on its own Metal2, and PAD's label sits on the first PAD column. The strip keeps the project's wide spacing from every other diffusion, because PAD swings to 3.3 V against the ring. The two inverters share one pair of the row's usual rings, MN3 (ten 0.4 um fingers) under MP1 (one 0.6 um finger) and MN4 (eight 0.375 um fingers) under MP4 (three 0.665 um fingers). The restorer MPR (0.3 by 0.5 um) sits beside MP4 on the same gate bar, and its drain returns X to the first inverter's gate on Metal3. The feed-forward capacitor XCF, the kit's least MIM (1.15 by 1.15 um), lies over the stack: PAD's via stack from its first column lands on the Metal5 plate, and the TopMetal1 plate runs to a Metal5 island over X's last column. The cell is 43 sites wide.
 
-The feed-forward capacitor and the larger MN4 are the choice of a schematic search (`make variants`, `doc/rival_variants.csv`, shown in `doc/receivers.md`): cold at ss, X settled only about 30 mV above the first inverter's trip point, and the rate was 272 MHz extracted against 1200. It now reaches 2585 MHz at tt, 1396 MHz at ss -40 C and 1614 MHz at ss 125 C extracted. With VDD at 0 V the capacitor's step adds to MN2's drain-to-source voltage (3.352 V at ss -40 C), while every other device stays at or below 1.314 V, lower than before.
+The feed-forward capacitor and the larger MN4 are the choice of a schematic search (`make variants`, `doc/rival_variants.csv`, shown in `doc/receivers.md`): cold at ss, X settled only about 30 mV above the first inverter's trip point, and the rate was 272 MHz extracted against 1200. On its extracted netlist (the sign-off run named in `doc/receivers.md`) it now reaches 2585 MHz at tt, 1396 MHz at ss -40 C and 1614 MHz at ss 125 C. With VDD at 0 V the capacitor's step adds to MN2's drain-to-source voltage (3.352 V at ss -40 C), while every other device stays at or below 1.314 V, lower than before.
 
 ### rx3v_hv_1
 
@@ -33,7 +33,7 @@ The kit's deck makes nBuLay under every n-well that survives a shrink by 1.495 u
 
 XCX, the kit's least cap_cmim (1.15 by 1.15 um, 2.2 fF), joins the cascode nodes: its Metal5 plate lies over MPH on P1's via stack, and its TopMetal1 plate runs left to a Metal5 island over one of N1's columns, half of TM1.b (0.82 um) from every cell edge. Metal5 and TopMetal1 are obstructions in the LEF, and the routed block places the cell so that its TopMetal1 (x 2.5 to 12.16 um in the cell) lies between two of the PDN's stripes.
 
-The cell's sizes and XCX are the choice of a schematic search (`make variants`, `doc/rival_variants.csv`, shown in `doc/receivers.md`). Before it the cell carried 10 fF on XB and reached 1043 MHz at tt extracted. A fast HV stage couples each PAD edge into XB through its gate-drain capacitance; the cascodes take that coupling on P1 and N1, and XCX makes each node's early swing offset the other's kick. Extracted, it reaches 1804 MHz at tt, 1260 MHz at tt 125 C and 894 MHz at ss 125 C, but 669 MHz at ss -40 C against 800, and its worst pair is 1.316 V (MP1, gate to source, tt 125 C, on the first falling edge from a DC start with PAD high), 4 mV inside the limit. The planted fault that shorts the cascodes (`rx3v_hv_1_no_cascode`) puts 1.344 V on the stress row, 24 mV past the limit. Vias that reach a rail sit off the rail's middle (`bltol.layout.rail_drop`), because the mirrored cell in the next row shares the rail.
+The cell's sizes and XCX are the choice of a schematic search (`make variants`, `doc/rival_variants.csv`, shown in `doc/receivers.md`). Before it the cell carried 10 fF on XB and reached 1043 MHz at tt extracted. A fast HV stage couples each PAD edge into XB through its gate-drain capacitance; the cascodes take that coupling on P1 and N1, and XCX makes each node's early swing offset the other's kick. On its extracted netlist (the sign-off run named in `doc/receivers.md`) it reaches 1804 MHz at tt, 1260 MHz at tt 125 C and 894 MHz at ss 125 C, but 669 MHz at ss -40 C against 800, and its worst pair is 1.316 V (MP1, gate to source, tt 125 C, on the first falling edge from a DC start with PAD high), 4 mV inside the limit. The planted fault that shorts the cascodes (`rx3v_hv_1_no_cascode`) puts 1.344 V on the stress row, 24 mV past the limit. Vias that reach a rail sit off the rail's middle (`bltol.layout.rail_drop`), because the mirrored cell in the next row shares the rail.
 
 ### rx3v_stk3_1
 
