@@ -47,3 +47,30 @@ def test_committed_table_holds_every_variant_in_order():
     found = variants.read_table()
     assert {cell: [row["variant"] for row in rows] for cell, rows in found.items()} == \
         {cell: [variant.name for variant in entries] for cell, entries in variants.RIVALS.items()}
+
+
+# REPORT SENTENCE
+def entry(name, rates, worst):
+    return {"variant": name, "rate_tt": str(rates[0]), "rate_ss_125": str(rates[1]), "rate_ss_-40": str(rates[2]),
+            "worst_pair_v": str(worst), "others_worst_v": str(worst)}
+
+
+@pytest.mark.parametrize("chosen, previous, faster", [((1300, 900, 600), (1200, 500, 500), "tt, ss 125 C and ss -40 C"),
+                                                      ((1100, 900, 400), (1200, 500, 500), "ss 125 C")])
+def test_chosen_sentence_names_where_the_chosen_cell_is_faster(chosen, previous, faster):
+    from bltol.receivers import report
+    text = report.chosen_sentence("rx3v_hv_1", [entry("previous", previous, 1.307), entry("chosen", chosen, 1.306)])
+    assert f"faster than the cell before the search at {faster} on the schematic" in text
+    assert "1.306 V against 1.307 V" in text
+
+
+def test_chosen_sentence_when_no_variant_is_faster():
+    from bltol.receivers import report
+    text = report.chosen_sentence("rx3v_hv_1", [entry("previous", (1200, 500, 500), 1.3), entry("chosen", (1200, 500, 500), 1.3)])
+    assert text.startswith("No variant of rx3v_hv_1 was taken")
+
+
+def test_chosen_sentence_without_the_previous_row_fails():
+    from bltol.receivers import report
+    with pytest.raises(report.ReportError, match="lacks its chosen or its previous row"):
+        report.chosen_sentence("rx3v_hv_1", [entry("chosen", (1, 1, 1), 1.3)])

@@ -696,8 +696,10 @@ def area_section(cells):
     for cell in cells:
         plates, devices = mim_plates(cell)
         drawn = drawn_area(cell)
-        rows_area.append((cell, devices, len(plates), f"{sum(w * l for w, l in plates):.0f}",
-                          f"{sum(w * l for w, l in plates) * MIM_FF_PER_UM2:.0f}", f"{drawn:.2f}" if drawn else "not drawn"))
+        area = sum(w * l for w, l in plates)
+        rows_area.append((cell, devices, len(plates), f"{area:.0f}" if area >= 100 else f"{area:.2f}",
+                          f"{area * MIM_FF_PER_UM2:.0f}" if area >= 100 else f"{area * MIM_FF_PER_UM2:.2f}",
+                          f"{drawn:.2f}" if drawn else "not drawn"))
     kit = leveldown_area()
     rows_area.append(("sg13g2_LevelDown (the kit's)", "", "", "", "", f"{kit:.2f}"))
     lines = ["## Area", "",
@@ -883,14 +885,39 @@ def variant_section(path=variants.TABLE):
                   "distortion tt", "distortion ss")
         body = []
         for entry in entries:
-            body.append((entry["variant"], entry["about"], entry["rate_tt"], entry["rate_ss_125"], entry["rate_ss_-40"],
-                         entry["worst_pair_v"], entry["where"],
-                         *((entry["others_worst_v"], entry["others_where"]) if others else ()),
-                         f"{float(entry['dcd_tt']):+.1f}%" if entry["dcd_tt"] else "",
-                         f"{float(entry['dcd_ss']):+.1f}%" if entry["dcd_ss"] else ""))
+            body.append((entry["variant"], entry["about"], *(number(entry[key], "{:.0f}") for key in VARIANT_RATES),
+                         number(entry["worst_pair_v"], "{:.3f}"), entry["where"],
+                         *((number(entry["others_worst_v"], "{:.3f}"), entry["others_where"]) if others else ()),
+                         number(entry["dcd_tt"], "{:+.1f}%"), number(entry["dcd_ss"], "{:+.1f}%")))
         lines += [f"### {cell}", ""]
         lines += table(header, body)
+        lines += [chosen_sentence(cell, entries), ""]
     return lines
+
+
+VARIANT_RATES = ("rate_tt", "rate_ss_125", "rate_ss_-40")
+
+
+def number(text, form):
+    return form.format(float(text)) if text else ""
+
+
+def chosen_sentence(cell, entries):
+    """How the committed cell's variant compares with the cell before the search, on the schematic."""
+    found = {entry["variant"]: entry for entry in entries}
+    if "chosen" not in found or "previous" not in found:
+        raise ReportError(f"the variant table of {cell} lacks its chosen or its previous row")
+    chosen, previous = found["chosen"], found["previous"]
+    faster = [column for key, column in zip(VARIANT_RATES, ("tt", "ss 125 C", "ss -40 C")) if float(chosen[key]) > float(previous[key])]
+    rates = ", ".join(f"{float(chosen[key]):.0f} against {float(previous[key]):.0f}" for key in VARIANT_RATES)
+    pair = "others_worst_v" if cell in variants.BUT else "worst_pair_v"
+    whose = f"every device but {variants.BUT[cell].upper()}" if cell in variants.BUT else "every device"
+    if not faster:
+        return (f"No variant of {cell} was taken: the committed cell is the one before the search ({rates} MHz at tt, "
+                "ss 125 C and ss -40 C).")
+    return (f"The committed {cell} is faster than the cell before the search at {names(faster)} on the schematic "
+            f"({rates} MHz at tt, ss 125 C and ss -40 C), and its worst pair over {whose} is "
+            f"{float(chosen[pair]):.3f} V against {float(previous[pair]):.3f} V.")
 
 
 def leveldown_section(found):
@@ -898,12 +925,15 @@ def leveldown_section(found):
              f"checker (`python -m {leveldown.GENERATOR}`, at {found['corner']}, with iovdd at {found['iovdd']:g} V, VDD at "
              f"{found['vdd']:g} V, {found['load_f'] * 1e15:g} fF on its core output and {found['cycles']} cycles of PAD "
              "with edges of a fifth of the period; its secondary protection's dantenna is the copy with transit time 0, "
-             "and dpantenna the kit's own):", ""]
+             "and dpantenna the kit's own, whose transit time is already 1 ps):", ""]
     body = [(f"{entry['mhz']:g}", f"{entry['edge_ns']:g}", str(entry["pre_layout"]), f"{entry['worst_pair_v']:.3f}",
              f"{entry['device'].removeprefix('xdut.x')} {entry['pair']}") for entry in found["points"]]
     lines += table(("PAD (MHz)", "edge (ns)", "pre_layout", "worst pair (V)", "device and pair"), body)
-    lines += ["At the study's edge rates its thin-oxide inverter leaves the window, because each falling PAD edge "
-              "couples its HV stage's output below VSS; with 2 ns edges it stays inside.", ""]
+    outside = [f"{entry['mhz']:g} MHz with pre_layout={entry['pre_layout']}" for entry in found["points"]
+               if entry["worst_pair_v"] > overstress.LV_LIMIT_V]
+    lines += [(f"Its thin-oxide inverter leaves the window at {names(outside)}." if outside else
+               "Its thin-oxide inverters stay inside the window at every point.")
+              + " The pairs and times of each run are in its .stress.txt in the bench's folder.", ""]
     return lines
 
 

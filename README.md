@@ -121,96 +121,101 @@ The receivers are placed fixed by `flow/tapcell.tcl` before the taps, so that th
 
 CI must end within 60 minutes on a machine with two cores. `.ci/run` prints the time of each stage and the characteriser the time of each cell at each corner, and every receiver bench writes the points and ngspice seconds of each of its runs to `runs.txt` in its run folder. `python -m bltol.budget LOG build/signoff/bltol --commit SHA` reads these from one CI run, with sign-off's `report.json`, and writes the tables below.
 
-The tables come from one run of `.ci/run` on a clean clone of commit 967a815 with a copy of the shared folder beside it and an empty HOME, pinned to two cores with `taskset -c 0,1` on this workplace's eight-core machine, with no other simulation running. It took 25 min 45 s and ended SIGNOFF OPEN, with every failing item on `signoff/pending` and all eight planted faults caught.
+The search of the two rivals' variants (`make variants`, about 10 minutes on eight cores), the kit's LevelDown through the overstress checker (four runs, about a second) and the start-up windows (two bisections for each receiver at tt, in `make receivers`) run outside CI and add no bench to sign-off; their tests add about two seconds to pytest. The redrawn rx3v_hv_1 and rx3v_stk2_1 change the cost of their own benches, which the tables below measure.
 
-Where the time of one two-core CI run of commit 967a815 goes; sign-off's verdict was OPEN.
+The tables come from one run of `.ci/run` on a clean clone of commit 4fc7e8a with a copy of the shared folder beside it and an empty HOME, pinned to two cores with `taskset -c 0,1` on this workplace's eight-core machine, while the receiver report (`make receivers`) ran pinned to the other six. It took 10 min 39 s and ended SIGNOFF OPEN, with every failing item on `signoff/pending` and all eight planted faults caught.
+
+Where the time of one two-core CI run of commit 4fc7e8a goes; sign-off's verdict was OPEN.
 
 | stage | seconds |
 |---|---|
-| venv | 33 |
+| venv | 13 |
 | make gds | 0 |
-| make extract | 4 |
-| pytest | 176 |
+| make extract | 2 |
+| pytest | 75 |
 | make rule-table | 0 |
-| make gds | 1 |
-| make ringcheck | 19 |
-| make views | 2 |
-| make extract | 4 |
-| make lib | 251 |
-| make block | 93 |
-| make signoff | 962 |
+| make gds | 0 |
+| make ringcheck | 9 |
+| make views | 0 |
+| make extract | 2 |
+| make lib | 98 |
+| make block | 52 |
+| make signoff | 388 |
 | make itself and the diode models | 0 |
-| make test (ci total) | 1512 |
-| **CI, every ci stage** | **1545** |
+| make test (ci total) | 626 |
+| **CI, every ci stage** | **639** |
 
-Receiver bench work by kind in one two-core CI run of commit 967a815, summed over receivers and corners.
+Receiver bench work by kind in one two-core CI run of commit 4fc7e8a, summed over receivers and corners.
 
 | kind | runs | points | ngspice s | share |
 |---|---|---|---|---|
-| rate step | 198 | 389685 | 281 | 21.8% |
-| distortion | 18 | 43174 | 29 | 2.3% |
-| stress DC state | 72 | 0 | 31 | 2.4% |
-| stress first edge and holds | 72 | 337565 | 212 | 16.5% |
-| stress toggling | 36 | 139478 | 94 | 7.3% |
-| idle DC starts and holds | 12 | 63350 | 34 | 2.6% |
-| idle after toggling | 6 | 532953 | 351 | 27.3% |
-| headroom | 4 | 0 | 3 | 0.2% |
-| PAD current | 4 | 0 | 2 | 0.2% |
-| fault re-runs | 120 | 332118 | 250 | 19.4% |
+| rate step | 198 | 386831 | 115 | 22.7% |
+| distortion | 18 | 45978 | 13 | 2.6% |
+| stress DC state | 72 | 0 | 14 | 2.8% |
+| stress first edge and holds | 72 | 352378 | 81 | 16.0% |
+| stress toggling | 36 | 145835 | 36 | 7.2% |
+| idle DC starts and holds | 12 | 67088 | 16 | 3.2% |
+| idle after toggling | 6 | 541937 | 135 | 26.5% |
+| headroom | 4 | 0 | 1 | 0.2% |
+| PAD current | 4 | 0 | 1 | 0.2% |
+| fault re-runs | 120 | 339359 | 95 | 18.7% |
 
 | receiver | bench | runs | points | ngspice s | share |
 |---|---|---|---|---|---|
-| rx3v_hv_1 | rate | 72 | 170293 | 77 | 6.0% |
-| rx3v_hv_1 | stress | 60 | 184845 | 79 | 6.1% |
-| rx3v_hv_1 | idle | 6 | 170385 | 69 | 5.4% |
-| rx3v_hv_1 | fault re-runs | 60 | 178651 | 75 | 5.8% |
-| rx3v_stk2_1 | rate | 72 | 137073 | 78 | 6.1% |
-| rx3v_stk2_1 | stress | 60 | 140319 | 67 | 5.2% |
-| rx3v_stk2_1 | idle | 6 | 225292 | 99 | 7.7% |
-| rx3v_stk3_1 | rate | 72 | 125493 | 155 | 12.0% |
-| rx3v_stk3_1 | stress | 60 | 151879 | 191 | 14.9% |
-| rx3v_stk3_1 | idle | 6 | 200626 | 217 | 16.8% |
-| rx3v_stk3_1 | headroom | 4 | 0 | 3 | 0.2% |
-| rx3v_stk3_1 | current | 4 | 0 | 2 | 0.2% |
-| rx3v_stk3_1 | fault re-runs | 60 | 153467 | 175 | 13.6% |
+| rx3v_hv_1 | rate | 72 | 167805 | 35 | 6.9% |
+| rx3v_hv_1 | stress | 60 | 194130 | 32 | 6.2% |
+| rx3v_hv_1 | idle | 6 | 174691 | 25 | 4.9% |
+| rx3v_hv_1 | fault re-runs | 60 | 185892 | 29 | 5.8% |
+| rx3v_stk2_1 | rate | 72 | 139511 | 30 | 6.0% |
+| rx3v_stk2_1 | stress | 60 | 152204 | 29 | 5.7% |
+| rx3v_stk2_1 | idle | 6 | 233708 | 39 | 7.7% |
+| rx3v_stk3_1 | rate | 72 | 125493 | 63 | 12.4% |
+| rx3v_stk3_1 | stress | 60 | 151879 | 71 | 14.0% |
+| rx3v_stk3_1 | idle | 6 | 200626 | 87 | 17.2% |
+| rx3v_stk3_1 | headroom | 4 | 0 | 1 | 0.2% |
+| rx3v_stk3_1 | current | 4 | 0 | 1 | 0.2% |
+| rx3v_stk3_1 | fault re-runs | 60 | 153467 | 65 | 12.9% |
 
 Sign-off runs benches side by side, so on two cores their wall time is about half the ngspice seconds. Not timed by any runs.txt: tap_grtap_1.
 
-Cost of each cell in seconds of the two-core wall clock, in one two-core CI run of commit 967a815.
+Cost of each cell in seconds of the two-core wall clock, in one two-core CI run of commit 4fc7e8a.
 
 | cell | characterise | sign-off's own checks | benches | fault re-runs |
 |---|---|---|---|---|
-| grtap_1 | 1 | 49 | 0 | 0 |
-| grinv_2 | 25 | 49 | 0 | 0 |
-| rx3v_hv_1 | 52 | 49 | 112 | 37 |
-| rx3v_stk2_1 | 50 | 49 | 123 | 0 |
-| rx3v_stk3_1 | 121 | 49 | 284 | 87 |
+| grtap_1 | 0 | 22 | 0 | 0 |
+| grinv_2 | 10 | 22 | 0 | 0 |
+| rx3v_hv_1 | 18 | 22 | 46 | 15 |
+| rx3v_stk2_1 | 20 | 22 | 49 | 0 |
+| rx3v_stk3_1 | 49 | 22 | 111 | 33 |
 
-Characterisation is both corners on 2 workers. Sign-off's own checks are its core-seconds less the benches' ngspice seconds, 637 s on 2 cores, split evenly over the 5 drawn cells, with abutment's share (23% of the checks' times) over the 15 pairs of them. Benches and fault re-runs are ngspice seconds divided by 2. Costed this way, today's run comes to 1545 s against the 1545 s it took.
+Characterisation is both corners on 2 workers. Sign-off's own checks are its core-seconds less the benches' ngspice seconds, 269 s on 2 cores, split evenly over the 5 drawn cells, with abutment's share (18% of the checks' times) over the 15 pairs of them. Benches and fault re-runs are ngspice seconds divided by 2. Costed this way, today's run comes to 639 s against the 639 s it took.
 
-Projection of the ten-cell library on two cores, from one two-core CI run of commit 967a815.
+Projection of the ten-cell library on two cores, from one two-core CI run of commit 4fc7e8a.
 
 | part | basis | characterise | own checks | benches and faults | seconds |
 |---|---|---|---|---|---|
-| grtap_1 | measured | 1 | 49 | 0 | 50 |
-| grinv_2 | measured | 25 | 49 | 0 | 74 |
-| rx3v_hv_1 | measured | 52 | 49 | 150 | 251 |
-| rx3v_stk2_1 | measured | 50 | 49 | 123 | 222 |
-| rx3v_stk3_1 | measured | 121 | 49 | 371 | 542 |
-| rx3v_hv_4 | as rx3v_hv_1 without its faults, times 1.2 | 63 | 49 | 135 | 247 |
-| rx3v_stk2_4 | as rx3v_stk2_1 without its faults, times 1.2 | 60 | 49 | 147 | 257 |
-| rx3v_stk3_4 | as rx3v_stk3_1 without its faults, times 1.2 | 146 | 49 | 341 | 535 |
-| grbuf_4 | as grinv_2 without its faults, times 2 | 51 | 49 | 0 | 100 |
-| grnand2_1 | as grinv_2 without its faults, times 2 | 51 | 49 | 0 | 100 |
-| abutment | 55 pairs of cells, as today's 15 |  |  |  | 267 |
-| venv | the log |  |  |  | 33 |
-| pytest | the log, times 1.5 |  |  |  | 264 |
+| grtap_1 | measured | 0 | 22 | 0 | 22 |
+| grinv_2 | measured | 10 | 22 | 0 | 32 |
+| rx3v_hv_1 | measured | 18 | 22 | 60 | 101 |
+| rx3v_stk2_1 | measured | 20 | 22 | 49 | 91 |
+| rx3v_stk3_1 | measured | 49 | 22 | 144 | 215 |
+| rx3v_hv_4 | as rx3v_hv_1 without its faults, times 1.2 | 22 | 22 | 55 | 99 |
+| rx3v_stk2_4 | as rx3v_stk2_1 without its faults, times 1.2 | 24 | 22 | 59 | 105 |
+| rx3v_stk3_4 | as rx3v_stk3_1 without its faults, times 1.2 | 59 | 22 | 134 | 214 |
+| grbuf_4 | as grinv_2 without its faults, times 2 | 20 | 22 | 0 | 42 |
+| grnand2_1 | as grinv_2 without its faults, times 2 | 20 | 22 | 0 | 42 |
+| abutment | 55 pairs of cells, as today's 15 |  |  |  | 90 |
+| venv | the log |  |  |  | 13 |
+| pytest | the log, times 1.5 |  |  |  | 112 |
 | rule table | the log |  |  |  | 0 |
-| ring rule, GDS, views and extraction | the log, times 2 |  |  |  | 60 |
-| Liberty outside the characteriser | the log |  |  |  | 1 |
-| routed block | the log, times 1.5 |  |  |  | 140 |
+| ring rule, GDS, views and extraction | the log, times 2 |  |  |  | 26 |
+| Liberty outside the characteriser | the log |  |  |  | 0 |
+| routed block | the log, times 1.5 |  |  |  | 78 |
 | make itself and the diode models | the log |  |  |  | 0 |
-| **total** | 95% of 55 min (3300 s), 87% of 60 min (3600 s) |  |  |  | **3142** |
+| **total** | 39% of 55 min (3300 s), 36% of 60 min (3600 s) |  |  |  | **1283** |
+
+
+The machine of this run was faster than the one that ran commit 967a815 (25 min 45 s), so these seconds are not comparable with the earlier tables. rx3v_stk3_1's netlist and benches did not change, and its benches and faults kept the same points but took 288 ngspice seconds against 743 there, 2.58 times fewer, and the whole run was 2.42 times shorter. The redrawn rivals' benches keep from 1.5% fewer to 8.5% more points than before (rx3v_hv_1's rate runs 167805 against 170293, rx3v_stk2_1's stress runs 152204 against 140319). Scaled by 2.58 the ten-cell projection is 3310 s, just over 55 minutes, and scaled by 2.42 it is 3105 s; on the earlier machine the projection therefore sits at the 55-minute line, and the benches change shape before the next cells are drawn (*bltol architecture*, Budgets).
 
 The merged extracted netlists of rx3v_hv_1, rx3v_stk2_1, rx3v_stk3_1 hold 1.00 times the MOS instances of their schematics.
 

@@ -126,5 +126,5 @@ Each figure above names the run that made it. The corners are tt (mos_tt models,
 | make kit | bltol.characterise --kit, the same code on the kit cells' extracted netlists (build/extracted/sg13g2_inv_1.spice and sg13g2_buf_1.spice), tables read from build/char |
 | kit Liberty | the kit's sg13g2_stdcell Liberty, sg13g2_stdcell_typ_1p20V_25C.lib for tt and sg13g2_stdcell_slow_1p08V_125C.lib for ss, interpolated bilinearly |
 | signoff run | signoff run signoff/bltol.toml, the benches rate_rx3v_stk3_1, stress_rx3v_stk3_1 and current_rx3v_stk3_1 on the extracted netlist, read from build/signoff/bltol/spec/values.csv and build/signoff/bltol/report.json, with the signed distortion from the command.log of each rate_rx3v_stk3_1 run |
-| kit-rate run | `python -m bltol.receivers.kitrate --workers 8`, the rate bench of bltol.receivers on the kit cells' extracted netlists with their input on PAD and their output on Y, read from build/kitrate/kitrate.json |
+| kit-rate run | `python -m bltol.receivers.kitrate --workers 6`, the rate bench of bltol.receivers on the kit cells' extracted netlists with their input on PAD and their output on Y, read from build/kitrate/kitrate.json |
 | limits | the locked limits file of the sign-off, for the targets and the stress limit |
