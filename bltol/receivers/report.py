@@ -53,8 +53,8 @@ CIRCUITS = {
         "them and the output node XB. The least MIM capacitor (cap_cmim, 1.15 by 1.15 um, 2.2 fF) joins the two "
         "cascode nodes P1 and N1, and an sg13_lv inverter (4 um and 2 um) drives Y.",
         "The cascodes are there because a plain sg13_hv inverter does not keep its sg13_lv load inside the window. "
-        "Each pad edge couples through the gate-drain capacitance of the input devices into XB, 0.2 to 0.4 V outside "
-        "the rails (variant plain below). With the cascodes the input devices' drains P1 and N1 take that coupling, and "
+        "Each pad edge couples through the gate-drain capacitance of the input devices into XB, up to 0.44 V outside "
+        "the rails (variant plain below, 1.639 V on MP1's gate-source pair). With the cascodes the input devices' drains P1 and N1 take that coupling, and "
         "what reaches XB comes through the cascodes as they conduct. The capacitor from P1 to N1 is a cancelling "
         "coupling: on a rising edge N1 falls as soon as MNH turns on, while P1 is still being lifted through MPH, and on "
         "a falling edge P1 rises while N1 is being pulled down, so each node's early swing offsets the other's kick. It "
@@ -952,7 +952,7 @@ def names(cells):
 
 
 def page(cells, kinds, rows, own, sweeps, change, runs, spec, spec_run, folder, stack_current=None, isolbox_rows=None,
-         startup=None, kit_stress=None, rivals=True):
+         startup=None, kit_stress=None):
     drawn = [cell for cell in cells if kinds[cell] == "extracted"]
     plain = [cell for cell in cells if kinds[cell] == "schematic"]
     sources = f"its own schematic rate runs of {names(drawn)} (signoff sim --schematic), " if drawn else ""
@@ -1031,7 +1031,7 @@ def page(cells, kinds, rows, own, sweeps, change, runs, spec, spec_run, folder, 
     lines += table(("cell", "netlist", "corner", "missed cycles", "where"), body)
     if startup:
         lines += startup_section(startup, rows)
-    if rivals and any(cell in variants.RIVALS for cell in cells):
+    if any(cell in variants.RIVALS for cell in cells):
         lines += variant_section()
     if STACK in cells:
         lines += stack_sections(rows, spec, folder, kinds[STACK])

@@ -7,7 +7,7 @@ This note covers the three receivers rx3v_hv_1, rx3v_stk2_1 and rx3v_stk3_1. All
 
 rx3v_hv_1 takes the pad on the gates of a cascoded sg13_hv inverter on VDD: MPH (16 um) and MNH (2 um) have their gates on PAD, and the cascodes MPC (24 um, gate at VSS) and MNC (4 um, gate at VDD) sit between them and the output node XB. The least MIM capacitor (cap_cmim, 1.15 by 1.15 um, 2.2 fF) joins the two cascode nodes P1 and N1, and an sg13_lv inverter (4 um and 2 um) drives Y.
 
-The cascodes are there because a plain sg13_hv inverter does not keep its sg13_lv load inside the window. Each pad edge couples through the gate-drain capacitance of the input devices into XB, 0.2 to 0.4 V outside the rails (variant plain below). With the cascodes the input devices' drains P1 and N1 take that coupling, and what reaches XB comes through the cascodes as they conduct. The capacitor from P1 to N1 is a cancelling coupling: on a rising edge N1 falls as soon as MNH turns on, while P1 is still being lifted through MPH, and on a falling edge P1 rises while N1 is being pulled down, so each node's early swing offsets the other's kick. It replaced the 10 fF that the cell loaded XB with before (variant previous), and the larger inverter's gates load XB in its place and drive Y harder. The variant search below chose these sizes.
+The cascodes are there because a plain sg13_hv inverter does not keep its sg13_lv load inside the window. Each pad edge couples through the gate-drain capacitance of the input devices into XB, up to 0.44 V outside the rails (variant plain below, 1.639 V on MP1's gate-source pair). With the cascodes the input devices' drains P1 and N1 take that coupling, and what reaches XB comes through the cascodes as they conduct. The capacitor from P1 to N1 is a cancelling coupling: on a rising edge N1 falls as soon as MNH turns on, while P1 is still being lifted through MPH, and on a falling edge P1 rises while N1 is being pulled down, so each node's early swing offsets the other's kick. It replaced the 10 fF that the cell loaded XB with before (variant previous), and the larger inverter's gates load XB in its place and drive Y harder. The variant search below chose these sizes.
 
 rx3v_stk2_1 passes the pad through two sg13_lv NMOS in series (MN2 at the pad and MN1, 6 um each) with their gates at VDD, so X rises to VDD less a threshold. The first inverter is skewed low (0.6 um PMOS, 4 um NMOS) so that it trips on that level, a weak PMOS restorer (0.3 by 0.5 um, gate on XB) lifts X to VDD, and a second inverter (2 um and 3 um) drives Y. The least MIM capacitor (1.15 by 1.15 um, 2.2 fF) feeds each pad edge forward from PAD to X: cold at ss, X settles only about 30 mV above the first inverter's trip point, and the capacitor's step carries X past it. The larger NMOS of the second inverter loads XB, which keeps XB's overshoot on the first inverter's NMOS no higher than before. MN2's bulk is the substrate, so 3.3 V on PAD lies across it by construction, and with VDD at 0 V the capacitor's step adds to it (table of variants below). The variant search below chose these sizes.
 
@@ -419,21 +419,21 @@ Run times of the benches in signoff run signoff/bltol.toml, whole, on eight core
 | stress_rx3v_stk3_1 | extracted | sign-off | tt_temp_-40 | 10 | 26166 | 12 |
 | stress_rx3v_stk3_1 | extracted | sign-off | tt_temp_125 | 10 | 25129 | 12 |
 | stress_rx3v_stk3_1 | extracted | sign-off | tt_temp_25 | 10 | 25881 | 13 |
-| rate_rx3v_hv_1 | schematic | own schematic run | ss | 12 | 28127 | 8 |
-| rate_rx3v_hv_1 | schematic | own schematic run | ss_temp_-40 | 12 | 29544 | 9 |
-| rate_rx3v_hv_1 | schematic | own schematic run | ss_temp_125 | 12 | 28127 | 8 |
-| rate_rx3v_hv_1 | schematic | own schematic run | tt | 12 | 27655 | 6 |
-| rate_rx3v_hv_1 | schematic | own schematic run | tt_temp_-40 | 12 | 28233 | 8 |
-| rate_rx3v_hv_1 | schematic | own schematic run | tt_temp_125 | 12 | 26562 | 6 |
-| rate_rx3v_stk2_1 | schematic | own schematic run | ss | 12 | 23148 | 8 |
-| rate_rx3v_stk2_1 | schematic | own schematic run | ss_temp_-40 | 12 | 23479 | 8 |
-| rate_rx3v_stk2_1 | schematic | own schematic run | ss_temp_125 | 12 | 23148 | 8 |
-| rate_rx3v_stk2_1 | schematic | own schematic run | tt | 12 | 22689 | 7 |
-| rate_rx3v_stk2_1 | schematic | own schematic run | tt_temp_-40 | 12 | 22262 | 9 |
-| rate_rx3v_stk2_1 | schematic | own schematic run | tt_temp_125 | 12 | 22826 | 9 |
-| rate_rx3v_stk3_1 | schematic | own schematic run | ss | 12 | 20050 | 13 |
-| rate_rx3v_stk3_1 | schematic | own schematic run | ss_temp_-40 | 12 | 24831 | 18 |
-| rate_rx3v_stk3_1 | schematic | own schematic run | ss_temp_125 | 12 | 20050 | 14 |
-| rate_rx3v_stk3_1 | schematic | own schematic run | tt | 12 | 21090 | 14 |
-| rate_rx3v_stk3_1 | schematic | own schematic run | tt_temp_-40 | 12 | 21248 | 15 |
-| rate_rx3v_stk3_1 | schematic | own schematic run | tt_temp_125 | 12 | 21770 | 15 |
+| rate_rx3v_hv_1 | schematic | own schematic run | ss | 12 | 28127 | 6 |
+| rate_rx3v_hv_1 | schematic | own schematic run | ss_temp_-40 | 12 | 29544 | 7 |
+| rate_rx3v_hv_1 | schematic | own schematic run | ss_temp_125 | 12 | 28127 | 6 |
+| rate_rx3v_hv_1 | schematic | own schematic run | tt | 12 | 27655 | 5 |
+| rate_rx3v_hv_1 | schematic | own schematic run | tt_temp_-40 | 12 | 28233 | 7 |
+| rate_rx3v_hv_1 | schematic | own schematic run | tt_temp_125 | 12 | 26562 | 5 |
+| rate_rx3v_stk2_1 | schematic | own schematic run | ss | 12 | 23148 | 5 |
+| rate_rx3v_stk2_1 | schematic | own schematic run | ss_temp_-40 | 12 | 23479 | 6 |
+| rate_rx3v_stk2_1 | schematic | own schematic run | ss_temp_125 | 12 | 23148 | 6 |
+| rate_rx3v_stk2_1 | schematic | own schematic run | tt | 12 | 22689 | 5 |
+| rate_rx3v_stk2_1 | schematic | own schematic run | tt_temp_-40 | 12 | 22262 | 6 |
+| rate_rx3v_stk2_1 | schematic | own schematic run | tt_temp_125 | 12 | 22826 | 5 |
+| rate_rx3v_stk3_1 | schematic | own schematic run | ss | 12 | 20050 | 10 |
+| rate_rx3v_stk3_1 | schematic | own schematic run | ss_temp_-40 | 12 | 24831 | 14 |
+| rate_rx3v_stk3_1 | schematic | own schematic run | ss_temp_125 | 12 | 20050 | 10 |
+| rate_rx3v_stk3_1 | schematic | own schematic run | tt | 12 | 21090 | 12 |
+| rate_rx3v_stk3_1 | schematic | own schematic run | tt_temp_-40 | 12 | 21248 | 12 |
+| rate_rx3v_stk3_1 | schematic | own schematic run | tt_temp_125 | 12 | 21770 | 12 |
