@@ -30,10 +30,16 @@ LV_2_1 = (mos("MP1", "Y", "XB", "VDD", "VDD", "lv_pmos", 2), mos("MN1", "Y", "XB
 CASCODE_3_1P5 = (mos("MNC", "XB", "VDD", "N1", "VSS", "hv_nmos", 3, 0.45), mos("MNH", "N1", "PAD", "VSS", "VSS", "hv_nmos", 1.5, 0.45))
 PREVIOUS_NO_C1 = CASCODE_3_1P5 + LV_2_1 + (("XCX", None),)
 PREVIOUS = PREVIOUS_NO_C1 + (mim("XC1", "XB", "VSS", 2.58),)
-PLAIN = (mos("MPH", "XB", "PAD", "VDD", "VDD", "hv_pmos", 8, 0.45), ("MPC", None), ("MNC", None),
-         mos("MNH", "XB", "PAD", "VSS", "VSS", "hv_nmos", 3, 0.45), ("XCX", None)) + LV_2_1
-PLAIN_GATE_R = (mos("MPH", "XB", "G", "VDD", "VDD", "hv_pmos", 8, 0.45), ("MPC", None), ("MNC", None),
-                mos("MNH", "XB", "G", "VSS", "VSS", "hv_nmos", 3, 0.45), ("XCX", None)) + LV_2_1
+
+
+def plain(gate="PAD"):
+    """A plain sg13_hv inverter with its gates on gate drives XB, with the LV inverter at 2 and 1 um."""
+    return (mos("MPH", "XB", gate, "VDD", "VDD", "hv_pmos", 8, 0.45), ("MPC", None), ("MNC", None),
+            mos("MNH", "XB", gate, "VSS", "VSS", "hv_nmos", 3, 0.45), ("XCX", None)) + LV_2_1
+
+
+PLAIN = plain()
+PLAIN_GATE_R = plain("G")
 KEEPER_WEAK = (mos("MKP", "XB", "Y", "VDD", "VDD", "lv_pmos", 0.15, 0.5), mos("MKN", "XB", "Y", "VSS", "VSS", "lv_nmos", 0.15, 0.5))
 HV_VARIANTS = (
     Chain("previous", "the cell before this search: MNC 3 um, MNH 1.5 um, 10 fF from XB to VSS, LV inverter 2 and 1 um",
