@@ -360,6 +360,56 @@ def check(netlist_text, raw_paths, top=""):
     return Report(results, lv, hv)
 
 
+# READING A REPORT
+LINE = re.compile(r"^(worst sg13_lv device|device) (\S+) \((\S+)\) pair ([GDSB]-[GDSB]), (\S+) V at "
+                  r"(?:time (\S+) s|point \d+|\S+ \S+) in (\S+), plot \d+ \(.*\)$")
+
+
+@dataclasses.dataclass(frozen=True)
+class Line:
+    """One device's worst pair as a report's lines give it."""
+
+    device: str  # full instance name (xdut.x12)
+    model: str
+    pair: str
+    value: float  # V
+    time: "float | None"  # s, None at an operating point or a sweep point
+    raw: pathlib.Path
+
+    @property
+    def instance(self):
+        return self.device.split(".")[-1]
+
+    @property
+    def run(self):
+        return self.raw.stem
+
+
+def read_lines(text, path="the stress report"):
+    """(worst sg13_lv device, [every device line]) from the lines that Report.lines writes."""
+    worst, found = None, []
+    for line in text.splitlines():
+        if not line.startswith(("worst sg13_lv device", "device ")):
+            continue
+        match = LINE.match(line)
+        if not match:
+            raise StressError(f"{path}: cannot read {line!r}")
+        kind, device, model, pair, value, time, raw = match.groups()
+        try:
+            read = Line(device, model, pair, float(value), float(time) if time else None, pathlib.Path(raw))
+        except ValueError:
+            raise StressError(f"{path}: a number of {line!r} is unreadable") from None
+        if kind == "device":
+            found.append(read)
+        elif worst is None:
+            worst = read
+        else:
+            raise StressError(f"{path} names two worst sg13_lv devices")
+    if worst is None:
+        raise StressError(f"{path} names no worst sg13_lv device")
+    return worst, found
+
+
 # COMMAND LINE
 INSIDE, EXCEEDED, CANNOT_CHECK = 0, 1, 2  # exit codes
 

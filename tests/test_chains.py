@@ -86,6 +86,35 @@ def test_platform_without_stripes_fails(tmp_path, flow_home):
         chains.stripes(flow_home)
 
 
+
+# WELLS
+def test_a_chains_wells_replace_the_drawn_ones():
+    chain = Chain("c", "test", wells=chains.wells(5, (("XISO3", "T4 T5"),)))
+    lines = chains.edited_wells((chains.WELLS / "rx3v_stk3_1_wells.sp").read_text(), chain).splitlines()
+    assert "XISO3 T4 T5 VSS isolbox_lc l=5u w=5u" in lines
+    assert sum(line.startswith("XISO") for line in lines) == 3
+
+
+def test_a_well_that_the_drawn_cell_lacks_fails():
+    with pytest.raises(ChainError, match="the wells file has no XISO4"):
+        chains.edited_wells((chains.WELLS / "rx3v_stk3_1_wells.sp").read_text(), Chain("c", "test", wells=chains.wells(5, (("XISO4", "T4 T5"),))))
+
+
+def test_no_chain_brings_wells_into_its_schematic():
+    for chain in chains.CHAINS:
+        text = chains.edited(chains.SCHEMATIC.read_text(), chain)
+        assert not [line for line in text.splitlines() if "isolbox" in line and not line.startswith("*")], chain.name
+
+
+def test_a_chain_with_wells_names_its_folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(chains, "ROOT", tmp_path)
+    chain = Chain("c", "test", wells=chains.wells(5))
+    chains.write(chain, folder=tmp_path / "chains")
+    words = chains.command(chain, folder=tmp_path / "chains")
+    assert words[words.index("-D", words.index("-D") + 1) + 1] == "stk3_wells=chains/c_wells"
+    assert (tmp_path / "chains" / "c_wells" / "rx3v_stk3_1_wells.sp").read_text().count("l=5u w=5u") == 3
+    assert "stk3_wells" not in " ".join(chains.command(Chain("d", "test"), folder=tmp_path / "chains"))
+
 # RESULTS
 def stress_folder(root, values):
     for where, (value, device) in values.items():

@@ -463,6 +463,18 @@ def test_command_reports_unreadable_raw_file(signoff_env, monkeypatch, capsys):
     assert captured.out == ""
 
 
+
+def test_command_refuses_a_wells_folder_without_the_cells_file(signoff_env, tmp_path, capsys):
+    assert receivers_main.main(["stress", "rx3v_stk3_1", "--wells", str(tmp_path)]) == 1
+    assert f"{tmp_path} holds no rx3v_stk3_1_wells.sp" in capsys.readouterr().err
+
+
+def test_command_hands_its_wells_folder_to_the_bench(signoff_env, tmp_path, monkeypatch, capsys):
+    (tmp_path / "rx3v_stk3_1_wells.sp").write_text("XISO1 X X VSS isolbox_lc l=5u w=5u\n")
+    monkeypatch.setitem(benches.BENCHES, "stress", lambda env: {"worst_pair_v": 1.0 if env.wells == tmp_path else 9.0})
+    assert receivers_main.main(["stress", "rx3v_stk3_1", "--wells", str(tmp_path)]) == 0
+    assert capsys.readouterr().out == "worst_pair_v = 1\n"
+
 # FIXTURE
 def deck_env(tmp_path):
     return Environment("rx3v_hv_1", "tt", "tt", VDD, 25.0, 3.3, tmp_path, CASES / "recv_rx3v_hv_1.spice",

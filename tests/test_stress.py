@@ -516,3 +516,43 @@ def test_cli_module():
 
 if __name__ == "__main__":
     write_cases()
+
+
+# READING A REPORT
+def report_text(tmp_path):
+    netlist = "\n".join(["* two devices", "m1 d g s s sg13_lv_nmos w=1u l=0.13u", "m2 d g 0 d sg13_lv_pmos w=1u l=0.13u",
+                         "vd d 0 1", "vg g 0 1.25", "vs s 0 0.2", ".end"])
+    raw = tmp_path / "op.raw"
+    raw.write_text("\n".join(["Title: two devices", "Date: x", "Plotname: Operating Point", "Flags: real",
+                              "No. Variables: 3", "No. Points: 1", "Variables:", "\t0\td\tvoltage", "\t1\tg\tvoltage",
+                              "\t2\ts\tvoltage", "Values:", " 0\t1", "\t1.25", "\t0.2", ""]))
+    return stress.check(netlist, [raw]), raw
+
+
+def test_report_lines_read_back(tmp_path):
+    report, raw = report_text(tmp_path)
+    worst, found = stress.read_lines("\n".join(report.lines(every=True)))
+    assert (worst.device, worst.pair, worst.value, worst.time, worst.raw) == (report.lv.device.name, report.lv.pair,
+                                                                              1.25, None, raw)
+    assert [(line.device, line.value) for line in found] == [(result.device.name, result.value) for result in report.results]
+    assert worst.run == "op"
+
+
+def test_a_transient_line_gives_its_time_and_run():
+    line = ("worst sg13_lv device xdut.x13 (sg13_lv_nmos) pair G-S, 1.22 V at time 5.1e-10 s in "
+            "/case/stress_low_vdd_on.raw, plot 1 (Transient Analysis)")
+    worst, found = stress.read_lines(line)
+    assert (worst.instance, worst.time, worst.run, found) == ("x13", 5.1e-10, "stress_low_vdd_on", [])
+
+
+@pytest.mark.parametrize("text, match", [
+    ("worst_pair_v = 1.2\n", "names no worst"),
+    ("worst sg13_lv device xdut.x1 (sg13_lv_nmos) pair G-S, 1.2 V at time 1e-9 s\n", "cannot read"),
+    ("worst sg13_lv device xdut.x1 (sg13_lv_nmos) pair G-S, 1.2x V at point 0 in a.raw, plot 1 (Operating Point)\n",
+     "unreadable"),
+    ("worst sg13_lv device xdut.x1 (sg13_lv_nmos) pair G-S, 1.2 V at point 0 in a.raw, plot 1 (Operating Point)\n" * 2,
+     "two worst"),
+])
+def test_a_garbled_report_fails(text, match):
+    with pytest.raises(StressError, match=match):
+        stress.read_lines(text)

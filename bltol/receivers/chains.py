@@ -7,6 +7,7 @@ import subprocess
 import sys
 
 from .. import rules
+from . import results
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 CELL = "rx3v_stk3_1"
@@ -15,6 +16,7 @@ CONFIG = "signoff/bltol.toml"
 SCHEMATIC_VARS = {"rx3v_stk3_1": "stk3_schematic", "rx3v_hv_1": "hv_schematic", "rx3v_stk2_1": "stk2_schematic"}  # of CONFIG
 FOLDER = ROOT / "build" / "chains"
 TABLE = ROOT / "doc" / "stk3_chains.csv"
+WELLS = ROOT / "spice"  # the drawn cell's wells file
 BENCHES = ("stress", "rate", "current")
 CORES = 8
 GENERATOR = "python -m bltol.receivers.chains"
@@ -44,6 +46,18 @@ class Chain:
     estimate: bool = False  # the plate and wiring estimate
     added_f: tuple = ()  # (node, farads) more on top of the estimate
     benches: tuple = BENCHES  # a chain that only moves the stress needs no rate runs
+    wells: tuple = ()  # (instance, new line), applied to the drawn cell's wells file
+
+
+def edited_wells(text, chain):
+    """The drawn cell's wells file with a chain's isolbox lines in place of the drawn ones."""
+    lines = text.splitlines()
+    for name, line in chain.wells:
+        index = next((i for i, old in enumerate(lines) if old.split()[:1] == [name]), None)
+        if index is None:
+            raise ChainError(f"{chain.name}: the wells file has no {name}")
+        lines[index] = line
+    return "\n".join(lines) + "\n"
 
 
 def edited(text, chain):
@@ -112,9 +126,15 @@ def parasitics(lines, chain):
 OLD_SELECTORS = (("MS2A", "MS2A G2 T2 VDD G2 sg13_lv_pmos m=1 w=1u l=0.13u ng=1"), ("XCG2", None))
 G2_10F = (("XCG2", "XCG2 T3 G2 cap_cmim w=2.58u l=2.58u"),)
 OLD_STACK = tuple((name, f"{name} {nodes} sg13_lv_nmos m=1 w=8u l=0.13u ng=1") for name, nodes in
-                  (("MN3", "PAD G3 T4 T4"), ("MN2", "T4 G2 T2 T2"), ("MN1", "T2 VDD X X"))) + \
-            tuple((name, f"{name} {nodes} VSS isolbox l=8u w=8u") for name, nodes in
-                  (("XISO3", "T4 G3"), ("XISO2", "T2 G2"), ("XISO1", "X VDD")))
+                  (("MN3", "PAD G3 T4 T4"), ("MN2", "T4 G2 T2 T2"), ("MN1", "T2 VDD X X")))
+
+
+def wells(side, rings=(("XISO3", "T4 G3"), ("XISO2", "T2 G2"), ("XISO1", "X VDD"))):
+    """Isolated wells of one square size, in the drawn cell's isolbox_lc."""
+    return tuple((name, f"{name} {nodes} VSS isolbox_lc l={side}u w={side}u") for name, nodes in rings)
+
+
+OLD_WELLS = wells(8)
 UNIFORM_CAPS = tuple((f"XC{k}", f"XC{k} {top} {bottom} cap_cmim w={{side}}u l={{side}}u") for k, top, bottom in
                      ((6, "PAD", "T5"), (5, "T4", "T5"), (4, "T4", "T3"), (3, "T2", "T3"), (2, "T2", "T1"), (1, "VSS", "T1")))
 
@@ -134,38 +154,40 @@ UNIFORM_DIVIDER = (("MD6B", None), ("MD6A", "MD6 T5 T5 PAD PAD sg13_lv_pmos m=1 
                      ((5, "T5", "T4"), (4, "T4", "T3"), (3, "T3", "T2"), (2, "T2", "T1"), (1, "T1", "VSS"))),
                    ("MP1", "MP1 XB X VDD VDD sg13_lv_pmos m=1 w=0.6u l=0.13u ng=1"))
 SMALL_STACK = tuple((name, f"{name} {nodes} sg13_lv_nmos m=1 w=6u l=0.13u ng=1") for name, nodes in
-                    (("MN3", "PAD G3 T4 T4"), ("MN2", "T4 G2 T2 T2"), ("MN1", "T2 VDD X X"))) + \
-              tuple((name, f"{name} {nodes} VSS isolbox l=5u w=5u") for name, nodes in
-                    (("XISO3", "T4 G3"), ("XISO2", "T2 G2"), ("XISO1", "X VDD")))
+                    (("MN3", "PAD G3 T4 T4"), ("MN2", "T4 G2 T2 T2"), ("MN1", "T2 VDD X X")))
+SMALL_WELLS = wells(5)
 FF = 1e-15
 STRESS_ONLY = ("stress", "current")
 WITH_IDLE = BENCHES + ("idle",)
 
 CHAINS = (
     Chain("previous", "six 1/0.13 um diodes, 450 fF across each, 5 fF from PAD to G3, stack 8 um, first inverter's "
-          "PMOS 0.6 um", UNIFORM_DIVIDER + OLD_SELECTORS + OLD_STACK + caps(17.32) + xcg3(1.83)),
+          "PMOS 0.6 um", UNIFORM_DIVIDER + OLD_SELECTORS + OLD_STACK + caps(17.32) + xcg3(1.83), wells=OLD_WELLS),
     Chain("split_300", "split divider, 300 fF across each, 5 fF from PAD to G3, stack 8 um, first inverter's PMOS "
-          "1.2 um", SPLIT_300),
-    Chain("split_300_g3_15", "as split_300 with 15 fF from PAD to G3", SPLIT_300 + xcg3(3.16)),
+          "1.2 um", SPLIT_300, wells=OLD_WELLS),
+    Chain("split_300_g3_15", "as split_300 with 15 fF from PAD to G3", SPLIT_300 + xcg3(3.16), wells=OLD_WELLS),
     Chain("split_300_g3_15_estimate", "as split_300_g3_15, with the plate and wiring estimate",
-          SPLIT_300 + xcg3(3.16), estimate=True),
+          SPLIT_300 + xcg3(3.16), estimate=True, wells=OLD_WELLS),
     Chain("split_450_estimate", "as split_300_g3_15 with 450 fF across each, with the estimate",
-          SPLIT_300 + xcg3(3.16) + caps(17.3), estimate=True),
+          SPLIT_300 + xcg3(3.16) + caps(17.3), estimate=True, wells=OLD_WELLS),
     Chain("split_450_small_estimate", "as split_450_estimate with a 6 um stack in 5 by 5 um isolated wells",
-          SPLIT_300 + xcg3(3.16) + caps(17.3) + SMALL_STACK, estimate=True),
+          SPLIT_300 + xcg3(3.16) + caps(17.3) + SMALL_STACK, estimate=True, wells=SMALL_WELLS),
     Chain("split_450_small_estimate_5f", "as split_450_small_estimate with 5 fF more on T4 and on T2",
-          SPLIT_300 + xcg3(3.16) + caps(17.3) + SMALL_STACK, estimate=True, added_f=(("T4", 5 * FF), ("T2", 5 * FF)), benches=STRESS_ONLY),
+          SPLIT_300 + xcg3(3.16) + caps(17.3) + SMALL_STACK, estimate=True, added_f=(("T4", 5 * FF), ("T2", 5 * FF)),
+          benches=STRESS_ONLY, wells=SMALL_WELLS),
     Chain("rings_on_taps_estimate", "as split_450_small_estimate with MN3's ring on T5 and MN2's ring on T3, and "
-          "8 fF from PAD to G3", SPLIT_300 + xcg3(2.31) + caps(17.3) + SMALL_STACK +
-          (("XISO3", "XISO3 T4 T5 VSS isolbox l=5u w=5u"), ("XISO2", "XISO2 T2 T3 VSS isolbox l=5u w=5u")), estimate=True),
+          "8 fF from PAD to G3", SPLIT_300 + xcg3(2.31) + caps(17.3) + SMALL_STACK, estimate=True,
+          wells=wells(5, (("XISO3", "T4 T5"), ("XISO2", "T2 T3"), ("XISO1", "X VDD")))),
     Chain("c5_700_estimate", "as split_450_small_estimate with 700 fF for C5 and 300 fF for the others",
           SPLIT_300 + xcg3(3.16) + caps(14.1) + SMALL_STACK + (("XC5", "XC5 T4 T5 cap_cmim w=21.5u l=21.5u"),),
-          estimate=True),
+          estimate=True, wells=SMALL_WELLS),
     Chain("c5_700_g2_estimate", "as c5_700_estimate with 10 fF from T3 to G2",
           SPLIT_300 + xcg3(3.16) + caps(14.1) + SMALL_STACK + (("XC5", "XC5 T4 T5 cap_cmim w=21.5u l=21.5u"),
-                                                                *G2_10F), estimate=True, benches=WITH_IDLE),
+                                                                *G2_10F), estimate=True, benches=WITH_IDLE,
+          wells=SMALL_WELLS),
     Chain("c5_700_g2_ms2a_estimate", "as c5_700_g2_estimate with MS2A at 4 um",
-          xcg3(3.16) + caps(14.1) + SMALL_STACK + (("XC5", "XC5 T4 T5 cap_cmim w=21.5u l=21.5u"),) + G2_10F, estimate=True, benches=WITH_IDLE),
+          xcg3(3.16) + caps(14.1) + SMALL_STACK + (("XC5", "XC5 T4 T5 cap_cmim w=21.5u l=21.5u"),) + G2_10F, estimate=True,
+          benches=WITH_IDLE, wells=SMALL_WELLS),
     Chain("final_no_t6_caps_estimate", "the committed chain without XC6A and XC6B, with the estimate",
           (("XC6A", None), ("XC6B", None)), estimate=True, benches=STRESS_ONLY),
     Chain("final_estimate", "the committed chain (XCG2 12.5 fF) with the plate and wiring estimate", estimate=True),
@@ -189,13 +211,22 @@ def write(chain, schematic=SCHEMATIC, folder=FOLDER, generator=GENERATOR):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{chain.name}.cdl"
     path.write_text(f"* {chain.name}: {chain.about}; written by {generator}\n" + edited(schematic.read_text(), chain))
+    if chain.wells:
+        drawn = WELLS / f"{CELL}_wells.sp"
+        wells_folder(chain, folder).mkdir(parents=True, exist_ok=True)
+        (wells_folder(chain, folder) / drawn.name).write_text(edited_wells(drawn.read_text(), chain))
     return path
+
+
+def wells_folder(chain, folder=FOLDER):
+    return folder / f"{chain.name}_wells"
 
 
 def command(chain, cores=CORES, folder=FOLDER, cell=CELL):
     path = folder / f"{chain.name}.cdl"
+    wells = ["-D", f"stk3_wells={wells_folder(chain, folder).relative_to(ROOT)}"] if chain.wells else []
     return ["signoff", "sim", CONFIG, *(f"{bench}_{cell}" for bench in chain.benches), "--schematic", "-j", str(cores),
-            "-D", f"{SCHEMATIC_VARS[cell]}={path.relative_to(ROOT)}", "--out", str((folder / chain.name).relative_to(ROOT))]
+            "-D", f"{SCHEMATIC_VARS[cell]}={path.relative_to(ROOT)}", *wells, "--out", str((folder / chain.name).relative_to(ROOT))]
 
 
 def run(chain, cores=CORES, folder=FOLDER, cell=CELL, generator=GENERATOR):
@@ -228,46 +259,64 @@ def figure(rows, name, where):
 
 
 STACK_DEVICES = ("mn3", "mn2", "mn1")
-# a transient's worst is at a time, an operating point's at its only point
-AT = r"([\d.]+) V at (?:time \S+ s|point \d+) in \S+/(stress_\w+)\.raw"
-WORST = re.compile(r"^worst sg13_lv device xdut\.x?(\S+) \(\S+\) pair (\S+), " + AT, re.M)
-DEVICE = re.compile(r"^device xdut\.x?(\S+) \(sg13_lv_\w+\) pair (\S+), " + AT, re.M)
+
+
+def stress_reports(out, cell=CELL):
+    """(folder, worst line, device lines) of every stress folder of a run, each stress.txt read once."""
+    found = []
+    for path in sorted((out / "spec" / f"stress_{cell}").glob("*/stress.txt")):
+        try:
+            worst, lines = results.stress_report(path)
+        except results.ResultError as error:
+            raise ChainError(f"no worst pair: {error}") from error
+        found.append((path.parent, worst, lines))
+    if not found:
+        raise ChainError(f"{out}: no stress report")
+    return found
+
+
+def short(line):
+    """A schematic device's name as the search gives it, without its deck's xdut.x."""
+    return re.sub(r"^xdut\.x?", "", line.device)
+
+
+def worst_of(reports, devices=None, but=None):
+    """The worst pair over the stress reports of a run, of every device, of the named ones or of all but one,
+    with its device, pair, run and point."""
+    worst = None
+    for folder, top, lines in reports:
+        if but:
+            found = [line for line in lines if short(line) != but]
+        elif devices:
+            found = [line for line in lines if short(line) in devices]
+        else:
+            found = [top]
+        if not found or (devices and len(found) != len(devices)):
+            raise ChainError(f"{folder / 'stress.txt'}: no worst pair" + (f" for {', '.join(devices)}" if devices else "")
+                             + (f" for a device other than {but}" if but else ""))
+        line = max(found, key=lambda line: line.value)
+        if worst is None or line.value > worst[0]:
+            worst = (line.value, f"{short(line).upper()} {line.pair}, {line.run.removeprefix('stress_')}, "
+                                 f"{folder.name.replace('_temp_', ' ')} C")
+    return worst
 
 
 def worst_text(out, devices=None, cell=CELL, but=None):
-    """The worst pair over every stress folder of a run, of every device, of the named ones or of all but one,
-    with its device, pair, run and point, from stress.txt."""
-    worst = None
-    for path in sorted((out / "spec" / f"stress_{cell}").glob("*/stress.txt")):
-        text = path.read_text()
-        if but:
-            found = [match for match in DEVICE.finditer(text) if match[1] != but]
-        else:
-            found = [match for match in (DEVICE.finditer(text) if devices else WORST.finditer(text))
-                     if not devices or match[1] in devices]
-        if not found or (devices and len(found) != len(devices)):
-            raise ChainError(f"{path}: no worst pair" + (f" for {', '.join(devices)}" if devices else "")
-                             + (f" for a device other than {but}" if but else ""))
-        match = max(found, key=lambda match: float(match[3]))
-        value = float(match[3])
-        if worst is None or value > worst[0]:
-            worst = (value, f"{match[1].upper()} {match[2]}, {match[4].removeprefix('stress_')}, "
-                            f"{path.parent.name.replace('_temp_', ' ')} C")
-    if worst is None:
-        raise ChainError(f"{out}: no stress report")
-    return worst
+    """The worst pair over every stress folder of a run, of every device, of the named ones or of all but one."""
+    return worst_of(stress_reports(out, cell), devices, but)
 
 
 FIELDS = ("chain", "about", "pad_ua_tt", "worst_pair_v", "where", "stack_worst_v", "stack_where", "rate_tt", "rate_ss_125", "rate_ss_-40", "dcd_tt",
           "dcd_ss", "missed_tt", "missed_ss", "failed_runs", "mim_um2", "command")
 
 
-def summary(chain, out, command, cell=CELL):
-    from .report import read_values  # the report reads this table, so it is imported here
+def summary(chain, out, command, cell=CELL, reports=None):
+    """A chain's row of the table; reports are its run's stress reports where the caller has read them."""
     rows = read_values(out / "spec" / "values.csv") if (out / "spec" / "values.csv").is_file() else []
-    stressed = (out / "spec" / f"stress_{cell}").is_dir()
-    stress = worst_text(out, cell=cell) if stressed else None
-    stack = worst_text(out, STACK_DEVICES, cell) if stressed and cell == CELL else None
+    if reports is None and (out / "spec" / f"stress_{cell}").is_dir():
+        reports = stress_reports(out, cell)
+    stress = worst_of(reports) if reports else None
+    stack = worst_of(reports, STACK_DEVICES) if reports and cell == CELL else None
     logs = [path.read_text() for path in sorted(out.glob(f"spec/*_{cell}/*/command.log"))]
     failed = sum("ngspice failed" in log for log in logs)
     stalls = sum("Timestep too small" in log for log in logs)
@@ -291,13 +340,22 @@ def summary(chain, out, command, cell=CELL):
     }
 
 
+def read_values(path):
+    try:
+        return results.read_values(path)
+    except results.ResultError as error:
+        raise ChainError(str(error)) from error
+
+
 def signed_dcd(rows, out, where, cell=CELL):
-    """The signed distortion at one point, read by the report's reader against the magnitude in values.csv."""
-    from .report import signed_distortion
+    """The signed distortion at one point, read against the magnitude in values.csv."""
     magnitude = next((row["value"] for row in rows if row["row"] == f"{cell}_dcd" and row["where"] == where), None)
     if magnitude is None:
         return ""
-    return f"{signed_distortion(out / 'spec', f'rate_{cell}', where, magnitude):g}"
+    try:
+        return f"{results.signed_distortion(out / 'spec', f'rate_{cell}', where, magnitude):g}"
+    except results.ResultError as error:
+        raise ChainError(str(error)) from error
 
 
 # FOOTPRINT

@@ -115,8 +115,9 @@ FIELDS = ("cell", "variant", "about", "rate_tt", "rate_ss_125", "rate_ss_-40", "
 
 
 def row(cell, variant, out, command):
-    found = chains.summary(variant, out, command, cell)
-    others = chains.worst_text(out, cell=cell, but=BUT[cell]) if cell in BUT and found["worst_pair_v"] else None
+    reports = chains.stress_reports(out, cell) if (out / "spec" / f"stress_{cell}").is_dir() else None
+    found = chains.summary(variant, out, command, cell, reports)
+    others = chains.worst_of(reports, but=BUT[cell]) if cell in BUT and reports else None
     return {"cell": cell, "variant": variant.name, "about": variant.about,
             **{key: found[key] for key in ("rate_tt", "rate_ss_125", "rate_ss_-40", "worst_pair_v", "where", "dcd_tt",
                                            "dcd_ss", "failed_runs", "command")},
