@@ -11,8 +11,7 @@ PLANNED = ("grtap_1", "grinv_2", "rx3v_hv_1", "rx3v_stk2_1", "rx3v_stk3_1",
            "rx3v_hv_4", "rx3v_stk2_4", "rx3v_stk3_4", "grbuf_4", "grnand2_1")
 CELL_CHECKS = ("drc", "abutment", "lvs", "pex", "lef", "logic", "liberty", "arcs")
 SHARED_CHECKS = ("lock", "original", "rebuilt", "goals")
-BENCHES = ("rate", "stress", "idle", "headroom", "current")
-UNTIMED_BENCHES = ("tap",)  # the tie cell's bench keeps no runs.txt
+BENCHES = ("rate", "stress", "idle", "headroom", "current", "tap")
 FAULT_RERUNS = "fault re-runs"
 CORES = 2
 LIMITS_S = (3300, 3600)
@@ -42,6 +41,7 @@ KINDS = (  # new and old run names
     ("idle after toggling", r"idle_low_after_toggling|idle_after_toggling"),
     ("headroom", r"headroom_(level|trip)"),
     ("PAD current", r"current_vdd_(on|off)"),
+    ("tie cell leakage", r"leakage"),
 )
 LOG_FORMS = (  # name, how its line starts, the whole line
     ("ci_stage", r"ci stage\b", r"ci stage ([\w.-]+): (\d+) s"),
@@ -125,25 +125,23 @@ def read_runs(path):
 
 
 def bench_runs(folder):
-    """Rows (receiver, bench, kind, points, seconds) from spec/BENCH/WHERE/runs.txt, and the faults' own spec folders."""
+    """Rows (cell, bench, kind, points, seconds) from spec/BENCH/WHERE/runs.txt, and the faults' own spec folders."""
     if missing := [name for name in ("spec", "faults") if not (folder / name).is_dir()]:
         raise BudgetError(f"no {' or '.join(missing)} folder in {folder}")
-    rows, untimed = [], []
+    rows = []
     for spec in [folder / "spec"] + sorted((folder / "faults").glob("*/run/spec")):
         fault = spec != folder / "spec"
         for bench_folder in sorted(path for path in spec.iterdir() if path.is_dir()):
             bench, _, cell = bench_folder.name.partition("_")
             corners = sorted(path for path in bench_folder.iterdir() if path.is_dir())
-            if bench in UNTIMED_BENCHES:
-                untimed.append(bench_folder.name)
-            elif bench not in BENCHES or cell not in PLANNED or not corners:
-                raise BudgetError(f"{bench_folder} is no receiver bench with corner folders")
-            for corner in corners * (bench in BENCHES):
+            if bench not in BENCHES or cell not in PLANNED or not corners:
+                raise BudgetError(f"{bench_folder} is no receiver bench, nor the tie cell's, with corner folders")
+            for corner in corners:
                 if not (corner / "runs.txt").is_file():
                     raise BudgetError(f"{corner} has no runs.txt")
                 rows += [(cell, FAULT_RERUNS if fault else bench, FAULT_RERUNS if fault else kind, points, seconds)
                          for kind, points, seconds in read_runs(corner / "runs.txt")]
-    return rows, sorted(set(untimed))
+    return rows
 
 
 def mos_count(path):
@@ -261,7 +259,7 @@ def budget(log_path, folder, commit=None, schematics=None):
     folder = pathlib.Path(folder)
     log = read_log(log_path)
     checks, items = read_report(folder, log)
-    rows, untimed = bench_runs(folder)
+    rows = bench_runs(folder)
     ratio, drawn_receivers = extraction_ratio(folder, schematics or folder.resolve().parents[2] / "cells", items)
     costs, drawn = cell_costs(log, items, rows)
     if not items["faults"]:
@@ -297,13 +295,12 @@ def budget(log_path, folder, commit=None, schematics=None):
     return "\n\n".join([
         f"Where the time of {run} goes; sign-off's verdict was {log['verdict']}.",
         table(("stage", "seconds"), stages),
-        f"Receiver bench work by kind in {run}, summed over receivers and corners.",
+        f"Bench work by kind in {run}, summed over cells and corners.",
         table(("kind", "runs", "points", "ngspice s", "share"),
               work(rows, lambda row: (row[2],), [(kind,) for kind, _ in KINDS] + [(FAULT_RERUNS,)])),
-        table(("receiver", "bench", "runs", "points", "ngspice s", "share"),
+        table(("cell", "bench", "runs", "points", "ngspice s", "share"),
               work(rows, lambda row: row[:2], [(cell, bench) for cell in PLANNED for bench in BENCHES + (FAULT_RERUNS,)])),
-        f"Sign-off runs benches side by side, so on two cores their wall time is about half the ngspice seconds. "
-        f"Not timed by any runs.txt: {', '.join(untimed) or 'none'}.",
+        "Sign-off runs benches side by side, so on two cores their wall time is about half the ngspice seconds.",
         f"Cost of each cell in seconds of the two-core wall clock, in {run}.",
         table(("cell", "characterise", "sign-off's own checks", "benches", FAULT_RERUNS), per_cell_rows),
         f"Characterisation is both corners on {CORES} workers. Sign-off's own checks are its core-seconds less the "

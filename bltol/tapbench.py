@@ -10,7 +10,7 @@ import numpy as np
 from .configuration import SetupError
 from .layout import LAYERS
 from .rules import ROW
-from .sim import SimulationError, read_values, run, subckt_ports
+from .sim import SimulationError, read_values, run_recorded, subckt_ports
 
 CELL = "grtap_1"
 RAILS = ("VDD", "VSS")
@@ -263,7 +263,7 @@ def leakage(cell, netlist, header, vdd, folder):
         "",
     ])
     try:
-        log = run(deck, folder, "leakage")
+        log = run_recorded(deck, folder, "leakage")
         return read_values(log, ["leak_pa"])["leak_pa"]
     except SimulationError as error:
         raise BenchError(f"leakage run: {error}") from error

@@ -47,18 +47,19 @@ def test_stages_and_total(case):
 
 def test_bench_kinds_and_shares(case):
     text = run(case)
-    every = 8 + 4 + 6 + 10 + 3 + 2 + 4 + 0.5 + 8 + 4
+    every = 8 + 4 + 6 + 10 + 3 + 2 + 4 + 0.5 + 8 + 4 + 0.5
     assert rows_of(text, "rate step") == [["rate step", "4", "3400", "15", f"{100 * 15 / every:.1f}%"]]
     assert rows_of(text, "stress first edge and holds") == [["stress first edge and holds", "2", "2400", "8", f"{100 * 7.5 / every:.1f}%"]]
     assert rows_of(text, "idle after toggling") == [["idle after toggling", "2", "1000", "3", f"{100 * 3 / every:.1f}%"]]
     assert rows_of(text, "fault re-runs") == [["fault re-runs", "2", "2500", "12", f"{100 * 12 / every:.1f}%"]]
     assert rows_of(text, "rx3v_stk3_1")[:2] == [["rx3v_stk3_1", "rate", "1", "900", "6", f"{100 * 6 / every:.1f}%"],
                                                ["rx3v_stk3_1", "idle", "3", "1500", "4", f"{100 * 4 / every:.1f}%"]]
-    assert "Not timed by any runs.txt: tap_grtap_1." in text
+    assert rows_of(text, "tie cell leakage") == [["tie cell leakage", "1", "0", "0", f"{100 * 0.5 / every:.1f}%"]]
+    assert rows_of(text, "grtap_1")[0] == ["grtap_1", "tap", "1", "0", "0", f"{100 * 0.5 / every:.1f}%"]
 
 
-# EXPECTED: sign-off's 600 s on two cores less the 49.5 ngspice seconds of every bench run
-OTHER = 2 * 600 - 49.5
+# EXPECTED: sign-off's 600 s on two cores less the 50 ngspice seconds of every bench run
+OTHER = 2 * 600 - 50.0
 ABUTMENT = 40 / (2 + 80 + 40 + 8 + 4 + 4 + 30 + 6 + 60 + 50)
 PER_CELL, PER_PAIR = OTHER * (1 - ABUTMENT) / 4, OTHER * ABUTMENT / 10
 
@@ -83,7 +84,7 @@ def test_projection_by_hand(case):
     stack = 2 * heavier * (10.5 / 2 + 8 / 2) + 2 * plain_fault
     stack_own = stack - 2 * heavier * 8 / 2 - 2 * plain_fault
     characterise = 1 + 40 + 80 + 80 + 80 + 1.2 * 80 * 3 + 2 * 40 * 2
-    simulated = 24 + 7 + stack + 1.2 * (24 - 4) + 1.2 * 7 + 1.2 * stack_own
+    simulated = 0.5 + 24 + 7 + stack + 1.2 * (24 - 4) + 1.2 * 7 + 1.2 * stack_own
     shared = (PER_CELL * 10 + PER_PAIR * 55) / 2
     fixed = 10 + 1.5 * 100 + 1 + 2.5 * (10 + 2 + 1 + 4) + (202 - 201) + 1.5 * 90 + 10
     total = characterise + simulated / 2 + shared + fixed
@@ -230,6 +231,7 @@ def test_no_extracted_receiver_fails(case):
 def test_cell_without_cost_fails(case):
     edit(case / "ci.out", "characterise grtap_1 tt: 0.5 s on 2 workers\n", "")
     edit(case / "ci.out", "characterise grtap_1 ss: 0.5 s on 2 workers\n", "")
+    shutil.rmtree(case / SIGNOFF / "spec" / "tap_grtap_1")
     for name in ("drc", "lvs", "pex", "lef", "liberty"):
         path = case / SIGNOFF / "report.json"
         report = json.loads(path.read_text())

@@ -240,6 +240,12 @@ def test_leakage_about_one_picoamp(tmp_path, ohms, holds):
     assert meets("grtap_1_leakage", values["leak_pa"]) is holds
 
 
+def test_leakage_run_is_timed_for_the_budget(tmp_path):
+    printed(run_bench(tmp_path, drawn_grtap(tmp_path)))
+    from bltol import budget
+    assert budget.read_runs(tmp_path / "run" / "runs.txt") == [("tie cell leakage", 0, pytest.approx(0, abs=60))]
+
+
 def test_failing_ngspice_fails_the_bench(tmp_path):
     folder = fake_ngspice(tmp_path, 'echo "Error: no such model"; exit 1')
     result = run_bench(tmp_path, drawn_grtap(tmp_path), path=folder)

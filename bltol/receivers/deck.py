@@ -1,8 +1,6 @@
 import dataclasses
 import os
 import pathlib
-import re
-import time
 import tomllib
 
 from .. import sim
@@ -176,13 +174,7 @@ def simulate(env, run, table=None, log=False):
     models, copies = env.folder / "dantenna_tt0.lib", kit_copies()
     if not models.exists() or models.read_text() != copies:  # a folder of an earlier run may hold older copies
         models.write_text(copies)
-    start = time.monotonic()
-    text = sim.run(deck(env, run), env.folder, run.stem, seconds=3600)
-    seconds = time.monotonic() - start
-    points = re.search(r"^\s*points\s*=\s*(\S+)", text, re.M)
-    record = {"stem": run.stem, "seconds": round(seconds, 2), "points": int(float(points[1])) if points else None}
-    with open(env.folder / "runs.txt", "a") as handle:
-        handle.write(f"{record['stem']} {record['points']} {record['seconds']}\n")
+    text = sim.run_recorded(deck(env, run), env.folder, run.stem, seconds=3600)
     if log:
         return text
     if table is None:

@@ -2,6 +2,7 @@ import os
 import pathlib
 import re
 import subprocess
+import time
 
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
                     r"Unable to open|no such command|is not a valid .* line|Too (few|many) parameters|"
@@ -68,4 +69,16 @@ def run(deck_text, folder, stem, seconds=600):
         line = log[log.rfind("\n", 0, bad.end() - 1) + 1:].split("\n", 1)[0] if bad else ""
         reason = line.strip() or f"exit {done.returncode}"
         raise SimulationError(f"{folder / stem}.sp: ngspice failed ({reason}); see {folder / stem}.log")
+    return log
+
+
+def run_recorded(deck_text, folder, stem, seconds=600):
+    """run, then STEM POINTS SECONDS appended to the folder's runs.txt, where POINTS is what the deck printed as points
+    (None for an operating point)."""
+    start = time.monotonic()
+    log = run(deck_text, folder, stem, seconds)
+    elapsed = time.monotonic() - start
+    points = re.search(r"^\s*points\s*=\s*(\S+)", log, re.M)
+    with open(pathlib.Path(folder) / "runs.txt", "a") as handle:
+        handle.write(f"{stem} {int(float(points[1])) if points else None} {round(elapsed, 2)}\n")
     return log
