@@ -104,6 +104,11 @@ def corners(path=LIMITS):
         data = tomllib.loads(pathlib.Path(path).read_text())
     except tomllib.TOMLDecodeError as error:
         raise SetupError(f"{path}: {error}") from error
+    return corners_of(data, path)
+
+
+def corners_of(data, path=LIMITS):
+    """The corners of a limits file already read."""
     found = {}
     for entry in data.get("corner", []):
         try:

@@ -5,8 +5,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bltol import datasheet, sim
-from bltol.configuration import corners
+from bltol import sim
+from bltol.configuration import LIMITS, corners
+from bltol.datasheet import sources as datasheet_sources
+from bltol.datasheet.__main__ import main
+from bltol.datasheet.receiver import gather_receiver, receiver_page
+from bltol.datasheet.sources import DatasheetError, ReceiverSources, read_limits
+from bltol.datasheet.specification import device_words, state_words, worst_point
 from bltol.receivers import kitrate
 from bltol.receivers.deck import BenchError
 
@@ -16,11 +21,11 @@ STRESS = "stress_rx3v_hv_1"
 
 
 def sources(spec=CASE / "signoff" / "spec", lib=CASE / "lib", kit_rates=CASE / "kitrate.json"):
-    return datasheet.ReceiverSources(lib, CASE / "char", spec, kit_rates)
+    return ReceiverSources(lib, CASE / "char", spec, kit_rates)
 
 
 def run_main(tmp_path, spec=CASE / "signoff" / "spec", lib=CASE / "lib", kit_rates=CASE / "kitrate.json"):
-    return datasheet.main(["rx3v_hv_1", "--out", str(tmp_path / "out"), "--lib", str(lib), "--results", str(CASE / "char"),
+    return main(["rx3v_hv_1", "--out", str(tmp_path / "out"), "--lib", str(lib), "--results", str(CASE / "char"),
                            "--spec", str(spec), "--kit-rates", str(kit_rates)])
 
 
@@ -37,7 +42,23 @@ def edit(path, old, new):
 
 @pytest.fixture(scope="module")
 def found():
-    return datasheet.gather_receiver("rx3v_hv_1", sources())
+    return gather_receiver("rx3v_hv_1", sources())
+
+
+# LIMITS
+def test_limits_file_is_read_once_per_sources(monkeypatch):
+    reads = []
+
+    def counted(path):
+        reads.append(path)
+        return read_limits(path)
+
+    monkeypatch.setattr(datasheet_sources, "read_limits", counted)
+    for count in (1, 2):
+        each = sources()
+        receiver_page(gather_receiver("rx3v_hv_1", each), each)
+        assert len(reads) == count
+    assert reads == [LIMITS, LIMITS]
 
 
 # PAGE
@@ -78,9 +99,9 @@ def test_schematic_rows_are_named_so(tmp_path):
     for item in data["checks"]["spec"]["items"]:
         item["name"] += "/schematic"
     report.write_text(json.dumps(data))
-    found = datasheet.gather_receiver("rx3v_hv_1", sources(spec))
+    found = gather_receiver("rx3v_hv_1", sources(spec))
     assert found["netlist"] == "schematic"
-    assert "so its rows are pre-layout figures" in datasheet.receiver_page(found, sources(spec))
+    assert "so its rows are pre-layout figures" in receiver_page(found, sources(spec))
 
 
 def test_figures_are_read_at_the_datasheet_point(found):
@@ -136,6 +157,19 @@ def test_garbled_stress_line_fails(tmp_path, capsys):
     assert "cannot read the worst sg13_lv device" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("old, new", [
+    ("pair G-D", "pair GD"),
+    ("pair G-D, 1.25 V", "pair G-D, 1.2.5 V"),
+    ("at time 2.5e-09 s", "at time soon s"),
+    ("plot 1 (Transient Analysis)", "plot one"),
+])
+def test_garbled_worst_line_fails_with_the_datasheet_error(tmp_path, old, new):
+    spec = signoff_copy(tmp_path)
+    edit(spec / STRESS / "ss_temp_-40" / "stress.txt", old, new)
+    with pytest.raises(DatasheetError, match="cannot read the worst sg13_lv device"):
+        gather_receiver("rx3v_hv_1", sources(spec))
+
+
 def test_kit_rates_of_another_bench_fail(tmp_path, capsys):
     data = json.loads((CASE / "kitrate.json").read_text())
     data["definition"]["steps"] += 1
@@ -147,7 +181,7 @@ def test_kit_rates_of_another_bench_fail(tmp_path, capsys):
 def test_positive_distortion_keeps_its_plus(tmp_path):
     spec = signoff_copy(tmp_path)
     edit(spec / "rate_rx3v_hv_1" / "tt" / "command.log", "dcd_signed_pct = -5", "dcd_signed_pct = 5")
-    text = datasheet.receiver_page(datasheet.gather_receiver("rx3v_hv_1", sources(spec)), sources(spec))
+    text = receiver_page(gather_receiver("rx3v_hv_1", sources(spec)), sources(spec))
     assert "| rx3v_hv_1 | extracted | signoff run | +5.0 | -9.0 |" in text
 
 
@@ -187,15 +221,15 @@ def test_missing_kit_rate_fails(tmp_path, capsys):
 
 
 def test_unknown_stress_state_fails():
-    with pytest.raises(datasheet.DatasheetError, match="stress_ramp_vdd_on"):
-        datasheet.state_words("stress_ramp_vdd_on")
+    with pytest.raises(DatasheetError, match="stress_ramp_vdd_on"):
+        state_words("stress_ramp_vdd_on")
 
 
 # WORST STRESS
 def test_worst_point_in_both_orders():
     low, high = (("tt", 25.0), 1.2), (("ss", -40.0), 1.3)
-    assert datasheet.worst_point(dict([low, high])) == ("ss", -40.0)
-    assert datasheet.worst_point(dict([high, low])) == ("ss", -40.0)
+    assert worst_point(dict([low, high])) == ("ss", -40.0)
+    assert worst_point(dict([high, low])) == ("ss", -40.0)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -209,7 +243,7 @@ def test_worst_wording_follows_the_largest(tmp_path, reverse):
     if reverse:
         header, *rows = (spec / "values.csv").read_text().splitlines()
         (spec / "values.csv").write_text("\n".join([header, *reversed(rows)]) + "\n")
-    worst = datasheet.gather_receiver("rx3v_hv_1", sources(spec))["worst"]
+    worst = gather_receiver("rx3v_hv_1", sources(spec))["worst"]
     assert (worst["corner"], worst["temp"], worst["value"]) == ("tt", 125.0, 1.26)
     assert worst["pair"] == "gate to source" and worst["device"].startswith("MN1 (X13 of the extracted netlist), an sg13_lv NMOS")
     assert worst["state"] == "in the first 24 cycles at 1200 MHz from a DC start with PAD low, with VDD on"
@@ -219,13 +253,13 @@ def test_worst_wording_in_reversed_case_order(tmp_path):
     spec = signoff_copy(tmp_path)
     header, *rows = (spec / "values.csv").read_text().splitlines()
     (spec / "values.csv").write_text("\n".join([header, *reversed(rows)]) + "\n")
-    worst = datasheet.gather_receiver("rx3v_hv_1", sources(spec))["worst"]
+    worst = gather_receiver("rx3v_hv_1", sources(spec))["worst"]
     assert (worst["corner"], worst["temp"], worst["device"][:7]) == ("ss", -40.0, "MP1 (X5")
 
 
 def test_state_words():
-    assert datasheet.state_words("stress_dc_high_vdd_off") == "in DC with PAD high and VDD at 0 V"
-    assert datasheet.state_words("stress_toggle_500_vdd_on") == "while PAD toggles at 500 MHz with VDD on"
+    assert state_words("stress_dc_high_vdd_off") == "in DC with PAD high and VDD at 0 V"
+    assert state_words("stress_toggle_500_vdd_on") == "while PAD toggles at 500 MHz with VDD on"
 
 
 # 1000 MHz from PAD high: 0.5 ns lead, 6 cycles to 6.5 ns, 1 us held, 6 cycles from 1006.5 ns, 10 us held from 1012.5 ns
@@ -238,17 +272,17 @@ def test_state_words():
     (1012.6, "while PAD is held high for 10 us, with VDD on"),
 ])
 def test_state_words_of_a_chained_run(time_ns, words):
-    assert datasheet.state_words("stress_high_vdd_on", time_ns * 1e-9, 1000.0) == words
+    assert state_words("stress_high_vdd_on", time_ns * 1e-9, 1000.0) == words
 
 
 def test_state_words_of_a_chained_run_need_a_time():
-    with pytest.raises(datasheet.DatasheetError, match="needs a time"):
-        datasheet.state_words("stress_low_vdd_off")
+    with pytest.raises(DatasheetError, match="needs a time"):
+        state_words("stress_low_vdd_off")
 
 
 def test_schematic_device_drops_the_x_of_its_m_line():
     netlist = ".subckt rx3v_hv_1 PAD Y VDD VSS\nXMN1 Y XB VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n"
-    assert datasheet.device_words(netlist, "rx3v_hv_1", "xmn1").startswith("MN1, an sg13_lv NMOS with its drain on Y")
+    assert device_words(netlist, "rx3v_hv_1", "xmn1").startswith("MN1, an sg13_lv NMOS with its drain on Y")
 
 
 # KIT RATE
