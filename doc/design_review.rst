@@ -64,8 +64,8 @@ The last column names the test or sign-off item that catches a case now, or the 
      - The check is split.
        The ring rule alone must catch an opened isolation ring, and the LVS half is planted on grinv_2, whose ptap1 ring meets the VSS rail on one side only.
        Opening that side cuts the bulk from VSS, which LVS sees.
-     - Now, ``tests/test_guard_ring.py`` for ``rules/guard_ring.drc`` and the two ``[[fault]]`` entries in ``signoff/bltol.toml`` for grinv_2's opened VSS side (caught by ``lvs`` and by the ring rule).
-       Pending, ``plan:fault:stk3_isolation_ring_open``, which comes with rx3v_stk3_1.
+       Once rx3v_stk3_1 was drawn, its opened isolation ring did extract to the same netlist, but ``signoff``'s LVS still failed it on the opened well's net (row 47), so a second entry plants the same fault for ``lvs``.
+     - ``tests/test_guard_ring.py`` for ``rules/guard_ring.drc``, the two ``[[fault]]`` entries in ``signoff/bltol.toml`` for grinv_2's opened VSS side (caught by ``lvs`` and by the ring rule), and the two for rx3v_stk3_1's opened isolation ring (``stk3_isolation_ring_open`` by the ring rule, ``stk3_isolation_ring_open_lvs`` by ``lvs``).
    * - 7
      - At the kit's LevelDown sizes the HV stage reaches 1121 to 1448 MHz at tt and 707 to 884 MHz at ss before extraction, against targets of 1200 and 800 MHz, with 44.5% and 60.5% duty-cycle distortion at 500 MHz.
        A stacked HV pair with rings needs 3.67 um of fixed spacing against 3.63 um in a row.
@@ -342,8 +342,11 @@ The last column names the test or sign-off item that catches a case now, or the 
      - An isolation ring opened on one side (the planted fault) is not seen by Magic's well extraction.
      - medium
      - The ring rule's isolation-ring section asks each NMOS gate over nBuLay to lie in the hole of a closed NWell ring whose whole hole is on nBuLay.
-       ``signoff``'s LVS, run once on the faulted cell, does fail, though not on the opened well: it reports that the device at (14.58, 9.34) um, in MN2's isolbox, reaches the rest of its net only through the well or substrate.
-     - The ``[[fault]]`` entry ``stk3_isolation_ring_open`` (``says = "ring.isolation"``) and ``tests/test_guard_ring.py``.
+       ``signoff``'s LVS fails on the faulted cell too, and on the opened well's own net: it reports that the device at (14.58, 9.34) um reaches the rest of its net only through the well or substrate.
+       That device is MN2's first finger, whose drain is T4, the net of MN3's p-well and its ptap1 ring, and it is the lowest device with a source or drain on that net.
+       Magic gives the faulted cell the same devices and nets as the clean one, and netgen matches both.
+       In copies of the layout, opening MN2's ring named MN1's first finger on T2 and opening MN1's ring named MPR on X, the open ring with its nBuLay cut back still failed, and the open side closed by a 0.1 um NWell strip passed, so the failure follows the NWell ring and not Magic's p-well.
+     - The ``[[fault]]`` entries ``stk3_isolation_ring_open`` (``says = "ring.isolation"``) and ``stk3_isolation_ring_open_lvs`` (``fails = "lvs:rx3v_stk3_1"``), and ``tests/test_guard_ring.py``.
    * - 48
      - The isolbox's ptap1 ring was drawn with one pSD box over the whole ring, which made the stack NMOS p+ diffusion: LVS found 2 NMOS of 5.
      - medium
