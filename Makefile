@@ -51,7 +51,8 @@ block: views lib
 	$(STAGE) $(PYTHON) -m bltol.block views && rm -rf build/block && mkdir -p build/block && \
 	( cd build/block && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
 	    NUM_CORES=$(WORKERS) > flow.log 2>&1 ) || { tail -40 build/block/flow.log; echo "block: the flow failed; see build/block/flow.log"; exit 1; }; \
-	$(PYTHON) -m bltol.block stripes $(BLOCK_RESULTS)/6_final.def
+	status=0; $(PYTHON) -m bltol.block stripes $(BLOCK_RESULTS)/6_final.def || status=1; \
+	$(PYTHON) -m bltol.block final $(BLOCK_RESULTS)/6_final.v || status=1; exit $$status
 
 # doc/receivers.md, from the last sign-off run's receiver benches and its own DC sweeps
 receivers: $(VENV)/done

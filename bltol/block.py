@@ -1,4 +1,5 @@
 import argparse
+import collections
 import pathlib
 import re
 import sys
@@ -10,6 +11,7 @@ FLOW = ROOT / "flow"
 KIT_PREFIX = "sg13g2_"
 CORNERS = ("tt", "ss")
 STRIPE_LAYER = "TopMetal1"
+LANE_CELLS = ("grinv_2", "sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_buf_1")
 KEYWORDS = {"module", "input", "output", "inout", "wire", "reg", "genvar", "for", "if", "else", "assign",
             "begin", "end", "generate", "endgenerate", "endmodule", "parameter", "localparam"}
 
@@ -40,12 +42,17 @@ def configured(config_text):
     return set(match[1].split())
 
 
-def block_cells(flow=FLOW):
+def flow_sources(flow=FLOW):
     flow = pathlib.Path(flow)
     sources = {"verilog": flow / "bltol_block.v", "taps": flow / "tapcell.tcl", "config": flow / "config.mk"}
     for path in sources.values():
         if not path.exists():
             raise BlockError(f"the block has no {path}")
+    return sources
+
+
+def block_cells(flow=FLOW):
+    sources = flow_sources(flow)
     return instantiated(sources["verilog"].read_text()) | tap_masters(sources["taps"].read_text())
 
 
@@ -164,6 +171,64 @@ def under_stripes(def_text, sizes, layer=STRIPE_LAYER):
     return found
 
 
+# FINAL NETLIST
+LOOP = re.compile(r"\bfor\s*\(\s*(\w+)\s*=\s*(\d+)\s*;\s*\1\s*<\s*(\d+)\s*;\s*\1\s*=\s*\1\s*\+\s*1\s*\)"
+                  r"\s*begin\s*:\s*(\w+)(.*?)\bend\b", re.S)
+INSTANCE = re.compile(r"^\s*([A-Za-z_]\w*)\s+(?:#\s*\(.*?\)\s*)?(\\\S+|[A-Za-z_][\w$]*)\s*\(", re.M | re.S)
+
+
+def cell_instances(text):
+    return [(master, name.lstrip("\\")) for master, name in INSTANCE.findall(text) if master not in KEYWORDS]
+
+
+def instances(verilog_text, source="the netlist"):
+    """(master, instance) of each cell instance in one flat module, with counted generate loops unrolled."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/|\(\*.*?\*\)", " ", verilog_text, flags=re.S)
+    modules = re.findall(r"^\s*module\s+[\\A-Za-z_].*?^\s*endmodule\b", text, re.M | re.S)
+    if not modules:
+        raise BlockError(f"{source} holds no module")
+    if len(modules) > 1:
+        raise BlockError(f"{source} holds {len(modules)} modules, and the check reads one flat module")
+    body = modules[0]
+
+    # generate loops
+    found = []
+    for _, start, stop, label, loop in LOOP.findall(body):
+        if re.search(r"\b(begin|for|if|case)\b", loop):
+            raise BlockError(f"{source}: the generate loop {label} holds a block of its own, which the check "
+                             "cannot unroll")
+        found += [(master, f"{label}[{index}].{name}") for index in range(int(start), int(stop))
+                  for master, name in cell_instances(loop)]
+    rest = LOOP.sub(" ", body)
+    if re.search(r"\bfor\b", rest):
+        raise BlockError(f"{source} holds a generate loop that the check cannot unroll")
+
+    found += cell_instances(rest)
+    if not found:
+        raise BlockError(f"{source} instantiates no cell")
+    return found
+
+
+def final_faults(final, source, taps, final_source="the final netlist"):
+    """What the final netlist lacks, from the (master, instance) lists of it and of the source: a row cell, a lane
+    cell or a tap master, or an instance of the source under its own name and master."""
+    placed = {name: master for master, name in final}
+    counts = collections.Counter(master for master, _ in final)
+    wanted = collections.Counter(master for master, _ in source)
+    faults = []
+    for master in sorted(set(cells.CELLS) | set(LANE_CELLS) | set(taps) | set(wanted)):
+        if not counts[master]:
+            given = f" (the source has {wanted[master]})" if wanted[master] else ""
+            faults.append(f"{final_source} holds no {master}{given}")
+            continue
+        lost = [name for kind, name in source if kind == master and placed.get(name) != master]
+        if lost:
+            shown = ", ".join(lost[:3]) + (", ..." if len(lost) > 3 else "")
+            faults.append(f"{final_source} keeps {wanted[master] - len(lost)} of the source's {wanted[master]} "
+                          f"{master} ({shown} missing)")
+    return faults
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bltol.block")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -173,6 +238,9 @@ def main(argv=None):
     under = commands.add_parser("stripes", help="some bltol cell of the routed block lies under a TopMetal1 stripe")
     under.add_argument("def_file")
     under.add_argument("--root", default=ROOT)
+    final = commands.add_parser("final", help="the flow's final netlist keeps every row cell and every source instance")
+    final.add_argument("netlist")
+    final.add_argument("--flow", default=FLOW)
     args = parser.parse_args(argv)
     try:
         if args.command == "views":
@@ -186,6 +254,23 @@ def main(argv=None):
             if faults:
                 raise BlockError("; ".join(faults))
             print(f"block: {len(names)} cell types, every bltol view present")
+        elif args.command == "final":
+            path = pathlib.Path(args.netlist)
+            if not path.exists():
+                raise BlockError(f"no final netlist at {path}; the flow did not finish")
+            try:
+                text = path.read_text(errors="replace")
+            except OSError as error:
+                raise BlockError(f"cannot read {path}: {error}") from error
+            sources = flow_sources(args.flow)
+            final = instances(text, path.name)
+            source = instances(sources["verilog"].read_text(), "the source netlist")
+            faults = final_faults(final, source, tap_masters(sources["taps"].read_text()), path.name)
+            if faults:
+                raise BlockError("; ".join(faults))
+            counts = collections.Counter(master for master, _ in final)
+            print(f"block: {path.name} keeps the source's {len(source)} instances and holds "
+                  + ", ".join(f"{counts[name]} {name}" for name in sorted(counts)))
         else:
             path = pathlib.Path(args.def_file)
             if not path.exists():

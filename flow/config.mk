@@ -23,6 +23,7 @@ export PLACE_DENSITY = 0.35
 export MAKE_TRACKS = $(BLTOL)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(BLTOL)/flow/fastroute.tcl
 export TAPCELL_TCL = $(BLTOL)/flow/tapcell.tcl
+export POST_PDN_TCL = $(BLTOL)/flow/keep.tcl
 
 # Decap cells break M1.b beside the rails, so only fill cells fill the rows.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -1,3 +1,4 @@
+import collections
 import re
 import shutil
 import subprocess
@@ -352,3 +353,136 @@ def test_stripes_command_names_a_cell_under_a_stripe(tmp_path, capsys):
     path.write_text(design([("u1", "grinv_2", 30000, 98280, "N"), ("u2", "grinv_2", 76000, 98280, "N")]))
     assert block.main(["stripes", str(path), "--root", str(write_views(tmp_path / "root"))]) == 0
     assert "u2 (grinv_2)" in capsys.readouterr().out
+
+
+# FINAL NETLIST
+FINAL = CASES / "block"
+
+
+def final_case(name="6_final_complete.v", drop=(), swap=None):
+    """A final netlist case, less the named instances, with swap (instance, master) giving one a new master."""
+    text = (FINAL / name).read_text()
+    for instance in drop:
+        text, count = re.subn(rf"^ \S+ \\?{re.escape(instance)} .*?;\n", "", text, flags=re.M | re.S)
+        assert count == 1
+    if swap:
+        text, count = re.subn(rf"^ \S+ (\\?{re.escape(swap[0])} )", rf" {swap[1]} \1", text, flags=re.M)
+        assert count == 1
+    return text
+
+
+def final_faults(text, source=FINAL / "bltol_block.v"):
+    return block.final_faults(block.instances(text), block.instances(source.read_text()), {"grtap_1"})
+
+
+def case_flow(folder):
+    flow = copy_flow(folder)
+    shutil.copy(FINAL / "bltol_block.v", flow / "bltol_block.v")
+    return flow
+
+
+def test_source_lanes_are_unrolled():
+    found = block.instances((block.FLOW / "bltol_block.v").read_text())
+    assert ("sg13g2_buf_1", "lane[7].u_buf_z") in found
+    assert dict(collections.Counter(master for master, _ in found)) == {
+        "grinv_2": 24, "sg13g2_inv_1": 8, "sg13g2_nand2_1": 8, "sg13g2_buf_1": 8,
+        "rx3v_hv_1": 1, "rx3v_stk2_1": 1, "rx3v_stk3_1": 1}
+
+
+def test_lane_cells_are_in_the_source():
+    assert set(block.LANE_CELLS) <= block.block_cells()
+
+
+def test_escaped_names_are_read():
+    assert ("grinv_2", "lane[1].u_inv_y") in block.instances(final_case())
+
+
+def test_nested_generate_block_fails():
+    text = "module m ();\n  for (i = 0; i < 2; i = i + 1) begin : lane\n    if (i) begin\n      grinv_2 u (.A(a));\n" \
+           "    end\n  end\nendmodule\n"
+    with pytest.raises(BlockError, match="cannot unroll"):
+        block.instances(text)
+
+
+def test_two_modules_fail():
+    text = final_case()
+    with pytest.raises(BlockError, match="2 modules"):
+        block.instances(text + text)
+
+
+def test_complete_final_netlist_passes():
+    assert final_faults(final_case()) == []
+
+
+def test_final_netlist_without_a_row_cell_fails():
+    assert final_faults(final_case(drop=["u_rx_stk2"])) == ["the final netlist holds no rx3v_stk2_1 (the source has 1)"]
+
+
+def test_final_netlist_without_the_tap_cell_fails():
+    faults = final_faults(final_case(drop=["TAP_TAPCELL_ROW_0_0", "TAP_TAPCELL_ROW_1_1"]))
+    assert faults == ["the final netlist holds no grtap_1"]
+
+
+def test_lane_buffers_replaced_by_port_buffers_fail():
+    """The flow without dont_touch: the lanes' sg13g2_buf_1 are gone, and port buffers leave more sg13g2_buf_1 than
+    the source has."""
+    text = final_case("6_final_no_lane_buffers.v")
+    assert collections.Counter(master for master, _ in block.instances(text))["sg13g2_buf_1"] > 2
+    faults = final_faults(text)
+    assert len(faults) == 1
+    assert "keeps 0 of the source's 2 sg13g2_buf_1" in faults[0]
+    assert "lane[0].u_buf_z" in faults[0] and "lane[1].u_buf_z" in faults[0]
+
+
+def test_count_below_the_source_fails():
+    faults = final_faults(final_case(drop=["lane[1].u_inv_b"]))
+    assert faults == ["the final netlist keeps 5 of the source's 6 grinv_2 (lane[1].u_inv_b missing)"]
+
+
+def test_resized_instance_fails():
+    faults = final_faults(final_case(swap=("lane[0].u_kit_a", "sg13g2_inv_2")))
+    assert faults == ["the final netlist keeps 1 of the source's 2 sg13g2_inv_1 (lane[0].u_kit_a missing)"]
+
+
+def test_lane_cell_is_wanted_when_the_source_lacks_it(tmp_path):
+    source = tmp_path / "bltol_block.v"
+    source.write_text(re.sub(r"^\s*sg13g2_nand2_1 .*\n", "", (FINAL / "bltol_block.v").read_text(), flags=re.M))
+    text = final_case(drop=["lane[0].u_nand", "lane[1].u_nand"])
+    assert final_faults(text, source) == ["the final netlist holds no sg13g2_nand2_1"]
+
+
+def test_final_command_passes_on_the_complete_case(tmp_path, capsys):
+    flow = case_flow(tmp_path / "flow")
+    assert block.main(["final", str(FINAL / "6_final_complete.v"), "--flow", str(flow)]) == 0
+    assert "keeps the source's 15 instances" in capsys.readouterr().out
+
+
+def test_final_command_names_the_lost_buffers(tmp_path):
+    flow = case_flow(tmp_path / "flow")
+    result = subprocess.run([sys.executable, "-m", "bltol.block", "final", str(FINAL / "6_final_no_lane_buffers.v"),
+                             "--flow", str(flow)], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert "lane[0].u_buf_z" in result.stderr
+
+
+def test_final_command_on_a_missing_file(tmp_path, capsys):
+    assert block.main(["final", str(tmp_path / "6_final.v"), "--flow", str(case_flow(tmp_path / "flow"))]) == 1
+    error = capsys.readouterr().err
+    assert "no final netlist at" in error and "6_final.v" in error
+
+
+def test_final_command_on_a_garbled_file(tmp_path, capsys):
+    flow = case_flow(tmp_path / "flow")
+    assert block.main(["final", str(FINAL / "6_final_garbled.v"), "--flow", str(flow)]) == 1
+    assert "6_final_garbled.v holds no module" in capsys.readouterr().err
+
+
+def test_final_command_on_a_truncated_file(tmp_path, capsys):
+    path = tmp_path / "6_final.v"
+    path.write_text(final_case().split("endmodule")[0])
+    assert block.main(["final", str(path), "--flow", str(case_flow(tmp_path / "flow"))]) == 1
+    assert "holds no module" in capsys.readouterr().err
+
+
+def test_block_target_runs_the_final_check():
+    assert "bltol.block final $(BLOCK_RESULTS)/6_final.v" in (ROOT / "Makefile").read_text()
