@@ -11,7 +11,7 @@ from bltol import configuration, sim
 from bltol.characterise import core, liberty, measure, setup
 from bltol.characterise.measure import MeasureError
 from bltol.configuration import SetupError
-from bltol.receivers.report import schematic
+from bltol.receivers.report.common import schematic
 from bltol.sim import SimulationError
 from bltol.sim.diodes import kit_copies
 

@@ -2,7 +2,8 @@ import pytest
 
 from bltol import sim
 from bltol.configuration import Corner
-from bltol.receivers import benches, report
+from bltol.receivers import benches
+from bltol.receivers.report.common import schematic as cell_schematic
 from bltol.receivers.deck import OPTIONS, BenchError, Environment
 from bltol.sim.diodes import kit_copies
 
@@ -10,7 +11,7 @@ CELL = "rx3v_stk3_1"
 
 
 def schematic():
-    return report.schematic(CELL)
+    return cell_schematic(CELL)
 
 
 def header(folder, corner):

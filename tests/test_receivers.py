@@ -1,7 +1,9 @@
+import json
 import math
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
@@ -9,8 +11,10 @@ import numpy as np
 import pytest
 
 from bltol import sim
+from bltol.configuration import Corner
 from bltol.receivers import __main__ as receivers_main
-from bltol.receivers import benches, deck, report, waves
+from bltol.receivers import benches, deck, report, results, waves
+from bltol.receivers.report import common, inputs, models, page, rates, stack, stress_idle
 from bltol.receivers.deck import BenchError, Environment
 from bltol.receivers.waves import WaveError
 from bltol.stress import StressError
@@ -521,7 +525,7 @@ def test_stress_run_without_raw_file_names_it(tmp_path, monkeypatch, lost):
     assert f"stress run {stem} left no {stem}.raw" in str(error.value)
 
 
-# REPORT: NETLIST OF EACH ROW
+# SIGN-OFF RESULTS
 # The case holds the receiver entries of a sign-off run's report.json and values.csv with the rows of the two drawn
 # cells marked extracted. Their rates and distortions there are stand-ins, not measurements, and the schematic_*.csv
 # files are the values.csv of signoff sim --schematic runs of their rate benches. The command.log of each rate run
@@ -531,112 +535,10 @@ DRAWN = ("rx3v_hv_1", "rx3v_stk2_1")
 
 
 def case_inputs():
-    rows = report.read_values(REPORT_CASE / "values.csv")
-    items, figures = report.read_report(REPORT_CASE / "report.json")
-    drawn, bench_cells = report.configuration(REPORT_CASE / "bltol.toml")
+    rows = results.read_values(REPORT_CASE / "values.csv")
+    items, figures = inputs.read_report(REPORT_CASE / "report.json")
+    drawn, bench_cells = inputs.configuration(REPORT_CASE / "bltol.toml")
     return rows, items, figures, drawn, bench_cells
-
-
-def test_report_refuses_unknown_cell(capsys):
-    with pytest.raises(SystemExit) as stop:
-        report.main(["rx3v_hv_1", "nokit_cell"])
-    assert stop.value.code == 2
-    error = capsys.readouterr().err
-    assert "unknown cell nokit_cell; the known cells are rx3v_hv_1, rx3v_stk2_1, rx3v_stk3_1" in error
-
-
-def test_configuration_gives_layouts_as_signoff_reads_them():
-    drawn, bench_cells = report.configuration(REPORT_CASE / "bltol.toml")
-    assert drawn == {"grtap_1": True, "grinv_2": True, "rx3v_hv_1": True, "rx3v_stk2_1": True, "rx3v_stk3_1": False}
-    assert bench_cells["rate_rx3v_stk2_1"] == "rx3v_stk2_1"
-    assert bench_cells["tap_grtap_1"] == "grtap_1"
-
-
-def test_configuration_entry_takes_library_layout_away(tmp_path):
-    path = tmp_path / "bltol.toml"
-    path.write_text('[library]\ncells = ["grinv_2"]\nlayout = "build/gds/{cell}.gds"\n\n'
-                    '[[cell]]\nname = "grinv_2"\nlayout = ""\n\n[[cell]]\nname = "rx3v_hv_1"\n')
-    assert report.configuration(path)[0] == {"grinv_2": False, "rx3v_hv_1": True}
-
-
-def test_configuration_follows_includes(tmp_path):
-    (tmp_path / "more.toml").write_text('[[cell]]\nname = "rx3v_hv_1"\nlayout = "build/gds/rx3v_hv_1.gds"\n')
-    path = tmp_path / "bltol.toml"
-    path.write_text(f'include = "{tmp_path / "more.toml"}"\n\n[[cell]]\nname = "rx3v_stk2_1"\n')
-    assert report.configuration(path)[0] == {"rx3v_hv_1": True, "rx3v_stk2_1": False}
-
-
-@pytest.mark.parametrize("text, match", [(None, "no signoff configuration"), ("[library\n", "bltol.toml")])
-def test_missing_or_garbled_configuration_fails(tmp_path, text, match):
-    path = tmp_path / "bltol.toml"
-    if text is not None:
-        path.write_text(text)
-    with pytest.raises(report.ReportError, match=match):
-        report.configuration(path)
-
-
-def test_drawn_cells_are_extracted_in_the_case():
-    rows, items, figures, drawn, _ = case_inputs()
-    kinds = report.netlists(report.CELLS, rows, items, figures, drawn)
-    assert kinds == {"rx3v_hv_1": "extracted", "rx3v_stk2_1": "extracted", "rx3v_stk3_1": "schematic"}
-
-
-def test_signoff_run_of_schematic_cells_reads_as_schematic():
-    rows = [dict(row, netlist="schematic") for row in report.read_values(REPORT_CASE / "values.csv")]
-    items = [f"{cell}_rate{suffix}" for cell in report.CELLS for suffix in ("", "/schematic")]
-    figures = [f"spec.{cell}_rate.schematic" for cell in report.CELLS]
-    drawn = dict.fromkeys(report.CELLS, False)
-    assert set(report.netlists(report.CELLS, rows, items, figures, drawn).values()) == {"schematic"}
-
-
-def test_configuration_without_layout_disagrees_with_extracted_rows(tmp_path):
-    rows, items, figures, _, _ = case_inputs()
-    text = (REPORT_CASE / "bltol.toml").read_text().replace('layout = "build/gds/rx3v_stk2_1.gds"', 'layout = ""')
-    (tmp_path / "bltol.toml").write_text(text)
-    drawn, _ = report.configuration(tmp_path / "bltol.toml")
-    with pytest.raises(report.ReportError, match="rx3v_stk2_1: .*extracted.* gives it no layout; run signoff again"):
-        report.netlists(report.CELLS, rows, items, figures, drawn)
-
-
-def test_configuration_with_layout_disagrees_with_schematic_rows():
-    rows, items, figures, drawn, _ = case_inputs()
-    with pytest.raises(report.ReportError, match="rx3v_stk3_1: .*schematic.* gives it a layout"):
-        report.netlists(report.CELLS, rows, items, figures, drawn | {"rx3v_stk3_1": True})
-
-
-def test_values_and_report_disagree():
-    rows, items, figures, drawn, _ = case_inputs()
-    rows = [dict(row, netlist="schematic") if row["row"].startswith("rx3v_hv_1_") else row for row in rows]
-    with pytest.raises(report.ReportError, match="rx3v_hv_1: values.csv has its rows schematic and report.json extracted"):
-        report.netlists(report.CELLS, rows, items, figures, drawn)
-
-
-def test_cell_on_both_netlists_in_values_fails():
-    rows, items, figures, drawn, _ = case_inputs()
-    rows = [dict(rows[0], netlist="schematic")] + rows[1:]
-    assert rows[0]["row"].startswith("rx3v_hv_1_")
-    with pytest.raises(report.ReportError, match="rx3v_hv_1's rows on both netlists"):
-        report.netlists(report.CELLS, rows, items, figures, drawn)
-
-
-@pytest.mark.parametrize("change", ["item", "figure"])
-def test_cell_on_both_netlists_in_report_fails(change):
-    rows, items, figures, drawn, _ = case_inputs()
-    if change == "item":
-        items = items + ["rx3v_hv_1_stress/schematic"]
-    else:
-        figures = figures + ["spec.rx3v_hv_1_stress.schematic"]
-    with pytest.raises(report.ReportError, match="rx3v_hv_1's rows on the schematic .* and extracted .* at once"):
-        report.netlists(report.CELLS, rows, items, figures, drawn)
-
-
-def test_cell_missing_from_report_or_configuration_fails():
-    rows, items, figures, drawn, _ = case_inputs()
-    with pytest.raises(report.ReportError, match="report.json has no spec rows of rx3v_stk3_1"):
-        report.netlists(report.CELLS, rows, [name for name in items if "stk3" not in name], figures, drawn)
-    drawn.pop("rx3v_stk3_1")
-    with pytest.raises(report.ReportError, match="has no cell rx3v_stk3_1"):
-        report.netlists(report.CELLS, rows, items, figures, drawn)
 
 
 @pytest.mark.parametrize("line, match", [
@@ -648,8 +550,166 @@ def test_cell_missing_from_report_or_configuration_fails():
 def test_garbled_values_fail(tmp_path, line, match):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\n" + line + "\n")
-    with pytest.raises(report.ReportError, match=f"values.csv, line 2: {match}"):
-        report.read_values(path)
+    with pytest.raises(results.ResultError, match=f"values.csv, line 2: {match}"):
+        results.read_values(path)
+
+
+def test_signed_distortion_of_the_case():
+    assert results.signed_distortion(REPORT_CASE, "rate_rx3v_hv_1", "ss", 70.0) == -70.0
+    assert results.signed_distortion(REPORT_CASE, "rate_rx3v_stk2_1", "tt", 28.0) == 28.0
+
+
+@pytest.mark.parametrize("text, match", [
+    (None, "no .*command.log, the log of rate_rx3v_hv_1 at tt"),
+    ("rate_mhz = 1105\n", "has 0 lines of dcd_signed_pct"),
+    ("dcd_signed_pct = -6\ndcd_signed_pct = -6\n", "has 2 lines of dcd_signed_pct"),
+    ("dcd_signed_pct = wide\n", "'wide' is no number"),
+    ("dcd_signed_pct = -7\n", "gives dcd_signed_pct -7, values.csv 6 as its magnitude; they come from different runs"),
+])
+def test_signed_distortion_missing_or_garbled_fails(tmp_path, text, match):
+    if text is not None:
+        (tmp_path / "rate_rx3v_hv_1" / "tt").mkdir(parents=True)
+        (tmp_path / "rate_rx3v_hv_1" / "tt" / "command.log").write_text(text)
+    with pytest.raises(results.ResultError, match=match):
+        results.signed_distortion(tmp_path, "rate_rx3v_hv_1", "tt", 6.0)
+
+
+SCHEMATIC_TWO = "MP1 Y XB VDD VDD sg13_lv_pmos w=2u l=0.13u\nMN1 Y XB VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+
+
+def test_an_extracted_instance_takes_its_schematic_name():
+    extracted = "X13 Y xb VSS VSS sg13_lv_nmos w=0.335u l=0.13u m=1\nX5 Y xb VDD VDD sg13_lv_pmos w=0.665u l=0.13u m=1\n"
+    assert results.extracted_name("x13", extracted, SCHEMATIC_TWO) == "MN1 (X13 of the extracted netlist)"
+    assert results.extracted_name("x5", extracted, SCHEMATIC_TWO) == "MP1 (X5 of the extracted netlist)"
+
+
+def test_source_and_drain_may_be_swapped():
+    extracted = "X60 VSS xb Y VSS sg13_lv_nmos w=0.335u l=0.13u m=1\n"
+    assert results.extracted_name("x60", extracted, SCHEMATIC_TWO) == "MN1 (X60 of the extracted netlist)"
+
+
+def test_an_instance_with_no_schematic_match_keeps_its_own_name():
+    extracted = "X7 Y xb VDD VSS sg13_lv_nmos w=0.335u l=0.13u m=1\n"
+    assert results.extracted_name("x7", extracted, SCHEMATIC_TWO) == "X7 of the extracted netlist"
+
+
+def test_a_missing_instance_fails():
+    with pytest.raises(results.ResultError, match="no single instance x9"):
+        results.extracted_name("x9", "X13 Y xb VSS VSS sg13_lv_nmos\n", SCHEMATIC_TWO)
+
+
+# REPORT: NETLIST OF EACH ROW
+def test_report_gives_a_garbled_values_file_as_its_own_error(tmp_path):
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nrx3v_hv_1_rate_tt,tt,fast,MHz,layout\n")
+    with pytest.raises(report.ReportError, match="values.csv, line 2: 'fast' is no number"):
+        inputs.values(tmp_path)
+
+
+def test_report_without_values_file_names_the_run(tmp_path):
+    with pytest.raises(report.ReportError, match="no .*values.csv; run signoff run signoff/bltol.toml --only spec first"):
+        inputs.values(tmp_path)
+
+
+def test_report_refuses_unknown_cell(capsys):
+    with pytest.raises(SystemExit) as stop:
+        report.main(["rx3v_hv_1", "nokit_cell"])
+    assert stop.value.code == 2
+    error = capsys.readouterr().err
+    assert "unknown cell nokit_cell; the known cells are rx3v_hv_1, rx3v_stk2_1, rx3v_stk3_1" in error
+
+
+def test_configuration_gives_layouts_as_signoff_reads_them():
+    drawn, bench_cells = inputs.configuration(REPORT_CASE / "bltol.toml")
+    assert drawn == {"grtap_1": True, "grinv_2": True, "rx3v_hv_1": True, "rx3v_stk2_1": True, "rx3v_stk3_1": False}
+    assert bench_cells["rate_rx3v_stk2_1"] == "rx3v_stk2_1"
+    assert bench_cells["tap_grtap_1"] == "grtap_1"
+
+
+def test_configuration_entry_takes_library_layout_away(tmp_path):
+    path = tmp_path / "bltol.toml"
+    path.write_text('[library]\ncells = ["grinv_2"]\nlayout = "build/gds/{cell}.gds"\n\n'
+                    '[[cell]]\nname = "grinv_2"\nlayout = ""\n\n[[cell]]\nname = "rx3v_hv_1"\n')
+    assert inputs.configuration(path)[0] == {"grinv_2": False, "rx3v_hv_1": True}
+
+
+def test_configuration_follows_includes(tmp_path):
+    (tmp_path / "more.toml").write_text('[[cell]]\nname = "rx3v_hv_1"\nlayout = "build/gds/rx3v_hv_1.gds"\n')
+    path = tmp_path / "bltol.toml"
+    path.write_text(f'include = "{tmp_path / "more.toml"}"\n\n[[cell]]\nname = "rx3v_stk2_1"\n')
+    assert inputs.configuration(path)[0] == {"rx3v_hv_1": True, "rx3v_stk2_1": False}
+
+
+@pytest.mark.parametrize("text, match", [(None, "no signoff configuration"), ("[library\n", "bltol.toml")])
+def test_missing_or_garbled_configuration_fails(tmp_path, text, match):
+    path = tmp_path / "bltol.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(report.ReportError, match=match):
+        inputs.configuration(path)
+
+
+def test_drawn_cells_are_extracted_in_the_case():
+    rows, items, figures, drawn, _ = case_inputs()
+    kinds = inputs.netlists(report.CELLS, rows, items, figures, drawn)
+    assert kinds == {"rx3v_hv_1": "extracted", "rx3v_stk2_1": "extracted", "rx3v_stk3_1": "schematic"}
+
+
+def test_signoff_run_of_schematic_cells_reads_as_schematic():
+    rows = [dict(row, netlist="schematic") for row in results.read_values(REPORT_CASE / "values.csv")]
+    items = [f"{cell}_rate{suffix}" for cell in report.CELLS for suffix in ("", "/schematic")]
+    figures = [f"spec.{cell}_rate.schematic" for cell in report.CELLS]
+    drawn = dict.fromkeys(report.CELLS, False)
+    assert set(inputs.netlists(report.CELLS, rows, items, figures, drawn).values()) == {"schematic"}
+
+
+def test_configuration_without_layout_disagrees_with_extracted_rows(tmp_path):
+    rows, items, figures, _, _ = case_inputs()
+    text = (REPORT_CASE / "bltol.toml").read_text().replace('layout = "build/gds/rx3v_stk2_1.gds"', 'layout = ""')
+    (tmp_path / "bltol.toml").write_text(text)
+    drawn, _ = inputs.configuration(tmp_path / "bltol.toml")
+    with pytest.raises(report.ReportError, match="rx3v_stk2_1: .*extracted.* gives it no layout; run signoff again"):
+        inputs.netlists(report.CELLS, rows, items, figures, drawn)
+
+
+def test_configuration_with_layout_disagrees_with_schematic_rows():
+    rows, items, figures, drawn, _ = case_inputs()
+    with pytest.raises(report.ReportError, match="rx3v_stk3_1: .*schematic.* gives it a layout"):
+        inputs.netlists(report.CELLS, rows, items, figures, drawn | {"rx3v_stk3_1": True})
+
+
+def test_values_and_report_disagree():
+    rows, items, figures, drawn, _ = case_inputs()
+    rows = [dict(row, netlist="schematic") if row["row"].startswith("rx3v_hv_1_") else row for row in rows]
+    with pytest.raises(report.ReportError, match="rx3v_hv_1: values.csv has its rows schematic and report.json extracted"):
+        inputs.netlists(report.CELLS, rows, items, figures, drawn)
+
+
+def test_cell_on_both_netlists_in_values_fails():
+    rows, items, figures, drawn, _ = case_inputs()
+    rows = [dict(rows[0], netlist="schematic")] + rows[1:]
+    assert rows[0]["row"].startswith("rx3v_hv_1_")
+    with pytest.raises(report.ReportError, match="rx3v_hv_1's rows on both netlists"):
+        inputs.netlists(report.CELLS, rows, items, figures, drawn)
+
+
+@pytest.mark.parametrize("change", ["item", "figure"])
+def test_cell_on_both_netlists_in_report_fails(change):
+    rows, items, figures, drawn, _ = case_inputs()
+    if change == "item":
+        items = items + ["rx3v_hv_1_stress/schematic"]
+    else:
+        figures = figures + ["spec.rx3v_hv_1_stress.schematic"]
+    with pytest.raises(report.ReportError, match="rx3v_hv_1's rows on the schematic .* and extracted .* at once"):
+        inputs.netlists(report.CELLS, rows, items, figures, drawn)
+
+
+def test_cell_missing_from_report_or_configuration_fails():
+    rows, items, figures, drawn, _ = case_inputs()
+    with pytest.raises(report.ReportError, match="report.json has no spec rows of rx3v_stk3_1"):
+        inputs.netlists(report.CELLS, rows, [name for name in items if "stk3" not in name], figures, drawn)
+    drawn.pop("rx3v_stk3_1")
+    with pytest.raises(report.ReportError, match="has no cell rx3v_stk3_1"):
+        inputs.netlists(report.CELLS, rows, items, figures, drawn)
 
 
 @pytest.mark.parametrize("text, match", [(None, "no .*report.json"), ("{", "report.json: no spec check"),
@@ -659,7 +719,7 @@ def test_missing_or_garbled_report_fails(tmp_path, text, match):
     if text is not None:
         path.write_text(text)
     with pytest.raises(report.ReportError, match=match):
-        report.read_report(path)
+        inputs.read_report(path)
 
 
 # REPORT: OWN SCHEMATIC RUNS
@@ -681,100 +741,100 @@ class FakeSignoff:
 
 def test_schematic_rates_read_the_sim_values(tmp_path, monkeypatch):
     fake = FakeSignoff(REPORT_CASE / "schematic_rx3v_hv_1.csv")
-    monkeypatch.setattr(report.subprocess, "run", fake)
+    monkeypatch.setattr(rates.subprocess, "run", fake)
     monkeypatch.setenv("SIGNOFF_CORNER", "ss")
-    run = report.schematic_rates("rx3v_hv_1", report.CONFIG, tmp_path)
+    run = rates.schematic_rates("rx3v_hv_1", common.CONFIG, tmp_path)
     command, env = fake.calls[0]
     assert command[:6] == ["signoff", "sim", "signoff/bltol.toml", "rate_rx3v_hv_1", "--schematic", "-j"]
     assert command[6] == "2"
     assert "SIGNOFF_CORNER" not in env
     assert run.command == " ".join(command)
-    assert report.rates(run.rows, "rx3v_hv_1") == {"tt": 1227.65, "tt -40 C": 1126.95, "tt 125 C": 734.606,
+    assert rates.rates(run.rows, "rx3v_hv_1") == {"tt": 1227.65, "tt -40 C": 1126.95, "tt 125 C": 734.606,
                                                    "ss -40 C": 512.793, "ss 125 C": 491.311}
 
 
 def test_schematic_rates_without_a_point_fail(tmp_path, monkeypatch):
     fake = FakeSignoff(REPORT_CASE / "schematic_rx3v_hv_1.csv",
                        transform=lambda text: re.sub(r"(?m)^rx3v_hv_1_rate,ss temp=-40,.*\n", "", text))
-    monkeypatch.setattr(report.subprocess, "run", fake)
+    monkeypatch.setattr(rates.subprocess, "run", fake)
     with pytest.raises(report.ReportError, match="gave no rx3v_hv_1_rate at ss temp=-40; see .*schematic_rate_rx3v_hv_1.log"):
-        report.schematic_rates("rx3v_hv_1", report.CONFIG, tmp_path)
+        rates.schematic_rates("rx3v_hv_1", common.CONFIG, tmp_path)
 
 
 def test_schematic_rates_on_extracted_netlist_fail(tmp_path, monkeypatch):
     fake = FakeSignoff(REPORT_CASE / "schematic_rx3v_hv_1.csv", transform=lambda text: text.replace(",schematic", ",layout"))
-    monkeypatch.setattr(report.subprocess, "run", fake)
+    monkeypatch.setattr(rates.subprocess, "run", fake)
     with pytest.raises(report.ReportError, match="on the extracted netlist, though .* asks for the schematic"):
-        report.schematic_rates("rx3v_hv_1", report.CONFIG, tmp_path)
+        rates.schematic_rates("rx3v_hv_1", common.CONFIG, tmp_path)
 
 
 def test_schematic_rates_of_a_failed_sim_fail(tmp_path, monkeypatch):
-    monkeypatch.setattr(report.subprocess, "run", FakeSignoff(code=2, output="SIGNOFF ERROR: there is no bench rate_x\n"))
+    monkeypatch.setattr(rates.subprocess, "run", FakeSignoff(code=2, output="SIGNOFF ERROR: there is no bench rate_x\n"))
     with pytest.raises(report.ReportError, match="exited 2: SIGNOFF ERROR: there is no bench rate_x"):
-        report.schematic_rates("rx3v_hv_1", report.CONFIG, tmp_path)
+        rates.schematic_rates("rx3v_hv_1", common.CONFIG, tmp_path)
 
 
 def test_schematic_rates_never_read_an_earlier_run(tmp_path, monkeypatch):
     stale = tmp_path / "schematic_rate_rx3v_hv_1" / "spec" / "values.csv"
     stale.parent.mkdir(parents=True)
     stale.write_text((REPORT_CASE / "schematic_rx3v_hv_1.csv").read_text())
-    monkeypatch.setattr(report.subprocess, "run", FakeSignoff(code=1))
+    monkeypatch.setattr(rates.subprocess, "run", FakeSignoff(code=1))
     with pytest.raises(report.ReportError, match="wrote no .*values.csv"):
-        report.schematic_rates("rx3v_hv_1", report.CONFIG, tmp_path)
+        rates.schematic_rates("rx3v_hv_1", common.CONFIG, tmp_path)
 
 
 def test_schematic_rates_without_signoff_fail(tmp_path, monkeypatch):
     def absent(*args, **kwargs):
         raise FileNotFoundError("signoff")
 
-    monkeypatch.setattr(report.subprocess, "run", absent)
+    monkeypatch.setattr(rates.subprocess, "run", absent)
     with pytest.raises(report.ReportError, match="signoff is not on PATH"):
-        report.schematic_rates("rx3v_hv_1", report.CONFIG, tmp_path)
+        rates.schematic_rates("rx3v_hv_1", common.CONFIG, tmp_path)
 
 
 # REPORT: TOGGLE RATE AND LOSS
 def own_runs(tmp_path):
-    return {cell: report.OwnRun(report.read_values(REPORT_CASE / f"schematic_{cell}.csv"), f"signoff sim ... rate_{cell}",
+    return {cell: rates.OwnRun(results.read_values(REPORT_CASE / f"schematic_{cell}.csv"), f"signoff sim ... rate_{cell}",
                                 tmp_path / f"schematic_rate_{cell}.log", REPORT_CASE / f"schematic_rate_{cell}") for cell in DRAWN}
 
 
 def test_losses_by_hand():
     # rx3v_hv_1's schematic run and the case's stand-in extracted rates: 1227.65 - 1105 = 122.65 MHz, which is
     # 9.991% of 1227.65; at ss -40 C the extracted 530 is above 512.793, a loss of -17.207 MHz or -3.355%
-    schematic = report.rates(report.read_values(REPORT_CASE / "schematic_rx3v_hv_1.csv"), "rx3v_hv_1")
-    extracted = report.rates(report.read_values(REPORT_CASE / "values.csv"), "rx3v_hv_1")
-    found = report.losses(schematic, extracted)
+    schematic = rates.rates(results.read_values(REPORT_CASE / "schematic_rx3v_hv_1.csv"), "rx3v_hv_1")
+    extracted = rates.rates(results.read_values(REPORT_CASE / "values.csv"), "rx3v_hv_1")
+    found = rates.losses(schematic, extracted)
     assert found["tt"] == pytest.approx((122.65, 9.991), abs=1e-3)
     assert found["ss -40 C"] == pytest.approx((-17.207, -3.3555), abs=1e-3)
     assert found["ss 125 C"] == pytest.approx((61.311, 12.479), abs=1e-3)
-    assert report.greatest_loss(found) == ("ss 125 C", pytest.approx(61.311), pytest.approx(12.479, abs=1e-3))
+    assert rates.greatest_loss(found) == ("ss 125 C", pytest.approx(61.311), pytest.approx(12.479, abs=1e-3))
 
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
 def test_greatest_loss_in_either_order(order):
     found = {"a": (50.0, 5.0), "b": (20.0, 8.0)}
-    assert report.greatest_loss({name: found[name] for name in order}) == ("b", 20.0, 8.0)
+    assert rates.greatest_loss({name: found[name] for name in order}) == ("b", 20.0, 8.0)
 
 
 def test_greatest_loss_is_by_share_not_by_mhz():
-    assert report.greatest_loss({"tt": (300.0, 10.0), "ss": (100.0, 20.0)})[0] == "ss"
+    assert rates.greatest_loss({"tt": (300.0, 10.0), "ss": (100.0, 20.0)})[0] == "ss"
 
 
 @pytest.mark.parametrize("schematic, extracted", [(0.0, 100.0), (100.0, 0.0), (-5.0, 100.0), (math.nan, 100.0)])
 def test_loss_of_a_rate_not_above_zero_fails(schematic, extracted):
     with pytest.raises(report.ReportError, match="not above 0 MHz"):
-        report.losses({"tt": schematic}, {"tt": extracted})
+        rates.losses({"tt": schematic}, {"tt": extracted})
 
 
 def test_greatest_loss_of_nothing_fails():
     with pytest.raises(report.ReportError, match="no point"):
-        report.greatest_loss({})
+        rates.greatest_loss({})
 
 
 def test_rate_section_of_the_drawn_case(tmp_path):
     rows, items, figures, drawn, _ = case_inputs()
-    kinds = report.netlists(report.CELLS, rows, items, figures, drawn)
-    lines = report.rate_section(list(report.CELLS), rows, kinds, own_runs(tmp_path), "the case's sign-off run", REPORT_CASE)
+    kinds = inputs.netlists(report.CELLS, rows, items, figures, drawn)
+    lines = rates.rate_section(list(report.CELLS), rows, kinds, own_runs(tmp_path), "the case's sign-off run", REPORT_CASE)
     text = "\n".join(lines)
     assert "| rx3v_hv_1 | schematic | own schematic run | 1228 | 1127 | 735 | 513 | 491 | -4.1% | -66.7% |" in text
     assert "| rx3v_hv_1 | extracted | sign-off | 1105 (1200) | 1020 (800) | 690 (800) | 530 (800) | 430 (800) | -6.0% | -70.0% |" in text
@@ -796,36 +856,26 @@ def test_rate_section_of_the_drawn_case(tmp_path):
 
 def test_rate_section_says_the_distortion_is_signed(tmp_path):
     rows, items, figures, drawn, _ = case_inputs()
-    kinds = report.netlists(report.CELLS, rows, items, figures, drawn)
-    text = " ".join(report.rate_section(list(report.CELLS), rows, kinds, own_runs(tmp_path), "run", REPORT_CASE))
+    kinds = inputs.netlists(report.CELLS, rows, items, figures, drawn)
+    text = " ".join(rates.rate_section(list(report.CELLS), rows, kinds, own_runs(tmp_path), "run", REPORT_CASE))
     assert "high time minus low time of Y at VDD/2 over the period, at 500 MHz, signed" in text
     assert "stretch rows rx3v_hv_1_dcd, rx3v_stk2_1_dcd and rx3v_stk3_1_dcd judge its magnitude" in text
 
 
-def test_signed_distortion_of_the_case():
-    assert report.signed_distortion(REPORT_CASE, "rate_rx3v_hv_1", "ss", 70.0) == -70.0
-    assert report.signed_distortion(REPORT_CASE, "rate_rx3v_stk2_1", "tt", 28.0) == 28.0
-
-
-@pytest.mark.parametrize("text, match", [
-    (None, "no .*command.log, the log of rate_rx3v_hv_1 at tt"),
-    ("rate_mhz = 1105\n", "has 0 lines of dcd_signed_pct"),
-    ("dcd_signed_pct = -6\ndcd_signed_pct = -6\n", "has 2 lines of dcd_signed_pct"),
-    ("dcd_signed_pct = wide\n", "'wide' is no number"),
-    ("dcd_signed_pct = -7\n", "gives dcd_signed_pct -7, values.csv 6 as its magnitude; they come from different runs"),
-])
-def test_signed_distortion_missing_or_garbled_fails(tmp_path, text, match):
-    if text is not None:
-        (tmp_path / "rate_rx3v_hv_1" / "tt").mkdir(parents=True)
-        (tmp_path / "rate_rx3v_hv_1" / "tt" / "command.log").write_text(text)
-    with pytest.raises(report.ReportError, match=match):
-        report.signed_distortion(tmp_path, "rate_rx3v_hv_1", "tt", 6.0)
+def test_rate_section_gives_a_garbled_distortion_log_as_its_own_error(tmp_path):
+    rows, items, figures, drawn, _ = case_inputs()
+    kinds = inputs.netlists(report.CELLS, rows, items, figures, drawn)
+    spec = tmp_path / "spec"
+    shutil.copytree(REPORT_CASE, spec)
+    (spec / "rate_rx3v_stk2_1" / "ss" / "command.log").write_text("rate_mhz = 2100\n")
+    with pytest.raises(report.ReportError, match="rate_rx3v_stk2_1/ss/command.log has 0 lines of dcd_signed_pct"):
+        rates.rate_section(list(report.CELLS), rows, kinds, own_runs(tmp_path), "run", spec)
 
 
 def test_rate_section_of_schematic_cells_has_no_loss(tmp_path):
-    rows = [dict(row, netlist="schematic") for row in report.read_values(REPORT_CASE / "values.csv")]
+    rows = [dict(row, netlist="schematic") for row in results.read_values(REPORT_CASE / "values.csv")]
     kinds = dict.fromkeys(report.CELLS, "schematic")
-    text = "\n".join(report.rate_section(list(report.CELLS), rows, kinds, {}, "run", REPORT_CASE))
+    text = "\n".join(rates.rate_section(list(report.CELLS), rows, kinds, {}, "run", REPORT_CASE))
     assert "| rx3v_hv_1 | schematic | sign-off | 1105 (1200) |" in text
     assert "own schematic run" not in text
     assert "Extraction costs" not in text
@@ -837,8 +887,8 @@ def test_budget_names_netlist_and_run(tmp_path):
         (folder / bench / "tt").mkdir(parents=True)
         (folder / bench / "tt" / "runs.txt").write_text("rate_100 2000 1.5\nrate_200 None 2.5\n")
     _, _, _, drawn, bench_cells = case_inputs()
-    own = {"rx3v_hv_1": report.OwnRun([], "signoff sim", tmp_path / "own.log", tmp_path / "own")}
-    assert report.budget_rows(tmp_path / "spec", own, drawn, bench_cells) == [
+    own = {"rx3v_hv_1": rates.OwnRun([], "signoff sim", tmp_path / "own.log", tmp_path / "own")}
+    assert page.budget_rows(tmp_path / "spec", own, drawn, bench_cells) == [
         ("rate_rx3v_hv_1", "extracted", "sign-off", "tt", 2, 2000, 4.0),
         ("rate_rx3v_stk3_1", "schematic", "sign-off", "tt", 2, 2000, 4.0),
         ("rate_rx3v_hv_1", "schematic", "own schematic run", "tt", 2, 2000, 4.0)]
@@ -849,7 +899,7 @@ def test_budget_of_a_garbled_runs_line_fails(tmp_path, line, words):
     (tmp_path / "spec" / "rate_rx3v_hv_1" / "tt").mkdir(parents=True)
     (tmp_path / "spec" / "rate_rx3v_hv_1" / "tt" / "runs.txt").write_text(line + "\n")
     with pytest.raises(report.ReportError, match=words):
-        report.budget(tmp_path / "spec")
+        page.budget(tmp_path / "spec")
 
 
 def test_budget_of_unknown_bench_fails(tmp_path):
@@ -857,49 +907,198 @@ def test_budget_of_unknown_bench_fails(tmp_path):
     (tmp_path / "spec" / "rate_nokit" / "tt" / "runs.txt").write_text("rate_100 2000 1.5\n")
     _, _, _, drawn, bench_cells = case_inputs()
     with pytest.raises(report.ReportError, match="no cell of bench rate_nokit"):
-        report.budget_rows(tmp_path / "spec", {}, drawn, bench_cells)
+        page.budget_rows(tmp_path / "spec", {}, drawn, bench_cells)
 
 
 # REPORT: STACK RUNS
 def test_stack_run_without_raw_file_names_it(tmp_path):
-    folder = tmp_path / f"stress_{report.STACK}" / "tt_temp_25"
+    folder = tmp_path / f"stress_{common.STACK}" / "tt_temp_25"
     folder.mkdir(parents=True)
     (folder / "runs.txt").write_text("stress_dc_low_vdd_on None 0.5\nstress_dc_high_vdd_on None 0.4\n")
     (folder / "stress_dc_low_vdd_on.raw").write_text("")
     with pytest.raises(report.ReportError, match="stress run stress_dc_high_vdd_on of rx3v_stk3_1 left no stress_dc_high_vdd_on.raw"):
-        report.stack_runs(tmp_path, "tt_temp_25")
+        stack.stack_runs(tmp_path, "tt_temp_25")
 
 
-# NAMES OF EXTRACTED DEVICES
-SCHEMATIC_TWO = "MP1 Y XB VDD VDD sg13_lv_pmos w=2u l=0.13u\nMN1 Y XB VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+# REPORT: WORST DEVICE OF A STRESS POINT
+def stress_point(spec, cell, device, netlist=None, worst=None):
+    folder = spec / f"stress_{cell}" / "tt_temp_25"
+    folder.mkdir(parents=True)
+    raw = folder / "stress_low_vdd_off.raw"
+    worst = worst or (f"worst sg13_lv device xdut.{device} (sg13_lv_nmos) pair G-D, 1.2905 V at time 0.000111024 s in "
+                      f"{raw}, plot 1 (Transient Analysis)")
+    (folder / "stress.txt").write_text(f"worst_pair_v = 1.2905\n{worst}\nlimit 1.32 V (1.1 times 1.2 V) not exceeded\n"
+                                       f"device xdut.{device} (sg13_lv_nmos) pair G-D, 1.2905 V at time 0.000111024 s in "
+                                       f"{raw}, plot 1 (Transient Analysis)\n")
+    if netlist is not None:
+        (folder / "cells.spice").write_text(netlist)
 
 
-def test_an_extracted_instance_takes_its_schematic_name():
-    extracted = "X13 Y xb VSS VSS sg13_lv_nmos w=0.335u l=0.13u m=1\nX5 Y xb VDD VDD sg13_lv_pmos w=0.665u l=0.13u m=1\n"
-    assert report.extracted_name("x13", extracted, SCHEMATIC_TWO) == "MN1 (X13 of the extracted netlist)"
-    assert report.extracted_name("x5", extracted, SCHEMATIC_TWO) == "MP1 (X5 of the extracted netlist)"
+def test_worst_device_of_an_extracted_netlist_takes_its_schematic_name(tmp_path):
+    stress_point(tmp_path, "rx3v_stk3_1", "x4", "X4 pad g3 t4 t4 sg13_lv_nmos w=1.5u l=0.13u\n")
+    assert (stress_idle.worst_text(tmp_path, "rx3v_stk3_1", "tt_temp_25")
+            == "MN3 (X4 of the extracted netlist) G-D, 1.290 V in stress_low_vdd_off")
 
 
-def test_source_and_drain_may_be_swapped():
-    extracted = "X60 VSS xb Y VSS sg13_lv_nmos w=0.335u l=0.13u m=1\n"
-    assert report.extracted_name("x60", extracted, SCHEMATIC_TWO) == "MN1 (X60 of the extracted netlist)"
+def test_worst_device_of_a_schematic_keeps_its_name(tmp_path):
+    stress_point(tmp_path, "rx3v_stk3_1", "xmn2")
+    assert stress_idle.worst_text(tmp_path, "rx3v_stk3_1", "tt_temp_25") == "MN2 G-D, 1.290 V in stress_low_vdd_off"
 
 
-def test_an_instance_with_no_schematic_match_keeps_its_own_name():
-    extracted = "X7 Y xb VDD VSS sg13_lv_nmos w=0.335u l=0.13u m=1\n"
-    assert report.extracted_name("x7", extracted, SCHEMATIC_TWO) == "X7 of the extracted netlist"
+def test_worst_extracted_device_without_its_netlist_fails(tmp_path):
+    stress_point(tmp_path, "rx3v_stk3_1", "x4")
+    with pytest.raises(report.ReportError, match="no .*cells.spice, the netlist that the stress bench simulated"):
+        stress_idle.worst_text(tmp_path, "rx3v_stk3_1", "tt_temp_25")
 
 
-def test_a_missing_instance_fails():
-    with pytest.raises(report.ReportError, match="no single instance x9"):
-        report.extracted_name("x9", "X13 Y xb VSS VSS sg13_lv_nmos\n", SCHEMATIC_TWO)
+@pytest.mark.parametrize("worst, match", [(None, "no .*stress.txt"),
+                                          ("worst sg13_lv device xdut.x4 pair G-D", "cannot read")])
+def test_missing_or_garbled_stress_report_fails(tmp_path, worst, match):
+    if worst:
+        stress_point(tmp_path, "rx3v_stk3_1", "x4", "", worst)
+    with pytest.raises(report.ReportError, match=match):
+        stress_idle.worst_text(tmp_path, "rx3v_stk3_1", "tt_temp_25")
+
+
+# REPORT: CYCLES MISSED AFTER IDLE
+IDLE_LIMITS = """[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 25
+
+[[corner]]
+name = "ss"
+process = "ss"
+vdd = 1.08
+temp = 125
+
+[[spec]]
+name = "rx3v_hv_1_after_idle"
+figure = "idle_rx3v_hv_1.missed_cycles"
+max = {most}
+unit = "cycles"
+
+[[spec]]
+name = "rx3v_hv_1_after_idle_cold"
+figure = "idle_rx3v_hv_1.missed_cycles"
+max = {most}
+unit = "cycles"
+at = {{temp = [-40]}}
+"""
+IDLE_POINTS = (("rx3v_hv_1_after_idle", "tt", "tt"), ("rx3v_hv_1_after_idle", "ss", "ss"),
+               ("rx3v_hv_1_after_idle_cold", "tt temp=-40", "tt_temp_-40"),
+               ("rx3v_hv_1_after_idle_cold", "ss temp=-40", "ss_temp_-40"))  # row, where, folder
+
+
+def idle_case(tmp_path, missed=None, most=0, limits=None):
+    """(limits file, rows, spec folder) of one cell whose four idle points miss the cycles given by folder."""
+    missed = missed or {}
+    path = tmp_path / "limits.toml"
+    path.write_text(limits if limits is not None else IDLE_LIMITS.format(most=most))
+    rows = []
+    for row, where, folder in IDLE_POINTS:
+        count = missed.get(folder, 0)
+        rows.append({"row": row, "where": where, "value": float(count), "netlist": "layout"})
+        (tmp_path / "spec" / "idle_rx3v_hv_1" / folder).mkdir(parents=True)
+        (tmp_path / "spec" / "idle_rx3v_hv_1" / folder / "idle.json").write_text(
+            json.dumps({"target_mhz": 800.0, "missed": {"dc_start_low": count, "hold_low_1us": 0}}))
+    return path, rows, tmp_path / "spec"
+
+
+def idle_text(path, rows, spec):
+    return "\n".join(stress_idle.idle_section(["rx3v_hv_1"], {"rx3v_hv_1": "extracted"}, rows, spec, path))
+
+
+def test_idle_points_of_the_limits_file():
+    assert stress_idle.idle_points("rx3v_stk3_1") == [
+        ("rx3v_stk3_1_after_idle_cold", "tt temp=-40", "tt", -40.0, 0.0), ("rx3v_stk3_1_after_idle", "tt", "tt", 25.0, 0.0),
+        ("rx3v_stk3_1_after_idle_cold", "ss temp=-40", "ss", -40.0, 0.0), ("rx3v_stk3_1_after_idle", "ss", "ss", 125.0, 0.0)]
+
+
+@pytest.mark.parametrize("cold_first", [False, True])
+def test_idle_points_go_by_corner_and_temperature_in_either_order_of_rows(tmp_path, cold_first):
+    text = IDLE_LIMITS.format(most=0)
+    if cold_first:
+        head, own, cold = text.split("[[spec]]")
+        text = "[[spec]]".join((head, cold, own))
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    assert [(where, temp) for _, where, _, temp, _ in stress_idle.idle_points("rx3v_hv_1", path)] == [
+        ("tt temp=-40", -40.0), ("tt", 25.0), ("ss temp=-40", -40.0), ("ss", 125.0)]
+
+
+def test_idle_section_shows_each_corner_at_its_own_temperature_and_cold(tmp_path):
+    text = idle_text(*idle_case(tmp_path, {"ss_temp_-40": 3}, most=3))
+    assert "| cell | netlist | corner | temperature (C) | missed cycles | where |" in text
+    assert "| rx3v_hv_1 | extracted | tt | -40 | 0 | none |\n| rx3v_hv_1 | extracted | tt | 25 | 0 | none |" in text
+    assert "| rx3v_hv_1 | extracted | ss | -40 | 3 | dc start low 3 |\n| rx3v_hv_1 | extracted | ss | 125 | 0 | none |" in text
+    assert "Sign-off judges each corner at its own temperature and at -40 C, and every row" in text
+    assert "Every point is within its row's limit." in text
+
+
+def test_idle_section_of_corners_at_their_own_temperature_only(tmp_path):
+    path, rows, spec = idle_case(tmp_path)
+    path.write_text(IDLE_LIMITS.format(most=0).split("[[spec]]\nname = \"rx3v_hv_1_after_idle_cold\"")[0])
+    text = idle_text(path, rows, spec)
+    assert "Sign-off judges each corner at its own temperature, and every row" in text
+    assert "| -40 |" not in text
+
+
+def test_idle_section_names_a_point_just_past_its_limit(tmp_path):
+    text = idle_text(*idle_case(tmp_path, {"ss_temp_-40": 4, "tt": 3}, most=3))
+    assert "The after-idle rows are exceeded at rx3v_hv_1 ss -40 C (4 cycles against at most 3)." in text.splitlines()
+
+
+def test_idle_section_without_a_cold_point_fails(tmp_path):
+    path, rows, spec = idle_case(tmp_path)
+    rows = [row for row in rows if row["where"] != "ss temp=-40"]
+    with pytest.raises(report.ReportError, match="values.csv has no rx3v_hv_1_after_idle_cold at ss temp=-40"):
+        idle_text(path, rows, spec)
+
+
+def test_idle_section_without_an_idle_file_fails(tmp_path):
+    path, rows, spec = idle_case(tmp_path)
+    (spec / "idle_rx3v_hv_1" / "tt_temp_-40" / "idle.json").unlink()
+    with pytest.raises(report.ReportError, match="no .*idle_rx3v_hv_1/tt_temp_-40/idle.json"):
+        idle_text(path, rows, spec)
+
+
+@pytest.mark.parametrize("text", ["{", '{"target_mhz": 800}', '{"missed": 3}', '{"missed": {"dc_start_low": "some"}}'])
+def test_idle_section_with_a_garbled_idle_file_fails(tmp_path, text):
+    path, rows, spec = idle_case(tmp_path)
+    (spec / "idle_rx3v_hv_1" / "ss_temp_-40" / "idle.json").write_text(text)
+    with pytest.raises(report.ReportError, match="ss_temp_-40/idle.json: no missed cycles by stretch"):
+        idle_text(path, rows, spec)
+
+
+def test_idle_file_of_another_run_fails(tmp_path):
+    path, rows, spec = idle_case(tmp_path)
+    rows[0]["value"] = 1.0
+    with pytest.raises(report.ReportError, match="tt/idle.json counts 0 missed cycles, values.csv 1; they come from different runs"):
+        idle_text(path, rows, spec)
+
+
+@pytest.mark.parametrize("limits, match", [
+    (IDLE_LIMITS.format(most=0).replace("max = 0\nunit = \"cycles\"\nat", "unit = \"cycles\"\nat"),
+     "row rx3v_hv_1_after_idle_cold gives no max"),
+    (IDLE_LIMITS.format(most=0).replace("idle_rx3v_hv_1.", "idle_rx3v_hv_4."), "has no after-idle row of rx3v_hv_1"),
+    (IDLE_LIMITS.format(most=0) + '\n[[spec]]\nname = "x"\nfigure = "idle_rx3v_hv_1.missed_cycles"\nmax = 0\ncorners = ["ff"]\n',
+     "row x names corner ff, which the file does not define"),
+    ("[[corner]\n", "cannot read the corners of the after-idle rows"),
+    (IDLE_LIMITS.format(most=0).replace("temp = [-40]", 'temp = ["cold"]'), "row rx3v_hv_1_after_idle_cold has an unreadable temperature"),
+    (IDLE_LIMITS.format(most='"none"'), "row rx3v_hv_1_after_idle has an unreadable temperature or max"),
+])
+def test_idle_section_with_a_wrong_limits_file_fails(tmp_path, limits, match):
+    with pytest.raises(report.ReportError, match=match):
+        idle_text(*idle_case(tmp_path, limits=limits))
 
 
 # ISOLATED WELLS' MODEL IN THE REPORT
 def test_isolbox_section_gives_the_range_of_the_differences():
     rows = [("tt 25 C", "low_vdd_off", 1.267, 1.290), ("tt 25 C", "high_vdd_off", 1.116, 1.115),
             ("tt 125 C", "low_vdd_off", None, 1.269)]
-    text = "\n".join(report.isolbox_section(rows))
+    text = "\n".join(models.isolbox_section(rows))
     assert "| tt 25 C | low_vdd_off | 1.267 | 1.290 | +23.0 |" in text
     assert "| tt 125 C | low_vdd_off | stopped | 1.269 |  |" in text
     assert "moves the worst pair by -1.0 to +23.0 mV, and the kit's model stops in 1 of 3 runs" in text
@@ -907,16 +1106,159 @@ def test_isolbox_section_gives_the_range_of_the_differences():
 
 def test_isolbox_section_with_no_run_of_the_kits_model_fails():
     with pytest.raises(report.ReportError, match="no stress run converged"):
-        report.isolbox_section([("tt 25 C", "low_vdd_off", None, 1.29)])
+        models.isolbox_section([("tt 25 C", "low_vdd_off", None, 1.29)])
 
 
 def test_extracted_devices_take_their_schematic_names():
     extracted = "X4 pad g3 t4 t4 sg13_lv_nmos w=1.5u l=0.13u\nX7 t2 vdd x x sg13_lv_nmos w=1.5u l=0.13u\n"
-    assert report.device_name("x4", extracted) == "MN3"
-    assert report.device_name("X7", extracted) == "MN1"
-    assert report.device_name("xmn2", extracted) == "MN2"
+    assert stack.device_name("x4", extracted) == "MN3"
+    assert stack.device_name("X7", extracted) == "MN1"
+    assert stack.device_name("xmn2", extracted) == "MN2"
     with pytest.raises(report.ReportError, match="no single instance x9"):
-        report.device_name("x9", extracted)
+        stack.device_name("x9", extracted)
+
+
+# REPORT: RATE WITH THE KIT'S ISOLBOX
+RATE_ROWS = [{"row": "rx3v_stk3_1_rate_tt", "where": "tt", "value": 2178.26, "netlist": "layout"},
+             {"row": "rx3v_stk3_1_rate", "where": "ss temp=-40", "value": 1043.4, "netlist": "layout"},
+             {"row": "rx3v_stk3_1_rate", "where": "ss temp=125", "value": 1270.4, "netlist": "layout"}]
+
+
+class FakeRate:
+    """Stands in for the rate bench: the rate of each model at each corner and temperature, or a stop of ngspice."""
+
+    def __init__(self, kit, copy):
+        self.kit, self.copy, self.calls = kit, copy, []
+
+    def __call__(self, env):
+        self.calls.append(env)
+        found = (self.kit if env.wells else self.copy)[(env.process, env.temp)]
+        if isinstance(found, Exception):
+            raise found
+        return {"rate_mhz": found}
+
+
+def isolbox_rates(tmp_path, monkeypatch, kit, copy=None, rows=RATE_ROWS):
+    copy = copy or {("tt", 25): 2178.26, ("ss", -40): 1043.4, ("ss", 125): 1270.4}
+    fake = FakeRate(kit, copy)
+    monkeypatch.setattr(benches, "rate", fake)
+    netlist = tmp_path / "rx3v_stk3_1.spice"
+    netlist.write_text("* extracted\n")
+    return models.isolbox_rates(rows, tmp_path / "runs", netlist), fake
+
+
+def test_isolbox_rates_run_each_model_on_the_extracted_netlist(tmp_path, monkeypatch):
+    stop = sim.SimulationError("ngspice failed (doAnalyses: TRAN:  Timestep too small)")
+    found, fake = isolbox_rates(tmp_path, monkeypatch, {("tt", 25): 2156.5, ("ss", -40): stop, ("ss", 125): 1276.75})
+    assert found == [("tt", 1500.0, 2156.5, 2178.26, 2178.26), ("ss -40 C", 1000.0, None, 1043.4, 1043.4),
+                     ("ss 125 C", 1000.0, 1276.75, 1270.4, 1270.4)]
+    assert [(env.process, env.temp, env.wells is not None) for env in fake.calls] == [
+        ("tt", 25, True), ("tt", 25, False), ("ss", -40, True), ("ss", -40, False), ("ss", 125, True), ("ss", 125, False)]
+    assert {env.netlist for env in fake.calls} == {tmp_path / "rx3v_stk3_1.spice"}
+    wells = (fake.calls[0].wells / "rx3v_stk3_1_wells.sp").read_text()
+    assert " isolbox " in wells and "isolbox_lc" not in wells
+    header = fake.calls[4].header.read_text()
+    assert ".temp 125" in header and ".param vdd=1.08" in header and ".param vpad=3.3" in header
+    assert f'.include "{deck.FIXTURE}"' in header
+
+
+def test_isolbox_rate_lines_say_stopped_and_give_the_change_in_percent():
+    text = "\n".join(models.isolbox_rate_lines([("tt", 1500.0, 2156.5, 2178.26, 2178.26),
+                                               ("ss -40 C", 1000.0, None, 1043.4, 1043.4),
+                                               ("ss 125 C", 1000.0, 1276.75, 1270.4, 1270.4)]))
+    assert "| tt | 1500 | 2156 | 2178 | 2178 | -1.0% |" in text
+    assert "| ss -40 C | 1000 | stopped | 1043 | 1043 |  |" in text
+    assert ("Against isolbox_lc, the kit's isolbox changes the rate by -1.0% at tt and +0.5% at ss 125 C, and it stops "
+            "ngspice at ss -40 C.") in text
+    assert "meets its target wherever it runs" in text
+
+
+def test_isolbox_rate_lines_without_a_stop():
+    text = "\n".join(models.isolbox_rate_lines([("tt", 1500.0, 2156.5, 2178.26, 2178.26)]))
+    assert "changes the rate by -1.0% at tt. With the kit's isolbox the rate meets its target at every point." in text
+
+
+@pytest.mark.parametrize("kit, missed", [(1000.0, False), (999.0, True)])
+def test_isolbox_rate_just_below_its_target_is_named(kit, missed):
+    text = "\n".join(models.isolbox_rate_lines([("ss -40 C", 1000.0, kit, 1043.4, 1043.4)]))
+    assert ("misses its target at ss -40 C (999 against 1000 MHz)" in text) == missed
+    assert ("meets its target at every point" in text) != missed
+
+
+def test_isolbox_rates_with_every_kit_run_stopped_fail():
+    with pytest.raises(report.ReportError, match="no rate run converged with the kit's isolbox"):
+        models.isolbox_rate_lines([("tt", 1500.0, None, 2178.26, 2178.26)])
+
+
+def test_isolbox_rate_of_the_copy_that_stops_fails(tmp_path, monkeypatch):
+    kit = {("tt", 25): 2156.5, ("ss", -40): 1040.0, ("ss", 125): 1276.75}
+    with pytest.raises(sim.SimulationError, match="singular"):
+        isolbox_rates(tmp_path, monkeypatch, kit, {("tt", 25): sim.SimulationError("singular matrix")})
+
+
+def test_isolbox_rate_outside_the_bisection_fails(tmp_path, monkeypatch):
+    kit = {("tt", 25): WaveError("the low bound 100 MHz fails")}
+    with pytest.raises(report.ReportError, match="the rate bench in .*isolbox_rate_tt: the low bound 100 MHz fails"):
+        isolbox_rates(tmp_path, monkeypatch, kit)
+
+
+def test_isolbox_rates_without_the_signoff_rate_fail(tmp_path, monkeypatch):
+    kit = {("tt", 25): 2156.5, ("ss", -40): 1040.0, ("ss", 125): 1276.75}
+    with pytest.raises(report.ReportError, match="values.csv has no rx3v_stk3_1_rate at ss temp=-40"):
+        isolbox_rates(tmp_path, monkeypatch, kit, rows=[RATE_ROWS[0], RATE_ROWS[2]])
+
+
+def test_isolbox_rates_without_the_extracted_netlist_fail(tmp_path):
+    with pytest.raises(report.ReportError, match="no .*absent.spice; make extract writes it"):
+        models.isolbox_rates(RATE_ROWS, tmp_path, tmp_path / "absent.spice")
+
+
+def test_isolbox_rates_without_isolbox_lc_in_the_wells_file_fail(tmp_path, monkeypatch):
+    (tmp_path / "rx3v_stk3_1_wells.sp").write_text("XISO3 T4 G3 VSS isolbox a=1p p=4u\n")
+    monkeypatch.setattr(sim.netlist, "WELLS", tmp_path)
+    netlist = tmp_path / "rx3v_stk3_1.spice"
+    netlist.write_text("* extracted\n")
+    with pytest.raises(report.ReportError, match="rx3v_stk3_1_wells.sp holds no isolbox_lc"):
+        models.isolbox_rates(RATE_ROWS, tmp_path / "runs", netlist)
+
+
+def test_isolbox_rates_without_a_target_fail(tmp_path, monkeypatch):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "rx3v_stk3_1_rate_tt"\nmin = 1500\n')
+    netlist = tmp_path / "rx3v_stk3_1.spice"
+    netlist.write_text("* extracted\n")
+    monkeypatch.setattr(benches, "rate", FakeRate({("tt", 25): 2156.5}, {("tt", 25): 2178.26}))
+    with pytest.raises(report.ReportError, match="limits.toml gives rx3v_stk3_1_rate no min"):
+        models.isolbox_rates(RATE_ROWS, tmp_path / "runs", netlist, limits)
+
+
+# REPORT: OWN BENCHES ON THE EXTRACTED NETLIST
+def test_extracted_environment_writes_the_signoff_header_and_a_fresh_record(tmp_path):
+    netlist = tmp_path / "rx.spice"
+    netlist.write_text("* extracted\n")
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / "runs.txt").write_text("rate_100 2000 1.5\n")
+    env = common.extracted_environment("rx", Corner("ss", "ss", 1.08, -40), tmp_path / "run", netlist)
+    assert (env.cell, env.process, env.vdd, env.temp, env.vpad, env.netlist, env.wells) == ("rx", "ss", 1.08, -40, 3.3, netlist, None)
+    lines = env.header.read_text().splitlines()
+    assert lines[-4:] == [".temp -40", ".param vdd=1.08", ".param vpad=3.3", f'.include "{deck.FIXTURE}"']
+    assert not (tmp_path / "run" / "runs.txt").exists()
+
+
+def test_extracted_environment_without_the_netlist_fails(tmp_path):
+    with pytest.raises(report.ReportError, match="no .*rx.spice; make extract writes it"):
+        common.extracted_environment("rx", Corner("tt", "tt", 1.2, 25), tmp_path, tmp_path / "rx.spice")
+
+
+def test_startup_rates_run_on_the_extracted_netlists(tmp_path, monkeypatch):
+    for cell in ("rx_a", "rx_b"):
+        (tmp_path / f"{cell}.spice").write_text("* extracted\n")
+    seen = []
+    monkeypatch.setattr(benches, "startup", lambda env: seen.append(env) or {"early_mhz": 1.0, "late_mhz": 2.0})
+    found = rates.startup_rates(tmp_path / "runs", ["rx_a", "rx_b"], tmp_path)
+    assert found == {"rx_a": {"early_mhz": 1.0, "late_mhz": 2.0}, "rx_b": {"early_mhz": 1.0, "late_mhz": 2.0}}
+    assert [(env.netlist, env.folder) for env in seen] == [(tmp_path / f"{cell}.spice", tmp_path / "runs" / f"startup_{cell}")
+                                                           for cell in ("rx_a", "rx_b")]
 
 
 # START-UP WINDOWS
@@ -959,21 +1301,21 @@ def test_model_change_takes_the_first_cell_the_shipped_model_survives(tmp_path, 
         if cell == "a":
             raise sim.SimulationError("a.sp: ngspice failed (doAnalyses: TRAN:  Timestep too small)")
         return {"pad": 1e-6, "y": 2e-6}
-    monkeypatch.setattr(report, "model_runs", runs)
-    assert report.model_change(tmp_path, ["a", "b", "c"]) == {"pad": 1e-6, "y": 2e-6, "cell": "b", "stopped": ["a"]}
+    monkeypatch.setattr(models, "model_runs", runs)
+    assert models.model_change(tmp_path, ["a", "b", "c"]) == {"pad": 1e-6, "y": 2e-6, "cell": "b", "stopped": ["a"]}
 
 
 def test_model_change_with_every_cell_stopped_fails(tmp_path, monkeypatch):
     def runs(folder, cell):
         raise sim.SimulationError("ngspice failed (Timestep too small)")
-    monkeypatch.setattr(report, "model_runs", runs)
+    monkeypatch.setattr(models, "model_runs", runs)
     with pytest.raises(report.ReportError, match="every cell"):
-        report.model_change(tmp_path, ["a", "b"])
+        models.model_change(tmp_path, ["a", "b"])
 
 
 def test_model_change_raises_another_failure(tmp_path, monkeypatch):
     def runs(folder, cell):
         raise sim.SimulationError("ngspice failed (singular matrix)")
-    monkeypatch.setattr(report, "model_runs", runs)
+    monkeypatch.setattr(models, "model_runs", runs)
     with pytest.raises(sim.SimulationError, match="singular"):
-        report.model_change(tmp_path, ["a"])
+        models.model_change(tmp_path, ["a"])

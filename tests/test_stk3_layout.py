@@ -5,7 +5,7 @@ import re
 import pytest
 
 from bltol.cells import rx3v_stk3_1
-from bltol.receivers import chains
+from bltol.receivers import footprint
 from bltol.rules import KIT
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -79,7 +79,7 @@ def test_each_ring_sits_on_the_net_that_the_schematic_chose():
 def test_topmetal1_fits_between_two_stripes_of_the_block(stk3):
     """The block places the cell between two TopMetal1 stripes, so its own TopMetal1 must keep TM1.b from both."""
     flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
-    width, pitch = chains.stripes(flow_home)
+    width, pitch = footprint.stripes(flow_home)
     gap = pitch / 2 - width
     tops = [s.box for s in boxes(stk3, "TopMetal1")]
     span = max(b[2] for b in tops) - min(b[0] for b in tops)

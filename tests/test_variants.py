@@ -58,19 +58,19 @@ def entry(name, rates, worst):
 @pytest.mark.parametrize("chosen, previous, faster", [((1300, 900, 600), (1200, 500, 500), "tt, ss 125 C and ss -40 C"),
                                                       ((1100, 900, 400), (1200, 500, 500), "ss 125 C")])
 def test_chosen_sentence_names_where_the_chosen_cell_is_faster(chosen, previous, faster):
-    from bltol.receivers import report
-    text = report.chosen_sentence("rx3v_hv_1", [entry("previous", previous, 1.307), entry("chosen", chosen, 1.306)])
+    from bltol.receivers.report import common, rivals
+    text = rivals.chosen_sentence("rx3v_hv_1", [entry("previous", previous, 1.307), entry("chosen", chosen, 1.306)])
     assert f"faster than the cell before the search at {faster} on the schematic" in text
     assert "1.306 V against 1.307 V" in text
 
 
 def test_chosen_sentence_when_no_variant_is_faster():
-    from bltol.receivers import report
-    text = report.chosen_sentence("rx3v_hv_1", [entry("previous", (1200, 500, 500), 1.3), entry("chosen", (1200, 500, 500), 1.3)])
+    from bltol.receivers.report import common, rivals
+    text = rivals.chosen_sentence("rx3v_hv_1", [entry("previous", (1200, 500, 500), 1.3), entry("chosen", (1200, 500, 500), 1.3)])
     assert text.startswith("No variant of rx3v_hv_1 was taken")
 
 
 def test_chosen_sentence_without_the_previous_row_fails():
-    from bltol.receivers import report
-    with pytest.raises(report.ReportError, match="lacks its chosen or its previous row"):
-        report.chosen_sentence("rx3v_hv_1", [entry("chosen", (1, 1, 1), 1.3)])
+    from bltol.receivers.report import common, rivals
+    with pytest.raises(common.ReportError, match="lacks its chosen or its previous row"):
+        rivals.chosen_sentence("rx3v_hv_1", [entry("chosen", (1, 1, 1), 1.3)])

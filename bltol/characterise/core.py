@@ -5,7 +5,6 @@ import json
 import os
 import pathlib
 import queue
-import time
 
 import numpy as np
 

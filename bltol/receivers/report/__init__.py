@@ -1,0 +1,2 @@
+from .common import CELLS, GENERATOR, ReportError
+from .page import main
