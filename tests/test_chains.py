@@ -257,3 +257,44 @@ def test_a_table_without_its_run_fails(tmp_path, first):
     path.write_text(first + "\nchain,about\nc,test\n")
     with pytest.raises(ChainError, match="names no run"):
         chains.table_run(path)
+
+
+# REPORT SENTENCES FROM THE TABLE
+def chain_row(name, dcd_tt, dcd_ss, worst, rate="900", failed="0"):
+    return {"chain": name, "dcd_tt": dcd_tt, "dcd_ss": dcd_ss, "worst_pair_v": worst, "rate_ss_-40": rate,
+            "where": "MN3 G-D, low_vdd_off, tt 25 C", "failed_runs": failed}
+
+
+@pytest.mark.parametrize("first, second", [("12.5", "30"), ("30", "12.5")])
+def test_least_distortion_inside_the_window_in_either_order(first, second):
+    from bltol.receivers.report import stack
+    rows = {"a": chain_row("a", first, "40", "1.3190"), "b": chain_row("b", second, "40", "1.3190"),
+            "c": chain_row("c", "5", "5", "1.3210")}
+    text = stack.distortion_sentences(rows, "table")[0]
+    assert "positive in every chain" in text
+    assert "is 12.5% (" + ("a" if first == "12.5" else "b") + ")" in text
+
+
+def test_a_negative_distortion_is_not_called_positive():
+    from bltol.receivers.report import stack
+    text = stack.distortion_sentences({"a": chain_row("a", "-3", "4", "1.30")}, "table")[0]
+    assert "not of one sign" in text and "is 3.0% (a)" in text
+
+
+def test_a_garbled_distortion_fails():
+    from bltol.receivers.report import ReportError, stack
+    with pytest.raises(ReportError, match="chain a has no dcd_tt"):
+        stack.distortion_sentences({"a": chain_row("a", "fast", "4", "1.30")}, "table")
+
+
+@pytest.mark.parametrize("failed, words", [("0", "completes every bench point"),
+                                           ("4 (4 with Timestep too small)", "has 4 failed bench points, 4 of them")])
+def test_the_g2_x_chain_is_told_as_its_runs_ended(failed, words):
+    from bltol.receivers.report import stack
+    assert words in stack.g2_x_sentence(chain_row("final_g2_x_100f", "28", "28", "1.8956", failed=failed), "table")
+
+
+def test_unreadable_failed_points_fail():
+    from bltol.receivers.report import ReportError, stack
+    with pytest.raises(ReportError, match="unreadable"):
+        stack.g2_x_sentence(chain_row("final_g2_x_100f", "28", "28", "1.8956", failed="some"), "table")

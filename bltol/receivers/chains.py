@@ -190,6 +190,7 @@ CHAINS = (
           benches=WITH_IDLE, wells=SMALL_WELLS),
     Chain("final_no_t6_caps_estimate", "the committed chain without XC6A and XC6B, with the estimate",
           (("XC6A", None), ("XC6B", None)), estimate=True, benches=STRESS_ONLY),
+    Chain("committed", "the committed chain (XCG2 12.5 fF) as drawn, without the estimate"),
     Chain("final_estimate", "the committed chain (XCG2 12.5 fF) with the plate and wiring estimate", estimate=True),
     Chain("final_estimate_t4_5f", "as final_estimate with 5 fF more on T4", estimate=True, added_f=(("T4", 5 * FF),), benches=STRESS_ONLY),
     Chain("final_estimate_t4_10f", "as final_estimate with 10 fF more on T4", estimate=True, added_f=(("T4", 10 * FF),), benches=STRESS_ONLY),

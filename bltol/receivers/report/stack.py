@@ -181,24 +181,9 @@ def chain_section(path=chains.TABLE, flow_home=None):
               "the split divider with 300 fF and with 450 fF across each device fails once the estimate is added. With C5 "
               "at 700 fF, T4 follows an edge at about the share that the divider gives it at DC, so added capacitance on "
               "T4 no longer sets the worst pair. T4 carries 1000 fF of MIM (C5 and C4).", ""]
-    skew = [rows[name] for name in ("final_first_inverter_1p6", "final_first_inverter_2") if name in rows]
-    lines += ["The distortion is positive at every point, so Y's high time is the longer, because X falls late. On each "
-              "rising edge MN2's gate capacitance and the 12.5 fF from T3 lift G2 above VDD, MN2 follows it and lifts T2 "
-              "above its DC level in the high state, and on the falling edge T2 must come down below X less a threshold "
-              "before MN1 starts to discharge X. A first inverter with a higher trip point moves the falling edge earlier "
-              + ("(" + "; ".join(f"{row['chain']}: {float(row['dcd_tt']):+.1f}% at tt, {float(row['rate_ss_-40']):.0f} MHz "
-                                 f"at ss -40 C" for row in skew if row["dcd_tt"] and row["rate_ss_-40"]) + ") " if skew else "")
-              + "but lowers the rate at ss -40 C, where X's high level is lowest, so the committed sizes keep the largest "
-              "margin over the slowest target. No stress-clean chain tried here comes near 10%.", ""]
+    lines += distortion_sentences(rows, path)
     if "final_g2_x_100f" in rows:
-        row = rows["final_g2_x_100f"]
-        failed = re.fullmatch(r"(\d+)(?: \((\d+) with Timestep too small\))?", row["failed_runs"])
-        if not failed:
-            raise ReportError(f"{path}: failed bench points of final_g2_x_100f unreadable: {row['failed_runs']!r}")
-        lines += [f"The chain final_g2_x_100f, with 100 fF from G2 to VSS and 100 fF from T2 to X, has {failed[1]} failed "
-                  f"bench points, {failed[2] or 0} of them stopped by \"Timestep too small\". With VDD at 0 V nothing holds X or G2, the capacitors push MN1's and MN2's isolated p-wells "
-                  "above their rings, and ngspice stalls in the forward-biased well junction (design review, row 33). The "
-                  "committed chain's wells stay within the excursions of the table above, and its runs with VDD at 0 V complete.", ""]
+        lines += [g2_x_sentence(rows["final_g2_x_100f"], path), ""]
     flow_home = flow_home or os.environ.get("FLOW_HOME", "/opt/orfs/flow")
     areas = [w * l for w, l in mim_plates(STACK)[0]]
     found = footprint.footprints(areas, flow_home)
@@ -214,3 +199,55 @@ def chain_section(path=chains.TABLE, flow_home=None):
               f"core, which the {' and the '.join(wide)} do not. The devices lie under the MIM. The block places the "
               "cell fixed in a gap between stripes, as it places rx3v_hv_1.", ""]
     return lines
+
+
+def number_of(row, key, path):
+    try:
+        return float(row[key])
+    except (KeyError, ValueError):
+        raise ReportError(f"{path}: chain {row.get('chain')} has no {key}") from None
+
+
+def figures(row, path):
+    return (f"{number_of(row, 'dcd_tt', path):+.1f}% at tt, {number_of(row, 'rate_ss_-40', path):.0f} MHz at ss -40 C "
+            f"and a worst pair of {number_of(row, 'worst_pair_v', path):.3f} V")
+
+
+def distortion_sentences(rows, path):
+    """The distortion's sign over every chain, the first inverter's skew against the committed chain, and the least
+    distortion of a chain inside the window, each from the table."""
+    signed = [number_of(row, key, path) for row in rows.values() for key in ("dcd_tt", "dcd_ss") if row.get(key)]
+    if not signed:
+        raise ReportError(f"{path}: no chain has a distortion")
+    text = ("The distortion is positive in every chain, so Y's high time is the longer, because X falls late. "
+            if min(signed) > 0 else "The distortion is not of one sign over the chains. ")
+    text += ("On each rising edge MN2's gate capacitance and the 12.5 fF from T3 lift G2 above VDD, MN2 follows it and "
+             "lifts T2 above its DC level in the high state, and on the falling edge T2 must come down below X less a "
+             "threshold before MN1 starts to discharge X.")
+    skew = [rows[name] for name in ("final_first_inverter_1p6", "final_first_inverter_2") if name in rows]
+    if "committed" in rows and skew:
+        text += (" A first inverter with a higher trip point gives " + "; ".join(f"{row['chain']} {figures(row, path)}"
+                                                                           for row in skew)
+                 + f", where the committed chain gives {figures(rows['committed'], path)} on its schematic.")
+    inside = [(abs(number_of(row, key, path)), row["chain"]) for row in rows.values() for key in ("dcd_tt", "dcd_ss")
+              if row.get(key) and row.get("worst_pair_v") and number_of(row, "worst_pair_v", path) <= overstress.LV_LIMIT_V]
+    if inside:
+        least, name = min(inside)
+        text += f" The least distortion of a chain that stays inside 1.32 V is {least:.1f}% ({name}), against 10%."
+    return [text, ""]
+
+
+def g2_x_sentence(row, path):
+    failed = re.fullmatch(r"(\d+)(?: \((\d+) with Timestep too small\))?", row["failed_runs"])
+    if not failed:
+        raise ReportError(f"{path}: failed bench points of final_g2_x_100f unreadable: {row['failed_runs']!r}")
+    head = f"The chain final_g2_x_100f, with 100 fF from G2 to VSS and 100 fF from T2 to X, "
+    worst = f"{number_of(row, 'worst_pair_v', path):.3f} V ({row['where']})"
+    if failed[1] == "0":
+        return (head + f"completes every bench point with the wells' linear copy, and its worst pair is {worst}. In "
+                "the table before it was made again on the drawn cell's schematic, where the chains ran with the kit's "
+                "isolbox, four of its six stress points stopped with \"Timestep too small\" in a forward-biased well junction (design review, rows 33 and 60).")
+    return (head + f"has {failed[1]} failed bench points, {failed[2] or 0} of them stopped by \"Timestep too small\", and "
+            f"its worst pair is {worst}. With VDD at 0 V nothing holds X or G2, the capacitors push MN1's and MN2's "
+            "isolated p-wells above their rings, and ngspice stalls in the forward-biased well junction (design review, "
+            "row 33).")
