@@ -10,7 +10,9 @@ Row 28 is finding 16 of the review after the first receivers were drawn (*Design
 Rows 31 and 32 are findings 17 and 19 of that review (no grade, so the severity is ours), and rows 33 to 38 were found while rx3v_stk3_1 was sized to its final schematic.
 Row 39 is finding 18 of that review, and rows 40 to 49 were found while rx3v_stk3_1 was drawn, extracted, characterised and placed in the routed block.
 Rows 50 to 57 were found while rx3v_hv_1 and rx3v_stk2_1 were searched, drawn again and judged again before the study compares them; the variants named there are rows of ``doc/rival_variants.csv``, written by ``python -m bltol.receivers.variants``.
+Rows 58 and 59 are findings 23 and 24 of the review of the second group (*Design review of the plan*, no grade, so the severity is ours), and rows 60 to 62 were found while the receiver reports were restructured before the study.
 The chains named in rows 31 to 37 are rows of ``doc/stk3_chains.csv``, written by ``python -m bltol.receivers.chains`` (``make chains``), one ``signoff sim`` run of the stress, rate and current benches for each chain on its schematic.
+The figures that rows 31 to 37 give are those of the table as it was before the cell was drawn; the table was made again on the drawn cell's schematic (row 60), which moved them.
 The last column names the test or sign-off item that catches a case now, or the row of ``signoff/pending`` that holds it until the part is built.
 
 .. list-table::
@@ -290,7 +292,7 @@ The last column names the test or sign-off item that catches a case now, or the 
      - medium
      - None yet. Every operating point and transient of the sign-off benches converges on the committed schematic, and the PAD current at ss -40 C comes from the current bench's operating point at 3.3 V and 3.6 V, which converges.
        The report leaves the cold ss sweep out and says why.
-     - ``plan:check:stk3_dc_sweep_ss_cold`` in ``signoff/pending``; the PAD-current table of ``doc/receivers.md`` (``bltol.receivers.report.stack_currents``).
+     - ``plan:check:stk3_dc_sweep_ss_cold`` in ``signoff/pending``; the PAD-current table of ``doc/receivers.md`` (``bltol.receivers.report.currents.stack_currents``).
    * - 39
      - With MN3 simply deleted and PAD at 3.3 V, the divider still holds T4 near 2.07 V and T2 near 1.03 V, so no stack pair comes near 1.32 V and a fault that only deletes the top device is never caught.
      - high
@@ -404,3 +406,43 @@ The last column names the test or sign-off item that catches a case now, or the 
      - low
      - Both a time and an operating point's point are read, and a search can ask for the worst pair of every device but one.
      - ``tests/test_chains.py``.
+   * - 58
+     - rx3v_stk3_1 extracted at ss, 1.08 V and -40 C, toggled at its 1000 MHz target from a DC start with PAD high, reaches the high rail late in cycle 5 and misses it in cycles 6 and 7, while the locked after-idle row judged only tt at 25 C and ss at 125 C.
+     - high
+     - The limits file gains an after-idle row at -40 C for every receiver (``RECEIVER_after_idle_cold``), judged from the same idle bench at tt and ss.
+       The cell is not changed in this step.
+       Extracted, rx3v_stk3_1 misses 14 cycles at ss -40 C (2 from the DC start with PAD high, 3, 4 and 5 after 1, 10 and 100 us of PAD held high) and rx3v_hv_1 68 (800 MHz is above its 669 MHz rate there), while rx3v_stk2_1 misses none, and no receiver misses one at tt -40 C.
+     - ``RECEIVER_after_idle_cold`` in ``signoff run``; pending, ``bltol:spec:rx3v_stk3_1_after_idle_cold`` and ``bltol:spec:rx3v_hv_1_after_idle_cold``.
+   * - 59
+     - The routed block's timing-driven global placement runs ``remove_buffers``, which removed all eight sg13g2_buf_1 of the lanes ("Removed 8 buffers", no ``u_buf_z`` in ``6_final.v``), and grbuf_4 (Y = A) would go the same way.
+       ``bltol.block`` read only the source netlist, the tap script and the configuration, and the flow's 35 port buffers are sg13g2_buf_1 as well, so a count by kind would still have passed.
+     - medium
+     - ``flow/keep.tcl``, the flow's ``POST_PDN_TCL``, marks every instance whose Liberty function is a buffer dont_touch (the lanes' sg13g2_buf_1 and the three receivers), after the PDN so that global connection still joins their rails to VDD and VSS (row 26), and the flow now logs "Removed 0 buffers".
+       ``python -m bltol.block final`` fails unless the final netlist holds every row cell, lane cell and tap cell and every instance of the source under its own name and master.
+     - ``python -m bltol.block final`` in ``make block``, with ``tests/test_block.py`` (a final netlist whose lane buffers were replaced by port buffers, one below the source's count, one without a row cell, a missing and a garbled file), and ``routed`` in ``signoff run`` for the block's LVS with the kept buffers.
+   * - 60
+     - ``make chains`` stopped on every chain whose edits carried their own isolbox lines (the 8 um stacks, the 5 by 5 um wells and rings_on_taps_estimate), because every deck gets the drawn cell's wells from ``spice/rx3v_stk3_1_wells.sp`` and a subcircuit that already holds them is refused.
+       The committed chain table predated the drawn cell.
+     - medium
+     - A chain's wells are edits of a copy of the drawn cell's wells file, in ``isolbox_lc`` as the drawn cell's are, which the benches of rx3v_stk3_1 take with ``--wells`` through the configuration's ``stk3_wells``; no chain's schematic holds an isolbox.
+       The table was made again on the drawn cell's schematic (``make chains`` on the tree of commit 60d5d39, six cores, 581 s), with a chain ``committed`` for the committed chain without the estimate.
+       Against the table before, every chain's worst pair but final_g2_x_100f's (5 mV lower) is the same or higher, by up to 64 mV (final_estimate 1.311 V against 1.259 V, MSMA G-S and MN2 G-D at ss 25 C).
+       Every rate at tt and ss 125 C is higher, and every rate at ss -40 C lower but those of rings_on_taps_estimate and final_g2_x_100f (final_estimate 641 against 1176 MHz).
+       No chain stops ngspice any more, where previous, rings_on_taps_estimate and final_g2_x_100f had 1, 1 and 4 failed bench points.
+       The new runs differ in the wells' size, in the isolbox copy and in the committed schematic beneath every chain's edits; which of these moves each figure was not separated.
+     - ``tests/test_chains.py`` (a chain's wells, a well that the drawn cell lacks, no isolbox in any chain's schematic, the command's ``-D stk3_wells``) and ``tests/test_receivers.py`` (``--wells``); ``doc/stk3_chains.csv``, whose header names its run.
+   * - 61
+     - The comparison of the isolated wells' two models in ``doc/receivers.md`` covered stress only, though the linear copy that every bench uses changes the rate as well.
+     - medium
+     - ``make receivers`` runs the rate bench of the extracted rx3v_stk3_1 with the kit's isolbox beside ``isolbox_lc``, at tt and at ss at -40 C and 125 C.
+       The kit's model gives 2141, 1137 and 1217 MHz against 2178, 1043 and 1270 MHz with the copy, so the copy is 8.9% slower at ss -40 C and 1.7% and 4.2% faster at tt and at ss 125 C, and both meet every rate target there.
+       The rows stay judged with the copy, because the kit's model stops ngspice on pad edges with VDD at 0 V (row 41).
+     - The isolated wells' section of ``doc/receivers.md`` (``bltol.receivers.report.models``), with ``tests/test_receivers.py``.
+   * - 62
+     - On the drawn cell's schematic, with its wells in ``isolbox_lc`` and no wiring, the committed rx3v_stk3_1 puts 1.341 V on MSMA's gate-source pair (chain ``committed``, in the run from PAD low with VDD at 0 V, tt 25 C), outside the window.
+       The plate and wiring estimate brings it to 1.311 V (final_estimate), each added fF on T4 lowers it by about 3.5 mV over the first 10 fF, and the extracted netlist that sign-off judges gives 1.303 V.
+       On the same schematic a first inverter with a 1.6 or 2 um PMOS and a 3 um NMOS gives 850 and 814 MHz at ss -40 C against 741 MHz, with less distortion and the same worst pair.
+     - medium
+     - None in this step, which changes no cell: the stress row judges the extracted netlist and passes there, and the margin rests on the capacitance that extraction finds on T4, which the chain search shows helps rather than harms.
+       The faster first inverter is a candidate for the stack's next sizing, with its own extracted rate and after-idle runs.
+     - Chains ``committed``, ``final_estimate`` to ``final_estimate_5f`` and ``final_first_inverter_1p6`` and ``_2`` in ``doc/stk3_chains.csv``; ``stress_rx3v_stk3_1`` in ``signoff run`` on the extracted netlist.

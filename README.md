@@ -12,9 +12,9 @@ Diffusion inside a cell is wide-spaced: the kit's Act_b plus a margin of 0.10 um
 |---|---|---|---|
 | grtap_1 | substrate and well tie rings, no logic | 4 | drawn, signed off for DRC, abutment, LVS, LEF, Liberty (area and leakage) |
 | grinv_2 | Y = !A, four fingers each side (NMOS 1.6 um, PMOS 2.24 um) | 10 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss |
-| rx3v_hv_1 | Y = PAD, a cascoded sg13_hv stage on VDD (MPH 16 um, MPC 24 um, MNC 4 um, MNH 2 um) with 2.2 fF of MIM from P1 to N1, then an sg13_lv inverter (4 and 2 um) | 131 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss, and in the routed block; it meets its stress row and its rates but at ss -40 C, where its rate and after-idle rows miss on the extracted netlist (`signoff/pending`) |
-| rx3v_stk2_1 | Y = PAD, two sg13_lv NMOS in series with their gates at VDD (MN2 on PAD, MN1, 6 um each), 2.2 fF of MIM from PAD to X, a PMOS restorer and two inverters | 43 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss, and in the routed block; it meets every rate row and loses no cycle after idle, and overstresses MN2 by construction (`signoff/pending`) |
-| rx3v_stk3_1 | Y = PAD, three sg13_lv NMOS in series in isolated p-wells, held by a divider hung from PAD with its MIM capacitors, PMOS gate selectors, a restorer and two inverters | 72, 18 rows | drawn, signed off for DRC, abutment, LVS, LEF, logic and Liberty at tt and ss, and in the routed block; it meets its rate, stress, after-idle and headroom rows on the extracted netlist; `arcs` differs on its rising edge because signoff simulates it without its wells' junctions (`signoff/pending`, a `tool:` row) |
+| rx3v_hv_1 | Y = PAD, a cascoded sg13_hv stage on VDD (MPH 16 um, MPC 24 um, MNC 4 um, MNH 2 um) with 2.2 fF of MIM from P1 to N1, then an sg13_lv inverter (4 and 2 um) | 131 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss, and in the routed block; it meets its stress row and its rates but at ss -40 C, where its rate and both after-idle rows miss on the extracted netlist, and at ss 125 C, where the after-idle row misses 4 cycles (`signoff/pending`) |
+| rx3v_stk2_1 | Y = PAD, two sg13_lv NMOS in series with their gates at VDD (MN2 on PAD, MN1, 6 um each), 2.2 fF of MIM from PAD to X, a PMOS restorer and two inverters | 43 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss, and in the routed block; it meets every rate row and loses no cycle after idle, cold or warm, and overstresses MN2 by construction (`signoff/pending`) |
+| rx3v_stk3_1 | Y = PAD, three sg13_lv NMOS in series in isolated p-wells, held by a divider hung from PAD with its MIM capacitors, PMOS gate selectors, a restorer and two inverters | 72, 18 rows | drawn, signed off for DRC, abutment, LVS, LEF, logic and Liberty at tt and ss, and in the routed block; it meets its rate, stress, after-idle and headroom rows on the extracted netlist, but loses 14 cycles after idle at ss -40 C, all with PAD starting high (`signoff/pending`); `arcs` differs on its rising edge because signoff simulates it without its wells' junctions (`signoff/pending`, a `tool:` row) |
 
 The rows of every receiver are judged on its extracted netlist. `doc/receivers.md` gives the receivers' figures. The second group of cells is listed in `signoff/pending`.
 Each drawn cell has a datasheet in `doc/datasheets/`.
@@ -41,11 +41,11 @@ A split divider hangs from PAD: two weak diode-connected PMOS (0.15 by 1 um) fro
 
 The cell is 72 sites wide and 18 rows tall, with a Metal1 rail on every row edge (VSS on the even ones) so that the block's follow-pins meet it as they meet any row. The ten capacitors lie in one column (1522 um2 of MIM) over the devices, their TopMetal1 within 31.7 um, so that the routed block places the cell between two TopMetal1 stripes and its power grid stays whole. The devices sit in bands between the rails, 2.1 um clear of either side, each group in a closed tie ring: the output stage in the bottom row's usual rings, each stack device in a ptap1 ring inside its isolbox, each divider device and each selector group in an ntap1 ring in its own n-well. Every net joins on its own vertical Metal4 trunk, which each device reaches on a Metal3 track of its band; the divider's taps never leave the cell, and the LEF has PAD, Y, VDD and VSS as its only pins. Short ptap1 ties under each inner VSS rail at both sides keep a narrow kit neighbour's tie implant above pSD.k.
 
-Magic extracts no junction of an isolated p-well, and signoff's schematic reader has no isolbox, so the schematic and the extracted netlist hold none. `spice/rx3v_stk3_1_wells.sp` holds the three isolboxes at their drawn outlines, and `bltol.sim` adds them inside the cell's subcircuit of every deck that the benches and the characteriser run (design review, row 40). Two of the kit's isolbox diodes that stand only for capacitance stop ngspice on pad edges with VDD at 0 V, so the decks use `isolbox_lc`, a copy with those two as linear capacitors at their zero-bias values (row 41); on the stress runs where the kit's own model converges, the copy gives a worst pair 1 mV lower to 29 mV higher.
+Magic extracts no junction of an isolated p-well, and signoff's schematic reader has no isolbox, so the schematic and the extracted netlist hold none. `spice/rx3v_stk3_1_wells.sp` holds the three isolboxes at their drawn outlines, and `bltol.sim` adds them inside the cell's subcircuit of every deck that the benches and the characteriser run (design review, row 40). Two of the kit's isolbox diodes that stand only for capacitance stop ngspice on pad edges with VDD at 0 V, so the decks use `isolbox_lc`, a copy with those two as linear capacitors at their zero-bias values (row 41); on the stress runs where the kit's own model converges, the copy gives a worst pair 1 mV lower to 29 mV higher, and on the rate bench 1043 MHz against the kit's model's 1137 MHz at ss -40 C (8.9% slower) and 1.7% and 4.2% faster at tt and at ss 125 C (design review, row 61).
 
-On its extracted netlist (the sign-off run named in `doc/receivers.md`) its worst pair is 1.303 V (MN3, gate to drain, ss and 25 C, on the first edge from a DC start with PAD low and VDD at 0 V), inside 1.32 V at every corner and temperature. It reaches 2178 MHz at tt, 1270 MHz at ss and 125 C and 1043 MHz at ss and -40 C against 1500 and 1000, misses no cycle after idle, keeps X 403 mV or more above the first inverter's trip point, and draws 0.34 uA from PAD at 3.3 V at tt. Its distortion at 500 MHz is +35.1% at tt and +37.3% at ss, a stretch row. The planted fault that removes MN3 and joins PAD to MN2's drain (`stk3_top_device_removed`) puts 2.277 to 2.337 V on the stress row, 0.95 V or more past the limit, and the one that opens a side of MN3's isolation ring (`stk3_isolation_ring_open`) is caught by the ring rule.
+On its extracted netlist (the sign-off run named in `doc/receivers.md`) its worst pair is 1.303 V (MN3, gate to drain, ss and 25 C, on the first edge from a DC start with PAD low and VDD at 0 V), inside 1.32 V at every corner and temperature. It reaches 2178 MHz at tt, 1270 MHz at ss and 125 C and 1043 MHz at ss and -40 C against 1500 and 1000, misses no cycle after idle at tt at 25 C and -40 C and at ss 125 C, keeps X 403 mV or more above the first inverter's trip point, and draws 0.34 uA from PAD at 3.3 V at tt. Its distortion at 500 MHz is +35.1% at tt and +37.3% at ss, a stretch row. At ss and -40 C it misses 14 cycles after idle, 2 from a DC start with PAD high and 3, 4 and 5 after 1, 10 and 100 us held high, because Y reaches the high rail only from a later cycle (design review, row 58); the cell is not changed yet. The planted fault that removes MN3 and joins PAD to MN2's drain (`stk3_top_device_removed`) puts 2.277 to 2.337 V on the stress row, 0.95 V or more past the limit, and the one that opens a side of MN3's isolation ring is caught by the ring rule (`stk3_isolation_ring_open`) and by `signoff`'s LVS, which finds the opened well's net fed through the substrate (`stk3_isolation_ring_open_lvs`, design review, row 47).
 
-The chain was sized on its schematic with an estimate of each capacitor's plate parasitics and of the wiring on every inner node, and with 5 fF more on T4 and on T2. `make chains` runs every chain tried through the stress, rate and current benches on its schematic and writes `doc/stk3_chains.csv`, which `doc/receivers.md` shows.
+The chain was sized on its schematic with an estimate of each capacitor's plate parasitics and of the wiring on every inner node, and with 5 fF more on T4 and on T2. `make chains` runs every chain tried through the stress, rate and current benches on the drawn cell's schematic, with the drawn cell's wells file or a chain's own copy of it, and writes `doc/stk3_chains.csv`, which `doc/receivers.md` shows. The committed table comes from `make chains` on the tree of commit 60d5d39, on six cores in 581 s, and its header names that run. A chain that changes the isolated wells edits a copy of `spice/rx3v_stk3_1_wells.sp`, which the benches take with `--wells` (`-D stk3_wells=FOLDER`), because every deck gets the drawn cell's wells and a schematic that holds its own is refused (design review, row 60).
 
 ## Use
 
@@ -66,7 +66,7 @@ Two commands do all the set-up on a fresh machine and run everything:
 | `datasheets` | `doc/datasheets/CELL.md` and its delay plot |
 | `block` | the routed block, in `build/block/` |
 | `receivers` | `doc/receivers.md`, from the last sign-off run's receiver benches, `doc/stk3_chains.csv` and its own DC sweeps |
-| `chains` | `doc/stk3_chains.csv`: every chain of rx3v_stk3_1 tried, each through the stress, rate and current benches on its schematic (`python -m bltol.receivers.chains`, about 40 minutes on eight cores, outside CI) |
+| `chains` | `doc/stk3_chains.csv`: every chain of rx3v_stk3_1 tried, each through the stress, rate and current benches on its schematic (`python -m bltol.receivers.chains`, 581 s on six cores, outside CI) |
 | `variants` | `doc/rival_variants.csv`: every variant of rx3v_hv_1 and rx3v_stk2_1 tried, each through the rate and stress benches on its schematic (`python -m bltol.receivers.variants`, about 10 minutes on eight cores, outside CI) |
 | `update-views` | copies LEF and Liberty to `lef/` and `lib/`, then writes Verilog from the new Liberty into `verilog/` |
 | `rule-table`, `ringcheck`, `signoff`, `pending` | the own checks, the sign-off and the list of open items |
@@ -113,9 +113,11 @@ The Verilog `specify` delays are the typical Liberty's at slew 0.05 ns and load 
 | fill | sg13g2_fill_1 and sg13g2_fill_2 only | the kit's decap cells break M1.b beside the rails |
 | seed, cores | `OR_SEED = 1`, `NUM_CORES` from `WORKERS` | |
 
-The receivers are placed fixed by `flow/tapcell.tcl` before the taps, so that the taps keep off them. rx3v_hv_1 sits in the third row, where its TopMetal1 plate keeps TM1.b from the PDN's TopMetal1 stripes, and drives the output `pad_y` from the input `pad`. rx3v_stk2_1 drives `pad2_y` from `pad2` in the fifth row. rx3v_stk3_1 drives `pad3_y` from `pad3`; it takes rows 9 to 26 at x 40.32 um, where its TopMetal1 lies between the stripes at 39.04 and 76.84 um, TM1.b clear of both, so the power grid needs no cut. The flow's buffer removal takes the receivers for buffers (Y = PAD), and it removed rx3v_stk2_1 while the placer could move it.
+The receivers are placed fixed by `flow/tapcell.tcl` before the taps, so that the taps keep off them. rx3v_hv_1 sits in the third row, where its TopMetal1 plate keeps TM1.b from the PDN's TopMetal1 stripes, and drives the output `pad_y` from the input `pad`. rx3v_stk2_1 drives `pad2_y` from `pad2` in the fifth row. rx3v_stk3_1 drives `pad3_y` from `pad3`; it takes rows 9 to 26 at x 40.32 um, where its TopMetal1 lies between the stripes at 39.04 and 76.84 um, TM1.b clear of both, so the power grid needs no cut.
 
-`make block` first runs `python -m bltol.block views`, which stops with a message naming the file when a bltol cell of the block lacks its LEF, GDS or Liberty, or when a row cell of the library is missing from the block. It then runs the flow from a clean `build/block/` (the flow does not track our views as dependencies), and last `python -m bltol.block stripes`, which fails unless some bltol cell lies under a TopMetal1 stripe. `signoff`'s `routed` check judges the final GDS with the kit's DRC and LVS. The flow's own `make lvs` is not used, because it fails as installed.
+Timing-driven global placement runs the resizer's `remove_buffers`, which deletes every instance whose Liberty function is a buffer. It removed all eight sg13g2_buf_1 of the lanes, and it takes the receivers (Y = PAD) for buffers too, so it removed rx3v_stk2_1 while the placer could move it. `flow/keep.tcl`, which the flow runs as `POST_PDN_TCL`, marks every such instance dont_touch, and the resizer leaves those alone. It runs after the PDN, because the PDN's global connection skips a dont_touch instance and would leave its VDD and VSS pins on no net (design review, row 26). The flow's log shows `bltol: dont_touch on 11 buffers` and `Removed 0 buffers`. The flow buffers no port next to a dont_touch instance, so the lane buffers and the receivers drive z, pad_y, pad2_y and pad3_y themselves.
+
+`make block` first runs `python -m bltol.block views`, which stops with a message naming the file when a bltol cell of the block lacks its LEF, GDS or Liberty, or when a row cell of the library is missing from the block. It then runs the flow from a clean `build/block/` (the flow does not track our views as dependencies), and last two checks of its results. `python -m bltol.block stripes` fails unless some bltol cell lies under a TopMetal1 stripe. `python -m bltol.block final` reads the final netlist (`6_final.v`) and fails, naming what is missing, unless it holds every row cell, every cell of the lanes, the tap cell and every instance of the source netlist under its own name and master. A count by kind would not do, because the port buffers are sg13g2_buf_1 as well: the final netlist held 35 of them when all eight lane buffers had been removed. A missing file, a file without a module or a generate loop that the check cannot unroll fails too. `signoff`'s `routed` check judges the final GDS with the kit's DRC and LVS. The flow's own `make lvs` is not used, because it fails as installed.
 
 ## Budget
 
@@ -242,7 +244,7 @@ These comparisons are `signoff sim` runs of the benches made while the changes w
 
 - `signoff`, the machine's sign-off command. `make signoff` runs `signoff run signoff/bltol.toml` whole. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 - KLayout (with its Python module) for the ring rule, and Magic, Netgen and ngspice, which `signoff` runs.
-- `signoff` knows no isolbox, so it neither compares nor extracts the isolated wells' junctions of rx3v_stk3_1. Its LVS and extraction see the wells as Magic does (the nBuLay area), the project's benches and characteriser add the junctions from `spice/rx3v_stk3_1_wells.sp`, and its own re-simulation of the Liberty runs without them, so the `arcs` items of rx3v_stk3_1's rising edge stay on `signoff/pending` with a `tool:` reason and `tests/test_characterise_receivers.py` stands in for them.
+- `signoff` knows no isolbox, so it neither compares nor extracts the isolated wells' junctions of rx3v_stk3_1. Its LVS and extraction see the wells as Magic does (the nBuLay area), the project's benches and characteriser add the junctions from `spice/rx3v_stk3_1_wells.sp`, and its own re-simulation of the Liberty runs without them, so the `arcs` items of rx3v_stk3_1's rising edge stay on `signoff/pending` with a `tool:` reason and `tests/test_characterise_receivers.py` stands in for them. Both ways of giving `signoff` the wells were tried in copies of the project. With the isolboxes in the CDL, `signoff extract` asks for the project's own netlist, and with that netlist named as the cell's `extracted`, `arcs` and `pex` pass with the wells but `lvs` refuses the schematic's isolbox. With the isolboxes in the named netlist alone, `lvs` passes and `pex` and `arcs` refuse the netlist as no extraction of the cell. The pending row quotes `signoff`'s words for each.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - Python 3.11 with gdstk, numpy, matplotlib and pytest, at the versions in `requirements.txt`. The datasheet's delay plot is drawn with matplotlib, a PyPI package made for plotting.
 
@@ -258,8 +260,8 @@ These comparisons are `signoff sim` runs of the benches made while the changes w
 | characteriser | `tests/test_characterise.py`, `tests/test_characterise_receivers.py` | delay, transition, charge and energy on hand-built waveforms, bad decks and netlists, and one point of each figure kind of `lib/bltol_tt.lib` against a second, separately written simulation or a hand calculation; for rx3v_stk3_1, whose arcs signoff cannot simulate with its wells, the rising delay at the datasheet point and the leakage with PAD high against a deck written apart with the wells |
 | tie bench | `signoff run` (spec rows `grtap_1_*`), `tests/test_tapbench.py` | `bltol/tapbench.py`: leakage between the rails of the extracted grtap_1, the contacts that tie each well to its rail, and the largest distance from the well to a tie against LU.a and LU.b |
 | overstress checker | the receivers' stress benches, `tests/test_stress.py` | `bltol/stress.py`: reads every ngspice raw file of a bench (binary and ASCII, by `bltol.sim.raw`), maps every sg13_lv and sg13_hv device of the netlist through its subcircuits to its four nodes, and reports the worst of the six terminal pairs against 1.1 times 1.2 V (sg13_hv against 1.1 times 3.3 V, not gating). `python -m bltol.stress` exits 0 inside the limit, 1 when it is exceeded and 2 when it cannot judge its files. |
-| receiver benches | `signoff run` (rows `RECEIVER_rate`, `_stress`, `_after_idle`, `rx3v_stk3_1_headroom`, `rx3v_stk3_1_pad_current`), `tests/test_receivers.py`, `tests/test_headroom.py`, `tests/test_current.py` | `bltol/receivers/`: toggle rate by bisection, distortion at 500 MHz, missed cycles after idle (counted in each judged stretch of a chained PAD stimulus apart), the stress runs and the headroom of node X (checked against a bisection of operating points), all with the pad-side fixture `spice/pad_esd.sp`; the measures are checked on waveforms built with known skews and misses, and the bisection against the closed-form limit of an RC stage; the PAD current (the larger of VDD on and at 0 V, with the bus floating) against a resistor of known value to VSS and to VDD |
-| chain sweep | `make chains`, `tests/test_chains.py` | `bltol/receivers/chains.py`: writes each chain of rx3v_stk3_1 as edits of the committed schematic, with the plate and wiring estimate where asked, runs `signoff sim` on it with `-D stk3_schematic=FILE`, and tabulates the worst pair, rates, distortion and PAD current; the estimate and the footprints are checked against hand calculations, the worst pair in both orders, and a garbled or missing table fails |
+| receiver benches | `signoff run` (rows `RECEIVER_rate`, `_stress`, `_after_idle`, `_after_idle_cold`, `rx3v_stk3_1_headroom`, `rx3v_stk3_1_pad_current`), `tests/test_receivers.py`, `tests/test_headroom.py`, `tests/test_current.py` | `bltol/receivers/`: toggle rate by bisection, distortion at 500 MHz, missed cycles after idle (counted in each judged stretch of a chained PAD stimulus apart), the stress runs and the headroom of node X (checked against a bisection of operating points), all with the pad-side fixture `spice/pad_esd.sp`; the measures are checked on waveforms built with known skews and misses, and the bisection against the closed-form limit of an RC stage; the PAD current (the larger of VDD on and at 0 V, with the bus floating) against a resistor of known value to VSS and to VDD |
+| chain sweep | `make chains`, `tests/test_chains.py` | `bltol/receivers/chains.py`: writes each chain of rx3v_stk3_1 as edits of the committed schematic, with the plate and wiring estimate where asked, runs `signoff sim` on it with `-D stk3_schematic=FILE` (and `-D stk3_wells=FOLDER` for a chain of its own wells), and tabulates the worst pair, rates, distortion and PAD current; the estimate and the footprints are checked against hand calculations, the worst pair in both orders, and a garbled or missing table fails |
 | datasheets | `tests/test_datasheet.py` | the pages' figures equal the committed Liberty's, the kit's tables interpolate as a bilinear calculation written out in the test, and the delay plot is a valid PNG of the set size, the same bytes each time it is drawn |
 
 grtap_1 has no logic, so its bench stands in for logic and arcs in `signoff`. The kit models no junction between the NWell and the substrate, so its leakage row judges only what extraction finds between the rails (0 pA at tt and ss). Its tie rows are read from the drawn GDS.
