@@ -1319,3 +1319,22 @@ def test_model_change_raises_another_failure(tmp_path, monkeypatch):
     monkeypatch.setattr(models, "model_runs", runs)
     with pytest.raises(sim.SimulationError, match="singular"):
         models.model_change(tmp_path, ["a"])
+
+
+# SIGN-OFF REPORT
+def test_spec_report_gives_items_and_figures():
+    items, figures = results.read_spec_report(REPORT_CASE / "report.json")
+    assert items and all(len(entry) == 2 for entry in items.values())
+    assert figures and all(isinstance(value, float) for value in figures.values())
+
+
+@pytest.mark.parametrize("text, match", [(None, "no .*report.json"), ("{", "no spec check"),
+                                         ('{"checks": {"spec": {"items": []}}}', "no spec check"),
+                                         ('{"checks": {"spec": {"items": []}}, "figures": {"spec.a": "fast"}}',
+                                          "no spec check")])
+def test_missing_or_garbled_spec_report_fails(tmp_path, text, match):
+    path = tmp_path / "report.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(results.ResultError, match=match):
+        results.read_spec_report(path)

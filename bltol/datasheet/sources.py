@@ -8,7 +8,7 @@ import numpy as np
 from ..characterise import core, liberty
 from ..configuration import LIMITS, ROOT, SetupError, corners_of
 from ..receivers import kitrate
-from ..receivers.results import SIGNED_DCD, ResultError
+from ..receivers.results import SIGNED_DCD, ResultError, read_spec_report
 from ..receivers.results import read_values as result_values
 
 KIT_FOLDER = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
@@ -132,18 +132,11 @@ def read_values(path):
 
 def read_report(path):
     """{item name: (status, text)} of the spec check, and the figures, from signoff's report.json."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"no {path}; signoff run signoff/bltol.toml writes it")
     try:
-        data = json.loads(path.read_text())
-        items = {item["name"]: (item["status"], item.get("text", "")) for item in data["checks"]["spec"]["items"]}
-        figures = {key: float(value) for key, value in data["figures"].items()}
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{path} is not readable JSON: {error}") from error
-    except (KeyError, TypeError, ValueError) as error:
-        raise DatasheetError(f"{path} has no spec check with named items and figures ({error!r})") from error
-    return {"path": path, "items": items, "figures": figures}
+        items, figures = read_spec_report(path)
+    except ResultError as error:
+        raise DatasheetError(str(error)) from error
+    return {"path": pathlib.Path(path), "items": items, "figures": figures}
 
 
 def read_kit_rates(path):

@@ -1,4 +1,5 @@
 import csv
+import json
 import pathlib
 import re
 
@@ -30,6 +31,20 @@ def read_values(path):
         if row["netlist"] not in NETLIST_WORDS:
             raise ResultError(f"{path}, line {number}: netlist {row['netlist']!r} is neither schematic nor layout")
     return rows
+
+
+def read_spec_report(path):
+    """({item: (status, text)} of the spec check, {figure: value}) from the report.json that signoff wrote."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ResultError(f"no {path}; signoff run signoff/bltol.toml writes it")
+    try:
+        data = json.loads(path.read_text())
+        items = {item["name"]: (item["status"], item.get("text", "")) for item in data["checks"]["spec"]["items"]}
+        figures = {key: float(value) for key, value in data["figures"].items()}
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise ResultError(f"{path}: no spec check with named items and figures ({error!r})") from error
+    return items, figures
 
 
 def point_folder(spec, bench, where):

@@ -1,4 +1,3 @@
-import json
 import pathlib
 
 from ...configuration import SetupError, read_configuration
@@ -48,16 +47,9 @@ def configuration(path=CONFIG):
 
 
 def read_report(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise ReportError(f"no {path}; run signoff run signoff/bltol.toml --only spec first")
-    try:
-        report = json.loads(path.read_text())
-        items = [item["name"] for item in report["checks"]["spec"]["items"]]
-        figures = list(report.get("figures", {}))
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise ReportError(f"{path}: no spec check with named items ({error})") from error
-    return items, figures
+    """The spec check's item names and the figure names of signoff's report.json."""
+    items, figures = from_results(results.read_spec_report, path)
+    return list(items), list(figures)
 
 
 def report_netlist(items, figures, cell, path="report.json"):
