@@ -411,8 +411,8 @@ The last column names the test or sign-off item that catches a case now, or the 
      - high
      - The limits file gains an after-idle row at -40 C for every receiver (``RECEIVER_after_idle_cold``), judged from the same idle bench at tt and ss.
        The cell is not changed in this step.
-       Extracted, rx3v_stk3_1 misses 14 cycles at ss -40 C (2 from the DC start with PAD high, 3, 4 and 5 after 1, 10 and 100 us of PAD held high) and rx3v_hv_1 68 (800 MHz is above its 669 MHz rate there), while rx3v_stk2_1 misses none, and no receiver misses one at tt -40 C.
-     - ``RECEIVER_after_idle_cold`` in ``signoff run``; pending, ``bltol:spec:rx3v_stk3_1_after_idle_cold`` and ``bltol:spec:rx3v_hv_1_after_idle_cold``.
+       Extracted, in the sign-off run of the two-core CI run of commit 6d25784, rx3v_stk3_1 misses 14 cycles at ss -40 C (2 from the DC start with PAD high, 3, 4 and 5 after 1, 10 and 100 us of PAD held high) and rx3v_hv_1 68 (800 MHz is above its 669 MHz rate there), while rx3v_stk2_1 misses none, and no receiver misses one at tt -40 C.
+     - ``RECEIVER_after_idle_cold`` in ``signoff run`` (the two-core CI run of commit 6d25784, and the idle table of ``doc/receivers.md`` from it); pending, ``bltol:spec:rx3v_stk3_1_after_idle_cold`` and ``bltol:spec:rx3v_hv_1_after_idle_cold``.
    * - 59
      - The routed block's timing-driven global placement runs ``remove_buffers``, which removed all eight sg13g2_buf_1 of the lanes ("Removed 8 buffers", no ``u_buf_z`` in ``6_final.v``), and grbuf_4 (Y = A) would go the same way.
        ``bltol.block`` read only the source netlist, the tap script and the configuration, and the flow's 35 port buffers are sg13g2_buf_1 as well, so a count by kind would still have passed.

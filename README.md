@@ -121,107 +121,111 @@ Timing-driven global placement runs the resizer's `remove_buffers`, which delete
 
 ## Budget
 
-CI must end within 60 minutes on a machine with two cores. `.ci/run` prints the time of each stage and the characteriser the time of each cell at each corner, and every receiver bench writes the points and ngspice seconds of each of its runs to `runs.txt` in its run folder. `python -m bltol.budget LOG build/signoff/bltol --commit SHA` reads these from one CI run, with sign-off's `report.json`, and writes the tables below.
+CI must end within 60 minutes on a machine with two cores. `.ci/run` prints the time of each stage and the characteriser the time of each cell at each corner, and every bench that sign-off runs writes the points and ngspice seconds of each of its runs to `runs.txt` in its run folder, the tie cell's leakage run included. `python -m bltol.budget LOG build/signoff/bltol --commit SHA` reads these from one CI run, with sign-off's `report.json`, and writes the tables below.
 
-The search of the two rivals' variants (`make variants`, about 10 minutes on eight cores), the kit's LevelDown through the overstress checker (four runs, about a second) and the start-up windows (two bisections for each receiver at tt, in `make receivers`) run outside CI and add no bench to sign-off; their tests add about two seconds to pytest. The redrawn rx3v_hv_1 and rx3v_stk2_1 change the cost of their own benches, which the tables below measure.
+The chain search (`make chains`, 581 s on six cores), the search of the two rivals' variants (`make variants`, about 10 minutes on eight cores), the kit's LevelDown through the overstress checker (four runs, about a second), the start-up windows and the isolated wells' rate comparison (in `make receivers`) run outside CI and add no bench to sign-off.
 
-The tables come from one run of `.ci/run` on a clean clone of commit 4fc7e8a with a copy of the shared folder beside it and an empty HOME, pinned to two cores with `taskset -c 0,1` on this workplace's eight-core machine, while the receiver report (`make receivers`) ran pinned to the other six. It took 10 min 39 s and ended SIGNOFF OPEN, with every failing item on `signoff/pending` and all eight planted faults caught.
+The tables come from one run of `.ci/run` on a clean clone of commit 6d25784 with the shared folder beside it and an empty HOME, pinned to two cores with `taskset -c 0,1` on this workplace's eight-core machine, while the other six cores ran only short test runs. It took 12 min 22 s and ended SIGNOFF OPEN, with every failing item on `signoff/pending` and all nine planted faults caught.
 
-Where the time of one two-core CI run of commit 4fc7e8a goes; sign-off's verdict was OPEN.
+Where the time of one two-core CI run of commit 6d25784 goes; sign-off's verdict was OPEN.
 
 | stage | seconds |
 |---|---|
-| venv | 13 |
+| venv | 12 |
 | make gds | 0 |
 | make extract | 2 |
-| pytest | 75 |
+| pytest | 86 |
 | make rule-table | 0 |
 | make gds | 0 |
-| make ringcheck | 9 |
+| make ringcheck | 10 |
 | make views | 0 |
 | make extract | 2 |
-| make lib | 98 |
-| make block | 52 |
-| make signoff | 388 |
+| make lib | 100 |
+| make block | 49 |
+| make signoff | 481 |
 | make itself and the diode models | 0 |
-| make test (ci total) | 626 |
-| **CI, every ci stage** | **639** |
+| make test (ci total) | 730 |
+| **CI, every ci stage** | **742** |
 
-Receiver bench work by kind in one two-core CI run of commit 4fc7e8a, summed over receivers and corners.
+Bench work by kind in one two-core CI run of commit 6d25784, summed over cells and corners.
 
 | kind | runs | points | ngspice s | share |
 |---|---|---|---|---|
-| rate step | 198 | 386831 | 115 | 22.7% |
-| distortion | 18 | 45978 | 13 | 2.6% |
-| stress DC state | 72 | 0 | 14 | 2.8% |
-| stress first edge and holds | 72 | 352378 | 81 | 16.0% |
-| stress toggling | 36 | 145835 | 36 | 7.2% |
-| idle DC starts and holds | 12 | 67088 | 16 | 3.2% |
-| idle after toggling | 6 | 541937 | 135 | 26.5% |
+| rate step | 198 | 386831 | 123 | 18.0% |
+| distortion | 18 | 45978 | 15 | 2.2% |
+| stress DC state | 72 | 0 | 14 | 2.1% |
+| stress first edge and holds | 72 | 352378 | 80 | 11.7% |
+| stress toggling | 36 | 145835 | 36 | 5.3% |
+| idle DC starts and holds | 24 | 134398 | 31 | 4.6% |
+| idle after toggling | 12 | 1074568 | 267 | 39.1% |
 | headroom | 4 | 0 | 1 | 0.2% |
 | PAD current | 4 | 0 | 1 | 0.2% |
-| fault re-runs | 120 | 339359 | 95 | 18.7% |
+| tie cell leakage | 2 | 0 | 0 | 0.0% |
+| fault re-runs | 122 | 339359 | 113 | 16.6% |
 
-| receiver | bench | runs | points | ngspice s | share |
+| cell | bench | runs | points | ngspice s | share |
 |---|---|---|---|---|---|
-| rx3v_hv_1 | rate | 72 | 167805 | 35 | 6.9% |
-| rx3v_hv_1 | stress | 60 | 194130 | 32 | 6.2% |
-| rx3v_hv_1 | idle | 6 | 174691 | 25 | 4.9% |
-| rx3v_hv_1 | fault re-runs | 60 | 185892 | 29 | 5.8% |
-| rx3v_stk2_1 | rate | 72 | 139511 | 30 | 6.0% |
-| rx3v_stk2_1 | stress | 60 | 152204 | 29 | 5.7% |
-| rx3v_stk2_1 | idle | 6 | 233708 | 39 | 7.7% |
-| rx3v_stk3_1 | rate | 72 | 125493 | 63 | 12.4% |
-| rx3v_stk3_1 | stress | 60 | 151879 | 71 | 14.0% |
-| rx3v_stk3_1 | idle | 6 | 200626 | 87 | 17.2% |
+| grtap_1 | tap | 2 | 0 | 0 | 0.0% |
+| grtap_1 | fault re-runs | 2 | 0 | 0 | 0.0% |
+| rx3v_hv_1 | rate | 72 | 167805 | 37 | 5.4% |
+| rx3v_hv_1 | stress | 60 | 194130 | 33 | 4.8% |
+| rx3v_hv_1 | idle | 12 | 357557 | 48 | 7.1% |
+| rx3v_hv_1 | fault re-runs | 60 | 185892 | 36 | 5.2% |
+| rx3v_stk2_1 | rate | 72 | 139511 | 32 | 4.8% |
+| rx3v_stk2_1 | stress | 60 | 152204 | 29 | 4.2% |
+| rx3v_stk2_1 | idle | 12 | 452406 | 71 | 10.5% |
+| rx3v_stk3_1 | rate | 72 | 125493 | 69 | 10.1% |
+| rx3v_stk3_1 | stress | 60 | 151879 | 68 | 10.0% |
+| rx3v_stk3_1 | idle | 12 | 399003 | 178 | 26.1% |
 | rx3v_stk3_1 | headroom | 4 | 0 | 1 | 0.2% |
 | rx3v_stk3_1 | current | 4 | 0 | 1 | 0.2% |
-| rx3v_stk3_1 | fault re-runs | 60 | 153467 | 65 | 12.9% |
+| rx3v_stk3_1 | fault re-runs | 60 | 153467 | 77 | 11.3% |
 
-Sign-off runs benches side by side, so on two cores their wall time is about half the ngspice seconds. Not timed by any runs.txt: tap_grtap_1.
+Sign-off runs benches side by side, so on two cores their wall time is about half the ngspice seconds.
 
-Cost of each cell in seconds of the two-core wall clock, in one two-core CI run of commit 4fc7e8a.
+Cost of each cell in seconds of the two-core wall clock, in one two-core CI run of commit 6d25784.
 
 | cell | characterise | sign-off's own checks | benches | fault re-runs |
 |---|---|---|---|---|
 | grtap_1 | 0 | 22 | 0 | 0 |
 | grinv_2 | 10 | 22 | 0 | 0 |
-| rx3v_hv_1 | 18 | 22 | 46 | 15 |
-| rx3v_stk2_1 | 20 | 22 | 49 | 0 |
-| rx3v_stk3_1 | 49 | 22 | 111 | 33 |
+| rx3v_hv_1 | 18 | 22 | 59 | 18 |
+| rx3v_stk2_1 | 20 | 22 | 66 | 0 |
+| rx3v_stk3_1 | 51 | 22 | 159 | 39 |
 
-Characterisation is both corners on 2 workers. Sign-off's own checks are its core-seconds less the benches' ngspice seconds, 269 s on 2 cores, split evenly over the 5 drawn cells, with abutment's share (18% of the checks' times) over the 15 pairs of them. Benches and fault re-runs are ngspice seconds divided by 2. Costed this way, today's run comes to 639 s against the 639 s it took.
+Characterisation is both corners on 2 workers. Sign-off's own checks are its core-seconds less the benches' ngspice seconds, 279 s on 2 cores, split evenly over the 5 drawn cells, with abutment's share (21% of the checks' times) over the 15 pairs of them. Benches and fault re-runs are ngspice seconds divided by 2. Costed this way, today's run comes to 742 s against the 742 s it took.
 
-Projection of the ten-cell library on two cores, from one two-core CI run of commit 4fc7e8a.
+Projection of the ten-cell library on two cores, from one two-core CI run of commit 6d25784.
 
 | part | basis | characterise | own checks | benches and faults | seconds |
 |---|---|---|---|---|---|
-| grtap_1 | measured | 0 | 22 | 0 | 22 |
+| grtap_1 | measured | 0 | 22 | 0 | 23 |
 | grinv_2 | measured | 10 | 22 | 0 | 32 |
-| rx3v_hv_1 | measured | 18 | 22 | 60 | 101 |
-| rx3v_stk2_1 | measured | 20 | 22 | 49 | 91 |
-| rx3v_stk3_1 | measured | 49 | 22 | 144 | 215 |
-| rx3v_hv_4 | as rx3v_hv_1 without its faults, times 1.2 | 22 | 22 | 55 | 99 |
-| rx3v_stk2_4 | as rx3v_stk2_1 without its faults, times 1.2 | 24 | 22 | 59 | 105 |
-| rx3v_stk3_4 | as rx3v_stk3_1 without its faults, times 1.2 | 59 | 22 | 134 | 214 |
+| rx3v_hv_1 | measured | 18 | 22 | 77 | 117 |
+| rx3v_stk2_1 | measured | 20 | 22 | 66 | 108 |
+| rx3v_stk3_1 | measured | 51 | 22 | 198 | 271 |
+| rx3v_hv_4 | as rx3v_hv_1 without its faults, times 1.2 | 22 | 22 | 71 | 115 |
+| rx3v_stk2_4 | as rx3v_stk2_1 without its faults, times 1.2 | 24 | 22 | 80 | 126 |
+| rx3v_stk3_4 | as rx3v_stk3_1 without its faults, times 1.2 | 61 | 22 | 191 | 274 |
 | grbuf_4 | as grinv_2 without its faults, times 2 | 20 | 22 | 0 | 42 |
 | grnand2_1 | as grinv_2 without its faults, times 2 | 20 | 22 | 0 | 42 |
-| abutment | 55 pairs of cells, as today's 15 |  |  |  | 90 |
-| venv | the log |  |  |  | 13 |
-| pytest | the log, times 1.5 |  |  |  | 112 |
+| abutment | 55 pairs of cells, as today's 15 |  |  |  | 105 |
+| venv | the log |  |  |  | 12 |
+| pytest | the log, times 1.5 |  |  |  | 129 |
 | rule table | the log |  |  |  | 0 |
-| ring rule, GDS, views and extraction | the log, times 2 |  |  |  | 26 |
+| ring rule, GDS, views and extraction | the log, times 2 |  |  |  | 28 |
 | Liberty outside the characteriser | the log |  |  |  | 0 |
-| routed block | the log, times 1.5 |  |  |  | 78 |
+| routed block | the log, times 1.5 |  |  |  | 74 |
 | make itself and the diode models | the log |  |  |  | 0 |
-| **total** | 39% of 55 min (3300 s), 36% of 60 min (3600 s) |  |  |  | **1283** |
-
-
-The machine of this run was faster than the one that ran commit 967a815 (25 min 45 s), so these seconds are not comparable with the earlier tables. rx3v_stk3_1's netlist and benches did not change, and its benches and faults kept the same points but took 288 ngspice seconds against 743 there, 2.58 times fewer, and the whole run was 2.42 times shorter. The redrawn rivals' benches keep from 1.5% fewer to 8.5% more points than before (rx3v_hv_1's rate runs 167805 against 170293, rx3v_stk2_1's stress runs 152204 against 140319). Scaled by 2.58 the ten-cell projection is 3310 s, just over 55 minutes, and scaled by 2.42 it is 3105 s; on the earlier machine the projection therefore sits at the 55-minute line, and the benches change shape before the next cells are drawn (*bltol architecture*, Budgets).
+| **total** | 45% of 55 min (3300 s), 42% of 60 min (3600 s) |  |  |  | **1500** |
 
 The merged extracted netlists of rx3v_hv_1, rx3v_stk2_1, rx3v_stk3_1 hold 1.00 times the MOS instances of their schematics.
 
-Drawn and extracted, rx3v_stk3_1 costs about as its schematic was projected to: its benches and fault re-runs took 371 s of the two-core wall clock here against the 464 s that the projection of commit 1b2e1aa allowed, its characterisation 121 s against 52 s, and the routed block that now holds it 93 s. The fixed parts grew with a fifth drawn cell (pytest 176 s, sign-off's own checks 637 s on two cores). The projection of the ten-cell library rises from 2948 s to 3142 s, 95% of 55 minutes, so the benches keep their present shape; the margin that is left is about three minutes.
+The after-idle rows at -40 C, new in the specification, run the idle bench at tt and ss at -40 C beside its runs at each corner's own temperature. In this run they added 18 runs, 599941 points and 154 ngspice seconds, about 77 s of the two-core wall clock, as much again as the warm idle runs (144 ngspice seconds), and the spec rows took 379 s against 318 s in the run of commit 3ecbc1b. The second planted fault on rx3v_stk3_1's opened isolation ring re-runs only `make gds` and its LVS, and the nine faults took 101 s. The tie cell's leakage run is timed now, at 0.16 s a corner. Characterisation (100 s), the routed block (49 s) and pytest (86 s) are as before within the spread between runs. The projection of the ten-cell library is 1500 s on this machine, against 1283 s from commit 4fc7e8a; scaled by the 2.58 of the slowest machine measured (below) it is 3870 s, over the 50 minutes that the plan holds the ten cells to there, so the benches change shape before the 4x receivers are drawn (*bltol architecture*, Budgets).
+
+The machine that ran commit 4fc7e8a (10 min 39 s) was faster than the one that ran commit 967a815 (25 min 45 s), so the seconds of those two runs are not comparable. rx3v_stk3_1's netlist and benches did not change between them, and its benches and faults kept the same points but took 288 ngspice seconds against 743 there, 2.58 times fewer, and the whole run was 2.42 times shorter. The redrawn rivals' benches keep from 1.5% fewer to 8.5% more points than before (rx3v_hv_1's rate runs 167805 against 170293, rx3v_stk2_1's stress runs 152204 against 140319). Scaled by 2.58 the ten-cell projection is 3310 s, just over 55 minutes, and scaled by 2.42 it is 3105 s; on the earlier machine the projection therefore sits at the 55-minute line, and the benches change shape before the next cells are drawn (*bltol architecture*, Budgets).
+
+Drawn and extracted, rx3v_stk3_1 costs about as its schematic was projected to: its benches and fault re-runs took 371 s of the two-core wall clock in the run of commit 967a815 against the 464 s that the projection of commit 1b2e1aa allowed, its characterisation 121 s against 52 s, and the routed block that now holds it 93 s. The fixed parts grew with a fifth drawn cell (pytest 176 s, sign-off's own checks 637 s on two cores). The projection of the ten-cell library rises from 2948 s to 3142 s, 95% of 55 minutes, so the benches keep their present shape; the margin that is left is about three minutes.
 
 A first two-core run of commit e0e286b took 28 min 3 s, of which the routed block took 314 s: every shape of rx3v_stk3_1's PAD net was in its LEF pin, and the router's pin access searched its trunk and MIM plates for about two minutes in each routing stage (design review, row 49). With the pin held to the shapes on its label the block took 93 s; that run projected 3311 s, this one 3142 s.
 
