@@ -298,3 +298,11 @@ def test_unreadable_failed_points_fail():
     from bltol.receivers.report import ReportError, stack
     with pytest.raises(ReportError, match="unreadable"):
         stack.g2_x_sentence(chain_row("final_g2_x_100f", "28", "28", "1.8956", failed="some"), "table")
+
+
+def test_a_thick_oxide_device_is_not_among_the_others(tmp_path):
+    op_lines(tmp_path, "rx3v_stk2_1", "tt_temp_25", {"mn2": 3.3, "mp1": 1.25})
+    path = tmp_path / "spec" / "stress_rx3v_stk2_1" / "tt_temp_25" / "stress.txt"
+    path.write_text(path.read_text() + f"device xdut.xmh1 (sg13_hv_nmos) pair D-S, 3.0 V at point 0 in {path.parent}/"
+                    "stress_dc_high_vdd_on.raw, plot 1 (Operating Point)\n")
+    assert chains.worst_text(tmp_path, cell="rx3v_stk2_1", but="mn2")[0] == 1.25

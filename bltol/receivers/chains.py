@@ -303,7 +303,8 @@ def worst_of(reports, devices=None, but=None):
     """The worst pair over the stress reports of a run, of every device, of the named ones or of all but one,
     with its device, pair, run and point."""
     worst = None
-    for folder, top, lines in reports:
+    for folder, top, every in reports:
+        lines = [line for line in every if line.model.startswith("sg13_lv_")]  # the window is the thin oxide's
         if but:
             found = [line for line in lines if short(line) != but]
         elif devices:
