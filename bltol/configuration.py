@@ -121,6 +121,34 @@ def corners_of(data, path=LIMITS):
     return found
 
 
+def spec_points(data, figure, corners, path=LIMITS):
+    """(row, where, corner, temperature, min, max, stretch) of each point at which signoff judges a figure, from a
+    limits file already read; signoff names a point by its corner alone, or as 'CORNER temp=T' where the row's at
+    sets the temperature."""
+    found = []
+    for row in data.get("spec", []):
+        if row.get("figure") != figure:
+            continue
+        name = row.get("name")
+        at = dict(row.get("at", {}))
+        temps = at.pop("temp", None)
+        if at:
+            raise SetupError(f"{path}: row {name} varies {', '.join(at)}, which is read here by temperature only")
+        for corner in row.get("corners", list(corners)):
+            if corner not in corners:
+                raise SetupError(f"{path}: row {name} names corner {corner}, which the file does not define")
+            try:
+                if temps is None:
+                    found.append((name, corner, corner, corners[corner].temp, row.get("min"), row.get("max"),
+                                  bool(row.get("stretch"))))
+                else:
+                    found += [(name, f"{corner} temp={temp:g}", corner, float(temp), row.get("min"), row.get("max"),
+                               bool(row.get("stretch"))) for temp in (temps if isinstance(temps, list) else [temps])]
+            except (TypeError, ValueError) as error:
+                raise SetupError(f"{path}: row {name} has an unreadable temperature ({error})") from error
+    return found
+
+
 # LEVELS
 OPERATORS = (ast.Expression, ast.BinOp, ast.UnaryOp, ast.Add, ast.Sub, ast.Mult, ast.Div, ast.USub, ast.UAdd,
              ast.Constant, ast.Name, ast.Load)

@@ -1338,3 +1338,22 @@ def test_missing_or_garbled_spec_report_fails(tmp_path, text, match):
         path.write_text(text)
     with pytest.raises(results.ResultError, match=match):
         results.read_spec_report(path)
+
+
+# SPECIFICATION POINTS
+def test_spec_points_of_a_row_that_varies_more_than_temperature_fail():
+    from bltol import configuration
+    corners = {"tt": configuration.Corner("tt", "tt", 1.2, 25)}
+    data = {"spec": [{"name": "r", "figure": "b.f", "max": 1, "at": {"temp": [-40], "vdd": 1.0}}]}
+    with pytest.raises(configuration.SetupError, match="row r varies vdd"):
+        configuration.spec_points(data, "b.f", corners)
+
+
+def test_spec_points_name_each_temperature_and_the_corner_alone():
+    from bltol import configuration
+    corners = {"tt": configuration.Corner("tt", "tt", 1.2, 25), "ss": configuration.Corner("ss", "ss", 1.08, 125)}
+    data = {"spec": [{"name": "a", "figure": "b.f", "max": 1}, {"name": "c", "figure": "b.f", "min": 2,
+                                                                "at": {"temp": [-40, 125]}, "corners": ["ss"]},
+                     {"name": "d", "figure": "b.g", "max": 1}]}
+    assert [(row, where, temp) for row, where, _, temp, *_ in configuration.spec_points(data, "b.f", corners)] == [
+        ("a", "tt", 25.0), ("a", "ss", 125.0), ("c", "ss temp=-40", -40.0), ("c", "ss temp=125", 125.0)]

@@ -1,5 +1,6 @@
 import re
 
+from .. import configuration
 from ..configuration import ROOT
 from ..receivers import benches
 from ..receivers.deck import chain, targets
@@ -18,27 +19,11 @@ STATES = (
 
 # SPECIFICATION ROWS
 def spec_points(sources, figure):
-    """(row, where, corner, temperature, min, max, stretch) at which signoff judges a figure, as the limits file sets them.
-
-    signoff names a point by its corner alone, or as 'CORNER temp=T' when the row's at sets the temperature.
-    """
-    found = []
-    for row in spec_rows(sources, figure):
-        at = dict(row.get("at", {}))
-        temps = at.pop("temp", None)
-        if at:
-            raise DatasheetError(f"{sources.limits_path}: row {row.get('name')} varies {', '.join(at)}, which the "
-                                 "datasheet does not read")
-        for corner in row.get("corners", list(sources.corners)):
-            if corner not in sources.corners:
-                raise DatasheetError(f"{sources.limits_path}: row {row.get('name')} names corner {corner}, which it "
-                                     "does not define")
-            if temps is None:
-                found.append((row["name"], corner, corner, sources.corners[corner].temp, row.get("min"), row.get("max"),
-                              bool(row.get("stretch"))))
-            else:
-                found += [(row["name"], f"{corner} temp={temp:g}", corner, float(temp), row.get("min"), row.get("max"),
-                           bool(row.get("stretch"))) for temp in (temps if isinstance(temps, list) else [temps])]
+    """(row, where, corner, temperature, min, max, stretch) at which signoff judges a figure, as the limits file sets them."""
+    try:
+        found = configuration.spec_points(sources.limits(), figure, sources.corners, sources.limits_path)
+    except configuration.SetupError as error:
+        raise DatasheetError(str(error)) from error
     if not found:
         raise DatasheetError(f"{sources.limits_path} has no row of {figure}")
     return found

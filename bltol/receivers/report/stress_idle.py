@@ -71,37 +71,31 @@ def leveldown_section(found):
 
 
 # CYCLES MISSED AFTER IDLE
-def corner_setups(limits=LIMITS):
+def read_limits(limits=LIMITS):
+    """(the limits file's data, its corners)."""
     try:
-        return configuration.corners(limits)
-    except configuration.SetupError as error:
+        data = tomllib.loads(pathlib.Path(limits).read_text())
+        return data, configuration.corners_of(data, limits)
+    except (OSError, tomllib.TOMLDecodeError, configuration.SetupError) as error:
         raise ReportError(f"cannot read the corners of the after-idle rows: {error}") from error
 
 
 def idle_points(cell, limits=LIMITS):
     """(row, where, corner, temperature, most cycles allowed) of every after-idle point of the cell that the limits
     file names, with where as signoff writes it in values.csv, by corner and then temperature."""
-    corners = corner_setups(limits)
+    data, corners = read_limits(limits)
     try:
-        data = tomllib.loads(pathlib.Path(limits).read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise ReportError(f"cannot read the after-idle rows: {error}") from error
+        points = configuration.spec_points(data, f"idle_{cell}.missed_cycles", corners, limits)
+    except configuration.SetupError as error:
+        raise ReportError(str(error)) from error
     found = []
-    for entry in data.get("spec", []):
-        if entry.get("figure") != f"idle_{cell}.missed_cycles":
-            continue
-        if "max" not in entry:
-            raise ReportError(f"{limits}: row {entry.get('name')} gives no max")
-        for corner in entry.get("corners", list(corners)):
-            if corner not in corners:
-                raise ReportError(f"{limits}: row {entry.get('name')} names corner {corner}, which the file does not define")
-            try:
-                for temp in entry.get("at", {}).get("temp", [None]):
-                    where = corner if temp is None else f"{corner} temp={temp:g}"
-                    found.append((entry["name"], where, corner, corners[corner].temp if temp is None else float(temp),
-                                  float(entry["max"])))
-            except (AttributeError, TypeError, ValueError) as error:
-                raise ReportError(f"{limits}: row {entry.get('name')} has an unreadable temperature or max ({error})") from error
+    for row, where, corner, temp, _, most, _ in points:
+        if most is None:
+            raise ReportError(f"{limits}: row {row} gives no max")
+        try:
+            found.append((row, where, corner, temp, float(most)))
+        except (TypeError, ValueError) as error:
+            raise ReportError(f"{limits}: row {row} has an unreadable temperature or max ({error})") from error
     if not found:
         raise ReportError(f"{limits} has no after-idle row of {cell} (figure idle_{cell}.missed_cycles)")
     return sorted(found, key=lambda point: (list(corners).index(point[2]), point[3]))
@@ -124,7 +118,7 @@ def missed_where(spec, cell, where, total):
 
 def idle_section(cells, kinds, rows, spec, limits=LIMITS):
     points = {cell: idle_points(cell, limits) for cell in cells}
-    own = {corner: setup.temp for corner, setup in corner_setups(limits).items()}
+    own = {corner: setup.temp for corner, setup in read_limits(limits)[1].items()}
     others = sorted({temp for found in points.values() for _, _, corner, temp, _ in found if temp != own[corner]})
     judged = "each corner at its own temperature" + (f" and at {names([f'{temp:g} C' for temp in others])}" if others else "")
     lines = ["## Cycles missed after idle", "",
