@@ -1,0 +1,161 @@
+"""The hold before an edge: the receivers' history bench."""
+import numpy as np
+import pytest
+
+from bltol import configuration
+from bltol.characterise import liberty
+from bltol import history
+from bltol.receivers.deck import BenchError
+
+PS = 1e-12
+TIME = np.arange(3001) * PS
+VPAD, VDD = 3.3, 1.2
+
+
+def ramp(start_ps, stop_ps, v0, v1):
+    return np.interp(TIME, [start_ps * PS, stop_ps * PS], [v0, v1])
+
+
+# BENCH: STIMULUS AND DELAY
+def test_dc_stimulus_starts_at_the_level_that_the_edge_leaves():
+    points, start = history.stimulus(VPAD, "fall", None)
+    assert [v for _, v in points] == [VPAD, VPAD, 0.0]
+    assert start == history.LEAD_NS
+
+
+def test_held_stimulus_rests_for_the_hold_after_an_edge_from_the_other_level():
+    points, start = history.stimulus(VPAD, "fall", 20.0)
+    ramp_ns = history.ramp_ns()
+    assert [v for _, v in points] == [0.0, 0.0, VPAD, VPAD, 0.0]
+    assert start - points[2][0] == pytest.approx(20.0)
+    assert points[4][0] - start == pytest.approx(ramp_ns)
+    assert ramp_ns == pytest.approx(0.05 / 0.6)
+
+
+def test_held_rising_stimulus_rests_low():
+    points, _ = history.stimulus(VPAD, "rise", 5.0)
+    assert [v for _, v in points] == [VPAD, VPAD, 0.0, 0.0, VPAD]
+
+
+def falling_after_a_rise():
+    """PAD rises between 100 and 200 ps and falls between 1100 and 1200 ps (1.65 V at 1150 ps). Y rises at once
+    and falls from 1.2 V between 1170 and 1270 ps, through 0.6 V at 1220 ps: the falling delay is 70 ps."""
+    pad = np.minimum(ramp(100, 200, 0, VPAD), ramp(1100, 1200, VPAD, 0))
+    y = np.minimum(ramp(110, 210, 0, VDD), ramp(1170, 1270, VDD, 0))
+    return pad, y
+
+
+def test_falling_delay_by_hand():
+    pad, y = falling_after_a_rise()
+    assert history.delay_s(TIME, pad, y, VPAD, VDD, "fall", 1100 * PS) / PS == pytest.approx(70)
+
+
+def test_rising_delay_by_hand_ignores_the_later_fall():
+    """The rise: PAD through 1.65 V at 150 ps, Y through 0.6 V at 160 ps."""
+    pad, y = falling_after_a_rise()
+    assert history.delay_s(TIME, pad, y, VPAD, VDD, "rise", 90 * PS) / PS == pytest.approx(10)
+
+
+def test_delay_in_the_wrong_sense_fails():
+    pad, y = falling_after_a_rise()
+    with pytest.raises(history.MeasureError, match="rising"):
+        history.delay_s(TIME, pad, y, VPAD, VDD, "rise", 1100 * PS)
+
+
+def test_output_that_never_falls_fails():
+    pad, _ = falling_after_a_rise()
+    with pytest.raises(history.MeasureError, match="falling"):
+        history.delay_s(TIME, pad, ramp(110, 210, 0, VDD), VPAD, VDD, "fall", 1100 * PS)
+
+
+# BENCH: FIGURES
+@pytest.mark.parametrize("delay, expected", [(302.0, 0.0), (298.0, 0.0), (302.01, 2.01 / 3), (297.99, -2.01 / 3),
+                                             (315.0, 5.0), (316.0, 16 / 3)])
+def test_distance_counts_2_ps_as_none(delay, expected):
+    assert history.distance_pct(delay, 300.0) == pytest.approx(expected)
+
+
+def test_distance_from_a_table_that_is_no_positive_time_fails():
+    with pytest.raises(BenchError, match="no positive time"):
+        history.distance_pct(100.0, 0.0)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_figures_take_the_slowest_and_fastest_in_either_order(order):
+    values = {"a": 375.0, "b": 174.0}
+    held = {name: values[name] for name in order}
+    found = history.figures({"rise": {"x": 116.0, "y": 115.0}, "fall": held}, {"rise": 115.0, "fall": 342.7})
+    assert found["fall_slowest_ps"] == 375.0 and found["fall_fastest_ps"] == 174.0
+    assert found["fall_slowest_pct"] == pytest.approx((375.0 - 342.7) / 342.7 * 100)
+    assert found["rise_slowest_pct"] == 0.0
+
+
+def test_figures_of_a_missing_edge_fail():
+    with pytest.raises(BenchError, match="no held rise delay"):
+        history.figures({"fall": {"x": 1.0}}, {"rise": 1.0, "fall": 1.0})
+
+
+def test_figures_of_a_delay_that_is_not_finite_fail():
+    with pytest.raises(BenchError, match="not finite"):
+        history.figures({"rise": {"x": 1.0}, "fall": {"x": float("nan")}}, {"rise": 1.0, "fall": 1.0})
+
+
+# BENCH: THE LIBERTY'S DELAY
+def receiver_result():
+    """A receiver's tables on the characteriser's grid, whose datasheet point (50 ps, 10 fF) is row 1, column 2."""
+    rise = np.full((5, 5), 0.5e-9)
+    fall = np.full((5, 5), 0.9e-9)
+    rise[1, 2], fall[1, 2] = 114.9e-12, 375.1e-12
+    tables = {"cell_rise": rise, "cell_fall": fall, "rise_transition": rise / 3, "fall_transition": fall / 3,
+              "rise_power": rise * 1e-3, "fall_power": fall * 1e-3}
+    history_found = {"rise": {"delays_s": {"dc": 114.9e-12, "2": 116.1e-12}, "slowest": "2", "fastest": "dc", "taken": "2", "own": "dc"},
+                     "fall": {"delays_s": {"dc": 173.8e-12, "10": 375.1e-12}, "slowest": "10", "fastest": "dc", "taken": "10", "own": "2"}}
+    return {"cell": "rx3v_stk3_1", "corner": "tt", "vdd": 1.2, "temp": 25.0, "functions": {"Y": "PAD"},
+            "holds_ns": [2.0, 10.0], "slews_ns": [0.01, 0.05, 0.2, 0.8, 2.5], "loads_pf": [0.001, 0.005, 0.01, 0.05, 0.3],
+            "leakage_w": {"!PAD": 1e-7, "PAD": 2e-7}, "levels": {"PAD": [0, 3.3]},
+            "arcs": [{"related": "PAD", "pin": "Y", "sense": "positive_unate", "when": "", "history": history_found,
+                      **{kind: values.tolist() for kind, values in tables.items()}}],
+            "pins": {"PAD": {"rise_capacitance": 2.5e-13, "fall_capacitance": 2.5e-13}}}
+
+
+@pytest.fixture(scope="module")
+def library_file(tmp_path_factory):
+    path = tmp_path_factory.mktemp("history") / "bltol_tt.lib"
+    corner = configuration.Corner("tt", "tt", 1.2, 25.0)
+    path.write_text(liberty.write("bltol_tt", corner, [receiver_result()], {"rx3v_stk3_1": 2351.46}, "synthetic tables"))
+    return path
+
+
+def test_liberty_delays_at_the_datasheet_point_in_ps(library_file):
+    found = history.liberty_delays_ps("rx3v_stk3_1", "tt", 1.2, 25.0, library_file)
+    assert found == {"rise": pytest.approx(114.9), "fall": pytest.approx(375.1)}
+
+
+@pytest.mark.parametrize("vdd, temp", [(1.08, 25.0), (1.2, 125.0)])
+def test_liberty_of_another_corner_fails(library_file, vdd, temp):
+    with pytest.raises(BenchError, match="is at 1.2 V and 25 C"):
+        history.liberty_delays_ps("rx3v_stk3_1", "tt", vdd, temp, library_file)
+
+
+def test_liberty_without_the_cell_fails(library_file):
+    with pytest.raises(BenchError, match="no cell rx3v_hv_1"):
+        history.liberty_delays_ps("rx3v_hv_1", "tt", 1.2, 25.0, library_file)
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(BenchError, match="no Liberty file"):
+        history.liberty_delays_ps("rx3v_stk3_1", "tt", 1.2, 25.0, tmp_path / "bltol_tt.lib")
+
+
+def test_garbled_liberty_fails(tmp_path, library_file):
+    garbled = tmp_path / "bltol_tt.lib"
+    garbled.write_text(library_file.read_text().replace("cell_fall (", "cell_fall ((", 1))
+    with pytest.raises(BenchError):
+        history.liberty_delays_ps("rx3v_stk3_1", "tt", 1.2, 25.0, garbled)
+
+
+def test_liberty_in_another_time_unit_fails(tmp_path, library_file):
+    other = tmp_path / "bltol_tt.lib"
+    other.write_text(library_file.read_text().replace('time_unit : "1ns"', 'time_unit : "1ps"', 1))
+    with pytest.raises(BenchError, match="not 1ns"):
+        history.liberty_delays_ps("rx3v_stk3_1", "tt", 1.2, 25.0, other)
