@@ -11,7 +11,7 @@ PLANNED = ("grtap_1", "grinv_2", "rx3v_hv_1", "rx3v_stk2_1", "rx3v_stk3_1",
            "rx3v_hv_4", "rx3v_stk2_4", "rx3v_stk3_4", "grbuf_4", "grnand2_1")
 CELL_CHECKS = ("drc", "abutment", "lvs", "pex", "lef", "logic", "liberty", "arcs")
 SHARED_CHECKS = ("lock", "original", "rebuilt", "goals")
-BENCHES = ("rate", "stress", "idle", "headroom", "current", "tap")
+BENCHES = ("rate", "stress", "idle", "headroom", "current", "history", "tap")
 FAULT_RERUNS = "fault re-runs"
 CORES = 2
 LIMITS_S = (3300, 3600)
@@ -41,6 +41,7 @@ KINDS = (  # new and old run names
     ("idle after toggling", r"idle_low_after_toggling|idle_after_toggling"),
     ("headroom", r"headroom_(level|trip)"),
     ("PAD current", r"current_vdd_(on|off)"),
+    ("delay after a hold", r"history_(rise|fall)_(dc|\d+ns)"),
     ("tie cell leakage", r"leakage"),
 )
 LOG_FORMS = (  # name, how its line starts, the whole line

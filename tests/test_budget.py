@@ -247,6 +247,13 @@ def test_pad_current_runs_have_their_kind(tmp_path):
     assert budget.read_runs(path) == [("PAD current", 0, 0.4), ("PAD current", 0, 0.3)]
 
 
+def test_history_runs_have_their_kind(tmp_path):
+    path = tmp_path / "runs.txt"
+    path.write_text("history_rise_2ns 292 0.27\nhistory_fall_dc 1554 0.49\nhistory_fall_1000ns 325 0.34\n")
+    assert budget.read_runs(path) == [("delay after a hold", 292, 0.27), ("delay after a hold", 1554, 0.49),
+                                      ("delay after a hold", 325, 0.34)]
+
+
 def test_a_drawn_stack_is_measured_not_estimated(case):
     """Once drc judges rx3v_stk3_1, its row is its own measured cost, and rx3v_stk3_4 scales that without the
     parasitic allowance."""

@@ -293,24 +293,34 @@ def printed(log, name):
 
 def test_table_point_against_meas(tmp_path, standin, characterised):
     """cell_rise, cell_fall and both transitions at 50 ps and 10 fF against ngspice's own measures, PAD timed at
-    1.65 V and Y at 0.6 V (delay) and 0.24 and 0.96 V (transition)."""
+    1.65 V and Y at 0.6 V (delay) and 0.24 and 0.96 V (transition). Each edge is measured after the DC state and
+    after 2 ns at the other level, from a run that starts with PAD low and one that starts high; the table must hold
+    the slower of the two, with the transition of the same run."""
     corner, edge = tt(), SLEW_NS / 0.6
-    rise, fall, stop = 0.1, 2.2, 4.4
-    wave = f"pwl(0 0 {rise}n 0 {rise + edge:.6g}n {VPAD} {fall}n {VPAD} {fall + edge:.6g}n 0)"
-    lines = header("rx3v_hv_1 delay and transition", corner, standin) + [
-        f"vpad pad 0 {wave}", FIXTURE, f"cload y 0 {LOAD_PF}p", ".option klu method=gear reltol=1e-4",
-        f".tran 0.2p {stop}n 0 1p",
-        ".meas tran cell_rise trig v(pad) val=1.65 rise=1 targ v(y) val=0.6 rise=1",
-        ".meas tran cell_fall trig v(pad) val=1.65 fall=1 targ v(y) val=0.6 fall=1",
-        ".meas tran rise_transition trig v(y) val=0.24 rise=1 targ v(y) val=0.96 rise=1",
-        ".meas tran fall_transition trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1",
-        ".end"]
-    log = simulate(tmp_path, "delay", lines)
+    first, second, stop = 0.1, 2.2, 4.4
+    measured = {}
+    for start in ("low", "high"):
+        a, b = (0, VPAD) if start == "low" else (VPAD, 0)
+        wave = f"pwl(0 {a} {first}n {a} {first + edge:.6g}n {b} {second}n {b} {second + edge:.6g}n {a})"
+        lines = header(f"rx3v_hv_1 delay and transition, PAD {start} from DC", corner, standin) + [
+            f"vpad pad 0 {wave}", FIXTURE, f"cload y 0 {LOAD_PF}p", ".option klu method=gear reltol=1e-4",
+            f".tran 0.2p {stop}n 0 1p",
+            ".meas tran cell_rise trig v(pad) val=1.65 rise=1 targ v(y) val=0.6 rise=1",
+            ".meas tran cell_fall trig v(pad) val=1.65 fall=1 targ v(y) val=0.6 fall=1",
+            ".meas tran rise_transition trig v(y) val=0.24 rise=1 targ v(y) val=0.96 rise=1",
+            ".meas tran fall_transition trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1",
+            ".end"]
+        log = simulate(tmp_path, f"delay_{start}", lines)
+        measured[start] = {kind: printed(log, kind) for kind in liberty.TABLES}
     arc = characterised["arcs"][0]
     found = {kind: arc[kind][0][0] for kind in liberty.TABLES}
-    for kind, value in found.items():
-        assert value == pytest.approx(printed(log, kind), rel=0.03), kind
+    for name in ("rise", "fall"):
+        slower = max(measured.values(), key=lambda run: run[f"cell_{name}"])
+        for kind in (f"cell_{name}", f"{name}_transition"):
+            assert found[kind] == pytest.approx(slower[kind], rel=0.03), kind
 
+    # the two histories of the falling edge differ by more than the tolerance, so taking the wrong one shows
+    assert abs(measured["low"]["cell_fall"] - measured["high"]["cell_fall"]) > 0.03 * found["cell_fall"]
     # a swap of the edges must show
     assert abs(found["cell_rise"] - found["cell_fall"]) > 0.03 * max(found["cell_rise"], found["cell_fall"])
     assert abs(found["rise_transition"] - found["fall_transition"]) > 0.03 * max(found["rise_transition"],

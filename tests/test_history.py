@@ -1,9 +1,12 @@
-"""The hold before an edge: the receivers' history bench."""
+"""The hold before an edge: the receivers' history bench and the characteriser's hold scan."""
 import numpy as np
 import pytest
 
 from bltol import configuration
-from bltol.characterise import liberty
+from bltol.characterise import core, liberty
+from bltol.characterise.core import CharacteriseError
+from bltol.datasheet.history import history_rows, history_section
+from bltol.datasheet.sources import DatasheetError
 from bltol import history
 from bltol.receivers.deck import BenchError
 
@@ -131,6 +134,13 @@ def test_liberty_delays_at_the_datasheet_point_in_ps(library_file):
     assert found == {"rise": pytest.approx(114.9), "fall": pytest.approx(375.1)}
 
 
+def test_liberty_names_the_hold_of_each_table(library_file):
+    text = library_file.read_text()
+    assert "   cell_rise after PAD low from its DC state or for 2 ns;\n" in text
+    assert "   cell_fall after PAD high for the settling window or for 10 ns;\n" in text
+    assert "the slowest of 2, 10 ns and the DC state at the datasheet point" in text
+
+
 @pytest.mark.parametrize("vdd, temp", [(1.08, 25.0), (1.2, 125.0)])
 def test_liberty_of_another_corner_fails(library_file, vdd, temp):
     with pytest.raises(BenchError, match="is at 1.2 V and 25 C"):
@@ -152,6 +162,145 @@ def test_garbled_liberty_fails(tmp_path, library_file):
     garbled.write_text(library_file.read_text().replace("cell_fall (", "cell_fall ((", 1))
     with pytest.raises(BenchError):
         history.liberty_delays_ps("rx3v_stk3_1", "tt", 1.2, 25.0, garbled)
+
+
+# CHARACTERISER: WHICH HOLD
+@pytest.mark.parametrize("delays, pick, expected", [
+    ({"dc": 173.8, "10": 375.1}, max, 10.0), ({"10": 375.1, "dc": 173.8}, max, 10.0),
+    ({"dc": 377.1, "2": 347.5}, max, None), ({"2": 347.5, "dc": 377.1}, max, None),
+    ({"dc": 173.8, "10": 375.1}, min, None), ({"2": 347.5, "dc": 377.1}, min, 2.0)])
+def test_extreme_picks_the_hold_in_either_order(delays, pick, expected):
+    assert core.extreme(delays, pick) == expected
+
+
+def test_extreme_of_no_delay_fails():
+    with pytest.raises(CharacteriseError, match="no held delay"):
+        core.extreme({}, max)
+
+
+def test_scan_of_no_run_fails():
+    with pytest.raises(CharacteriseError, match="gave 0 rise delays"):
+        core.scan_history([], 0.0)
+
+
+SETUP = configuration.CellSetup("char_buf", {"Y": "A"}, netlist="tests/cases/char_stuck.spice")
+INVERTER = configuration.CellSetup("char_inv", {"Y": "!A"}, netlist="tests/cases/char_stuck.spice")
+CORNER = configuration.Corner("tt", "tt", 1.2, 25.0)
+
+
+def planned(cell, holds, load=0.001):
+    arc = core.arcs(cell)[0]
+    return [(point.first_high, point.hold_ns) for point in
+            core.table_points(cell, CORNER, ["A", "Y", "VDD", "VSS"], arc, 0.05, load, holds)]
+
+
+@pytest.mark.parametrize("holds, expected", [
+    ({"rise": None, "fall": 2.0}, [(False, None)]),
+    ({"rise": None, "fall": 10.0}, [(False, None), (False, 10.0)]),
+    ({"rise": 2.0, "fall": None}, [(False, None), (True, None)]),
+    ({"rise": 20.0, "fall": None}, [(False, None), (True, None), (True, 20.0)]),
+    ({"rise": 5.0, "fall": 10.0}, [(False, None), (False, 10.0), (True, 5.0)])])
+def test_table_runs_of_a_follower(holds, expected):
+    """The run from the DC state with A low always; a fall after the DC state comes from a run that starts high,
+    and an edge after a hold longer than the 2 ns window from a run that starts at the edge's own final level."""
+    assert planned(SETUP, holds) == expected
+
+
+def test_table_runs_of_a_hold_within_the_window_at_a_heavy_load():
+    """At 0.3 pF the window is 18.5 ns, so a 10 ns hold is the window's run."""
+    assert planned(SETUP, {"rise": None, "fall": 10.0}, load=0.3) == [(False, None)]
+
+
+def test_table_runs_of_an_inverter_hold_the_input_at_the_other_level():
+    """Y rises when A falls, so Y's rise after a hold of A high is the second edge of a run that starts low."""
+    assert planned(INVERTER, {"rise": 5.0, "fall": None}) == [(False, None), (False, 5.0)]
+
+
+SCAN = {"rise": {"dc": 114.87, "2": 116.1, "10": 114.97}, "fall": {"2": 342.72, "dc": 173.77, "10": 375.32}}
+
+
+def test_taken_holds_of_a_follower():
+    assert core.taken_holds(SCAN, "positive_unate", 2.0) == {"rise": 2.0, "fall": 10.0}
+
+
+@pytest.mark.parametrize("slower, taken", [(1.005 * 114.87, None), (1.0051 * 114.87, 2.0)])
+def test_taken_hold_just_past_the_margin(slower, taken):
+    scan = {"rise": {"dc": 114.87, "2": slower}, "fall": {"2": 342.72, "dc": 173.77}}
+    assert core.taken_holds(scan, "positive_unate", 2.0)["rise"] == taken
+
+
+def test_taken_holds_of_an_inverter_swap_the_edges_own_histories():
+    """An inverter's falling output follows the rising input, after the DC state; its rise follows the window."""
+    scan = {"rise": {"dc": 58.16, "2": 58.14}, "fall": {"dc": 50.96, "2": 50.95}}
+    assert core.taken_holds(scan, "negative_unate", 2.0) == {"rise": 2.0, "fall": None}
+
+
+def test_taken_holds_without_the_runs_own_history_fail():
+    with pytest.raises(CharacteriseError, match="no rise delay after dc"):
+        core.taken_holds({"rise": {"2": 1.0, "5": 2.0}, "fall": {"2": 1.0, "dc": 2.0}}, "positive_unate", 2.0)
+
+
+def test_point_rests_for_the_hold_or_the_settling_window_if_longer():
+    arc = core.arcs(SETUP)[0]
+    short = core.Point(SETUP, CORNER, ["A", "Y", "VDD", "VSS"], arc, 0.05, 0.3, 18.5, 2.0)
+    long = core.Point(SETUP, CORNER, ["A", "Y", "VDD", "VSS"], arc, 0.05, 0.001, 2.0, 10.0)
+    assert short.rest_ns == 18.5 and long.rest_ns == 10.0
+    first, second, end, ramp_ns = long.times()
+    assert second - first == pytest.approx(ramp_ns + 10.0) and end - second == pytest.approx(ramp_ns + 2.0)
+
+
+def test_point_that_starts_high_falls_first():
+    arc = core.arcs(SETUP)[0]
+    deck = core.Point(SETUP, CORNER, ["A", "Y", "VDD", "VSS"], arc, 0.05, 0.001, 2.0, 5.0, first_high=True).text()
+    source = next(line for line in deck.splitlines() if line.startswith("va "))
+    levels = [float(word.rstrip(")")) for word in source.split("(")[1].split()[1::2]]
+    assert levels == [1.2, 1.2, 0.0, 0.0, 1.2]
+
+
+# DATASHEET
+class Made:
+    """make lib's tables of one corner, as Sources.result gives them."""
+
+    def __init__(self, arcs):
+        self.arcs = arcs
+
+    def result(self, corner, cell):
+        return {"cell": cell, "corner": corner, "holds_ns": [2.0, 10.0], "arcs": self.arcs}
+
+
+def scanned(fall):
+    return [{"sense": "positive_unate", "history": {"rise": {"delays_s": {"dc": 114.87e-12, "2": 116.1e-12}},
+                                                   "fall": {"delays_s": fall}}}]
+
+
+LIBERTY_AT_POINT = {"tt": {"cell_rise": 0.1161, "cell_fall": 0.37532}}
+
+
+@pytest.mark.parametrize("fall", [{"dc": 173.77e-12, "10": 375.32e-12, "2": 342.72e-12},
+                                  {"10": 375.32e-12, "2": 342.72e-12, "dc": 173.77e-12}])
+def test_datasheet_rows_take_the_slowest_and_fastest_in_either_order(fall):
+    rows = history_rows(Made(scanned(fall)), "rx3v_stk3_1", ["tt"], LIBERTY_AT_POINT)
+    row = rows[1]
+    assert (row["edge"], row["slowest_hold"], row["fastest_hold"]) == ("fall", "high for 10 ns", "high from its DC state")
+    assert row["slowest"] == pytest.approx(0.37532) and row["fastest"] == pytest.approx(0.17377)
+
+
+def test_datasheet_distance_of_the_fastest_by_hand():
+    """173.77 ps against the Liberty's 375.32 ps is 53.7% shorter."""
+    rows = history_rows(Made(scanned({"dc": 173.77e-12, "10": 375.32e-12})), "rx3v_stk3_1", ["tt"], LIBERTY_AT_POINT)
+    found = {"history": rows, "point": {"slew_ns": 0.05, "load_pf": 0.01}, "input": "PAD"}
+    assert "| tt | fall | 375.3 | 375.3 | high for 10 ns | 173.8 | high from its DC state | -53.7 |" in history_section(found)
+
+
+def test_datasheet_of_tables_without_a_hold_scan_fails():
+    with pytest.raises(DatasheetError, match="no hold scan"):
+        history_rows(Made([{"sense": "positive_unate"}]), "rx3v_stk3_1", ["tt"], LIBERTY_AT_POINT)
+
+
+def test_datasheet_of_a_scan_without_an_edge_fails():
+    arcs = [{"sense": "positive_unate", "history": {"rise": {"delays_s": {"dc": 1e-10}}}}]
+    with pytest.raises(DatasheetError, match="no fall delays"):
+        history_rows(Made(arcs), "rx3v_stk3_1", ["tt"], LIBERTY_AT_POINT)
 
 
 def test_liberty_in_another_time_unit_fails(tmp_path, library_file):

@@ -7,7 +7,7 @@ module rx3v_hv_1 (PAD, Y);
   buf (Y, PAD);
 
   specify
-    (PAD => Y) = (0.441, 0.347);
+    (PAD => Y) = (0.444, 0.377);
   endspecify
 endmodule
 `endcelldefine

@@ -7,7 +7,7 @@ module rx3v_stk2_1 (PAD, Y);
   buf (Y, PAD);
 
   specify
-    (PAD => Y) = (0.114, 0.194);
+    (PAD => Y) = (0.114, 0.196);
   endspecify
 endmodule
 `endcelldefine

@@ -11,7 +11,7 @@ import numpy as np
 from .. import sim
 from ..configuration import ROOT, SetupError
 from . import measure, spice
-from .setup import INPUT_PCT, OUTPUT_PCT, SLEW_LOWER_PCT, SLEW_UPPER_PCT, SLEWS_NS, evaluate, loads_pf
+from .setup import DATASHEET_POINT, INPUT_PCT, OUTPUT_PCT, SLEW_LOWER_PCT, SLEW_UPPER_PCT, SLEWS_NS, evaluate, loads_pf
 
 THRESHOLDS = {"input": INPUT_PCT / 100, "output": OUTPUT_PCT / 100, "slew_lower": SLEW_LOWER_PCT / 100,
               "slew_upper": SLEW_UPPER_PCT / 100, "slew_derate": 1.0}
@@ -22,6 +22,18 @@ TRIES = 3  # each retry doubles the settling window
 # Every window is at least signoff's settling step, because slow inner nodes (a restorer pulling X up)
 # draw supply current after the output has settled, and signoff counts that energy.
 HOLD_NS = 2.0
+
+# HISTORY
+# A receiver's inner nodes may take microseconds to settle after an edge, so its delay depends on how long the
+# input rested at its level before. A scan at the datasheet point finds, for each output edge, the hold of these or
+# the DC state that gives the slowest delay, and the fastest, which the datasheet states for hold checks. Each table
+# entry is then the slower of the edge as a run from the DC state with the input low gives it (the rising input edge
+# after the DC state, the falling one after the settling window) and the edge after the scan's slowest hold, so that
+# the Liberty bounds setup checks.
+# A slowest hold within HISTORY_MARGIN of that run's own edge adds no run, as within the characteriser's accuracy.
+HOLDS_NS = (2.0, 5.0, 10.0, 20.0, 50.0, 100.0, 200.0, 500.0, 1000.0)
+HISTORY_MARGIN = 0.005
+HOLD_STEPS = 400  # a run's largest step is at least a 400th of its hold
 
 # CHARGE OVER SWING
 # Input edges and windows as in signoff's arcs check, because the pad fixture's floating ESD bus still
@@ -81,57 +93,85 @@ def when_text(levels):
 
 
 class Point:
-    """One grid point of one arc: the input rises, then falls, with the output loaded."""
+    """One grid point of one arc: the input leaves its DC state, rests at the other level for the hold, and returns,
+    with the output loaded. The first edge is the one after the DC state, the second the one after the hold."""
 
-    def __init__(self, setup, corner, ports, arc, slew_ns, load_pf, window_ns):
+    def __init__(self, setup, corner, ports, arc, slew_ns, load_pf, window_ns, hold_ns=None, first_high=False):
         self.setup, self.corner, self.ports, self.arc = setup, corner, ports, arc
         self.slew_ns, self.load_pf, self.window_ns = slew_ns, load_pf, window_ns
+        self.hold_ns, self.first_high = hold_ns, first_high
+
+    def again(self, window_ns):
+        return Point(self.setup, self.corner, self.ports, self.arc, self.slew_ns, self.load_pf, window_ns, self.hold_ns, self.first_high)
+
+    @property
+    def rest_ns(self):
+        """Time between the edges: the hold, or the settling window where that is longer or there is no hold."""
+        return max(self.window_ns, self.hold_ns or 0.0)
 
     @property
     def stem(self):
         pin, output, _, levels = self.arc
         side = "".join(f"{k}{v}" for k, v in sorted(levels.items()))
-        return f"{self.setup.name}_{self.corner.name}_{pin}_{output}{side}_s{self.slew_ns:g}_c{self.load_pf:g}".replace(".", "p")
+        history = f"_{'h' if self.first_high else 'l'}{self.rest_ns:g}"
+        return f"{self.setup.name}_{self.corner.name}_{pin}_{output}{side}_s{self.slew_ns:g}_c{self.load_pf:g}{history}".replace(".", "p")
 
     def times(self):
         ramp = spice.ramp_ns(self.slew_ns)
-        rise = LEAD_NS
-        fall = rise + ramp + self.window_ns
-        end = fall + ramp + self.window_ns
-        return rise, fall, end, ramp
+        first = LEAD_NS
+        second = first + ramp + self.rest_ns
+        end = second + ramp + self.window_ns
+        return first, second, end, ramp
 
     def text(self):
         pin, output, _, levels = self.arc
         swings = self.setup.input_levels(self.corner)
         low, high = swings[pin]
-        rise, fall, end, ramp = self.times()
-        sources = {pin: spice.pwl([(0, low), (rise, low), (rise + ramp, high), (fall, high), (fall + ramp, low)])}
-        sources |= {other: f"{swings[other][level]:g}" for other, level in levels.items()}
+        start, other = (high, low) if self.first_high else (low, high)
+        first, second, end, ramp = self.times()
+        sources = {pin: spice.pwl([(0, start), (first, start), (first + ramp, other), (second, other), (second + ramp, start)])}
+        sources |= {other_pin: f"{swings[other_pin][level]:g}" for other_pin, level in levels.items()}
         loads = {name: (self.load_pf if name == output else loads_pf(self.setup)[0]) for name in self.setup.outputs}
-        step = min(ramp / 40, self.window_ns / 400)
+        # the step near the edges, but no more than HOLD_STEPS steps across a long hold, where a source on no other
+        # node sets breakpoints at the fine step from the second edge on, so that ngspice steps as finely there
+        fine = min(ramp / 40, self.window_ns / 400)
+        step = max(fine, (self.hold_ns or 0.0) / HOLD_STEPS)
+        extra = grid_source(second, end, fine) if step > fine else []
         probes = [f"v({spice.node(pin)})", f"v({spice.node(output)})", "i(vvdd)", "i(vvss)", f"i(v{spice.node(pin)})"]
         control = ["set wr_singlescale", f"save {' '.join(probes)}", f"tran {step / 10:.4g}n {end:.6g}n 0 {step:.4g}n",
                    f"wrdata {self.stem}.txt {' '.join(probes)}"]
-        title = f"bltol characterisation: {self.setup.name} at {self.corner.name}, {pin} to {output}, slew {self.slew_ns:g} ns, load {self.load_pf:g} pF"
-        return spice.deck(title, self.corner, self.setup, self.ports, sources, loads, control)
+        title = (f"bltol characterisation: {self.setup.name} at {self.corner.name}, {pin} to {output}, slew {self.slew_ns:g} ns, "
+                 f"load {self.load_pf:g} pF, {pin} {'high' if self.first_high else 'low'} from DC, then "
+                 f"{'low' if self.first_high else 'high'} for {self.rest_ns:g} ns")
+        return spice.deck(title, self.corner, self.setup, self.ports, sources, loads, control, extra)
+
+
+def grid_source(start_ns, end_ns, step_ns, per_line=16):
+    """A PWL source of 0 V with a corner every step_ns from half a step after start_ns to end_ns, on a node of its
+    own; the half step keeps its corners off the input's own."""
+    count = int(np.ceil((end_ns - start_ns) / step_ns))
+    words = [f"{start_ns + (k + 0.5) * step_ns:.12g}n 0" for k in range(count)]
+    lines = ["vgrid grid 0 pwl(0 0"] + [f"+ {' '.join(words[k:k + per_line])}" for k in range(0, len(words), per_line)]
+    return lines[:-1] + [lines[-1] + ")", "rgrid grid 0 1k"]
 
 
 def simulate_point(folder, point):
     """Runs a point, doubling its settling window until both edges settle; returns the waves and the point used."""
     for attempt in range(TRIES):
         if attempt:
-            point = Point(point.setup, point.corner, point.ports, point.arc, point.slew_ns, point.load_pf, point.window_ns * 2)
+            point = point.again(point.window_ns * 2)
         sim.run(point.text(), folder, point.stem)
         t, waves = sim.read_table(folder / f"{point.stem}.txt", ["in", "out", "ivdd", "ivss", "iin"])
-        rise, fall, end, _ = point.times()
+        first, second, end, _ = point.times()
         if t[-1] < end * 1e-9 * 0.9999:
             raise sim.SimulationError(f"{folder / point.stem}.sp: ngspice stopped at {t[-1]:.4g} s of {end:.4g} ns")
         pin, output, sense, _ = point.arc
-        high_first = sense == "positive_unate"
+        # the output's level after the first edge
+        high_between = (sense == "positive_unate") != point.first_high
         vdd = point.corner.vdd
-        mid = np.searchsorted(t, fall * 1e-9)
-        if (measure.settled(waves["out"][:mid], vdd if high_first else 0, vdd, SETTLE_SHARE)
-                and measure.settled(waves["out"], 0 if high_first else vdd, vdd, SETTLE_SHARE)):
+        mid = np.searchsorted(t, second * 1e-9)
+        if (measure.settled(waves["out"][:mid], vdd if high_between else 0, vdd, SETTLE_SHARE)
+                and measure.settled(waves["out"], 0 if high_between else vdd, vdd, SETTLE_SHARE)):
             return t, waves, point
     raise CharacteriseError(f"{point.stem}: the output did not settle within {point.window_ns:g} ns after {TRIES} tries")
 
@@ -141,14 +181,17 @@ def first_window_ns(setup, load_pf):
 
 
 def measure_point(t, waves, point, leakage_w):
-    """Delays, transitions and energies of the rising and the falling input edge."""
+    """Delay, transition and energy of each output edge of a run, by its name, each with the input's hold before it
+    (None for the DC state). Each edge's energy is counted over its ramp and the settling window after it."""
     pin, output, sense, _ = point.arc
     vdd, load = point.corner.vdd, point.load_pf * 1e-12
     swing = point.setup.input_levels(point.corner)[pin]
-    rise, fall, end, _ = (x * 1e-9 for x in point.times())
-    end = min(end, float(t[-1]))  # ngspice may stop a rounding short of the asked end
+    first, second, end, ramp = point.times()
+    end = min(end * 1e-9, float(t[-1]))  # ngspice may stop a rounding short of the asked end
     found = {}
-    for input_rising, start, stop in ((True, rise, fall), (False, fall, end)):
+    for input_rising, start, hold in ((not point.first_high, first, None), (point.first_high, second, point.rest_ns)):
+        start *= 1e-9
+        stop = min(start + (ramp + point.window_ns) * 1e-9, end)
         output_rising = input_rising == (sense == "positive_unate")
         name = "rise" if output_rising else "fall"
         before = t < start
@@ -161,7 +204,98 @@ def measure_point(t, waves, point, leakage_w):
         else:
             q_vss = measure.charge(t, waves["ivss"], start, stop)
             energy = measure.internal_energy(vdd, q_vdd, q_vss, load, leakage_w, stop - start)
-        found[name] = {"delay": delay, "transition": transition, "energy": energy, "input_rising": input_rising}
+        found[name] = {"delay": delay, "transition": transition, "energy": energy, "input_rising": input_rising, "hold_ns": hold}
+    return found
+
+
+# HISTORY
+def history_points(setup, corner, ports, arc):
+    """The runs of the hold scan at the datasheet point: for each hold, the input held high and then falling, and
+    held low and then rising. The first edge of each run is the one after the DC state."""
+    slew, load = DATASHEET_POINT["slew_ns"], round(DATASHEET_POINT["load_pf"] * setup.drive, 6)
+    window = first_window_ns(setup, load)
+    return [Point(setup, corner, ports, arc, slew, load, window, hold, first_high)
+            for hold in HOLDS_NS for first_high in (False, True)]
+
+
+def hold_key(hold_ns):
+    return "dc" if hold_ns is None else f"{hold_ns:g}"
+
+
+def scan_history(runs, leakage_w):
+    """{output edge: {hold key: delay in s}} over the scan's runs; every run gives the edge after the DC state too."""
+    found = {"rise": {}, "fall": {}}
+    for t, waves, point in runs:
+        for name, edge in measure_point(t, waves, point, leakage_w).items():
+            if edge["hold_ns"] is not None and point.rest_ns != edge["hold_ns"]:
+                raise CharacteriseError(f"{point.stem}: the hold became {point.rest_ns:g} ns")
+            key = "dc" if edge["hold_ns"] is None else hold_key(point.hold_ns)
+            found[name].setdefault(key, edge["delay"])
+    for name, delays in found.items():
+        if "dc" not in delays or len(delays) < 2:
+            raise CharacteriseError(f"the hold scan gave {len(delays)} {name} delays, not one after each hold and the DC state")
+    return found
+
+
+def hold_of(key):
+    return None if key == "dc" else float(key)
+
+
+def extreme(delays, pick):
+    """The hold (None for the DC state) whose delay is the greatest (pick=max) or least (pick=min)."""
+    if not delays:
+        raise CharacteriseError("no held delay to pick from")
+    return hold_of(pick(delays, key=lambda k: delays[k]))
+
+
+def own_key(name, sense, window_ns):
+    """The hold before an output edge in the run from the DC state with the input low: the DC state for the edge
+    that the rising input makes, the settling window for the other."""
+    return "dc" if (name == "rise") == (sense == "positive_unate") else hold_key(window_ns)
+
+
+def taken_holds(scan, sense, window_ns):
+    """{output edge: hold} whose runs the tables add to the run from the DC state with the input low: the scan's
+    slowest hold where it is slower than that run's own edge by more than HISTORY_MARGIN, else that edge's own
+    history (None for the DC state, or the settling window)."""
+    taken = {}
+    for name, delays in scan.items():
+        own = own_key(name, sense, window_ns)
+        if own not in delays:
+            raise CharacteriseError(f"the hold scan holds no {name} delay after {own}, the run from the DC state's own")
+        slowest = extreme(delays, max)
+        taken[name] = slowest if delays[hold_key(slowest)] > delays[own] * (1 + HISTORY_MARGIN) else hold_of(own)
+    return taken
+
+
+def table_points(setup, corner, ports, arc, slew, load, holds):
+    """The runs of one grid point: the input from its DC state at the level where its rising edge starts, which gives
+    the edge after the DC state and the edge back after the settling window, and a run for each output edge whose
+    slowest hold of the scan (None for the DC state) that run does not give."""
+    window = first_window_ns(setup, load)
+    _, _, sense, _ = arc
+    rising_input = {"rise": sense == "positive_unate", "fall": sense != "positive_unate"}
+    wanted = {(False, window)}
+    for name, hold in sorted(holds.items()):
+        if hold is None:
+            # an edge after the DC state is the first edge of a run that starts at the other level
+            wanted.add((not rising_input[name], window))
+        else:
+            # an edge after a hold is the second edge of a run that starts at the edge's own final level
+            wanted.add((rising_input[name], max(hold, window)))
+    return [Point(setup, corner, ports, arc, slew, load, window, None if rest == window else rest, first_high)
+            for first_high, rest in sorted(wanted)]
+
+
+def slowest_edges(runs, leakage_w):
+    """{(slew, load, output edge): measured edge} of the slowest delay over the runs of each grid point, each edge
+    with its hold (None for the DC state)."""
+    found = {}
+    for t, waves, point in runs:
+        for name, edge in measure_point(t, waves, point, leakage_w).items():
+            key = (point.slew_ns, point.load_pf, name)
+            if key not in found or edge["delay"] > found[key]["delay"]:
+                found[key] = edge
     return found
 
 
@@ -270,24 +404,29 @@ def characterise(setup, corner, workers, slews=SLEWS_NS, loads=None):
     mean_leak = float(np.mean(leak))
 
     result = {"cell": setup.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "functions": setup.functions,
+              "holds_ns": list(HOLDS_NS),
               "slews_ns": list(slews), "loads_pf": list(loads), "leakage_w": leakage, "arcs": [], "pins": {},
               "levels": {pin: list(swing) for pin, swing in swings.items()}, "fixture": setup.fixture,
               "includes": [str(path) for path in setup.includes]}
     for arc in arcs(setup) if setup.functions else []:
-        points = [Point(setup, corner, ports, arc, slew, load, first_window_ns(setup, load)) for slew in slews for load in loads]
-        runs = workers.map(simulate_point, [(point,) for point in points])
-        tables = {key: np.zeros((len(slews), len(loads))) for key in
-                  ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
-        for (t, waves, point) in runs:
-            i, j = slews.index(point.slew_ns), loads.index(point.load_pf)
-            found = measure_point(t, waves, point, mean_leak)
-            for edge in ("rise", "fall"):
-                tables[f"cell_{edge}"][i, j] = found[edge]["delay"]
-                tables[f"{edge}_transition"][i, j] = found[edge]["transition"]
-                tables[f"{edge}_power"][i, j] = found[edge]["energy"]
+        scan = scan_history(workers.map(simulate_point, [(point,) for point in history_points(setup, corner, ports, arc)]), mean_leak)
+        window = first_window_ns(setup, history_points(setup, corner, ports, arc)[0].load_pf)
+        taken = taken_holds(scan, arc[2], window)
+        points = [point for slew in slews for load in loads for point in table_points(setup, corner, ports, arc, slew, load, taken)]
+        edges = slowest_edges(workers.map(simulate_point, [(point,) for point in points]), mean_leak)
+        tables = {}
+        for name in ("rise", "fall"):
+            missing = [(slew, load) for slew in slews for load in loads if (slew, load, name) not in edges]
+            if missing:
+                raise CharacteriseError(f"{setup.name}: no run gave a {name} edge at slew {missing[0][0]:g} ns, load {missing[0][1]:g} pF")
+            for kind, key in ((f"cell_{name}", "delay"), (f"{name}_transition", "transition"), (f"{name}_power", "energy"),
+                              (f"{name}_hold_ns", "hold_ns")):
+                tables[kind] = [[edges[slew, load, name][key] for load in loads] for slew in slews]
         pin, output, sense, levels = arc
+        history = {name: {"delays_s": delays, "slowest": hold_key(extreme(delays, max)), "fastest": hold_key(extreme(delays, min)),
+                          "taken": hold_key(taken[name]), "own": own_key(name, sense, window)} for name, delays in scan.items()}
         result["arcs"].append({"related": pin, "pin": output, "sense": sense, "when": when_text(levels) if levels else "",
-                               **{key: value.tolist() for key, value in tables.items()}})
+                               **tables, "history": history})
 
     # input capacitance, the greatest over the arcs' side states
     if setup.functions:

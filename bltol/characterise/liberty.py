@@ -290,6 +290,23 @@ def table_lines(kind, template, values, scale, indent):
             *[row + (", \\" if k < len(rows) - 1 else " \\") for k, row in enumerate(rows)], f"{indent}  );", f"{indent}}}"]
 
 
+def history_lines(arc, holds_ns, indent):
+    """A comment that names the input's histories of which each table entry is the slowest."""
+    if "history" not in arc:
+        return []
+    words = []
+    for edge in ("rise", "fall"):
+        found = arc["history"][edge]
+        level = "low" if (edge == "rise") == (arc["sense"] == "positive_unate") else "high"
+        own = "from its DC state" if found["own"] == "dc" else "for the settling window"
+        other = "from its DC state" if found["taken"] == "dc" else f"for {found['taken']} ns"
+        words.append(f"cell_{edge} after {arc['related']} {level} {own}" + ("" if found["taken"] == found["own"] else f" or {other}"))
+    holds = ", ".join(f"{hold:g}" for hold in holds_ns or [])
+    return [f"{indent}/* Each entry is the slowest delay of the input's histories:", *(f"{indent}   {words};" for words in words),
+            f"{indent}   a hold is the slowest of {holds} ns and the DC state at the datasheet point, where it is",
+            f"{indent}   slower by over 0.5%, and at least the settling window */"]
+
+
 def cell_lines(result, area, groups=None):
     name = result["cell"]
     slews, loads = result["slews_ns"], result["loads_pf"]
@@ -316,6 +333,7 @@ def cell_lines(result, area, groups=None):
                       "        timing_type : combinational;"]
             if arc["when"]:
                 lines += [f'        when : "{arc["when"]}";', f'        sdf_cond : "{arc["when"]}";']
+            lines += history_lines(arc, result.get("holds_ns"), "        ")
             for kind in TABLES:
                 lines += table_lines(kind, delay_t, arc[kind], 1e9, "        ")
             lines += ["      }"]

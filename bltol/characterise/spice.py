@@ -16,11 +16,11 @@ def ramp_ns(slew_ns):
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
+    return "pwl(" + " ".join(f"{t:.12g}n {v:.6g}" for t, v in points) + ")"  # a microsecond hold keeps its femtoseconds
 
 
-def deck(title, corner, setup, ports, sources, loads, control):
-    """A deck with the corner's models, the cell, its supplies, the given sources and loads, and control lines."""
+def deck(title, corner, setup, ports, sources, loads, control, extra=()):
+    """A deck with the corner's models, the cell, its supplies, the given sources and loads, more lines, and control lines."""
     lines = [f"* {title}", *models(corner), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     lines += [f".param {name}={value}" for name, value in corner.params]
     lines += [f'.include "{path}"' for path in setup.includes]
@@ -31,6 +31,7 @@ def deck(title, corner, setup, ports, sources, loads, control):
     lines += [f"cload_{node(pin)} {node(pin)} 0 {load:.6g}p" for pin, load in loads.items()]
     if setup.fixture:
         lines.append(setup.fixture)
+    lines += list(extra)
     lines += [f".option {OPTIONS}", ".control", *control, "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -12,6 +12,7 @@ from ..receivers.results import SIGNED_DCD
 from ..rules import ROW
 from .sources import (KIT_LIBERTY, RAILS, TIMING, DatasheetError, at_point, input_levels, input_pin, json_tables,
                       liberty_tables, our_cell, pin_group)
+from .history import history_rows, history_section
 from .specification import (CURRENT_FIGURE, DCD_FIGURE, RATE_FIGURE, STRESS_FIGURE, bench_points, signed_points,
                             spec_points, spec_rows, verdicts, worst_stress)
 from .text import FIGURES, corner_text, generated, ps, shown, table
@@ -67,10 +68,11 @@ def gather_receiver(name, sources, point=DATASHEET_POINT):
     found["areas"].append((name, found["area"], "make lib"))
 
     # timing, input capacitance and leakage
+    ours_at = {}
     for corner in corner_names:
         ours = liberty_tables(sources.ours(corner), name)
-        found["timing"].append({"cell": name, "corner": corner, "run": "make lib",
-                                "figures": at_point({kind: ours[kind] for kind in TIMING}, point)})
+        ours_at[corner] = at_point({kind: ours[kind] for kind in TIMING}, point)
+        found["timing"].append({"cell": name, "corner": corner, "run": "make lib", "figures": ours_at[corner]})
         found["inputs"].append({"cell": name, "pin": pad.name, "corner": corner, "run": "make lib",
                                 "capacitance": pin_group(groups[corner], name, corner, pad.name).number("capacitance"),
                                 "leakage": groups[corner].number("cell_leakage_power")})
@@ -81,6 +83,7 @@ def gather_receiver(name, sources, point=DATASHEET_POINT):
                 found["timing"].append({"cell": kit_cell, "corner": corner, "run": run,
                                         "figures": at_point({kind: tables[kind] for kind in TIMING}, point)})
             found["inputs"] += kit_inputs(sources, corner, kit_cell, setup.inputs[0])
+    found["history"] = history_rows(sources, name, corner_names, ours_at)
     for kit_cell in KIT_CELLS:
         found["areas"].append((kit_cell, liberty.cell(sources.kit(corner_names[0]), kit_cell).number("area"), "kit Liberty"))
 
@@ -310,7 +313,7 @@ def receiver_page(found, sources):
              f"{name} is a {high:g} V tolerant input receiver for the 1.2 V core, non-inverting, so that it can replace "
              f"the kit's pad-to-core path one for one. {RECEIVER_DESCRIPTIONS[name]} Its figures stand beside the kit's "
              "sg13g2_inv_1 and sg13g2_buf_1 for scale.", ""]
-    lines += receiver_pins_section(found) + receiver_area_section(found) + receiver_timing_section(found)
+    lines += receiver_pins_section(found) + receiver_area_section(found) + receiver_timing_section(found) + history_section(found)
     lines += receiver_inputs_section(found) + receiver_rate_section(found) + receiver_stress_section(found)
     lines += receiver_current_section(found) + receiver_runs_section(found, sources)
     return "\n".join(lines).rstrip("\n") + "\n"

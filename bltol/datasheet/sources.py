@@ -74,10 +74,14 @@ class Sources:
         return library
 
     def kit_result(self, corner, cell, suffix=""):
+        return self.result(corner, cell, suffix, "make kit")
+
+    def result(self, corner, cell, suffix="", maker="make lib"):
+        """The characteriser's tables of a cell at a corner, as the named run wrote them."""
         try:
             result = core.load(self.results, corner, cell, suffix)
         except core.CharacteriseError as error:
-            raise DatasheetError(f"{error}; make kit writes it") from error
+            raise DatasheetError(f"{error}; {maker} writes it") from error
         except json.JSONDecodeError as error:
             raise DatasheetError(f"{self.results / corner / cell}.json is not readable JSON: {error}") from error
         path = self.results / corner / f"{cell}{suffix}.json"

@@ -90,12 +90,15 @@ Each grid point is one deck, run by one ngspice thread in the run folder of one 
 | pin capacitance | charge delivered by the input source over one edge, over the swing, at 0.05 ns and the lightest load, for each edge; for a receiver this includes the pad-side fixture, as signoff measures it |
 | leakage | power from every source (VDD and each input held at its level, through the pad-side fixture for a receiver, as signoff counts it) at the DC operating point of each input state; for rx3v_stk3_1 with PAD high that is mostly its divider's current from PAD |
 | internal energy | the mean of the charge from VDD and the charge into VSS over one edge, times VDD, less the load's C V^2/2 and the leakage over the same time |
+| history | each entry is the slowest of the input's histories: the run from the DC state with the input low (the rising input edge after the DC state, the falling one after the settling window), and for each output edge the slowest of 2, 5, 10, 20, 50, 100, 200, 500 and 1000 ns at the other level and the DC state, found by a scan at the datasheet point and added where it is slower there by more than 0.5%; the scan's fastest goes to the datasheets for hold checks |
 
 A receiver's PAD swings from 0 V to the corner's `vpad` (3.3 V), and its decks carry the pad-side fixture. Both come from the receiver's `levels` and `fixture` keys and from `[spice] include` in `signoff/bltol.toml`, which `signoff` reads for its own simulations. PAD's delay point and slew points are shares of its own swing, and its Liberty pin names an `input_voltage` group of 0 V to 3.3 V. `make` writes the fixture's diode models, the kit's dantenna with its transit time set to 0, into `build/spice/dantenna_tt0.lib` (`python -m bltol.sim.diodes`).
 
 Magic writes one instance a finger. Before simulating, the characteriser and the receiver benches write the fingers of one device as one instance (`bltol.sim.netlist.merge_parallel`): fingers of one model on the same four nets, in either orientation of drain and source, with the same `w` and `l`, become one instance with `m` set to their count and the mean of their junction areas and perimeters (`as`, `ad`, `ps`, `pd`). The kit's MOS subcircuits hand `m` to the model as `mult`, and the junction charges and currents are sums of area and perimeter terms, so the circuit is the same while ngspice evaluates one device where Magic wrote many (rx3v_hv_1 drops from 18 instances to 6, rx3v_stk2_1 to 7, as many as their schematics). Against the whole extracted netlist, the two stress runs of rx3v_hv_1 with VDD on at tt and 125 C gave the same worst pair within 0.2 mV (1.29701 V merged, 1.29685 V whole) and Y, XB, P1, N1, PAD and the ESD bus within 4.6 mV (at Y, where a 20 ps edge is compared across two time grids). Against the earlier merge, which joined only identical instances, the stress bench gave the same worst pair to 0.01 mV (1.29701 V, rx3v_hv_1 at tt and 125 C), the rate bench the same bisection step (rx3v_hv_1 at tt, 1043.4 MHz; rx3v_stk2_1 at ss and -40 C, 272.2 MHz), Liberty at tt and ss agreed within 0.01% at every entry, and the planted no-cascode fault moved from 1.3303 V to 1.3318 V. `tests/test_merge.py` compares a merged inverter with the whole one by an operating point and by its output edge, which a junction sum off by a factor of 2 fails.
 
 The characteriser and the receiver benches share one simulation layer, `bltol/sim/`. It runs ngspice with the kit's OSDI models and fails on any error line of the log (`runner`), merges the fingers and reads a cell's ports (`netlist`), reads wrdata tables, printed values (`readers`) and raw files (`raw`), and writes the diode copy (`diodes`). Neither package imports the other. The corners and cell setups that both read from the limits file and the signoff configuration are in `bltol/configuration.py`.
+
+A receiver's inner nodes settle over nanoseconds to microseconds after an edge, so its delay depends on how long PAD rested before it: rx3v_stk3_1 falls slowest about 10 ns after PAD rose and fastest from the DC state, rx3v_hv_1 slowest from the DC state. The Liberty therefore holds, at each entry, the slowest history that the scan finds, and each receiver's datasheet gives the fastest, with its distance from the Liberty. A long hold runs with a step of a 400th of the hold, and a source on a node of its own puts breakpoints at the fine step from the judged edge on, so that ngspice steps there as on a short run (at 50 ps and 10 fF, rx3v_stk3_1's falling edge 10 ns after PAD rose came out 375.34 ps with the breakpoints, 375.27 ps at the fine step throughout and 375.09 ps without them, at tt in three runs of that deck made while this was written). `python -m bltol.history` is a bench of its own that drives each receiver at the datasheet point after the holds 2, 5, 20, 100 and 1000 ns and from the DC state, and the sign-off rows `RECEIVER_rise_history` and `RECEIVER_fall_history` (`signoff/bltol.toml`) judge the slowest of these against the Liberty within 5% either way.
 
 Each edge must settle within 1% of the swing before the next one starts. A point that does not is run again with twice the settling time, at most three times, and then fails.
 Liberty keeps the kit's units and thresholds (ns, pF, pW, 50% delay, 20-80% slew), and its `area` is the drawn cell's.
@@ -266,6 +269,7 @@ These comparisons are `signoff sim` runs of the benches made while the changes w
 | overstress checker | the receivers' stress benches, `tests/test_stress.py` | `bltol/stress.py`: reads every ngspice raw file of a bench (binary and ASCII, by `bltol.sim.raw`), maps every sg13_lv and sg13_hv device of the netlist through its subcircuits to its four nodes, and reports the worst of the six terminal pairs against 1.1 times 1.2 V (sg13_hv against 1.1 times 3.3 V, not gating). `python -m bltol.stress` exits 0 inside the limit, 1 when it is exceeded and 2 when it cannot judge its files. |
 | receiver benches | `signoff run` (rows `RECEIVER_rate`, `_stress`, `_after_idle`, `_after_idle_cold`, `rx3v_stk3_1_headroom`, `rx3v_stk3_1_pad_current`), `tests/test_receivers.py`, `tests/test_headroom.py`, `tests/test_current.py` | `bltol/receivers/`: toggle rate by bisection, distortion at 500 MHz, missed cycles after idle (counted in each judged stretch of a chained PAD stimulus apart), the stress runs and the headroom of node X (checked against a bisection of operating points), all with the pad-side fixture `spice/pad_esd.sp`; the measures are checked on waveforms built with known skews and misses, and the bisection against the closed-form limit of an RC stage; the PAD current (the larger of VDD on and at 0 V, with the bus floating) against a resistor of known value to VSS and to VDD |
 | chain sweep | `make chains`, `tests/test_chains.py` | `bltol/receivers/chains.py`: writes each chain of rx3v_stk3_1 as edits of the committed schematic, with the plate and wiring estimate where asked, runs `signoff sim` on it with `-D stk3_schematic=FILE` (and `-D stk3_wells=FOLDER` for a chain of its own wells), and tabulates the worst pair, rates, distortion and PAD current; the estimate and the footprints are checked against hand calculations, the worst pair in both orders, and a garbled or missing table fails |
+| history bench | `signoff run` (rows `RECEIVER_rise_history`, `RECEIVER_fall_history`), `tests/test_history.py` | `bltol/history.py`: each receiver's delay at the datasheet point after PAD held at its level for 2 to 1000 ns and from the DC state, against the Liberty; the delay is checked on edges built by hand, the slowest and fastest picks in either order, and a missing, garbled or other-corner Liberty fails |
 | datasheets | `tests/test_datasheet.py` | the pages' figures equal the committed Liberty's, the kit's tables interpolate as a bilinear calculation written out in the test, and the delay plot is a valid PNG of the set size, the same bytes each time it is drawn |
 
 grtap_1 has no logic, so its bench stands in for logic and arcs in `signoff`. The kit models no junction between the NWell and the substrate, so its leakage row judges only what extraction finds between the rails (0 pA at tt and ss). Its tie rows are read from the drawn GDS.

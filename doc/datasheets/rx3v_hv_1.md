@@ -32,16 +32,27 @@ Every figure is read at an input transition of 50 ps and a load of 10 fF, the ch
 
 | cell | corner | run | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|---|
-| rx3v_hv_1 | tt | make lib | 441.3 | 347.5 | 58.4 | 48.4 |
+| rx3v_hv_1 | tt | make lib | 444.1 | 377.1 | 58.4 | 48.4 |
 | sg13g2_inv_1 | tt | make kit | 58.1 | 52.2 | 48.0 | 36.2 |
 | sg13g2_inv_1 | tt | kit Liberty | 57.9 | 53.0 | 53.6 | 42.2 |
 | sg13g2_buf_1 | tt | make kit | 86.4 | 86.1 | 50.1 | 40.3 |
 | sg13g2_buf_1 | tt | kit Liberty | 89.6 | 88.3 | 51.4 | 41.4 |
-| rx3v_hv_1 | ss | make lib | 897.0 | 558.4 | 112.2 | 82.3 |
+| rx3v_hv_1 | ss | make lib | 908.8 | 605.0 | 112.2 | 82.3 |
 | sg13g2_inv_1 | ss | make kit | 80.1 | 72.7 | 73.6 | 58.7 |
 | sg13g2_inv_1 | ss | kit Liberty | 82.1 | 76.4 | 78.1 | 64.0 |
 | sg13g2_buf_1 | ss | make kit | 126.6 | 126.9 | 78.1 | 66.2 |
 | sg13g2_buf_1 | ss | kit Liberty | 132.0 | 130.2 | 79.0 | 66.7 |
+
+## Delay and PAD's history
+
+The inner nodes of a receiver settle over nanoseconds to microseconds after an edge of PAD, so a delay depends on how long PAD rested at its level before. make lib ran each edge at 50 ps and 10 fF after PAD rested at the level for 2, 5, 10, 20, 50, 100, 200, 500, 1000 ns after an edge from the other level, and from the DC state. Each Liberty table entry is the slower of two histories: the one of a run from the DC state with the input low, and the scan's slowest where that is slower by more than 0.5% at this point. The Liberty is therefore the figure for setup checks; for hold checks, scale each delay by the fastest one's distance from the Liberty, in the last column. The sign-off rows of this cell's rise and fall history judge the Liberty against a bench of its own at these holds.
+
+| corner | output edge | Liberty (ps) | slowest (ps) | slowest after | fastest (ps) | fastest after | fastest from the Liberty (%) |
+|---|---|---|---|---|---|---|---|
+| tt | rise | 444.1 | 444.0 | low for 2 ns | 441.2 | low from its DC state | -0.6 |
+| tt | fall | 377.1 | 377.1 | high from its DC state | 347.5 | high for 2 ns | -7.9 |
+| ss | rise | 908.8 | 908.6 | low for 2 ns | 897.0 | low from its DC state | -1.3 |
+| ss | fall | 605.0 | 605.0 | high from its DC state | 558.4 | high for 2 ns | -7.7 |
 
 ## Input capacitance and leakage
 
@@ -54,7 +65,7 @@ The capacitance of PAD is the Liberty pin capacitance that make lib measured, th
 | sg13g2_inv_1 | A | tt | kit Liberty | 2.87 | 63.0 |
 | sg13g2_buf_1 | A | tt | make kit | 2.64 | 100.9 |
 | sg13g2_buf_1 | A | tt | kit Liberty | 2.26 | 110.3 |
-| rx3v_hv_1 | PAD | ss | make lib | 184.91 | 9491.9 |
+| rx3v_hv_1 | PAD | ss | make lib | 187.16 | 9491.9 |
 | sg13g2_inv_1 | A | ss | make kit | 2.98 | 303.5 |
 | sg13g2_inv_1 | A | ss | kit Liberty | 2.70 | 306.5 |
 | sg13g2_buf_1 | A | ss | make kit | 2.55 | 525.8 |
@@ -116,5 +127,5 @@ Each figure above names the run that made it. The corners are tt (mos_tt models,
 | make kit | bltol.characterise --kit, the same code on the kit cells' extracted netlists (build/extracted/sg13g2_inv_1.spice and sg13g2_buf_1.spice), tables read from build/char |
 | kit Liberty | the kit's sg13g2_stdcell Liberty, sg13g2_stdcell_typ_1p20V_25C.lib for tt and sg13g2_stdcell_slow_1p08V_125C.lib for ss, interpolated bilinearly |
 | signoff run | signoff run signoff/bltol.toml, the benches rate_rx3v_hv_1 and stress_rx3v_hv_1 on the extracted netlist, read from build/signoff/bltol/spec/values.csv and build/signoff/bltol/report.json, with the signed distortion from the command.log of each rate_rx3v_hv_1 run |
-| kit-rate run | `python -m bltol.receivers.kitrate --workers 6`, the rate bench of bltol.receivers on the kit cells' extracted netlists with their input on PAD and their output on Y, read from build/kitrate/kitrate.json |
+| kit-rate run | `python -m bltol.receivers.kitrate --workers 8`, the rate bench of bltol.receivers on the kit cells' extracted netlists with their input on PAD and their output on Y, read from build/kitrate/kitrate.json |
 | limits | the locked limits file of the sign-off, for the targets and the stress limit |
