@@ -128,103 +128,110 @@ CI must end within 60 minutes on a machine with two cores. `.ci/run` prints the 
 
 The chain search (`make chains`, 581 s on six cores), the search of the two rivals' variants (`make variants`, about 10 minutes on eight cores), the kit's LevelDown through the overstress checker (four runs, about a second), the start-up windows and the isolated wells' rate comparison (in `make receivers`) run outside CI and add no bench to sign-off.
 
-The tables come from one run of `.ci/run` on a clean clone of commit 6d25784 with the shared folder beside it and an empty HOME, pinned to two cores with `taskset -c 0,1` on this workplace's eight-core machine, while the other six cores ran only short test runs. It took 12 min 22 s and ended SIGNOFF OPEN, with every failing item on `signoff/pending` and all nine planted faults caught.
+The tables come from one run of `.ci/run` on a clean clone of commit e62d56e with the shared folder beside it and an empty HOME, pinned to two cores with `taskset -c 0,1` on this workplace's eight-core machine, while the other six cores ran `signoff sim` of the stress benches. It took 13 min 27 s and ended SIGNOFF OPEN, with every failing item on `signoff/pending` and all nine planted faults caught.
 
-Where the time of one two-core CI run of commit 6d25784 goes; sign-off's verdict was OPEN.
+Where the time of one two-core CI run of commit e62d56e goes; sign-off's verdict was OPEN.
 
 | stage | seconds |
 |---|---|
 | venv | 12 |
 | make gds | 0 |
 | make extract | 2 |
-| pytest | 86 |
+| pytest | 84 |
 | make rule-table | 0 |
-| make gds | 0 |
-| make ringcheck | 10 |
-| make views | 0 |
-| make extract | 2 |
-| make lib | 100 |
-| make block | 49 |
-| make signoff | 481 |
-| make itself and the diode models | 0 |
-| make test (ci total) | 730 |
-| **CI, every ci stage** | **742** |
+| make gds | 1 |
+| make ringcheck | 6 |
+| make views | 1 |
+| make extract | 1 |
+| make lib | 242 |
+| make block | 41 |
+| make signoff | 416 |
+| make itself and the diode models | 1 |
+| make test (ci total) | 795 |
+| **CI, every ci stage** | **807** |
 
-Bench work by kind in one two-core CI run of commit 6d25784, summed over cells and corners.
+Bench work by kind in one two-core CI run of commit e62d56e, summed over cells and corners.
 
 | kind | runs | points | ngspice s | share |
 |---|---|---|---|---|
-| rate step | 198 | 386831 | 123 | 18.0% |
-| distortion | 18 | 45978 | 15 | 2.2% |
-| stress DC state | 72 | 0 | 14 | 2.1% |
-| stress first edge and holds | 72 | 352378 | 80 | 11.7% |
-| stress toggling | 36 | 145835 | 36 | 5.3% |
-| idle DC starts and holds | 24 | 134398 | 31 | 4.6% |
-| idle after toggling | 12 | 1074568 | 267 | 39.1% |
-| headroom | 4 | 0 | 1 | 0.2% |
-| PAD current | 4 | 0 | 1 | 0.2% |
+| rate step | 198 | 386831 | 98 | 16.4% |
+| distortion | 18 | 45978 | 11 | 1.9% |
+| stress DC state | 72 | 0 | 11 | 1.8% |
+| stress first edge and holds | 72 | 352378 | 72 | 11.9% |
+| stress toggling | 36 | 145835 | 32 | 5.4% |
+| idle DC starts and holds | 24 | 134398 | 29 | 4.8% |
+| idle after toggling | 12 | 1074568 | 242 | 40.2% |
+| headroom | 4 | 0 | 1 | 0.1% |
+| PAD current | 4 | 0 | 1 | 0.1% |
+| delay after a hold | 72 | 66476 | 20 | 3.3% |
 | tie cell leakage | 2 | 0 | 0 | 0.0% |
-| fault re-runs | 122 | 339359 | 113 | 16.6% |
+| fault re-runs | 122 | 339359 | 84 | 14.0% |
 
 | cell | bench | runs | points | ngspice s | share |
 |---|---|---|---|---|---|
 | grtap_1 | tap | 2 | 0 | 0 | 0.0% |
 | grtap_1 | fault re-runs | 2 | 0 | 0 | 0.0% |
-| rx3v_hv_1 | rate | 72 | 167805 | 37 | 5.4% |
-| rx3v_hv_1 | stress | 60 | 194130 | 33 | 4.8% |
-| rx3v_hv_1 | idle | 12 | 357557 | 48 | 7.1% |
-| rx3v_hv_1 | fault re-runs | 60 | 185892 | 36 | 5.2% |
-| rx3v_stk2_1 | rate | 72 | 139511 | 32 | 4.8% |
-| rx3v_stk2_1 | stress | 60 | 152204 | 29 | 4.2% |
-| rx3v_stk2_1 | idle | 12 | 452406 | 71 | 10.5% |
-| rx3v_stk3_1 | rate | 72 | 125493 | 69 | 10.1% |
-| rx3v_stk3_1 | stress | 60 | 151879 | 68 | 10.0% |
-| rx3v_stk3_1 | idle | 12 | 399003 | 178 | 26.1% |
-| rx3v_stk3_1 | headroom | 4 | 0 | 1 | 0.2% |
-| rx3v_stk3_1 | current | 4 | 0 | 1 | 0.2% |
-| rx3v_stk3_1 | fault re-runs | 60 | 153467 | 77 | 11.3% |
+| rx3v_hv_1 | rate | 72 | 167805 | 28 | 4.7% |
+| rx3v_hv_1 | stress | 60 | 194130 | 28 | 4.6% |
+| rx3v_hv_1 | idle | 12 | 357557 | 44 | 7.4% |
+| rx3v_hv_1 | history | 24 | 22824 | 5 | 0.8% |
+| rx3v_hv_1 | fault re-runs | 60 | 185892 | 25 | 4.1% |
+| rx3v_stk2_1 | rate | 72 | 139511 | 26 | 4.3% |
+| rx3v_stk2_1 | stress | 60 | 152204 | 25 | 4.1% |
+| rx3v_stk2_1 | idle | 12 | 452406 | 69 | 11.5% |
+| rx3v_stk2_1 | history | 24 | 22011 | 5 | 0.8% |
+| rx3v_stk3_1 | rate | 72 | 125493 | 56 | 9.3% |
+| rx3v_stk3_1 | stress | 60 | 151879 | 63 | 10.4% |
+| rx3v_stk3_1 | idle | 12 | 399003 | 157 | 26.1% |
+| rx3v_stk3_1 | headroom | 4 | 0 | 1 | 0.1% |
+| rx3v_stk3_1 | current | 4 | 0 | 1 | 0.1% |
+| rx3v_stk3_1 | history | 24 | 21641 | 10 | 1.6% |
+| rx3v_stk3_1 | fault re-runs | 60 | 153467 | 59 | 9.9% |
 
 Sign-off runs benches side by side, so on two cores their wall time is about half the ngspice seconds.
 
-Cost of each cell in seconds of the two-core wall clock, in one two-core CI run of commit 6d25784.
+Cost of each cell in seconds of the two-core wall clock, in one two-core CI run of commit e62d56e.
 
 | cell | characterise | sign-off's own checks | benches | fault re-runs |
 |---|---|---|---|---|
-| grtap_1 | 0 | 22 | 0 | 0 |
-| grinv_2 | 10 | 22 | 0 | 0 |
-| rx3v_hv_1 | 18 | 22 | 59 | 18 |
-| rx3v_stk2_1 | 20 | 22 | 66 | 0 |
-| rx3v_stk3_1 | 51 | 22 | 159 | 39 |
+| grtap_1 | 0 | 17 | 0 | 0 |
+| grinv_2 | 12 | 17 | 0 | 0 |
+| rx3v_hv_1 | 39 | 17 | 53 | 12 |
+| rx3v_stk2_1 | 43 | 17 | 62 | 0 |
+| rx3v_stk3_1 | 147 | 17 | 143 | 30 |
 
-Characterisation is both corners on 2 workers. Sign-off's own checks are its core-seconds less the benches' ngspice seconds, 279 s on 2 cores, split evenly over the 5 drawn cells, with abutment's share (21% of the checks' times) over the 15 pairs of them. Benches and fault re-runs are ngspice seconds divided by 2. Costed this way, today's run comes to 742 s against the 742 s it took.
+Characterisation is both corners on 2 workers. Sign-off's own checks are its core-seconds less the benches' ngspice seconds, 231 s on 2 cores, split evenly over the 5 drawn cells, with abutment's share (25% of the checks' times) over the 15 pairs of them. Benches and fault re-runs are ngspice seconds divided by 2. Costed this way, today's run comes to 807 s against the 807 s it took.
 
-Projection of the ten-cell library on two cores, from one two-core CI run of commit 6d25784.
+Projection of the ten-cell library on two cores, from one two-core CI run of commit e62d56e.
 
 | part | basis | characterise | own checks | benches and faults | seconds |
 |---|---|---|---|---|---|
-| grtap_1 | measured | 0 | 22 | 0 | 23 |
-| grinv_2 | measured | 10 | 22 | 0 | 32 |
-| rx3v_hv_1 | measured | 18 | 22 | 77 | 117 |
-| rx3v_stk2_1 | measured | 20 | 22 | 66 | 108 |
-| rx3v_stk3_1 | measured | 51 | 22 | 198 | 271 |
-| rx3v_hv_4 | as rx3v_hv_1 without its faults, times 1.2 | 22 | 22 | 71 | 115 |
-| rx3v_stk2_4 | as rx3v_stk2_1 without its faults, times 1.2 | 24 | 22 | 80 | 126 |
-| rx3v_stk3_4 | as rx3v_stk3_1 without its faults, times 1.2 | 61 | 22 | 191 | 274 |
-| grbuf_4 | as grinv_2 without its faults, times 2 | 20 | 22 | 0 | 42 |
-| grnand2_1 | as grinv_2 without its faults, times 2 | 20 | 22 | 0 | 42 |
-| abutment | 55 pairs of cells, as today's 15 |  |  |  | 105 |
+| grtap_1 | measured | 0 | 17 | 0 | 18 |
+| grinv_2 | measured | 12 | 17 | 0 | 30 |
+| rx3v_hv_1 | measured | 39 | 17 | 65 | 122 |
+| rx3v_stk2_1 | measured | 43 | 17 | 62 | 122 |
+| rx3v_stk3_1 | measured | 147 | 17 | 173 | 338 |
+| rx3v_hv_4 | as rx3v_hv_1 without its faults, times 1.2 | 47 | 17 | 63 | 128 |
+| rx3v_stk2_4 | as rx3v_stk2_1 without its faults, times 1.2 | 51 | 17 | 75 | 143 |
+| rx3v_stk3_4 | as rx3v_stk3_1 without its faults, times 1.2 | 177 | 17 | 172 | 366 |
+| grbuf_4 | as grinv_2 without its faults, times 2 | 25 | 17 | 0 | 42 |
+| grnand2_1 | as grinv_2 without its faults, times 2 | 25 | 17 | 0 | 42 |
+| abutment | 55 pairs of cells, as today's 15 |  |  |  | 106 |
 | venv | the log |  |  |  | 12 |
-| pytest | the log, times 1.5 |  |  |  | 129 |
+| pytest | the log, times 1.5 |  |  |  | 126 |
 | rule table | the log |  |  |  | 0 |
-| ring rule, GDS, views and extraction | the log, times 2 |  |  |  | 28 |
+| ring rule, GDS, views and extraction | the log, times 2 |  |  |  | 22 |
 | Liberty outside the characteriser | the log |  |  |  | 0 |
-| routed block | the log, times 1.5 |  |  |  | 74 |
-| make itself and the diode models | the log |  |  |  | 0 |
-| **total** | 45% of 55 min (3300 s), 42% of 60 min (3600 s) |  |  |  | **1500** |
+| routed block | the log, times 1.5 |  |  |  | 62 |
+| make itself and the diode models | the log |  |  |  | 1 |
+| **total** | 51% of 55 min (3300 s), 47% of 60 min (3600 s) |  |  |  | **1679** |
 
 The merged extracted netlists of rx3v_hv_1, rx3v_stk2_1, rx3v_stk3_1 hold 1.00 times the MOS instances of their schematics.
 
-The after-idle rows at -40 C, new in the specification, run the idle bench at tt and ss at -40 C beside its runs at each corner's own temperature. In this run they added 18 runs, 599941 points and 154 ngspice seconds, about 77 s of the two-core wall clock, as much again as the warm idle runs (144 ngspice seconds), and the spec rows took 379 s against 318 s in the run of commit 3ecbc1b. The second planted fault on rx3v_stk3_1's opened isolation ring re-runs only `make gds` and its LVS, and the nine faults took 101 s. The tie cell's leakage run is timed now, at 0.16 s a corner. Characterisation (100 s), the routed block (49 s) and pytest (86 s) are as before within the spread between runs. The projection of the ten-cell library is 1500 s on this machine, against 1283 s from commit 4fc7e8a; scaled by the 2.58 of the slowest machine measured (below) it is 3870 s, over the 50 minutes that the plan holds the ten cells to there, so the benches change shape before the 4x receivers are drawn (*bltol architecture*, Budgets).
+The characteriser's hold scan and the runs after each edge's slowest history (*Characterisation*) took `make lib` from 100 s in the run of commit 6d25784 to 242 s in this one, although the benches' ngspice seconds show this machine about a fifth faster (the rate steps took 98 s against 123 s): rx3v_stk3_1 from 51 s to 147 s, with three runs at a point of the light loads, rx3v_hv_1 from 18 s to 39 s and rx3v_stk2_1 from 20 s to 43 s with two. The history benches add 72 runs and 20 ngspice seconds, about 10 s of the wall clock. The projection of the ten-cell library rises to 1679 s on this machine; scaled by the 2.58 of the slowest machine measured it is 4332 s, over both the 50 minutes that the plan holds the ten cells to there and the 60 minutes of CI, so the benches and the characteriser's step must change shape before the 4x receivers are drawn (*bltol architecture*, Budgets). Most of the characteriser's time goes to the grid's fastest slew on its heaviest load, whose fine step (a 40th of the 17 ps ramp) lasts the whole settling window of up to 18.5 ns.
+
+
+The after-idle rows at -40 C, new in the specification, run the idle bench at tt and ss at -40 C beside its runs at each corner's own temperature. In the run of commit 6d25784 they added 18 runs, 599941 points and 154 ngspice seconds, about 77 s of the two-core wall clock, as much again as the warm idle runs (144 ngspice seconds), and the spec rows took 379 s against 318 s in the run of commit 3ecbc1b. The second planted fault on rx3v_stk3_1's opened isolation ring re-runs only `make gds` and its LVS, and the nine faults took 101 s. The tie cell's leakage run is timed now, at 0.16 s a corner. Characterisation (100 s), the routed block (49 s) and pytest (86 s) are as before within the spread between runs. The projection of the ten-cell library is 1500 s on this machine, against 1283 s from commit 4fc7e8a; scaled by the 2.58 of the slowest machine measured (below) it is 3870 s, over the 50 minutes that the plan holds the ten cells to there, so the benches change shape before the 4x receivers are drawn (*bltol architecture*, Budgets).
 
 The machine that ran commit 4fc7e8a (10 min 39 s) was faster than the one that ran commit 967a815 (25 min 45 s), so the seconds of those two runs are not comparable. rx3v_stk3_1's netlist and benches did not change between them, and its benches and faults kept the same points but took 288 ngspice seconds against 743 there, 2.58 times fewer, and the whole run was 2.42 times shorter. The redrawn rivals' benches keep from 1.5% fewer to 8.5% more points than before (rx3v_hv_1's rate runs 167805 against 170293, rx3v_stk2_1's stress runs 152204 against 140319). Scaled by 2.58 the ten-cell projection is 3310 s, just over 55 minutes, and scaled by 2.42 it is 3105 s; on the earlier machine the projection therefore sits at the 55-minute line, and the benches change shape before the next cells are drawn (*bltol architecture*, Budgets).
 
