@@ -289,6 +289,29 @@ def test_chain_refuses_unknown_or_empty_segments(segment):
         deck.chain(1.0, 3.3, [("toggle", 1), segment])
 
 
+def test_chain_ends_held_at_the_other_level():
+    """From PAD low: one cycle of 1 ns, then an edge of 0.2 ns to 3.3 V at 1 ns, held 5 ns, then the tail."""
+    points, starts, end = deck.chain(1.0, 3.3, [("toggle", 1), ("hold_other", 5.0)], tail_ns=2.0)
+    assert points[-2:] == [(1.0, 0.0), (1.2, 3.3)]
+    assert (starts, end) == ([0.0, 1.0], pytest.approx(8.2))
+
+
+def test_chain_from_high_ends_held_low():
+    points, _, _ = deck.chain(1.0, 3.3, [("toggle", 1), ("hold_other", 5.0)], first_level=1)
+    assert points[-2:] == [(1.0, 3.3), (1.2, 0.0)]
+
+
+@pytest.mark.parametrize("segments", [[("hold_other", 5.0), ("toggle", 1)], [("toggle", 1), ("hold_other", 0.0)]])
+def test_chain_refuses_a_hold_at_the_other_level_before_the_end_or_empty(segments):
+    with pytest.raises(BenchError, match="last a hold at the other level"):
+        deck.chain(1.0, 3.3, segments)
+
+
+def test_stress_chains_end_held_at_the_other_level():
+    for level in ("low", "high"):
+        assert benches.stress_chain(level)[-1] == ("hold_other", benches.OTHER_HOLD_US * 1000.0)
+
+
 def test_hold_chain_alternates_toggles_and_holds():
     assert benches.hold_chain(6, (1, 10), first=24) == [("toggle", 24), ("hold", 1000.0), ("toggle", 6),
                                                        ("hold", 10000.0), ("toggle", 6)]

@@ -18,6 +18,7 @@ IDLE_CYCLES = 8
 HOLDS_US = (1, 10, 100)
 SETTLE_US = 2
 STRESS_CYCLES = 6
+OTHER_HOLD_US = 10  # PAD held at the other level after the last toggling; the taps drift back over microseconds
 TAIL_CYCLES = 2
 
 
@@ -136,15 +137,17 @@ def idle(env):
 
 # STRESS
 def stress_chain(level):
-    """PAD segments of the stress run from a DC start at a level: its first edges, then the edges after each hold.
-    The run from PAD low also carries the steady toggling at the target rate."""
-    return hold_chain(STRESS_CYCLES, first=4 * STRESS_CYCLES if level == "low" else None)
+    """PAD segments of the stress run from a DC start at a level: its first edges, then the edges after each hold,
+    and last PAD held at the other level after the toggling. The run from PAD low also carries the steady toggling
+    at the target rate."""
+    segments = hold_chain(STRESS_CYCLES, first=4 * STRESS_CYCLES if level == "low" else None)
+    return segments + [("hold_other", OTHER_HOLD_US * 1000.0)]
 
 
 def stress_runs(env):
     """The runs whose every sample the overstress checker reads: the DC states, then with PAD first low and
-    first high, the first edges from a DC start, steady toggling and the edges after each hold that follows
-    toggling, and steady toggling at 500 MHz."""
+    first high, the first edges from a DC start, steady toggling, the edges after each hold that follows toggling
+    and PAD held at the other level after the last toggling, and steady toggling at 500 MHz."""
     mhz = targets(env.cell)[env.corner]
     lead = period_ns(mhz) / 2
     runs = []

@@ -109,17 +109,22 @@ def pwl(points):
 
 def chain(period_ns, high, segments, first_level=0, lead_ns=0.0, tail_ns=0.0):
     """PWL points of a PAD that starts at first_level and then toggles or holds in turn, with the start of each
-    segment; a segment is ("toggle", cycles) or ("hold", ns), and every toggle cycle ends at first_level."""
+    segment; a segment is ("toggle", cycles) or ("hold", ns), and every toggle cycle ends at first_level. The last
+    segment may be ("hold_other", ns): one edge to the other level, held there for that time."""
     points, starts, t = [(0.0, high * first_level)], [], lead_ns
-    for kind, amount in segments:
+    for index, (kind, amount) in enumerate(segments):
         starts.append(t)
         if kind == "toggle":
             points += toggle(period_ns, amount, high, t, first_level=first_level)
             t += amount * period_ns
         elif kind == "hold" and amount > 0:
             t += amount
+        elif kind == "hold_other" and amount > 0 and index == len(segments) - 1:
+            points += [(t, high * first_level), (t + EDGE_SHARE * period_ns, high * (1 - first_level))]
+            t += EDGE_SHARE * period_ns + amount
         else:
-            raise BenchError(f"a PAD segment is a toggle of whole cycles or a hold of some time, not {kind} {amount}")
+            raise BenchError(f"a PAD segment is a toggle of whole cycles or a hold of some time, or last a hold at the "
+                             f"other level, not {kind} {amount}")
     if len(points) > 1 and points[1][0] == 0.0:
         points.pop(0)
     return points, starts, t + tail_ns
