@@ -11,7 +11,7 @@ Rows 31 and 32 are findings 17 and 19 of that review (no grade, so the severity 
 Row 39 is finding 18 of that review, and rows 40 to 49 were found while rx3v_stk3_1 was drawn, extracted, characterised and placed in the routed block.
 Rows 50 to 57 were found while rx3v_hv_1 and rx3v_stk2_1 were searched, drawn again and judged again before the study compares them; the variants named there are rows of ``doc/rival_variants.csv``, written by ``python -m bltol.receivers.variants``.
 Rows 58 and 59 are findings 23 and 24 of the review of the second group (*Design review of the plan*, no grade, so the severity is ours), and rows 60 to 62 were found while the receiver reports were restructured before the study.
-Row 63 was found by the receivers' delays after PAD held at its level.
+Row 63 was found by the receivers' delays after PAD held at its level, and row 64 by the stress runs' hold at the other level after toggling.
 The chains named in rows 31 to 37 are rows of ``doc/stk3_chains.csv``, written by ``python -m bltol.receivers.chains`` (``make chains``), one ``signoff sim`` run of the stress, rate and current benches for each chain on its schematic.
 The figures that rows 31 to 37 give are those of the table as it was before the cell was drawn; the table was made again on the drawn cell's schematic (row 60), which moved them.
 The last column names the test or sign-off item that catches a case now, or the row of ``signoff/pending`` that holds it until the part is built.
@@ -452,3 +452,8 @@ The last column names the test or sign-off item that catches a case now, or the 
      - high
      - Tables take each entry's slowest history; datasheets state the fastest.
      - ``RECEIVER_*_history`` rows; ``tests/test_history.py``.
+   * - 64
+     - rx3v_stk3_1 puts 1.344 V on MN3 (ss -40 C, VDD off), 1.341 V on MN2 (tt 125 C) after a burst, PAD held high.
+     - medium
+     - Twenty divider and capacitor resizings reached 1.3201 V at best; miss stands.
+     - ``rx3v_stk3_1_stress``, pending.
