@@ -262,7 +262,8 @@ def test_state_words():
     assert state_words("stress_toggle_500_vdd_on") == "while PAD toggles at 500 MHz with VDD on"
 
 
-# 1000 MHz from PAD high: 0.5 ns lead, 6 cycles to 6.5 ns, 1 us held, 6 cycles from 1006.5 ns, 10 us held from 1012.5 ns
+# 1000 MHz from PAD high: 0.5 ns lead, 6 cycles to 6.5 ns, 1 us held, 6 cycles from 1006.5 ns, 10 us held from 1012.5 ns,
+# 6 cycles from 11012.5 ns, 100 us held from 11018.5 ns, 6 cycles from 111018.5 ns, then held low from 111024.5 ns
 @pytest.mark.parametrize("time_ns, words", [
     (0.2, "in DC with PAD high and VDD on, before the first edge"),
     (0.5, "in the first 6 cycles at 1000 MHz from a DC start with PAD high, with VDD on"),
@@ -270,6 +271,8 @@ def test_state_words():
     (6.51, "while PAD is held high for 1 us, with VDD on"),
     (1006.6, "on the edges after 1 us of PAD held high, with VDD on"),
     (1012.6, "while PAD is held high for 10 us, with VDD on"),
+    (111024.4, "on the edges after 100 us of PAD held high, with VDD on"),
+    (111024.6, "while PAD is held low after toggling that began high, with VDD on"),
 ])
 def test_state_words_of_a_chained_run(time_ns, words):
     assert state_words("stress_high_vdd_on", time_ns * 1e-9, 1000.0) == words

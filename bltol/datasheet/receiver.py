@@ -8,6 +8,7 @@ from ..characterise import liberty
 from ..characterise.setup import DATASHEET_POINT, INPUT_PCT, OUTPUT_PCT, SLEW_LOWER_PCT, SLEW_UPPER_PCT
 from ..configuration import KIT_CELLS
 from ..receivers import benches, kitrate
+from ..receivers.deck import EDGE_SHARE
 from ..receivers.results import SIGNED_DCD
 from ..rules import ROW
 from .sources import (KIT_LIBERTY, RAILS, TIMING, DatasheetError, at_point, input_levels, input_pin, json_tables,
@@ -266,10 +267,13 @@ def receiver_stress_section(found):
     rows = [(corner, f"{temp:g}", f"{value:.3f}") for (corner, temp), value in found["stress"].items()]
     verdict = "inside" if worst["value"] <= limit else "above"
     return ["## Oxide stress", "",
-            f"The sign-off's stress bench drives {found['input']} from 0 V to {found['levels'][1]:g} V in DC, on the first "
-            f"edges from a DC start, on the edges after {holds} us held low and high that follow them, and in toggling, "
-            f"each with VDD on and at 0 V. The overstress checker reports the worst of the six terminal pairs of every sg13_lv device "
-            f"against {limit:g} V, on the {found['netlist']} netlist.", "",
+            f"The sign-off's stress bench drives {found['input']} from 0 V to {found['levels'][1]:g} V with {found['input']} "
+            f"edges of {EDGE_SHARE * 100:g}% of the period (0-100%); the figures do not hold for faster edges, and "
+            f"rx3v_hv_1 fails at the {DATASHEET_POINT['slew_ns'] * 1000:g} ps input transition of the timing tables. It runs "
+            f"DC, the first edges from a DC start, the edges after {holds} us held low and high that follow them, toggling, "
+            f"and {benches.OTHER_HOLD_US:g} us held at the other level after the last toggling, each with VDD on and at 0 V. "
+            f"The overstress checker reports the worst of the six terminal pairs of every sg13_lv device against {limit:g} V, "
+            f"on the {found['netlist']} netlist.", "",
             *table(("corner", "temperature (C)", "worst pair (V)"), rows), "",
             f"The worst pair over every corner and temperature is the {worst['pair']} of {worst['device']}. It reaches "
             f"{worst['value']:.3f} V {worst['state']}, at {worst['corner']} and {worst['temp']:g} C, which is {verdict} "

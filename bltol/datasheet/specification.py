@@ -128,6 +128,9 @@ def state_words(stem, time_s=None, mhz=None):
         kind, amount = segments[index]
         if kind == "hold":
             return f"while PAD is held {match[1]} for {amount / 1000:g} us, with {supply}"
+        if kind == "hold_other":
+            other = "high" if match[1] == "low" else "low"
+            return f"while PAD is held {other} after toggling that began {match[1]}, with {supply}"
         if index == 0:
             return f"in the first {amount} cycles at {mhz:g} MHz from a DC start with PAD {match[1]}, with {supply}"
         return f"on the edges after {segments[index - 1][1] / 1000:g} us of PAD held {match[1]}, with {supply}"

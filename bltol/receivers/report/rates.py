@@ -144,7 +144,7 @@ def rate_section(cells, rows, kinds, own, spec_run, spec):
 
     stretch = f"row {cells[0]}_dcd judges" if len(cells) == 1 else f"rows {names([cell + '_dcd' for cell in cells])} judge"
     lines = ["## Toggle rate", "",
-             "The toggle rate is the highest PAD square-wave frequency at which Y reaches within 10% of each rail in every "
+             "PAD is driven from an ideal source. The toggle rate is the highest PAD square-wave frequency at which Y reaches within 10% of each rail in every "
              "cycle after the second, with 20% of the period as the edge time and 10 fF on Y, found by nine steps of "
              "geometric bisection between 100 and 8000 MHz. The distortion is high time minus low time of Y at VDD/2 over "
              "the period, at 500 MHz, signed, so it is negative where Y's high time is the shorter. The sign-off's "

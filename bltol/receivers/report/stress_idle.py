@@ -32,9 +32,12 @@ def worst_text(spec, cell, where):
 
 def stress_section(cells, kinds, rows, spec):
     lines = ["## Oxide stress", "",
-             "The stress bench runs the four DC states (PAD at 0 V and 3.3 V, VDD on and at 0 V), the first edge from a DC "
-             "start with PAD low and with PAD high, the edge after 1, 10 and 100 us of PAD held low and held high, and 24 "
-             "cycles of toggling at 500 MHz and at the corner's target rate, each with VDD on and at 0 V. The overstress "
+             "The stress bench drives PAD with edges of 20% of the period (0-100%); the figures do not hold for faster "
+             "edges, and rx3v_hv_1 fails at the 50 ps input transition of the timing tables. It runs the four DC states "
+             "(PAD at 0 V and 3.3 V, VDD on and at 0 V), the first edge from a DC start with PAD low and with PAD high, the "
+             "edge after 1, 10 and 100 us of PAD held low and held high, 24 cycles of toggling at 500 MHz and at the "
+             "corner's target rate, and 10 us of PAD held at the other level after the last toggling, each with VDD on and "
+             "at 0 V. The overstress "
              "checker reads every sample of every run and reports the worst of the six terminal pairs of every sg13_lv "
              "device against 1.32 V. Every row comes from the sign-off run, on the netlist that it names.", ""]
     body = []
@@ -122,7 +125,7 @@ def idle_section(cells, kinds, rows, spec, limits=LIMITS):
     others = sorted({temp for found in points.values() for _, _, corner, temp, _ in found if temp != own[corner]})
     judged = "each corner at its own temperature" + (f" and at {names([f'{temp:g} C' for temp in others])}" if others else "")
     lines = ["## Cycles missed after idle", "",
-             "At the corner's target rate, the idle bench counts the cycles in which Y misses a rail by more than 10%, over "
+             "PAD is driven from an ideal source. At the corner's target rate, the idle bench counts the cycles in which Y misses a rail by more than 10%, over "
              "8 cycles from a DC start with PAD low and with PAD high, after 1, 10 and 100 us of PAD held low and held "
              "high, and after 2 us of toggling. The holds follow toggling in one run for each level, each after 8 judged "
              "cycles, because a hold that starts at the DC operating point leaves the circuit where it is. ngspice's step "

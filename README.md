@@ -13,7 +13,7 @@ Diffusion inside a cell is wide-spaced: the kit's Act_b plus a margin of 0.10 um
 | grtap_1 | substrate and well tie rings, no logic | 4 | drawn, signed off for DRC, abutment, LVS, LEF, Liberty (area and leakage) |
 | grinv_2 | Y = !A, four fingers each side (NMOS 1.6 um, PMOS 2.24 um) | 10 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss |
 | rx3v_hv_1 | Y = PAD, a cascoded sg13_hv stage on VDD (MPH 16 um, MPC 24 um, MNC 4 um, MNH 2 um) with 2.2 fF of MIM from P1 to N1, then an sg13_lv inverter (4 and 2 um) | 131 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss, and in the routed block; it meets its stress row and its rates but at ss -40 C, where its rate and both after-idle rows miss on the extracted netlist, and at ss 125 C, where the after-idle row misses 4 cycles (`signoff/pending`) |
-| rx3v_stk2_1 | Y = PAD, two sg13_lv NMOS in series with their gates at VDD (MN2 on PAD, MN1, 6 um each), 2.2 fF of MIM from PAD to X, a PMOS restorer and two inverters | 43 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss, and in the routed block; it meets every rate row and loses no cycle after idle, cold or warm, and overstresses MN2 by construction (`signoff/pending`) |
+| rx3v_stk2_1 | Y = PAD, two sg13_lv NMOS in series with their gates at VDD (MN2 on PAD, MN1, 6 um each), 2.2 fF of MIM from PAD to X, a PMOS restorer and two inverters | 43 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss, and in the routed block; it meets every rate row and loses no cycle after idle, cold or warm, with PAD driven from an ideal source; through a 50 ohm driver it fails the first cycle after a DC start with PAD low at ss -40 C; it overstresses MN2 by construction (`signoff/pending`) |
 | rx3v_stk3_1 | Y = PAD, three sg13_lv NMOS in series in isolated p-wells, held by a divider hung from PAD with its MIM capacitors, PMOS gate selectors, a restorer and two inverters | 72, 18 rows | drawn, signed off for DRC, abutment, LVS, LEF, logic and Liberty at tt and ss, and in the routed block; it meets its rate, after-idle and headroom rows on the extracted netlist, but loses 14 cycles after idle at ss -40 C, all with PAD starting high, and its stress row fails by up to 24 mV with PAD held high after a burst (`signoff/pending`); `arcs` differs on its rising edge because signoff simulates it without its wells' junctions (`signoff/pending`, a `tool:` row) |
 
 The rows of every receiver are judged on its extracted netlist. `doc/receivers.md` gives the receivers' figures. The second group of cells is listed in `signoff/pending`.
@@ -33,7 +33,7 @@ The kit's deck makes nBuLay under every n-well that survives a shrink by 1.495 u
 
 XCX, the kit's least cap_cmim (1.15 by 1.15 um, 2.2 fF), joins the cascode nodes: its Metal5 plate lies over MPH on P1's via stack, and its TopMetal1 plate runs left to a Metal5 island over one of N1's columns, half of TM1.b (0.82 um) from every cell edge. Metal5 and TopMetal1 are obstructions in the LEF, and the routed block places the cell so that its TopMetal1 (x 2.5 to 12.16 um in the cell) lies between two of the PDN's stripes.
 
-The cell's sizes and XCX are the choice of a schematic search (`make variants`, `doc/rival_variants.csv`, shown in `doc/receivers.md`). Before it the cell carried 10 fF on XB and reached 1043 MHz at tt extracted. A fast HV stage couples each PAD edge into XB through its gate-drain capacitance; the cascodes take that coupling on P1 and N1, and XCX makes each node's early swing offset the other's kick. On its extracted netlist (the sign-off run named in `doc/receivers.md`) it reaches 1804 MHz at tt, 1260 MHz at tt 125 C and 894 MHz at ss 125 C, but 669 MHz at ss -40 C against 800, and its worst pair is 1.316 V (MP1, gate to source, tt 125 C, on the first falling edge from a DC start with PAD high), 4 mV inside the limit. The planted fault that shorts the cascodes (`rx3v_hv_1_no_cascode`) puts 1.344 V on the stress row, 24 mV past the limit. Vias that reach a rail sit off the rail's middle (`bltol.layout.rail_drop`), because the mirrored cell in the next row shares the rail.
+The cell's sizes and XCX are the choice of a schematic search (`make variants`, `doc/rival_variants.csv`, shown in `doc/receivers.md`). Before it the cell carried 10 fF on XB and reached 1043 MHz at tt extracted. A fast HV stage couples each PAD edge into XB through its gate-drain capacitance; the cascodes take that coupling on P1 and N1, and XCX makes each node's early swing offset the other's kick. On its extracted netlist (the sign-off run named in `doc/receivers.md`) it reaches 1804 MHz at tt, 1260 MHz at tt 125 C and 894 MHz at ss 125 C, but 669 MHz at ss -40 C against 800, and its worst pair is 1.316 V (MP1, gate to source, tt 125 C, on the first falling edge from a DC start with PAD high), 4 mV inside the limit, with PAD edges of 20% of the target period (0-100%) or slower. Faster edges fail: at the 50 ps input transition of the timing tables, MP1's gate-source exceeds 1.32 V at tt. One falling edge from a DC start with PAD high and VDD on, from an ideal source through the pad-side fixture, gave 1.336 V at 25 C and 1.343 V at 125 C with an 83 ps edge (0-100%, the 50 ps transition) against 1.306 and 1.316 V with 167 ps, in runs of the extracted netlist made while this was written. The planted fault that shorts the cascodes (`rx3v_hv_1_no_cascode`) puts 1.344 V on the stress row, 24 mV past the limit. Vias that reach a rail sit off the rail's middle (`bltol.layout.rail_drop`), because the mirrored cell in the next row shares the rail.
 
 ### rx3v_stk3_1
 
@@ -43,7 +43,7 @@ The cell is 72 sites wide and 18 rows tall, with a Metal1 rail on every row edge
 
 Magic extracts no junction of an isolated p-well, and signoff's schematic reader has no isolbox, so the schematic and the extracted netlist hold none. `spice/rx3v_stk3_1_wells.sp` holds the three isolboxes at their drawn outlines, and `bltol.sim` adds them inside the cell's subcircuit of every deck that the benches and the characteriser run (design review, row 40). Two of the kit's isolbox diodes that stand only for capacitance stop ngspice on pad edges with VDD at 0 V, so the decks use `isolbox_lc`, a copy with those two as linear capacitors at their zero-bias values (row 41); on the stress runs where the kit's own model converges, the copy gives a worst pair 1 mV lower to 29 mV higher, and on the rate bench 1043 MHz against the kit's model's 1137 MHz at ss -40 C (8.9% slower) and 1.7% and 4.2% faster at tt and at ss 125 C (design review, row 61).
 
-On its extracted netlist the stress runs end with PAD held for 10 us at the level that the toggling did not start from. Held high after toggling that began low, MN3's drain-source reaches 1.344 V at ss and -40 C with VDD at 0 V and MN2's 1.341 V at tt and 125 C with VDD on, over 1.32 V (`signoff/pending`; `signoff sim` of the stress bench on this tree). Without that hold, in the sign-off run named in `doc/receivers.md`, its worst pair was 1.303 V (MN3, gate to drain, ss and 25 C, on the first edge from a DC start with PAD low and VDD at 0 V). It reaches 2178 MHz at tt, 1270 MHz at ss and 125 C and 1043 MHz at ss and -40 C against 1500 and 1000, misses no cycle after idle at tt at 25 C and -40 C and at ss 125 C, keeps X 403 mV or more above the first inverter's trip point, and draws 0.34 uA from PAD at 3.3 V at tt. Its distortion at 500 MHz is +35.1% at tt and +37.3% at ss, a stretch row. At ss and -40 C it misses 14 cycles after idle, 2 from a DC start with PAD high and 3, 4 and 5 after 1, 10 and 100 us held high, because Y reaches the high rail only from a later cycle (design review, row 58); the cell is not changed yet. The planted fault that removes MN3 and joins PAD to MN2's drain (`stk3_top_device_removed`) puts 2.277 to 2.337 V on the stress row, 0.95 V or more past the limit, and the one that opens a side of MN3's isolation ring is caught by the ring rule (`stk3_isolation_ring_open`) and by `signoff`'s LVS, which finds the opened well's net fed through the substrate (`stk3_isolation_ring_open_lvs`, design review, row 47).
+On its extracted netlist, with PAD edges of 20% of the target period or slower, the stress runs end with PAD held for 10 us at the level that the toggling did not start from. Held high after toggling that began low, MN3's drain-source reaches 1.344 V at ss and -40 C with VDD at 0 V and MN2's 1.341 V at tt and 125 C with VDD on, over 1.32 V (`signoff/pending`; `signoff sim` of the stress bench on this tree). Without that hold, in the sign-off run named in `doc/receivers.md`, its worst pair was 1.303 V (MN3, gate to drain, ss and 25 C, on the first edge from a DC start with PAD low and VDD at 0 V). It reaches 2178 MHz at tt, 1270 MHz at ss and 125 C and 1043 MHz at ss and -40 C against 1500 and 1000, misses no cycle after idle at tt at 25 C and -40 C and at ss 125 C, keeps X 403 mV or more above the first inverter's trip point, and draws 0.34 uA from PAD at 3.3 V at tt. Its distortion at 500 MHz is +35.1% at tt and +37.3% at ss, a stretch row. At ss and -40 C it misses 14 cycles after idle, 2 from a DC start with PAD high and 3, 4 and 5 after 1, 10 and 100 us held high, because Y reaches the high rail only from a later cycle (design review, row 58); the cell is not changed yet. The planted fault that removes MN3 and joins PAD to MN2's drain (`stk3_top_device_removed`) puts 2.277 to 2.337 V on the stress row, 0.95 V or more past the limit, and the one that opens a side of MN3's isolation ring is caught by the ring rule (`stk3_isolation_ring_open`) and by `signoff`'s LVS, which finds the opened well's net fed through the substrate (`stk3_isolation_ring_open_lvs`, design review, row 47).
 
 The chain was sized on its schematic with an estimate of each capacitor's plate parasitics and of the wiring on every inner node, and with 5 fF more on T4 and on T2. `make chains` runs every chain tried through the stress, rate and current benches on the drawn cell's schematic, with the drawn cell's wells file or a chain's own copy of it, and writes `doc/stk3_chains.csv`, which `doc/receivers.md` shows. The committed table comes from `make chains` on the tree of commit 60d5d39, on six cores in 581 s, and its header names that run. A chain that changes the isolated wells edits a copy of `spice/rx3v_stk3_1_wells.sp`, which the benches take with `--wells` (`-D stk3_wells=FOLDER`), because every deck gets the drawn cell's wells and a schematic that holds its own is refused (design review, row 60).
 
