@@ -453,7 +453,7 @@ The last column names the test or sign-off item that catches a case now, or the 
      - Tables take each entry's slowest history; datasheets state the fastest.
      - ``RECEIVER_*_history`` rows; ``tests/test_history.py``.
    * - 64
-     - rx3v_stk3_1 puts 1.344 V on MN3 (ss -40 C, VDD off), 1.341 V on MN2 (tt 125 C) after a burst, PAD held high.
+     - rx3v_stk3_1 put 1.344 V on MN3 (ss -40 C, VDD off) after a burst, PAD held high.
      - medium
-     - Twenty divider and capacitor resizings reached 1.3201 V at best; miss stands.
-     - ``rx3v_stk3_1_stress``, pending.
+     - Upper divider pair 0.7 um, lower four 0.26 um, MPU L 0.18 um: 1.312 V; cold idle misses 15 (was 14).
+     - ``rx3v_stk3_1_stress``.

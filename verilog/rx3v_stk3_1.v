@@ -7,7 +7,7 @@ module rx3v_stk3_1 (PAD, Y);
   buf (Y, PAD);
 
   specify
-    (PAD => Y) = (0.116, 0.375);
+    (PAD => Y) = (0.116, 0.365);
   endspecify
 endmodule
 `endcelldefine

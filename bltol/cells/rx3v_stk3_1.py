@@ -12,8 +12,9 @@ from .common import guard_rings, inverter, inverter_place, next_track, row_plan
 ROWS, SITES = 18, 72
 STACK_FINGERS, STACK_W = 4, 1.5  # MN3, MN2, MN1: 6 um each
 SELECTOR_W = 1.335  # fingers of MS2A and MS3B (3, 4.005 um) and MPU (9, 12.015 um)
+MPU_L = 0.18  # longer than the least, so that MPU leaks less from G3 into T5 when hot
 SINGLE_W = 1.0  # MS2B, MSMA, MSMB, MS3A
-DIVIDER_W, DIVIDER_L = 0.15, 1.0  # MD6B, MD6A, MD4 to MD1
+UPPER_W, LOWER_W, DIVIDER_L = 0.7, 0.26, 1.0  # MD6B and MD6A; MD4 to MD1
 MD5_FINGERS, MD5_W = 2, 1.0
 MN4_FINGERS, MN4_W = 10, 0.40  # 4.0 um
 MP1_FINGERS, MP1_W = 2, 0.60  # 1.2 um
@@ -291,25 +292,27 @@ def pmos_group(cell, router, band, x0, well, specs):
     return snap(outer[2] + reach)
 
 
-def divider(cell, router, band, x0, well, drain):
-    """A diode-connected 0.15 um PMOS in its own n-well on its source, inside a closed ntap1 ring.
+def divider(cell, router, band, x0, well, drain, width):
+    """A diode-connected PMOS of the given width in its own n-well on its source, inside a closed ntap1 ring.
 
-    The channel is narrower than a contact, so it widens to a contacted pad at each end, 0.07 um
-    (Gat.d) clear of the gate, as the kit's PCell draws it. Returns the n-well's right edge.
+    A channel narrower than a contact widens to a contacted pad at each end, 0.07 um (Gat.d) clear of the gate, as
+    the kit's PCell draws it; a wider one holds the pads within it. Returns the n-well's right edge.
     """
     y_b = band_y(band)
     w, side, enclose = contact_pad(), KIT["Cnt_a"], KIT["Cnt_c"]
     space = device_to_ring()
     length = snap(2 * w + 2 * KIT["Gat_d"] + DIVIDER_L)
-    outer = (x0, snap(y_b + 0.95), snap(x0 + 2 * w + 2 * space + length), snap(y_b + 2.95))
+    # a channel wider than a contact lowers the ring's bottom by the difference
+    below = snap(max(0.0, width - w))
+    outer = (x0, snap(y_b + 0.95 - below), snap(x0 + 2 * w + 2 * space + length), snap(y_b + 2.95))
     inner = (outer[0] + w, outer[1] + w, outer[2] - w, outer[3] - w)
     closed_ring(cell, "ntap", outer, well)
     router.add(band, well, outer[0] + w / 2, snap((outer[1] + outer[3]) / 2))
 
     # diffusion
     ax = snap(inner[0] + space)
-    yc = snap(inner[1] + space + w / 2)
-    half = DIVIDER_W / 2
+    half = width / 2
+    yc = snap(inner[1] + space + max(w / 2, half))
     cell.rect("Activ", ax, yc - w / 2, ax + w, yc + w / 2)
     cell.rect("Activ", ax + length - w, yc - w / 2, ax + length, yc + w / 2)
     cell.rect("Activ", ax, yc - half, ax + length, yc + half)
@@ -318,7 +321,7 @@ def divider(cell, router, band, x0, well, drain):
     # gate up to its pad
     gx0 = snap(ax + w + KIT["Gat_d"])
     gx1 = snap(gx0 + DIVIDER_L)
-    pad_y0 = snap(yc + w / 2 + KIT["Gat_d"])
+    pad_y0 = snap(yc + max(w / 2, half) + KIT["Gat_d"])
     cell.rect("GatPoly", gx0, yc - half - KIT["Gat_c"], gx1, pad_y0 + w, drain)
     gxc = snap((gx0 + gx1) / 2)
     gyc = snap(pad_y0 + w / 2)
@@ -594,7 +597,7 @@ def build():
     box = isolated_nmos(cell, router, 5, SIDE, "G3", "T4", "PAD", "G3")
     g3 = [(("M", "G3"), "T5", KIT["Gat_a1"], SINGLE_W),  # MS3A
           (("T5", "G3") * 2, "M", KIT["Gat_a1"], SELECTOR_W),  # MS3B
-          (("T5", "G3") * 5, "G3", KIT["Gat_a1"], SELECTOR_W)]  # MPU
+          (("T5", "G3") * 5, "G3", MPU_L, SELECTOR_W)]  # MPU
     pmos_group(cell, router, 5, snap(box[2] + ISOLATION_GAP), "G3", g3)
 
     # BAND 8: G2 AND M SELECTORS
@@ -605,16 +608,16 @@ def build():
 
     # BANDS 11 AND 14: DIVIDER
     edge = SIDE
-    for well, drain in (("PAD", "T6"), ("T6", "T5"), ("T5", "T4"), ("T4", "T3")):
+    for well, drain, width in (("PAD", "T6", UPPER_W), ("T6", "T5", UPPER_W), ("T5", "T4", None), ("T4", "T3", LOWER_W)):
         x0 = snap(edge + KIT["NW_e"]) if edge == SIDE else snap(edge + WELL_GAP + KIT["NW_e"])
         if well == "T5":
             edge = pmos_group(cell, router, 11, x0, "T5", [(("T5", "T4", "T5"), "T4", KIT["Gat_a1"], MD5_W)])
         else:
-            edge = divider(cell, router, 11, x0, well, drain)
+            edge = divider(cell, router, 11, x0, well, drain, width)
     edge = SIDE
     for well, drain in (("T3", "T2"), ("T2", "T1"), ("T1", "VSS")):
         x0 = snap(edge + KIT["NW_e"]) if edge == SIDE else snap(edge + WELL_GAP + KIT["NW_e"])
-        edge = divider(cell, router, 14, x0, well, drain)
+        edge = divider(cell, router, 14, x0, well, drain, LOWER_W)
 
     # WIRING AND MIM
     router.route()

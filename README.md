@@ -14,7 +14,7 @@ Diffusion inside a cell is wide-spaced: the kit's Act_b plus a margin of 0.10 um
 | grinv_2 | Y = !A, four fingers each side (NMOS 1.6 um, PMOS 2.24 um) | 10 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss |
 | rx3v_hv_1 | Y = PAD, a cascoded sg13_hv stage on VDD (MPH 16 um, MPC 24 um, MNC 4 um, MNH 2 um) with 2.2 fF of MIM from P1 to N1, then an sg13_lv inverter (4 and 2 um) | 131 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss, and in the routed block; it meets its stress row and its rates but at ss -40 C, where its rate and both after-idle rows miss on the extracted netlist, and at ss 125 C, where the after-idle row misses 4 cycles (`signoff/pending`) |
 | rx3v_stk2_1 | Y = PAD, two sg13_lv NMOS in series with their gates at VDD (MN2 on PAD, MN1, 6 um each), 2.2 fF of MIM from PAD to X, a PMOS restorer and two inverters | 43 | drawn, signed off for DRC, abutment, LVS, LEF, logic, Liberty and arcs at tt and ss, and in the routed block; it meets every rate row and loses no cycle after idle, cold or warm, with PAD driven from an ideal source; through a 50 ohm driver it fails the first cycle after a DC start with PAD low at ss -40 C; it overstresses MN2 by construction (`signoff/pending`) |
-| rx3v_stk3_1 | Y = PAD, three sg13_lv NMOS in series in isolated p-wells, held by a divider hung from PAD with its MIM capacitors, PMOS gate selectors, a restorer and two inverters | 72, 18 rows | drawn, signed off for DRC, abutment, LVS, LEF, logic and Liberty at tt and ss, and in the routed block; it meets its rate, after-idle and headroom rows on the extracted netlist, but loses 14 cycles after idle at ss -40 C, all with PAD starting high, and its stress row fails by up to 24 mV with PAD held high after a burst (`signoff/pending`); `arcs` differs on its rising edge because signoff simulates it without its wells' junctions (`signoff/pending`, a `tool:` row) |
+| rx3v_stk3_1 | Y = PAD, three sg13_lv NMOS in series in isolated p-wells, held by a divider hung from PAD with its MIM capacitors, PMOS gate selectors, a restorer and two inverters | 72, 18 rows | drawn, signed off for DRC, abutment, LVS, LEF, logic and Liberty at tt and ss, and in the routed block; it meets its rate, stress, after-idle and headroom rows on the extracted netlist, but loses 15 cycles after idle at ss -40 C, all with PAD starting high (`signoff/pending`); `arcs` differs on its rising edge because signoff simulates it without its wells' junctions (`signoff/pending`, a `tool:` row) |
 
 The rows of every receiver are judged on its extracted netlist. `doc/receivers.md` gives the receivers' figures. The second group of cells is listed in `signoff/pending`.
 Each drawn cell has a datasheet in `doc/datasheets/`.
@@ -37,13 +37,13 @@ The cell's sizes and XCX are the choice of a schematic search (`make variants`, 
 
 ### rx3v_stk3_1
 
-A split divider hangs from PAD: two weak diode-connected PMOS (0.15 by 1 um) from PAD to T5, one strong one (2 by 0.13 um) from T5 to T4 and four weak ones below, each in its own n-well on its source. MIM capacitors across the divider devices carry PAD's edges: 300 fF each, except C5 (T5 to T4), which is 700 fF so that T4 takes on an edge the share of PAD that the divider gives it at DC, and two of 30 fF across the top pair. PMOS selectors set the stack's gates (G2 is max(VDD, T2), M is max(G2, T4), G3 is max(M, T5)), and 25 fF from PAD to G3 and 12.5 fF from T3 to G2 lift the gates on the first edges with VDD at 0 V. The three stack NMOS are 6 um, each in an isolated p-well on its source in the kit's isolbox form (nBuLay inside an NWell ring 1.05 um wide, 7.245 by 6.38 um outside). The rings of MN3 and MN2 sit on G3 and G2; MN1's ring is X, its own well, so that X carries no junction to VDD (design review, row 43).
+A split divider hangs from PAD: two diode-connected PMOS (0.7 by 1 um) from PAD to T5, one strong one (2 by 0.13 um) from T5 to T4 and four weaker ones (0.26 by 1 um) below, each in its own n-well on its source. The upper pair is the stronger so that T4 keeps its share when, cold and with VDD at 0 V, the lower four and the wells draw more than it gives after PAD rises, and the whole is stiff enough that T4 and T2 return to their shares within a hold after toggling (design review, row 64). MIM capacitors across the divider devices carry PAD's edges: 300 fF each, except C5 (T5 to T4), which is 700 fF so that T4 takes on an edge the share of PAD that the divider gives it at DC, and two of 30 fF across the top pair. PMOS selectors set the stack's gates (G2 is max(VDD, T2), M is max(G2, T4), G3 is max(M, T5)); MPU, which lifts G3 from T5, is 0.18 um long so that it leaks little back into T5 when hot, and 25 fF from PAD to G3 and 12.5 fF from T3 to G2 lift the gates on the first edges with VDD at 0 V. The three stack NMOS are 6 um, each in an isolated p-well on its source in the kit's isolbox form (nBuLay inside an NWell ring 1.05 um wide, 7.245 by 6.38 um outside). The rings of MN3 and MN2 sit on G3 and G2; MN1's ring is X, its own well, so that X carries no junction to VDD (design review, row 43).
 
 The cell is 72 sites wide and 18 rows tall, with a Metal1 rail on every row edge (VSS on the even ones) so that the block's follow-pins meet it as they meet any row. The ten capacitors lie in one column (1522 um2 of MIM) over the devices, their TopMetal1 within 31.7 um, so that the routed block places the cell between two TopMetal1 stripes and its power grid stays whole. The devices sit in bands between the rails, 2.1 um clear of either side, each group in a closed tie ring: the output stage in the bottom row's usual rings, each stack device in a ptap1 ring inside its isolbox, each divider device and each selector group in an ntap1 ring in its own n-well. Every net joins on its own vertical Metal4 trunk, which each device reaches on a Metal3 track of its band; the divider's taps never leave the cell, and the LEF has PAD, Y, VDD and VSS as its only pins. Short ptap1 ties under each inner VSS rail at both sides keep a narrow kit neighbour's tie implant above pSD.k.
 
 Magic extracts no junction of an isolated p-well, and signoff's schematic reader has no isolbox, so the schematic and the extracted netlist hold none. `spice/rx3v_stk3_1_wells.sp` holds the three isolboxes at their drawn outlines, and `bltol.sim` adds them inside the cell's subcircuit of every deck that the benches and the characteriser run (design review, row 40). Two of the kit's isolbox diodes that stand only for capacitance stop ngspice on pad edges with VDD at 0 V, so the decks use `isolbox_lc`, a copy with those two as linear capacitors at their zero-bias values (row 41); on the stress runs where the kit's own model converges, the copy gives a worst pair 1 mV lower to 29 mV higher, and on the rate bench 1043 MHz against the kit's model's 1137 MHz at ss -40 C (8.9% slower) and 1.7% and 4.2% faster at tt and at ss 125 C (design review, row 61).
 
-On its extracted netlist, with PAD edges of 20% of the target period or slower, the stress runs end with PAD held for 10 us at the level that the toggling did not start from. Held high after toggling that began low, MN3's drain-source reaches 1.344 V at ss and -40 C with VDD at 0 V and MN2's 1.341 V at tt and 125 C with VDD on, over 1.32 V (`signoff/pending`; `signoff sim` of the stress bench on this tree). Without that hold, in the sign-off run named in `doc/receivers.md`, its worst pair was 1.303 V (MN3, gate to drain, ss and 25 C, on the first edge from a DC start with PAD low and VDD at 0 V). It reaches 2178 MHz at tt, 1270 MHz at ss and 125 C and 1043 MHz at ss and -40 C against 1500 and 1000, misses no cycle after idle at tt at 25 C and -40 C and at ss 125 C, keeps X 403 mV or more above the first inverter's trip point, and draws 0.34 uA from PAD at 3.3 V at tt. Its distortion at 500 MHz is +35.1% at tt and +37.3% at ss, a stretch row. At ss and -40 C it misses 14 cycles after idle, 2 from a DC start with PAD high and 3, 4 and 5 after 1, 10 and 100 us held high, because Y reaches the high rail only from a later cycle (design review, row 58); the cell is not changed yet. The planted fault that removes MN3 and joins PAD to MN2's drain (`stk3_top_device_removed`) puts 2.277 to 2.337 V on the stress row, 0.95 V or more past the limit, and the one that opens a side of MN3's isolation ring is caught by the ring rule (`stk3_isolation_ring_open`) and by `signoff`'s LVS, which finds the opened well's net fed through the substrate (`stk3_isolation_ring_open_lvs`, design review, row 47).
+On its extracted netlist (the sign-off run named in `doc/receivers.md`), with PAD edges of 20% of the target period or slower, its worst pair is 1.312 V (MN3, drain to source, ss and -40 C with VDD at 0 V, 0.94 us into PAD held high after toggling that began low, which the stress runs end with), inside 1.32 V at every corner and temperature. It reaches 2197 MHz at tt, 1281 MHz at ss and 125 C and 1034 MHz at ss and -40 C against 1500 and 1000, misses no cycle after idle at tt at 25 C and -40 C and at ss 125 C, keeps X 404 mV or more above the first inverter's trip point, and draws 0.68 uA from PAD at 3.3 V at tt. Its distortion at 500 MHz is +35.0% at tt and +37.1% at ss, a stretch row. At ss and -40 C it misses 15 cycles after idle, 3 from a DC start with PAD high and 4 after each of 1, 10 and 100 us held high, because Y reaches the high rail only from a later cycle (design review, row 58). The planted fault that removes MN3 and joins PAD to MN2's drain (`stk3_top_device_removed`) puts 2.277 to 2.337 V on the stress row, 0.95 V or more past the limit, and the one that opens a side of MN3's isolation ring is caught by the ring rule (`stk3_isolation_ring_open`) and by `signoff`'s LVS, which finds the opened well's net fed through the substrate (`stk3_isolation_ring_open_lvs`, design review, row 47).
 
 The chain was sized on its schematic with an estimate of each capacitor's plate parasitics and of the wiring on every inner node, and with 5 fF more on T4 and on T2. `make chains` runs every chain tried through the stress, rate and current benches on the drawn cell's schematic, with the drawn cell's wells file or a chain's own copy of it, and writes `doc/stk3_chains.csv`, which `doc/receivers.md` shows. The committed table comes from `make chains` on the tree of commit 60d5d39, on six cores in 581 s, and its header names that run. A chain that changes the isolated wells edits a copy of `spice/rx3v_stk3_1_wells.sp`, which the benches take with `--wells` (`-D stk3_wells=FOLDER`), because every deck gets the drawn cell's wells and a schematic that holds its own is refused (design review, row 60).
 
