@@ -1380,3 +1380,46 @@ def test_spec_points_name_each_temperature_and_the_corner_alone():
                      {"name": "d", "figure": "b.g", "max": 1}]}
     assert [(row, where, temp) for row, where, _, temp, *_ in configuration.spec_points(data, "b.f", corners)] == [
         ("a", "tt", 25.0), ("a", "ss", 125.0), ("c", "ss temp=-40", -40.0), ("c", "ss temp=125", 125.0)]
+
+
+# DC SWEEPS OF THE REPORT
+def test_sweep_points_run_from_0_to_the_pad_level_in_50_mv_steps():
+    from bltol.receivers.report import currents
+    points = currents.sweep_points(3.3)
+    assert (len(points), points[0], points[1], points[-1]) == (67, 0.0, 0.05, 3.3)
+
+
+def test_sweep_points_of_a_level_between_steps_fail():
+    from bltol.receivers.report import currents
+    with pytest.raises(report.ReportError, match="no whole number"):
+        currents.sweep_points(3.33)
+
+
+def test_current_section_names_the_sweeps_taken_point_by_point():
+    from bltol.receivers.report import currents
+    sweeps = {"right": {("rx3v_stk3_1", "ff cold", 3.3): {"on": (2e-9, 6e-8, (0.25,)), "off": (1e-9, 0.0, None)},
+                        ("rx3v_stk3_1", "tt", 3.3): {"on": (3e-7, 1e-8, None), "off": (3e-7, 0.0, ())}},
+              "tied": {"rx3v_stk3_1": 1e-6}}
+    text = "\n".join(currents.current_section(sweeps))
+    assert ("does not converge for rx3v_stk3_1 at ff cold up to 3.3 V with VDD on, rx3v_stk3_1 at tt up to 3.3 V with "
+            "VDD at 0 V, so") in text
+    assert "no operating point with PAD at 0.25 V for rx3v_stk3_1 at ff cold up to 3.3 V with VDD on, and" in text
+
+
+@pytest.mark.parametrize("failing, fails", [(33, False), (34, True)])
+def test_stepped_sweep_fails_when_half_its_levels_find_no_operating_point(monkeypatch, failing, fails):
+    """67 levels from 0 to 3.3 V: 33 without an operating point leave a sweep, 34 do not."""
+    from bltol.receivers.report import currents
+    from bltol.sim import SimulationError
+
+    def fake(env, run, log=False):
+        if run.pad < failing * currents.SWEEP_STEP_V - 1e-9:
+            raise SimulationError("singular matrix")
+        return f"-i(vpad) = {-run.pad * 1e-6:g}\n-i(vvdd) = 1e-9\n"
+    monkeypatch.setattr(currents, "simulate", fake)
+    if fails:
+        with pytest.raises(report.ReportError, match="34 of 67"):
+            currents.stepped(None, "sweep", 3.3, 1.2, "right")
+    else:
+        ipad, ivdd, failed = currents.stepped(None, "sweep", 3.3, 1.2, "right")
+        assert (len(failed), ipad, ivdd) == (33, pytest.approx(3.3e-6), pytest.approx(1e-9))

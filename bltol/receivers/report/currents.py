@@ -1,6 +1,8 @@
 import re
 
+from ... import sim
 from ...configuration import Corner
+from ...sim import SimulationError
 from .. import benches
 from ..deck import Run, simulate
 from .common import STACK, ReportError, environment, microamps, prepare, table
@@ -14,18 +16,48 @@ STACK_CURRENT_POINTS = tuple((process, vdd, temp, vpad) for process, vdd, temps 
 
 
 # DC SWEEPS
+def sweep_points(vpad):
+    count = int(round(vpad / SWEEP_STEP_V))
+    if abs(count * SWEEP_STEP_V - vpad) > 1e-9:
+        raise ReportError(f"{vpad:g} V is no whole number of {SWEEP_STEP_V:g} V steps")
+    return [round(k * SWEEP_STEP_V, 9) for k in range(count + 1)]
+
+
 def sweep(folder, cell, corner, vpad, vdd, fixture="right"):
-    """(largest PAD current, largest VDD current) in A over PAD from 0 to vpad."""
+    """(largest PAD current, largest VDD current in A, stepped) over PAD from 0 to vpad: a DC sweep (stepped is None),
+    or where ngspice's sweep does not converge, a separate operating point at each of its steps, each found afresh
+    (stepped is the tuple of PAD levels where ngspice found none, which the maxima leave out)."""
     env = environment(folder, cell, corner, vpad)
     control = [f"dc vpad 0 {vpad:g} {SWEEP_STEP_V:g}", "let ipad = -i(vpad)", "let ivdd = -i(vvdd)",
                "print vecmax(abs(ipad))", "print vecmax(abs(ivdd))"]
     stem = f"sweep_{cell}_{corner.name}_{vdd:g}_{fixture}".replace(" ", "_").replace(".", "p")
-    log = simulate(env, Run(stem, 0.0, vdd, control, fixture=fixture), log=True)
+    try:
+        log = simulate(env, Run(stem, 0.0, vdd, control, fixture=fixture), log=True)
+    except SimulationError:
+        return stepped(env, stem, vpad, vdd, fixture)
     found = re.findall(r"^vecmax\(abs\((\w+)\)\)\s*=\s*(\S+)", log, re.M)
     values = {name: float(value) for name, value in found}
     if set(values) != {"ipad", "ivdd"}:
         raise ReportError(f"{folder / stem}.log holds no sweep maxima")
-    return values["ipad"], values["ivdd"]
+    return values["ipad"], values["ivdd"], None
+
+
+def stepped(env, stem, vpad, vdd, fixture):
+    """The sweep's maxima from one operating point at each of its PAD levels, each run as a deck of its own, and the
+    levels where ngspice found none; a sweep where it found none at half of its levels or more fails."""
+    largest, failed = [0.0, 0.0], []
+    levels = sweep_points(vpad)
+    for k, level in enumerate(levels):
+        run = Run(f"{stem}_op{k}", level, vdd, ["op", "print -i(vpad)", "print -i(vvdd)"], fixture=fixture)
+        try:
+            values = sim.read_values(simulate(env, run, log=True), ["-i(vpad)", "-i(vvdd)"])
+        except SimulationError:
+            failed.append(level)
+            continue
+        largest = [max(largest[0], abs(values["-i(vpad)"])), max(largest[1], abs(values["-i(vvdd)"]))]
+    if 2 * len(failed) >= len(levels):
+        raise ReportError(f"{stem}: ngspice found no operating point at {len(failed)} of {len(levels)} PAD levels")
+    return largest[0], largest[1], tuple(failed)
 
 
 def dc_sweeps(folder, cells):
@@ -72,6 +104,17 @@ def current_section(sweeps, stack_current=None):
         lines += table(("corner", "temperature (C)", "PAD (V)", "VDD on", "VDD at 0 V"),
                        [(process, f"{temp:g}", f"{vpad:g}", f"{found['pad_vdd_on_ua']:.3g}", f"{found['pad_vdd_off_ua']:.3g}")
                         for (process, temp, vpad), found in stack_current.items()])
+    stepped = [(f"{cell} at {name} up to {vpad:g} V with VDD {'on' if supply == 'on' else 'at 0 V'}", found[supply][2])
+               for (cell, name, vpad), found in sweeps["right"].items() for supply in ("on", "off")
+               if found[supply][2] is not None]
+    if stepped:
+        lines += [f"ngspice's DC sweep does not converge for {', '.join(name for name, _ in stepped)}, so those rows come from "
+                  f"a separate operating point at each {SWEEP_STEP_V * 1000:.0f} mV step, each found afresh."]
+        missing = [f"PAD at {', '.join(f'{level:g}' for level in failed)} V for {name}" for name, failed in stepped if failed]
+        if missing:
+            lines[-1] += (f" ngspice finds no operating point with {'; '.join(missing)}, and the rows leave those levels "
+                          "out (signoff/pending).")
+        lines += [""]
     tied = sweeps["tied"]
     lines += ["With the bus tied to VDD (the wrong fixture), Dp conducts into VDD once PAD passes VDD by a diode drop: at "
               "tt the PAD current reaches " + ", ".join(f"{microamps(amps)} uA for {cell}" for cell, amps in tied.items())

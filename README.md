@@ -41,7 +41,7 @@ A split divider hangs from PAD: two diode-connected PMOS (0.7 by 1 um) from PAD 
 
 The cell is 72 sites wide and 18 rows tall, with a Metal1 rail on every row edge (VSS on the even ones) so that the block's follow-pins meet it as they meet any row. The ten capacitors lie in one column (1522 um2 of MIM) over the devices, their TopMetal1 within 31.7 um, so that the routed block places the cell between two TopMetal1 stripes and its power grid stays whole. The devices sit in bands between the rails, 2.1 um clear of either side, each group in a closed tie ring: the output stage in the bottom row's usual rings, each stack device in a ptap1 ring inside its isolbox, each divider device and each selector group in an ntap1 ring in its own n-well. Every net joins on its own vertical Metal4 trunk, which each device reaches on a Metal3 track of its band; the divider's taps never leave the cell, and the LEF has PAD, Y, VDD and VSS as its only pins. Short ptap1 ties under each inner VSS rail at both sides keep a narrow kit neighbour's tie implant above pSD.k.
 
-Magic extracts no junction of an isolated p-well, and signoff's schematic reader has no isolbox, so the schematic and the extracted netlist hold none. `spice/rx3v_stk3_1_wells.sp` holds the three isolboxes at their drawn outlines, and `bltol.sim` adds them inside the cell's subcircuit of every deck that the benches and the characteriser run (design review, row 40). Two of the kit's isolbox diodes that stand only for capacitance stop ngspice on pad edges with VDD at 0 V, so the decks use `isolbox_lc`, a copy with those two as linear capacitors at their zero-bias values (row 41); on the stress runs where the kit's own model converges, the copy gives a worst pair 1 mV lower to 29 mV higher, and on the rate bench 1043 MHz against the kit's model's 1137 MHz at ss -40 C (8.9% slower) and 1.7% and 4.2% faster at tt and at ss 125 C (design review, row 61).
+Magic extracts no junction of an isolated p-well, and signoff's schematic reader has no isolbox, so the schematic and the extracted netlist hold none. `spice/rx3v_stk3_1_wells.sp` holds the three isolboxes at their drawn outlines, and `bltol.sim` adds them inside the cell's subcircuit of every deck that the benches and the characteriser run (design review, row 40). Two of the kit's isolbox diodes that stand only for capacitance stop ngspice on pad edges with VDD at 0 V, so the decks use `isolbox_lc`, a copy with those two as linear capacitors at their zero-bias values (row 41); on the stress runs where the kit's own model converges, the copy moves the worst pair by -4.6 to +27.5 mV, and on the rate bench the kit's model changes the rate by -2.5% at tt, +9.9% at ss -40 C (1137 MHz against 1035) and -4.2% at ss 125 C (`doc/receivers.md`, from the sign-off run that it names; design review, row 61).
 
 On its extracted netlist (the sign-off run named in `doc/receivers.md`), with PAD edges of 20% of the target period or slower, its worst pair is 1.312 V (MN3, drain to source, ss and -40 C with VDD at 0 V, 0.94 us into PAD held high after toggling that began low, which the stress runs end with), inside 1.32 V at every corner and temperature. It reaches 2197 MHz at tt, 1281 MHz at ss and 125 C and 1034 MHz at ss and -40 C against 1500 and 1000, misses no cycle after idle at tt at 25 C and -40 C and at ss 125 C, keeps X 404 mV or more above the first inverter's trip point, and draws 0.68 uA from PAD at 3.3 V at tt. Its distortion at 500 MHz is +35.0% at tt and +37.1% at ss, a stretch row. At ss and -40 C it misses 15 cycles after idle, 3 from a DC start with PAD high and 4 after each of 1, 10 and 100 us held high, because Y reaches the high rail only from a later cycle (design review, row 58). The planted fault that removes MN3 and joins PAD to MN2's drain (`stk3_top_device_removed`) puts 2.277 to 2.337 V on the stress row, 0.95 V or more past the limit, and the one that opens a side of MN3's isolation ring is caught by the ring rule (`stk3_isolation_ring_open`) and by `signoff`'s LVS, which finds the opened well's net fed through the substrate (`stk3_isolation_ring_open_lvs`, design review, row 47).
 
@@ -229,6 +229,8 @@ Projection of the ten-cell library on two cores, from one two-core CI run of com
 The merged extracted netlists of rx3v_hv_1, rx3v_stk2_1, rx3v_stk3_1 hold 1.00 times the MOS instances of their schematics.
 
 The characteriser's hold scan and the runs after each edge's slowest history (*Characterisation*) took `make lib` from 100 s in the run of commit 6d25784 to 242 s in this one, although the benches' ngspice seconds show this machine about a fifth faster (the rate steps took 98 s against 123 s): rx3v_stk3_1 from 51 s to 147 s, with three runs at a point of the light loads, rx3v_hv_1 from 18 s to 39 s and rx3v_stk2_1 from 20 s to 43 s with two. The history benches add 72 runs and 20 ngspice seconds, about 10 s of the wall clock. The projection of the ten-cell library rises to 1679 s on this machine; scaled by the 2.58 of the slowest machine measured it is 4332 s, over both the 50 minutes that the plan holds the ten cells to there and the 60 minutes of CI, so the benches and the characteriser's step must change shape before the 4x receivers are drawn (*bltol architecture*, Budgets). Most of the characteriser's time goes to the grid's fastest slew on its heaviest load, whose fine step (a 40th of the 17 ps ramp) lasts the whole settling window of up to 18.5 ns.
+
+The 10 us of PAD held at the other level that every stress run now ends with added 9809 points (2.8%) and about 1 ngspice second to the stress runs' first edges and holds in the two-core CI run of commit 7269e76, which took 847 s (`make lib` 261 s, `make signoff` 411 s) and projects the ten-cell library at 1731 s.
 
 
 The after-idle rows at -40 C, new in the specification, run the idle bench at tt and ss at -40 C beside its runs at each corner's own temperature. In the run of commit 6d25784 they added 18 runs, 599941 points and 154 ngspice seconds, about 77 s of the two-core wall clock, as much again as the warm idle runs (144 ngspice seconds), and the spec rows took 379 s against 318 s in the run of commit 3ecbc1b. The second planted fault on rx3v_stk3_1's opened isolation ring re-runs only `make gds` and its LVS, and the nine faults took 101 s. The tie cell's leakage run is timed now, at 0.16 s a corner. Characterisation (100 s), the routed block (49 s) and pytest (86 s) are as before within the spread between runs. The projection of the ten-cell library is 1500 s on this machine, against 1283 s from commit 4fc7e8a; scaled by the 2.58 of the slowest machine measured (below) it is 3870 s, over the 50 minutes that the plan holds the ten cells to there, so the benches change shape before the 4x receivers are drawn (*bltol architecture*, Budgets).

@@ -101,7 +101,7 @@ The sign-off's verdicts on these rows and on the stress row below, with its own 
 
 ## Oxide stress
 
-The sign-off's stress bench drives PAD from 0 V to 3.3 V in DC, on the first edges from a DC start, on the edges after 1, 10 and 100 us held low and high that follow them, and in toggling, each with VDD on and at 0 V. The overstress checker reports the worst of the six terminal pairs of every sg13_lv device against 1.32 V, on the extracted netlist.
+The sign-off's stress bench drives PAD from 0 V to 3.3 V with PAD edges of 20% of the period (0-100%); the figures do not hold for faster edges, and rx3v_hv_1 fails at the 50 ps input transition of the timing tables. It runs DC, the first edges from a DC start, the edges after 1, 10 and 100 us held low and high that follow them, toggling, and 10 us held at the other level after the last toggling, each with VDD on and at 0 V. The overstress checker reports the worst of the six terminal pairs of every sg13_lv device against 1.32 V, on the extracted netlist.
 
 | corner | temperature (C) | worst pair (V) |
 |---|---|---|
@@ -127,5 +127,5 @@ Each figure above names the run that made it. The corners are tt (mos_tt models,
 | make kit | bltol.characterise --kit, the same code on the kit cells' extracted netlists (build/extracted/sg13g2_inv_1.spice and sg13g2_buf_1.spice), tables read from build/char |
 | kit Liberty | the kit's sg13g2_stdcell Liberty, sg13g2_stdcell_typ_1p20V_25C.lib for tt and sg13g2_stdcell_slow_1p08V_125C.lib for ss, interpolated bilinearly |
 | signoff run | signoff run signoff/bltol.toml, the benches rate_rx3v_hv_1 and stress_rx3v_hv_1 on the extracted netlist, read from build/signoff/bltol/spec/values.csv and build/signoff/bltol/report.json, with the signed distortion from the command.log of each rate_rx3v_hv_1 run |
-| kit-rate run | `python -m bltol.receivers.kitrate --workers 8`, the rate bench of bltol.receivers on the kit cells' extracted netlists with their input on PAD and their output on Y, read from build/kitrate/kitrate.json |
+| kit-rate run | `python -m bltol.receivers.kitrate --workers 3`, the rate bench of bltol.receivers on the kit cells' extracted netlists with their input on PAD and their output on Y, read from build/kitrate/kitrate.json |
 | limits | the locked limits file of the sign-off, for the targets and the stress limit |

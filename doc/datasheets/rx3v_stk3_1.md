@@ -32,12 +32,12 @@ Every figure is read at an input transition of 50 ps and a load of 10 fF, the ch
 
 | cell | corner | run | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|---|
-| rx3v_stk3_1 | tt | make lib | 116.1 | 375.3 | 37.8 | 54.0 |
+| rx3v_stk3_1 | tt | make lib | 116.1 | 365.0 | 37.8 | 53.2 |
 | sg13g2_inv_1 | tt | make kit | 58.1 | 52.2 | 48.0 | 36.2 |
 | sg13g2_inv_1 | tt | kit Liberty | 57.9 | 53.0 | 53.6 | 42.2 |
 | sg13g2_buf_1 | tt | make kit | 86.4 | 86.1 | 50.1 | 40.3 |
 | sg13g2_buf_1 | tt | kit Liberty | 89.6 | 88.3 | 51.4 | 41.4 |
-| rx3v_stk3_1 | ss | make lib | 223.7 | 595.3 | 67.4 | 90.4 |
+| rx3v_stk3_1 | ss | make lib | 222.9 | 574.3 | 67.2 | 90.7 |
 | sg13g2_inv_1 | ss | make kit | 80.1 | 72.7 | 73.6 | 58.7 |
 | sg13g2_inv_1 | ss | kit Liberty | 82.1 | 76.4 | 78.1 | 64.0 |
 | sg13g2_buf_1 | ss | make kit | 126.6 | 126.9 | 78.1 | 66.2 |
@@ -50,9 +50,9 @@ The inner nodes of a receiver settle over nanoseconds to microseconds after an e
 | corner | output edge | Liberty (ps) | slowest (ps) | slowest after | fastest (ps) | fastest after | fastest from the Liberty (%) |
 |---|---|---|---|---|---|---|---|
 | tt | rise | 116.1 | 116.1 | low for 2 ns | 114.9 | low from its DC state | -1.0 |
-| tt | fall | 375.3 | 375.3 | high for 10 ns | 173.8 | high from its DC state | -53.7 |
-| ss | rise | 223.7 | 223.8 | low for 2 ns | 215.9 | low from its DC state | -3.5 |
-| ss | fall | 595.3 | 595.3 | high for 10 ns | 302.8 | high from its DC state | -49.1 |
+| tt | fall | 365.0 | 365.0 | high for 5 ns | 182.7 | high from its DC state | -49.9 |
+| ss | rise | 222.9 | 223.0 | low for 2 ns | 216.1 | low from its DC state | -3.1 |
+| ss | fall | 574.3 | 574.3 | high for 10 ns | 324.1 | high from its DC state | -43.6 |
 
 ## Input capacitance and leakage
 
@@ -60,12 +60,12 @@ The capacitance of PAD is the Liberty pin capacitance that make lib measured, th
 
 | cell | pin | corner | run | capacitance (fF) | leakage (pW) |
 |---|---|---|---|---|---|
-| rx3v_stk3_1 | PAD | tt | make lib | 250.25 | 558159.0 |
+| rx3v_stk3_1 | PAD | tt | make lib | 251.24 | 1115850.0 |
 | sg13g2_inv_1 | A | tt | make kit | 3.09 | 58.0 |
 | sg13g2_inv_1 | A | tt | kit Liberty | 2.87 | 63.0 |
 | sg13g2_buf_1 | A | tt | make kit | 2.64 | 100.9 |
 | sg13g2_buf_1 | A | tt | kit Liberty | 2.26 | 110.3 |
-| rx3v_stk3_1 | PAD | ss | make lib | 249.97 | 437652.0 |
+| rx3v_stk3_1 | PAD | ss | make lib | 249.03 | 1025890.0 |
 | sg13g2_inv_1 | A | ss | make kit | 2.98 | 303.5 |
 | sg13g2_inv_1 | A | ss | kit Liberty | 2.70 | 306.5 |
 | sg13g2_buf_1 | A | ss | make kit | 2.55 | 525.8 |
@@ -79,14 +79,14 @@ PAD swings from 0 V to 3.3 V. sg13g2_inv_1 and sg13g2_buf_1 are 1.2 V cells, so 
 
 | cell | netlist | run | tt -40 C (MHz) | tt 25 C (MHz) | tt 125 C (MHz) | ss -40 C (MHz) | ss 125 C (MHz) |
 |---|---|---|---|---|---|---|---|
-| rx3v_stk3_1 | extracted | signoff run | 2393 | 2178 | 1851 | 1043 | 1270 |
+| rx3v_stk3_1 | extracted | signoff run | 2393 | 2197 | 1867 | 1035 | 1281 |
 | rx3v_stk3_1 target |  | limits | 1000 | 1500 | 1000 | 1000 | 1000 |
 | sg13g2_inv_1 | extracted | kit-rate run | 5879 | 5584 | 5443 | 3672 | 3548 |
 | sg13g2_buf_1 | extracted | kit-rate run | 6188 | 5879 | 5537 | 3966 | 3703 |
 
 | cell | netlist | run | distortion at tt 25 C (%) | distortion at ss 125 C (%) |
 |---|---|---|---|---|
-| rx3v_stk3_1 | extracted | signoff run | +35.1 | +37.3 |
+| rx3v_stk3_1 | extracted | signoff run | +35.0 | +37.1 |
 | sg13g2_inv_1 | extracted | kit-rate run | -0.6 | -0.8 |
 | sg13g2_buf_1 | extracted | kit-rate run | -0.3 | -0.2 |
 
@@ -94,26 +94,26 @@ The sign-off's verdicts on these rows and on the stress row below, with its own 
 
 | row | verdict | signoff's text |
 |---|---|---|
-| rx3v_stk3_1_rate_tt | pass | 2178.26 MHz (at least 1500) at tt |
-| rx3v_stk3_1_rate | pass | 1043.4 MHz (at least 1000) at ss temp=-40; 4 values from 1043.4 to 2393.3 |
-| rx3v_stk3_1_dcd | stretch | 37.32 at worst (at most 10), printed and not gating |
-| rx3v_stk3_1_stress | pass | 1.30295 V (at most 1.32) at ss temp=25; 6 values from 1.2691 to 1.303 |
-| rx3v_stk3_1_pad_current | stretch | 0.337449 at worst (at most 1), printed and not gating |
+| rx3v_stk3_1_rate_tt | pass | 2196.99 MHz (at least 1500) at tt |
+| rx3v_stk3_1_rate | pass | 1034.51 MHz (at least 1000) at ss temp=-40; 4 values from 1034.5 to 2393.3 |
+| rx3v_stk3_1_dcd | stretch | 37.09 at worst (at most 10), printed and not gating |
+| rx3v_stk3_1_stress | pass | 1.31194 V (at most 1.32) at ss temp=-40; 6 values from 1.2767 to 1.3119 |
+| rx3v_stk3_1_pad_current | stretch | 0.675685 at worst (at most 1), printed and not gating |
 
 ## Oxide stress
 
-The sign-off's stress bench drives PAD from 0 V to 3.3 V in DC, on the first edges from a DC start, on the edges after 1, 10 and 100 us held low and high that follow them, and in toggling, each with VDD on and at 0 V. The overstress checker reports the worst of the six terminal pairs of every sg13_lv device against 1.32 V, on the extracted netlist.
+The sign-off's stress bench drives PAD from 0 V to 3.3 V with PAD edges of 20% of the period (0-100%); the figures do not hold for faster edges, and rx3v_hv_1 fails at the 50 ps input transition of the timing tables. It runs DC, the first edges from a DC start, the edges after 1, 10 and 100 us held low and high that follow them, toggling, and 10 us held at the other level after the last toggling, each with VDD on and at 0 V. The overstress checker reports the worst of the six terminal pairs of every sg13_lv device against 1.32 V, on the extracted netlist.
 
 | corner | temperature (C) | worst pair (V) |
 |---|---|---|
-| tt | -40 | 1.290 |
-| tt | 25 | 1.290 |
-| tt | 125 | 1.269 |
-| ss | -40 | 1.300 |
-| ss | 25 | 1.303 |
-| ss | 125 | 1.275 |
+| tt | -40 | 1.289 |
+| tt | 25 | 1.289 |
+| tt | 125 | 1.306 |
+| ss | -40 | 1.312 |
+| ss | 25 | 1.300 |
+| ss | 125 | 1.277 |
 
-The worst pair over every corner and temperature is the gate to drain of MN3 (X4 of the extracted netlist), an sg13_lv NMOS with its drain on PAD, gate on g3, source on t4, bulk on t4. It reaches 1.303 V in the first 24 cycles at 1000 MHz from a DC start with PAD low, with VDD at 0 V, at ss and 25 C, which is inside the 1.32 V limit.
+The worst pair over every corner and temperature is the drain to source of MN3 (X3 of the extracted netlist), an sg13_lv NMOS with its drain on PAD, gate on g3, source on t4, bulk on t4. It reaches 1.312 V while PAD is held high after toggling that began low, with VDD at 0 V, at ss and -40 C, which is inside the 1.32 V limit.
 
 The stress bench is not run on sg13g2_inv_1 and sg13g2_buf_1, because it drives the input to 3.3 V, which their 1.2 V inputs do not tolerate.
 
@@ -123,8 +123,8 @@ The sign-off's current bench holds PAD at 3.3 V and reads the DC current into it
 
 | corner | temperature (C) | PAD current at 3.3 V (uA) |
 |---|---|---|
-| tt | 25 | 0.337 |
-| ss | 125 | 0.263 |
+| tt | 25 | 0.676 |
+| ss | 125 | 0.620 |
 
 ## Runs
 
@@ -137,5 +137,5 @@ Each figure above names the run that made it. The corners are tt (mos_tt models,
 | make kit | bltol.characterise --kit, the same code on the kit cells' extracted netlists (build/extracted/sg13g2_inv_1.spice and sg13g2_buf_1.spice), tables read from build/char |
 | kit Liberty | the kit's sg13g2_stdcell Liberty, sg13g2_stdcell_typ_1p20V_25C.lib for tt and sg13g2_stdcell_slow_1p08V_125C.lib for ss, interpolated bilinearly |
 | signoff run | signoff run signoff/bltol.toml, the benches rate_rx3v_stk3_1, stress_rx3v_stk3_1 and current_rx3v_stk3_1 on the extracted netlist, read from build/signoff/bltol/spec/values.csv and build/signoff/bltol/report.json, with the signed distortion from the command.log of each rate_rx3v_stk3_1 run |
-| kit-rate run | `python -m bltol.receivers.kitrate --workers 8`, the rate bench of bltol.receivers on the kit cells' extracted netlists with their input on PAD and their output on Y, read from build/kitrate/kitrate.json |
+| kit-rate run | `python -m bltol.receivers.kitrate --workers 3`, the rate bench of bltol.receivers on the kit cells' extracted netlists with their input on PAD and their output on Y, read from build/kitrate/kitrate.json |
 | limits | the locked limits file of the sign-off, for the targets and the stress limit |
