@@ -305,7 +305,7 @@ The last column names the test or sign-off item that catches a case now, or the 
      - high
      - The schematic and the extracted netlist hold no isolbox.
        The three isolboxes at their drawn outlines are in ``spice/rx3v_stk3_1_wells.sp``, and ``bltol.sim`` adds them inside the cell's subcircuit of every deck that the benches and the characteriser run.
-       signoff's own re-simulations (``arcs``, ``logic``) run without them, and its ``arcs`` items of the rising edge differ from the Liberty by up to 78% (at tt, 50 ps and 10 fF, 75.9 ps without the wells against 114.9 ps with them).
+       signoff's own re-simulations (``arcs``, ``logic``) run without them, and its ``arcs`` items of the rising edge differ from the Liberty by up to 82% in the two-core CI run of commit 7269e76 (at tt, 200 ps and 1 fF, 36.5 ps without the wells against the Liberty's 66.5 ps).
      - ``tests/test_stk3_layout.py`` (the wells file against the drawn rings and nBuLay), ``tests/test_merge.py`` (the lines go inside their own subcircuit, once), ``tests/test_characterise_receivers.py`` (the rising delay and the leakage of the Liberty against a deck written apart with the wells); the ``tool:`` row ``bltol:arcs:rx3v_stk3_1/*`` in ``signoff/pending``.
    * - 41
      - Two diodes of the kit's isolbox that stand only for junction capacitance (``dincaparea`` in ``dpwdnw`` and ``doutcapcorner`` in ``ddnwpsub``) stop ngspice with "Timestep too small" on pad edges with VDD at 0 V, on the extracted netlist at tt and ss 125 C; with either taken out the same runs finish.
