@@ -43,7 +43,7 @@ The cell is 72 sites wide and 18 rows tall, with a Metal1 rail on every row edge
 
 Magic extracts no junction of an isolated p-well, and signoff's schematic reader has no isolbox, so the schematic and the extracted netlist hold none. `spice/rx3v_stk3_1_wells.sp` holds the three isolboxes at their drawn outlines, and `bltol.sim` adds them inside the cell's subcircuit of every deck that the benches and the characteriser run (design review, row 40). Two of the kit's isolbox diodes that stand only for capacitance stop ngspice on pad edges with VDD at 0 V, so the decks use `isolbox_lc`, a copy with those two as linear capacitors at their zero-bias values (row 41); on the stress runs where the kit's own model converges, the copy moves the worst pair by -4.6 to +27.5 mV, and on the rate bench the kit's model changes the rate by -2.5% at tt, +9.9% at ss -40 C (1137 MHz against 1035) and -4.2% at ss 125 C (`doc/receivers.md`, from the sign-off run that it names; design review, row 61).
 
-On its extracted netlist (the sign-off run named in `doc/receivers.md`), with PAD edges of 20% of the target period or slower, its worst pair is 1.312 V (MN3, drain to source, ss and -40 C with VDD at 0 V, 0.94 us into PAD held high after toggling that began low, which the stress runs end with), inside 1.32 V at every corner and temperature. It reaches 2197 MHz at tt, 1281 MHz at ss and 125 C and 1034 MHz at ss and -40 C against 1500 and 1000, misses no cycle after idle at tt at 25 C and -40 C and at ss 125 C, keeps X 404 mV or more above the first inverter's trip point, and draws 0.68 uA from PAD at 3.3 V at tt. Its distortion at 500 MHz is +35.0% at tt and +37.1% at ss, a stretch row. At ss and -40 C it misses 15 cycles after idle, 3 from a DC start with PAD high and 4 after each of 1, 10 and 100 us held high, because Y reaches the high rail only from a later cycle (design review, row 58). The planted fault that removes MN3 and joins PAD to MN2's drain (`stk3_top_device_removed`) puts 2.277 to 2.337 V on the stress row, 0.95 V or more past the limit, and the one that opens a side of MN3's isolation ring is caught by the ring rule (`stk3_isolation_ring_open`) and by `signoff`'s LVS, which finds the opened well's net fed through the substrate (`stk3_isolation_ring_open_lvs`, design review, row 47).
+On its extracted netlist (the sign-off run named in `doc/receivers.md`), with PAD edges of 20% of the target period or slower, its worst pair is 1.312 V (MN3, drain to source, ss and -40 C with VDD at 0 V, 0.94 us into PAD held high after toggling that began low, which the stress runs end with), inside 1.32 V at every corner and temperature. It reaches 2197 MHz at tt, 1281 MHz at ss and 125 C and 1035 MHz at ss and -40 C against 1500 and 1000, misses no cycle after idle at tt at 25 C and -40 C and at ss 125 C, keeps X 404 mV or more above the first inverter's trip point, and draws 0.68 uA from PAD at 3.3 V at tt. Its distortion at 500 MHz is +35.0% at tt and +37.1% at ss, a stretch row. At ss and -40 C it misses 15 cycles after idle, 3 from a DC start with PAD high and 4 after each of 1, 10 and 100 us held high, because Y reaches the high rail only from a later cycle (design review, row 58). The planted fault that removes MN3 and joins PAD to MN2's drain (`stk3_top_device_removed`) puts 2.277 to 2.337 V on the stress row, 0.95 V or more past the limit, and the one that opens a side of MN3's isolation ring is caught by the ring rule (`stk3_isolation_ring_open`) and by `signoff`'s LVS, which finds the opened well's net fed through the substrate (`stk3_isolation_ring_open_lvs`, design review, row 47).
 
 The chain was sized on its schematic with an estimate of each capacitor's plate parasitics and of the wiring on every inner node, and with 5 fF more on T4 and on T2. `make chains` runs every chain tried through the stress, rate and current benches on the drawn cell's schematic, with the drawn cell's wells file or a chain's own copy of it, and writes `doc/stk3_chains.csv`, which `doc/receivers.md` shows. The committed table comes from `make chains` on the tree of commit 60d5d39, on six cores in 581 s, and its header names that run. A chain that changes the isolated wells edits a copy of `spice/rx3v_stk3_1_wells.sp`, which the benches take with `--wells` (`-D stk3_wells=FOLDER`), because every deck gets the drawn cell's wells and a schematic that holds its own is refused (design review, row 60).
 
@@ -98,7 +98,7 @@ Magic writes one instance a finger. Before simulating, the characteriser and the
 
 The characteriser and the receiver benches share one simulation layer, `bltol/sim/`. It runs ngspice with the kit's OSDI models and fails on any error line of the log (`runner`), merges the fingers and reads a cell's ports (`netlist`), reads wrdata tables, printed values (`readers`) and raw files (`raw`), and writes the diode copy (`diodes`). Neither package imports the other. The corners and cell setups that both read from the limits file and the signoff configuration are in `bltol/configuration.py`.
 
-A receiver's inner nodes settle over nanoseconds to microseconds after an edge, so its delay depends on how long PAD rested before it: rx3v_stk3_1 falls slowest about 10 ns after PAD rose and fastest from the DC state, rx3v_hv_1 slowest from the DC state. The Liberty therefore holds, at each entry, the slowest history that the scan finds, and each receiver's datasheet gives the fastest, with its distance from the Liberty. A long hold runs with a step of a 400th of the hold, and a source on a node of its own puts breakpoints at the fine step from the judged edge on, so that ngspice steps there as on a short run (at 50 ps and 10 fF, rx3v_stk3_1's falling edge 10 ns after PAD rose came out 375.34 ps with the breakpoints, 375.27 ps at the fine step throughout and 375.09 ps without them, at tt in three runs of that deck made while this was written). `python -m bltol.history` is a bench of its own that drives each receiver at the datasheet point after the holds 2, 5, 20, 100 and 1000 ns and from the DC state, and the sign-off rows `RECEIVER_rise_history` and `RECEIVER_fall_history` (`signoff/bltol.toml`) judge the slowest of these against the Liberty within 5% either way.
+A receiver's inner nodes settle over nanoseconds to microseconds after an edge, so its delay depends on how long PAD rested before it: rx3v_stk3_1 falls slowest 5 ns (tt) to 10 ns (ss) after PAD rose and fastest from the DC state, rx3v_hv_1 slowest from the DC state. The Liberty therefore holds, at each entry, the slowest history that the scan finds, and each receiver's datasheet gives the fastest, with its distance from the Liberty. A long hold runs with a step of a 400th of the hold, and a source on a node of its own puts breakpoints at the fine step from the judged edge on, so that ngspice steps there as on a short run (at 50 ps and 10 fF, rx3v_stk3_1's falling edge 10 ns after PAD rose came out 375.34 ps with the breakpoints, 375.27 ps at the fine step throughout and 375.09 ps without them, at tt in three runs of that deck, on the cell before its divider was resized, made while this was written). `python -m bltol.history` is a bench of its own that drives each receiver at the datasheet point after the holds 2, 5, 20, 100 and 1000 ns and from the DC state, and the sign-off rows `RECEIVER_rise_history` and `RECEIVER_fall_history` (`signoff/bltol.toml`) judge the slowest of these against the Liberty within 5% either way.
 
 Each edge must settle within 1% of the swing before the next one starts. A point that does not is run again with twice the settling time, at most three times, and then fails.
 Liberty keeps the kit's units and thresholds (ns, pF, pW, 50% delay, 20-80% slew), and its `area` is the drawn cell's.
