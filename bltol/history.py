@@ -1,9 +1,3 @@
-"""The PAD-to-Y delays after PAD held at its level for each of several times, against the Liberty.
-
-A receiver whose inner nodes settle slowly after an edge has a delay that depends on how long PAD rested before
-it. The Liberty must bound the slowest of these histories, so the bench gives each edge's slowest delay over the
-holds as its distance from the Liberty's table at the datasheet point. It drives the receiver as the receivers'
-benches do, and reads the Liberty as the datasheets do, so it stands apart from both the characteriser and them."""
 import argparse
 import json
 import pathlib
@@ -127,6 +121,9 @@ def figures(delays, table):
 
 
 def history(env):
+    """Each edge's delays after the holds and from the DC state, and the slowest one's distance from the Liberty. The
+    bench drives the receiver as the receiver benches do and reads the Liberty as the datasheets do, so that it
+    stands apart from the characteriser."""
     if abs(LOAD_F - DATASHEET_POINT["load_pf"] * 1e-12) > 1e-18:
         raise BenchError(f"the benches' load of {LOAD_F * 1e15:g} fF is not the datasheet point's")
     table = liberty_delays_ps(env.cell, env.corner, env.vdd, env.temp)
@@ -142,12 +139,7 @@ def main(argv=None):
     parser.add_argument("--wells", type=pathlib.Path, help="the folder of the cell's wells file")
     args = parser.parse_args(argv)
     try:
-        env = Environment.from_signoff(args.cell)
-        if args.wells:
-            if not (args.wells / f"{args.cell}_wells.sp").is_file():
-                raise BenchError(f"{args.wells} holds no {args.cell}_wells.sp")
-            env.wells = args.wells
-        figures = history(env)
+        figures = history(Environment.from_signoff(args.cell, args.wells))
     except (BenchError, SimulationError) as error:
         print(f"bltol.history {args.cell}: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,3 @@
-"""The hold before an edge: the receivers' history bench and the characteriser's hold scan."""
 import numpy as np
 import pytest
 

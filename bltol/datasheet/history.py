@@ -1,4 +1,3 @@
-"""The receivers' delays after each history of the input, from the characteriser's hold scan."""
 from .sources import DatasheetError
 from .text import ps, table
 

@@ -16,12 +16,7 @@ def main(argv=None):
     parser.add_argument("--wells", type=pathlib.Path, help="the folder of the cell's wells file, for a search's variant")
     args = parser.parse_args(argv)
     try:
-        env = Environment.from_signoff(args.cell)
-        if args.wells:
-            if not (args.wells / f"{args.cell}_wells.sp").is_file():
-                raise BenchError(f"{args.wells} holds no {args.cell}_wells.sp")
-            env.wells = args.wells
-        figures = benches.BENCHES[args.bench](env)
+        figures = benches.BENCHES[args.bench](Environment.from_signoff(args.cell, args.wells))
     except (BenchError, SimulationError, SetupError, StressError, waves.WaveError) as error:
         print(f"bltol.receivers {args.bench} {args.cell}: {error}", file=sys.stderr)
         return 1

@@ -38,7 +38,10 @@ class Environment:
     wells: pathlib.Path = None  # another folder of CELL_wells.sp files, for a comparison
 
     @classmethod
-    def from_signoff(cls, cell):
+    def from_signoff(cls, cell, wells=None):
+        """The environment of a bench run by signoff; wells, another folder of CELL_wells.sp, for a search's variant."""
+        if wells and not (pathlib.Path(wells) / f"{cell}_wells.sp").is_file():
+            raise BenchError(f"{wells} holds no {cell}_wells.sp")
         values = {}
         for key in ("CORNER", "PROCESS", "VDD", "TEMP", "VPAD", "DIR", "NETLIST", "HEADER"):
             value = os.environ.get(f"SIGNOFF_{key}")
@@ -53,7 +56,8 @@ class Environment:
             if not pathlib.Path(values[key]).is_file():
                 raise BenchError(f"SIGNOFF_{key} names {values[key]}, which is no file")
         return cls(cell, values["CORNER"], values["PROCESS"], numbers["VDD"], numbers["TEMP"], numbers["VPAD"],
-                   pathlib.Path(values["DIR"]), pathlib.Path(values["NETLIST"]), pathlib.Path(values["HEADER"]))
+                   pathlib.Path(values["DIR"]), pathlib.Path(values["NETLIST"]), pathlib.Path(values["HEADER"]),
+                   pathlib.Path(wells) if wells else None)
 
 
     def simulated(self):

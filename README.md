@@ -278,7 +278,7 @@ These comparisons are `signoff sim` runs of the benches made while the changes w
 | overstress checker | the receivers' stress benches, `tests/test_stress.py` | `bltol/stress.py`: reads every ngspice raw file of a bench (binary and ASCII, by `bltol.sim.raw`), maps every sg13_lv and sg13_hv device of the netlist through its subcircuits to its four nodes, and reports the worst of the six terminal pairs against 1.1 times 1.2 V (sg13_hv against 1.1 times 3.3 V, not gating). `python -m bltol.stress` exits 0 inside the limit, 1 when it is exceeded and 2 when it cannot judge its files. |
 | receiver benches | `signoff run` (rows `RECEIVER_rate`, `_stress`, `_after_idle`, `_after_idle_cold`, `rx3v_stk3_1_headroom`, `rx3v_stk3_1_pad_current`), `tests/test_receivers.py`, `tests/test_headroom.py`, `tests/test_current.py` | `bltol/receivers/`: toggle rate by bisection, distortion at 500 MHz, missed cycles after idle (counted in each judged stretch of a chained PAD stimulus apart), the stress runs and the headroom of node X (checked against a bisection of operating points), all with the pad-side fixture `spice/pad_esd.sp`; the measures are checked on waveforms built with known skews and misses, and the bisection against the closed-form limit of an RC stage; the PAD current (the larger of VDD on and at 0 V, with the bus floating) against a resistor of known value to VSS and to VDD |
 | chain sweep | `make chains`, `tests/test_chains.py` | `bltol/receivers/chains.py`: writes each chain of rx3v_stk3_1 as edits of the committed schematic, with the plate and wiring estimate where asked, runs `signoff sim` on it with `-D stk3_schematic=FILE` (and `-D stk3_wells=FOLDER` for a chain of its own wells), and tabulates the worst pair, rates, distortion and PAD current; the estimate and the footprints are checked against hand calculations, the worst pair in both orders, and a garbled or missing table fails |
-| history bench | `signoff run` (rows `RECEIVER_rise_history`, `RECEIVER_fall_history`), `tests/test_history.py` | `bltol/history.py`: each receiver's delay at the datasheet point after PAD held at its level for 2 to 1000 ns and from the DC state, against the Liberty; the delay is checked on edges built by hand, the slowest and fastest picks in either order, and a missing, garbled or other-corner Liberty fails |
+| history bench | `signoff run` (rows `RECEIVER_rise_history`, `RECEIVER_fall_history`), `tests/test_history.py` | `bltol/history.py`: each receiver's delay at the datasheet point after PAD held at its level for 2 to 1000 ns and from the DC state, against the Liberty; the delay is checked on ramps whose delay the test works out, the slowest and fastest picks in either order, and a missing, garbled or other-corner Liberty fails |
 | datasheets | `tests/test_datasheet.py` | the pages' figures equal the committed Liberty's, the kit's tables interpolate as a bilinear calculation written out in the test, and the delay plot is a valid PNG of the set size, the same bytes each time it is drawn |
 
 grtap_1 has no logic, so its bench stands in for logic and arcs in `signoff`. The kit models no junction between the NWell and the substrate, so its leakage row judges only what extraction finds between the rails (0 pA at tt and ss). Its tie rows are read from the drawn GDS.
