@@ -7,7 +7,8 @@ import numpy as np
 
 from .characterise import liberty
 from .characterise.measure import MeasureError, crossings
-from .characterise.setup import DATASHEET_POINT, INPUT_PCT, OUTPUT_PCT, SLEW_LOWER_PCT, SLEW_UPPER_PCT
+from .characterise.setup import DATASHEET_POINT, INPUT_PCT, OUTPUT_PCT
+from .characterise.spice import ramp_ns
 from .configuration import ROOT
 from .receivers.deck import LOAD_F, RECEIVERS, BenchError, Environment, Run, simulate, transient
 from .sim import SimulationError
@@ -17,20 +18,14 @@ LEAD_NS = 0.1  # PAD still from the DC state to its first edge
 TAIL_NS = 3.0  # after the judged edge; each receiver's delay at 10 fF is under 1 ns at ss
 EDGE_POINTS = 40  # the step near an edge is the 0-100% ramp over this
 HOLD_POINTS = 400  # and at least a 400th of the hold, as the characteriser steps
-TOLERANCE_PCT = 5.0
-TOLERANCE_PS = 2.0
+TOLERANCE_PS = 2.0  # a difference within this counts as none, as in signoff's arcs check
 LIBERTY = ROOT / "lib" / "bltol_{corner}.lib"
-
-
-def ramp_ns(slew_ns=DATASHEET_POINT["slew_ns"]):
-    """0-100% time of a straight ramp whose 20-80% time is the slew."""
-    return slew_ns * 100 / (SLEW_UPPER_PCT - SLEW_LOWER_PCT)
 
 
 def stimulus(vpad, edge, hold_ns):
     """PWL points of PAD and the start of the judged ramp: PAD rests at the level that the judged edge leaves for
     hold_ns after an edge from the DC state at the other level; None is the DC state at that level itself."""
-    ramp = ramp_ns()
+    ramp = ramp_ns(DATASHEET_POINT["slew_ns"])
     before, after = (0.0, vpad) if edge == "rise" else (vpad, 0.0)
     if hold_ns is None:
         return [(0.0, before), (LEAD_NS, before), (LEAD_NS + ramp, after)], LEAD_NS
@@ -56,7 +51,7 @@ def delay_s(t, pad, y, vpad, vdd, edge, start_s):
 
 def held_delay_ps(env, edge, hold_ns):
     pad, start = stimulus(env.vpad, edge, hold_ns)
-    ramp = ramp_ns()
+    ramp = ramp_ns(DATASHEET_POINT["slew_ns"])
     end = start + ramp + TAIL_NS
     longest = max(ramp / EDGE_POINTS, (hold_ns or 0.0) / HOLD_POINTS)
     name = stem(edge, hold_ns)

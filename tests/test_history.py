@@ -27,7 +27,7 @@ def test_dc_stimulus_starts_at_the_level_that_the_edge_leaves():
 
 def test_held_stimulus_rests_for_the_hold_after_an_edge_from_the_other_level():
     points, start = history.stimulus(VPAD, "fall", 20.0)
-    ramp_ns = history.ramp_ns()
+    ramp_ns = history.ramp_ns(0.05)
     assert [v for _, v in points] == [0.0, 0.0, VPAD, VPAD, 0.0]
     assert start - points[2][0] == pytest.approx(20.0)
     assert points[4][0] - start == pytest.approx(ramp_ns)
@@ -307,3 +307,28 @@ def test_liberty_in_another_time_unit_fails(tmp_path, library_file):
     other.write_text(library_file.read_text().replace('time_unit : "1ns"', 'time_unit : "1ps"', 1))
     with pytest.raises(BenchError, match="not 1ns"):
         history.liberty_delays_ps("rx3v_stk3_1", "tt", 1.2, 25.0, other)
+
+
+def scanned_edges(t, waves, point, leakage_w):
+    """The two edges of a follower's run: the first after the DC state, the second after the rest."""
+    first, second = ("fall", "rise") if point.first_high else ("rise", "fall")
+    return {first: {"delay": 1e-10, "hold_ns": None}, second: {"delay": 3e-10, "hold_ns": point.rest_ns}}
+
+
+def test_scan_keys_an_edge_by_the_time_the_input_rested(monkeypatch):
+    """A 2 ns hold whose settling window grew to 4 ns is the 4 ns history, not the 2 ns one."""
+    arc = core.arcs(SETUP)[0]
+    grown = [core.Point(SETUP, CORNER, ["A", "Y", "VDD", "VSS"], arc, 0.05, 0.001, 4.0, 2.0, high) for high in (False, True)]
+    monkeypatch.setattr(core, "measure_point", scanned_edges)
+    scan = core.scan_history([(None, None, point) for point in grown], 0.0)
+    assert scan == {"rise": {"dc": 1e-10, "4": 3e-10}, "fall": {"4": 3e-10, "dc": 1e-10}}
+    with pytest.raises(CharacteriseError, match="no fall delay after 2"):
+        core.taken_holds(scan, "positive_unate", 2.0)
+
+
+def test_scan_with_one_history_of_an_edge_fails(monkeypatch):
+    arc = core.arcs(SETUP)[0]
+    point = core.Point(SETUP, CORNER, ["A", "Y", "VDD", "VSS"], arc, 0.05, 0.001, 2.0, 5.0)
+    monkeypatch.setattr(core, "measure_point", scanned_edges)
+    with pytest.raises(CharacteriseError, match="gave 1 rise delays"):
+        core.scan_history([(None, None, point)], 0.0)

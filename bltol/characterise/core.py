@@ -227,10 +227,8 @@ def scan_history(runs, leakage_w):
     found = {"rise": {}, "fall": {}}
     for t, waves, point in runs:
         for name, edge in measure_point(t, waves, point, leakage_w).items():
-            if edge["hold_ns"] is not None and point.rest_ns != edge["hold_ns"]:
-                raise CharacteriseError(f"{point.stem}: the hold became {point.rest_ns:g} ns")
-            key = "dc" if edge["hold_ns"] is None else hold_key(point.hold_ns)
-            found[name].setdefault(key, edge["delay"])
+            # an edge after a hold is keyed by the time the input rested, which a longer settling window may have set
+            found[name].setdefault(hold_key(edge["hold_ns"]), edge["delay"])
     for name, delays in found.items():
         if "dc" not in delays or len(delays) < 2:
             raise CharacteriseError(f"the hold scan gave {len(delays)} {name} delays, not one after each hold and the DC state")
