@@ -10,8 +10,7 @@ from .characterise.measure import MeasureError, crossings
 from .characterise.setup import DATASHEET_POINT, INPUT_PCT, OUTPUT_PCT
 from .characterise.spice import ramp_ns
 from .configuration import ROOT
-from .receivers.deck import LOAD_F, RECEIVERS, BenchError, Environment, Run, simulate, transient
-from .sim import SimulationError
+from .receivers.deck import LOAD_F, RECEIVERS, BenchError, Run, run_bench, simulate, transient
 
 HOLDS_NS = (2.0, 5.0, 20.0, 100.0, 1000.0)  # and the DC state
 LEAD_NS = 0.1  # PAD still from the DC state to its first edge
@@ -133,15 +132,7 @@ def main(argv=None):
     parser.add_argument("cell", choices=RECEIVERS)
     parser.add_argument("--wells", type=pathlib.Path, help="the folder of the cell's wells file")
     args = parser.parse_args(argv)
-    try:
-        figures = history(Environment.from_signoff(args.cell, args.wells))
-    except (BenchError, SimulationError) as error:
-        print(f"bltol.history {args.cell}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return run_bench("bltol.history", history, args.cell, args.wells)
 
 if __name__ == "__main__":
     sys.exit(main())

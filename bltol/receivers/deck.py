@@ -1,6 +1,7 @@
 import dataclasses
 import os
 import pathlib
+import sys
 import tomllib
 
 from .. import sim
@@ -63,6 +64,18 @@ class Environment:
     def simulated(self):
         """The netlist that the decks include: this cell's, with its parallel fingers merged, written afresh."""
         return sim.merged_copy(self.netlist, self.folder / f"{self.cell}.merged.spice", self.wells)
+
+
+def run_bench(label, bench, cell, wells=None, errors=()):
+    """Runs a bench under signoff and prints its figures as signoff reads them; returns the exit status."""
+    try:
+        figures = bench(Environment.from_signoff(cell, wells))
+    except (BenchError, sim.SimulationError, *errors) as error:
+        print(f"{label} {cell}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 def targets(cell, path=LIMITS):
