@@ -11,7 +11,7 @@ import numpy as np
 from .. import sim
 from ..configuration import ROOT, SetupError
 from . import measure, spice
-from .setup import DATASHEET_POINT, INPUT_PCT, OUTPUT_PCT, SLEW_LOWER_PCT, SLEW_UPPER_PCT, SLEWS_NS, evaluate, loads_pf
+from .setup import DATASHEET_POINT, HISTORY_MARGIN, INPUT_PCT, OUTPUT_PCT, SLEW_LOWER_PCT, SLEW_UPPER_PCT, SLEWS_NS, evaluate, loads_pf
 
 THRESHOLDS = {"input": INPUT_PCT / 100, "output": OUTPUT_PCT / 100, "slew_lower": SLEW_LOWER_PCT / 100,
               "slew_upper": SLEW_UPPER_PCT / 100, "slew_derate": 1.0}
@@ -32,7 +32,6 @@ HOLD_NS = 2.0
 # the Liberty bounds setup checks.
 # A slowest hold within HISTORY_MARGIN of that run's own edge adds no run, as within the characteriser's accuracy.
 HOLDS_NS = (2.0, 5.0, 10.0, 20.0, 50.0, 100.0, 200.0, 500.0, 1000.0)
-HISTORY_MARGIN = 0.005
 HOLD_STEPS = 400  # a run's largest step is at least a 400th of its hold
 
 # CHARGE OVER SWING

@@ -3,7 +3,7 @@ import re
 
 import numpy as np
 
-from .setup import evaluate, INPUT_PCT, OUTPUT_PCT, SLEW_LOWER_PCT, SLEW_UPPER_PCT, SLEWS_NS
+from .setup import evaluate, HISTORY_MARGIN, INPUT_PCT, OUTPUT_PCT, SLEW_LOWER_PCT, SLEW_UPPER_PCT, SLEWS_NS
 
 GENERATOR = "bltol.characterise"
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -304,7 +304,7 @@ def history_lines(arc, holds_ns, indent):
     holds = ", ".join(f"{hold:g}" for hold in holds_ns or [])
     return [f"{indent}/* Each entry is the slowest delay of the input's histories:", *(f"{indent}   {words};" for words in words),
             f"{indent}   a hold is the slowest of {holds} ns and the DC state at the datasheet point, where it is",
-            f"{indent}   slower by over 0.5%, and at least the settling window */"]
+            f"{indent}   slower by over {HISTORY_MARGIN * 100:g}%, and at least the settling window */"]
 
 
 def cell_lines(result, area, groups=None):

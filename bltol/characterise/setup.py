@@ -9,6 +9,7 @@ from ..configuration import CONFIG, ROOT, SetupError, expand, identifiers, read_
 SLEWS_NS = (0.01, 0.05, 0.2, 0.8, 2.5)
 LOADS_PF = (0.001, 0.005, 0.01, 0.05, 0.3)
 DATASHEET_POINT = {"slew_ns": 0.05, "load_pf": 0.01}
+HISTORY_MARGIN = 0.005  # a slower history at the datasheet point adds a run to the tables only beyond this share
 KIT_INDEX_POINTS = {"slews_ns": (0.0186, 0.0966), "loads_pf": (0.001, 0.0234)}  # the kit's x1 index about the point
 
 # THRESHOLDS

@@ -1,3 +1,4 @@
+from ..characterise.setup import HISTORY_MARGIN
 from .sources import DatasheetError
 from .text import ps, table
 
@@ -46,8 +47,8 @@ def history_section(found):
             f"{point['slew_ns'] * 1000:g} ps and {point['load_pf'] * 1000:g} fF after {pin} rested at the level for "
             f"{holds} ns after an edge from the other level, and from the DC state. Each Liberty table entry is the "
             "slower of two histories: the one of a run from the DC state with the input low, and the scan's slowest "
-            "where that is slower by more than 0.5% at this point. The Liberty is therefore the figure for setup "
-            "checks; for hold checks, scale each delay by the fastest one's distance from the Liberty, in the last "
+            f"where that is slower by more than {HISTORY_MARGIN * 100:g}% at this point. The Liberty is therefore the "
+            "figure for setup checks; for hold checks, scale each delay by the fastest one's distance from the Liberty, in the last "
             "column. The sign-off rows of this cell's rise and fall history judge the Liberty against a bench of its "
             "own at these holds.", "",
             *table(("corner", "output edge", "Liberty (ps)", "slowest (ps)", "slowest after", "fastest (ps)",
