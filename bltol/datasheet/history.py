@@ -31,7 +31,7 @@ def history_rows(sources, name, corners, liberty_delays):
             rows.append({"corner": corner, "edge": edge, "liberty": liberty_delays[corner][f"cell_{edge}"],
                          "slowest": delays[slowest] * 1e9, "slowest_hold": hold_text(slowest, level),
                          "fastest": delays[fastest] * 1e9, "fastest_hold": hold_text(fastest, level),
-                         "count": len(delays), "holds": result.get("holds_ns", [])})
+                         "holds": result.get("holds_ns", [])})
     return rows
 
 
@@ -48,8 +48,8 @@ def history_section(found):
             f"{holds} ns after an edge from the other level, and from the DC state. Each Liberty table entry is the "
             "slower of two histories: the one of a run from the DC state with the input low, and the scan's slowest "
             f"where that is slower by more than {HISTORY_MARGIN * 100:g}% at this point. The Liberty is therefore the "
-            "figure for setup checks; for hold checks, scale each delay by the fastest one's distance from the Liberty, in the last "
-            "column. The sign-off rows of this cell's rise and fall history judge the Liberty against a bench of its "
+            "figure for setup checks; for hold checks, scale each delay by the fastest one's distance from the Liberty, "
+            "in the last column. The sign-off rows of this cell's rise and fall history judge the Liberty against a bench of its "
             "own at these holds.", "",
             *table(("corner", "output edge", "Liberty (ps)", "slowest (ps)", "slowest after", "fastest (ps)",
                     "fastest after", "fastest from the Liberty (%)"), shown), ""]
